@@ -1,0 +1,244 @@
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CELL_DIR = Path(__file__).resolve().parent.parent / "cells"
+GROUPS = ("ff", "latch", "statetable")
+DIRECTIONS = ("input", "output")
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass
+class Sequence:
+    initial: dict
+    lead: list
+    steps: list
+
+    @property
+    def all_steps(self):
+        return self.lead + self.steps
+
+
+@dataclass
+class Arc:
+    name: str
+    related_pin: str
+    timing_type: str
+    sense: str
+    outputs: list
+    book: str
+    variants: list
+    timing_sense: str = ""
+
+
+@dataclass
+class Cell:
+    name: str
+    group: str
+    pins: dict
+    arcs: list
+    capacitance: dict
+    leakage: list
+    storage: list
+    raw: dict = field(repr=False, default_factory=dict)
+
+    @property
+    def inputs(self):
+        return [name for name, pin in self.pins.items() if pin["direction"] == "input"]
+
+    @property
+    def outputs(self):
+        return [name for name, pin in self.pins.items() if pin["direction"] == "output"]
+
+
+def parse_levels(text, pins, where):
+    levels = {}
+    for item in text.split():
+        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)=([01])", item)
+        if not match:
+            raise CellError(f"{where}: cannot read '{item}' (want PIN=0 or PIN=1)")
+        if match.group(1) not in pins or pins[match.group(1)]["direction"] != "input":
+            raise CellError(f"{where}: '{match.group(1)}' is not an input pin")
+        levels[match.group(1)] = int(match.group(2))
+    return levels
+
+
+def _sequence(entry, pins, where, need_steps=True):
+    try:
+        initial = parse_levels(entry["initial"], pins, where)
+        lead = [parse_levels(step, pins, where) for step in entry.get("lead", [])]
+        steps = [parse_levels(step, pins, where) for step in entry.get("steps", [])]
+    except (KeyError, AttributeError, TypeError) as error:
+        raise CellError(f"{where}: bad or missing sequence field {error}") from error
+    missing = [pin for pin, data in pins.items() if data["direction"] == "input" and pin not in initial]
+    if missing:
+        raise CellError(f"{where}: initial levels lack {', '.join(missing)}")
+    if need_steps and not steps:
+        raise CellError(f"{where}: no steps")
+    return Sequence(initial, lead, steps)
+
+
+def load_cell(name, directory=CELL_DIR):
+    path = Path(directory) / f"{name}.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise CellError(f"no cell description {path}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}") from error
+    return cell_from_dict(data, str(path))
+
+
+def cell_from_dict(data, where="cell"):
+    try:
+        name = data["name"]
+        group = data["group"]
+        pins = data["pins"]
+    except KeyError as error:
+        raise CellError(f"{where}: missing {error}") from error
+    if group not in GROUPS:
+        raise CellError(f"{where}: group '{group}' is not one of {', '.join(GROUPS)}")
+    if group not in data:
+        raise CellError(f"{where}: group '{group}' has no [{group}] table")
+    for pin, entry in pins.items():
+        if not isinstance(entry, dict) or entry.get("direction") not in DIRECTIONS:
+            raise CellError(f"{where}: pin {pin} needs a direction of input or output")
+    arcs = []
+    for entry in data.get("arc", []):
+        label = f"{where}: arc {entry.get('name', '?')}"
+        try:
+            arc = Arc(entry["name"], entry["related_pin"], entry["timing_type"], entry["sense"],
+                      list(entry["outputs"]), entry["book"],
+                      [_sequence(v, pins, label) for v in entry["variant"]], entry.get("timing_sense", ""))
+        except KeyError as error:
+            raise CellError(f"{label}: missing {error}") from error
+        if arc.related_pin not in pins or any(out not in pins for out in arc.outputs):
+            raise CellError(f"{label}: unknown pin")
+        if arc.sense not in ("rise", "fall", "both"):
+            raise CellError(f"{label}: sense must be rise, fall or both")
+        if arc.book not in arc.outputs:
+            raise CellError(f"{label}: book must name one of its outputs")
+        arcs.append(arc)
+    capacitance = {}
+    for entry in data.get("capacitance", []):
+        pin = entry.get("pin")
+        if pin not in pins:
+            raise CellError(f"{where}: capacitance of unknown pin {pin}")
+        capacitance[pin] = _sequence(entry, pins, f"{where}: capacitance {pin}")
+    leakage = []
+    for entry in data.get("leakage", []):
+        if "when" not in entry:
+            raise CellError(f"{where}: leakage state without when")
+        parse_expression(entry["when"])
+        leakage.append((entry["when"], _sequence(entry, pins, f"{where}: leakage {entry['when']}", need_steps=False)))
+    return Cell(name, group, pins, arcs, capacitance, leakage, list(data.get("storage", [])), data)
+
+
+# BOOLEAN EXPRESSIONS (Liberty operators)
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([!'&*|+^()])|([01]))")
+
+
+def _tokens(text):
+    position = 0
+    found = []
+    text = text.strip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            raise CellError(f"cannot read expression '{text}' at '{text[position:]}'")
+        found.append(match.group(1) or match.group(2) or match.group(3))
+        position = match.end()
+        while position < len(text) and text[position].isspace():
+            position += 1
+    return found
+
+
+def parse_expression(text):
+    tokens = _tokens(text)
+    position = [0]
+
+    def peek():
+        return tokens[position[0]] if position[0] < len(tokens) else None
+
+    def take():
+        token = peek()
+        position[0] += 1
+        return token
+
+    def primary():
+        token = take()
+        if token is None:
+            raise CellError(f"expression '{text}' ends early")
+        if token == "!":
+            node = ("not", primary())
+        elif token == "(":
+            node = disjunction()
+            if take() != ")":
+                raise CellError(f"expression '{text}' lacks ')'")
+        elif token in ("0", "1"):
+            node = ("const", int(token))
+        elif token[0].isalpha() or token[0] == "_":
+            node = ("pin", token)
+        else:
+            raise CellError(f"unexpected '{token}' in '{text}'")
+        while peek() == "'":
+            take()
+            node = ("not", node)
+        return node
+
+    def exclusive():
+        node = primary()
+        while peek() == "^":
+            take()
+            node = ("xor", node, primary())
+        return node
+
+    def conjunction():
+        node = exclusive()
+        while True:
+            token = peek()
+            if token in ("&", "*"):
+                take()
+                node = ("and", node, exclusive())
+            elif token is not None and (token in ("!", "(") or token[0].isalnum() or token[0] == "_"):
+                node = ("and", node, exclusive())
+            else:
+                return node
+
+    def disjunction():
+        node = conjunction()
+        while peek() in ("|", "+"):
+            take()
+            node = ("or", node, conjunction())
+        return node
+
+    tree = disjunction()
+    if peek() is not None:
+        raise CellError(f"unexpected '{peek()}' in '{text}'")
+    return tree
+
+
+def evaluate(tree, levels):
+    kind = tree[0]
+    if kind == "pin":
+        if tree[1] not in levels:
+            raise CellError(f"no level for '{tree[1]}'")
+        return bool(levels[tree[1]])
+    if kind == "const":
+        return bool(tree[1])
+    if kind == "not":
+        return not evaluate(tree[1], levels)
+    left, right = evaluate(tree[1], levels), evaluate(tree[2], levels)
+    return {"and": left and right, "or": left or right, "xor": left != right}[kind]
+
+
+def matching_state(whens, levels):
+    """Index of the one when string that the levels satisfy; none or several is an error."""
+    hits = [index for index, text in enumerate(whens) if evaluate(parse_expression(text), levels)]
+    if len(hits) != 1:
+        raise CellError(f"levels {levels} satisfy {len(hits)} of the when states {whens}")
+    return hits[0]

@@ -1,0 +1,103 @@
+import argparse
+import json
+import os
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import build, jobs
+from .cells import load_cell
+from .corners import load_corners
+from .header import read_header
+from .kit import open_kit
+from .liberty import write_library
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def library_path(root, corner):
+    return Path(root) / "build" / "lib" / corner.name / f"{corner.library}.lib"
+
+
+def read_plan(path):
+    data = tomllib.loads(Path(path).read_text())
+    plan = [(entry["corner"], list(entry["cells"])) for entry in data.get("library", [])]
+    if not plan:
+        raise SystemExit(f"{path}: no [[library]] entries")
+    return plan
+
+
+def write(root, plan):
+    kit = open_kit()
+    header = read_header(kit.liberty())
+    corners = load_corners(ROOT / "config" / "corners.toml")
+    written = []
+    for corner_name, cells in plan:
+        corner = corners[corner_name]
+        pairs = [(load_cell(name), build.load_results(root, name, corner_name)) for name in cells]
+        written.append(write_library(library_path(root, corner), corner, header, kit, pairs))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cellcornerpower")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_command = commands.add_parser("build", help="characterise and write the libraries of a plan")
+    build_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
+    build_command.add_argument("--jobs", type=int, default=os.cpu_count())
+    build_command.add_argument("--root", default=str(ROOT))
+    write_command = commands.add_parser("write", help="rewrite the Liberty files from stored results")
+    write_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
+    write_command.add_argument("--root", default=str(ROOT))
+    remake_command = commands.add_parser("remake", help="run some job kinds again from stored inputs, then write")
+    remake_command.add_argument("cell")
+    remake_command.add_argument("corner")
+    remake_command.add_argument("kinds", nargs="+", choices=["capacitance", "scan", "row"])
+    remake_command.add_argument("--arc", help="only the rows of this arc")
+    remake_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
+    remake_command.add_argument("--jobs", type=int, default=os.cpu_count())
+    remake_command.add_argument("--root", default=str(ROOT))
+    job_command = commands.add_parser("job", help="run one job in this process")
+    job_command.add_argument("cell")
+    job_command.add_argument("corner")
+    job_command.add_argument("kind", choices=["leakage", "calibration"])
+    job_command.add_argument("--pin")
+    job_command.add_argument("--sense", choices=["rise", "fall"])
+    job_command.add_argument("--root", default=str(ROOT))
+    arguments = parser.parse_args(argv)
+
+    open_kit()
+    if arguments.command == "build":
+        plan = read_plan(arguments.plan)
+        start = time.monotonic()
+        pairs = [(cell, corner) for corner, cells in plan for cell in cells]
+        collected = build.characterise(arguments.root, pairs, arguments.jobs)
+        runs = sum(result.get("runs", 1 if result["job"]["kind"] != "leakage" else len(result["states"]))
+                   for results in collected.values() for result in results.values())
+        for path in write(arguments.root, plan):
+            print(f"wrote {path}")
+        print(f"build: {runs} ngspice runs in {(time.monotonic() - start) / 60:.1f} min on {arguments.jobs} workers")
+    elif arguments.command == "remake":
+        build.remake(arguments.root, arguments.cell, arguments.corner, set(arguments.kinds), arguments.jobs,
+                     arguments.arc)
+        for path in write(arguments.root, read_plan(arguments.plan)):
+            print(f"wrote {path}")
+    elif arguments.command == "write":
+        for path in write(arguments.root, read_plan(arguments.plan)):
+            print(f"wrote {path}")
+    elif arguments.command == "job":
+        from . import engine
+        engine.start_worker(arguments.root, os.getpid())
+        spec = {"kind": arguments.kind, "cell": arguments.cell, "corner": arguments.corner}
+        if arguments.kind == "calibration":
+            if not (arguments.pin and arguments.sense):
+                parser.error("a calibration job needs --pin and --sense")
+            spec.update(pin=arguments.pin, sense=arguments.sense)
+        result = jobs.run(spec)
+        print(f"wrote {jobs.save(arguments.root, spec, result)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+import json
+import os
+from pathlib import Path
+
+from . import engine
+from .cells import load_cell
+from .corners import load_corners
+from .experiments.calibration import calibrate
+from .experiments.capacitance import pin_capacitance
+from .experiments.leakage import leakage_states
+from .experiments.transition import scan_variants, table_row
+from .header import read_header
+from .kit import open_kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ROOT / "config" / "corners.toml"
+
+
+def context(spec):
+    kit = open_kit()
+    corner = load_corners(CORNERS)[spec["corner"]]
+    cell = load_cell(spec["cell"])
+    header = read_header(kit.liberty())
+    return kit, corner, cell, header
+
+
+def _calibration(spec):
+    return {(entry["pin"], entry["sense"]): entry for entry in spec.get("calibration", [])}
+
+
+def run(spec):
+    """Run one job in this worker's ngspice session and return its JSON-ready result."""
+    engine.session()
+    kit, corner, cell, header = context(spec)
+    kind = spec["kind"]
+    slews = [value * header.time_scale for value in header.grid("delay", 1)]
+    loads = [value * header.cap_scale for value in header.grid("delay", 2)]
+    if kind == "leakage":
+        result = {"states": leakage_states(cell, corner, header)}
+    elif kind == "calibration":
+        result = calibrate(cell, corner, header, spec["pin"], spec["sense"], slews)
+    elif kind == "capacitance":
+        result = {"pins": pin_capacitance(cell, corner, header, spec["leakage"])}
+    elif kind == "scan":
+        arc = next(a for a in cell.arcs if a.name == spec["arc"])
+        result = scan_variants(cell, corner, header, arc, _calibration(spec), spec["leakage"], loads)
+    elif kind == "row":
+        arc = next(a for a in cell.arcs if a.name == spec["arc"])
+        result = table_row(cell, corner, header, arc, spec["variant"], _calibration(spec), spec["leakage"], loads,
+                           spec["row"])
+    else:
+        raise ValueError(f"unknown job kind {kind}")
+    result["job"] = {key: value for key, value in spec.items() if key in ("kind", "cell", "corner", "pin", "sense",
+                                                                         "arc", "row", "variant")}
+    result["ngspice"] = engine.session().version
+    return result
+
+
+def name(spec):
+    parts = [spec["kind"]] + [str(spec[key]) for key in ("pin", "sense", "arc", "row") if key in spec]
+    return "-".join(parts)
+
+
+def result_path(root, spec):
+    return Path(root) / "build" / "results" / spec["corner"] / spec["cell"] / f"{name(spec)}.json"
+
+
+def save(root, spec, result):
+    path = result_path(root, spec)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(result, indent=1))
+    os.replace(temporary, path)
+    return path

@@ -1,0 +1,219 @@
+import re
+import statistics
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from .corners import extrapolation_note
+from .decks import TEMPLATE_DIR
+from .experiments.calibration import WAVEFORM_VOLTAGES
+
+WAVEFORM_TEMPLATE = "driver_waveform_template"
+CLEAR_TYPES = {"clear": ("fall", "preset", "rise")}
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def _lut(table, indent):
+    pad = " " * indent
+    lines = [f"{pad}{table['name']} ({table['template']}) {{"]
+    lines.append(f'{pad}  index_1 ("{", ".join(number(v) for v in table["index_1"])}");')
+    if table.get("index_2") is not None:
+        lines.append(f'{pad}  index_2 ("{", ".join(number(v) for v in table["index_2"])}");')
+    rows = table["values"] if table.get("index_2") is not None else [table["values"]]
+    lines.append(f"{pad}  values ( \\")
+    for index, row in enumerate(rows):
+        end = ", \\" if index < len(rows) - 1 else " \\"
+        lines.append(f'{pad}    "{", ".join(number(v) for v in row)}"{end}')
+    lines.append(f"{pad}  );")
+    lines.append(f"{pad}}}")
+    return "\n".join(lines) + "\n"
+
+
+_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
+                                  undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+_environment.filters["number"] = number
+_environment.filters["lut"] = _lut
+
+
+def lef_area(lef_path, cell_name):
+    text = Path(lef_path).read_text()
+    match = re.search(rf"MACRO {re.escape(cell_name)}\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not match:
+        raise ValueError(f"{cell_name} not in {lef_path}")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def _index_slews(calibration, pin, sense, header):
+    points = calibration[(pin, sense)]["points"]
+    return [(point["target"] if point["reached"] else point["slew"]) / header.time_scale for point in points]
+
+
+def _stack(rows, output, key, scale):
+    return [[value / scale for value in row["outputs"][output][key]] for row in rows]
+
+
+def _group_text(cell):
+    raw = cell.raw
+    if cell.group == "ff":
+        group = raw["ff"]
+        lines = [f"    ff ({', '.join(group['state'])}) {{"]
+        for key in ("clear", "preset", "clocked_on", "next_state", "clear_preset_var1", "clear_preset_var2"):
+            if key in group:
+                lines.append(f'      {key} : "{group[key]}";')
+        lines.append("    }")
+        return "\n".join(lines) + "\n"
+    if cell.group == "statetable":
+        group = raw["statetable"]
+        table = ", \\\n               ".join(group["table"])
+        return (f'    statetable ("{group["inputs"]}", "{group["internal"]}") {{\n'
+                f'      table : "{table}";\n    }}\n'
+                f'    pin ({group["internal"]}) {{\n      direction : internal;\n'
+                f'      internal_node : "{group["internal"]}";\n    }}\n')
+    raise ValueError(f"group {cell.group} not written yet")
+
+
+def cell_model(cell, results, header, kit, corner):
+    """Liberty groups of one cell from its job results."""
+    calibration = {(r["pin"], r["sense"]): r for key, r in results.items() if key.startswith("calibration-")}
+    loads = header.grid("delay", 2)
+    energy = header.energy_scale
+    time_scale = header.time_scale
+    leakage = results["leakage"]["states"]
+    leak_values = [state["power"] / header.leakage_scale for state in leakage]
+    capacitance = results["capacitance"]["pins"]
+    attributes = []
+    if "clock_gating_integrated_cell" in cell.raw:
+        attributes.append(("clock_gating_integrated_cell", f'"{cell.raw["clock_gating_integrated_cell"]}"'))
+    pins = []
+    for name in cell.inputs:
+        data = cell.pins[name]
+        caps = capacitance[name]
+        entry = [("direction", "input")]
+        if data.get("role") == "clock":
+            entry.append(("clock", "true"))
+        if data.get("clock_gate"):
+            entry.append((data["clock_gate"], "true"))
+        entry += [("capacitance", number(caps["capacitance"] / header.cap_scale)),
+                  ("rise_capacitance", number(caps["rise_capacitance"] / header.cap_scale)),
+                  ("fall_capacitance", number(caps["fall_capacitance"] / header.cap_scale)),
+                  ("max_transition", number(header.grid("delay", 1)[-1])),
+                  ("driver_waveform_rise", '"rise"'), ("driver_waveform_fall", '"fall"'),
+                  ("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
+        pins.append({"name": name, "attributes": entry, "timings": [], "powers": []})
+    for name in cell.outputs:
+        data = cell.pins[name]
+        entry = [("direction", "output")]
+        if data.get("clock_gate"):
+            entry.append((data["clock_gate"], "true"))
+        if "function" in data:
+            entry.append(("function", f'"{data["function"]}"'))
+        if "state_function" in data:
+            entry.append(("state_function", f'"{data["state_function"]}"'))
+        entry += [("max_capacitance", number(loads[-1])), ("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
+        pin = {"name": name, "attributes": entry, "timings": [], "powers": []}
+        for arc in cell.arcs:
+            if name not in arc.outputs:
+                continue
+            rows = sorted((r for key, r in results.items() if key.startswith(f"row-{arc.name}-")),
+                          key=lambda r: r["row"])
+            if len(rows) != 7:
+                raise ValueError(f"{cell.name} {arc.name}: {len(rows)} of 7 rows")
+            edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in rows[0]["outputs"][name]]
+            timing_type = arc.timing_type
+            sense = arc.timing_sense or ("non_unate" if timing_type.endswith("_edge") else "")
+            if timing_type == "clear":
+                falls = edges == ["fall"]
+                timing_type = "clear" if falls else "preset"
+                sense = "positive_unate" if falls else "negative_unate"
+            timing = {"related_pin": arc.related_pin, "timing_type": timing_type, "timing_sense": sense, "tables": []}
+            power = {"related_pin": arc.related_pin, "when": "", "tables": []}
+            for edge in edges:
+                pin_sense = edge if arc.sense == "both" else arc.sense
+                index_1 = _index_slews(calibration, arc.related_pin, pin_sense, header)
+                for table, key, scale in ((f"cell_{edge}", f"cell_{edge}", time_scale),
+                                          (f"{edge}_transition", f"{edge}_transition", time_scale)):
+                    timing["tables"].append({"name": table, "template": header.templates["delay"]["name"],
+                                             "index_1": index_1, "index_2": loads,
+                                             "values": _stack(rows, name, key, scale)})
+                power["tables"].append({"name": f"{edge}_power", "template": header.templates["power"]["name"],
+                                        "index_1": index_1, "index_2": loads,
+                                        "values": _stack(rows, name, f"{edge}_energy", energy)})
+            pin["timings"].append(timing)
+            pin["powers"].append(power)
+        pins.append(pin)
+    return {"name": cell.name, "area": lef_area(kit.base / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", cell.name),
+            "attributes": attributes, "cell_leakage": number(statistics.fmean(leak_values)),
+            "leakage": [{"when": state["when"], "value": number(value)} for state, value in zip(leakage, leak_values)],
+            "group_text": _group_text(cell), "pins": pins,
+            "out_of_reach": sorted({f"{pin} {sense}" for (pin, sense), r in calibration.items()
+                                    if not all(p["reached"] for p in r["points"])}),
+            "capacitance": {pin: caps["capacitance"] for pin, caps in capacitance.items()}}
+
+
+def waveforms(cells, results_by_cell, header):
+    """Rise and fall driver waveforms, measured at the input pin with the largest capacitance."""
+    best = max(((cell["capacitance"][pin], cell["name"], pin) for cell in cells for pin in cell["capacitance"]))
+    _, cell_name, pin = best
+    results = results_by_cell[cell_name]
+    found = []
+    for sense in ("rise", "fall"):
+        calibration = results[f"calibration-{pin}-{sense}"]
+        index_1 = [(p["target"] if p["reached"] else p["slew"]) / header.time_scale for p in calibration["points"]]
+        values = [[t / header.time_scale for t in p["waveform"]] for p in calibration["points"]]
+        found.append({"name": sense, "template": WAVEFORM_TEMPLATE, "index_1": [number(v) for v in index_1],
+                      "index_2": [number(v) for v in WAVEFORM_VOLTAGES],
+                      "values": [[number(v) for v in row] for row in values]})
+    return found, f"{cell_name}/{pin}"
+
+
+def write_library(path, corner, header, kit, cells_with_results):
+    cells = [cell_model(cell, results, header, kit, corner) for cell, results in cells_with_results]
+    results_by_cell = {cell.name: results for cell, results in cells_with_results}
+    driver, source = waveforms(cells, results_by_cell, header)
+    notes = [f"Driver waveforms measured at {source}, real sg13g2 buffer drivers."]
+    extrapolation = extrapolation_note(corner)
+    if extrapolation:
+        notes.append(extrapolation.capitalize() + ".")
+    for cell in cells:
+        for item in cell["out_of_reach"]:
+            notes.append(f"{cell['name']} {item}: the first index slew is out of reach of the driver ladder; "
+                         "that table starts at the fastest reachable slew.")
+    templates = []
+    for kind, group in (("delay", "lu_table_template"), ("power", "power_lut_template")):
+        entry = header.templates[kind]
+        templates.append({"group": group, "name": entry["name"],
+                          "axes": [{"variable": entry[f"variable_{axis}"],
+                                    "values": [number(v) for v in entry[f"index_{axis}"]]} for axis in (1, 2)]})
+    templates.append({"group": "lu_table_template", "name": WAVEFORM_TEMPLATE,
+                      "axes": [{"variable": "input_net_transition", "values": driver[0]["index_1"]},
+                               {"variable": "normalized_voltage", "values": driver[0]["index_2"]}]})
+    comment = f"cellcornerpower, corner {corner.name}" + (f"; {extrapolation}" if extrapolation else "")
+    library = {"name": corner.library, "notes": notes, "comment": comment, "templates": templates,
+               "waveforms": driver, "cells": cells}
+    text = _environment.get_template("library.lib.j2").render(library=library, header=header, corner=corner)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def lookup(index_1, index_2, values, x, y):
+    """Bilinear interpolation of a Liberty table, extrapolating linearly past its last interval."""
+    index_1 = np.asarray(index_1, float)
+    index_2 = np.asarray(index_2, float)
+    values = np.asarray(values, float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise ValueError(f"table of shape {values.shape} does not match its indexes")
+
+    def bracket(index, value):
+        k = int(np.clip(np.searchsorted(index, value) - 1, 0, len(index) - 2))
+        return k, (value - index[k]) / (index[k + 1] - index[k])
+
+    i, u = bracket(index_1, x)
+    j, v = bracket(index_2, y)
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])

@@ -1,0 +1,167 @@
+Design review
+=============
+
+The plan was reviewed twice. The first review was made by three reviewers with only the requirements and the plan, and the second found its cases by reading the plan and the specification, without simulation. Each row gives the failing case, the fix, the test or run that covers it and where that stands in the current build.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Pin capacitance at half its value
+     - One edge moves an absolute input charge of C VDD, and 0.5 of that over VDD is C/2. CLK of sg13g2_dfrbp_1 takes 4.50 fC per edge (3.75 fF) and would be written as 1.87 fF. Signoff's capacitance item fails, and the fault "0.5 removed" would repair the value instead of breaking it.
+     - High
+     - ``capacitance`` is the 0.5-scaled integrator over a whole rise and fall cycle over VDD. Rise and fall capacitance are twice the integrator's change over the edge window over VDD.
+     - Plain-capacitor test at one point, and the fault entry, which must fail signoff's capacitance item.
+     - Built.
+   * - 2
+     - Clock event of a two-output cell counted twice
+     - Q and Q_N switch in the same window, so each table held the whole event (about 30 fJ at typ). OpenSTA sums internal power over the output pins, and the shift register would read about 16 % high against a 10 % bound with perfect tables.
+     - High
+     - The event is booked once, on Q, and Q_N holds only what its own load adds. A failing Q_N energy item in signoff gets a 'tool:' row and ``checks/power_unseen`` stands in.
+     - ``checks/shift_register``, and a test that the Q and Q_N energies add to the event's supply energy.
+     - Convention built. ``checks/shift_register`` is not built yet and is listed in signoff/pending. ``tests/test_convention.py`` stands in.
+   * - 3
+     - Kit power comparison out of reach
+     - The shipped tables of two-output cells grow by V\ :sup:`2`/2 per unit of index load on both edges. The planned run put the other output's whole C V\ :sup:`2` on one edge. Errors reach about 35 % at 23.4 fF and 88 % at 0.3 pF (median 61 % on sg13g2_dfrbp_1), and a median pooled with hidden power could hide them.
+     - High
+     - Compare like with like. Both outputs sit at the index load, each pin carries the whole event and half the other output's C V\ :sup:`2` goes on each edge. Output power and hidden power get separate medians.
+     - ``checks/kit_power``, and a test of the convention transform on a synthetic table at one point.
+     - Not built yet. ``checks/kit_power`` is listed in signoff/pending.
+   * - 4
+     - Table 1 not reproducible within 2 % with a real driver
+     - Each buffer rung spends about 2.2 % of V\ :sup:`2` C of its own at its rated load. The 0.5-scaled input monitor reads 1x where the table's absolute-input row is 2x.
+     - Medium
+     - A minimum-load run of the same driver is subtracted. The 2x row uses a gain-1 absolute monitor.
+     - ``checks/table1``.
+     - Not built yet. ``checks/table1`` is listed in signoff/pending.
+   * - 5
+     - Wrong-``when`` fault cannot be caught
+     - Planted in the cell description, the fault moves the stimulus and the label together, so the per-state check still compares like with like.
+     - Medium
+     - The fault patches only the writer's ``when`` label. The check finds each group's state by evaluating its written ``when`` string over the cell's states.
+     - The fault entry with ``checks/power_unseen``.
+     - Not built yet. The fault and ``checks/power_unseen`` are listed in signoff/pending.
+   * - 6
+     - Windows closing at 1 % settling lose energy
+     - On sg13g2_dfrbp_1 rising into 0.3 pF, 4.38 fJ arrives after the window closes. The written energy is 17 % low and the 0.5 % sum rule fails on three of seven load columns. The settling rule never fires because stack nodes rest at 0.75 V and 0.83 V.
+     - High
+     - Windows tile the experiment. The load energy subtracted is C VDD times the load's voltage change in the window. A settle check at each window's end doubles the spacing once or fails the run.
+     - Plain-capacitor load test, and ``checks/power_unseen`` at 0.3 pF.
+     - Built. ``checks/power_unseen`` is not built yet and is listed in signoff/pending.
+   * - 7
+     - Operating points in arbitrary or metastable states
+     - At 125 C, sg13g2_dfrbp_1 with RESET_B, CLK and D high settles with its master nodes near 0.6 V and draws 96.8 uW against about 20 nW. That current would be subtracted as leakage from every window. Some states also flip between 25 C and 125 C.
+     - High
+     - A lead-in transient sets every state, and leakage is the mean current at the end of a static hold. A state whose outputs or storage nodes end more than 1 % of VDD from a rail fails.
+     - Test of that state at the hot corner.
+     - Built.
+   * - 8
+     - Drivers miss one edge or the fastest slew
+     - One shaping capacitor gives a 2.43 ns rise and a 1.81 ns fall, which moves a latch delay by about 42 ps against a 23 ps bound. At 1.0 V the fastest RESET_B fall with buf_16 is about 19 ps against 18.6 ps, so mission_low could not be built.
+     - High
+     - Each edge sense is calibrated on its own to 1 % or 0.5 ps, with stronger rungs. A corner whose first slew is out of reach starts its grid at the fastest reachable slew and says so.
+     - ``tests/test_calibration.py`` for both senses, and the mission_low sample build in CI.
+     - Built.
+   * - 9
+     - CI over 60 minutes on 2 cores
+     - Two cells at two corners with constraint searches, unseen constraint points and a full sg13g2_dfrbp_1 rebuild for the netlist fault come to about 84 minutes.
+     - High
+     - The CI sample takes one corner per cell (sg13g2_dfrbp_1 at typ, sg13g2_lgcp_1 at mission_low). A fault rebuilds only the tables its check reads, the unseen constraint points are two per table and every budget line is counted in runs.
+     - The performance notes, measured on each change of cost.
+     - Built. The CI budget is kept in the performance notes.
+   * - 10
+     - Full library over its 45-minute budget
+     - The plan's own figures give 82.5 minutes on 8 cores. sg13g2_sdfbbp_1 alone needs 304 constraint searches a corner, about 37,000 runs in all.
+     - Medium
+     - The budget is restated at 90 minutes from counted runs.
+     - Release build timing in the performance notes.
+     - Not run yet. The full library has not been built.
+   * - 11
+     - Search resolution uses up the constraint bound
+     - Hold values near zero (for example -2.7 ps) are held to 2 ps, and two searches at 1 ps resolution already differ by that much.
+     - Medium
+     - 0.1 ps resolution, a bracket seeded 100 ps either side of the neighbouring point and widened once, at most 16 runs.
+     - ``checks/constraint_unseen``.
+     - Not built yet. Constraints and ``checks/constraint_unseen`` are listed in signoff/pending.
+   * - 12
+     - Cache key misses files that ngspice loads
+     - The key left out ``.spiceinit`` and the OSDI model binaries, so a kit update could return stale results.
+     - Medium
+     - Both are in the key. Case 3 of the second review widens the key further.
+     - Cache test that changes each input of the key in turn.
+     - Not built yet. The result cache is listed in signoff/pending.
+   * - 13
+     - No latch setup criterion
+     - A latch's output follows D while it is open, so a clock-to-output delay means nothing at the closing edge.
+     - Medium
+     - For latches and the clock gate's latch, the time from the closing edge to the output's final settling, with the stored level checked. Case 4 of the second review replaces this for latch setup.
+     - Signoff's works-and-disturbed items, and ``checks/constraint_unseen`` on sg13g2_lgcp_1.
+     - Not built yet. Constraints are listed in signoff/pending.
+   * - 14
+     - Reason for tighter simulator options does not hold
+     - Default options and ``reltol = 1e-4`` with gear differ by 0.004 fJ on the 0.3 pF window.
+     - Medium
+     - Kit defaults unless a measured need is shown. We measured one. With the trapezoidal rule the supply current in a static hold rings at microwatts, where the state's leakage is about 0.5 nW. The decks use ``method=gear`` and signoff gets the same options.
+     - Measurement method, section Simulator options.
+     - Built.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Clock energy counted twice when a flip-flop's output switches
+     - With D changing every cycle, each CLK rise switches Q. The Q table holds the event's whole energy E, clock inverters included, and OpenSTA also charges the CLK pin's hidden rise energy H on the same edge. With E = 4H and a hidden fall of H, the true 5H a cycle is reported as 6H (20 % high). The shift register runs at 0.25 transitions a cycle and sees only 2.75H against 3H (9 %), so its 10 % row passes. ``checks/power_unseen`` tests each table alone and cannot see the overlap.
+     - High
+     - Subtract the related pin's hidden energy of the same edge, slew and state from each output event. Run the shift register also at one transition per cycle. A resulting whole-event mismatch in signoff is listed as 'tool:'.
+     - ``checks/shift_register`` at one transition per cycle.
+     - Still open. Hidden power is not written yet, so the written library has no double count today. The fix goes with hidden power and is listed in signoff/pending.
+   * - 2
+     - Latch D-to-Q energy in no Liberty group
+     - With GATE of sg13g2_dlhq_1 held high, each D edge switches Q and draws internal energy. Output groups are planned only for clock or asynchronous related pins, and hidden power on D covers only edges that leave the outputs still. OpenSTA weights output groups by their related pin's activity, so an open latch reports no internal switching energy. sg13g2_dllrq_1 has the same gap, and every power check can pass.
+     - High
+     - Output ``internal_power`` with ``related_pin`` D for the open state, on both latches.
+     - ``checks/power_unseen``, and one report_power comparison of an open latch with D toggling.
+     - Not built yet. The rule goes into the latches' description, and the case is listed in signoff/pending.
+   * - 3
+     - Result cache returns old figures after code or point changes
+     - The key covers only what ngspice receives. If pin capacitance is 20 % low through a measurement bug and the Python is corrected, the next full build hits the cache and writes the old value, which passes signoff's factor of 1.35. CI starts with an empty cache and cannot show it. The key also omits the ``alter`` and ``alterparam`` values, so a refined grid can return a table without its new points.
+     - High
+     - The key also hashes the measurement and search code, the job's full point list, its ``alter`` and ``alterparam`` values and the search settings.
+     - Cache test that changes each input of the key in turn, with these inputs added.
+     - Not built yet. The result cache is listed in signoff/pending.
+   * - 4
+     - 10 % constraint criterion without a reference for latch setup, clock-gate disable and removal
+     - For latch setup, D arriving 1 ns before closing with Q settling 0.1 ns later gives a reference of -0.9 ns that moves one for one with the offset. A 10 % change then gives a setup near 0.9 ns, or about 1.8 ns from a 2 ns start. When GATE falls just before CLK rises, GCLK never moves at a relaxed offset, and the stored-level check passes a runt GCLK pulse. For removal, Q stays at 0 through the clock edge and has no delay to measure.
+     - High
+     - Latch setup uses the growth of the D-to-Q delay. Where an output must stay still (clock-gate disable, hold of a closed latch, removal), its peak disturbance is limited as well as its final level checked.
+     - Criterion tests just inside and just past each rule, and ``checks/constraint_unseen``.
+     - Not built yet. The rule is in Measurement method, section Constraints, and the case is listed in signoff/pending.
+   * - 5
+     - CI never builds the report_power gate's two cells at one corner
+     - The shift register needs sg13g2_dfrbp_1 and sg13g2_lgcp_1 in one library corner. CI builds the flip-flop only at typ (1.2 V) and the clock gate only at mission_low (1.0 V), and its 2,600-run budget is exactly those two (1,600 and 1,000). The check then lacks a cell or links libraries of different supplies, yet report_power is an accuracy gate that may not be pending. The whole clock gate at typ would add about 8 minutes to a 50-minute plan.
+     - High
+     - CI also builds the delay, power, capacitance and leakage tables of sg13g2_lgcp_1 at typ, without constraint searches (about 70 runs plus driver calibration), and runs the shift-register check there.
+     - ``checks/shift_register`` in CI at typ.
+     - Not built yet. Listed in signoff/pending with the shift-register row.

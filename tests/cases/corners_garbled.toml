@@ -1,0 +1,4 @@
+[[corner]]
+name = "typ"
+section = "mos_tt
+vdd = 1.20

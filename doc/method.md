@@ -1,0 +1,86 @@
+# Measurement method
+
+Every figure in the library comes from a transient of the cell driven by real sg13g2 buffers. Charge monitors in the supply and in each input branch are integrated by the simulator, and the energy and capacitance are read from their change over windows between stimulus edges. Delay and slew are read from the same runs at the kit's thresholds. The figures quoted below were measured in trial runs during development on the kit's typ corner.
+
+## Monitors and windows
+
+Each deck has the following monitors.
+
+| Element | Placement | Reads |
+|---|---|---|
+| `Vp` | 0 V source in series with the cell's VDD | supply current |
+| `Fp`, `Cq_vdd` | gain-1 current-controlled source into a 1 fF capacitor, `.ic` at 0 V | supply charge, 1 V per fC |
+| `Vin_PIN` | 0 V source in each input branch, between driver and pin | input current |
+| `BPIN`, `Cq_PIN` | B source of `0.5*abs(i(Vin_PIN))` into a 1 fF capacitor, `.ic` at 0 V | half the absolute input charge |
+
+The windows tile the experiment, each running from one stimulus edge to the next, so no charge falls between two windows. The energy of a window is
+
+E = VDD ΔQ − P_leak T − Σ C_L VDD ΔV_L
+
+where ΔQ is the change of the supply integrator, P_leak is the leakage power of the state the window ends in and T is the window length. The last term is taken over every load whose voltage rises in the window. A falling load returns its charge to ground, not to the supply, and is not subtracted.
+
+At the end of every window we check that the run has settled. Every output must be within 0.1 % of a rail, and the supply current must have fallen to within 1 % of its peak above leakage. If a window fails, the spacing of the stimulus is doubled once and the run repeated. A second failure is a failed run.
+
+## Drivers
+
+The drivers are real sg13g2 buffers on a ladder of rungs. Strong rungs get pre-drivers so that they see a real edge, not the ideal source.
+
+| Rung | Pre-drivers |
+|---|---|
+| sg13g2_buf_1, sg13g2_buf_2, sg13g2_buf_4 | none |
+| sg13g2_buf_8, sg13g2_buf_16 | sg13g2_buf_4 |
+| 2 and 4 sg13g2_buf_16 in parallel | sg13g2_buf_4, sg13g2_buf_16 |
+
+A shaping capacitor is placed at the rung's output, ahead of the sensing source. Each edge sense of each pin is calibrated on its own. We take the weakest rung whose bare slew reaches the target, then find the shaping capacitor by the secant method until the slew is within 1 % or 0.5 ps of the target, whichever is larger, in at most 12 runs. A target that no rung can reach takes the fastest reachable slew and is marked as such.
+
+The `normalized_driver_waveform` is recorded from the calibration runs at 25 voltage points. The measured edge settles into the rails slowly, so 0.2 % and 99.8 % of the swing stand for 0 and 1.
+
+## Time step
+
+The largest time step of a run is a tenth of its fastest edge, input slew or expected output slew, limited to between 1.5 ps and 50 ps. A fixed coarse step is not good enough for delay. On sg13g2_dfrbp_1, CLK to Q fall at an 18.6 ps index slew and 1 fF gave the following.
+
+| Largest step | CLK to Q fall delay |
+|---|---|
+| 50 ps | 182.4 ps |
+| 1 ps | 162.8 ps |
+
+At 5 ps the 20 to 80 % slews still read about 1 ps high.
+
+## Simulator options
+
+We use `method=gear`, and signoff gets the same options. The kit default, the trapezoidal rule, fails in static holds. On sg13g2_dfrbp_1 in the state CLK=1, D=1, RESET_B=0, the supply current after the lead-in decays slowly while stack nodes charge through subthreshold current.
+
+| Time after lead-in | Supply current (gear) |
+|---|---|
+| 4 ns | 17 nW |
+| 60 ns | 0.51 nW |
+| 10 us | 0.42 nW |
+
+With the trapezoidal rule and a 2 ns step the same hold rang, giving microwatts of supply current. With gear it settles. Leakage is therefore the mean supply current over the last nanosecond of a 10 us static hold, with gear and a 2 ns step.
+
+## Leakage
+
+Each `when` state of `leakage_power` is set by a lead-in transient, never by a bare operating point, because an operating point can land in a metastable state. After the hold, every output and every listed storage node must be within 1 % of VDD of a rail. A state that fails this check is a failed run.
+
+## Booking of two-output cells
+
+Q and Q_N of sg13g2_dfrbp_1 switch on the same event, and OpenSTA adds internal power over all output pins. The event is therefore booked once.
+
+- The Q table holds the whole event energy, measured with Q_N at 1 fF.
+- The Q_N table holds the event energy with Q_N at its index load, less the same event with Q_N at 1 fF.
+
+## Pin capacitance
+
+The `capacitance` of a pin is the change of its 0.5-scaled input integrator over a whole rise and fall cycle, divided by VDD. Each edge alone gives half the absolute charge, so `rise_capacitance` and `fall_capacitance` are twice the integrator's change over the edge window, divided by VDD. The outputs are held during these runs, and a run in which an output switches is refused.
+
+## Side states
+
+Some arcs can be driven with several side-state sequences, for example RESET_B to Q of sg13g2_dfrbp_1 with CLK and D at either level. Each such arc is scanned at one mid point, the third slew and third load index, and the slowest sequence is kept for the whole table. Signoff compares a delay with the slowest side state that its `when` allows, so the table must not be faster than that.
+
+## Constraints
+
+Constraints are not built yet. They will follow these rules.
+
+- For a flip-flop, the criterion is a 10 % growth of the clock-to-output delay over its relaxed value, with the right final level.
+- For latch setup, the criterion is the growth of the D-to-Q delay.
+- Where an output must stay still, as for clock-gate disable, hold of a closed latch and removal, there is no delay to grow. The peak disturbance of the output is limited as well as its final level checked.
