@@ -10,6 +10,7 @@ from .measure import level
 from .ngspice import Session, SpiceError
 
 FIXTURE_CELLS = ["sg13g2_inv_1"]
+REPOSITORY = Path(__file__).resolve().parent.parent
 TRAN_STEP = 50e-12
 SPICE_OPTIONS = "method=gear"    # trapezoidal rule rings in static holds; see doc/method.md
 
@@ -25,7 +26,8 @@ def start_worker(root, number, kit_name=None, kit_root=None):
     folder = worker_dir(root, number)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
-    _state.update(kit=kit, folder=folder, session=Session(folder), root=Path(root))
+    _state.update(kit=kit, folder=folder, root=Path(root).resolve())
+    _state["session"] = Session(folder)
     return _state["session"]
 
 
@@ -35,11 +37,14 @@ def session():
     return _state["session"]
 
 
-def stage_netlist(cell_names):
-    """Copy the named subcircuits from the kit netlist into the run folder; return the file name."""
+def stage_netlist(cell_names, extra=None):
+    """Copy the named subcircuits from the kit netlist (or a test netlist) into the run folder."""
     kit = _state["kit"]
     names = sorted(set(cell_names) | set(BUFFER_CELLS) | set(FIXTURE_CELLS))
-    found = read_subcircuits(kit.cell_netlist, names)
+    own = set(cell_names) if extra else set()
+    found = read_subcircuits(kit.cell_netlist, [name for name in names if name not in own])
+    if extra:
+        found.update(read_subcircuits(extra, own))
     text = "\n\n".join(found[name][1] for name in names) + "\n"
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
     path = _state["folder"] / f"stage-{digest}.spice"
@@ -56,7 +61,8 @@ def cell_ports(cell, ports):
 
 
 def render_sequence(cell, corner, sequence, drivers, loads, spacing, title, probes=()):
-    netlist, ports = stage_netlist([cell.name])
+    extra = cell.raw.get("netlist")
+    netlist, ports = stage_netlist([cell.name], REPOSITORY / extra if extra else None)
     steps = sequence.all_steps
     driver_lines = []
     params = {}

@@ -40,7 +40,7 @@ def run(spec):
     elif kind == "calibration":
         result = calibrate(cell, corner, header, spec["pin"], spec["sense"], slews)
     elif kind == "capacitance":
-        result = {"pins": pin_capacitance(cell, corner, header, spec["leakage"])}
+        result = {"pins": pin_capacitance(cell, corner, header, spec["leakage"], _calibration(spec))}
     elif kind == "scan":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
         result = scan_variants(cell, corner, header, arc, _calibration(spec), spec["leakage"], loads)

@@ -101,7 +101,8 @@ def cell_model(cell, results, header, kit, corner):
                   ("rise_capacitance", number(caps["rise_capacitance"] / header.cap_scale)),
                   ("fall_capacitance", number(caps["fall_capacitance"] / header.cap_scale)),
                   ("max_transition", number(header.grid("delay", 1)[-1])),
-                  ("driver_waveform_rise", '"rise"'), ("driver_waveform_fall", '"fall"'),
+                  ("driver_waveform_rise", f'"{waveform_name(cell.name, name, "rise")}"'),
+                  ("driver_waveform_fall", f'"{waveform_name(cell.name, name, "fall")}"'),
                   ("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
         pins.append({"name": name, "attributes": entry, "timings": [], "powers": []})
     for name in cell.outputs:
@@ -154,27 +155,31 @@ def cell_model(cell, results, header, kit, corner):
             "capacitance": {pin: caps["capacitance"] for pin, caps in capacitance.items()}}
 
 
-def waveforms(cells, results_by_cell, header):
-    """Rise and fall driver waveforms, measured at the input pin with the largest capacitance."""
-    best = max(((cell["capacitance"][pin], cell["name"], pin) for cell in cells for pin in cell["capacitance"]))
-    _, cell_name, pin = best
-    results = results_by_cell[cell_name]
+def waveform_name(cell_name, pin, sense):
+    return f"{cell_name}_{pin}_{sense}"
+
+
+def waveforms(cells_with_results, header):
+    """Each driven pin's own rise and fall waveforms, measured at that pin behind its calibrated driver."""
     found = []
-    for sense in ("rise", "fall"):
-        calibration = results[f"calibration-{pin}-{sense}"]
-        index_1 = [(p["target"] if p["reached"] else p["slew"]) / header.time_scale for p in calibration["points"]]
-        values = [[t / header.time_scale for t in p["waveform"]] for p in calibration["points"]]
-        found.append({"name": sense, "template": WAVEFORM_TEMPLATE, "index_1": [number(v) for v in index_1],
-                      "index_2": [number(v) for v in WAVEFORM_VOLTAGES],
-                      "values": [[number(v) for v in row] for row in values]})
-    return found, f"{cell_name}/{pin}"
+    for cell, results in cells_with_results:
+        for pin in cell.inputs:
+            for sense in ("rise", "fall"):
+                calibration = results[f"calibration-{pin}-{sense}"]
+                points = calibration["points"]
+                index_1 = [(p["target"] if p["reached"] else p["slew"]) / header.time_scale for p in points]
+                values = [[t / header.time_scale for t in p["waveform"]] for p in points]
+                found.append({"name": waveform_name(cell.name, pin, sense), "template": WAVEFORM_TEMPLATE,
+                              "index_1": [number(v) for v in index_1],
+                              "index_2": [number(v) for v in WAVEFORM_VOLTAGES],
+                              "values": [[number(v) for v in row] for row in values]})
+    return found
 
 
 def write_library(path, corner, header, kit, cells_with_results):
     cells = [cell_model(cell, results, header, kit, corner) for cell, results in cells_with_results]
-    results_by_cell = {cell.name: results for cell, results in cells_with_results}
-    driver, source = waveforms(cells, results_by_cell, header)
-    notes = [f"Driver waveforms measured at {source}, real sg13g2 buffer drivers."]
+    driver = waveforms(cells_with_results, header)
+    notes = ["Each input pin's driver waveforms are measured at that pin behind its calibrated sg13g2 buffer driver."]
     extrapolation = extrapolation_note(corner)
     if extrapolation:
         notes.append(extrapolation.capitalize() + ".")
@@ -187,10 +192,10 @@ def write_library(path, corner, header, kit, cells_with_results):
         entry = header.templates[kind]
         templates.append({"group": group, "name": entry["name"],
                           "axes": [{"variable": entry[f"variable_{axis}"],
-                                    "values": [number(v) for v in entry[f"index_{axis}"]]} for axis in (1, 2)]})
+                                    "points": [number(v) for v in entry[f"index_{axis}"]]} for axis in (1, 2)]})
     templates.append({"group": "lu_table_template", "name": WAVEFORM_TEMPLATE,
-                      "axes": [{"variable": "input_net_transition", "values": driver[0]["index_1"]},
-                               {"variable": "normalized_voltage", "values": driver[0]["index_2"]}]})
+                      "axes": [{"variable": "input_net_transition", "points": driver[0]["index_1"]},
+                               {"variable": "normalized_voltage", "points": driver[0]["index_2"]}]})
     comment = f"cellcornerpower, corner {corner.name}" + (f"; {extrapolation}" if extrapolation else "")
     library = {"name": corner.library, "notes": notes, "comment": comment, "templates": templates,
                "waveforms": driver, "cells": cells}

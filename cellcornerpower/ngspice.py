@@ -147,6 +147,12 @@ class Session:
         self.jobs += 1
         return vectors
 
+    def vector_value(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.realdata or info.contents.length < 1:
+            raise SpiceError(f"no vector {name}")
+        return float(info.contents.realdata[0])
+
     def vectors(self):
         plot = self.lib.ngSpice_CurPlot()
         names = self.lib.ngSpice_AllVecs(plot)

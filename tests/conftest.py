@@ -2,12 +2,17 @@ from pathlib import Path
 
 import pytest
 
-from cellcornerpower import header
+from cellcornerpower import engine, header
+from cellcornerpower.cells import load_cell
+from cellcornerpower.corners import load_corners
+from cellcornerpower.kit import open_kit
 
 CASES = Path(__file__).resolve().parent / "cases"
 KIT_BASE = Path("/opt/pdk/ihp-sg13g2")
 TYP_LIBERTY = KIT_BASE / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_NETLIST = KIT_BASE / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+REPOSITORY = Path(__file__).resolve().parents[1]
+CORNERS = REPOSITORY / "config" / "corners.toml"
 
 
 @pytest.fixture(scope="session")
@@ -23,3 +28,37 @@ def typ_header():
 @pytest.fixture(scope="session")
 def cell_netlist():
     return CELL_NETLIST
+
+
+# SIMULATION SESSION
+
+@pytest.fixture(scope="session")
+def worker(tmp_path_factory):
+    """The one libngspice of the test process, started in a run folder under a temporary root."""
+    return engine.start_worker(tmp_path_factory.mktemp("run_root"), 0)
+
+
+@pytest.fixture(scope="session")
+def corners():
+    return load_corners(CORNERS)
+
+
+@pytest.fixture(scope="session")
+def kit_header():
+    return header.read_header(open_kit().liberty())
+
+
+@pytest.fixture(scope="session")
+def case_cell():
+    """Loader of the test cells in tests/cases.
+
+    The engine joins a cell's netlist key to the worker root, which the tests keep in a temporary folder,
+    so the key is made absolute against the repository here.
+    """
+    def load(name):
+        cell = load_cell(name, CASES)
+        if "netlist" in cell.raw:
+            cell.raw["netlist"] = str(REPOSITORY / cell.raw["netlist"])
+        return cell
+
+    return load

@@ -1,4 +1,4 @@
-from .. import engine
+from .. import decks, engine
 from ..cells import Sequence
 from ..drivers import Driver
 from ..measure import MeasureError, mean_between
@@ -27,3 +27,23 @@ def leakage_states(cell, corner, header, kit_root=None):
         current = mean_between(vectors["time"], vectors["vp#branch"], stop - AVERAGE, stop)
         results.append({"when": when, "current": current, "power": current * corner.vdd})
     return results
+
+
+def operating_point(cell, corner, levels):
+    """Node voltages and supply current of a bare DC operating point; kept to show why leakage never uses one."""
+    netlist, ports = engine.stage_netlist([cell.name])
+    deck = decks.render("operating_point.sp.j2", cell=cell, corner=corner, netlist=netlist, levels=levels,
+                        outputs=cell.outputs, ports=engine.cell_ports(cell, ports[cell.name]))
+    spice = engine.session()
+    spice.load(deck)
+    spice.command("op")
+    problems = spice.errors()
+    if problems:
+        raise MeasureError("operating point failed: " + "; ".join(problems[:3]))
+    found = {}
+    for name in cell.outputs + [f"xdut.{node}" for node in cell.storage]:
+        spice.command(f"let probe_value = v({name.lower()})")
+        found[name] = spice.vector_value("probe_value")
+    spice.command("let probe_value = i(vp)")
+    found["i(vp)"] = spice.vector_value("probe_value")
+    return found
