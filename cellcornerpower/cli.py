@@ -12,6 +12,7 @@ from .corners import load_corners
 from .header import read_header
 from .kit import open_kit
 from .liberty import write_library
+from .report import corner_report
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,7 +37,9 @@ def write(root, plan):
     for corner_name, cells in plan:
         corner = corners[corner_name]
         pairs = [(load_cell(name), build.load_results(root, name, corner_name)) for name in cells]
-        written.append(write_library(library_path(root, corner), corner, header, kit, pairs))
+        path = write_library(library_path(root, corner), corner, header, kit, pairs)
+        written.append(path)
+        written.append(corner_report(path.with_name("report.md"), corner, header, pairs, path))
     return written
 
 
@@ -73,8 +76,7 @@ def main(argv=None):
         start = time.monotonic()
         pairs = [(cell, corner) for corner, cells in plan for cell in cells]
         collected = build.characterise(arguments.root, pairs, arguments.jobs)
-        runs = sum(result.get("runs", 1 if result["job"]["kind"] != "leakage" else len(result["states"]))
-                   for results in collected.values() for result in results.values())
+        runs = sum(result["runs"] for results in collected.values() for result in results.values())
         for path in write(arguments.root, plan):
             print(f"wrote {path}")
         print(f"build: {runs} ngspice runs in {(time.monotonic() - start) / 60:.1f} min on {arguments.jobs} workers")

@@ -30,7 +30,7 @@ def _calibration(spec):
 
 def run(spec):
     """Run one job in this worker's ngspice session and return its JSON-ready result."""
-    engine.session()
+    before = engine.session().jobs
     kit, corner, cell, header = context(spec)
     kind = spec["kind"]
     slews = [value * header.time_scale for value in header.grid("delay", 1)]
@@ -53,6 +53,7 @@ def run(spec):
     result["job"] = {key: value for key, value in spec.items() if key in ("kind", "cell", "corner", "pin", "sense",
                                                                          "arc", "row", "variant")}
     result["ngspice"] = engine.session().version
+    result["runs"] = engine.session().jobs - before
     return result
 
 

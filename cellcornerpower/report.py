@@ -1,0 +1,43 @@
+from pathlib import Path
+
+from .corners import extrapolation_note
+
+
+def corner_report(path, corner, header, cells_with_results, library_path):
+    """Short text report of one library: conditions, drivers out of reach, capacitances, leakage and run counts."""
+    lines = [f"# {corner.library}", "",
+             f"Corner {corner.name}: {corner.section}, {corner.vdd:g} V, {corner.temp:g} C. "
+             f"Library {Path(library_path).name}, written by `cellcornerpower write` from the stored results.", ""]
+    note = extrapolation_note(corner)
+    if note:
+        lines += [note.capitalize() + ".", ""]
+    lines += ["| cell | pin | capacitance (fF) | rise (fF) | fall (fF) |", "| --- | --- | --- | --- | --- |"]
+    for cell, results in cells_with_results:
+        for pin, caps in results["capacitance"]["pins"].items():
+            lines.append(f"| {cell.name} | {pin} | {caps['capacitance'] * 1e15:.3f} | "
+                         f"{caps['rise_capacitance'] * 1e15:.3f} | {caps['fall_capacitance'] * 1e15:.3f} |")
+    lines += ["", "| cell | leakage state | power (pW) |", "| --- | --- | --- |"]
+    for cell, results in cells_with_results:
+        for state in results["leakage"]["states"]:
+            lines.append(f"| {cell.name} | {state['when']} | {state['power'] * 1e12:.1f} |")
+    lines += ["", "| cell | pin | sense | first index slew (ps) | reached (ps) | rung |", "| --- | --- | --- | --- | --- | --- |"]
+    reach = []
+    for cell, results in cells_with_results:
+        for key, result in sorted(results.items()):
+            if not key.startswith("calibration-"):
+                continue
+            point = result["points"][0]
+            lines.append(f"| {cell.name} | {result['pin']} | {result['sense']} | {point['target'] * 1e12:.1f} | "
+                         f"{point['slew'] * 1e12:.2f} | {point['rung']} |")
+            if not point["reached"]:
+                reach.append(f"{cell.name} {result['pin']} {result['sense']}")
+    lines.append("")
+    if reach:
+        lines.append("The first index slew is out of reach of the driver ladder for " + ", ".join(reach)
+                     + "; those tables start at the fastest reachable slew.")
+    else:
+        lines.append("Every index slew was reached by a calibrated driver.")
+    runs = sum(result["runs"] for _, results in cells_with_results for result in results.values())
+    lines += ["", f"ngspice runs behind these results: {runs}.", ""]
+    Path(path).write_text("\n".join(lines))
+    return path

@@ -33,7 +33,7 @@ The drivers are real sg13g2 buffers on a ladder of rungs. Strong rungs get pre-d
 
 A shaping capacitor is placed at the rung's output, ahead of the sensing source. Each edge sense of each pin is calibrated on its own. We take the weakest rung whose bare slew reaches the target, then find the shaping capacitor by the secant method until the slew is within 1 % or 0.5 ps of the target, whichever is larger, in at most 12 runs. A target that no rung can reach takes the fastest reachable slew and is marked as such.
 
-The `normalized_driver_waveform` is recorded from the calibration runs at 25 voltage points. The measured edge settles into the rails slowly, so 0.2 % and 99.8 % of the swing stand for 0 and 1.
+The `normalized_driver_waveform` groups are recorded from the calibration runs at 25 voltage points. The measured edge settles into the rails slowly, so 0.2 % and 99.8 % of the swing stand for 0 and 1. Every input pin gets its own rise and fall waveform, measured at that pin behind its own calibrated driver, and references them through `driver_waveform_rise` and `driver_waveform_fall`. The normalized voltage of a fall waveform is the share of the swing already travelled.
 
 ## Time step
 
@@ -50,13 +50,14 @@ At 5 ps the 20 to 80 % slews still read about 1 ps high.
 
 We use `method=gear`, and signoff gets the same options. The kit default, the trapezoidal rule, fails in static holds. On sg13g2_dfrbp_1 in the state CLK=1, D=1, RESET_B=0, the supply current after the lead-in decays slowly while stack nodes charge through subthreshold current.
 
-| Time after lead-in | Supply current (gear) |
+| Time after lead-in | Supply power (gear) |
 |---|---|
-| 4 ns | 17 nW |
-| 60 ns | 0.51 nW |
+| 4 ns | 22.3 nW |
+| 60 ns | 1.20 nW |
+| 1 us | 0.46 nW |
 | 10 us | 0.42 nW |
 
-With the trapezoidal rule and a 2 ns step the same hold rang, giving microwatts of supply current. With gear it settles. Leakage is therefore the mean supply current over the last nanosecond of a 10 us static hold, with gear and a 2 ns step.
+With the trapezoidal rule, holds of this state run with a 1 ns, a 200 ps and a 50 ps largest step gave microwatts of supply current. With gear the current decays smoothly, and the time step can grow in the hold. Leakage is therefore the mean supply current over the last nanosecond of a 10 us static hold, with gear and a 2 ns step.
 
 ## Leakage
 
@@ -72,6 +73,8 @@ Q and Q_N of sg13g2_dfrbp_1 switch on the same event, and OpenSTA adds internal 
 ## Pin capacitance
 
 The `capacitance` of a pin is the change of its 0.5-scaled input integrator over a whole rise and fall cycle, divided by VDD. Each edge alone gives half the absolute charge, so `rise_capacitance` and `fall_capacitance` are twice the integrator's change over the edge window, divided by VDD. The outputs are held during these runs, and a run in which an output switches is refused.
+
+Each edge is driven by the pin's calibrated driver for that sense at the fifth index slew (640.8 ps). A driver's output first moves against the edge, by feedthrough of its own input, and the absolute monitor counts that charge twice. On a plain 10 fF capacitor a bare sg13g2_buf_2 read 11.2 fF, and calibrated drivers read 10.53 fF at 96.6 ps, 10.16 fF at 329.4 ps and 10.06 fF at 640.8 ps.
 
 ## Side states
 
