@@ -1,5 +1,6 @@
 import json
 import os
+import time
 from pathlib import Path
 
 from . import engine
@@ -31,6 +32,7 @@ def _calibration(spec):
 def run(spec):
     """Run one job in this worker's ngspice session and return its JSON-ready result."""
     before = engine.session().jobs
+    started = time.monotonic()
     kit, corner, cell, header = context(spec)
     kind = spec["kind"]
     slews = [value * header.time_scale for value in header.grid("delay", 1)]
@@ -54,6 +56,7 @@ def run(spec):
                                                                          "arc", "row", "variant")}
     result["ngspice"] = engine.session().version
     result["runs"] = engine.session().jobs - before
+    result["seconds"] = round(time.monotonic() - started, 2)
     return result
 
 

@@ -22,7 +22,7 @@ First review
      - One edge moves an absolute input charge of C VDD, and 0.5 of that over VDD is C/2. CLK of sg13g2_dfrbp_1 takes 4.50 fC per edge (3.75 fF) and would be written as 1.87 fF. Signoff's capacitance item fails, and the fault "0.5 removed" would repair the value instead of breaking it.
      - High
      - ``capacitance`` is the 0.5-scaled integrator over a whole rise and fall cycle over VDD. Rise and fall capacitance are twice the integrator's change over the edge window over VDD.
-     - Plain-capacitor test at one point, and the fault entry, which must fail signoff's capacitance item.
+     - ``tests/test_monitors.py`` (a plain 10 fF capacitor within 1 %), and the fault ``input_charge_half_removed`` of ``signoff/sample_typ.toml``, which must fail signoff's capacitance item.
      - Built.
    * - 2
      - Clock event of a two-output cell counted twice
@@ -64,7 +64,7 @@ First review
      - At 125 C, sg13g2_dfrbp_1 with RESET_B, CLK and D high settles with its master nodes near 0.6 V and draws 96.8 uW against about 20 nW. That current would be subtracted as leakage from every window. Some states also flip between 25 C and 125 C.
      - High
      - A lead-in transient sets every state, and leakage is the mean current at the end of a static hold. A state whose outputs or storage nodes end more than 1 % of VDD from a rail fails.
-     - Test of that state at the hot corner.
+     - ``tests/test_state.py``: the bare operating point of that state at the hot corner is refused, and the same state after a lead-in passes.
      - Built.
    * - 8
      - Drivers miss one edge or the fastest slew
@@ -165,3 +165,48 @@ Second review
      - CI also builds the delay, power, capacitance and leakage tables of sg13g2_lgcp_1 at typ, without constraint searches (about 70 runs plus driver calibration), and runs the shift-register check there.
      - ``checks/shift_register`` in CI at typ.
      - Not built yet. Listed in signoff/pending with the shift-register row.
+
+Findings of the build
+---------------------
+
+These cases were found while the first sample libraries were built, each by a trial run. The fix is in the method and the covering test or run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - Input monitor counts driver feedthrough twice
+     - A driver's output first moves against the edge, and the absolute input monitor counts that charge on the way out and back. A plain 10 fF capacitor behind a bare sg13g2_buf_2 read 11.2 fF, and CLK of sg13g2_dfrbp_1 read 4.17 fF where signoff's charge over swing gave 3.75 fF.
+     - High
+     - Pin capacitance is measured behind the pin's calibrated driver of each sense at the fifth index slew (640.8 ps), where the plain capacitor reads 10.06 fF.
+     - ``tests/test_monitors.py``, and signoff's capacitance items.
+     - Built.
+   * - B2
+     - Coarse time step moves fast delays and slews
+     - With a 50 ps largest step, CLK to Q fall of sg13g2_dfrbp_1 at 18.6 ps and 1 fF read 182.4 ps against 162.8 ps at 1 ps. At 5 ps the 20 to 80 % slews still read about 1 ps high.
+     - High
+     - The largest step is a tenth of the run's fastest edge, input slew or expected output slew, between 1.5 ps and 50 ps.
+     - signoff's delay and slew items of both samples.
+     - Built.
+   * - B3
+     - Leakage of a short hold is far above the DC figure
+     - Stack nodes charge through subthreshold current for microseconds. In state CLK=1, D=1, RESET_B=0 of sg13g2_dfrbp_1 at typ the supply took 22 nW 4 ns after the lead-in and 0.42 nW after 10 us.
+     - High
+     - A 10 us static hold with gear and a 2 ns largest step; the figure is the mean over its last nanosecond.
+     - signoff's three leakage items of each sample.
+     - Built.
+   * - B4
+     - CLK to Q rise at the fastest slew lies 2.8 % above signoff's replay
+     - At 18.6 ps and 39 fF the table gives 292.6 ps and signoff's ngspice 284.6 ps, inside its 5 % bound. A replay of the written CLK rise waveform as an ideal source in our own deck gives 292.75 ps, and neither the driver rung nor a longer clocked lead-in moves our figure by more than 2 ps, so the difference lies in how the edge is replayed, not in the driver.
+     - Medium
+     - None yet. The cause is not known.
+     - signoff's delay item ``CLK-Q/rise`` of ``sample_typ``.
+     - Open. The item passes; the margin is watched at every build.
