@@ -7,7 +7,9 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from . import engine, jobs
+from .cache import Cache
 from .cells import load_cell
+from .experiments.constraint import case_name, cases
 
 JOBS_PER_WORKER = 200
 _counter = None
@@ -29,7 +31,8 @@ def phases(cell_name, corner):
     first += [dict(base, kind="calibration", pin=pin, sense=sense) for pin in cell.inputs for sense in ("rise", "fall")]
     second = [dict(base, kind="capacitance")]
     second += [dict(base, kind="scan", arc=arc.name) for arc in cell.arcs if len(arc.variants) > 1]
-    third = [dict(base, kind="row", arc=arc.name, row=row) for arc in cell.arcs for row in range(7)]
+    third = [dict(base, kind="constraint", case=case_name(case)) for case in cases(cell)]
+    third += [dict(base, kind="row", arc=arc.name, row=row) for arc in cell.arcs for row in range(7)]
     return cell, [first, second, third]
 
 
@@ -37,40 +40,69 @@ class Progress:
     def __init__(self, total):
         self.total = total
         self.done = 0
+        self.cached = 0
+        self.runs = 0
         self.start = time.monotonic()
 
-    def tick(self, label):
+    def tick(self, label, cached=False):
         self.done += 1
-        elapsed = time.monotonic() - self.start
+        self.cached += cached
         left = self.total - self.done
-        eta = elapsed / self.done * left
-        print(f"[{self.done}/{self.total}] {label} done, {left} left, about {eta / 60:.1f} min to go", flush=True)
+        line = f"[{self.done}/{self.total}] {label} done, {left} left"
+
+        # Cached jobs finish at once, so only simulated ones set the estimate.
+        simulated = self.done - self.cached
+        if simulated:
+            eta = (time.monotonic() - self.start) / simulated * left
+            line += f", about {eta / 60:.1f} min to go"
+        print(line, flush=True)
+
+    def summary(self):
+        return f"cache: {self.cached} of {self.done} jobs from the cache, {self.runs} ngspice runs"
 
 
-def run_jobs(root, specs, workers, progress):
-    """Run specs in a pool; any failed job stops the build with its error."""
+def run_jobs(root, specs, workers, progress, cache):
+    """Take what the cache holds and run the rest in a pool; any failed job stops the build with its error."""
     results = {}
+
+    # cache hits
+    misses = []
+    for spec in specs:
+        result = cache.load(spec)
+        if result is None:
+            misses.append(spec)
+            continue
+        jobs.save(root, spec, result)
+        results[(spec["cell"], spec["corner"], jobs.name(spec))] = result
+        progress.tick(f"{spec['cell']} {spec['corner']} {jobs.name(spec)} (cached)", cached=True)
+
+    # The pool starts only for misses, so a fully cached stage starts no libngspice session.
+    if not misses:
+        return results
     context = multiprocessing.get_context("spawn")
     counter = context.Value("i", 0)
     with ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=JOBS_PER_WORKER,
                              initializer=_init_worker, initargs=(str(root), counter)) as pool:
-        pending = {pool.submit(jobs.run, spec): spec for spec in specs}
+        pending = {pool.submit(jobs.run, spec): spec for spec in misses}
         while pending:
             finished, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in finished:
                 spec = pending.pop(future)
                 result = future.result()
                 jobs.save(root, spec, result)
+                cache.save(spec, result)
                 results[(spec["cell"], spec["corner"], jobs.name(spec))] = result
+                progress.runs += result.get("runs", 0)
                 progress.tick(f"{spec['cell']} {spec['corner']} {jobs.name(spec)} ({result.get('runs', '-')} runs)")
     return results
 
 
-def characterise(root, pairs, workers):
+def characterise(root, pairs, workers, use_cache=True):
     """Characterise (cell, corner) pairs phase by phase; returns {(cell, corner): {job name: result}}."""
     plans = {pair: phases(*pair) for pair in pairs}
     total = sum(len(stage) for _, stages in plans.values() for stage in stages)
     progress = Progress(total)
+    cache = Cache(root, refresh=not use_cache)
     collected = {pair: {} for pair in pairs}
     for stage in range(3):
         specs = []
@@ -81,18 +113,19 @@ def characterise(root, pairs, workers):
                 if stage >= 1:
                     spec["leakage"] = done["leakage"]["states"]
                     spec["calibration"] = [value for key, value in done.items() if key.startswith("calibration-")]
-                if stage == 2:
+                if spec["kind"] == "row":
                     scan = done.get(f"scan-{spec['arc']}")
                     spec["variant"] = scan["variant"] if scan else 0
                 specs.append(spec)
-        results = run_jobs(root, specs, workers, progress)
+        results = run_jobs(root, specs, workers, progress, cache)
         for spec in specs:
             collected[(spec["cell"], spec["corner"])][jobs.name(spec)] = results[(spec["cell"], spec["corner"],
                                                                                   jobs.name(spec))]
+    print(progress.summary(), flush=True)
     return collected
 
 
-def remake(root, cell_name, corner, kinds, workers, arc=None):
+def remake(root, cell_name, corner, kinds, workers, arc=None, use_cache=True):
     """Run again only the jobs of the given kinds, with the stored leakage, calibration and scans as inputs."""
     done = load_results(root, cell_name, corner)
     _, stages = phases(cell_name, corner)
@@ -105,13 +138,16 @@ def remake(root, cell_name, corner, kinds, workers, arc=None):
             if stage >= 1:
                 spec["leakage"] = done["leakage"]["states"]
                 spec["calibration"] = [value for key, value in done.items() if key.startswith("calibration-")]
-            if stage == 2:
+            if spec["kind"] == "row":
                 scan = done.get(f"scan-{spec['arc']}")
                 spec["variant"] = scan["variant"] if scan else 0
             specs.append(spec)
     if not specs:
         raise ValueError(f"no jobs of kinds {kinds} for {cell_name}")
-    return run_jobs(root, specs, workers, Progress(len(specs)))
+    progress = Progress(len(specs))
+    results = run_jobs(root, specs, workers, progress, Cache(root, refresh=not use_cache))
+    print(progress.summary(), flush=True)
+    return results
 
 
 def load_results(root, cell, corner):

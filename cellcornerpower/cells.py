@@ -17,10 +17,22 @@ class Sequence:
     initial: dict
     lead: list
     steps: list
+    weights: list = None        # length of each step in units of the spacing; all 1 unless given
 
     @property
     def all_steps(self):
         return self.lead + self.steps
+
+    @property
+    def starts(self):
+        """Start of every step and the end of the last, in units of the spacing."""
+        weights = self.weights or [1.0] * len(self.all_steps)
+        if len(weights) != len(self.all_steps):
+            raise CellError("a sequence needs one weight per step")
+        found = [0.0]
+        for weight in weights:
+            found.append(found[-1] + weight)
+        return found
 
 
 @dataclass

@@ -6,7 +6,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import build, jobs
+from . import benchmark, build, jobs
 from .cells import load_cell
 from .corners import load_corners
 from .header import read_header
@@ -50,17 +50,19 @@ def main(argv=None):
     build_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
     build_command.add_argument("--jobs", type=int, default=os.cpu_count())
     build_command.add_argument("--root", default=str(ROOT))
+    build_command.add_argument("--no-cache", action="store_true", help="run every job and overwrite its cache entry")
     write_command = commands.add_parser("write", help="rewrite the Liberty files from stored results")
     write_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
     write_command.add_argument("--root", default=str(ROOT))
     remake_command = commands.add_parser("remake", help="run some job kinds again from stored inputs, then write")
     remake_command.add_argument("cell")
     remake_command.add_argument("corner")
-    remake_command.add_argument("kinds", nargs="+", choices=["capacitance", "scan", "row"])
+    remake_command.add_argument("kinds", nargs="+", choices=["capacitance", "scan", "row", "constraint"])
     remake_command.add_argument("--arc", help="only the rows of this arc")
     remake_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
     remake_command.add_argument("--jobs", type=int, default=os.cpu_count())
     remake_command.add_argument("--root", default=str(ROOT))
+    remake_command.add_argument("--no-cache", action="store_true", help="run every job and overwrite its cache entry")
     job_command = commands.add_parser("job", help="run one job in this process")
     job_command.add_argument("cell")
     job_command.add_argument("corner")
@@ -68,6 +70,11 @@ def main(argv=None):
     job_command.add_argument("--pin")
     job_command.add_argument("--sense", choices=["rise", "fall"])
     job_command.add_argument("--root", default=str(ROOT))
+    benchmark_command = commands.add_parser("benchmark", help="time one table row against its pure transients and "
+                                                                "against ngspice -b, on one core")
+    benchmark_command.add_argument("--row", type=int, choices=range(7), default=3)
+    benchmark_command.add_argument("--core", type=int, help="core to run on; the lowest allowed one by default")
+    benchmark_command.add_argument("--root", default=str(ROOT))
     arguments = parser.parse_args(argv)
 
     open_kit()
@@ -75,14 +82,13 @@ def main(argv=None):
         plan = read_plan(arguments.plan)
         start = time.monotonic()
         pairs = [(cell, corner) for corner, cells in plan for cell in cells]
-        collected = build.characterise(arguments.root, pairs, arguments.jobs)
-        runs = sum(result["runs"] for results in collected.values() for result in results.values())
+        build.characterise(arguments.root, pairs, arguments.jobs, use_cache=not arguments.no_cache)
         for path in write(arguments.root, plan):
             print(f"wrote {path}")
-        print(f"build: {runs} ngspice runs in {(time.monotonic() - start) / 60:.1f} min on {arguments.jobs} workers")
+        print(f"build: {(time.monotonic() - start) / 60:.1f} min on {arguments.jobs} workers")
     elif arguments.command == "remake":
         build.remake(arguments.root, arguments.cell, arguments.corner, set(arguments.kinds), arguments.jobs,
-                     arguments.arc)
+                     arguments.arc, use_cache=not arguments.no_cache)
         for path in write(arguments.root, read_plan(arguments.plan)):
             print(f"wrote {path}")
     elif arguments.command == "write":
@@ -98,6 +104,11 @@ def main(argv=None):
             spec.update(pin=arguments.pin, sense=arguments.sense)
         result = jobs.run(spec)
         print(f"wrote {jobs.save(arguments.root, spec, result)}")
+    elif arguments.command == "benchmark":
+        try:
+            print(benchmark.benchmark(arguments.root, arguments.row, arguments.core), end="")
+        except benchmark.BenchmarkError as error:
+            raise SystemExit(f"benchmark: {error}") from error
     return 0
 
 

@@ -13,17 +13,22 @@ def render(template, **values):
     return _environment.get_template(template).render(**values)
 
 
-def pwl(initial, steps, pin, vdd_name="vdd"):
-    """PWL points of one pin's source over the step sequence; step k starts at lead + k * sp."""
-    level = initial[pin]
+def pwl(sequence, pin, vdd_name="vdd", moving=None):
+    """PWL points of one pin's source over a step sequence; step k starts at lead + starts[k] * sp.
+
+    moving = (step index, parameter name) shifts that step's edge of this pin by the parameter.
+    """
+    level = sequence.initial[pin]
+    starts = sequence.starts
     points = [f"0 {{{level}*{vdd_name}}}"]
-    for index, step in enumerate(steps):
+    for index, step in enumerate(sequence.all_steps):
         if pin in step and step[pin] != level:
-            points.append(f"{{lead+{index}*sp}} {{{level}*{vdd_name}}}")
+            shift = f"+{moving[1]}" if moving and moving[0] == index else ""
+            points.append(f"{{lead+{starts[index]:.6g}*sp{shift}}} {{{level}*{vdd_name}}}")
             level = step[pin]
-            points.append(f"{{lead+{index}*sp+tr}} {{{level}*{vdd_name}}}")
+            points.append(f"{{lead+{starts[index]:.6g}*sp{shift}+tr}} {{{level}*{vdd_name}}}")
     return " ".join(points)
 
 
-def step_times(count, spacing, lead=LEAD):
-    return [lead + index * spacing for index in range(count + 1)]
+def step_times(sequence, spacing, lead=LEAD):
+    return [lead + start * spacing for start in sequence.starts]

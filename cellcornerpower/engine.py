@@ -12,7 +12,9 @@ from .ngspice import Session, SpiceError
 FIXTURE_CELLS = ["sg13g2_inv_1"]
 REPOSITORY = Path(__file__).resolve().parent.parent
 TRAN_STEP = 50e-12
-SPICE_OPTIONS = "method=gear"    # trapezoidal rule rings in static holds; see doc/method.md
+# gear: the trapezoidal rule rings in static holds; chgtol and trtol: the default charge tolerance lets the step
+# run over fast edges of femtofarad nodes. Measurements in doc/method.md.
+SPICE_OPTIONS = "method=gear chgtol=1e-17 trtol=1"
 
 _state = {"session": None, "netlists": {}}
 
@@ -60,7 +62,8 @@ def cell_ports(cell, ports):
     return [mapping.get(port, port.lower()) for port in ports]
 
 
-def render_sequence(cell, corner, sequence, drivers, loads, spacing, title, probes=()):
+def render_sequence(cell, corner, sequence, drivers, loads, spacing, title, probes=(), moving=None):
+    """Deck of one step sequence; moving = (step index, pin) shifts that edge by the parameter shift."""
     extra = cell.raw.get("netlist")
     netlist, ports = stage_netlist([cell.name], REPOSITORY / extra if extra else None)
     steps = sequence.all_steps
@@ -68,11 +71,14 @@ def render_sequence(cell, corner, sequence, drivers, loads, spacing, title, prob
     params = {}
     for pin in cell.inputs:
         driver = drivers.get(pin) or Driver(1, 0.0)
-        driver_lines.append({"name": pin, "pwl": decks.pwl(sequence.initial, steps, pin),
+        shift = (moving[0], "shift") if moving and moving[1] == pin else None
+        driver_lines.append({"name": pin, "pwl": decks.pwl(sequence, pin, moving=shift),
                              "rung": driver.subckt, "rung_count": driver.count, "pre": driver.pre})
         params[f"cs_{pin.lower()}"] = f"{driver.cs:.6e}"
     for pin in cell.outputs:
         params[f"cl_{pin.lower()}"] = f"{loads[pin]:.6e}"
+    if moving:
+        params["shift"] = "0"
     text = decks.render("switching.sp.j2", cell=cell, corner=corner, title=title, netlist=netlist,
                         options=SPICE_OPTIONS, spacing=f"{spacing:.6e}", lead=f"{decks.LEAD:.6e}",
                         source_ramp=f"{decks.SOURCE_RAMP:.6e}", params=params, drivers=driver_lines,
@@ -81,7 +87,7 @@ def render_sequence(cell, corner, sequence, drivers, loads, spacing, title, prob
     return text
 
 
-def simulate(deck, spacing, step_count, params=None, loaded=None, step=None, hold=0.0):
+def simulate(deck, spacing, units, params=None, loaded=None, step=None, hold=0.0):
     """Load the deck unless it is the one loaded, then run one transient over all steps."""
     spice = session()
     if loaded is None or loaded.get("deck") != deck:
@@ -90,7 +96,7 @@ def simulate(deck, spacing, step_count, params=None, loaded=None, step=None, hol
             loaded["deck"] = deck
     values = dict(params or {})
     values["sp"] = spacing
-    stop = decks.LEAD + step_count * spacing + hold
+    stop = decks.LEAD + units * spacing + hold
     return spice.run(f"tran {step or TRAN_STEP:.3e} {stop:.6e}", values)
 
 

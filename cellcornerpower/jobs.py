@@ -8,6 +8,7 @@ from .cells import load_cell
 from .corners import load_corners
 from .experiments.calibration import calibrate
 from .experiments.capacitance import pin_capacitance
+from .experiments.constraint import case_name, cases, constraint_table, search_points
 from .experiments.leakage import leakage_states
 from .experiments.transition import scan_variants, table_row
 from .header import read_header
@@ -29,6 +30,13 @@ def _calibration(spec):
     return {(entry["pin"], entry["sense"]): entry for entry in spec.get("calibration", [])}
 
 
+def calibration_targets(header):
+    """Every slew that a table of the library indexes: delay, power and constraint grids."""
+    values = set(header.grid("delay", 1)) | set(header.grid("constraint", 1)) | set(header.grid("constraint", 2))
+    values |= set(header.grid("pulse", 1))
+    return sorted(value * header.time_scale for value in values)
+
+
 def run(spec):
     """Run one job in this worker's ngspice session and return its JSON-ready result."""
     before = engine.session().jobs
@@ -40,20 +48,31 @@ def run(spec):
     if kind == "leakage":
         result = {"states": leakage_states(cell, corner, header)}
     elif kind == "calibration":
-        result = calibrate(cell, corner, header, spec["pin"], spec["sense"], slews)
+        result = calibrate(cell, corner, header, spec["pin"], spec["sense"], calibration_targets(header))
     elif kind == "capacitance":
         result = {"pins": pin_capacitance(cell, corner, header, spec["leakage"], _calibration(spec))}
     elif kind == "scan":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
-        result = scan_variants(cell, corner, header, arc, _calibration(spec), spec["leakage"], loads)
+        result = scan_variants(cell, corner, header, arc, _calibration(spec), spec["leakage"], slews, loads)
+    elif kind == "constraint":
+        case = next(c for c in cases(cell) if case_name(c) == spec["case"])
+        grid = "pulse" if case.value == "pulse" else "constraint"
+        constrained = [value * header.time_scale for value in header.grid(grid, 1)]
+        related = [] if case.value == "pulse" else [value * header.time_scale for value in header.grid(grid, 2)]
+        result = constraint_table(cell, corner, header, case, _calibration(spec), constrained, related)
+    elif kind == "unseen":
+        case = next(c for c in cases(cell) if case_name(c) == spec["case"])
+        points = [(point[0], point[1]) for point in spec["points"]]
+        result = {"case": spec["case"], "points": spec["points"], "seeds": spec["seeds"],
+                  "values": search_points(cell, corner, header, case, points, spec["seeds"])}
     elif kind == "row":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
-        result = table_row(cell, corner, header, arc, spec["variant"], _calibration(spec), spec["leakage"], loads,
-                           spec["row"])
+        result = table_row(cell, corner, header, arc, spec["variant"], _calibration(spec), spec["leakage"], slews,
+                           loads, spec["row"])
     else:
         raise ValueError(f"unknown job kind {kind}")
     result["job"] = {key: value for key, value in spec.items() if key in ("kind", "cell", "corner", "pin", "sense",
-                                                                         "arc", "row", "variant")}
+                                                                         "arc", "row", "variant", "case")}
     result["ngspice"] = engine.session().version
     result["runs"] = engine.session().jobs - before
     result["seconds"] = round(time.monotonic() - started, 2)
@@ -61,7 +80,7 @@ def run(spec):
 
 
 def name(spec):
-    parts = [spec["kind"]] + [str(spec[key]) for key in ("pin", "sense", "arc", "row") if key in spec]
+    parts = [spec["kind"]] + [str(spec[key]) for key in ("pin", "sense", "arc", "row", "case", "label") if key in spec]
     return "-".join(parts)
 
 

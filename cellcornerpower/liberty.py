@@ -7,7 +7,7 @@ import numpy as np
 
 from .corners import extrapolation_note
 from .decks import TEMPLATE_DIR
-from .experiments.calibration import WAVEFORM_VOLTAGES
+from .experiments.calibration import WAVEFORM_VOLTAGES, point_at
 
 WAVEFORM_TEMPLATE = "driver_waveform_template"
 CLEAR_TYPES = {"clear": ("fall", "preset", "rise")}
@@ -47,8 +47,8 @@ def lef_area(lef_path, cell_name):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-def _index_slews(calibration, pin, sense, header):
-    points = calibration[(pin, sense)]["points"]
+def _index_slews(calibration, pin, sense, header, grid="delay"):
+    points = [point_at(calibration[(pin, sense)], value * header.time_scale) for value in header.grid(grid, 1)]
     return [(point["target"] if point["reached"] else point["slew"]) / header.time_scale for point in points]
 
 
@@ -74,6 +74,28 @@ def _group_text(cell):
                 f'    pin ({group["internal"]}) {{\n      direction : internal;\n'
                 f'      internal_node : "{group["internal"]}";\n    }}\n')
     raise ValueError(f"group {cell.group} not written yet")
+
+
+def constraint_timings(results, pin, header):
+    """Setup, hold, recovery, removal and pulse-width groups of one constrained pin."""
+    groups = {}
+    for key, result in sorted(results.items()):
+        if not key.startswith("constraint-") or result["pin"] != pin:
+            continue
+        group = groups.setdefault((result["timing_type"], result["related_pin"]),
+                                  {"related_pin": result["related_pin"], "timing_type": result["timing_type"],
+                                   "timing_sense": "", "tables": []})
+        pulse = result["index_2"] is None
+        values = [[value / header.time_scale for value in row] for row in result["values"]]
+        group["tables"].append({
+            "name": f"{result['sense']}_constraint",
+            "template": header.templates["pulse" if pulse else "constraint"]["name"],
+            "index_1": [value / header.time_scale for value in result["index_1"]],
+            "index_2": None if pulse else [value / header.time_scale for value in result["index_2"]],
+            "values": [row[0] for row in values] if pulse else values})
+    for group in groups.values():
+        group["tables"].sort(key=lambda table: table["name"] != "rise_constraint")
+    return list(groups.values())
 
 
 def cell_model(cell, results, header, kit, corner):
@@ -104,7 +126,8 @@ def cell_model(cell, results, header, kit, corner):
                   ("driver_waveform_rise", f'"{waveform_name(cell.name, name, "rise")}"'),
                   ("driver_waveform_fall", f'"{waveform_name(cell.name, name, "fall")}"'),
                   ("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
-        pins.append({"name": name, "attributes": entry, "timings": [], "powers": []})
+        pins.append({"name": name, "attributes": entry, "timings": constraint_timings(results, name, header),
+                     "powers": []})
     for name in cell.outputs:
         data = cell.pins[name]
         entry = [("direction", "output")]
@@ -188,11 +211,13 @@ def write_library(path, corner, header, kit, cells_with_results):
             notes.append(f"{cell['name']} {item}: the first index slew is out of reach of the driver ladder; "
                          "that table starts at the fastest reachable slew.")
     templates = []
-    for kind, group in (("delay", "lu_table_template"), ("power", "power_lut_template")):
+    for kind, group in (("delay", "lu_table_template"), ("power", "power_lut_template"),
+                        ("constraint", "lu_table_template"), ("pulse", "lu_table_template")):
         entry = header.templates[kind]
+        axes = [axis for axis in (1, 2) if f"index_{axis}" in entry]
         templates.append({"group": group, "name": entry["name"],
                           "axes": [{"variable": entry[f"variable_{axis}"],
-                                    "points": [number(v) for v in entry[f"index_{axis}"]]} for axis in (1, 2)]})
+                                    "points": [number(v) for v in entry[f"index_{axis}"]]} for axis in axes]})
     templates.append({"group": "lu_table_template", "name": WAVEFORM_TEMPLATE,
                       "axes": [{"variable": "input_net_transition", "points": driver[0]["index_1"]},
                                {"variable": "normalized_voltage", "points": driver[0]["index_2"]}]})

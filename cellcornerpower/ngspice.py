@@ -2,6 +2,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import time
 
 import numpy as np
 
@@ -62,6 +63,7 @@ class Session:
         self.lines = []
         self.exited = False
         self.jobs = 0
+        self.timings = None    # a list here collects (analysis, seconds) of each run
         os.chdir(self.run_dir)
         self.lib = _find_library()
         self._callbacks = (
@@ -138,7 +140,10 @@ class Session:
             self.command(f"alterparam {name}={value:.9g}" if isinstance(value, float) else f"alterparam {name}={value}")
         if params:
             self.command("reset")
+        started = time.perf_counter()
         self.command(analysis)
+        if self.timings is not None:
+            self.timings.append((analysis, time.perf_counter() - started))
         problems = self.errors(start)
         if problems or self.exited:
             raise SpiceError(f"'{analysis}' failed: " + "; ".join(problems[:5]))

@@ -92,27 +92,27 @@ First review
      - Hold values near zero (for example -2.7 ps) are held to 2 ps, and two searches at 1 ps resolution already differ by that much.
      - Medium
      - 0.1 ps resolution, a bracket seeded 100 ps either side of the neighbouring point and widened once, at most 16 runs.
-     - ``checks/constraint_unseen``.
-     - Not built yet. Constraints and ``checks/constraint_unseen`` are listed in signoff/pending.
+     - ``checks/constraint_unseen`` in CI, and ``tests/test_constraint.py`` (the search returns within 0.1 ps of a known answer and never below it).
+     - Built. A search stops at 0.1 ps or 16 runs and returns the smallest passing value.
    * - 12
      - Cache key misses files that ngspice loads
      - The key left out ``.spiceinit`` and the OSDI model binaries, so a kit update could return stale results.
      - Medium
      - Both are in the key. Case 3 of the second review widens the key further.
-     - Cache test that changes each input of the key in turn.
-     - Not built yet. The result cache is listed in signoff/pending.
+     - ``tests/test_cache.py``, which changes each input of the key in turn, and the warm rebuild in CI, which must run no simulation.
+     - Built.
    * - 13
      - No latch setup criterion
      - A latch's output follows D while it is open, so a clock-to-output delay means nothing at the closing edge.
      - Medium
      - For latches and the clock gate's latch, the time from the closing edge to the output's final settling, with the stored level checked. Case 4 of the second review replaces this for latch setup.
      - Signoff's works-and-disturbed items, and ``checks/constraint_unseen`` on sg13g2_lgcp_1.
-     - Not built yet. Constraints are listed in signoff/pending.
+     - Clock gate built with the criteria of case 4. The latches are not built yet and are listed in signoff/pending.
    * - 14
      - Reason for tighter simulator options does not hold
      - Default options and ``reltol = 1e-4`` with gear differ by 0.004 fJ on the 0.3 pF window.
      - Medium
-     - Kit defaults unless a measured need is shown. We measured one. With the trapezoidal rule the supply current in a static hold rings at microwatts, where the state's leakage is about 0.5 nW. The decks use ``method=gear`` and signoff gets the same options.
+     - Kit defaults unless a measured need is shown. We measured two. With the trapezoidal rule the supply current in a static hold rings at microwatts, where the state's leakage is about 0.5 nW, and with the default charge tolerance the step runs over fast edges (CLK to Q fall read 182.4 ps against 163.3 ps). The decks use ``method=gear chgtol=1e-17 trtol=1`` and signoff gets the same options.
      - Measurement method, section Simulator options.
      - Built.
 
@@ -149,15 +149,15 @@ Second review
      - The key covers only what ngspice receives. If pin capacitance is 20 % low through a measurement bug and the Python is corrected, the next full build hits the cache and writes the old value, which passes signoff's factor of 1.35. CI starts with an empty cache and cannot show it. The key also omits the ``alter`` and ``alterparam`` values, so a refined grid can return a table without its new points.
      - High
      - The key also hashes the measurement and search code, the job's full point list, its ``alter`` and ``alterparam`` values and the search settings.
-     - Cache test that changes each input of the key in turn, with these inputs added.
-     - Not built yet. The result cache is listed in signoff/pending.
+     - ``tests/test_cache.py``: a measurement module, a search module, the job's spec and its inputs each change the key.
+     - Fixed. The key hashes the job's whole spec with its inputs, every module and template that renders a deck or measures its vectors, and the kit's and simulator's files; only the job control and the Liberty and report writers are left out.
    * - 4
      - 10 % constraint criterion without a reference for latch setup, clock-gate disable and removal
      - For latch setup, D arriving 1 ns before closing with Q settling 0.1 ns later gives a reference of -0.9 ns that moves one for one with the offset. A 10 % change then gives a setup near 0.9 ns, or about 1.8 ns from a 2 ns start. When GATE falls just before CLK rises, GCLK never moves at a relaxed offset, and the stored-level check passes a runt GCLK pulse. For removal, Q stays at 0 through the clock edge and has no delay to measure.
      - High
      - Latch setup uses the growth of the D-to-Q delay. Where an output must stay still (clock-gate disable, hold of a closed latch, removal), its peak disturbance is limited as well as its final level checked.
-     - Criterion tests just inside and just past each rule, and ``checks/constraint_unseen``.
-     - Not built yet. The rule is in Measurement method, section Constraints, and the case is listed in signoff/pending.
+     - Criterion tests just inside and just past each rule (``tests/test_constraint.py``), and ``checks/constraint_unseen``.
+     - Fixed for the clock gate and removal: their criterion is the peak disturbance of the output that must hold its rail. Latch setup waits for the latches and is listed in signoff/pending.
    * - 5
      - CI never builds the report_power gate's two cells at one corner
      - The shift register needs sg13g2_dfrbp_1 and sg13g2_lgcp_1 in one library corner. CI builds the flip-flop only at typ (1.2 V) and the clock gate only at mission_low (1.0 V), and its 2,600-run budget is exactly those two (1,600 and 1,000). The check then lacks a cell or links libraries of different supplies, yet report_power is an accuracy gate that may not be pending. The whole clock gate at typ would add about 8 minutes to a 50-minute plan.

@@ -15,7 +15,8 @@ def clock_to_q(worker, corners, kit_header):
     cell = load_cell("sg13g2_dfrbp_1")
     corner = corners["typ"]
     arc = next(arc for arc in cell.arcs if arc.name == "CLK_Q")
-    row = table_row(cell, corner, kit_header, arc, 0, {("CLK", "rise"): {"points": [POINT]}}, None, LOADS, 0)
+    calibration = {("CLK", "rise"): {"pin": "CLK", "sense": "rise", "points": [POINT]}}
+    row = table_row(cell, corner, kit_header, arc, 0, calibration, None, [POINT["target"]], LOADS, 0)
 
     # same sequence, index load on both outputs
     windows, _, _ = run_windows(cell, corner, kit_header, arc.variants[0], {"CLK": Driver(POINT["rung"], POINT["cs"])},

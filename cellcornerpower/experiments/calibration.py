@@ -62,10 +62,10 @@ def calibrate(cell, corner, header, pin, sense, targets):
         spacing = first_spacing(max(target, 0.05e-9), 0.0) + 20.0 * cs / 1e-12 * 1e-9 / LADDER[rung][1]
         drivers = {pin: Driver(rung, 0.0)}
         deck = engine.render_sequence(cell, corner, sequence, drivers, loads, spacing, f"calibration {pin} {sense}")
-        vectors = engine.simulate(deck, spacing, len(sequence.all_steps), {f"cs_{pin.lower()}": cs}, loaded,
+        vectors = engine.simulate(deck, spacing, sequence.starts[-1], {f"cs_{pin.lower()}": cs}, loaded,
                                   step=time_step(target, None))
         runs += 1
-        times = decks.step_times(len(sequence.all_steps), spacing)
+        times = decks.step_times(sequence, spacing)
         start, stop = times[window], times[window + 1]
         _, slew = input_edge(vectors["time"], vectors[pin.lower()], corner.vdd, sense == "rise", start, stop, header)
         return slew, vectors, start, stop
@@ -110,6 +110,18 @@ def calibrate(cell, corner, header, pin, sense, targets):
             "runs": runs}
 
 
+def point_at(entry, slew):
+    """The calibrated point of one target slew."""
+    for point in entry["points"]:
+        if abs(point["target"] - slew) <= 1e-16:
+            return point
+    raise CalibrationError(f"{entry['pin']} {entry['sense']}: no calibration at {slew * 1e12:.2f} ps")
+
+
 def _point(target, rung, cs, slew, vectors, start, stop, corner, pin, sense, reached=True):
-    waveform = normalized_waveform(vectors["time"], vectors[pin.lower()], corner.vdd, sense == "rise", start, stop)
-    return {"target": target, "rung": rung, "cs": cs, "slew": slew, "reached": reached, "waveform": waveform}
+    """One calibrated driver: its slew, its delay from the ideal source's edge to the pin's midpoint, its shape."""
+    time, wave = vectors["time"], vectors[pin.lower()]
+    waveform = normalized_waveform(time, wave, corner.vdd, sense == "rise", start, stop)
+    middle = crossing(time, wave, 0.5 * corner.vdd, sense == "rise", start, stop)
+    return {"target": target, "rung": rung, "cs": cs, "slew": slew, "reached": reached, "delay": middle - start,
+            "waveform": waveform}

@@ -1,4 +1,5 @@
 from ..drivers import Driver
+from .calibration import point_at
 from .switching import run_windows
 
 # The rung's output first moves against the edge (feedthrough of its input), and the absolute monitor counts that
@@ -16,7 +17,8 @@ def pin_capacitance(cell, corner, header, leakage, calibration):
         slews = {}
         energies = {}
         for sense in ("rise", "fall"):
-            point = calibration[(pin, sense)]["points"][SLEW_INDEX]
+            slew = header.grid("delay")[SLEW_INDEX] * header.time_scale
+            point = point_at(calibration[(pin, sense)], slew)
             drivers = {pin: Driver(point["rung"], point["cs"])}
             windows, _, _ = run_windows(cell, corner, header, sequence, drivers, loads, point["slew"], leakage,
                                         title=f"capacitance {pin} {sense}")

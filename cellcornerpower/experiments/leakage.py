@@ -18,7 +18,7 @@ def leakage_states(cell, corner, header, kit_root=None):
         held = Sequence(sequence.initial, sequence.lead, [{}])
         deck = engine.render_sequence(cell, corner, held, {pin: Driver(1, 0.0) for pin in cell.inputs}, loads,
                                       LEAD_SPACING, f"leakage {when}", probes=cell.storage)
-        vectors = engine.simulate(deck, LEAD_SPACING, len(held.all_steps), step=HOLD_STEP, hold=HOLD)
+        vectors = engine.simulate(deck, LEAD_SPACING, held.starts[-1], step=HOLD_STEP, hold=HOLD)
         stop = float(vectors["time"][-1])
         bad = stored_state_ok(cell, vectors, corner.vdd, stop - AVERAGE, stop)
         if bad:

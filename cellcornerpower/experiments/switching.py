@@ -3,14 +3,14 @@ from ..cells import matching_state
 from ..measure import MeasureError, edge, mean_between, input_edge, level, settled, value_at, window_energy
 
 SPACING_RETRIES = 1
-MIN_STEP = 1.5e-12
+MIN_STEP = 5e-12
 MAX_STEP = 50e-12
 
 
 def time_step(slew, load):
-    """Largest time step: a tenth of the fastest edge of the run, input or expected output (None: no output moves)."""
+    """Largest time step: a third of the fastest edge of the run, input or expected output (None: no output moves)."""
     fastest = slew if load is None else min(slew, 15e-12 + 4e-9 / 1e-12 * load)
-    return min(max(fastest / 10.0, MIN_STEP), MAX_STEP)
+    return min(max(fastest / 3.0, MIN_STEP), MAX_STEP)
 
 
 def first_spacing(slew, load):
@@ -35,7 +35,7 @@ def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage=No
     params = {f"cs_{pin.lower()}": driver.cs for pin, driver in drivers.items()}
     params.update({f"cl_{out.lower()}": value for out, value in loads.items()})
     for attempt in range(SPACING_RETRIES + 1):
-        vectors = engine.simulate(deck, spacing, len(sequence.all_steps), params, loaded,
+        vectors = engine.simulate(deck, spacing, sequence.starts[-1], params, loaded,
                                   step=time_step(slew, max(loads.values())))
         windows, unsettled = measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage)
         if not unsettled:
@@ -51,7 +51,7 @@ def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, lea
     charge = vectors["qt_vdd"]
     current = vectors["vp#branch"]
     steps = sequence.all_steps
-    times = decks.step_times(len(steps), spacing)
+    times = decks.step_times(sequence, spacing)
     times[-1] = float(time[-1])
     levels = dict(sequence.initial)
     windows = []

@@ -1,5 +1,6 @@
 from ..drivers import Driver
 from ..measure import MeasureError
+from .calibration import point_at
 from .switching import run_windows
 
 SCAN_POINT = (3, 3)
@@ -24,7 +25,7 @@ def load_configs(arc, load, minimum):
     return configs
 
 
-def scan_variants(cell, corner, header, arc, calibration, leakage, loads_grid):
+def scan_variants(cell, corner, header, arc, calibration, leakage, slews_grid, loads_grid):
     """Index of the side-state variant with the slowest booked output."""
     if len(arc.variants) == 1:
         return {"variant": 0, "delays": [], "runs": 0}
@@ -34,7 +35,7 @@ def scan_variants(cell, corner, header, arc, calibration, leakage, loads_grid):
     for sequence in arc.variants:
         total = 0.0
         for sense in senses(arc):
-            point = calibration[(arc.related_pin, sense)]["points"][row]
+            point = point_at(calibration[(arc.related_pin, sense)], slews_grid[row])
             drivers = {arc.related_pin: Driver(point["rung"], point["cs"])}
             loads = {out: loads_grid[0] for out in cell.outputs}
             loads[arc.book] = loads_grid[column]
@@ -49,7 +50,7 @@ def scan_variants(cell, corner, header, arc, calibration, leakage, loads_grid):
     return {"variant": max(range(len(delays)), key=lambda k: delays[k]), "delays": delays, "runs": runs}
 
 
-def table_row(cell, corner, header, arc, variant, calibration, leakage, loads_grid, row):
+def table_row(cell, corner, header, arc, variant, calibration, leakage, slews_grid, loads_grid, row):
     """Delay, slew and energy of every output of an arc at one index slew and every index load."""
     sequence = arc.variants[variant]
     minimum = loads_grid[0]
@@ -58,7 +59,7 @@ def table_row(cell, corner, header, arc, variant, calibration, leakage, loads_gr
     spacings = []
     runs = 0
     for sense in senses(arc):
-        point = calibration[(arc.related_pin, sense)]["points"][row]
+        point = point_at(calibration[(arc.related_pin, sense)], slews_grid[row])
         drivers = {arc.related_pin: Driver(point["rung"], point["cs"])}
         loaded = {}
         baseline = None

@@ -1,0 +1,182 @@
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from cellcornerpower import build
+from cellcornerpower.cache import Cache
+from cellcornerpower.cells import load_cell
+from cellcornerpower.corners import load_corners
+from cellcornerpower.experiments.constraint import case_name, cases
+from cellcornerpower.liberty import lookup
+
+ROOT = Path(__file__).resolve().parent.parent
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "setup_falling",
+                    "hold_falling", "min_pulse_width")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+def read_tables(lib_path, cell_name):
+    """Constraint tables of one cell of a written library, in ns: [{pin, related_pin, timing_type, sense, ...}]."""
+    try:
+        library = parse_liberty(Path(lib_path).read_text())
+    except OSError as error:
+        raise CheckError(f"cannot read {lib_path}: {error}") from error
+    except Exception as error:
+        raise CheckError(f"{lib_path} does not parse: {error}") from error
+    cells = [group for group in library.get_groups("cell") if _text(group.args[0]) == cell_name]
+    if not cells:
+        raise CheckError(f"{lib_path}: no cell {cell_name}")
+    tables = []
+    for pin in cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            timing_type = _text(timing["timing_type"])
+            if timing_type not in CONSTRAINT_TYPES:
+                continue
+            for sense in ("rise", "fall"):
+                for group in timing.get_groups(f"{sense}_constraint"):
+                    try:
+                        index_1 = [float(v) for v in group.get_array("index_1")[0]]
+                        index_2 = ([float(v) for v in group.get_array("index_2")[0]]
+                                   if group["index_2"] is not None else None)
+                        values = np.array(group.get_array("values"), dtype=float)
+                    except Exception as error:
+                        raise CheckError(f"{lib_path}: {cell_name} {_text(pin.args[0])} {timing_type} "
+                                         f"{sense}_constraint is garbled: {error}") from error
+                    if index_2 is None:
+                        values = values.reshape(1, -1)
+                        if values.shape[1] != len(index_1):
+                            raise CheckError(f"{cell_name} {timing_type} {sense}: values do not match index_1")
+                    elif values.shape != (len(index_1), len(index_2)):
+                        raise CheckError(f"{cell_name} {timing_type} {sense}: values do not match the indexes")
+                    tables.append({"pin": _text(pin.args[0]), "related_pin": _text(timing["related_pin"]),
+                                   "timing_type": timing_type, "sense": sense, "index_1": index_1,
+                                   "index_2": index_2, "values": values.tolist()})
+    return tables
+
+
+def unseen_points(table, seed=None):
+    """The fixed list: the geometric midpoint of the second interval of each axis, and of the last interval.
+    With a seed, two points drawn at random inside the grid instead."""
+    axes = [table["index_1"]] + ([table["index_2"]] if table["index_2"] else [])
+    if seed is not None:
+        generator = np.random.default_rng(seed)
+        draws = [[math.exp(generator.uniform(math.log(axis[0]), math.log(axis[-1]))) for axis in axes]
+                 for _ in range(2)]
+    else:
+        draws = [[math.sqrt(axis[1] * axis[2]) for axis in axes], [math.sqrt(axis[-2] * axis[-1]) for axis in axes]]
+    return [(point[0], point[1] if len(point) > 1 else None) for point in draws]
+
+
+def table_value(table, point):
+    if table["index_2"] is None:
+        return float(np.interp(point[0], table["index_1"], table["values"][0]))
+    return lookup(table["index_1"], table["index_2"], table["values"], point[0], point[1])
+
+
+def error_of(fresh_ns, table_ns):
+    """Error in ps and its share of the bound: 5 % of the fresh value or 2 ps, whichever is larger."""
+    error_ps = abs(table_ns - fresh_ns) * 1e3
+    bound_ps = max(BOUND_PCT / 100.0 * abs(fresh_ns) * 1e3, BOUND_PS)
+    return error_ps, error_ps / bound_ps
+
+
+def worst(rows):
+    """The row with the largest share of its bound; an empty list is an error."""
+    if not rows:
+        raise CheckError("no point was compared")
+    return max(rows, key=lambda row: row["share"])
+
+
+def match_case(cell, table):
+    for case in cases(cell):
+        if (case.pin, case.related_pin, case.timing_type, case.sense) == (table["pin"], table["related_pin"],
+                                                                          table["timing_type"], table["sense"]):
+            return case
+    raise CheckError(f"{cell.name}: no search case for {table['pin']} {table['timing_type']} {table['sense']}")
+
+
+def plan_specs(lib_path, cell, corner, seed=None):
+    specs = []
+    expected = []
+    for table in read_tables(lib_path, cell.name):
+        case = match_case(cell, table)
+        points = unseen_points(table, seed)
+        seeds = [table_value(table, point) * 1e-9 for point in points]
+        specs.append({"kind": "unseen", "cell": cell.name, "corner": corner, "case": case_name(case),
+                      "label": f"{case_name(case)}{'' if seed is None else f'-seed{seed}'}",
+                      "points": [[point[0] * 1e-9, None if point[1] is None else point[1] * 1e-9]
+                                 for point in points], "seeds": seeds})
+        expected.append((table, points))
+    return specs, expected
+
+
+def report(rows, path):
+    lines = ["| cell | table | constrained slew (ps) | related slew (ps) | Liberty (ps) | fresh search (ps) | "
+             "error (ps) | share of bound |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for row in rows:
+        related = "-" if row["related"] is None else f"{row['related'] * 1e3:.1f}"
+        lines.append(f"| {row['cell']} | {row['table']} | {row['constrained'] * 1e3:.1f} | {related} | "
+                     f"{row['liberty'] * 1e3:.2f} | {row['fresh'] * 1e3:.2f} | {row['error']:.2f} | "
+                     f"{row['share']:.2f} |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m checks.constraint_unseen")
+    parser.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
+    parser.add_argument("--root", default=str(ROOT))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--seed", type=int, help="random points instead of the fixed list: a score, not a gate")
+    arguments = parser.parse_args(argv)
+    try:
+        corners = load_corners(ROOT / "config" / "corners.toml")
+        plan = tomllib.loads(Path(arguments.plan).read_text())["library"]
+        specs, expected = [], []
+        for entry in plan:
+            corner = corners[entry["corner"]]
+            lib_path = Path(arguments.root) / "build" / "lib" / corner.name / f"{corner.library}.lib"
+            for name in entry["cells"]:
+                found_specs, found_expected = plan_specs(lib_path, load_cell(name), corner.name, arguments.seed)
+                specs += found_specs
+                expected += [(name, item) for item in found_expected]
+        if not specs:
+            raise CheckError("no constraint table in the written libraries")
+        progress = build.Progress(len(specs))
+        results = build.run_jobs(arguments.root, specs, arguments.jobs or 2, progress, Cache(arguments.root))
+        rows = []
+        for spec, (cell_name, (table, points)) in zip(specs, expected):
+            fresh = results[(spec["cell"], spec["corner"], build.jobs.name(spec))]["values"]
+            for point, value in zip(points, fresh):
+                liberty_ns = table_value(table, point)
+                error, share = error_of(value * 1e9, liberty_ns)
+                rows.append({"cell": cell_name, "table": spec["case"], "constrained": point[0], "related": point[1],
+                             "liberty": liberty_ns, "fresh": value * 1e9, "error": error, "share": share})
+        suffix = "" if arguments.seed is None else f"-seed{arguments.seed}"
+        report(rows, Path(arguments.root) / "build" / "checks" / f"constraint_unseen{suffix}.md")
+        top = worst(rows)
+    except Exception as error:
+        print(f"constraint_unseen: FAIL: {error}")
+        return 1
+    misses = [row for row in rows if row["share"] > 1.0]
+    print(f"constraint_unseen: {len(rows)} points, worst {top['error']:.2f} ps ({top['share']:.2f} of its bound) "
+          f"at {top['cell']} {top['table']}; {len(misses)} beyond 5 % or 2 ps: {'FAIL' if misses else 'PASS'}")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

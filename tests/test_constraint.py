@@ -1,0 +1,488 @@
+import copy
+import dataclasses
+import functools
+import tomllib
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from cellcornerpower import cells
+from cellcornerpower.cells import CellError, cell_from_dict, load_cell
+from cellcornerpower.experiments import constraint
+from cellcornerpower.experiments.constraint import SearchError
+
+SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_lgcp_1")
+BUILD_CORNER = {"sg13g2_dfrbp_1": "typ", "sg13g2_lgcp_1": "mission_low"}
+
+START = 1.0e-9              # window of the observed edge
+STOP = 2.0e-9
+END = 2.5e-9
+RELAXED_DELAY = 100e-12
+RAMP = 40e-12
+
+GROWTH = 1.1                # delay over its relaxed value at the model's answer
+D0 = 100e-12
+CLIFF = 40e-12              # model's failed runs begin this far below its answer
+OFFSET = 7e-12              # model's value at no shift, apart from the search's expected offset
+SLEW = 50e-12
+
+
+@functools.cache
+def cell_cases(name):
+    return tuple(constraint.cases(load_cell(name)))
+
+
+def find_case(name, timing_type, pin, sense):
+    return next(case for case in cell_cases(name) if (case.timing_type, case.pin, case.sense) == (timing_type, pin, sense))
+
+
+def all_cases():
+    return [(name, case) for name in SAMPLE_CELLS for case in cell_cases(name)]
+
+
+def case_id(value):
+    if isinstance(value, constraint.Case):
+        return constraint.case_name(value)
+    return None
+
+
+# CRITERION ON SYNTHETIC VECTORS
+
+def criterion(case, corner, header, relaxed_delay=None):
+    """A Search with only what its margin reads, so that no deck is rendered."""
+    search = object.__new__(constraint.Search)
+    search.case, search.corner, search.header = case, corner, header
+    search.relaxed_delay = relaxed_delay
+    return search
+
+
+def vectors(case, vdd, knots, falling=False):
+    """Piecewise linear output through (time, share of its swing) knots, sampled every picosecond and at each knot.
+
+    A falling output starts at VDD, so its share of VDD is one less its share of the swing.
+    """
+    times, swing = zip(*knots)
+    time = np.union1d(np.arange(0.0, END, 1e-12), times)
+    share = np.interp(time, times, swing)
+    return {"time": time, case.output.lower(): vdd * (1.0 - share if falling else share)}
+
+
+def edge_knots(threshold, falling, crossing_time, final=1.0):
+    """One output edge whose threshold crossing lies at crossing_time, settling at final (share of its swing)."""
+    reached = 1.0 - threshold if falling else threshold
+    begin = crossing_time - reached * RAMP
+    return [(0.0, 0.0), (begin, 0.0), (begin + RAMP, final), (END, final)]
+
+
+def bump_knots(peak):
+    return [(0.0, 0.0), (START + 200e-12, 0.0), (START + 250e-12, peak), (START + 300e-12, 0.0), (END, 0.0)]
+
+
+def pulse_knots(peak):
+    return [(0.0, 0.0), (START + 100e-12, 0.0), (START + 150e-12, peak), (START + 250e-12, peak),
+            (START + 300e-12, 0.0), (END, 0.0)]
+
+
+EDGE_CASES = [("sg13g2_dfrbp_1", "setup_rising", "D", "rise"),
+              ("sg13g2_dfrbp_1", "setup_rising", "D", "fall"),
+              ("sg13g2_lgcp_1", "setup_rising", "GATE", "rise")]
+STILL_CASES = [("sg13g2_dfrbp_1", "removal_rising", "RESET_B", "rise"),
+               ("sg13g2_lgcp_1", "setup_rising", "GATE", "fall"),
+               ("sg13g2_lgcp_1", "hold_rising", "GATE", "rise")]
+
+
+@pytest.mark.parametrize("where", EDGE_CASES, ids="-".join)
+@pytest.mark.parametrize("growth, passing", [(1.099, True), (1.101, False)])
+def test_delay_growth_limit(where, growth, passing, corners, kit_header):
+    case = find_case(*where)
+    corner = corners[BUILD_CORNER[where[0]]]
+    falling = case.expect == "fall"
+    threshold = kit_header.threshold(f"output_threshold_pct_{case.expect}")
+    wave = vectors(case, corner.vdd, edge_knots(threshold, falling, START + growth * RELAXED_DELAY), falling)
+
+    delay, margin = criterion(case, corner, kit_header, RELAXED_DELAY)._margin(wave, START, STOP)
+
+    assert delay == pytest.approx(growth * RELAXED_DELAY, abs=1e-16)
+    assert margin == pytest.approx((growth - GROWTH) * RELAXED_DELAY, abs=1e-16)
+    assert (margin < 0) == passing
+
+
+@pytest.mark.parametrize("where", EDGE_CASES, ids="-".join)
+def test_relaxed_run_measures_its_delay(where, corners, kit_header):
+    case = find_case(*where)
+    corner = corners[BUILD_CORNER[where[0]]]
+    falling = case.expect == "fall"
+    threshold = kit_header.threshold(f"output_threshold_pct_{case.expect}")
+    wave = vectors(case, corner.vdd, edge_knots(threshold, falling, START + 3.0 * RELAXED_DELAY), falling)
+
+    delay, margin = criterion(case, corner, kit_header)._margin(wave, START, STOP)
+
+    assert delay == pytest.approx(3.0 * RELAXED_DELAY, abs=1e-16)
+    assert margin == 0.0
+
+
+@pytest.mark.parametrize("where", EDGE_CASES, ids="-".join)
+@pytest.mark.parametrize("shape", ["settles short", "runt"])
+def test_wrong_final_level_fails(where, shape, corners, kit_header):
+    case = find_case(*where)
+    corner = corners[BUILD_CORNER[where[0]]]
+    falling = case.expect == "fall"
+    threshold = kit_header.threshold(f"output_threshold_pct_{case.expect}")
+    crossing_time = START + RELAXED_DELAY
+    if shape == "settles short":
+        knots = edge_knots(threshold, falling, crossing_time, final=0.6)
+    else:
+        knots = edge_knots(threshold, falling, crossing_time)[:3]
+        knots += [(crossing_time + 150e-12, 1.0), (crossing_time + 150e-12 + RAMP, 0.0), (END, 0.0)]
+    wave = vectors(case, corner.vdd, knots, falling)
+
+    assert criterion(case, corner, kit_header, RELAXED_DELAY)._margin(wave, START, STOP) == (None, constraint.FAILED)
+
+
+@pytest.mark.parametrize("where", EDGE_CASES, ids="-".join)
+@pytest.mark.parametrize("final, passing", [(0.901, True), (0.899, False)])
+def test_final_level_limit(where, final, passing, corners, kit_header):
+    case = find_case(*where)
+    corner = corners[BUILD_CORNER[where[0]]]
+    falling = case.expect == "fall"
+    threshold = kit_header.threshold(f"output_threshold_pct_{case.expect}")
+    wave = vectors(case, corner.vdd, edge_knots(threshold, falling, START + RELAXED_DELAY, final), falling)
+
+    delay, margin = criterion(case, corner, kit_header, RELAXED_DELAY)._margin(wave, START, STOP)
+
+    assert (margin != constraint.FAILED) == passing
+    assert (delay is not None) == passing
+
+
+@pytest.mark.parametrize("where", STILL_CASES, ids="-".join)
+@pytest.mark.parametrize("rail", ["low", "high"])
+@pytest.mark.parametrize("peak, passing", [(0.099, True), (0.101, False)])
+def test_still_output_disturbance_limit(where, rail, peak, passing, corners, kit_header):
+    case = find_case(*where)
+    assert case.expect == "low"
+    case = dataclasses.replace(case, expect=rail)
+    corner = corners[BUILD_CORNER[where[0]]]
+    wave = vectors(case, corner.vdd, bump_knots(peak), falling=rail == "high")
+
+    deviation, margin = criterion(case, corner, kit_header)._margin(wave, START, STOP)
+
+    assert deviation == pytest.approx(peak * corner.vdd, abs=1e-12)
+    assert (margin < 0) == passing
+
+
+@pytest.mark.parametrize("peak, passing", [(0.901, True), (0.899, False)])
+def test_pulse_reach_limit(peak, passing, corners, kit_header):
+    case = find_case("sg13g2_lgcp_1", "min_pulse_width", "CLK", "rise")
+    assert case.expect == "reach"
+    corner = corners["mission_low"]
+    wave = vectors(case, corner.vdd, pulse_knots(peak))
+
+    excursion, margin = criterion(case, corner, kit_header)._margin(wave, START, STOP)
+
+    assert excursion == pytest.approx(peak * corner.vdd, abs=1e-12)
+    assert (margin < 0) == passing
+
+
+# SEARCH ON A DELAY MODEL
+
+class ModelSearch:
+    """Stand-in for one constraint point, with delay = D0 + gain / (value - cliff) above its cliff.
+
+    At or below the cliff a run fails as a real one does when the output misses its level. The gain puts
+    the growth limit exactly at the answer. The model's offset differs from the expected one, as a real
+    cell's does from its drivers' calibrated delays.
+    """
+
+    def __init__(self, case, answer, cliff=None, cell=None, corner=None):
+        self.case = case
+        self.cell = cell or SimpleNamespace(name="model")
+        self.corner = corner or SimpleNamespace(vdd=1.2)
+        self.spacing = 1.5e-9
+        self.expected_offset = 0.0
+        self.runs = 0
+        self.relaxed_delay = None
+        self.answer = answer
+        self.cliff = answer - CLIFF if cliff is None else cliff
+        self.gain = (GROWTH - 1.0) * D0 * (answer - self.cliff)
+
+    def passes(self, value):
+        return value > self.cliff and D0 + self.gain / (value - self.cliff) <= GROWTH * D0
+
+    def run(self, shift):
+        self.runs += 1
+        value = OFFSET + constraint.SIGNS[self.case.value] * shift
+        if value <= self.cliff:
+            return None, (None, constraint.FAILED)
+        delay = D0 + self.gain / (value - self.cliff)
+        if self.relaxed_delay is None:
+            return value, (delay, 0.0)
+        return value, (delay, delay - GROWTH * D0)
+
+
+SOLVE_CASES = [find_case("sg13g2_dfrbp_1", "setup_rising", "D", "rise"),
+               find_case("sg13g2_dfrbp_1", "hold_rising", "D", "fall"),
+               find_case("sg13g2_dfrbp_1", "min_pulse_width", "CLK", "rise"),
+               find_case("sg13g2_lgcp_1", "setup_rising", "GATE", "rise")]
+
+
+def grid_slews(header, kind, axis):
+    return [value * header.time_scale for value in header.grid(kind, axis)]
+
+
+def answer_in_span(case, share, slew=SLEW):
+    lowest, highest = constraint.span_of(case, slew, slew)
+    return lowest + share * (highest - lowest)
+
+
+@pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
+@pytest.mark.parametrize("share", [0.05, 0.5, 0.95])
+def test_search_returns_smallest_passing_value(case, share):
+    lowest, highest = constraint.span_of(case, SLEW, SLEW)
+    model = ModelSearch(case, answer_in_span(case, share))
+
+    result = constraint.solve(model, lowest, highest)
+
+    assert model.passes(result["value"])
+    assert model.answer <= result["value"] <= model.answer + constraint.RESOLUTION
+    assert result["value"] - result["resolution"] <= model.answer
+    assert result["resolution"] <= constraint.RESOLUTION
+    assert result["runs"] == model.runs <= constraint.MAX_RUNS
+    assert result["offset"] == pytest.approx(OFFSET, abs=1e-18)
+    assert result["relaxed_delay"] > D0
+
+
+@pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
+@pytest.mark.parametrize("share", [0.05, 0.5, 0.95])
+@pytest.mark.parametrize("distance", [-30e-12, 30e-12])
+def test_seeded_search_returns_smallest_passing_value(case, share, distance):
+    lowest, highest = constraint.span_of(case, SLEW, SLEW)
+    model = ModelSearch(case, answer_in_span(case, share))
+
+    result = constraint.solve(model, lowest, highest, seed=model.answer + distance)
+
+    assert model.answer <= result["value"] <= model.answer + constraint.RESOLUTION
+    assert result["runs"] == model.runs <= constraint.MAX_RUNS
+
+
+SEED_COST = ("on the delay model, a seed 30 ps from the answer takes more runs than no seed at some answers on every grid slew, "
+             "most often at the smallest slew and with the seed above the answer, where it is also worse on "
+             "average; the seeded bracket spends two fresh runs on its ends, while the full bracket reuses "
+             "the relaxed run")
+
+
+@pytest.mark.xfail(strict=True, reason=SEED_COST)
+@pytest.mark.parametrize("distance", [-30e-12, 30e-12])
+def test_seed_near_answer_takes_no_more_runs(distance, kit_header):
+    case = SOLVE_CASES[0]
+    worse = []
+    for slew in grid_slews(kit_header, "constraint", 1):
+        lowest, highest = constraint.span_of(case, slew, slew)
+        for share in np.linspace(0.05, 0.95, 19):
+            answer = lowest + share * (highest - lowest)
+            unseeded = constraint.solve(ModelSearch(case, answer), lowest, highest)
+            seeded = constraint.solve(ModelSearch(case, answer), lowest, highest, seed=answer + distance)
+            if seeded["runs"] > unseeded["runs"]:
+                worse.append((slew, answer, seeded["runs"], unseeded["runs"]))
+
+    assert worse == []
+
+
+@pytest.mark.parametrize("seed", [None, -93.4567e-12])
+def test_search_on_a_cliff_errs_on_safe_side(seed, kit_header):
+    case = SOLVE_CASES[0]
+    widest = grid_slews(kit_header, "constraint", 1)[-1]
+    lowest, highest = constraint.span_of(case, widest, widest)
+    # Without gain every margin is a tenth of D0 either way, so the search can only halve its bracket and
+    # may run out of runs before it reaches the resolution.
+    model = ModelSearch(case, -123.4567e-12, cliff=-123.4567e-12)
+
+    result = constraint.solve(model, lowest, highest, seed)
+
+    assert result["runs"] == model.runs <= constraint.MAX_RUNS
+    assert model.passes(result["value"])
+    assert model.cliff < result["value"] <= model.cliff + result["resolution"]
+
+
+@pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
+@pytest.mark.parametrize("seeded", [False, True])
+def test_search_passing_everywhere_has_no_bracket(case, seeded):
+    lowest, highest = constraint.span_of(case, SLEW, SLEW)
+    model = ModelSearch(case, lowest - 100e-12)
+
+    with pytest.raises(SearchError, match="no bracket"):
+        constraint.solve(model, lowest, highest, seed=lowest + 50e-12 if seeded else None)
+
+    assert model.runs <= constraint.MAX_RUNS
+
+
+@pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
+def test_search_failing_at_relaxed_value_raises(case):
+    lowest, highest = constraint.span_of(case, SLEW, SLEW)
+    model = ModelSearch(case, highest + 90e-12)
+
+    with pytest.raises(SearchError, match="fails at the relaxed value"):
+        constraint.solve(model, lowest, highest)
+
+    assert model.runs == 1
+
+
+def table_answer(name, constrained_slew, related_slew):
+    base = {"setup_rising-D-rise": 60e-12, "hold_rising-D-fall": -25e-12, "min_pulse_width-CLK-rise": 180e-12}[name]
+    return base + 0.2 * constrained_slew - 0.1 * related_slew
+
+
+def test_tables_keep_their_own_answers(monkeypatch, kit_header):
+    def build(cell, corner, header, case, drivers, slews, span, delays=(0.0, 0.0)):
+        return ModelSearch(case, table_answer(constraint.case_name(case), slews[0], slews[-1]), cell=cell,
+                           corner=corner)
+
+    monkeypatch.setattr(constraint, "Search", build)
+    cell = load_cell("sg13g2_dfrbp_1")
+    corner = SimpleNamespace(vdd=1.2)
+    constrained_slews = grid_slews(kit_header, "constraint", 1)
+    related_slews = grid_slews(kit_header, "constraint", 2)
+    calibration = {}
+    for pin, sense in (("D", "rise"), ("D", "fall"), ("CLK", "rise"), ("CLK", "fall")):
+        calibration[(pin, sense)] = {"pin": pin, "sense": sense, "points": [
+            {"target": slew, "rung": 0, "cs": 0.0, "delay": 0.0} for slew in constrained_slews + related_slews]}
+    setup, hold, pulse = SOLVE_CASES[:3]
+
+    # tables in turn, the first again at the end
+    tables = [constraint.constraint_table(cell, corner, kit_header, case, calibration, constrained_slews, related_slews)
+              for case in (setup, hold, pulse, setup)]
+
+    assert tables[3]["values"] == tables[0]["values"]
+    for table in tables:
+        columns = [None] if table["index_2"] is None else table["index_2"]
+        for row, constrained_slew in zip(table["values"], table["index_1"]):
+            assert len(row) == len(columns)
+            for value, related_slew in zip(row, columns):
+                answer = table_answer(table["case"], constrained_slew, related_slew or constrained_slew)
+                assert answer <= value <= answer + constraint.RESOLUTION
+        assert table["runs_searched"] <= constraint.MAX_RUNS * table["searches"]
+    assert all(abs(first - second) > 50e-12 for first, second in zip(np.ravel(tables[0]["values"]),
+                                                                      np.ravel(tables[1]["values"])))
+
+
+# CASES OF THE SAMPLE CELLS
+
+def test_sample_cells_have_every_constraint_case():
+    found = {name: sorted((case.timing_type, case.pin, case.sense) for case in cell_cases(name))
+             for name in SAMPLE_CELLS}
+
+    assert found["sg13g2_dfrbp_1"] == sorted([
+        ("setup_rising", "D", "rise"), ("setup_rising", "D", "fall"),
+        ("hold_rising", "D", "rise"), ("hold_rising", "D", "fall"),
+        ("recovery_rising", "RESET_B", "rise"), ("removal_rising", "RESET_B", "rise"),
+        ("min_pulse_width", "CLK", "rise"), ("min_pulse_width", "CLK", "fall"),
+        ("min_pulse_width", "RESET_B", "fall")])
+    assert found["sg13g2_lgcp_1"] == sorted([
+        ("setup_rising", "GATE", "rise"), ("setup_rising", "GATE", "fall"),
+        ("hold_rising", "GATE", "rise"), ("hold_rising", "GATE", "fall"),
+        ("min_pulse_width", "CLK", "rise"), ("min_pulse_width", "CLK", "fall")])
+
+
+def changes(sequence, step, pin):
+    steps = sequence.all_steps
+    if not 0 <= step < len(steps):
+        return False
+    previous = sequence.initial[pin]
+    for levels in steps[:step]:
+        previous = levels.get(pin, previous)
+    return steps[step].get(pin, previous) != previous
+
+
+@pytest.mark.parametrize("name, case", all_cases(), ids=case_id)
+def test_moving_and_observed_edges_change_their_pins(name, case):
+    moving_step, moving_pin = case.moving
+    observe_step, observe_pin = case.observe
+
+    assert changes(case.sequence, moving_step, moving_pin)
+    assert changes(case.sequence, observe_step, observe_pin)
+    assert case.output in load_cell(name).outputs
+    if case.value == "pulse":
+        assert moving_pin == case.pin
+        assert any(changes(case.sequence, step, moving_pin) for step in range(moving_step))
+    else:
+        fixed_pin = case.related_pin if moving_pin == case.pin else case.pin
+        assert moving_pin in (case.pin, case.related_pin)
+        assert changes(case.sequence, moving_step, fixed_pin)
+
+
+@pytest.mark.parametrize("where", STILL_CASES, ids="-".join)
+def test_outputs_that_must_stay_still_are_limited_in_disturbance(where):
+    assert find_case(*where).expect == "low"
+
+
+@functools.cache
+def description(name):
+    return tomllib.loads((cells.CELL_DIR / f"{name}.toml").read_text())
+
+
+def garbled(edit):
+    data = copy.deepcopy(description("sg13g2_dfrbp_1"))
+    entry = data["constraint"][0]
+    edit(entry, entry["case"][0])
+    return cell_from_dict(data, "garbled")
+
+
+GARBLES = {
+    "missing moving": (lambda entry, case: case.pop("moving"), "bad constraint case"),
+    "missing output": (lambda entry, case: case.pop("output"), "bad constraint case"),
+    "moving without pin": (lambda entry, case: case.update(moving="1"), "bad constraint case"),
+    "observed step not a number": (lambda entry, case: case.update(observe="one CLK"), "bad constraint case"),
+    "unknown expect": (lambda entry, case: case.update(expect="settle"), "unknown value or expect"),
+    "unknown value": (lambda entry, case: entry.update(value="constrained + related"), "unknown value or expect"),
+    "unknown pin in a step": (lambda entry, case: case.update(steps=["EN=1 CLK=1"]), "'EN' is not an input pin"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(GARBLES))
+def test_garbled_case_raises(garble):
+    edit, message = GARBLES[garble]
+    cell = garbled(edit)
+
+    with pytest.raises(CellError, match=message):
+        constraint.cases(cell)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda entry, case: case.pop("sense"),
+    lambda entry, case: entry.pop("timing_type"),
+    lambda entry, case: case.update(moving=1),
+], ids=["missing sense", "missing timing_type", "moving not text"])
+def test_garbled_case_outside_check_raises(garble):
+    cell = garbled(garble)
+
+    with pytest.raises(CellError):
+        constraint.cases(cell)
+
+
+# SEARCH SPANS
+
+SETUP_LIKE = [(name, case) for name, case in all_cases() if case.value != "pulse"]
+PULSES = [(name, case) for name, case in all_cases() if case.value == "pulse"]
+
+
+@pytest.mark.parametrize("name, case", SETUP_LIKE, ids=case_id)
+def test_setup_like_span_is_symmetric_and_grows_with_both_slews(name, case, kit_header):
+    constrained_slews = grid_slews(kit_header, "constraint", 1)
+    related_slews = grid_slews(kit_header, "constraint", 2)
+
+    for constrained_slew in constrained_slews:
+        for related_slew in related_slews:
+            lowest, highest = constraint.span_of(case, constrained_slew, related_slew)
+            assert lowest == -highest
+            assert highest > 0
+    for smaller, larger in zip(constrained_slews, constrained_slews[1:]):
+        assert constraint.span_of(case, larger, SLEW)[1] > constraint.span_of(case, smaller, SLEW)[1]
+    for smaller, larger in zip(related_slews, related_slews[1:]):
+        assert constraint.span_of(case, SLEW, larger)[1] > constraint.span_of(case, SLEW, smaller)[1]
+
+
+@pytest.mark.parametrize("name, case", PULSES, ids=case_id)
+def test_pulse_span_starts_above_zero(name, case, kit_header):
+    for slew in grid_slews(kit_header, "pulse", 1):
+        lowest, highest = constraint.span_of(case, slew, slew)
+        assert 0 < lowest < highest

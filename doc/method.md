@@ -35,20 +35,19 @@ A shaping capacitor is placed at the rung's output, ahead of the sensing source.
 
 The `normalized_driver_waveform` groups are recorded from the calibration runs at 25 voltage points. The measured edge settles into the rails slowly, so 0.2 % and 99.8 % of the swing stand for 0 and 1. Every input pin gets its own rise and fall waveform, measured at that pin behind its own calibrated driver, and references them through `driver_waveform_rise` and `driver_waveform_fall`. The normalized voltage of a fall waveform is the share of the swing already travelled.
 
-## Time step
+## Time step and simulator options
 
-The largest time step of a run is a tenth of its fastest edge, input slew or expected output slew, limited to between 1.5 ps and 50 ps. A fixed coarse step is not good enough for delay. On sg13g2_dfrbp_1, CLK to Q fall at an 18.6 ps index slew and 1 fF gave the following.
+We use `method=gear chgtol=1e-17 trtol=1`, and signoff gets the same options. The largest time step of a switching run is a third of its fastest edge, input slew or expected output slew, between 5 ps and 50 ps. Constraint runs use a 50 ps largest step.
 
-| Largest step | CLK to Q fall delay |
-|---|---|
-| 50 ps | 182.4 ps |
-| 1 ps | 162.8 ps |
+The kit's defaults are not good enough for these cells, and the trial runs during development on sg13g2_dfrbp_1 at typ show why. With the default charge tolerance (1e-14 C, several times the charge of a whole internal node) the error control lets the step run across fast edges, and the delays and slews then follow the largest step.
 
-At 5 ps the 20 to 80 % slews still read about 1 ps high.
+| options | largest step | CLK to Q fall, 18.6 ps, 1 fF (run time) | Q rise slew, 96.6 ps, 64.8 fF (run time) |
+|---|---|---|---|
+| gear | 50 ps | 182.4 ps (0.9 s) | not run |
+| gear | 1.5 ps | 163.3 ps (5.0 s) | 267.3 ps (10.8 s) |
+| gear, chgtol=1e-17, trtol=1 | 50 ps | 163.4 ps (2.5 s) | 268.7 ps (2.5 s) |
 
-## Simulator options
-
-We use `method=gear`, and signoff gets the same options. The kit default, the trapezoidal rule, fails in static holds. On sg13g2_dfrbp_1 in the state CLK=1, D=1, RESET_B=0, the supply current after the lead-in decays slowly while stack nodes charge through subthreshold current.
+The trapezoidal rule, the kit's default method, fails in static holds. In the state CLK=1, D=1, RESET_B=0 the supply current after the lead-in decays slowly while stack nodes charge through subthreshold current.
 
 | Time after lead-in | Supply power (gear) |
 |---|---|
@@ -57,7 +56,7 @@ We use `method=gear`, and signoff gets the same options. The kit default, the tr
 | 1 us | 0.46 nW |
 | 10 us | 0.42 nW |
 
-With the trapezoidal rule, holds of this state run with a 1 ns, a 200 ps and a 50 ps largest step gave microwatts of supply current. With gear the current decays smoothly, and the time step can grow in the hold. Leakage is therefore the mean supply current over the last nanosecond of a 10 us static hold, with gear and a 2 ns step.
+With the trapezoidal rule, holds of this state run with a 1 ns, a 200 ps and a 50 ps largest step gave microwatts of supply current. With gear the current decays smoothly, and the time step can grow in the hold. Leakage is therefore the mean supply current over the last nanosecond of a 10 us static hold, with a 2 ns largest step.
 
 ## Leakage
 
@@ -82,8 +81,17 @@ Some arcs can be driven with several side-state sequences, for example RESET_B t
 
 ## Constraints
 
-Constraints are not built yet. They will follow these rules.
+Each constraint point is a search on the time offset of one edge. The cell description lists, for every table and edge sense, a lead-in that sets the state, the step whose edge the search moves, the step whose edge starts the watched interval, the output watched and what it must do.
 
-- For a flip-flop, the criterion is a 10 % growth of the clock-to-output delay over its relaxed value, with the right final level.
-- For latch setup, the criterion is the growth of the D-to-Q delay.
-- Where an output must stay still, as for clock-gate disable, hold of a closed latch and removal, there is no delay to grow. The peak disturbance of the output is limited as well as its final level checked.
+| table | moved edge | watched | criterion |
+|---|---|---|---|
+| setup, recovery | constrained pin, before the clock | output edge after the clock | delay within 10 % of its relaxed value, final level right |
+| hold of a flip-flop, hold of the gate's enable (disable) | constrained pin, after the clock | output edge after the clock | as above |
+| removal, setup and hold of a disabled gate | constrained pin | output that must hold its rail | peak disturbance at most 10 % of VDD |
+| minimum pulse width of CLK and RESET_B | second edge of the pulse | output after the pulse | as setup, or a gate pulse that must reach 90 % of VDD |
+
+The search runs on the pin-level value (the offset between the two pins' 50 % crossings, or the width of the pulse at 50 %). The first run is made at the relaxed end of the range, using the drivers' calibrated delays from source to pin, and it gives the relaxed delay and the exact offset between source shift and pin-level value. The range is 0.3 ns plus 0.75 times the sum of the two slews either side of zero, or 30 ps to 0.5 ns plus twice the slew for pulse widths.
+
+Brent's method (scipy's brentq) works on the margin of the criterion. The bracket is seeded 100 ps either side of the neighbouring solved point (the left neighbour in a row, the upper one in the first column) and widened once to the whole range. A run whose output misses its level gets a margin as large as the relaxed run's, so that Brent's step across that jump behaves as a bisection. A search stops at a bracket of 0.1 ps or after 16 runs, the relaxed run included, and returns the smallest value that passed. A search with no bracket after the widening is a failed run. Lead-in steps last only as long as their own edges need, and the last of them leaves room for the moved edge.
+
+For a latch the setup criterion will be the growth of the D-to-Q delay. The latches are not built yet.
