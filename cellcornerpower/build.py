@@ -1,7 +1,6 @@
 import json
 import multiprocessing
 import os
-import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
@@ -97,6 +96,19 @@ def run_jobs(root, specs, workers, progress, cache):
     return results
 
 
+def with_inputs(spec, stage, done):
+    """A spec with the results its job reads: leakage and calibration after the first stage, the scanned side
+    state for table rows."""
+    spec = dict(spec)
+    if stage >= 1:
+        spec["leakage"] = done["leakage"]["states"]
+        spec["calibration"] = [value for key, value in done.items() if key.startswith("calibration-")]
+    if spec["kind"] == "row":
+        scan = done.get(f"scan-{spec['arc']}")
+        spec["variant"] = scan["variant"] if scan else 0
+    return spec
+
+
 def characterise(root, pairs, workers, use_cache=True):
     """Characterise (cell, corner) pairs phase by phase; returns {(cell, corner): {job name: result}}."""
     plans = {pair: phases(*pair) for pair in pairs}
@@ -108,15 +120,7 @@ def characterise(root, pairs, workers, use_cache=True):
         specs = []
         for pair, (cell, stages) in plans.items():
             done = collected[pair]
-            for spec in stages[stage]:
-                spec = dict(spec)
-                if stage >= 1:
-                    spec["leakage"] = done["leakage"]["states"]
-                    spec["calibration"] = [value for key, value in done.items() if key.startswith("calibration-")]
-                if spec["kind"] == "row":
-                    scan = done.get(f"scan-{spec['arc']}")
-                    spec["variant"] = scan["variant"] if scan else 0
-                specs.append(spec)
+            specs += [with_inputs(spec, stage, done) for spec in stages[stage]]
         results = run_jobs(root, specs, workers, progress, cache)
         for spec in specs:
             collected[(spec["cell"], spec["corner"])][jobs.name(spec)] = results[(spec["cell"], spec["corner"],
@@ -134,14 +138,7 @@ def remake(root, cell_name, corner, kinds, workers, arc=None, use_cache=True):
         for spec in jobs_of_stage:
             if spec["kind"] not in kinds or (arc and spec.get("arc", arc) != arc):
                 continue
-            spec = dict(spec)
-            if stage >= 1:
-                spec["leakage"] = done["leakage"]["states"]
-                spec["calibration"] = [value for key, value in done.items() if key.startswith("calibration-")]
-            if spec["kind"] == "row":
-                scan = done.get(f"scan-{spec['arc']}")
-                spec["variant"] = scan["variant"] if scan else 0
-            specs.append(spec)
+            specs.append(with_inputs(spec, stage, done))
     if not specs:
         raise ValueError(f"no jobs of kinds {kinds} for {cell_name}")
     progress = Progress(len(specs))

@@ -6,12 +6,11 @@ from pathlib import Path
 from . import decks
 from .drivers import BUFFER_CELLS, Driver
 from .kit import open_kit, read_subcircuits
-from .measure import level
 from .ngspice import Session, SpiceError
 
 FIXTURE_CELLS = ["sg13g2_inv_1"]
 REPOSITORY = Path(__file__).resolve().parent.parent
-TRAN_STEP = 50e-12
+TRAN_STEP = 50e-12          # largest step; with the tolerances below the error control places the steps on edges
 # gear: the trapezoidal rule rings in static holds; chgtol and trtol: the default charge tolerance lets the step
 # run over fast edges of femtofarad nodes. Measurements in doc/method.md.
 SPICE_OPTIONS = "method=gear chgtol=1e-17 trtol=1"
@@ -98,14 +97,6 @@ def simulate(deck, spacing, units, params=None, loaded=None, step=None, hold=0.0
     values["sp"] = spacing
     stop = decks.LEAD + units * spacing + hold
     return spice.run(f"tran {step or TRAN_STEP:.3e} {stop:.6e}", values)
-
-
-def levels_at(vectors, names, time_index, vdd):
-    found = {}
-    for name in names:
-        found[name] = level(float(vectors[f"v({name.lower()})"][time_index] if f"v({name.lower()})" in vectors
-                                  else vectors[name.lower()][time_index]), vdd)
-    return found
 
 
 __all__ = ["SpiceError", "session", "start_worker", "render_sequence", "simulate", "stage_netlist"]

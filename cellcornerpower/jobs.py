@@ -48,7 +48,8 @@ def run(spec):
     if kind == "leakage":
         result = {"states": leakage_states(cell, corner, header)}
     elif kind == "calibration":
-        result = calibrate(cell, corner, header, spec["pin"], spec["sense"], calibration_targets(header))
+        targets = spec.get("targets") or calibration_targets(header)
+        result = calibrate(cell, corner, header, spec["pin"], spec["sense"], targets)
     elif kind == "capacitance":
         result = {"pins": pin_capacitance(cell, corner, header, spec["leakage"], _calibration(spec))}
     elif kind == "scan":
@@ -64,7 +65,7 @@ def run(spec):
         case = next(c for c in cases(cell) if case_name(c) == spec["case"])
         points = [(point[0], point[1]) for point in spec["points"]]
         result = {"case": spec["case"], "points": spec["points"], "seeds": spec["seeds"],
-                  "values": search_points(cell, corner, header, case, points, spec["seeds"])}
+                  "values": search_points(cell, corner, header, case, points, spec["seeds"], _calibration(spec))}
     elif kind == "row":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
         result = table_row(cell, corner, header, arc, spec["variant"], _calibration(spec), spec["leakage"], slews,
@@ -85,7 +86,9 @@ def name(spec):
 
 
 def result_path(root, spec):
-    return Path(root) / "build" / "results" / spec["corner"] / spec["cell"] / f"{name(spec)}.json"
+    """Where a job's result is kept; jobs of a check (those with a label) stay out of the library's results."""
+    folder = Path(root) / "build" / ("checks/results" if "label" in spec else "results")
+    return folder / spec["corner"] / spec["cell"] / f"{name(spec)}.json"
 
 
 def save(root, spec, result):

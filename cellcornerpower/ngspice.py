@@ -7,7 +7,6 @@ import time
 import numpy as np
 
 LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
-JOBS_PER_SESSION = 200
 
 
 class SpiceError(RuntimeError):

@@ -11,7 +11,7 @@ from cellcornerpower import build
 from cellcornerpower.cache import Cache
 from cellcornerpower.cells import load_cell
 from cellcornerpower.corners import load_corners
-from cellcornerpower.experiments.constraint import case_name, cases
+from cellcornerpower.experiments.constraint import case_name, cases, needed_drivers
 from cellcornerpower.liberty import lookup
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -124,6 +124,20 @@ def plan_specs(lib_path, cell, corner, seed=None):
     return specs, expected
 
 
+def driver_specs(specs):
+    """One calibration job per cell, corner, pin and sense, for every off-grid slew that the searches use."""
+    wanted = {}
+    for spec in specs:
+        cell = load_cell(spec["cell"])
+        case = next(c for c in cases(cell) if case_name(c) == spec["case"])
+        points = [(point[0], point[1]) for point in spec["points"]]
+        for (pin, sense), slews in needed_drivers(case, points).items():
+            wanted.setdefault((spec["cell"], spec["corner"], pin, sense), set()).update(slews)
+    return [{"kind": "calibration", "cell": cell, "corner": corner, "pin": pin, "sense": sense,
+             "targets": sorted(slews), "label": "unseen"}
+            for (cell, corner, pin, sense), slews in sorted(wanted.items())]
+
+
 def report(rows, path):
     lines = ["| cell | table | constrained slew (ps) | related slew (ps) | Liberty (ps) | fresh search (ps) | "
              "error (ps) | share of bound |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
@@ -156,8 +170,16 @@ def main(argv=None):
                 expected += [(name, item) for item in found_expected]
         if not specs:
             raise CheckError("no constraint table in the written libraries")
-        progress = build.Progress(len(specs))
-        results = build.run_jobs(arguments.root, specs, arguments.jobs or 2, progress, Cache(arguments.root))
+        cache = Cache(arguments.root)
+        workers = arguments.jobs or 2
+        calibration_specs = driver_specs(specs)
+        progress = build.Progress(len(calibration_specs) + len(specs))
+        drivers = build.run_jobs(arguments.root, calibration_specs, workers, progress, cache)
+        for spec in specs:
+            spec["calibration"] = [drivers[(spec["cell"], spec["corner"], build.jobs.name(entry))]
+                                   for entry in calibration_specs
+                                   if (entry["cell"], entry["corner"]) == (spec["cell"], spec["corner"])]
+        results = build.run_jobs(arguments.root, specs, workers, progress, cache)
         rows = []
         for spec, (cell_name, (table, points)) in zip(specs, expected):
             fresh = results[(spec["cell"], spec["corner"], build.jobs.name(spec))]["values"]

@@ -3,7 +3,7 @@ import numpy as np
 from .. import decks, engine
 from ..drivers import LADDER, MAX_CALIBRATION_RUNS, Driver, within
 from ..measure import MeasureError, crossing, input_edge
-from .switching import first_spacing, time_step
+from .switching import first_spacing
 
 WAVEFORM_VOLTAGES = (0.0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65,
                      0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1.0)
@@ -62,8 +62,7 @@ def calibrate(cell, corner, header, pin, sense, targets):
         spacing = first_spacing(max(target, 0.05e-9), 0.0) + 20.0 * cs / 1e-12 * 1e-9 / LADDER[rung][1]
         drivers = {pin: Driver(rung, 0.0)}
         deck = engine.render_sequence(cell, corner, sequence, drivers, loads, spacing, f"calibration {pin} {sense}")
-        vectors = engine.simulate(deck, spacing, sequence.starts[-1], {f"cs_{pin.lower()}": cs}, loaded,
-                                  step=time_step(target, None))
+        vectors = engine.simulate(deck, spacing, sequence.starts[-1], {f"cs_{pin.lower()}": cs}, loaded)
         runs += 1
         times = decks.step_times(sequence, spacing)
         start, stop = times[window], times[window + 1]

@@ -16,7 +16,6 @@ RESOLUTION = 0.1e-12
 MAX_RUNS = 16
 SEED_WINDOW = 100e-12
 FAILED = 1e-9               # margin of a run whose output misses its level: far on the failing side
-STEP = 50e-12               # largest time step; the simulator's error control places the steps on the edges
 DEFAULT_SLEW = 25e-12        # bare sg13g2_buf_2, the driver of pins that are not searched
 SIGNS = {"related - constrained": -1, "constrained - related": 1, "pulse": 1}
 
@@ -83,7 +82,6 @@ class Search:
         self.cell, self.corner, self.header, self.case = cell, corner, header, case
         self.span = span
         self.spacing = first_spacing(max(slews), 1e-15) + span
-        self.step = STEP
         # Lead-in steps only have to settle, so each is as long as its slowest driven edge needs. The last one
         # also leaves room for the moved edge, which may come up to half the span early; an empty step is added
         # where the sequence has no lead-in.
@@ -127,8 +125,7 @@ class Search:
     def run(self, shift):
         case = self.case
         params = dict(self.params, shift=shift)
-        vectors = engine.simulate(self.deck, self.spacing, case.sequence.starts[-1], params, self.loaded,
-                                  step=self.step)
+        vectors = engine.simulate(self.deck, self.spacing, case.sequence.starts[-1], params, self.loaded)
         self.runs += 1
         try:
             return self._measure(vectors, shift)
@@ -190,24 +187,36 @@ class Exhausted(Exception):
     pass
 
 
-def solve(search, lowest, highest, seed=None):
+def solve(search, lowest, highest, seed=None, relaxed_delay=None):
     """Constraint value where the criterion's margin crosses zero, by Brent's method on the edge shift.
 
-    The search stops at a bracket of 0.1 ps or after 16 runs, whichever comes first, and returns the smallest
-    value that passed, so an unfinished search errs on the safe side by at most its last bracket.
+    The first run is made at the relaxed end and gives the relaxed delay, unless a neighbour with the same related
+    slew has given it already. The search stops at a bracket of 0.1 ps or after 16 runs, whichever comes first,
+    and returns the smallest value that passed, so an unfinished search errs on the safe side by at most its last
+    bracket.
     """
     sign = SIGNS[search.case.value]
-    relaxed_shift = sign * (highest - search.expected_offset)
-    value, (measure, margin) = search.run(relaxed_shift)
-    if margin > 0 or measure is None or value is None:
-        raise SearchError(f"{search.cell.name} {search.case.timing_type} {search.case.pin} {search.case.sense}: "
-                          "fails at the relaxed value")
-    search.relaxed_delay = measure if search.case.expect in ("rise", "fall") else None
-    offset = value - sign * relaxed_shift           # value = offset + sign * shift
+    delay_criterion = search.case.expect in ("rise", "fall")
+    state = {"pass": None, "fail": None, "measured": {}, "cache": {}}
+    if relaxed_delay is not None and delay_criterion:
+        search.relaxed_delay = relaxed_delay
+        offset = search.expected_offset
+        measure = relaxed_delay
+    else:
+        relaxed_shift = sign * (highest - search.expected_offset)
+        value, (measure, margin) = search.run(relaxed_shift)
+        if margin > 0 or measure is None or value is None:
+            raise SearchError(f"{search.cell.name} {search.case.timing_type} {search.case.pin} "
+                              f"{search.case.sense}: fails at the relaxed value")
+        search.relaxed_delay = measure if delay_criterion else None
+        offset = value - sign * relaxed_shift           # value = offset + sign * shift
+        state["pass"] = value
+        state["measured"][value] = value
     # a run whose output misses its level gets a margin as large as the relaxed run's, so that Brent's
     # interpolation across the step behaves as a bisection
     failed = DELAY_GROWTH * measure if search.relaxed_delay is not None else STILL_LIMIT * search.corner.vdd
-    state = {"pass": value, "fail": None, "measured": {value: value}, "cache": {value: -failed if search.relaxed_delay is not None else margin}}
+    if state["pass"] is not None:
+        state["cache"][state["pass"]] = -failed if search.relaxed_delay is not None else margin
 
     def margin_at(target):
         if target in state["cache"]:
@@ -219,7 +228,7 @@ def solve(search, lowest, highest, seed=None):
         state["cache"][target] = found
         state["measured"][target] = target if measured is None else measured
         if found <= 0:
-            state["pass"] = min(state["pass"], target)
+            state["pass"] = target if state["pass"] is None else min(state["pass"], target)
         else:
             state["fail"] = target if state["fail"] is None else max(state["fail"], target)
         return found
@@ -227,14 +236,14 @@ def solve(search, lowest, highest, seed=None):
     brackets = []
     if seed is not None:
         brackets.append((max(lowest, seed - SEED_WINDOW), min(highest, seed + SEED_WINDOW)))
-    brackets.append((lowest, value))
+    brackets.append((lowest, highest if state["pass"] is None else state["pass"]))
     for low, high in brackets:
         try:
             if not (margin_at(low) > 0 >= margin_at(high)):
                 continue
             brentq(margin_at, low, high, xtol=RESOLUTION, maxiter=MAX_RUNS)
         except Exhausted:
-            if state["fail"] is None:
+            if state["fail"] is None or state["pass"] is None:
                 break
         return {"value": state["measured"][state["pass"]], "runs": search.runs, "offset": offset,
                 "resolution": state["pass"] - state["fail"], "relaxed_delay": search.relaxed_delay}
@@ -261,6 +270,7 @@ def constraint_table(cell, corner, header, case, calibration, constrained_slews,
     runs = 0
     related_sense = _related_sense(case)
     columns = [None] if case.value == "pulse" else related_slews
+    relaxed = {}
     for constrained_slew in constrained_slews:
         row = []
         for column, related_slew in enumerate(columns):
@@ -276,7 +286,9 @@ def constraint_table(cell, corner, header, case, calibration, constrained_slews,
                 delays = (constrained["delay"], related["delay"])
             lowest, highest = span_of(case, constrained_slew, related_slew or constrained_slew)
             search = Search(cell, corner, header, case, drivers, slews, 2.0 * max(abs(lowest), highest), delays)
-            result = solve(search, lowest, highest, seed)
+            # the relaxed clock-to-output delay depends on the related edge alone, so rows share it by column
+            result = solve(search, lowest, highest, seed, relaxed.get(column) if related_slew is not None else None)
+            relaxed.setdefault(column, result["relaxed_delay"])
             row.append(result["value"])
             resolutions.append(result["resolution"])
             runs += result["runs"]
@@ -295,16 +307,17 @@ def _related_sense(case):
     return case.sense
 
 
-def search_points(cell, corner, header, case, points, seeds):
+def needed_drivers(case, points):
+    """(pin, sense, slews) of the drivers that searches at these points need."""
+    found = {(case.pin, case.sense): {point[0] for point in points}}
+    related = {point[1] for point in points if point[1] is not None}
+    if related:
+        found.setdefault((case.related_pin, _related_sense(case)), set()).update(related)
+    return found
+
+
+def search_points(cell, corner, header, case, points, seeds, calibration):
     """Fresh searches at given (constrained, related) slews, each behind drivers calibrated for that slew."""
-    from .calibration import calibrate
-    related_sense = _related_sense(case)
-    constrained_targets = sorted({point[0] for point in points})
-    related_targets = sorted({point[1] for point in points if point[1] is not None})
-    calibration = {(case.pin, case.sense): calibrate(cell, corner, header, case.pin, case.sense, constrained_targets)}
-    if related_targets:
-        calibration[(case.related_pin, related_sense)] = calibrate(cell, corner, header, case.related_pin,
-                                                                   related_sense, related_targets)
     found = []
     for (constrained_slew, related_slew), seed in zip(points, seeds):
         table = constraint_table(cell, corner, header, case, calibration, [constrained_slew],

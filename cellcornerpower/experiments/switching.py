@@ -3,14 +3,6 @@ from ..cells import matching_state
 from ..measure import MeasureError, edge, mean_between, input_edge, level, settled, value_at, window_energy
 
 SPACING_RETRIES = 1
-MIN_STEP = 5e-12
-MAX_STEP = 50e-12
-
-
-def time_step(slew, load):
-    """Largest time step: a third of the fastest edge of the run, input or expected output (None: no output moves)."""
-    fastest = slew if load is None else min(slew, 15e-12 + 4e-9 / 1e-12 * load)
-    return min(max(fastest / 3.0, MIN_STEP), MAX_STEP)
 
 
 def first_spacing(slew, load):
@@ -35,8 +27,7 @@ def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage=No
     params = {f"cs_{pin.lower()}": driver.cs for pin, driver in drivers.items()}
     params.update({f"cl_{out.lower()}": value for out, value in loads.items()})
     for attempt in range(SPACING_RETRIES + 1):
-        vectors = engine.simulate(deck, spacing, sequence.starts[-1], params, loaded,
-                                  step=time_step(slew, max(loads.values())))
+        vectors = engine.simulate(deck, spacing, sequence.starts[-1], params, loaded)
         windows, unsettled = measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage)
         if not unsettled:
             return windows, spacing, vectors

@@ -16,7 +16,15 @@ Set up and run the tests:
 bash tools/setup.sh && .venv/bin/pytest -q
 ```
 
-The libraries are written to `build/lib/CORNER/LIBRARY.lib`, and each job's measured figures to `build/results/CORNER/CELL/`.
+The libraries are written to `build/lib/CORNER/LIBRARY.lib`, and each job's measured figures to `build/results/CORNER/CELL/`. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation (`--no-cache` runs everything again).
+
+| command | what it does |
+| --- | --- |
+| `cellcornerpower write` | rewrites the Liberty files and reports from stored results |
+| `cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
+| `python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points and compares with the written library (`--seed N` draws random points instead, a score and not a gate) |
+| `python -m checks.pending signoff/pending` | refuses a pending list that holds an accuracy gate or an unreadable row |
+| `cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes |
 
 ## Tools
 

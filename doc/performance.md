@@ -31,6 +31,16 @@ Counted in the same run.
 
 A table point of sg13g2_dfrbp_1 costs two runs, one with Q at the index load and one with Q_N there. A run costs between about 1 s and 17 s on one core. The cost follows the number of time points, which is set by the largest time step (a tenth of the fastest edge) over the run's length. The expensive runs are those with the first index load at a slow index slew, whose output edge stays fast while the stimulus spacing grows with the input slew.
 
+## Benchmark of the binding
+
+Run: `cellcornerpower benchmark --row 3` under `taskset -c 0,1` on 2026-12-19 at 23:20 UTC, pinned to core 0, while a build ran on cores 2 to 7. It runs one table row of sg13g2_dfrbp_1 at typ (arc CLK_Q, row 3, 14 runs) through the job code in one libngspice session, then the same decks, with their alterparam values written as .param lines, as one `ngspice -b` process each.
+
+| runs | our wall time (s) | sum of transient times (s) | sum of `ngspice -b` wall times (s) | our wall / transient sum | our wall / `ngspice -b` sum |
+| --- | --- | --- | --- | --- | --- |
+| 14 | 44.8 | 41.6 | 43.9 | 1.08 | 1.02 |
+
+The deck loads, measurement and Python around the transients cost 8 % of the row. The shared library saves nothing measurable against separate processes on this row: single runs varied by up to 40 % between the two ways of running, and the totals differ by 2 %. An earlier run at 23:18 gave 1.08 and 1.05.
+
 ## Full library
 
 Not run yet. Only the two sample libraries are built.
