@@ -193,7 +193,7 @@ These cases were found while the first sample libraries were built, each by a tr
      - Coarse time step moves fast delays and slews
      - With a 50 ps largest step, CLK to Q fall of sg13g2_dfrbp_1 at 18.6 ps and 1 fF read 182.4 ps against 162.8 ps at 1 ps. At 5 ps the 20 to 80 % slews still read about 1 ps high.
      - High
-     - The largest step is a tenth of the run's fastest edge, input slew or expected output slew, between 1.5 ps and 50 ps.
+     - A charge tolerance of 1e-17 C and ``trtol=1``, so that the error control places the steps on the edges, with a 50 ps largest step. The same options go to signoff.
      - signoff's delay and slew items of both samples.
      - Built.
    * - B3

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -5,12 +6,12 @@ import pytest
 from cellcornerpower import engine, header
 from cellcornerpower.cells import load_cell
 from cellcornerpower.corners import load_corners
-from cellcornerpower.kit import open_kit
+from cellcornerpower.kit import DEFAULT_ROOT, KIT_NAME, Kit, open_kit
 
 CASES = Path(__file__).resolve().parent / "cases"
-KIT_BASE = Path("/opt/pdk/ihp-sg13g2")
-TYP_LIBERTY = KIT_BASE / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-CELL_NETLIST = KIT_BASE / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT = Kit(KIT_NAME, Path(os.environ.get("PDK_ROOT") or DEFAULT_ROOT))
+TYP_LIBERTY = KIT.liberty()
+CELL_NETLIST = KIT.cell_netlist
 REPOSITORY = Path(__file__).resolve().parents[1]
 CORNERS = REPOSITORY / "config" / "corners.toml"
 

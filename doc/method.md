@@ -37,7 +37,7 @@ The `normalized_driver_waveform` groups are recorded from the calibration runs a
 
 ## Time step and simulator options
 
-We use `method=gear chgtol=1e-17 trtol=1`, and signoff gets the same options. The largest time step of a switching run is a third of its fastest edge, input slew or expected output slew, between 5 ps and 50 ps. Constraint runs use a 50 ps largest step.
+We use `method=gear chgtol=1e-17 trtol=1`, and signoff gets the same options. Every run has a 50 ps largest time step, and the error control places the steps on the edges. On rows 0 and 6 of the CLK to Q table of sg13g2_dfrbp_1 at typ this gave delays within 0.7 ps and slews within 0.7 % of a run whose largest step was a third of its fastest edge, in 60 % and 85 % of the time.
 
 The kit's defaults are not good enough for these cells, and the trial runs during development on sg13g2_dfrbp_1 at typ show why. With the default charge tolerance (1e-14 C, several times the charge of a whole internal node) the error control lets the step run across fast edges, and the delays and slews then follow the largest step.
 
