@@ -50,5 +50,6 @@ InSpice is not used. Its job here is only to hand decks to libngspice and read v
 | `checks/` | our own checks |
 | `signoff/` | sign-off configurations, their locked limits and the pending list |
 | `doc/` | method, performance and the design review |
+| `samples/` | the two sample libraries and their reports, as a build wrote them |
 
 The method is described in `doc/method.md`, the measured budgets in `doc/performance.md`, and the review findings with their covering tests in `doc/design_review.rst`.
