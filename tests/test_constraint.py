@@ -92,13 +92,18 @@ STILL_CASES = [("sg13g2_dfrbp_1", "removal_rising", "RESET_B", "rise"),
                ("sg13g2_lgcp_1", "hold_rising", "GATE", "rise")]
 
 
+def edge_setup(where, corners, kit_header):
+    """Case, its build corner, its edge sense and the output threshold of one edge criterion."""
+    case = find_case(*where)
+    falling = case.expect == "fall"
+    return (case, corners[BUILD_CORNER[where[0]]], falling,
+            kit_header.threshold(f"output_threshold_pct_{case.expect}"))
+
+
 @pytest.mark.parametrize("where", EDGE_CASES, ids="-".join)
 @pytest.mark.parametrize("growth, passing", [(1.099, True), (1.101, False)])
 def test_delay_growth_limit(where, growth, passing, corners, kit_header):
-    case = find_case(*where)
-    corner = corners[BUILD_CORNER[where[0]]]
-    falling = case.expect == "fall"
-    threshold = kit_header.threshold(f"output_threshold_pct_{case.expect}")
+    case, corner, falling, threshold = edge_setup(where, corners, kit_header)
     wave = vectors(case, corner.vdd, edge_knots(threshold, falling, START + growth * RELAXED_DELAY), falling)
 
     delay, margin = criterion(case, corner, kit_header, RELAXED_DELAY)._margin(wave, START, STOP)
@@ -110,10 +115,7 @@ def test_delay_growth_limit(where, growth, passing, corners, kit_header):
 
 @pytest.mark.parametrize("where", EDGE_CASES, ids="-".join)
 def test_relaxed_run_measures_its_delay(where, corners, kit_header):
-    case = find_case(*where)
-    corner = corners[BUILD_CORNER[where[0]]]
-    falling = case.expect == "fall"
-    threshold = kit_header.threshold(f"output_threshold_pct_{case.expect}")
+    case, corner, falling, threshold = edge_setup(where, corners, kit_header)
     wave = vectors(case, corner.vdd, edge_knots(threshold, falling, START + 3.0 * RELAXED_DELAY), falling)
 
     delay, margin = criterion(case, corner, kit_header)._margin(wave, START, STOP)
@@ -125,10 +127,7 @@ def test_relaxed_run_measures_its_delay(where, corners, kit_header):
 @pytest.mark.parametrize("where", EDGE_CASES, ids="-".join)
 @pytest.mark.parametrize("shape", ["settles short", "runt"])
 def test_wrong_final_level_fails(where, shape, corners, kit_header):
-    case = find_case(*where)
-    corner = corners[BUILD_CORNER[where[0]]]
-    falling = case.expect == "fall"
-    threshold = kit_header.threshold(f"output_threshold_pct_{case.expect}")
+    case, corner, falling, threshold = edge_setup(where, corners, kit_header)
     crossing_time = START + RELAXED_DELAY
     if shape == "settles short":
         knots = edge_knots(threshold, falling, crossing_time, final=0.6)
@@ -143,10 +142,7 @@ def test_wrong_final_level_fails(where, shape, corners, kit_header):
 @pytest.mark.parametrize("where", EDGE_CASES, ids="-".join)
 @pytest.mark.parametrize("final, passing", [(0.901, True), (0.899, False)])
 def test_final_level_limit(where, final, passing, corners, kit_header):
-    case = find_case(*where)
-    corner = corners[BUILD_CORNER[where[0]]]
-    falling = case.expect == "fall"
-    threshold = kit_header.threshold(f"output_threshold_pct_{case.expect}")
+    case, corner, falling, threshold = edge_setup(where, corners, kit_header)
     wave = vectors(case, corner.vdd, edge_knots(threshold, falling, START + RELAXED_DELAY, final), falling)
 
     delay, margin = criterion(case, corner, kit_header, RELAXED_DELAY)._margin(wave, START, STOP)
