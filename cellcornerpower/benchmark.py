@@ -47,7 +47,7 @@ def row_spec(root, row):
                              f"build {CELL} at {CORNER} before the benchmark")
     scan = done.get(f"scan-{ARC}")
     return {"kind": "row", "cell": CELL, "corner": CORNER, "arc": ARC, "row": row,
-            "variant": scan["variant"] if scan else 0, "leakage": done["leakage"]["states"],
+            "variants": scan["variants"] if scan else {}, "leakage": done["leakage"]["states"],
             "calibration": [value for key, value in done.items() if key.startswith("calibration-")]}
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import engine, jobs
 from .cache import Cache
 from .cells import load_cell
+from .corners import load_corners
 from .experiments.constraint import case_name, cases
 
 JOBS_PER_WORKER = 200
@@ -22,10 +23,12 @@ def _init_worker(root, counter):
     engine.start_worker(root, number)
 
 
-def phases(cell_name, corner):
-    """Jobs of one cell and corner, in the order their inputs allow."""
+def phases(cell_name, corner, values=None):
+    """Jobs of one cell and corner, in the order their inputs allow; values come from jobs.corner_values."""
     cell = load_cell(cell_name)
     base = {"cell": cell_name, "corner": corner}
+    if values is not None:
+        base["corner_values"] = values
     first = [dict(base, kind="leakage")]
     first += [dict(base, kind="calibration", pin=pin, sense=sense) for pin in cell.inputs for sense in ("rise", "fall")]
     second = [dict(base, kind="capacitance")]
@@ -105,13 +108,17 @@ def with_inputs(spec, stage, done):
         spec["calibration"] = [value for key, value in done.items() if key.startswith("calibration-")]
     if spec["kind"] == "row":
         scan = done.get(f"scan-{spec['arc']}")
-        spec["variant"] = scan["variant"] if scan else 0
+        spec["variants"] = scan["variants"] if scan else {}
     return spec
 
 
-def characterise(root, pairs, workers, use_cache=True):
-    """Characterise (cell, corner) pairs phase by phase; returns {(cell, corner): {job name: result}}."""
-    plans = {pair: phases(*pair) for pair in pairs}
+def characterise(root, pairs, workers, use_cache=True, corners=None):
+    """Characterise (cell, corner) pairs phase by phase; returns {(cell, corner): {job name: result}}.
+
+    corners maps a name to its Corner; the project's corner file is read without it.
+    """
+    corners = corners or load_corners(jobs.CORNERS)
+    plans = {(cell, corner): phases(cell, corner, jobs.corner_values(corners[corner])) for cell, corner in pairs}
     total = sum(len(stage) for _, stages in plans.values() for stage in stages)
     progress = Progress(total)
     cache = Cache(root, refresh=not use_cache)
@@ -129,10 +136,11 @@ def characterise(root, pairs, workers, use_cache=True):
     return collected
 
 
-def remake(root, cell_name, corner, kinds, workers, arc=None, use_cache=True):
+def remake(root, cell_name, corner, kinds, workers, arc=None, use_cache=True, corners=None):
     """Run again only the jobs of the given kinds, with the stored leakage, calibration and scans as inputs."""
+    corners = corners or load_corners(jobs.CORNERS)
     done = load_results(root, cell_name, corner)
-    _, stages = phases(cell_name, corner)
+    _, stages = phases(cell_name, corner, jobs.corner_values(corners[corner]))
     specs = []
     for stage, jobs_of_stage in enumerate(stages):
         for spec in jobs_of_stage:

@@ -254,3 +254,87 @@ def matching_state(whens, levels):
     if len(hits) != 1:
         raise CellError(f"levels {levels} satisfy {len(hits)} of the when states {whens}")
     return hits[0]
+
+
+# LOGIC MODEL (Liberty ff, latch and statetable groups)
+
+def _known(tree, levels, unknown):
+    """Value of an expression where the names in unknown may take either level; None when it depends on them."""
+    found = set()
+    for mask in range(1 << len(unknown)):
+        trial = dict(levels)
+        trial.update({name: (mask >> bit) & 1 for bit, name in enumerate(unknown)})
+        found.add(evaluate(tree, trial))
+    return int(found.pop()) if len(found) == 1 else None
+
+
+def _statetable_next(rows, inputs, levels, state):
+    for row in rows:
+        try:
+            pattern, current, after = (part.split() for part in row.split(":"))
+        except ValueError as error:
+            raise CellError(f"statetable row '{row}' is not 'inputs : state : next'") from error
+        if len(pattern) != len(inputs) or len(current) != 1 or len(after) != 1:
+            raise CellError(f"statetable row '{row}' does not fit inputs {inputs}")
+        if any(symbol not in "LH-" for symbol in pattern + current) or after[0] not in "LHN":
+            raise CellError(f"statetable row '{row}' holds a symbol other than L, H, N or -")
+        if all(symbol == "-" or int(symbol == "H") == levels[name] for symbol, name in zip(pattern, inputs)):
+            if current[0] != "-" and (state is None or int(current[0] == "H") != state):
+                continue
+            return state if after[0] == "N" else int(after[0] == "H")
+    raise CellError(f"no statetable row for {levels}")
+
+
+def predicted_outputs(cell, sequence):
+    """Output levels after each step of a sequence by the cell's Liberty group; None where the state is unknown.
+
+    The state starts unknown and is set by a clear, a preset, a clock edge, an open latch or a statetable row.
+    """
+    group = cell.raw.get(cell.group, {})
+    if cell.group == "statetable" and "inputs" not in group:
+        return [{out: None for out in cell.outputs} for _ in sequence.all_steps]
+    names = group.get("state") or [group.get("internal")]
+    if not names or names[0] is None:
+        raise CellError(f"{cell.name}: the {cell.group} group names no state")
+    functions = {}
+    for out in cell.outputs:
+        text = cell.pins[out].get("function") or cell.pins[out].get("state_function")
+        functions[out] = parse_expression(text) if text else None
+    clear = parse_expression(group["clear"]) if "clear" in group else None
+    preset = parse_expression(group["preset"]) if "preset" in group else None
+    levels = dict(sequence.initial)
+    state = None
+    found = []
+
+    def update(before):
+        nonlocal state
+        if clear is not None and evaluate(clear, levels):
+            state = 0
+        elif preset is not None and evaluate(preset, levels):
+            state = 1
+        elif cell.group == "ff":
+            clock = parse_expression(group["clocked_on"])
+            if before is not None and evaluate(clock, levels) and not evaluate(clock, before):
+                state = _known(parse_expression(group["next_state"]), dict(before, **_state_levels(state)),
+                               [] if state is not None else names[:1])
+        elif cell.group == "latch":
+            if evaluate(parse_expression(group["enable"]), levels):
+                state = int(evaluate(parse_expression(group["data_in"]), levels))
+        else:
+            state = _statetable_next(group["table"], group["inputs"].split(), levels, state)
+
+    def _state_levels(value):
+        if value is None:
+            return {}
+        return {names[0]: value, **({names[1]: 1 - value} if len(names) > 1 else {})}
+
+    update(None)
+    for step in sequence.all_steps:
+        before = dict(levels)
+        levels.update(step)
+        update(before)
+        unknown = names if state is None else []
+        context = dict(levels, **_state_levels(state))
+        found.append({out: None if tree is None else _known(tree, context, unknown)
+                      for out, tree in functions.items()})
+    return found

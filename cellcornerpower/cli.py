@@ -6,8 +6,8 @@ import tomllib
 from pathlib import Path
 
 from . import benchmark, build, jobs
-from .cells import load_cell
-from .corners import load_corners
+from .cells import CellError, load_cell
+from .corners import CornerError, load_corners
 from .header import read_header
 from .kit import open_kit
 from .liberty import write_library
@@ -20,22 +20,66 @@ def library_path(root, corner):
     return Path(root) / "build" / "lib" / corner.name / f"{corner.library}.lib"
 
 
+def allowed_cores():
+    """Cores this process may run on, which taskset or a CI runner can make fewer than the machine has."""
+    return len(os.sched_getaffinity(0))
+
+
+def worker_count(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} workers; at least 1 is needed")
+    return value
+
+
 def read_plan(path):
-    data = tomllib.loads(Path(path).read_text())
-    plan = [(entry["corner"], list(entry["cells"])) for entry in data.get("library", [])]
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise SystemExit(f"{path}: {error.strerror}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SystemExit(f"{path}: {error}") from error
+    entries = data.get("library", [])
+    plan = []
+    for entry in entries if isinstance(entries, list) else [entries]:
+        if not (isinstance(entry, dict) and isinstance(entry.get("corner"), str)
+                and isinstance(entry.get("cells"), list) and all(isinstance(name, str) for name in entry["cells"])):
+            raise SystemExit(f"{path}: a [[library]] entry needs corner = NAME and cells = [NAME, ...]")
+        plan.append((entry["corner"], list(entry["cells"])))
     if not plan:
         raise SystemExit(f"{path}: no [[library]] entries")
     return plan
 
 
-def write(root, plan):
+def read_corners(path):
+    try:
+        return load_corners(path)
+    except CornerError as error:
+        raise SystemExit(str(error)) from error
+
+
+def check_plan(where, plan, corners, corners_path):
+    """Refuse a corner or cell without a description before any worker starts."""
+    for corner, cells in plan:
+        if corner not in corners:
+            raise SystemExit(f"{where}: corner '{corner}' is not in {corners_path}")
+        for name in cells:
+            try:
+                load_cell(name)
+            except CellError as error:
+                raise SystemExit(f"{where}: cell '{name}': {error}") from error
+
+
+def write(root, plan, corners):
     kit = open_kit()
     header = read_header(kit.liberty())
-    corners = load_corners(ROOT / "config" / "corners.toml")
     written = []
     for corner_name, cells in plan:
         corner = corners[corner_name]
-        pairs = [(load_cell(name), build.load_results(root, name, corner_name)) for name in cells]
+        try:
+            pairs = [(load_cell(name), build.load_results(root, name, corner_name)) for name in cells]
+        except FileNotFoundError as error:
+            raise SystemExit(f"write: {error}; build them first") from error
         path = write_library(library_path(root, corner), corner, header, kit, pairs)
         written.append(path)
         written.append(corner_report(path.with_name("report.md"), corner, header, pairs, path))
@@ -47,11 +91,14 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     build_command = commands.add_parser("build", help="characterise and write the libraries of a plan")
     build_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
-    build_command.add_argument("--jobs", type=int, default=os.cpu_count())
+    build_command.add_argument("--corners", default=str(jobs.CORNERS), help="corner file that the plan's corners name")
+    build_command.add_argument("--jobs", type=worker_count, default=allowed_cores(),
+                               help="workers; the cores this process may use by default")
     build_command.add_argument("--root", default=str(ROOT))
     build_command.add_argument("--no-cache", action="store_true", help="run every job and overwrite its cache entry")
     write_command = commands.add_parser("write", help="rewrite the Liberty files from stored results")
     write_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
+    write_command.add_argument("--corners", default=str(jobs.CORNERS), help="corner file that the plan's corners name")
     write_command.add_argument("--root", default=str(ROOT))
     remake_command = commands.add_parser("remake", help="run some job kinds again from stored inputs, then write")
     remake_command.add_argument("cell")
@@ -59,7 +106,9 @@ def main(argv=None):
     remake_command.add_argument("kinds", nargs="+", choices=["capacitance", "scan", "row", "constraint"])
     remake_command.add_argument("--arc", help="only the rows of this arc")
     remake_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
-    remake_command.add_argument("--jobs", type=int, default=os.cpu_count())
+    remake_command.add_argument("--corners", default=str(jobs.CORNERS), help="corner file that the plan's corners name")
+    remake_command.add_argument("--jobs", type=worker_count, default=allowed_cores(),
+                                help="workers; the cores this process may use by default")
     remake_command.add_argument("--root", default=str(ROOT))
     remake_command.add_argument("--no-cache", action="store_true", help="run every job and overwrite its cache entry")
     job_command = commands.add_parser("job", help="run one job in this process")
@@ -77,21 +126,32 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     open_kit()
-    if arguments.command == "build":
+
+    # plan and corners, checked before any worker starts
+    if arguments.command in ("build", "write", "remake"):
+        corners = read_corners(arguments.corners)
+        if arguments.command == "remake":
+            check_plan("remake", [(arguments.corner, [arguments.cell])], corners, arguments.corners)
         plan = read_plan(arguments.plan)
+        check_plan(arguments.plan, plan, corners, arguments.corners)
+
+    if arguments.command == "build":
         start = time.monotonic()
         pairs = [(cell, corner) for corner, cells in plan for cell in cells]
-        build.characterise(arguments.root, pairs, arguments.jobs, use_cache=not arguments.no_cache)
-        for path in write(arguments.root, plan):
+        build.characterise(arguments.root, pairs, arguments.jobs, use_cache=not arguments.no_cache, corners=corners)
+        for path in write(arguments.root, plan, corners):
             print(f"wrote {path}")
         print(f"build: {(time.monotonic() - start) / 60:.1f} min on {arguments.jobs} workers")
     elif arguments.command == "remake":
-        build.remake(arguments.root, arguments.cell, arguments.corner, set(arguments.kinds), arguments.jobs,
-                     arguments.arc, use_cache=not arguments.no_cache)
-        for path in write(arguments.root, read_plan(arguments.plan)):
+        try:
+            build.remake(arguments.root, arguments.cell, arguments.corner, set(arguments.kinds), arguments.jobs,
+                         arguments.arc, use_cache=not arguments.no_cache, corners=corners)
+        except FileNotFoundError as error:
+            raise SystemExit(f"remake: {error}; build them first") from error
+        for path in write(arguments.root, plan, corners):
             print(f"wrote {path}")
     elif arguments.command == "write":
-        for path in write(arguments.root, read_plan(arguments.plan)):
+        for path in write(arguments.root, plan, corners):
             print(f"wrote {path}")
     elif arguments.command == "job":
         from . import engine

@@ -22,16 +22,25 @@ class Corner:
     def extrapolated(self):
         return not (MODEL_RANGE_C[0] <= self.temp <= MODEL_RANGE_C[1])
 
-    def as_dict(self):
-        return {"name": self.name, "section": self.section, "process": self.process, "vdd": self.vdd,
-                "temp": self.temp, "library": self.library}
-
 
 def extrapolation_note(corner):
     if corner.extrapolated:
         return (f"model extrapolation: {corner.temp:g} C lies outside the models' "
                 f"{MODEL_RANGE_C[0]:g} to {MODEL_RANGE_C[1]:g} C")
     return ""
+
+
+def make_corner(entry, where):
+    """A corner from its name and values, as a corner file or a job spec holds them."""
+    try:
+        corner = Corner(str(entry["name"]), str(entry["section"]), str(entry["process"]),
+                        float(entry["vdd"]), float(entry["temp"]), str(entry["library"]))
+    except (KeyError, TypeError, ValueError) as error:
+        name = entry.get("name", "?") if isinstance(entry, dict) else "?"
+        raise CornerError(f"{where}: corner {name}: bad or missing {error}") from error
+    if corner.vdd <= 0:
+        raise CornerError(f"{where}: corner {corner.name}: vdd must be positive")
+    return corner
 
 
 def load_corners(path):
@@ -42,13 +51,7 @@ def load_corners(path):
         raise CornerError(f"{path}: {error}") from error
     corners = {}
     for entry in data.get("corner", []):
-        try:
-            corner = Corner(str(entry["name"]), str(entry["section"]), str(entry["process"]),
-                            float(entry["vdd"]), float(entry["temp"]), str(entry["library"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise CornerError(f"{path}: corner {entry.get('name', '?')}: bad or missing {error}") from error
-        if corner.vdd <= 0:
-            raise CornerError(f"{path}: corner {corner.name}: vdd must be positive")
+        corner = make_corner(entry, path)
         corners[corner.name] = corner
     if not corners:
         raise CornerError(f"{path}: no [[corner]] entries")

@@ -5,12 +5,12 @@ import jinja2
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates"
 SOURCE_RAMP = 20e-12
 LEAD = 0.5e-9
-_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
-                                  undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
+                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
 def render(template, **values):
-    return _environment.get_template(template).render(**values)
+    return environment.get_template(template).render(**values)
 
 
 def pwl(sequence, pin, vdd_name="vdd", moving=None):

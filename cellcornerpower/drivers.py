@@ -4,6 +4,7 @@ from dataclasses import dataclass
 LADDER = (("sg13g2_buf_1", 1), ("sg13g2_buf_2", 1), ("sg13g2_buf_4", 1), ("sg13g2_buf_8", 1),
           ("sg13g2_buf_16", 1), ("sg13g2_buf_16", 2), ("sg13g2_buf_16", 4))
 MAX_CALIBRATION_RUNS = 12
+SIDE_RUNG = 1                   # bare sg13g2_buf_2 on every pin that a run does not calibrate
 SLEW_TOLERANCE = 0.01
 SLEW_TOLERANCE_S = 0.5e-12
 BUFFER_CELLS = sorted({name for name, _ in LADDER})
@@ -32,5 +33,9 @@ class Driver:
         return ["sg13g2_buf_4", "sg13g2_buf_16"]
 
 
+def tolerance(target):
+    return max(SLEW_TOLERANCE * target, SLEW_TOLERANCE_S)
+
+
 def within(slew, target):
-    return abs(slew - target) <= max(SLEW_TOLERANCE * target, SLEW_TOLERANCE_S)
+    return abs(slew - target) <= tolerance(target)

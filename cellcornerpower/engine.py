@@ -4,7 +4,7 @@ import shutil
 from pathlib import Path
 
 from . import decks
-from .drivers import BUFFER_CELLS, Driver
+from .drivers import BUFFER_CELLS, SIDE_RUNG, Driver
 from .kit import open_kit, read_subcircuits
 from .ngspice import Session, SpiceError
 
@@ -69,7 +69,7 @@ def render_sequence(cell, corner, sequence, drivers, loads, spacing, title, prob
     driver_lines = []
     params = {}
     for pin in cell.inputs:
-        driver = drivers.get(pin) or Driver(1, 0.0)
+        driver = drivers.get(pin) or Driver(SIDE_RUNG, 0.0)
         shift = (moving[0], "shift") if moving and moving[1] == pin else None
         driver_lines.append({"name": pin, "pwl": decks.pwl(sequence, pin, moving=shift),
                              "rung": driver.subckt, "rung_count": driver.count, "pre": driver.pre})

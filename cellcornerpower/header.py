@@ -59,7 +59,7 @@ class Header:
         return list(self.templates[kind][f"index_{axis}"])
 
 
-def _text(value):
+def text_value(value):
     return str(value).strip().strip('"')
 
 
@@ -85,13 +85,13 @@ def read_header(path):
             raise HeaderError(f"{path}: header lacks '{name}'")
         return value
 
-    units = {name: _text(need(name)) for name in UNITS}
+    units = {name: text_value(need(name)) for name in UNITS}
     for name, table in (("time_unit", TIME_SCALE), ("leakage_power_unit", POWER_SCALE)):
         if units[name] not in table:
             raise HeaderError(f"{path}: unsupported {name} {units[name]}")
     load_unit = need("capacitive_load_unit")
     try:
-        load_unit = (float(load_unit[0]), _text(load_unit[1]).lower())
+        load_unit = (float(load_unit[0]), text_value(load_unit[1]).lower())
     except (TypeError, IndexError, ValueError) as error:
         raise HeaderError(f"{path}: bad capacitive_load_unit {load_unit}") from error
     if load_unit[1] not in CAP_SCALE:
@@ -103,7 +103,7 @@ def read_header(path):
             thresholds[name] = float(value)
         except (TypeError, ValueError) as error:
             raise HeaderError(f"{path}: '{name}' is not a number") from error
-    defaults = {name: _text(need(name)) for name in DEFAULTS}
+    defaults = {name: text_value(need(name)) for name in DEFAULTS}
     templates = {}
     for kind, name in TEMPLATES.items():
         group = None
@@ -118,7 +118,7 @@ def read_header(path):
         entry = {"name": name}
         for axis in (1, 2):
             if group[f"variable_{axis}"] is not None:
-                entry[f"variable_{axis}"] = _text(group[f"variable_{axis}"])
+                entry[f"variable_{axis}"] = text_value(group[f"variable_{axis}"])
                 entry[f"index_{axis}"] = [float(v) for v in group.get_array(f"index_{axis}")[0]]
         if "index_1" not in entry:
             raise HeaderError(f"{path}: template '{name}' has no index_1")

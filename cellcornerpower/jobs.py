@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import engine
 from .cells import load_cell
-from .corners import load_corners
+from .corners import load_corners, make_corner
 from .experiments.calibration import calibrate
 from .experiments.capacitance import pin_capacitance
 from .experiments.constraint import case_name, cases, constraint_table, search_points
@@ -16,11 +16,24 @@ from .kit import open_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ROOT / "config" / "corners.toml"
+CORNER_VALUES = ("section", "process", "vdd", "temp", "library")
+
+
+def corner_values(corner):
+    """The values a spec carries for its corner, so that a corner from any file reaches the job and its cache key."""
+    return {name: getattr(corner, name) for name in CORNER_VALUES}
+
+
+def spec_corner(spec):
+    """The corner of a spec: from its own values, else the project's corner of that name."""
+    if "corner_values" in spec:
+        return make_corner(dict(spec["corner_values"], name=spec["corner"]), "job spec")
+    return load_corners(CORNERS)[spec["corner"]]
 
 
 def context(spec):
     kit = open_kit()
-    corner = load_corners(CORNERS)[spec["corner"]]
+    corner = spec_corner(spec)
     cell = load_cell(spec["cell"])
     header = read_header(kit.liberty())
     return kit, corner, cell, header
@@ -68,12 +81,12 @@ def run(spec):
                   "values": search_points(cell, corner, header, case, points, spec["seeds"], _calibration(spec))}
     elif kind == "row":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
-        result = table_row(cell, corner, header, arc, spec["variant"], _calibration(spec), spec["leakage"], slews,
+        result = table_row(cell, corner, header, arc, spec["variants"], _calibration(spec), spec["leakage"], slews,
                            loads, spec["row"])
     else:
         raise ValueError(f"unknown job kind {kind}")
     result["job"] = {key: value for key, value in spec.items() if key in ("kind", "cell", "corner", "pin", "sense",
-                                                                         "arc", "row", "variant", "case")}
+                                                                         "arc", "row", "variants", "case")}
     result["ngspice"] = engine.session().version
     result["runs"] = engine.session().jobs - before
     result["seconds"] = round(time.monotonic() - started, 2)

@@ -1,5 +1,6 @@
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -63,6 +64,9 @@ def open_kit(name=None, root=None):
     for path in [kit.corner_lib, kit.spiceinit, kit.cell_netlist, kit.liberty(), *kit.osdi]:
         if not path.is_file():
             raise KitError(f"kit file missing: {path}")
+    shell = os.environ.get("PDK")
+    if shell and shell != KIT_NAME:
+        print(f"kit: fixed to {KIT_NAME}; PDK={shell} in the shell is ignored", file=sys.stderr)
     os.environ["PDK"] = name
     os.environ["PDK_ROOT"] = str(root)
     return kit

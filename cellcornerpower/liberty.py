@@ -2,15 +2,15 @@ import re
 import statistics
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from .corners import extrapolation_note
-from .decks import TEMPLATE_DIR
+from .decks import environment
 from .experiments.calibration import WAVEFORM_VOLTAGES, point_at
 
 WAVEFORM_TEMPLATE = "driver_waveform_template"
-CLEAR_TYPES = {"clear": ("fall", "preset", "rise")}
+NOT_HELD = ("internal_power on input pins for edges that leave every output unchanged (hidden power)",
+            "the mission's other cells (sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1)")
 
 
 def number(value):
@@ -33,10 +33,8 @@ def _lut(table, indent):
     return "\n".join(lines) + "\n"
 
 
-_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
-                                  undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-_environment.filters["number"] = number
-_environment.filters["lut"] = _lut
+environment.filters["number"] = number
+environment.filters["lut"] = _lut
 
 
 def lef_area(lef_path, cell_name):
@@ -45,11 +43,6 @@ def lef_area(lef_path, cell_name):
     if not match:
         raise ValueError(f"{cell_name} not in {lef_path}")
     return round(float(match.group(1)) * float(match.group(2)), 6)
-
-
-def _index_slews(calibration, pin, sense, header, grid="delay"):
-    points = [point_at(calibration[(pin, sense)], value * header.time_scale) for value in header.grid(grid, 1)]
-    return [(point["target"] if point["reached"] else point["slew"]) / header.time_scale for point in points]
 
 
 def _stack(rows, output, key, scale):
@@ -157,7 +150,7 @@ def cell_model(cell, results, header, kit, corner):
             power = {"related_pin": arc.related_pin, "when": "", "tables": []}
             for edge in edges:
                 pin_sense = edge if arc.sense == "both" else arc.sense
-                index_1 = _index_slews(calibration, arc.related_pin, pin_sense, header)
+                index_1 = [r["index_slew"][pin_sense] / time_scale for r in rows]
                 for table, key, scale in ((f"cell_{edge}", f"cell_{edge}", time_scale),
                                           (f"{edge}_transition", f"{edge}_transition", time_scale)):
                     timing["tables"].append({"name": table, "template": header.templates["delay"]["name"],
@@ -210,6 +203,16 @@ def write_library(path, corner, header, kit, cells_with_results):
         for item in cell["out_of_reach"]:
             notes.append(f"{cell['name']} {item}: the first index slew is out of reach of the driver ladder; "
                          "that table starts at the fastest reachable slew.")
+    for cell, _ in cells_with_results:
+        for arc in cell.arcs:
+            for out in arc.outputs:
+                if out != arc.book:
+                    notes.append(f"{cell.name} {out} internal_power related to {arc.related_pin} holds only what "
+                                 f"{out}'s own load adds; the event's energy is booked once, on {arc.book}, because "
+                                 "OpenSTA adds the internal power of every output pin.")
+    notes.append("leakage_power is the power of every source in a static hold: the cell's supply and the DC power "
+                 "delivered into each input pin.")
+    notes += [f"Not held yet: {item}." for item in NOT_HELD]
     templates = []
     for kind, group in (("delay", "lu_table_template"), ("power", "power_lut_template"),
                         ("constraint", "lu_table_template"), ("pulse", "lu_table_template")):
@@ -224,7 +227,7 @@ def write_library(path, corner, header, kit, cells_with_results):
     comment = f"cellcornerpower, corner {corner.name}" + (f"; {extrapolation}" if extrapolation else "")
     library = {"name": corner.library, "notes": notes, "comment": comment, "templates": templates,
                "waveforms": driver, "cells": cells}
-    text = _environment.get_template("library.lib.j2").render(library=library, header=header, corner=corner)
+    text = environment.get_template("library.lib.j2").render(library=library, header=header, corner=corner)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -9,6 +9,10 @@ class MeasureError(RuntimeError):
     pass
 
 
+class NoCrossing(MeasureError):
+    pass
+
+
 def value_at(time, values, when):
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"time {when:.4g} s outside the simulated span")
@@ -17,23 +21,25 @@ def value_at(time, values, when):
 
 def crossing(time, values, level, rising, start, stop):
     """First time in [start, stop] at which values cross level in the given sense, linearly interpolated."""
+    if start >= time[-1] or stop <= time[0]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s outside the simulated span")
     first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
     last = int(np.searchsorted(time, stop, side="left"))
-    if last - first < 1:
-        raise MeasureError("window holds fewer than two points")
     t = time[first:last + 1]
     v = values[first:last + 1]
+    if len(t) < 2:
+        raise MeasureError("window holds fewer than two points")
     if rising:
         hits = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     else:
         hits = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
     if len(hits) == 0:
-        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V in the window")
+        raise NoCrossing(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V in the window")
     for k in hits:
         found = float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
         if start <= found <= stop:
             return found
-    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V in the window")
+    raise NoCrossing(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V in the window")
 
 
 def edge(time, values, vdd, rising, start, stop, header):

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from .corners import extrapolation_note
+from .drivers import tolerance
 
 
 def corner_report(path, corner, header, cells_with_results, library_path):
@@ -37,7 +38,29 @@ def corner_report(path, corner, header, cells_with_results, library_path):
                      + "; those tables start at the fastest reachable slew.")
     else:
         lines.append("Every index slew was reached by a calibrated driver.")
+    lines += ["", "Slew at the pin in the arc runs against the index slew, worst row of each table. The calibration "
+              "tolerance is 1 % or 0.5 ps, whichever is larger, and a run outside it fails.", "",
+              "| cell | arc | table | index slew (ps) | worst deviation (ps) | share of tolerance | trims in the arc |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
+    for cell, results in cells_with_results:
+        for arc in cell.arcs:
+            rows = [r for key, r in sorted(results.items()) if key.startswith(f"row-{arc.name}-")]
+            trims = sum(d["trims"] for r in rows for entries in r["drivers"].values() for d in entries)
+            for table, (index, error) in worst_deviations(rows).items():
+                lines.append(f"| {cell.name} | {arc.name} | {table} | {index * 1e12:.1f} | {error * 1e12:+.2f} | "
+                             f"{abs(error) / tolerance(index):.2f} | {trims} |")
     runs = sum(result["runs"] for _, results in cells_with_results for result in results.values())
     lines += ["", f"ngspice runs behind these results: {runs}.", ""]
     Path(path).write_text("\n".join(lines))
     return path
+
+
+def worst_deviations(rows):
+    """Pin-slew deviation with the largest share of its tolerance in each table over the rows of an arc:
+    {table: (index slew, deviation)}."""
+    worst = {}
+    for row in rows:
+        for table, (index, error) in row["slew_deviation"].items():
+            if table not in worst or abs(error) / tolerance(index) >= abs(worst[table][1]) / tolerance(worst[table][0]):
+                worst[table] = (index, error)
+    return dict(sorted(worst.items()))

@@ -1,4 +1,5 @@
 import argparse
+import os
 import math
 import sys
 import tomllib
@@ -11,7 +12,8 @@ from cellcornerpower import build
 from cellcornerpower.cache import Cache
 from cellcornerpower.cells import load_cell
 from cellcornerpower.corners import load_corners
-from cellcornerpower.experiments.constraint import case_name, cases, needed_drivers
+from cellcornerpower.experiments.constraint import case_name, cases, needed_drivers, side_slews
+from cellcornerpower.header import text_value
 from cellcornerpower.liberty import lookup
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,10 +27,6 @@ class CheckError(RuntimeError):
     pass
 
 
-def _text(value):
-    return str(value).strip().strip('"')
-
-
 def read_tables(lib_path, cell_name):
     """Constraint tables of one cell of a written library, in ns: [{pin, related_pin, timing_type, sense, ...}]."""
     try:
@@ -37,13 +35,13 @@ def read_tables(lib_path, cell_name):
         raise CheckError(f"cannot read {lib_path}: {error}") from error
     except Exception as error:
         raise CheckError(f"{lib_path} does not parse: {error}") from error
-    cells = [group for group in library.get_groups("cell") if _text(group.args[0]) == cell_name]
+    cells = [group for group in library.get_groups("cell") if text_value(group.args[0]) == cell_name]
     if not cells:
         raise CheckError(f"{lib_path}: no cell {cell_name}")
     tables = []
     for pin in cells[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            timing_type = _text(timing["timing_type"])
+            timing_type = text_value(timing["timing_type"])
             if timing_type not in CONSTRAINT_TYPES:
                 continue
             for sense in ("rise", "fall"):
@@ -54,7 +52,7 @@ def read_tables(lib_path, cell_name):
                                    if group["index_2"] is not None else None)
                         values = np.array(group.get_array("values"), dtype=float)
                     except Exception as error:
-                        raise CheckError(f"{lib_path}: {cell_name} {_text(pin.args[0])} {timing_type} "
+                        raise CheckError(f"{lib_path}: {cell_name} {text_value(pin.args[0])} {timing_type} "
                                          f"{sense}_constraint is garbled: {error}") from error
                     if index_2 is None:
                         values = values.reshape(1, -1)
@@ -62,7 +60,7 @@ def read_tables(lib_path, cell_name):
                             raise CheckError(f"{cell_name} {timing_type} {sense}: values do not match index_1")
                     elif values.shape != (len(index_1), len(index_2)):
                         raise CheckError(f"{cell_name} {timing_type} {sense}: values do not match the indexes")
-                    tables.append({"pin": _text(pin.args[0]), "related_pin": _text(timing["related_pin"]),
+                    tables.append({"pin": text_value(pin.args[0]), "related_pin": text_value(timing["related_pin"]),
                                    "timing_type": timing_type, "sense": sense, "index_1": index_1,
                                    "index_2": index_2, "values": values.tolist()})
     return tables
@@ -110,17 +108,24 @@ def match_case(cell, table):
 
 
 def plan_specs(lib_path, cell, corner, seed=None):
+    """One search job per written table; every constraint case of the cell must have its table."""
     specs = []
     expected = []
+    written = set()
     for table in read_tables(lib_path, cell.name):
         case = match_case(cell, table)
+        written.add(case_name(case))
         points = unseen_points(table, seed)
-        seeds = [table_value(table, point) * 1e-9 for point in points]
+        # Each search starts from its own relaxed run over the whole range. A seed from the written table would
+        # pull a search stopped at its run limit toward the value under test.
         specs.append({"kind": "unseen", "cell": cell.name, "corner": corner, "case": case_name(case),
                       "label": f"{case_name(case)}{'' if seed is None else f'-seed{seed}'}",
                       "points": [[point[0] * 1e-9, None if point[1] is None else point[1] * 1e-9]
-                                 for point in points], "seeds": seeds})
+                                 for point in points], "seeds": [None] * len(points)})
         expected.append((table, points))
+    missing = [case_name(case) for case in cases(cell) if case_name(case) not in written]
+    if missing:
+        raise CheckError(f"{lib_path}: {cell.name} has no written table for {', '.join(missing)}")
     return specs, expected
 
 
@@ -136,6 +141,30 @@ def driver_specs(specs):
     return [{"kind": "calibration", "cell": cell, "corner": corner, "pin": pin, "sense": sense,
              "targets": sorted(slews), "label": "unseen"}
             for (cell, corner, pin, sense), slews in sorted(wanted.items())]
+
+
+def stored_calibration(root, cell_name, corner):
+    """The build's driver calibrations of one cell and corner: {(pin, sense): entry}."""
+    try:
+        results = build.load_results(root, cell_name, corner)
+        return {(result["pin"], result["sense"]): {key: result[key] for key in ("pin", "sense", "bare", "points")}
+                for name, result in results.items() if name.startswith("calibration-")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CheckError(f"no stored calibration of {cell_name} at {corner}: {error}") from error
+
+
+def search_calibration(spec, fresh, stored):
+    """Driver calibrations of one search job: the off-grid ones made for its points, and the build's own for
+    every other pin and sense, whose bare slews set the lead-in of the pins that are not searched."""
+    cell = load_cell(spec["cell"])
+    case = next(c for c in cases(cell) if case_name(c) == spec["case"])
+    found = dict(stored)
+    for key in needed_drivers(case, [(point[0], point[1]) for point in spec["points"]]):
+        if key not in fresh:
+            raise CheckError(f"{spec['cell']} {spec['case']}: no off-grid calibration of {' '.join(key)}")
+        found[key] = fresh[key]
+    side_slews(cell, case, found)
+    return [found[key] for key in sorted(found)]
 
 
 def report(rows, path):
@@ -154,11 +183,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m checks.constraint_unseen")
     parser.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
     parser.add_argument("--root", default=str(ROOT))
+    parser.add_argument("--corners", default=str(build.jobs.CORNERS), help="corner file that the plan's corners name")
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--seed", type=int, help="random points instead of the fixed list: a score, not a gate")
     arguments = parser.parse_args(argv)
     try:
-        corners = load_corners(ROOT / "config" / "corners.toml")
+        corners = load_corners(arguments.corners)
         plan = tomllib.loads(Path(arguments.plan).read_text())["library"]
         specs, expected = [], []
         for entry in plan:
@@ -171,14 +201,19 @@ def main(argv=None):
         if not specs:
             raise CheckError("no constraint table in the written libraries")
         cache = Cache(arguments.root)
-        workers = arguments.jobs or 2
+        workers = arguments.jobs or len(os.sched_getaffinity(0))
+        pairs = sorted({(spec["cell"], spec["corner"]) for spec in specs})
+        stored = {pair: stored_calibration(arguments.root, *pair) for pair in pairs}
         calibration_specs = driver_specs(specs)
+        for spec in specs + calibration_specs:
+            spec["corner_values"] = build.jobs.corner_values(corners[spec["corner"]])
         progress = build.Progress(len(calibration_specs) + len(specs))
         drivers = build.run_jobs(arguments.root, calibration_specs, workers, progress, cache)
         for spec in specs:
-            spec["calibration"] = [drivers[(spec["cell"], spec["corner"], build.jobs.name(entry))]
-                                   for entry in calibration_specs
-                                   if (entry["cell"], entry["corner"]) == (spec["cell"], spec["corner"])]
+            pair = (spec["cell"], spec["corner"])
+            fresh = {(entry["pin"], entry["sense"]): drivers[pair + (build.jobs.name(entry),)]
+                     for entry in calibration_specs if (entry["cell"], entry["corner"]) == pair}
+            spec["calibration"] = search_calibration(spec, fresh, stored[pair])
         results = build.run_jobs(arguments.root, specs, workers, progress, cache)
         rows = []
         for spec, (cell_name, (table, points)) in zip(specs, expected):

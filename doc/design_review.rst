@@ -210,3 +210,118 @@ These cases were found while the first sample libraries were built, each by a tr
      - None yet. The cause is not known.
      - signoff's delay item ``CLK-Q/rise`` of ``sample_typ``.
      - Open. The item passes; the margin is watched at every build.
+
+Review of the first two sample cells
+------------------------------------
+
+The sample libraries were read line by line and tried as a new user would. The measurements held up, and the faults below were in the code and tests around them. Each case is now a test that fails on the code before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The interpolation test cannot see a wrong table cell
+     - The test table was one bilinear function everywhere, so a lookup that always takes the first cell returned the exact value at every tested point.
+     - Medium
+     - A 4 by 5 table of unrelated values, every corner different, with hand values off the grid in an interior cell, in the last interval of both axes and on the 1-D pulse-width path.
+     - ``tests/test_lookup.py``
+     - Fixed.
+   * - R2
+     - The side-state scan picks the wrong worst
+     - The variant with the largest sum of rise and fall delays was kept. With A at 100/80 ps and B at 95/90 ps it kept B, and the rise table was 5 ps faster than the slowest side state.
+     - High
+     - The scan records every output's delay and transition per variant, and each table takes its own slowest variant. A row runs each variant that some table takes.
+     - ``tests/test_windows.py`` (unequal values in both orders, a variant that does not measure a table)
+     - Fixed.
+   * - R3
+     - A state is never compared with its label
+     - The hold and the windows only checked that outputs and storage nodes were at a rail. A lead-in that loses its clock edge leaves Q at 0, and the figure would be written under the state with Q high.
+     - High
+     - Every window's end level is compared with the level that the cell's ``ff``, ``latch`` or ``statetable`` group predicts, and a leakage hold's outputs must satisfy the state's ``when`` string. A mismatch fails the run.
+     - ``tests/test_windows.py`` (a buffer whose output stays low, storage nodes just inside and just past 1 %, outputs against their ``when`` state)
+     - Fixed.
+   * - R4
+     - The slew that reached the pin is not checked
+     - Drivers are calibrated with the outputs held, and the table was written at the target slew whatever slew reached the pin. In the first sample the CLK rise of sg13g2_lgcp_1 at mission_low reached the pin 2.2 % slow at 96.6 ps.
+     - High
+     - Each row trims its driver in the arc's own run at the smallest load, every measured edge must lie within 1 % or 0.5 ps of the index slew or the run fails, and the corner report gives the worst deviation per table.
+     - ``tests/test_windows.py`` (trim, no trim, a trim that never reaches, an out-of-reach index), the corner reports
+     - Fixed for delay, slew and power tables. Constraint searches measure pin-level values at 50 % and do not check the slew of their edges, which is listed in signoff/pending.
+   * - R5
+     - Constraint measurement errors count as failing margins
+     - Every measurement error in a constraint run was a criterion failure, so a window outside the simulated span made the search return a larger value silently.
+     - High
+     - Only a missed output level, a violated criterion or an input pulse that never crosses its threshold at the pin is a failing margin. Any other error fails the run.
+     - ``tests/test_constraint_search.py`` on recorded vectors of each kind
+     - Fixed.
+   * - R6
+     - The unseen-constraint check is seeded with the value it checks
+     - The fresh search started near the written Liberty value, so a search stopped at its run limit was pulled toward the value under test.
+     - High
+     - The fresh search starts from its relaxed run and the whole range. A constraint case with no written table fails the check.
+     - ``tests/test_constraint_unseen.py``
+     - Fixed.
+   * - R7
+     - Tests too weak to catch a dropped term
+     - The leakage term in the window-energy test was below its tolerance, the sum rule of the two-output booking was tested at 2 %, a window whose data end before its stop passed, and no leakage figure meant zero.
+     - Medium
+     - Leakage 100 times the tolerance with a sign flip that must fail, the sum rule at 0.5 %, truncated data and a missing leakage figure fail the run.
+     - ``tests/test_measure.py``, ``tests/test_convention.py``, ``tests/test_windows.py``
+     - Fixed.
+   * - R8
+     - Set-up fails at random
+     - ``ldconfig -p | grep -q libngspice`` under ``pipefail`` exits 141 when grep closes the pipe early.
+     - Medium
+     - The listing is read into a variable first.
+     - ``tools/setup.sh`` in every CI run
+     - Fixed.
+   * - R9
+     - Values kept in two places
+     - The simulator options stood in the engine and in each signoff configuration, the method named another scan point than the code, the 25 ps slew of pins that are not searched was not measured, and the calibration's driver delay used 0.5 VDD.
+     - Medium
+     - One source in the engine with a test on every configuration, the method corrected, the side pins' slew taken from the calibration's bare rung, the library's input threshold in the calibration.
+     - ``tests/test_simulator_options.py``, ``tests/test_constraint_search.py``
+     - Fixed.
+   * - R10
+     - Names and dead code
+     - A test named another kit, unused helpers stood in the code, two template environments and two text helpers did one job, and the first load column of every row was run twice.
+     - Low
+     - ``nokit`` in the tests, the unused code removed, one environment and one helper, the first column run once.
+     - ``tests/test_kit.py``, the run counts of the build
+     - Fixed.
+   * - R11
+     - The library's own note
+     - The comment at the top of a library did not say how Q_N is booked or what the library does not hold yet.
+     - Low
+     - The comment names the booking of each second output and lists what is not held yet.
+     - The sample libraries
+     - Fixed.
+   * - R12
+     - A new user's first hour
+     - An unknown corner or cell in a plan ended in a long traceback after the workers started, another ``PDK`` was overwritten without a word, ``--jobs`` ignored ``taskset``, and the README left out where the tools come from, the build time and the expected verdicts.
+     - Medium
+     - The plan is checked before any worker starts and refused in one line, the kit override is said in one line, ``--jobs`` takes the cores the process may use, and the README says the rest.
+     - ``tests/test_cli.py``, ``tests/test_kit.py``
+     - Fixed.
+   * - R13
+     - Leakage counts only the cell's supply
+     - At the kit's typ corner signoff's all-sources leakage read 1.13 to 1.30 times our figures. The difference is the DC current into the input pins.
+     - High
+     - ``leakage_power`` and ``cell_leakage_power`` include the DC power delivered into each input pin. The windows still subtract only the supply part.
+     - ``tests/test_state.py`` (one state against a hand sum of V times I over every source)
+     - Fixed.
+   * - R14
+     - Corners only from the package
+     - A plan could not name its own corner file, and the corner test failed as soon as a fifth corner was added.
+     - Medium
+     - ``--corners FILE`` on ``build``, ``write``, ``remake`` and the unseen check. The corner's values travel in each job's spec and its cache key.
+     - ``tests/test_corners.py``
+     - Fixed.

@@ -37,6 +37,6 @@ Rq_{{ pin.name }} qt_{{ pin.name }} 0 1e15
 * CELL
 Xdut {{ ports | join(' ') }} {{ cell.name }}
 
-.save time v(qt_vdd) i(Vp){% for pin in drivers %} v({{ pin.name | lower }}) v(qt_{{ pin.name }}){% endfor %}{% for pin in outputs %} v({{ pin | lower }}){% endfor %}{% for node in probes %} v({{ node }}){% endfor %}
+.save time v(qt_vdd) i(Vp){% for pin in drivers %} v({{ pin.name | lower }}) v(qt_{{ pin.name }}) i(Vin_{{ pin.name }}){% endfor %}{% for pin in outputs %} v({{ pin | lower }}){% endfor %}{% for node in probes %} v({{ node }}){% endfor %}
 
 .end

@@ -17,7 +17,7 @@ from cellcornerpower.ngspice import SpiceError
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
-SPEC = {"kind": "row", "cell": "testcap", "corner": "typ", "arc": "A_to_Y", "row": 3, "variant": 0,
+SPEC = {"kind": "row", "cell": "testcap", "corner": "typ", "arc": "A_to_Y", "row": 3, "variants": {},
         "leakage": [{"when": "!A", "current": 1.5e-12}],
         "calibration": [{"pin": "A", "sense": "rise", "count": 2, "cs": 1.2e-15}]}
 
@@ -137,7 +137,7 @@ def set_options(spec, sources):
 
 CHANGES = {
     "row": set_spec(row=4),
-    "variant": set_spec(variant=1),
+    "variants": set_spec(variants={"Y/cell_rise": 1}),
     "corner": set_spec(corner="mission_low"),
     "leakage input": set_leakage,
     "calibration input": set_calibration,

@@ -329,7 +329,7 @@ def table_answer(name, constrained_slew, related_slew):
 
 
 def test_tables_keep_their_own_answers(monkeypatch, kit_header):
-    def build(cell, corner, header, case, drivers, slews, span, delays=(0.0, 0.0)):
+    def build(cell, corner, header, case, drivers, slews, span, delays=(0.0, 0.0), side_slews=None):
         return ModelSearch(case, table_answer(constraint.case_name(case), slews[0], slews[-1]), cell=cell,
                            corner=corner)
 
@@ -339,8 +339,9 @@ def test_tables_keep_their_own_answers(monkeypatch, kit_header):
     constrained_slews = grid_slews(kit_header, "constraint", 1)
     related_slews = grid_slews(kit_header, "constraint", 2)
     calibration = {}
-    for pin, sense in (("D", "rise"), ("D", "fall"), ("CLK", "rise"), ("CLK", "fall")):
-        calibration[(pin, sense)] = {"pin": pin, "sense": sense, "points": [
+    for pin, sense in (("D", "rise"), ("D", "fall"), ("CLK", "rise"), ("CLK", "fall"), ("RESET_B", "rise"),
+                      ("RESET_B", "fall")):
+        calibration[(pin, sense)] = {"pin": pin, "sense": sense, "bare": {"1": 20e-12}, "points": [
             {"target": slew, "rung": 0, "cs": 0.0, "delay": 0.0} for slew in constrained_slews + related_slews]}
     setup, hold, pulse = SOLVE_CASES[:3]
 

@@ -21,13 +21,26 @@ def test_kit_root_without_corner_library_raises(tmp_path):
         kit.open_kit(root=tmp_path)
 
 
-def test_open_kit_sets_pdk_over_shell_value(monkeypatch):
-    monkeypatch.setenv("PDK", "sky130A")
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+def test_open_kit_sets_pdk_over_shell_value(monkeypatch, capsys):
+    monkeypatch.setenv("PDK", "nokit")
     opened = kit.open_kit()
     assert os.environ["PDK"] == "ihp-sg13g2"
     assert opened.name == "ihp-sg13g2"
     assert opened.corner_lib.is_file()
+    message = capsys.readouterr().err
+    assert message.count("\n") == 1
+    assert "PDK=nokit" in message and "ignored" in message and "fixed to ihp-sg13g2" in message
+
+
+@pytest.mark.parametrize("shell", ["ihp-sg13g2", None])
+def test_open_kit_is_quiet_without_another_shell_kit(monkeypatch, capsys, shell):
+    if shell is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", shell)
+    kit.open_kit()
+    assert os.environ["PDK"] == "ihp-sg13g2"
+    assert capsys.readouterr().err == ""
 
 
 def test_dfrbp_port_order_from_kit_netlist(cell_netlist):
@@ -53,7 +66,7 @@ def no_library(monkeypatch):
 
 def test_session_refuses_other_pdk(tmp_path, monkeypatch, no_library):
     (tmp_path / ".spiceinit").write_text("* run folder init\n")
-    monkeypatch.setenv("PDK", "sky130A")
+    monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(SpiceError, match="not ihp-sg13g2"):
         ngspice.Session(tmp_path)
 

@@ -135,12 +135,16 @@ def charged_capacitor(capacitance, leakage_a, internal_charge=0.0):
 
 
 def test_rise_window_energy_less_load_is_zero():
-    capacitance, leakage_a = 10e-15, 1e-9
+    # leakage energy 2.5 fJ over the window, far above the 0.014 fJ tolerance, so a dropped term fails
+    capacitance, leakage_a = 10e-15, 1e-6
     time, load, charge = charged_capacitor(capacitance, leakage_a)
     start, stop = 0.9e-9, 3e-9
     loads = [(capacitance, measure.value_at(time, load, start), measure.value_at(time, load, stop))]
     energy = measure.window_energy(time, charge, start, stop, VDD, VDD * leakage_a, loads)
     assert abs(energy) < 1e-3 * capacitance * VDD ** 2
+    assert VDD * leakage_a * (stop - start) > 100 * 1e-3 * capacitance * VDD ** 2
+    flipped = measure.window_energy(time, charge, start, stop, VDD, -VDD * leakage_a, loads)
+    assert abs(flipped) > 1e-3 * capacitance * VDD ** 2
 
 
 def test_supply_energy_per_cycle_is_c_vdd_squared():

@@ -9,6 +9,8 @@ from cellcornerpower.measure import value_at
 
 PIN_CAP = 10e-15
 LOAD = 100e-15
+# the test cells are plain capacitors and an ideal switch, which draw no static current
+NO_LEAKAGE = [{"when": "!A", "supply_power": 0.0}, {"when": "A", "supply_power": 0.0}]
 
 
 def supply_energy(vectors, window, vdd):
@@ -26,7 +28,7 @@ def testcap(worker, corners, kit_header, case_cell):
     targets = [value * 1e-9 for value in kit_header.grid("delay")[:SLEW_INDEX + 1]]
     calibration = {("A", sense): calibrate(cell, corners["typ"], kit_header, "A", sense, targets)
                    for sense in ("rise", "fall")}
-    return pin_capacitance(cell, corners["typ"], kit_header, None, calibration)["A"]
+    return pin_capacitance(cell, corners["typ"], kit_header, NO_LEAKAGE, calibration)["A"]
 
 
 @pytest.mark.parametrize("key", ["capacitance", "rise_capacitance", "fall_capacitance"])
@@ -42,7 +44,7 @@ def switched(worker, corners, kit_header, case_cell):
     corner = corners["typ"]
     sequence = Sequence({"A": 0}, [], [{"A": 1}, {"A": 0}])
     windows, _, vectors = run_windows(cell, corner, kit_header, sequence, {"A": Driver(1, 0.0)}, {"Y": LOAD},
-                                      20e-12)
+                                      20e-12, NO_LEAKAGE)
     edges = {window["changed"]["A"]: window for window in windows if "A" in window["changed"]}
     return corner.vdd, edges, vectors
 

@@ -14,7 +14,9 @@ fi
 for tool in ngspice sta yosys signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool not found on PATH" >&2; exit 1; }
 done
-ldconfig -p | grep -q libngspice || { echo "setup: libngspice not found" >&2; exit 1; }
+# grep -q in a pipe under pipefail can end ldconfig with SIGPIPE, so the listing is read first.
+libraries=$(ldconfig -p)
+grep -q libngspice <<<"$libraries" || { echo "setup: libngspice not found" >&2; exit 1; }
 
 [ -x .venv/bin/python ] || "$python" -m venv .venv
 .venv/bin/python -m pip install -q --upgrade pip

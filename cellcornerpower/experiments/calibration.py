@@ -1,7 +1,7 @@
 import numpy as np
 
 from .. import decks, engine
-from ..drivers import LADDER, MAX_CALIBRATION_RUNS, Driver, within
+from ..drivers import LADDER, MAX_CALIBRATION_RUNS, SIDE_RUNG, Driver, within
 from ..measure import MeasureError, crossing, input_edge
 from .switching import first_spacing
 
@@ -83,12 +83,13 @@ def calibrate(cell, corner, header, pin, sense, targets):
         if rung is None:
             rung = min(bare, key=bare.get)
             slew, vectors, start, stop = measure(rung, 0.0, target)
-            points.append(_point(target, rung, 0.0, slew, vectors, start, stop, corner, pin, sense, reached=False))
+            points.append(_point(target, rung, 0.0, slew, vectors, start, stop, corner, header, pin, sense,
+                                 reached=False))
             continue
         xs, ys = [0.0], [bare[rung]]
         if within(bare[rung], target):
             slew, vectors, start, stop = measure(rung, 0.0, target)
-            points.append(_point(target, rung, 0.0, slew, vectors, start, stop, corner, pin, sense))
+            points.append(_point(target, rung, 0.0, slew, vectors, start, stop, corner, header, pin, sense))
             continue
         cs = FIRST_GUESS_CAP * (target / bare[rung] - 1.0) * LADDER[rung][1]
         for attempt in range(MAX_CALIBRATION_RUNS - 1):
@@ -96,7 +97,7 @@ def calibrate(cell, corner, header, pin, sense, targets):
             xs.append(cs)
             ys.append(slew)
             if within(slew, target):
-                points.append(_point(target, rung, cs, slew, vectors, start, stop, corner, pin, sense))
+                points.append(_point(target, rung, cs, slew, vectors, start, stop, corner, header, pin, sense))
                 break
             if ys[-1] == ys[-2]:
                 raise CalibrationError(f"{pin} {sense}: slew does not move with the shaping capacitor")
@@ -105,6 +106,8 @@ def calibrate(cell, corner, header, pin, sense, targets):
         else:
             raise CalibrationError(f"{cell.name} {pin} {sense}: slew {target * 1e12:.1f} ps not reached in "
                                    f"{MAX_CALIBRATION_RUNS} runs (last {ys[-1] * 1e12:.2f} ps)")
+    # the side rung drives this pin wherever another pin is calibrated, and its slew sets lead-in lengths
+    bare_slew(SIDE_RUNG)
     return {"pin": pin, "sense": sense, "bare": {str(k): v for k, v in sorted(bare.items())}, "points": points,
             "runs": runs}
 
@@ -117,10 +120,11 @@ def point_at(entry, slew):
     raise CalibrationError(f"{entry['pin']} {entry['sense']}: no calibration at {slew * 1e12:.2f} ps")
 
 
-def _point(target, rung, cs, slew, vectors, start, stop, corner, pin, sense, reached=True):
+def _point(target, rung, cs, slew, vectors, start, stop, corner, header, pin, sense, reached=True):
     """One calibrated driver: its slew, its delay from the ideal source's edge to the pin's midpoint, its shape."""
     time, wave = vectors["time"], vectors[pin.lower()]
     waveform = normalized_waveform(time, wave, corner.vdd, sense == "rise", start, stop)
-    middle = crossing(time, wave, 0.5 * corner.vdd, sense == "rise", start, stop)
+    middle = crossing(time, wave, header.threshold(f"input_threshold_pct_{sense}") * corner.vdd, sense == "rise",
+                      start, stop)
     return {"target": target, "rung": rung, "cs": cs, "slew": slew, "reached": reached, "delay": middle - start,
             "waveform": waveform}

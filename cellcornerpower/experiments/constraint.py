@@ -1,12 +1,13 @@
 import dataclasses
+import math
 from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
 from .. import decks, engine
-from ..drivers import Driver
-from ..measure import MeasureError, crossing, level, value_at
-from .calibration import point_at
+from ..drivers import SIDE_RUNG, Driver
+from ..measure import MeasureError, NoCrossing, crossing, level, value_at
+from .calibration import CalibrationError, point_at
 from .switching import first_spacing
 
 DELAY_GROWTH = 0.10         # criterion: clock-to-output delay over its relaxed value
@@ -15,8 +16,8 @@ REACH_LIMIT = 0.90          # criterion: a pulse that must reach its rail, share
 RESOLUTION = 0.1e-12
 MAX_RUNS = 16
 SEED_WINDOW = 100e-12
-FAILED = 1e-9               # margin of a run whose output misses its level: far on the failing side
-DEFAULT_SLEW = 25e-12        # bare sg13g2_buf_2, the driver of pins that are not searched
+FAILED = 1e-9               # margin of a missed output level or a pulse too short: far on the failing side
+SPAN_TOLERANCE = 1e-6       # share of a run's stop time, which the tran line writes to seven digits
 SIGNS = {"related - constrained": -1, "constrained - related": 1, "pulse": 1}
 
 
@@ -78,7 +79,7 @@ def _edge(vectors, pin, sequence, step, spacing, vdd, header, shift=None):
 class Search:
     """One constraint point: runs at a shift of the moving edge, measures the value and the criterion's margin."""
 
-    def __init__(self, cell, corner, header, case, drivers, slews, span, delays=(0.0, 0.0)):
+    def __init__(self, cell, corner, header, case, drivers, slews, span, delays=(0.0, 0.0), side_slews=None):
         self.cell, self.corner, self.header, self.case = cell, corner, header, case
         self.span = span
         self.spacing = first_spacing(max(slews), 1e-15) + span
@@ -91,11 +92,17 @@ class Search:
         if not sequence.lead:
             sequence = dataclasses.replace(sequence, lead=[{}])
             moving, observe = (moving[0] + 1, moving[1]), (observe[0] + 1, observe[1])
-        pin_slews = {pin: slews[0] if pin == case.pin else slews[-1] for pin in (case.pin, case.related_pin)}
+        pin_slews = dict(side_slews or {})
+        pin_slews.update({pin: slews[0] if pin == case.pin else slews[-1] for pin in (case.pin, case.related_pin)})
         weights = []
         for index, step in enumerate(sequence.all_steps):
             if index < len(sequence.lead):
-                slowest = max([pin_slews.get(pin, DEFAULT_SLEW) for pin in step] or [DEFAULT_SLEW])
+                missing = sorted(pin for pin in step if pin not in pin_slews)
+                if missing:
+                    raise SearchError(f"{cell.name} {case_name(case)}: no slew for {', '.join(missing)}, "
+                                      f"which lead-in step {index} drives")
+                # an empty step has no edge to settle
+                slowest = max((pin_slews[pin] for pin in step), default=0.0)
                 length = first_spacing(slowest, 1e-15)
                 if index == len(sequence.lead) - 1:
                     length += span / 2.0
@@ -112,9 +119,10 @@ class Search:
         # value at no shift, from the drivers' calibrated delays (constrained, related), so that the first run
         # lands on the relaxed side
         starts = decks.step_times(sequence, self.spacing)
+        self.other_step = None
         if case.value == "pulse":
-            other = max(index for index in range(moving[0]) if moving[1] in sequence.all_steps[index])
-            self.expected_offset = starts[moving[0]] - starts[other]
+            self.other_step = max(index for index in range(moving[0]) if moving[1] in sequence.all_steps[index])
+            self.expected_offset = starts[moving[0]] - starts[self.other_step]
         elif case.value == "related - constrained":
             self.expected_offset = delays[1] - delays[0]
         else:
@@ -128,29 +136,48 @@ class Search:
         vectors = engine.simulate(self.deck, self.spacing, case.sequence.starts[-1], params, self.loaded)
         self.runs += 1
         try:
+            end = decks.step_times(case.sequence, self.spacing)[-1]
+            if float(vectors["time"][-1]) < end * (1.0 - SPAN_TOLERANCE):
+                raise MeasureError(f"vectors end at {float(vectors['time'][-1]) * 1e9:.4f} ns, before the "
+                                   f"sequence ends at {end * 1e9:.4f} ns")
             return self._measure(vectors, shift)
-        except MeasureError:
-            # an edge too short to cross its threshold: the cell was not given a valid pulse or offset
-            return None, (None, FAILED)
+        except MeasureError as error:
+            raise MeasureError(f"{self.cell.name} {case_name(case)} at shift {shift * 1e12:.2f} ps: {error}") \
+                from error
 
     def _measure(self, vectors, shift):
         case = self.case
-        vdd = self.corner.vdd
         moving_step, moving_pin = case.moving
-        t_moving = _edge(vectors, moving_pin, case.sequence, moving_step, self.spacing, vdd, self.header, shift)
+
+        def edge(step, pin, moved=None):
+            return _edge(vectors, pin, case.sequence, step, self.spacing, self.corner.vdd, self.header, moved)
+
+        # edges of the moving pin
+        found = {}
+        try:
+            found[case.moving] = edge(moving_step, moving_pin, shift)
+            if case.value == "pulse":
+                found[(self.other_step, moving_pin)] = edge(self.other_step, moving_pin)
+        except NoCrossing:
+            # A pulse or offset too short to cross its threshold at the pin is too short to work, so the run
+            # fails. A missing edge of any other pin is a broken run and raises.
+            return None, (None, FAILED)
+
+        # value at the pins
+        t_moving = found[case.moving]
         if case.value == "pulse":
-            other = max(index for index in range(moving_step)
-                        if moving_pin in case.sequence.all_steps[index])
-            t_other = _edge(vectors, moving_pin, case.sequence, other, self.spacing, vdd, self.header)
-            value = t_moving - t_other
+            value = t_moving - found[(self.other_step, moving_pin)]
         else:
             fixed_pin = case.related_pin if moving_pin == case.pin else case.pin
-            t_fixed = _edge(vectors, fixed_pin, case.sequence, moving_step, self.spacing, vdd, self.header)
+            t_fixed = edge(moving_step, fixed_pin)
             t_constrained, t_related = ((t_moving, t_fixed) if moving_pin == case.pin else (t_fixed, t_moving))
             value = t_related - t_constrained if case.value == "related - constrained" else t_constrained - t_related
+
+        # watched window
         observe_step, observe_pin = case.observe
-        moved = shift if case.moving == case.observe else None
-        t_start = _edge(vectors, observe_pin, case.sequence, observe_step, self.spacing, vdd, self.header, moved)
+        t_start = found.get(case.observe)
+        if t_start is None:
+            t_start = edge(observe_step, observe_pin)
         times = decks.step_times(case.sequence, self.spacing)
         t_stop = min(times[max(observe_step, moving_step) + 1] + max(shift, 0.0), float(vectors["time"][-1]))
         return value, self._margin(vectors, t_start, t_stop)
@@ -168,7 +195,7 @@ class Search:
             threshold = self.header.threshold(f"output_threshold_pct_{case.expect}") * vdd
             try:
                 delay = crossing(time, wave, threshold, rising, start, stop) - start
-            except MeasureError:
+            except NoCrossing:
                 return None, FAILED
             if self.relaxed_delay is None:
                 return delay, 0.0
@@ -212,7 +239,7 @@ def solve(search, lowest, highest, seed=None, relaxed_delay=None):
         offset = value - sign * relaxed_shift           # value = offset + sign * shift
         state["pass"] = value
         state["measured"][value] = value
-    # a run whose output misses its level gets a margin as large as the relaxed run's, so that Brent's
+    # a run that misses its output level or its pulse gets a margin as large as the relaxed run's, so that Brent's
     # interpolation across the step behaves as a bisection
     failed = DELAY_GROWTH * measure if search.relaxed_delay is not None else STILL_LIMIT * search.corner.vdd
     if state["pass"] is not None:
@@ -270,6 +297,7 @@ def constraint_table(cell, corner, header, case, calibration, constrained_slews,
     runs = 0
     related_sense = _related_sense(case)
     columns = [None] if case.value == "pulse" else related_slews
+    side = side_slews(cell, case, calibration)
     relaxed = {}
     for constrained_slew in constrained_slews:
         row = []
@@ -285,7 +313,8 @@ def constraint_table(cell, corner, header, case, calibration, constrained_slews,
                 slews = (constrained_slew, related_slew)
                 delays = (constrained["delay"], related["delay"])
             lowest, highest = span_of(case, constrained_slew, related_slew or constrained_slew)
-            search = Search(cell, corner, header, case, drivers, slews, 2.0 * max(abs(lowest), highest), delays)
+            search = Search(cell, corner, header, case, drivers, slews, 2.0 * max(abs(lowest), highest), delays,
+                            side)
             # the relaxed clock-to-output delay depends on the related edge alone, so rows share it by column
             result = solve(search, lowest, highest, seed, relaxed.get(column) if related_slew is not None else None)
             relaxed.setdefault(column, result["relaxed_delay"])
@@ -297,6 +326,27 @@ def constraint_table(cell, corner, header, case, calibration, constrained_slews,
             "related_pin": case.related_pin, "sense": case.sense, "values": values,
             "index_1": list(constrained_slews), "index_2": None if case.value == "pulse" else list(related_slews),
             "worst_resolution": max(resolutions), "searches": len(resolutions), "runs_searched": runs}
+
+
+def side_slews(cell, case, calibration):
+    """Slew of every pin that the lead-in drives and the search does not, behind the bare side rung: the larger
+    of its two edges, from the calibration's ladder probe."""
+    pins = sorted({pin for step in case.sequence.lead for pin in step} - {case.pin, case.related_pin})
+    found = {}
+    for pin in pins:
+        edges = []
+        for sense in ("rise", "fall"):
+            where = f"{cell.name} {case_name(case)}: {pin} {sense}"
+            try:
+                slew = float(calibration[(pin, sense)]["bare"][str(SIDE_RUNG)])
+            except (KeyError, TypeError, ValueError) as error:
+                raise CalibrationError(f"{where}: no bare rung {SIDE_RUNG} slew in the calibration "
+                                       f"({type(error).__name__} {error})") from error
+            if not (math.isfinite(slew) and slew > 0.0):
+                raise CalibrationError(f"{where}: bare rung {SIDE_RUNG} slew {slew!r} is not a slew")
+            edges.append(slew)
+        found[pin] = max(edges)
+    return found
 
 
 def _related_sense(case):

@@ -1,6 +1,7 @@
 from .. import decks, engine
-from ..cells import matching_state
-from ..measure import MeasureError, edge, mean_between, input_edge, level, settled, value_at, window_energy
+from ..cells import CellError, evaluate, matching_state, parse_expression, predicted_outputs
+from ..measure import (STATE_TOLERANCE, MeasureError, edge, input_edge, level, mean_between, settled, value_at,
+                       window_energy)
 
 SPACING_RETRIES = 1
 
@@ -14,7 +15,7 @@ def _voltage(vectors, pin):
     return vectors[pin.lower()]
 
 
-def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage=None, title="switching",
+def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, title="switching",
                 spacing=None, loaded=None, probes=()):
     """Run a sequence and measure every window of its steps; doubles the spacing once if a window is unsettled.
 
@@ -36,14 +37,26 @@ def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage=No
                        f"to {spacing / 2:.3g} s")
 
 
-def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage=None):
+def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage):
+    """Energy, edges and end levels of every window; leakage is the list of the cell's states with their power.
+
+    Each window's end levels are compared with the levels that the cell's function predicts, so a lost edge in a
+    lead-in fails the run instead of booking the figure under another state.
+    """
+    if leakage is None:
+        raise MeasureError(f"{cell.name}: no leakage figure given for the windows")
     vdd = corner.vdd
     time = vectors["time"]
     charge = vectors["qt_vdd"]
     current = vectors["vp#branch"]
     steps = sequence.all_steps
     times = decks.step_times(sequence, spacing)
-    times[-1] = float(time[-1])
+    # the tran command carries the stop time to seven digits
+    if time[-1] < times[-1] * (1.0 - 1e-6):
+        raise MeasureError(f"{cell.name}: data end at {time[-1]:.4g} s, before the last window's stop "
+                           f"{times[-1]:.4g} s")
+    times[-1] = min(times[-1], float(time[-1]))
+    predicted = predicted_outputs(cell, sequence)
     levels = dict(sequence.initial)
     windows = []
     unsettled = []
@@ -70,12 +83,19 @@ def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, lea
                 entry["t"], entry["slew"] = edge(time, wave, vdd, level_after == 1, start, stop, header)
             window["outputs"][out] = entry
             end_levels[out] = level_after
+            expected = predicted[index][out]
+            if expected is None and index >= first and cell.pins[out].get("function", cell.pins[out].get(
+                    "state_function")):
+                raise CellError(f"{cell.name} {title_of(sequence)}: {out} unknown after the lead-in")
+            if expected is not None and level_after is not None and level_after != expected:
+                raise MeasureError(f"{cell.name}: {out} ends window {index} at {after:.3f} V, where the function "
+                                   f"gives {expected}")
         window["levels"] = end_levels
         leak_w = 0.0
-        if leakage is not None and None not in end_levels.values():
+        if None not in end_levels.values():
             whens = [state["when"] for state in leakage]
-            leak_w = leakage[matching_state(whens, end_levels)]["power"]
-        elif leakage is not None:
+            leak_w = leakage[matching_state(whens, end_levels)]["supply_power"]
+        else:
             unsettled.append(index)
         if not settled(time, current, start, stop, leak_w / vdd):
             unsettled.append(index)
@@ -90,13 +110,25 @@ def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, lea
     return windows, sorted(set(unsettled))
 
 
-def stored_state_ok(cell, vectors, vdd, start, stop):
-    """Outputs and listed storage nodes at the end of a hold lie within 1 % of VDD of a rail."""
-    from ..measure import STATE_TOLERANCE
+def title_of(sequence):
+    return " ".join(f"{pin}={value}" for pin, value in sequence.initial.items())
+
+
+def stored_state_ok(cell, vectors, vdd, start, stop, when=None, inputs=None):
+    """Outputs and listed storage nodes at the end of a hold that miss a rail by more than 1 % of VDD, or outputs
+    whose levels do not satisfy the state's when string; {name: voltage}."""
     bad = {}
+    outputs = {}
     for name in cell.outputs + [f"xdut.{node}".lower() for node in cell.storage]:
         wave = vectors[name.lower()]
         voltage = mean_between(vectors["time"], wave, start, stop)
-        if level(voltage, vdd, STATE_TOLERANCE) is None:
+        found = level(voltage, vdd, STATE_TOLERANCE)
+        if found is None:
             bad[name] = voltage
+        elif name in cell.outputs:
+            outputs[name] = (found, voltage)
+    if when is not None and not bad:
+        levels = dict(inputs, **{name: found for name, (found, _) in outputs.items()})
+        if not evaluate(parse_expression(when), levels):
+            bad.update({name: voltage for name, (_, voltage) in outputs.items()})
     return bad

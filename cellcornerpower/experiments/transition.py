@@ -1,9 +1,10 @@
-from ..drivers import Driver
+from ..drivers import LADDER, Driver, tolerance, within
 from ..measure import MeasureError
-from .calibration import point_at
+from .calibration import FIRST_GUESS_CAP, point_at
 from .switching import run_windows
 
-SCAN_POINT = (3, 3)
+SCAN_POINT = (3, 3)         # fourth index slew and fourth index load
+MAX_TRIMS = 6
 
 
 def senses(arc):
@@ -25,76 +26,214 @@ def load_configs(arc, load, minimum):
     return configs
 
 
+def table_key(output, key):
+    """Table that a row entry belongs to; an energy goes with its edge's delay table."""
+    if key.endswith("_energy"):
+        key = "cell_" + key[:-len("_energy")]
+    return f"{output}/{key}"
+
+
+def slowest(figures):
+    """Index of the largest figure of each table, {table: [figure per variant, None where not measured]}."""
+    chosen = {}
+    for table, values in figures.items():
+        measured_values = [(value, index) for index, value in enumerate(values) if value is not None]
+        if not measured_values:
+            raise MeasureError(f"no side state measures {table}")
+        chosen[table] = max(measured_values)[1]
+    return chosen
+
+
 def scan_variants(cell, corner, header, arc, calibration, leakage, slews_grid, loads_grid):
-    """Index of the side-state variant with the slowest booked output."""
+    """Slowest side-state variant of each delay and transition table, every output at the scan load."""
     if len(arc.variants) == 1:
-        return {"variant": 0, "delays": [], "runs": 0}
+        return {"variants": {}, "figures": {}, "runs": 0}
     row, column = SCAN_POINT
-    delays = []
+    figures = {}
     runs = 0
-    for sequence in arc.variants:
-        total = 0.0
+    for index, sequence in enumerate(arc.variants):
         for sense in senses(arc):
             point = point_at(calibration[(arc.related_pin, sense)], slews_grid[row])
             drivers = {arc.related_pin: Driver(point["rung"], point["cs"])}
             loads = {out: loads_grid[0] for out in cell.outputs}
-            loads[arc.book] = loads_grid[column]
+            loads.update({out: loads_grid[column] for out in arc.outputs})
             windows, _, _ = run_windows(cell, corner, header, sequence, drivers, loads, point["slew"], leakage,
                                         title=f"{arc.name} scan")
             runs += 1
             for window in measured(windows, arc.related_pin, sense):
-                entry = window["outputs"][arc.book]
-                if entry["sense"]:
-                    total += entry["t"] - window["pins"][arc.related_pin]["t"]
-        delays.append(total)
-    return {"variant": max(range(len(delays)), key=lambda k: delays[k]), "delays": delays, "runs": runs}
+                pin_time = window["pins"][arc.related_pin]["t"]
+                for out in arc.outputs:
+                    entry = window["outputs"][out]
+                    if not entry["sense"]:
+                        continue
+                    for key, value in ((f"cell_{entry['sense']}", entry["t"] - pin_time),
+                                       (f"{entry['sense']}_transition", entry["slew"])):
+                        values = figures.setdefault(f"{out}/{key}", [None] * len(arc.variants))
+                        values[index] = value if values[index] is None else max(values[index], value)
+    return {"variants": slowest(figures), "figures": figures, "runs": runs}
 
 
-def table_row(cell, corner, header, arc, variant, calibration, leakage, slews_grid, loads_grid, row):
-    """Delay, slew and energy of every output of an arc at one index slew and every index load."""
-    sequence = arc.variants[variant]
+def index_slew(point):
+    """The slew that the table is indexed by: the target, or the fastest reachable slew where it is out of reach."""
+    return point["target"] if point["reached"] else point["slew"]
+
+
+def edge_slews(windows, pin, sense):
+    found = [w["pins"][pin]["slew"] for w in measured(windows, pin, sense)]
+    if not found:
+        raise MeasureError(f"no measured {sense} edge of {pin}")
+    return found
+
+
+def first_slope(entry, point):
+    """Slew per farad of shaping capacitance near a calibrated point: from the calibration of the same rung, or
+    the calibration's own first guess where the point has no shaping capacitor."""
+    same = [p for p in entry["points"] if p["rung"] == point["rung"] and p["cs"] != point["cs"]]
+    if same:
+        other = min(same, key=lambda p: abs(p["cs"] - point["cs"]))
+        return (other["slew"] - point["slew"]) / (other["cs"] - point["cs"])
+    if point["cs"] > 0.0:
+        bare = entry.get("bare", {}).get(str(point["rung"]))
+        if bare is not None:
+            return (point["slew"] - bare) / point["cs"]
+    return point["slew"] / (FIRST_GUESS_CAP * LADDER[point["rung"]][1])
+
+
+def trimmed_driver(entry, point, run):
+    """Shaping capacitor that gives the index slew at the pin in the arc's own run, by secant steps on the mean
+    slew of its edges from the calibrated capacitor; the calibration holds the outputs, and a switching cell
+    loads the pin differently.
+
+    run(cs) returns (the pin slew of every measured edge, result). Returns (cs, index slew, result of the last
+    run, trims); every edge of the last run lies within the calibration tolerance of the index slew.
+    """
+    cs = point["cs"]
+    slews, result = run(cs)
+    if not point["reached"]:
+        return cs, sum(slews) / len(slews), result, 0
+    target = point["target"]
+    xs, ys = [cs], [sum(slews) / len(slews)]
+    slope = first_slope(entry, point)
+    for trim in range(MAX_TRIMS + 1):
+        if all(within(slew, target) for slew in slews):
+            return xs[-1], target, result, trim
+        if trim == MAX_TRIMS:
+            break
+        if len(xs) > 1 and ys[-1] != ys[-2]:
+            slope = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+        if slope <= 0.0:
+            break
+        cs = max(xs[-1] + (target - ys[-1]) / slope, 0.0)
+        slews, result = run(cs)
+        xs.append(cs)
+        ys.append(sum(slews) / len(slews))
+    raise MeasureError(f"{entry['pin']} {entry['sense']}: pin slews {', '.join(f'{v * 1e12:.2f}' for v in slews)} "
+                       f"ps in the arc run, not within tolerance of {target * 1e12:.2f} ps after {len(xs) - 1} trims")
+
+
+def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_grid, loads_grid, row):
+    """Delay, slew and energy of every output of an arc at one index slew and every index load.
+
+    variants maps each table ("Q/cell_rise") to the side-state variant scanned as its slowest; an arc with one
+    variant has no scan and an empty map. Every measured edge's slew at the pin must lie within the calibration
+    tolerance of the index slew.
+    """
+    variants = variants or {}
     minimum = loads_grid[0]
     outputs = {out: {} for out in arc.outputs}
     pin_slews = {}
+    deviation = {}
+    index = {}
+    driven = {}
     spacings = []
     runs = 0
-    for sense in senses(arc):
-        point = point_at(calibration[(arc.related_pin, sense)], slews_grid[row])
-        drivers = {arc.related_pin: Driver(point["rung"], point["cs"])}
-        loaded = {}
-        baseline = None
-        for column, load in enumerate(loads_grid):
-            for target, loads in load_configs(arc, load, minimum):
-                windows, spacing, _ = run_windows(cell, corner, header, sequence, drivers, loads, point["slew"],
-                                                  leakage, title=f"{arc.name} {sense}", loaded=loaded)
-                runs += 1
-                spacings.append(spacing)
-                chosen = measured(windows, arc.related_pin, sense)
-                if not chosen:
-                    raise MeasureError(f"{cell.name} {arc.name}: no measured {sense} edge of {arc.related_pin}")
-                if column == 0 and target == arc.book:
-                    baseline = {w["step"]: w["energy"] for w in chosen}
-                for window in chosen:
-                    entry = window["outputs"][target]
-                    if not entry["sense"]:
+
+    def variant_of(out, key):
+        return variants.get(table_key(out, key), 0 if not variants else None)
+
+    for variant in sorted(set(variants.values()) or {0}):
+        sequence = arc.variants[variant]
+        uses = {out: not variants or any(chosen == variant for table, chosen in variants.items()
+                                         if table.startswith(out + "/")) for out in arc.outputs}
+        for sense in senses(arc):
+            entry = calibration[(arc.related_pin, sense)]
+            point = point_at(entry, slews_grid[row])
+            loaded = {}
+            first_loads = {out: minimum for out in arc.outputs}
+
+            def run_first(cs):
+                result = run_windows(cell, corner, header, sequence, {arc.related_pin: Driver(point["rung"], cs)},
+                                     first_loads, point["slew"], leakage, title=f"{arc.name} {sense}",
+                                     loaded=loaded)
+                return edge_slews(result[0], arc.related_pin, sense), result
+
+            cs, target, first, trims = trimmed_driver(entry, point, run_first)
+            runs += trims + 1
+            spacings.append(first[1])
+            index.setdefault(sense, target)
+            if not within(target, index[sense]):
+                raise MeasureError(f"{cell.name} {arc.name}: side states reach the pin at different slews "
+                                   f"({target * 1e12:.2f} and {index[sense] * 1e12:.2f} ps)")
+            target = index[sense]
+            driven.setdefault(sense, []).append({"variant": variant, "rung": point["rung"], "cs": cs,
+                                                 "trims": trims})
+            drivers = {arc.related_pin: Driver(point["rung"], cs)}
+            baseline = None
+            for column, load in enumerate(loads_grid):
+                done = {tuple(sorted(first_loads.items())): first} if column == 0 else {}
+                for output, loads in load_configs(arc, load, minimum):
+                    book_baseline = column == 0 and output == arc.book and any(
+                        uses[out] for out in arc.outputs if out != arc.book)
+                    if not uses[output] and not book_baseline:
                         continue
-                    pin = window["pins"][arc.related_pin]
-                    pin_slews.setdefault(sense, []).append(pin["slew"])
-                    delay = entry["t"] - pin["t"]
-                    if delay <= 0:
-                        raise MeasureError(f"{cell.name} {arc.name}: {target} moves before {arc.related_pin}")
-                    energy = window["energy"]
-                    if target != arc.book:
-                        energy -= baseline[window["step"]]
-                    edge = entry["sense"]
-                    record = outputs[target]
-                    for key, value in ((f"cell_{edge}", delay), (f"{edge}_transition", entry["slew"]),
-                                       (f"{edge}_energy", energy)):
-                        record.setdefault(key, [None] * len(loads_grid))
-                        if record[key][column] is None:
-                            record[key][column] = value
+                    # at the first column every load set is the same, so it is run once
+                    key = tuple(sorted(loads.items()))
+                    if key not in done:
+                        done[key] = run_windows(cell, corner, header, sequence, drivers, loads, point["slew"],
+                                                leakage, title=f"{arc.name} {sense}", loaded=loaded)
+                        runs += 1
+                        spacings.append(done[key][1])
+                    windows = done[key][0]
+                    chosen = measured(windows, arc.related_pin, sense)
+                    if not chosen:
+                        raise MeasureError(f"{cell.name} {arc.name}: no measured {sense} edge of {arc.related_pin}")
+                    if column == 0 and output == arc.book:
+                        baseline = {w["step"]: w["energy"] for w in chosen}
+                    for window in chosen:
+                        entry = window["outputs"][output]
+                        if not entry["sense"]:
+                            continue
+                        edge = entry["sense"]
+                        figures = [name for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_energy")
+                                   if variant_of(output, name) == variant]
+                        if not figures:
+                            continue
+                        pin = window["pins"][arc.related_pin]
+                        if not within(pin["slew"], target):
+                            raise MeasureError(f"{cell.name} {arc.name}: {arc.related_pin} {sense} reached the pin "
+                                               f"at {pin['slew'] * 1e12:.2f} ps against the index "
+                                               f"{target * 1e12:.2f} ps")
+                        pin_slews.setdefault(sense, []).append(pin["slew"])
+                        delay = entry["t"] - pin["t"]
+                        if delay <= 0:
+                            raise MeasureError(f"{cell.name} {arc.name}: {output} moves before {arc.related_pin}")
+                        energy = window["energy"]
+                        if output != arc.book:
+                            energy -= baseline[window["step"]]
+                        values = {f"cell_{edge}": delay, f"{edge}_transition": entry["slew"],
+                                  f"{edge}_energy": energy}
+                        record = outputs[output]
+                        for name in figures:
+                            record.setdefault(name, [None] * len(loads_grid))
+                            if record[name][column] is None:
+                                record[name][column] = values[name]
+                                table = table_key(output, name)
+                                error = pin["slew"] - target
+                                if table not in deviation or abs(error) >= abs(deviation[table][1]):
+                                    deviation[table] = [target, error]
     for out, record in outputs.items():
         for key, values in record.items():
             if None in values:
                 raise MeasureError(f"{cell.name} {arc.name}: {out} {key} missing at some loads of row {row}")
-    return {"row": row, "outputs": outputs, "pin_slews": pin_slews, "spacings": spacings, "runs": runs}
+    return {"row": row, "outputs": outputs, "pin_slews": pin_slews, "index_slew": index, "slew_deviation": deviation,
+            "drivers": driven, "spacings": spacings, "runs": runs}

@@ -1,0 +1,3 @@
+[[library]]
+corner = "typ"
+cells = ["sg13g2_dfrbp_1", "nocell"]

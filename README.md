@@ -1,10 +1,14 @@
 # cellcornerpower
 
-cellcornerpower characterises the IHP sg13g2 flip-flops, latches and clock gate at supply and temperature corners that the kit does not ship. Every figure in its Liberty files comes from its own ngspice runs on the kit's transistor netlists, measured with charge monitors in the manner of the paper "Measuring the weighted power of CMOS latching circuits" (section 4). Nothing is taken from a shipped table.
+cellcornerpower characterises IHP sg13g2 sequential cells at supply and temperature corners that the kit does not ship. Every figure in its Liberty files comes from its own ngspice runs on the kit's transistor netlists, measured with charge monitors in the manner of the paper "Measuring the weighted power of CMOS latching circuits" (section 4). Nothing is taken from a shipped table.
+
+The default plan, `config/mission.toml`, builds sg13g2_dfrbp_1 at `typ` (1.20 V, 25 C) and sg13g2_lgcp_1 at `mission_low` (1.00 V, 25 C). The latches (sg13g2_dlhq_1, sg13g2_dllrq_1), the other flip-flops (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) and the `cold` and `hot` corners are planned and not built yet. Each of them has a row in `signoff/pending`.
 
 ## Set-up
 
-On a fresh machine, from the repository's root. Set up and run the main job, the default plan in `config/mission.toml` on its corners:
+The simulator and the sign-off tools are the machine's own installs on PATH: ngspice 45 with libngspice, OpenSTA (`sta`), `yosys` and `signoff`. Debian's ngspice package is older and is not used. `tools/setup.sh` stops if one of them is not on PATH or if the loader does not know libngspice, and then installs the package and its test tools into `.venv`.
+
+From the repository's root, set up and run the default build:
 
 ```
 bash tools/setup.sh && .venv/bin/cellcornerpower build
@@ -16,26 +20,54 @@ Set up and run the tests:
 bash tools/setup.sh && .venv/bin/pytest -q
 ```
 
-The libraries are written to `build/lib/CORNER/LIBRARY.lib`, and each job's measured figures to `build/results/CORNER/CELL/`. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation (`--no-cache` runs everything again).
+The kit is fixed to ihp-sg13g2 in the folder that `PDK_ROOT` names. A `PDK` of another value in the shell is ignored, with a one-line note on stderr.
+
+## Build
+
+The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. In the first sample build, the default plan took 17.4 min on 3 workers for 2,725 ngspice runs. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
+
+| option of `build` | default | use |
+| --- | --- | --- |
+| `--plan FILE` | `config/mission.toml` | libraries to build, each a `[[library]]` with its `corner` and `cells` |
+| `--corners FILE` | `config/corners.toml` | corners that the plan names, each with section, process, vdd, temp and library name |
+| `--jobs N` | cores this process may use (`taskset` is obeyed) | worker processes, one libngspice session each |
+| `--root DIR` | the repository's root | folder that receives `build/` |
+| `--no-cache` | off | runs every job and overwrites its cache entry |
+
+The plan is checked against `cells/NAME.toml` and the corner file before any worker starts, and an unknown corner or cell is refused in one line. A corner of another mission needs no change of code. It is added to a corner file of its own, named in a plan and built with `--corners FILE --plan PLAN`.
+
+## Commands
 
 | command | what it does |
 | --- | --- |
-| `cellcornerpower write` | rewrites the Liberty files and reports from stored results |
-| `cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
-| `python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points and compares with the written library (`--seed N` draws random points instead, a score and not a gate) |
-| `python -m checks.pending signoff/pending` | refuses a pending list that holds an accuracy gate or an unreadable row |
-| `cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes |
+| `.venv/bin/cellcornerpower build` | characterises the plan's cells at their corners and writes the libraries |
+| `.venv/bin/cellcornerpower write` | rewrites the Liberty files and reports from stored results |
+| `.venv/bin/cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
+| `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points and compares with the written library (`--seed N` draws random points instead, a score and not a gate) |
+| `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list that holds an accuracy gate or an unreadable row |
+| `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes |
+| `signoff run signoff/sample_typ.toml` | signs off the typ sample library |
+| `signoff run signoff/sample_mission_low.toml` | signs off the mission_low sample library |
+
+`write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`.
+
+## Sign-off
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason.
+
+| configuration | expected verdict | reason |
+| --- | --- | --- |
+| `signoff/sample_typ.toml` | SIGNOFF OPEN | One `tool:` row of `signoff/pending` stays open. signoff books a clock event's whole energy on Q_N as well as on Q, while we book it once on Q because OpenSTA adds the internal power of both pins. |
+| `signoff/sample_mission_low.toml` | SIGNOFF PASS | Every check of sg13g2_lgcp_1 at mission_low passes, so no signoff row is pending. |
 
 ## Tools
 
 | tool | use |
 | --- | --- |
 | Python 3.11 with numpy, scipy, jinja2, liberty-parser, pytest | the package, installed by `tools/setup.sh` into `.venv` |
-| ngspice 45 with libngspice | every simulation, through ctypes |
-| OpenSTA (`sta`) and Yosys | read the written Liberty in sign-off |
-| `signoff` | the project's sign-off of the written libraries |
-
-`signoff run signoff/sample_typ.toml` and `signoff run signoff/sample_mission_low.toml` judge the two sample libraries. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason.
+| ngspice 45 with libngspice, on PATH | every simulation, through ctypes |
+| OpenSTA (`sta`) and Yosys, on PATH | read the written Liberty in sign-off |
+| `signoff`, on PATH | the project's sign-off of the written libraries |
 
 InSpice is not used. Its job here is only to hand decks to libngspice and read vectors back, which takes a ctypes binding of under 200 lines (`cellcornerpower/ngspice.py`) with no further dependency.
 

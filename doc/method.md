@@ -31,7 +31,7 @@ The drivers are real sg13g2 buffers on a ladder of rungs. Strong rungs get pre-d
 | sg13g2_buf_8, sg13g2_buf_16 | sg13g2_buf_4 |
 | 2 and 4 sg13g2_buf_16 in parallel | sg13g2_buf_4, sg13g2_buf_16 |
 
-A shaping capacitor is placed at the rung's output, ahead of the sensing source. Each edge sense of each pin is calibrated on its own. We take the weakest rung whose bare slew reaches the target, then find the shaping capacitor by the secant method until the slew is within 1 % or 0.5 ps of the target, whichever is larger, in at most 12 runs. A target that no rung can reach takes the fastest reachable slew and is marked as such.
+A shaping capacitor is placed at the rung's output, ahead of the sensing source. Each edge sense of each pin is calibrated on its own, and a driver's delay is taken from the source edge to the pin's crossing of the library's input threshold. We take the weakest rung whose bare slew reaches the target, then find the shaping capacitor by the secant method until the slew is within 1 % or 0.5 ps of the target, whichever is larger, in at most 12 runs. A target that no rung can reach takes the fastest reachable slew and is marked as such.
 
 The `normalized_driver_waveform` groups are recorded from the calibration runs at 25 voltage points. The measured edge settles into the rails slowly, so 0.2 % and 99.8 % of the swing stand for 0 and 1. Every input pin gets its own rise and fall waveform, measured at that pin behind its own calibrated driver, and references them through `driver_waveform_rise` and `driver_waveform_fall`. The normalized voltage of a fall waveform is the share of the swing already travelled.
 
@@ -60,7 +60,13 @@ With the trapezoidal rule, holds of this state run with a 1 ns, a 200 ps and a 5
 
 ## Leakage
 
-Each `when` state of `leakage_power` is set by a lead-in transient, never by a bare operating point, because an operating point can land in a metastable state. After the hold, every output and every listed storage node must be within 1 % of VDD of a rail. A state that fails this check is a failed run.
+`leakage_power` is the power of every source of the cell in a static hold: the supply (VDD times the current in `Vp`) and the DC power delivered into each input pin (the pin voltage times the current in its `Vin_PIN`). `cell_leakage_power` is the mean of the states. Inputs drive gates only, so the input terms are small and never negative, but they grow with supply and temperature. The energy windows subtract only the supply part, because only the supply is integrated there.
+
+Each `when` state of `leakage_power` is set by a lead-in transient, never by a bare operating point, because an operating point can land in a metastable state. After the hold, every output and every listed storage node must be within 1 % of VDD of a rail, and the output levels together with the held inputs must satisfy the state's `when` string. A state that fails either check is a failed run. `tests/test_state.py` compares one state with a sum of V times I over the supply and every input branch of a second run of the same hold.
+
+## Output levels against the function
+
+Every switching run is checked against the cell's own function. The `ff`, `latch` or `statetable` group of the description is stepped through the sequence (clear and preset first, then the clock edge, the open latch or the matching statetable row), and each output level that it predicts is compared with the measured level at every window's end. The state is unknown until a lead-in sets it, and every output with a function must be known from the first measured window on. A lead-in that loses its clock edge therefore fails the run instead of booking the figure under another state.
 
 ## Booking of two-output cells
 
@@ -77,7 +83,11 @@ Each edge is driven by the pin's calibrated driver for that sense at the fifth i
 
 ## Side states
 
-Some arcs can be driven with several side-state sequences, for example RESET_B to Q of sg13g2_dfrbp_1 with CLK and D at either level. Each such arc is scanned at one mid point, the third slew and third load index, and the slowest sequence is kept for the whole table. Signoff compares a delay with the slowest side state that its `when` allows, so the table must not be faster than that.
+Some arcs can be driven with several side-state sequences, for example RESET_B to Q of sg13g2_dfrbp_1 with CLK and D at either level. Each such arc is scanned at one point, the fourth index slew and the fourth index load, with every output of the arc at that load. Each delay and transition table then takes the variant that is slowest for that table alone, and the power table of an edge goes with its delay table. A row runs each variant that some table takes, so an arc whose tables agree costs no more than one variant. Signoff compares a delay with the slowest side state that its `when` allows, so no table may be faster than that.
+
+## Slew at the pin in the arc runs
+
+The drivers are calibrated with the outputs held, but a switching cell loads its pin differently (the Miller charge of the first stage). In the first sample the CLK rise of sg13g2_lgcp_1 at mission_low reached the pin 2.2 % slow at the 96.6 ps index, against the 1 % calibration tolerance. Each row of a table therefore starts with a run at the smallest load, and where the pin slew misses the index slew by more than 1 % or 0.5 ps, the shaping capacitor is trimmed by secant steps (at most 6) in that run's own sequence. The trimmed driver serves every load of the row. The pin slew of every measured edge is recorded, a run whose edge misses the tolerance fails, and the corner report gives the worst deviation per table with the number of trims. Where the index slew is out of reach of the ladder, the table is indexed by the slew measured at the pin in the arc run. The driver waveforms of the library are the calibration's.
 
 ## Constraints
 
@@ -92,6 +102,6 @@ Each constraint point is a search on the time offset of one edge. The cell descr
 
 The search runs on the pin-level value (the offset between the two pins' 50 % crossings, or the width of the pulse at 50 %). The first run is made at the relaxed end of the range, using the drivers' calibrated delays from source to pin, and it gives the relaxed delay and the exact offset between source shift and pin-level value. The range is 0.3 ns plus 0.75 times the sum of the two slews either side of zero, or 30 ps to 0.5 ns plus twice the slew for pulse widths.
 
-Brent's method (scipy's brentq) works on the margin of the criterion. The bracket is seeded 100 ps either side of the neighbouring solved point (the left neighbour in a row, the upper one in the first column) and widened once to the whole range. A run whose output misses its level gets a margin as large as the relaxed run's, so that Brent's step across that jump behaves as a bisection. A search stops at a bracket of 0.1 ps or after 16 runs, the relaxed run included, and returns the smallest value that passed. A search with no bracket after the widening is a failed run. Lead-in steps last only as long as their own edges need, and the last of them leaves room for the moved edge.
+Brent's method (scipy's brentq) works on the margin of the criterion. The bracket is seeded 100 ps either side of the neighbouring solved point (the left neighbour in a row, the upper one in the first column) and widened once to the whole range. The searches of the `constraint_unseen` check take no seed, so they start from their relaxed run over the whole range and are not drawn toward the written value. Only a missed output level, a violated criterion or an input pulse that never crosses its thresholds at the pin is a failing margin. Any other measurement error fails the run, for example a missing edge of the related pin or a window outside the simulated span. A run whose output misses its level or whose pulse is too short gets a margin as large as the relaxed run's, so that Brent's step across that jump behaves as a bisection. A search stops at a bracket of 0.1 ps or after 16 runs, the relaxed run included, and returns the smallest value that passed. A search with no bracket after the widening is a failed run. Lead-in steps last only as long as their own edges need, and the last of them leaves room for the moved edge. A pin that is not searched is driven by a bare sg13g2_buf_2, and its lead-in edges are given the larger of the two bare slews measured for it in the calibration.
 
 For a latch the setup criterion will be the growth of the D-to-Q delay. The latches are not built yet.
