@@ -1,5 +1,6 @@
 import json
 import multiprocessing
+import statistics
 import os
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
@@ -133,7 +134,17 @@ def characterise(root, pairs, workers, use_cache=True, corners=None):
             collected[(spec["cell"], spec["corner"])][jobs.name(spec)] = results[(spec["cell"], spec["corner"],
                                                                                   jobs.name(spec))]
     print(progress.summary(), flush=True)
+    counts = search_counts(collected)
+    if counts:
+        print(f"constraint searches: {len(counts)} points, median {statistics.median(counts):g} runs a point, "
+              f"the relaxed runs included", flush=True)
     return collected
+
+
+def search_counts(collected):
+    """Runs of every constraint point of the build, from the results of its constraint jobs."""
+    return [count for results in collected.values() for name, result in sorted(results.items())
+            if name.startswith("constraint-") for count in result.get("runs_per_point", [])]
 
 
 def remake(root, cell_name, corner, kinds, workers, arc=None, use_cache=True, corners=None):

@@ -107,7 +107,8 @@ def _digest(path):
 
 
 # Modules and templates that schedule jobs or write files from their results; a job's figures do not depend on them.
-OUTSIDE_KEY = {"build.py", "cli.py", "liberty.py", "report.py", "cache.py", "benchmark.py", "library.lib.j2"}
+OUTSIDE_KEY = {"build.py", "cli.py", "liberty.py", "report.py", "cache.py", "benchmark.py", "searchbench.py",
+               "library.lib.j2"}
 
 
 def _tree(folder, pattern):

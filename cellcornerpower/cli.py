@@ -5,7 +5,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import benchmark, build, jobs
+from . import benchmark, build, jobs, searchbench
 from .cells import CellError, load_cell
 from .corners import CornerError, load_corners
 from .header import read_header
@@ -122,6 +122,11 @@ def main(argv=None):
                                                                 "against ngspice -b, on one core")
     benchmark_command.add_argument("--row", type=int, choices=range(7), default=3)
     benchmark_command.add_argument("--core", type=int, help="core to run on; the lowest allowed one by default")
+    benchmark_command.add_argument("--search-rows", type=int, choices=range(5), default=2,
+                                   help="rows of the setup table searched both ways, the first sample's and today's "
+                                        "(0: none)")
+    benchmark_command.add_argument("--profile", action="store_true",
+                                   help="only where the time of one table run and one constraint run goes")
     benchmark_command.add_argument("--root", default=str(ROOT))
     arguments = parser.parse_args(argv)
 
@@ -165,8 +170,13 @@ def main(argv=None):
         print(f"wrote {jobs.save(arguments.root, spec, result)}")
     elif arguments.command == "benchmark":
         try:
+            if arguments.profile:
+                print(searchbench.where_time_goes(arguments.root), end="")
+                return 0
             print(benchmark.benchmark(arguments.root, arguments.row, arguments.core), end="")
-        except benchmark.BenchmarkError as error:
+            if arguments.search_rows:
+                print(searchbench.compare(arguments.root, arguments.search_rows, arguments.core), end="")
+        except (benchmark.BenchmarkError, searchbench.SearchBenchError) as error:
             raise SystemExit(f"benchmark: {error}") from error
     return 0
 

@@ -77,8 +77,8 @@ def run(spec):
     elif kind == "unseen":
         case = next(c for c in cases(cell) if case_name(c) == spec["case"])
         points = [(point[0], point[1]) for point in spec["points"]]
-        result = {"case": spec["case"], "points": spec["points"], "seeds": spec["seeds"],
-                  "values": search_points(cell, corner, header, case, points, spec["seeds"], _calibration(spec))}
+        result = {"case": spec["case"], "points": spec["points"],
+                  "values": search_points(cell, corner, header, case, points, _calibration(spec))}
     elif kind == "row":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
         result = table_row(cell, corner, header, arc, spec["variants"], _calibration(spec), spec["leakage"], slews,

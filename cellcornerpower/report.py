@@ -1,3 +1,4 @@
+import statistics
 from pathlib import Path
 
 from .corners import extrapolation_note
@@ -49,6 +50,15 @@ def corner_report(path, corner, header, cells_with_results, library_path):
             for table, (index, error) in worst_deviations(rows).items():
                 lines.append(f"| {cell.name} | {arc.name} | {table} | {index * 1e12:.1f} | {error * 1e12:+.2f} | "
                              f"{abs(error) / tolerance(index):.2f} | {trims} |")
+    lines += ["", "Constraint searches: runs a point, the relaxed runs included, and the final bracket of each table.", "",
+              "| cell | table | points | runs | median runs a point | widest final bracket (ps) |",
+              "| --- | --- | --- | --- | --- | --- |"]
+    for cell, results in cells_with_results:
+        for key, result in sorted(results.items()):
+            if key.startswith("constraint-"):
+                counts = result["runs_per_point"]
+                lines.append(f"| {cell.name} | {result['case']} | {len(counts)} | {sum(counts)} | "
+                             f"{statistics.median(counts):g} | {result['worst_resolution'] * 1e12:.3f} |")
     runs = sum(result["runs"] for _, results in cells_with_results for result in results.values())
     lines += ["", f"ngspice runs behind these results: {runs}.", ""]
     Path(path).write_text("\n".join(lines))

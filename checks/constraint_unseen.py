@@ -121,7 +121,7 @@ def plan_specs(lib_path, cell, corner, seed=None):
         specs.append({"kind": "unseen", "cell": cell.name, "corner": corner, "case": case_name(case),
                       "label": f"{case_name(case)}{'' if seed is None else f'-seed{seed}'}",
                       "points": [[point[0] * 1e-9, None if point[1] is None else point[1] * 1e-9]
-                                 for point in points], "seeds": [None] * len(points)})
+                                 for point in points]})
         expected.append((table, points))
     missing = [case_name(case) for case in cases(cell) if case_name(case) not in written]
     if missing:

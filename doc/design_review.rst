@@ -325,3 +325,48 @@ The sample libraries were read line by line and tried as a new user would. The m
      - ``--corners FILE`` on ``build``, ``write``, ``remake`` and the unseen check. The corner's values travel in each job's spec and its cache key.
      - ``tests/test_corners.py``
      - Fixed.
+
+Constraint searches at a fraction of their cost
+-----------------------------------------------
+
+The first sample's searches took 11 to 14 runs a point, each run over a fixed span. The search was rebuilt on predictions from the same table, steps on a smooth measure of the margin and runs that end when settled (measurement method, section Constraints). These cases were found while it was built, each in a trial search on the sample cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - Failing runs of a still output taken for missed levels
+     - The sentinel margin of a missed level was 1e-9, compared with margins in volts, so every failing run of an output that must stay still (removal, a disabled clock gate) counted as a cliff. Each of those searches could only bisect, 14 to 15 runs a point on sg13g2_lgcp_1.
+     - High
+     - The sentinel is infinity, which no measured margin reaches.
+     - ``tests/test_constraint.py`` (a still output whose failing runs must give a slope)
+     - Fixed.
+   * - S2
+     - A margin that is no straight line stalls the secant
+     - A delay grows as d0 + b / (v - c) toward its failure, so a secant on the margin crept toward the answer 0.1 ps at a time. A still output's runt pulse grows about exponentially.
+     - Medium
+     - The steps work on 1/G - 1/(d - d0) for a delay and on the logarithm of the peak disturbance for a still output, both close to straight near the answer, with the Illinois rule and bisection as guards.
+     - ``tests/test_constraint.py`` (delay model and still model), the run counts of the build
+     - Fixed. Searches whose output either holds or flips with no runt between (removal of sg13g2_dfrbp_1, the hold of an enabling GATE on sg13g2_lgcp_1) still bisect.
+   * - S3
+     - A pulse is narrower at the pin than at its source near the floor
+     - Behind a 516 ps driver the RESET_B pulse of sg13g2_dfrbp_1 that just works is 326 ps wide at the pin and about 636 ps at its source. A bracket kept on pin-level values, with the map from shift to value taken afresh from each run, recorded a pulse that never crossed at a value above the answer and returned 408 ps.
+     - High
+     - The bracket is kept on a fixed map of the shift, taken from the first run that measures its value, and the pin-level value is reported. Pulse widths are predicted above the floor of their own slew, and steps may go below the floor.
+     - ``tests/test_constraint.py`` (whole-range pulse search at the widest slew), the comparison with the first sample's values in the performance notes
+     - Fixed.
+   * - S4
+     - A run ended when settled can look unsettled
+     - Where the moved edge came early, the settle window started after it and held only leakage, so 1 % of its peak was never reached and every run was made twice.
+     - Medium
+     - The window starts at the earlier of the last step's edges.
+     - The run counts of the build
+     - Fixed.

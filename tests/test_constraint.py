@@ -1,4 +1,5 @@
 import copy
+import math
 import dataclasses
 import functools
 import tomllib
@@ -10,6 +11,7 @@ import pytest
 from cellcornerpower import cells
 from cellcornerpower.cells import CellError, cell_from_dict, load_cell
 from cellcornerpower.experiments import constraint
+from cellcornerpower.experiments.calibration import WAVEFORM_VOLTAGES as WAVEFORM
 from cellcornerpower.experiments.constraint import SearchError
 
 SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_lgcp_1")
@@ -26,6 +28,7 @@ D0 = 100e-12
 CLIFF = 40e-12              # model's failed runs begin this far below its answer
 OFFSET = 7e-12              # model's value at no shift, apart from the search's expected offset
 SLEW = 50e-12
+FLOOR = 30e-12              # pulse-width floor of the model's drivers
 
 
 @functools.cache
@@ -191,6 +194,7 @@ class ModelSearch:
     """
 
     def __init__(self, case, answer, cliff=None, cell=None, corner=None):
+        self.values = []
         self.case = case
         self.cell = cell or SimpleNamespace(name="model")
         self.corner = corner or SimpleNamespace(vdd=1.2)
@@ -208,6 +212,7 @@ class ModelSearch:
     def run(self, shift):
         self.runs += 1
         value = OFFSET + constraint.SIGNS[self.case.value] * shift
+        self.values.append(value)
         if value <= self.cliff:
             return None, (None, constraint.FAILED)
         delay = D0 + self.gain / (value - self.cliff)
@@ -226,15 +231,19 @@ def grid_slews(header, kind, axis):
     return [value * header.time_scale for value in header.grid(kind, axis)]
 
 
+def span(case, slew=SLEW):
+    return constraint.span_of(case, slew, slew, FLOOR)
+
+
 def answer_in_span(case, share, slew=SLEW):
-    lowest, highest = constraint.span_of(case, slew, slew)
+    lowest, highest = span(case, slew)
     return lowest + share * (highest - lowest)
 
 
 @pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
 @pytest.mark.parametrize("share", [0.05, 0.5, 0.95])
 def test_search_returns_smallest_passing_value(case, share):
-    lowest, highest = constraint.span_of(case, SLEW, SLEW)
+    lowest, highest = span(case)
     model = ModelSearch(case, answer_in_span(case, share))
 
     result = constraint.solve(model, lowest, highest)
@@ -251,76 +260,153 @@ def test_search_returns_smallest_passing_value(case, share):
 @pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
 @pytest.mark.parametrize("share", [0.05, 0.5, 0.95])
 @pytest.mark.parametrize("distance", [-30e-12, 30e-12])
-def test_seeded_search_returns_smallest_passing_value(case, share, distance):
-    lowest, highest = constraint.span_of(case, SLEW, SLEW)
+def test_predicted_search_returns_smallest_passing_value(case, share, distance):
+    lowest, highest = span(case)
     model = ModelSearch(case, answer_in_span(case, share))
 
-    result = constraint.solve(model, lowest, highest, seed=model.answer + distance)
+    result = constraint.solve(model, lowest, highest, prediction=model.answer + distance)
 
     assert model.answer <= result["value"] <= model.answer + constraint.RESOLUTION
     assert result["runs"] == model.runs <= constraint.MAX_RUNS
+    assert all(lowest <= value <= highest for value in model.values[1:])
 
 
-SEED_COST = ("on the delay model, a seed 30 ps from the answer takes more runs than no seed at some answers on every grid slew, "
-             "most often at the smallest slew and with the seed above the answer, where it is also worse on "
-             "average; the seeded bracket spends two fresh runs on its ends, while the full bracket reuses "
-             "the relaxed run")
-
-
-@pytest.mark.xfail(strict=True, reason=SEED_COST)
 @pytest.mark.parametrize("distance", [-30e-12, 30e-12])
-def test_seed_near_answer_takes_no_more_runs(distance, kit_header):
+def test_prediction_near_answer_takes_no_more_runs(distance, kit_header):
     case = SOLVE_CASES[0]
     worse = []
     for slew in grid_slews(kit_header, "constraint", 1):
-        lowest, highest = constraint.span_of(case, slew, slew)
+        lowest, highest = span(case, slew)
         for share in np.linspace(0.05, 0.95, 19):
             answer = lowest + share * (highest - lowest)
-            unseeded = constraint.solve(ModelSearch(case, answer), lowest, highest)
-            seeded = constraint.solve(ModelSearch(case, answer), lowest, highest, seed=answer + distance)
-            if seeded["runs"] > unseeded["runs"]:
-                worse.append((slew, answer, seeded["runs"], unseeded["runs"]))
+            whole = constraint.solve(ModelSearch(case, answer), lowest, highest)
+            predicted = constraint.solve(ModelSearch(case, answer), lowest, highest, prediction=answer + distance)
+            if predicted["runs"] > whole["runs"]:
+                worse.append((slew, answer, predicted["runs"], whole["runs"]))
 
     assert worse == []
 
 
-@pytest.mark.parametrize("seed", [None, -93.4567e-12])
-def test_search_on_a_cliff_errs_on_safe_side(seed, kit_header):
+@pytest.mark.parametrize("prediction", [None, -93.4567e-12])
+def test_search_on_a_cliff_errs_on_safe_side(prediction, kit_header):
     case = SOLVE_CASES[0]
     widest = grid_slews(kit_header, "constraint", 1)[-1]
-    lowest, highest = constraint.span_of(case, widest, widest)
+    lowest, highest = span(case, widest)
     # Without gain every margin is a tenth of D0 either way, so the search can only halve its bracket and
     # may run out of runs before it reaches the resolution.
     model = ModelSearch(case, -123.4567e-12, cliff=-123.4567e-12)
 
-    result = constraint.solve(model, lowest, highest, seed)
+    result = constraint.solve(model, lowest, highest, prediction)
 
     assert result["runs"] == model.runs <= constraint.MAX_RUNS
     assert model.passes(result["value"])
     assert model.cliff < result["value"] <= model.cliff + result["resolution"]
+    assert all(lowest <= value <= highest for value in model.values[1:])
 
 
 @pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
-@pytest.mark.parametrize("seeded", [False, True])
-def test_search_passing_everywhere_has_no_bracket(case, seeded):
-    lowest, highest = constraint.span_of(case, SLEW, SLEW)
+@pytest.mark.parametrize("predicted", [False, True])
+def test_search_passing_everywhere_has_no_bracket(case, predicted):
+    lowest, highest = span(case)
     model = ModelSearch(case, lowest - 100e-12)
 
     with pytest.raises(SearchError, match="no bracket"):
-        constraint.solve(model, lowest, highest, seed=lowest + 50e-12 if seeded else None)
+        constraint.solve(model, lowest, highest, prediction=lowest + 50e-12 if predicted else None)
 
     assert model.runs <= constraint.MAX_RUNS
 
 
 @pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
 def test_search_failing_at_relaxed_value_raises(case):
-    lowest, highest = constraint.span_of(case, SLEW, SLEW)
+    lowest, highest = span(case)
     model = ModelSearch(case, highest + 90e-12)
 
     with pytest.raises(SearchError, match="fails at the relaxed value"):
         constraint.solve(model, lowest, highest)
 
     assert model.runs == 1
+
+
+# PREDICTION AND BRACKET ON RECORDED MARGINS
+
+def neighbour_slope(case, answer):
+    """Margin slope of the delay model at its answer, as the neighbouring point's search leaves it."""
+    model = ModelSearch(case, answer)
+    lowest, highest = span(case)
+    return constraint.solve(model, lowest, highest)["slope"]
+
+
+def test_prediction_within_the_first_step_closes_in_few_runs():
+    case = SOLVE_CASES[0]
+    answer = 83.21e-12
+    slope = neighbour_slope(case, answer + 3e-12)
+    model = ModelSearch(case, answer)
+    model.expected_offset = OFFSET - 0.3e-12            # the drivers' calibrated delays, close to the cell's own
+    lowest, highest = span(case)
+
+    result = constraint.solve(model, lowest, highest, prediction=answer + 0.7e-12, relaxed_delay=D0, slope=slope)
+
+    assert answer <= result["value"] <= answer + constraint.RESOLUTION
+    assert result["runs"] <= 4
+
+
+def test_prediction_off_by_far_widens_its_steps():
+    case = SOLVE_CASES[0]
+    answer = 83.21e-12
+    model = ModelSearch(case, answer)
+    lowest, highest = span(case)
+
+    result = constraint.solve(model, lowest, highest, prediction=answer + 150e-12, relaxed_delay=D0)
+
+    assert answer <= result["value"] <= answer + constraint.RESOLUTION
+    moves = np.abs(np.diff(model.values[:4]))
+    assert moves[1] > moves[0]
+    assert result["runs"] <= constraint.MAX_RUNS
+
+
+def test_steps_stay_inside_the_range_on_a_cliff_past_a_steep_margin():
+    # The margin grows steeply toward a cliff 0.3 ps below the answer, where a secant through two passing runs
+    # would step far past the cliff and out of the range.
+    case = SOLVE_CASES[0]
+    lowest, highest = span(case)
+    answer = lowest + 5e-12
+    model = ModelSearch(case, answer, cliff=answer - 0.3e-12)
+
+    result = constraint.solve(model, lowest, highest, prediction=answer + 40e-12, relaxed_delay=D0)
+
+    assert answer <= result["value"] <= answer + constraint.RESOLUTION
+    assert all(lowest <= value <= highest for value in model.values[1:])
+
+
+def test_whole_range_pulse_search_at_the_widest_slew(kit_header):
+    # A 2.507 ns driver: pulses narrower than the floor never cross the threshold at the pin and fail as a cliff.
+    case = SOLVE_CASES[2]
+    widest = grid_slews(kit_header, "pulse", 1)[-1]
+    floor = 0.62e-9
+    lowest, highest = constraint.span_of(case, widest, widest, floor)
+    model = ModelSearch(case, floor + 0.3538e-9, cliff=floor)
+
+    result = constraint.solve(model, lowest, highest)
+
+    assert model.answer <= result["value"] <= model.answer + constraint.RESOLUTION
+    assert result["runs"] <= constraint.MAX_RUNS
+    assert lowest == floor
+
+
+def test_prediction_from_solved_neighbours():
+    constrained = [1.0, 2.0, 4.0]
+    related = [1.0, 3.0, 5.0]
+    values = [[10.0, 14.0, 18.0], [12.0, 17.0]]
+
+    # planar from three neighbours, linear in the square root of the slew along the row or the column from two,
+    # one neighbour, nothing
+    assert constraint.predict(values, 1, 2, constrained, related) == 17.0 + 18.0 - 14.0
+    assert constraint.predict([[10.0, 14.0]], 0, 2, constrained, related) == pytest.approx(
+        14.0 + 4.0 * (5 ** 0.5 - 3 ** 0.5) / (3 ** 0.5 - 1.0), rel=1e-12)
+    assert constraint.predict([[10.0], [12.0]], 2, 0, constrained, related) == pytest.approx(
+        12.0 + 2.0 * (4 ** 0.5 - 2 ** 0.5) / (2 ** 0.5 - 1.0), rel=1e-12)
+    assert constraint.predict([[10.0]], 0, 1, constrained, related) == 10.0
+    assert constraint.predict([[]], 0, 0, constrained, related) is None
 
 
 def table_answer(name, constrained_slew, related_slew):
@@ -342,7 +428,8 @@ def test_tables_keep_their_own_answers(monkeypatch, kit_header):
     for pin, sense in (("D", "rise"), ("D", "fall"), ("CLK", "rise"), ("CLK", "fall"), ("RESET_B", "rise"),
                       ("RESET_B", "fall")):
         calibration[(pin, sense)] = {"pin": pin, "sense": sense, "bare": {"1": 20e-12}, "points": [
-            {"target": slew, "rung": 0, "cs": 0.0, "delay": 0.0} for slew in constrained_slews + related_slews]}
+            {"target": slew, "rung": 0, "cs": 0.0, "delay": 0.0, "waveform": [share * 60e-12 for share in WAVEFORM]}
+            for slew in constrained_slews + related_slews]}
     setup, hold, pulse = SOLVE_CASES[:3]
 
     # tables in turn, the first again at the end
@@ -481,5 +568,52 @@ def test_setup_like_span_is_symmetric_and_grows_with_both_slews(name, case, kit_
 @pytest.mark.parametrize("name, case", PULSES, ids=case_id)
 def test_pulse_span_starts_above_zero(name, case, kit_header):
     for slew in grid_slews(kit_header, "pulse", 1):
-        lowest, highest = constraint.span_of(case, slew, slew)
+        lowest, highest = span(case, slew)
         assert 0 < lowest < highest
+
+
+@pytest.mark.parametrize("name, case", [(name, case) for name, case in all_cases() if case.value == "pulse"],
+                         ids=case_id)
+def test_pulse_span_needs_its_floor(name, case):
+    with pytest.raises(SearchError, match="floor"):
+        constraint.span_of(case, SLEW, SLEW)
+
+
+def test_pulse_floor_is_the_climb_to_the_input_threshold(kit_header):
+    # a waveform that passes 50 % of its swing 0.4 ns after it leaves the rail
+    waveform = [float(np.interp(share, [0.0, 0.5, 1.0], [0.0, 0.4e-9, 1.0e-9])) for share in WAVEFORM]
+    assert constraint.pulse_floor({"waveform": waveform}, kit_header, "rise") == pytest.approx(0.4e-9, abs=1e-15)
+
+
+class StillModel(ModelSearch):
+    """An output that must stay low, whose runt pulse peaks at limit * exp((answer - value) / tau) and flips to the
+    other rail past half the swing."""
+
+    TAU = 2e-12
+
+    def run(self, shift):
+        self.runs += 1
+        value = OFFSET + constraint.SIGNS[self.case.value] * shift
+        self.values.append(value)
+        limit = constraint.STILL_LIMIT * self.corner.vdd
+        deviation = min(limit * math.exp((self.answer - value) / self.TAU), self.corner.vdd)
+        if deviation > 0.5 * self.corner.vdd:
+            deviation = self.corner.vdd
+        return value, (deviation, deviation - limit)
+
+    def passes(self, value):
+        return value >= self.answer
+
+
+@pytest.mark.parametrize("distance", [-3e-12, 3e-12])
+def test_still_output_fails_are_measured_not_cliffs(distance):
+    # a failing margin of a still output is a voltage and must not be taken for a missed level
+    case = find_case("sg13g2_lgcp_1", "setup_rising", "GATE", "fall")
+    lowest, highest = span(case)
+    model = StillModel(case, 63.3e-12)
+
+    result = constraint.solve(model, lowest, highest, prediction=model.answer + distance, step=5e-12)
+
+    assert model.answer <= result["value"] <= model.answer + constraint.RESOLUTION
+    assert result["slope"] is not None
+    assert model.runs <= 6

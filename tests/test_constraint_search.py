@@ -18,6 +18,7 @@ SLEW = 50e-12
 SIDE = 20e-12               # bare rung slew of the pins that are not searched
 RELAXED_DELAY = 100e-12
 SHIFT = -100e-12
+FLOOR = 30e-12              # pulse-width floor of the stand-in drivers
 
 
 @functools.cache
@@ -36,7 +37,7 @@ def search_for(where, corner, header, monkeypatch, side=None):
     """A Search of one dfrbp case on a deck that is never rendered."""
     monkeypatch.setattr(engine, "render_sequence", lambda *args, **kwargs: "deck")
     case = find_case(*where)
-    lowest, highest = constraint.span_of(case, SLEW, SLEW)
+    lowest, highest = constraint.span_of(case, SLEW, SLEW, FLOOR)
     drivers = {case.pin: Driver(1, 0.0), case.related_pin: Driver(1, 0.0)}
     side = {"RESET_B": SIDE} if side is None else side
     return constraint.Search(load_cell(where[0]), corner, header, case, drivers, (SLEW, SLEW),
@@ -88,10 +89,19 @@ def pulse_vectors(search, shift, high=1.0, low=0.0):
             "q": ramps(time, vdd, 0.0, [(times[1] + 150e-12, 1.0)])}
 
 
-def recorded(monkeypatch, make):
-    """engine.simulate replaced by vectors made from the run's shift."""
-    def simulate(deck, spacing, units, params=None, loaded=None, **options):
-        return make(params["shift"])
+def recorded(monkeypatch, make, short=0.0):
+    """engine.simulate replaced by vectors made from the run's shift, ended at the run's stop time (short of it by
+    a share, where given) with a settled supply current."""
+    def simulate(deck, spacing, units, params=None, loaded=None, step=None, hold=0.0):
+        stop = (decks.LEAD + units * spacing + hold) * (1.0 - short)
+        found = make(params["shift"])
+        time = found["time"]
+        kept = time < stop
+        clipped = {name: np.append(values[kept], np.interp(stop, time, values)) for name, values in found.items()
+                   if name != "time"}
+        clipped["time"] = np.append(time[kept], stop)
+        clipped.setdefault("vp#branch", np.zeros_like(clipped["time"]))
+        return clipped
 
     monkeypatch.setattr(engine, "simulate", simulate)
 
@@ -149,18 +159,16 @@ def test_pulse_limit_at_the_input_threshold(share, monkeypatch, corners, kit_hea
     assert (value is None) == (share < 0.5)
 
 
-@pytest.mark.parametrize("make, message", [
-    (lambda search, shift: setup_vectors(search, shift, RELAXED_DELAY, clock=False), "no rising crossing"),
-    (lambda search, shift: setup_vectors(search, shift, RELAXED_DELAY,
-                                         end=decks.step_times(search.case.sequence, search.spacing)[1]),
-     "before the sequence ends"),
-    (lambda search, shift: setup_vectors(search, SHIFT, RELAXED_DELAY), "outside the simulated span"),
+@pytest.mark.parametrize("make, short, far, message", [
+    (lambda search, shift: setup_vectors(search, shift, RELAXED_DELAY, clock=False), 0.0, False, "no rising crossing"),
+    (lambda search, shift: setup_vectors(search, shift, RELAXED_DELAY), 0.5, False, "before the run's end"),
+    (lambda search, shift: setup_vectors(search, SHIFT, RELAXED_DELAY), 0.5, True, "before the run's end"),
 ], ids=["related edge missing", "vectors end before the watched window", "moved window past the vectors"])
-def test_other_measurement_errors_raise(make, message, monkeypatch, corners, kit_header):
+def test_other_measurement_errors_raise(make, short, far, message, monkeypatch, corners, kit_header):
     search = search_for(SETUP, corners["typ"], kit_header, monkeypatch)
-    recorded(monkeypatch, lambda shift: make(search, shift))
-    # the last case moves D past the end of the run, with vectors of an ordinary one
-    shift = 10 * search.spacing if "outside" in message else SHIFT
+    recorded(monkeypatch, lambda shift: make(search, shift), short=short)
+    # the last case moves D far past the clock, with vectors of an ordinary run that end half way
+    shift = 10 * search.spacing if far else SHIFT
 
     with pytest.raises(MeasureError, match=message):
         search.run(shift)
@@ -169,13 +177,12 @@ def test_other_measurement_errors_raise(make, message, monkeypatch, corners, kit
 @pytest.mark.parametrize("short, passing", [(0.5e-6, True), (2e-6, False)])
 def test_vectors_end_limit(short, passing, monkeypatch, corners, kit_header):
     search = search_for(SETUP, corners["typ"], kit_header, monkeypatch)
-    end = decks.step_times(search.case.sequence, search.spacing)[-1] * (1.0 - short)
-    recorded(monkeypatch, lambda shift: setup_vectors(search, shift, RELAXED_DELAY, end=end))
+    recorded(monkeypatch, lambda shift: setup_vectors(search, shift, RELAXED_DELAY), short=short)
 
     if passing:
         assert search.run(SHIFT)[0] == pytest.approx(-SHIFT, abs=1e-16)
     else:
-        with pytest.raises(MeasureError, match="before the sequence ends"):
+        with pytest.raises(MeasureError, match="before the run's end"):
             search.run(SHIFT)
 
 

@@ -112,8 +112,9 @@ def test_every_case_is_planned_without_a_seed_from_the_table(name, tmp_path):
 
     assert sorted(spec["case"] for spec in specs) == sorted(case_name(case) for case in cases(cell))
     assert len(expected) == len(specs)
+    # a spec carries its case and points only, so no value of the written table reaches the search
     for spec in specs:
-        assert spec["seeds"] == [None] * len(spec["points"])
+        assert set(spec) == {"kind", "cell", "corner", "case", "label", "points"}
 
 
 @pytest.mark.parametrize("name, left_out", [(name, case_name(case)) for name in SAMPLE_CELLS
@@ -140,7 +141,7 @@ def dfrbp_calibrations(origin):
 
 def unseen_spec(case):
     return {"kind": "unseen", "cell": "sg13g2_dfrbp_1", "corner": "typ", "case": case,
-            "points": [[0.05e-9, 0.1e-9], [0.3e-9, 0.5e-9]], "seeds": [None, None]}
+            "points": [[0.05e-9, 0.1e-9], [0.3e-9, 0.5e-9]]}
 
 
 def test_searched_pins_take_the_fresh_calibration_and_side_pins_the_stored_one():

@@ -2,12 +2,12 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from scipy.optimize import brentq
+import numpy as np
 
 from .. import decks, engine
 from ..drivers import SIDE_RUNG, Driver
-from ..measure import MeasureError, NoCrossing, crossing, level, value_at
-from .calibration import CalibrationError, point_at
+from ..measure import MeasureError, NoCrossing, crossing, level, settled, value_at
+from .calibration import WAVEFORM_VOLTAGES, CalibrationError, point_at
 from .switching import first_spacing
 
 DELAY_GROWTH = 0.10         # criterion: clock-to-output delay over its relaxed value
@@ -15,8 +15,13 @@ STILL_LIMIT = 0.10          # criterion: peak disturbance of an output that must
 REACH_LIMIT = 0.90          # criterion: a pulse that must reach its rail, share of VDD
 RESOLUTION = 0.1e-12
 MAX_RUNS = 16
-SEED_WINDOW = 100e-12
-FAILED = 1e-9               # margin of a missed output level or a pulse too short: far on the failing side
+FIRST_STEP = 2e-12          # first step from a prediction, at least
+FIRST_STEP_SHARE = 0.25     # and this share of its distance from the nearest solved neighbour, or of its value
+WIDEN = 4.0                 # largest growth of a step that stays on one side
+CLOSE = 0.9                 # step from a bracket end whose estimate lies within the resolution, in resolutions
+FLAT = 0.1                  # a delay grown by less than this share of its allowed growth has no usable slope
+SETTLE_RETRIES = 1
+FAILED = math.inf           # margin of a missed output level or a pulse too short, apart from every measured one
 SPAN_TOLERANCE = 1e-6       # share of a run's stop time, which the tran line writes to seven digits
 SIGNS = {"related - constrained": -1, "constrained - related": 1, "pulse": 1}
 
@@ -82,7 +87,8 @@ class Search:
     def __init__(self, cell, corner, header, case, drivers, slews, span, delays=(0.0, 0.0), side_slews=None):
         self.cell, self.corner, self.header, self.case = cell, corner, header, case
         self.span = span
-        self.spacing = first_spacing(max(slews), 1e-15) + span
+        self.settle = first_spacing(max(slews), 1e-15)
+        self.spacing = self.settle + span
         # Lead-in steps only have to settle, so each is as long as its slowest driven edge needs. The last one
         # also leaves room for the moved edge, which may come up to half the span early; an empty step is added
         # where the sequence has no lead-in.
@@ -129,21 +135,43 @@ class Search:
             self.expected_offset = delays[0] - delays[1]
         self.runs = 0
         self.relaxed_delay = None
+        self.full_span = False          # every run over the whole last step, as the first sample's search ran
 
     def run(self, shift):
+        """One run at a shift of the moved edge, ended once the output and the supply current have settled after
+        the last edge (the window rule of the switching runs); an unsettled end doubles the time once."""
         case = self.case
         params = dict(self.params, shift=shift)
-        vectors = engine.simulate(self.deck, self.spacing, case.sequence.starts[-1], params, self.loaded)
-        self.runs += 1
+        last = len(case.sequence.all_steps) - 1
+        times = decks.step_times(case.sequence, self.spacing)
+        last_edge = max(times[last], times[case.moving[0]] + shift)
+        first_edge = min(times[last], times[case.moving[0]] + shift)
+        settle = self.settle if not self.full_span else times[-1] - last_edge
         try:
-            end = decks.step_times(case.sequence, self.spacing)[-1]
-            if float(vectors["time"][-1]) < end * (1.0 - SPAN_TOLERANCE):
-                raise MeasureError(f"vectors end at {float(vectors['time'][-1]) * 1e9:.4f} ns, before the "
-                                   f"sequence ends at {end * 1e9:.4f} ns")
+            for attempt in range(SETTLE_RETRIES + 1):
+                end = last_edge + settle
+                vectors = engine.simulate(self.deck, self.spacing, case.sequence.starts[last], params, self.loaded,
+                                          hold=end - times[last])
+                self.runs += 1
+                if float(vectors["time"][-1]) < end * (1.0 - SPAN_TOLERANCE):
+                    raise MeasureError(f"vectors end at {float(vectors['time'][-1]) * 1e9:.4f} ns, before the "
+                                       f"run's end at {end * 1e9:.4f} ns")
+                if self.full_span or self._settled(vectors, first_edge):
+                    break
+                settle *= 2.0
             return self._measure(vectors, shift)
         except MeasureError as error:
             raise MeasureError(f"{self.cell.name} {case_name(case)} at shift {shift * 1e12:.2f} ps: {error}") \
                 from error
+
+    def _settled(self, vectors, start):
+        """The output at a rail, and the supply current within 1 % of its peak since the earlier of the last
+        step's edges."""
+        time = vectors["time"]
+        stop = float(time[-1])
+        wave = vectors[self.case.output.lower()]
+        return (level(float(wave[-1]), self.corner.vdd) is not None
+                and settled(time, vectors["vp#branch"], start, stop, 0.0))
 
     def _measure(self, vectors, shift):
         case = self.case
@@ -214,95 +242,311 @@ class Exhausted(Exception):
     pass
 
 
-def solve(search, lowest, highest, seed=None, relaxed_delay=None):
-    """Constraint value where the criterion's margin crosses zero, by Brent's method on the edge shift.
+def predict(values, row, column, constrained, related):
+    """Value at (row, column) of a table from its solved points: planar from the three neighbours above and to
+    the left, else linear in the square root of the slew from the two before it along the row or the column (the
+    sample's tables bend that way), else the one neighbour; None for the first point."""
+    def at(i, j):
+        if i < 0 or j < 0 or i >= len(values) or j >= len(values[i]):
+            return None
+        return values[i][j]
 
-    The first run is made at the relaxed end and gives the relaxed delay, unless a neighbour with the same related
-    slew has given it already. The search stops at a bracket of 0.1 ps or after 16 runs, whichever comes first,
-    and returns the smallest value that passed, so an unfinished search errs on the safe side by at most its last
-    bracket.
+    left, up, diagonal = at(row, column - 1), at(row - 1, column), at(row - 1, column - 1)
+    if None not in (left, up, diagonal):
+        return left + up - diagonal
+    for near, far, axis, k in ((left, at(row, column - 2), related, column),
+                               (up, at(row - 2, column), constrained, row)):
+        if near is not None and far is not None:
+            root = [math.sqrt(slew) for slew in axis]
+            return near + (near - far) * (root[k] - root[k - 1]) / (root[k - 1] - root[k - 2])
+    return left if left is not None else up
+
+
+def first_step(values, row, column, prediction, slew_change):
+    """First step from a prediction where the run there gives no slope: a share of the distance that the
+    prediction extrapolates from its nearest solved neighbour, or beside a single neighbour a share of the slew
+    change from it, since a constraint moves with the slews."""
+    near = [values[i][j] for i, j in ((row, column - 1), (row - 1, column))
+            if 0 <= i < len(values) and 0 <= j < len(values[i])]
+    distance = min(abs(prediction - value) for value in near)
+    scale = distance if distance > 0.0 else max(abs(prediction), slew_change)
+    return max(FIRST_STEP, FIRST_STEP_SHARE * scale)
+
+
+class Runs:
+    """Runs of one search by pin-level value: margins, cliffs (a missed level or pulse) and the bracket.
+
+    The steps work on a smooth measure of the margin. A clock-to-output delay grows as d0 + b / (v - c) toward its
+    failure at c, so for a delay criterion the measure is 1/G - 1/(d - d0) with G the allowed growth: linear in
+    the value v under that law, zero where the margin is, and of the margin's sign. The runt pulse of an output
+    that must stay still grows about exponentially as the edge nears the latch's decision, so there the measure
+    is the logarithm of the peak disturbance over its limit, between a hundredth of the limit and half the
+    swing; an output that flips is a cliff. Other criteria use the margin itself.
+    """
+
+    def __init__(self, growth=None, runt=None):
+        self.margins = {}
+        self.cliffs = set()
+        self.order = []
+        self.growth = growth
+        self.runt = runt
+
+    def add(self, value, margin, cliff=False):
+        self.margins[value] = margin
+        self.order.append(value)
+        if cliff:
+            self.cliffs.add(value)
+
+    def rename(self, moved):
+        self.margins = {moved[value]: margin for value, margin in self.margins.items()}
+        self.cliffs = {moved[value] for value in self.cliffs}
+        self.order = [moved[value] for value in self.order]
+
+    def bracket(self):
+        """Largest failing value, and the smallest passing value above it; None where there is none."""
+        fails = [value for value, margin in self.margins.items() if margin > 0]
+        fail = max(fails) if fails else None
+        passes = [value for value, margin in self.margins.items() if margin <= 0 and (fail is None or value > fail)]
+        return fail, (min(passes) if passes else None)
+
+    def measure(self, value):
+        """The smooth measure of a run; None for a cliff, a delay that has not grown, or a still output that
+        barely moved or flipped."""
+        if value in self.cliffs:
+            return None
+        margin = self.margins[value]
+        if self.runt is not None:
+            limit, highest = self.runt
+            deviation = margin + limit
+            return math.log(deviation / limit) if FLAT * FLAT * limit <= deviation <= highest else None
+        if self.growth is None:
+            return margin
+        grown = margin + self.growth
+        if grown < FLAT * self.growth:
+            return None
+        return 1.0 / self.growth - 1.0 / grown
+
+    def smooth(self, value):
+        return self.measure(value) is not None
+
+    def slope(self):
+        """Measure per second across the final bracket, where both of its ends are smooth."""
+        fail, passed = self.bracket()
+        if fail is None or passed is None or not (self.smooth(fail) and self.smooth(passed)):
+            return None
+        return (self.measure(passed) - self.measure(fail)) / (passed - fail)
+
+
+def inside(runs, fail, passed, weights, same_side, slope, resolution=RESOLUTION):
+    """Next value inside the bracket (fail, passed). A secant step on the weighted measures where both ends are
+    smooth; a Newton step from the smooth end with the known slope, a tenth past its estimate, where only one is
+    and the step stays inside; else bisection, and bisection too after three steps that moved the same end. An
+    estimate within the resolution of an end steps just inside the resolution from it."""
+    smooth_fail, smooth_pass = runs.smooth(fail), runs.smooth(passed)
+    estimate = 0.5 * (fail + passed)
+    if same_side >= 3:
+        pass
+    elif smooth_fail and smooth_pass:
+        m_fail = runs.measure(fail) * weights["fail"]
+        m_pass = runs.measure(passed) * weights["pass"]
+        estimate = passed - m_pass * (passed - fail) / (m_pass - m_fail)
+    elif (smooth_fail or smooth_pass) and slope is not None and slope < 0.0:
+        # a tenth past the Newton estimate, so that the next run likely lands on the other side
+        start = fail if smooth_fail else passed
+        newton = start - 1.1 * runs.measure(start) / slope
+        if fail < newton < passed:
+            estimate = newton
+    if estimate - fail < resolution:
+        return fail + CLOSE * resolution
+    if passed - estimate < resolution:
+        return passed - CLOSE * resolution
+    return estimate
+
+
+def known_slope(runs, neighbour):
+    """Slope of the measure through the last two smooth runs, else the neighbouring point's."""
+    smooth = [value for value in runs.order if runs.smooth(value)]
+    if len(smooth) >= 2 and smooth[-1] != smooth[-2]:
+        found = (runs.measure(smooth[-1]) - runs.measure(smooth[-2])) / (smooth[-1] - smooth[-2])
+        if found < 0.0:
+            return found
+    return neighbour
+
+
+def outside(runs, lowest, highest, step):
+    """Next value while every run lies on one side of the constraint: a Newton step from the last run where it is
+    smooth, with the slope of the last two smooth runs or of the neighbouring point, a tenth past its estimate;
+    otherwise the first step, then each step WIDEN times the last. A step is at least the resolution and at most
+    WIDEN times the last step; None at the end of the range."""
+    fail, passed = runs.bracket()
+    last = runs.order[-1]
+    toward = 1.0 if passed is None else -1.0          # failing values lie below the constraint
+    slope = known_slope(runs, step["slope"])
+    if slope is not None and slope < 0.0 and runs.smooth(last):
+        move = 1.1 * (-runs.measure(last) / slope) * toward + 0.5 * RESOLUTION
+    else:
+        move = WIDEN * step["moved"] if step["moved"] else step["first"]
+    move = min(max(move, RESOLUTION), WIDEN * max(step["moved"], step["first"]))
+    step["moved"] = move
+    value = min(max(last + toward * move, lowest), highest)
+    return None if value == last else value
+
+
+def solve(search, lowest, highest, prediction=None, relaxed_delay=None, slope=None, step=FIRST_STEP):
+    """Constraint value where the criterion's margin crosses zero, searched on the pin-level value.
+
+    A delay criterion starts with a run at the relaxed end, unless a point of the same column has given the
+    relaxed delay already. With a prediction, the first run is made there and the next ones step toward the
+    constraint by secant or Newton steps (slope: the margin's slope at the neighbouring point) until a pass and a
+    fail bracket it, at last over the whole range; without one, the whole range is the bracket. Inside it the
+    steps are secant steps on the margin, or bisection across a cliff. The search stops at a bracket of 0.1 ps or
+    after 16 runs and returns the smallest passing value above the largest failing one, so an unfinished search
+    errs on the safe side by at most its last bracket.
     """
     sign = SIGNS[search.case.value]
     delay_criterion = search.case.expect in ("rise", "fall")
-    state = {"pass": None, "fail": None, "measured": {}, "cache": {}}
-    if relaxed_delay is not None and delay_criterion:
+    # The runs are kept by value = offset + sign * shift, a fixed map of the shift: the offset comes from the
+    # first run that measures its value and does not move after it, so the bracket stays that of the shift even
+    # where a pulse near its floor is narrower at the pin than at its source.
+    frame = {"offset": search.expected_offset, "fixed": False}
+    shifts, measured_at = {}, {}
+    relaxed = None
+    if delay_criterion and relaxed_delay is not None:
         search.relaxed_delay = relaxed_delay
-        offset = search.expected_offset
-        measure = relaxed_delay
-    else:
-        relaxed_shift = sign * (highest - search.expected_offset)
+    elif delay_criterion:
+        relaxed_shift = sign * (highest - frame["offset"])
         value, (measure, margin) = search.run(relaxed_shift)
         if margin > 0 or measure is None or value is None:
-            raise SearchError(f"{search.cell.name} {search.case.timing_type} {search.case.pin} "
-                              f"{search.case.sense}: fails at the relaxed value")
-        search.relaxed_delay = measure if delay_criterion else None
-        offset = value - sign * relaxed_shift           # value = offset + sign * shift
-        state["pass"] = value
-        state["measured"][value] = value
-    # a run that misses its output level or its pulse gets a margin as large as the relaxed run's, so that Brent's
-    # interpolation across the step behaves as a bisection
-    failed = DELAY_GROWTH * measure if search.relaxed_delay is not None else STILL_LIMIT * search.corner.vdd
-    if state["pass"] is not None:
-        state["cache"][state["pass"]] = -failed if search.relaxed_delay is not None else margin
+            raise SearchError(f"{search.cell.name} {case_name(search.case)}: fails at the relaxed value")
+        search.relaxed_delay = measure
+        frame.update(offset=value - sign * relaxed_shift, fixed=True)
+        relaxed = (value, -DELAY_GROWTH * measure)
+        shifts[value], measured_at[value] = relaxed_shift, value
+    # a run that misses its output level or its pulse counts as far on the failing side as the relaxed run lies
+    # on the passing side
+    cliff_margin = DELAY_GROWTH * search.relaxed_delay if delay_criterion else STILL_LIMIT * search.corner.vdd
+    still = search.case.expect in ("low", "high")
+    vdd = search.corner.vdd
+    runs = Runs(cliff_margin if delay_criterion else None, (STILL_LIMIT * vdd, 0.5 * vdd) if still else None)
+    # A pulse narrower at its source than the floor may still cross at the pin, so steps may go below the floor
+    # down to the resolution; only the first runs start from it.
+    bottom = RESOLUTION if search.case.value == "pulse" else lowest
 
-    def margin_at(target):
-        if target in state["cache"]:
-            return state["cache"][target]
+    def run(target):
         if search.runs >= MAX_RUNS:
             raise Exhausted()
-        measured, (_, found) = search.run((target - offset) * sign)
-        found = failed if found >= FAILED else found
-        state["cache"][target] = found
-        state["measured"][target] = target if measured is None else measured
-        if found <= 0:
-            state["pass"] = target if state["pass"] is None else min(state["pass"], target)
+        shift = (target - frame["offset"]) * sign
+        measured, (_, margin) = search.run(shift)
+        if measured is not None and not frame["fixed"]:
+            frame.update(offset=measured - sign * shift, fixed=True)
+            moved = {old: frame["offset"] + sign * shifts[old] for old in shifts}
+            runs.rename(moved)
+            for table in (shifts, measured_at):
+                table.update({moved[old]: table.pop(old) for old in list(table)})
+        value = frame["offset"] + sign * shift
+        shifts[value], measured_at[value] = shift, measured
+        cliff = margin >= FAILED
+        runs.add(value, cliff_margin if cliff else margin, cliff)
+
+    def pin_width(fail, passed):
+        """Width of the bracket at the pin, where both of its ends measured their value."""
+        if measured_at.get(fail) is None or measured_at.get(passed) is None:
+            return passed - fail
+        return measured_at[passed] - measured_at[fail]
+
+    try:
+        # bracket
+        steps = {"first": step, "moved": 0.0, "slope": slope}
+        if prediction is None:
+            if relaxed is not None:
+                runs.add(*relaxed)
+            run(lowest)
+            if runs.bracket()[1] is None:
+                run(highest)
         else:
-            state["fail"] = target if state["fail"] is None else max(state["fail"], target)
-        return found
-
-    brackets = []
-    if seed is not None:
-        brackets.append((max(lowest, seed - SEED_WINDOW), min(highest, seed + SEED_WINDOW)))
-    brackets.append((lowest, highest if state["pass"] is None else state["pass"]))
-    for low, high in brackets:
-        try:
-            if not (margin_at(low) > 0 >= margin_at(high)):
-                continue
-            brentq(margin_at, low, high, xtol=RESOLUTION, maxiter=MAX_RUNS)
-        except Exhausted:
-            if state["fail"] is None or state["pass"] is None:
+            run(min(max(prediction, lowest), highest))
+        while None in runs.bracket():
+            value = outside(runs, bottom, highest, steps)
+            if value is None:
                 break
-        return {"value": state["measured"][state["pass"]], "runs": search.runs, "offset": offset,
-                "resolution": state["pass"] - state["fail"], "relaxed_delay": search.relaxed_delay}
-    raise SearchError(f"{search.cell.name} {search.case.timing_type} {search.case.pin} {search.case.sense}: "
-                      f"no bracket between {lowest * 1e12:.1f} and {highest * 1e12:.1f} ps")
+            run(value)
+        fail, passed = runs.bracket()
+        if fail is None or passed is None:
+            raise SearchError(f"{search.cell.name} {case_name(search.case)}: no bracket between "
+                              f"{lowest * 1e12:.1f} and {highest * 1e12:.1f} ps")
+
+        # steps inside the bracket; the end that stays while the other moves twice has its margin halved each
+        # further time (the Illinois rule), so that a curved margin does not stall the secant
+        weights = {"fail": 1.0, "pass": 1.0}
+        moved, same_side = None, 0
+        while pin_width(fail, passed) > RESOLUTION:
+            # near its floor a pulse changes faster at the pin than at its source, so the resolution of the steps
+            # is scaled to the pin
+            scale = (passed - fail) / pin_width(fail, passed)
+            before = fail
+            run(inside(runs, fail, passed, weights, same_side, known_slope(runs, slope), RESOLUTION * min(scale, 1.0)))
+            fail, passed = runs.bracket()
+            side = "fail" if fail != before else "pass"
+            same_side = same_side + 1 if side == moved else 1
+            weights[side] = 1.0
+            if same_side >= 2:
+                weights["pass" if side == "fail" else "fail"] *= 0.5
+            if same_side > 3:
+                same_side = 0
+            moved = side
+    except Exhausted:
+        fail, passed = runs.bracket()
+        if fail is None or passed is None:
+            raise SearchError(f"{search.cell.name} {case_name(search.case)}: no bracket in {MAX_RUNS} runs")
+    return {"value": measured_at[passed], "target": passed, "runs": search.runs, "offset": frame["offset"],
+            "resolution": pin_width(fail, passed), "relaxed_delay": search.relaxed_delay, "slope": runs.slope()}
 
 
-def span_of(case, slew_constrained, slew_related):
-    """Range of the searched value: setup-like values either side of zero, pulse widths above a floor."""
+def span_of(case, slew_constrained, slew_related, floor=None):
+    """Range of the searched value: setup-like values either side of zero, pulse widths from the narrowest
+    source pulse that crosses its threshold at the pin. Near that floor a pulse is narrower at the pin than at
+    its source, so measured widths may lie below it."""
     if case.value == "pulse":
-        return 30e-12, 0.5e-9 + 2.0 * slew_constrained
+        if floor is None:
+            raise SearchError(f"{case_name(case)}: a pulse-width range needs its floor")
+        return floor, 0.5e-9 + 2.0 * slew_constrained
     reach = 0.3e-9 + 0.75 * (slew_constrained + slew_related)
     return -reach, reach
+
+
+def pulse_floor(point, header, sense):
+    """Time the pin takes from its rail to the input threshold on the leading edge, behind its calibrated driver:
+    a shorter source pulse turns back before the pin crosses the threshold."""
+    share = header.threshold(f"input_threshold_pct_{sense}")
+    waveform = point["waveform"]
+    return float(np.interp(share, WAVEFORM_VOLTAGES, waveform) - waveform[0])
 
 
 def case_name(case):
     return f"{case.timing_type}-{case.pin}-{case.sense}"
 
 
-def constraint_table(cell, corner, header, case, calibration, constrained_slews, related_slews, first_seed=None):
-    """Every point of one constraint table, row by row; each search is seeded by its left or upper neighbour."""
+def constraint_table(cell, corner, header, case, calibration, constrained_slews, related_slews):
+    """Every point of one constraint table, row by row; each search starts from a prediction by the solved points
+    of the same table and the margin's slope at the last of them."""
     values = []
     resolutions = []
+    counts = []
     runs = 0
     related_sense = _related_sense(case)
     columns = [None] if case.value == "pulse" else related_slews
     side = side_slews(cell, case, calibration)
     relaxed = {}
-    for constrained_slew in constrained_slews:
+    slope = None
+    # Predictions are made on the values the searches ran at, a fixed map of the shift. They equal the pin-level
+    # values, except for pulses near their floor, which are narrower at the pin than at the source; a pulse's
+    # value is predicted above its floor.
+    targets = []
+    for row_index, constrained_slew in enumerate(constrained_slews):
         row = []
+        values.append(row)
+        targets.append([])
         for column, related_slew in enumerate(columns):
-            seed = row[-1] if row else (values[-1][column] if values else first_seed)
             constrained = point_at(calibration[(case.pin, case.sense)], constrained_slew)
             drivers = {case.pin: Driver(constrained["rung"], constrained["cs"])}
             slews = (constrained_slew,)
@@ -312,20 +556,32 @@ def constraint_table(cell, corner, header, case, calibration, constrained_slews,
                 drivers[case.related_pin] = Driver(related["rung"], related["cs"])
                 slews = (constrained_slew, related_slew)
                 delays = (constrained["delay"], related["delay"])
-            lowest, highest = span_of(case, constrained_slew, related_slew or constrained_slew)
+            floor = pulse_floor(constrained, header, case.sense) if case.value == "pulse" else None
+            lowest, highest = span_of(case, constrained_slew, related_slew or constrained_slew, floor)
             search = Search(cell, corner, header, case, drivers, slews, 2.0 * max(abs(lowest), highest), delays,
                             side)
+            above = floor or 0.0
+            prediction = predict(targets, row_index, column, constrained_slews,
+                                 related_slews if related_slew is not None else None)
+            change = (constrained_slew - constrained_slews[row_index - 1] if row_index else
+                      (related_slew or 0.0) - (related_slews[column - 1] if column else 0.0))
+            step = FIRST_STEP if prediction is None else first_step(targets, row_index, column, prediction, change)
+            prediction = None if prediction is None else above + prediction
             # the relaxed clock-to-output delay depends on the related edge alone, so rows share it by column
-            result = solve(search, lowest, highest, seed, relaxed.get(column) if related_slew is not None else None)
+            result = solve(search, lowest, highest, prediction,
+                           relaxed.get(column) if related_slew is not None else None, slope, step)
             relaxed.setdefault(column, result["relaxed_delay"])
+            slope = result["slope"] if result["slope"] is not None else slope
             row.append(result["value"])
+            targets[-1].append(result["target"] - above)
             resolutions.append(result["resolution"])
+            counts.append(result["runs"])
             runs += result["runs"]
-        values.append(row)
     return {"case": case_name(case), "timing_type": case.timing_type, "pin": case.pin,
             "related_pin": case.related_pin, "sense": case.sense, "values": values,
             "index_1": list(constrained_slews), "index_2": None if case.value == "pulse" else list(related_slews),
-            "worst_resolution": max(resolutions), "searches": len(resolutions), "runs_searched": runs}
+            "worst_resolution": max(resolutions), "searches": len(resolutions), "runs_searched": runs,
+            "runs_per_point": counts}
 
 
 def side_slews(cell, case, calibration):
@@ -366,11 +622,12 @@ def needed_drivers(case, points):
     return found
 
 
-def search_points(cell, corner, header, case, points, seeds, calibration):
-    """Fresh searches at given (constrained, related) slews, each behind drivers calibrated for that slew."""
+def search_points(cell, corner, header, case, points, calibration):
+    """Fresh searches at given (constrained, related) slews, each behind drivers calibrated for that slew, over
+    the whole range."""
     found = []
-    for (constrained_slew, related_slew), seed in zip(points, seeds):
+    for constrained_slew, related_slew in points:
         table = constraint_table(cell, corner, header, case, calibration, [constrained_slew],
-                                 [] if related_slew is None else [related_slew], seed)
+                                 [] if related_slew is None else [related_slew])
         found.append(table["values"][0][0])
     return found

@@ -24,7 +24,7 @@ The kit is fixed to ihp-sg13g2 in the folder that `PDK_ROOT` names. A `PDK` of a
 
 ## Build
 
-The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. In the first sample build, the default plan took 17.4 min on 3 workers for 2,725 ngspice runs. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
+The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan takes about 2,000 ngspice runs, 2.7 min on 8 workers (a build on 2026-12-20; doc/performance.md gives the CI stages on 2 cores). Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
 
 | option of `build` | default | use |
 | --- | --- | --- |
@@ -45,7 +45,7 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
 | `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points and compares with the written library (`--seed N` draws random points instead, a score and not a gate) |
 | `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list that holds an accuracy gate or an unreadable row |
-| `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes |
+| `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes, then searches two rows of a setup table with the first sample's search and today's, on one core (`--profile`: where the time of one table run and one constraint run goes) |
 | `signoff run signoff/sample_typ.toml` | signs off the typ sample library |
 | `signoff run signoff/sample_mission_low.toml` | signs off the mission_low sample library |
 

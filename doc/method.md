@@ -100,8 +100,12 @@ Each constraint point is a search on the time offset of one edge. The cell descr
 | removal, setup and hold of a disabled gate | constrained pin | output that must hold its rail | peak disturbance at most 10 % of VDD |
 | minimum pulse width of CLK and RESET_B | second edge of the pulse | output after the pulse | as setup, or a gate pulse that must reach 90 % of VDD |
 
-The search runs on the pin-level value (the offset between the two pins' 50 % crossings, or the width of the pulse at 50 %). The first run is made at the relaxed end of the range, using the drivers' calibrated delays from source to pin, and it gives the relaxed delay and the exact offset between source shift and pin-level value. The range is 0.3 ns plus 0.75 times the sum of the two slews either side of zero, or 30 ps to 0.5 ns plus twice the slew for pulse widths.
+The search runs on the pin-level value (the offset between the two pins' 50 % crossings, or the width of the pulse at 50 %). A delay criterion needs the relaxed delay, which comes from one run at the relaxed end of the range and is shared by the points of a column, because it depends on the related edge alone. The range is 0.3 ns plus 0.75 times the sum of the two slews either side of zero. For pulse widths it runs from the time that the calibrated leading edge takes from its rail to the input threshold (a shorter pulse cannot cross it at the pin) to 0.5 ns plus twice the slew.
 
-Brent's method (scipy's brentq) works on the margin of the criterion. The bracket is seeded 100 ps either side of the neighbouring solved point (the left neighbour in a row, the upper one in the first column) and widened once to the whole range. The searches of the `constraint_unseen` check take no seed, so they start from their relaxed run over the whole range and are not drawn toward the written value. Only a missed output level, a violated criterion or an input pulse that never crosses its thresholds at the pin is a failing margin. Any other measurement error fails the run, for example a missing edge of the related pin or a window outside the simulated span. A run whose output misses its level or whose pulse is too short gets a margin as large as the relaxed run's, so that Brent's step across that jump behaves as a bisection. A search stops at a bracket of 0.1 ps or after 16 runs, the relaxed run included, and returns the smallest value that passed. A search with no bracket after the widening is a failed run. Lead-in steps last only as long as their own edges need, and the last of them leaves room for the moved edge. A pin that is not searched is driven by a bare sg13g2_buf_2, and its lead-in edges are given the larger of the two bare slews measured for it in the calibration.
+Each point is predicted from the solved points of the same table, inside one job: planar from the neighbours to the left, above and diagonally above, else linear in the slew along the row or the column, else from the one neighbour. The first run is made at the prediction. While every run lies on one side of the constraint, the next one is a secant step through the last two runs, or a Newton step with the margin's slope at the neighbouring point, taken a tenth past its estimate. Without a usable slope (a missed level is a cliff, not a slope) the step starts at 2 ps or 3 % of the prediction and grows by a factor of 4, up to the whole range. Once a pass and a fail bracket the constraint, secant steps on the margin close it, with the Illinois rule against a curved margin and bisection across a cliff or after three steps that moved the same end. An estimate within 0.1 ps of an end is run 0.09 ps from that end, so that a good estimate closes the bracket in one more run. The first point of a table and every search of the `constraint_unseen` check have no prediction and take the whole range, so the check is not drawn toward the written value.
+
+Only a missed output level, a violated criterion or an input pulse that never crosses its thresholds at the pin is a failing margin. Any other measurement error fails the run, for example a missing edge of the related pin or data that end before the run's end. A search stops at a bracket of 0.1 ps or after 16 runs, the relaxed run included, and returns the smallest passing value above the largest failing one. A search with no bracket over the whole range is a failed run, never a default value.
+
+A run ends once its output and supply current have settled after its last edge, by the rule of the switching windows (the output within 0.1 % of a rail, the supply current within 1 % of its peak). It is given the settling time of its slowest edge (0.6 ns plus three slews) past the later of the moved edge and the last step's start, and an unsettled end doubles that time once. Lead-in steps last only as long as their own edges need, and the last of them leaves room for the moved edge. A pin that is not searched is driven by a bare sg13g2_buf_2, and its lead-in edges are given the larger of the two bare slews measured for it in the calibration.
 
 For a latch the setup criterion will be the growth of the D-to-Q delay. The latches are not built yet.
