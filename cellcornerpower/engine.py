@@ -32,6 +32,12 @@ def start_worker(root, number, kit_name=None, kit_root=None):
     return _state["session"]
 
 
+def ensure_worker(root, number):
+    """The session of this process, started in a run folder under root if there is none yet; libngspice holds
+    one circuit database a process, so a second start would break the first."""
+    return _state["session"] or start_worker(root, number)
+
+
 def session():
     if _state["session"] is None:
         start_worker(os.environ.get("CCP_ROOT", os.getcwd()), os.getpid())

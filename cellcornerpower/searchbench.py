@@ -138,7 +138,7 @@ def compare(root, rows, core=None):
     core = min(os.sched_getaffinity(0)) if core is None else core
     os.sched_setaffinity(0, {core})
     now = datetime.now(timezone.utc)
-    engine.start_worker(root / "build" / "searchbench", 0)
+    engine.ensure_worker(root / "build" / "searchbench", 0)
 
     found = {}
     for name, method in (("first sample: Brent, seeded, full-span runs", brent_table),
@@ -220,7 +220,7 @@ def where_time_goes(root):
     kit = open_kit()
     header = read_header(kit.liberty())
     corners = load_corners(CORNERS)
-    spice = engine.start_worker(root / "build" / "searchbench", 0)
+    spice = engine.ensure_worker(root / "build" / "searchbench", 0)
     rows = []
     for cell_name, corner_name, arc_name, case_label in SAMPLE:
         cell, corner = load_cell(cell_name), corners[corner_name]

@@ -93,7 +93,7 @@ First review
      - Medium
      - 0.1 ps resolution, a bracket seeded 100 ps either side of the neighbouring point and widened once, at most 16 runs.
      - ``checks/constraint_unseen`` in CI, and ``tests/test_constraint.py`` (the search returns within 0.1 ps of a known answer and never below it).
-     - Built. A search stops at 0.1 ps or 16 runs and returns the smallest passing value.
+     - Built. A search stops at 0.1 ps at the pin or 16 runs and returns the smallest passing value above the largest failing one. Since the rebuild of the search (S1 to S4 below) the bracket is found around a prediction from the same table instead of 100 ps either side of a neighbour.
    * - 12
      - Cache key misses files that ngspice loads
      - The key left out ``.spiceinit`` and the OSDI model binaries, so a kit update could return stale results.

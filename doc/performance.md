@@ -4,46 +4,105 @@ Budgets are counted in ngspice runs first and turned into time with the measured
 
 ## CI on 2 cores
 
-Run: `.ci/run` on a clean clone of commit 45deb91, with a copy of shared/ beside it and an empty HOME, under `taskset -c 0,1` on the development machine, on 2026-12-20. Its verdicts were SIGNOFF OPEN for `sample_typ` (the Q_N energy row of signoff/pending) and SIGNOFF PASS for `sample_mission_low`, and its last line was `CI: pass`.
+Run: `.ci/run` on a clean clone of commit 610b297, with a copy of shared/ beside it and an empty HOME, under `taskset -c 0,1` on the development machine, on 2026-12-20. Other work ran on the remaining six cores during the run. The whole run took 12.9 minutes against the mission's 60. Its verdicts were SIGNOFF OPEN for `sample_typ` (the Q_N energy row of signoff/pending) and SIGNOFF PASS for `sample_mission_low`, and its last line was `CI: pass`.
 
 | stage | time (s) |
 | --- | --- |
-| set-up and tests (359 passed, 2 listed misses) | 103 |
-| sample characterisation, 2,725 runs on 2 workers | 1982 |
-| warm rebuild from the cache, no run | 2 |
-| constraints at 30 unseen points, 407 runs | 283 |
-| signoff `sample_typ`, three planted faults included (faults 151 s) | 190 |
-| signoff `sample_mission_low` | 12 |
-| whole run | 2572 |
+| set-up and tests (502 passed) | 55 |
+| sample characterisation, 2,051 runs on 2 workers | 539 |
+| warm rebuild from the cache, no run | 1 |
+| constraints at 30 unseen points | 109 |
+| signoff `sample_typ`, three planted faults included (faults 53 s) | 67 |
+| signoff `sample_mission_low` | 5 |
+| whole run | 776 |
 
-The whole run took 42.9 minutes against the mission's 60. The same script on commit 9275007, before constraints, took 18.0 minutes.
+The first sample's CI (commit 45deb91, 42.9 minutes) spent 1982 s on the characterisation and 283 s on the unseen constraint points.
+
+## Where the time goes
+
+Run: `cellcornerpower benchmark --profile` on core 6 on 2026-12-20 at 05:09 UTC, on the results of a sample build of the same code. One delay-table point and one relaxed constraint run of each sample cell, the constraint run once over the whole last step and once ended when settled. The constraint runs are at the second constraint slew (516 ps) on both pins.
+
+| run | simulated span (ns) | accepted points | rejected points | deck load (s) | transient (s) | vectors, measurement and Python (s) | whole (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 CLK_Q, one point | 11.82 | 1284 | 394 | 0.15 | 0.84 | 0.08 | 1.08 |
+| sg13g2_dfrbp_1 setup_rising-D-rise, relaxed run, whole last step | 6.57 | 539 | 154 | 0.17 | 0.37 | 0.07 | 0.61 |
+| sg13g2_dfrbp_1 setup_rising-D-rise, relaxed run, ended when settled | 4.42 | 497 | 148 | 0.17 | 0.39 | 0.07 | 0.63 |
+| sg13g2_lgcp_1 CLK_GCLK, one point | 3.73 | 351 | 109 | 0.10 | 0.12 | 0.03 | 0.25 |
+| sg13g2_lgcp_1 setup_rising-GATE-rise, relaxed run, whole last step | 6.51 | 396 | 111 | 0.11 | 0.17 | 0.04 | 0.33 |
+| sg13g2_lgcp_1 setup_rising-GATE-rise, relaxed run, ended when settled | 4.36 | 350 | 110 | 0.13 | 0.15 | 0.03 | 0.30 |
+
+The transient takes most of a run, and the deck load a quarter of a short one. Ending a constraint run when it has settled cuts its span by a third but its time points by a tenth, because the points cluster on the edges, so the saving in time is small. A deck is loaded once per job and reused through `alterparam`, so the load counts once per table, not once per run.
+
+## Constraint searches
+
+Counted in the CI run above. The runs a point include the relaxed run of each column (a delay criterion) and every rerun of an unsettled end.
+
+| cell | table | points | runs a point, first sample | runs a point now |
+| --- | --- | --- | --- | --- |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 16 | 14.5 | 10.8 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 16 | 14.6 | 11.2 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 4 | 15.5 | 11.2 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 14.8 | 15.2 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 15.4 | 6.8 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 10.2 | 6.9 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 8.8 | 5.4 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 8.8 | 5.3 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 14.2 | 13.0 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 14.0 | 12.0 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 13.5 | 11.0 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 10.6 | 5.9 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 14.4 | 10.6 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 11.4 | 6.1 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 11.5 | 6.0 |
+
+The median over the 180 points of the sample is 7 runs a point, against 11 to 14 for the first sample and the target of 5. The target is not met, and signoff/pending lists it. Tables whose criterion is a delay reach 5 to 6 runs a point. The removal of sg13g2_dfrbp_1 and the hold of an enabling GATE of sg13g2_lgcp_1 have outputs that either hold or flip, with no runt pulse between, so those searches bisect over 10 to 11 runs. The pulse widths take 11 to 15, because a table has only four points to predict from.
+
+Run: `cellcornerpower benchmark` on core 7 on 2026-12-20 at 05:12 UTC. The first two rows of setup_rising-D-rise of sg13g2_dfrbp_1 at typ were searched both ways in one libngspice session.
+
+| search | points | runs | median runs a point | seconds | seconds a point |
+| --- | --- | --- | --- | --- | --- |
+| first sample: Brent, seeded, full-span runs | 8 | 88 | 11 | 34.5 | 4.31 |
+| predicted, secant, runs ended when settled | 8 | 57 | 7 | 23.0 | 2.88 |
+
+The two searches' values differ by at most 0.09 ps there. These are the first two rows, whose points have at most one or two solved neighbours; the interior points mostly take 4 to 6 runs.
+
+### The same answers
+
+`python tools/compare_constraints.py` compared every constraint value of the CI run above with the sample built on commit cf8d80c (the first sample's search, on the same cells and drivers). 178 of the 180 values agree within the larger of 0.5 ps and the two searches' final brackets. The others lie at the slowest constrained slew of two pulse-width tables.
+
+| cell | table | slew (ps) | first sample (ps) | now (ps) | first sample's bracket (ps) | bracket now (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 2507.4 | 461.21 | 456.93 | 2.11 | 0.09 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 2507.4 | 795.59 | 794.04 | 0.88 | 0.10 |
+
+The first sample's search counted its bracket on the source pulse. Near its floor a pulse changes faster at the pin than at its source: in a trial search of the RESET_B pulse of sg13g2_dfrbp_1 at the same slew, a source bracket of 0.09 ps was 0.20 ps at the pin. Its 16-run limit left a bracket of 2.11 ps at the source, wider at the pin, and it returned the passing end. The search now closes its bracket at the pin (finding S3 of the design review). With the expansion seen in that trial, the first sample's brackets span about 4.2 ps and 1.8 ps at the pin, about the differences found, but this was not shown point by point. The same table searched with runs over the whole last step gave the same four values to 0.01 ps, so the shorter runs play no part.
+
+`checks/constraint_unseen` passed in the CI run with searches on the new code: 30 points, worst 4.79 ps, 0.86 of its bound.
 
 ## Runs of the sample
 
-Counted in the characterisation of the same code on 6 workers (the run counts do not depend on the number of workers). The job time is the sum of the jobs' own wall times on 6 busy workers.
+Counted in the CI run above, on 2 workers. The job time is the sum of the jobs' own wall times.
 
 | job | sg13g2_dfrbp_1 at typ: runs (job time, s) | sg13g2_lgcp_1 at mission_low: runs (job time, s) |
 | --- | --- | --- |
-| driver calibration, one job per pin and edge sense, 8 slews | 102 (205) | 81 (106) |
-| leakage states, one 10 us hold each | 12 (79) | 6 (26) |
-| pin capacitance, one run per pin and edge | 6 (9) | 4 (4) |
-| side-state scan | 4 (12) | 4 (5) |
-| delay, slew and power tables, 7 rows of 14 runs per arc | 196 (506) | 98 (99) |
-| constraint tables, 4 by 4 and 4-point pulse widths | 1211 (1970) | 1001 (642) |
-| total | 1531 (2781) | 1194 (882) |
+| driver calibration, one job per pin and edge sense, 8 slews and the bare side rung | 105 (83) | 81 (47) |
+| leakage states, one 10 us hold each | 12 (27) | 6 (9) |
+| pin capacitance, one run per pin and edge | 6 (3) | 4 (1) |
+| side-state scan | 4 (4) | 4 (2) |
+| delay, slew and power tables, 7 rows per arc | 276 (243) | 103 (48) |
+| constraint tables, 4 by 4 and 4-point pulse widths | 773 (402) | 677 (182) |
+| total | 1176 (763) | 875 (288) |
 
-A table point of sg13g2_dfrbp_1 costs two runs, one with Q at the index load and one with Q_N there. A constraint point costs 10 to 16 runs: the relaxed run (shared along a column of the table), the two ends of the bracket and Brent's steps down to 0.1 ps. The constraint searches of sg13g2_dfrbp_1 take 70 % of the job time, at about 1.6 s a run, because every lead-in edge of a searched pin comes from its calibrated and often slow driver.
+The first sample counted 1531 runs (2781 s of job time on 6 workers) for sg13g2_dfrbp_1 and 1194 (882 s) for sg13g2_lgcp_1. A table row of RESET_B_Q now runs two side-state variants, because its delay and its transition tables each take their own slowest one.
 
 ## Benchmark of the binding
 
-Run: `cellcornerpower benchmark --row 3` under `taskset -c 0,1` on 2026-12-19 at 23:20 UTC, pinned to core 0, while a build ran on cores 2 to 7. It runs one table row of sg13g2_dfrbp_1 at typ (arc CLK_Q, row 3, 14 runs) through the job code in one libngspice session, then the same decks, with their alterparam values written as .param lines, as one `ngspice -b` process each.
+Run: `cellcornerpower benchmark --row 3` on core 7 on 2026-12-20 at 05:11 UTC, while a CI run used cores 0 and 1. One table row of sg13g2_dfrbp_1 at typ (arc CLK_Q, row 3, 14 runs) ran through the job code in one libngspice session, then the same decks, with their alterparam values written as .param lines, as one `ngspice -b` process each.
 
 | runs | our wall time (s) | sum of transient times (s) | sum of `ngspice -b` wall times (s) | our wall / transient sum | our wall / `ngspice -b` sum |
 | --- | --- | --- | --- | --- | --- |
-| 14 | 44.8 | 41.6 | 43.9 | 1.08 | 1.02 |
-
-The deck loads, measurement and Python around the transients cost 8 % of the row. The shared library saves nothing measurable against separate processes on this row: single runs varied by up to 40 % between the two ways of running, and the totals differ by 2 %. An earlier run at 23:18 gave 1.08 and 1.05.
+| 14 | 14.7 | 13.3 | 15.5 | 1.10 | 0.95 |
 
 ## Full library
 
-Not run yet. Only the two sample libraries are built.
+Not run. The estimate takes the counted runs of the sample. A cell like sg13g2_dfrbp_1 takes about 1,180 runs a corner, one like sg13g2_lgcp_1 about 880. sg13g2_dfrbp_2 is counted as sg13g2_dfrbp_1, each latch as sg13g2_lgcp_1 with one arc more (about 1,000), and sg13g2_sdfbbp_1 with its 304 constraint searches at today's 7 runs a point and twice the table rows of sg13g2_dfrbp_1, about 2,700. That is about 7,900 runs a corner and 32,000 for the four corners, before hidden power and refinement. At the sample's 0.33 to 0.65 s of job time a run, on 8 workers that comes to about 30 to 45 minutes.

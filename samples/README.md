@@ -1,6 +1,6 @@
 # Sample libraries
 
-These files were written by `cellcornerpower build` and `python -m checks.constraint_unseen` on the default plan (`config/mission.toml`), from the code of commit 45deb91, on the development machine on 2026-12-20. They are kept here for reading; the build writes its own copies under `build/` and the checks read those.
+These files were written by `cellcornerpower build` and `python -m checks.constraint_unseen` on the default plan (`config/mission.toml`), from the code of commit 610b297 in its CI run on 2 cores, on the development machine on 2026-12-20. They are kept here for reading; the build writes its own copies under `build/` and the checks read those.
 
 | file | contents |
 | --- | --- |

@@ -11,17 +11,17 @@ Corner typ: mos_tt, 1.2 V, 25 C. Library sg13g2_seq_typ_1p20V_25C.lib, written b
 | cell | leakage state | power (pW) |
 | --- | --- | --- |
 | sg13g2_dfrbp_1 | !CLK & !D & !RESET_B & !Q | 454.3 |
-| sg13g2_dfrbp_1 | !CLK & D & !RESET_B & !Q | 453.7 |
-| sg13g2_dfrbp_1 | CLK & !D & !RESET_B & !Q | 423.4 |
-| sg13g2_dfrbp_1 | CLK & D & !RESET_B & !Q | 422.8 |
-| sg13g2_dfrbp_1 | !CLK & !D & RESET_B & Q | 578.9 |
-| sg13g2_dfrbp_1 | !CLK & !D & RESET_B & !Q | 448.2 |
-| sg13g2_dfrbp_1 | !CLK & D & RESET_B & Q | 534.1 |
-| sg13g2_dfrbp_1 | !CLK & D & RESET_B & !Q | 547.8 |
-| sg13g2_dfrbp_1 | CLK & !D & RESET_B & Q | 536.5 |
-| sg13g2_dfrbp_1 | CLK & !D & RESET_B & !Q | 421.5 |
-| sg13g2_dfrbp_1 | CLK & D & RESET_B & Q | 535.2 |
-| sg13g2_dfrbp_1 | CLK & D & RESET_B & !Q | 484.9 |
+| sg13g2_dfrbp_1 | !CLK & D & !RESET_B & !Q | 453.6 |
+| sg13g2_dfrbp_1 | CLK & !D & !RESET_B & !Q | 448.8 |
+| sg13g2_dfrbp_1 | CLK & D & !RESET_B & !Q | 448.1 |
+| sg13g2_dfrbp_1 | !CLK & !D & RESET_B & Q | 612.5 |
+| sg13g2_dfrbp_1 | !CLK & !D & RESET_B & !Q | 481.4 |
+| sg13g2_dfrbp_1 | !CLK & D & RESET_B & Q | 579.9 |
+| sg13g2_dfrbp_1 | !CLK & D & RESET_B & !Q | 593.2 |
+| sg13g2_dfrbp_1 | CLK & !D & RESET_B & Q | 595.9 |
+| sg13g2_dfrbp_1 | CLK & !D & RESET_B & !Q | 480.0 |
+| sg13g2_dfrbp_1 | CLK & D & RESET_B & Q | 606.4 |
+| sg13g2_dfrbp_1 | CLK & D & RESET_B & !Q | 555.3 |
 
 | cell | pin | sense | first index slew (ps) | reached (ps) | rung |
 | --- | --- | --- | --- | --- | --- |
@@ -34,4 +34,35 @@ Corner typ: mos_tt, 1.2 V, 25 C. Library sg13g2_seq_typ_1p20V_25C.lib, written b
 
 Every index slew was reached by a calibrated driver.
 
-ngspice runs behind these results: 1531.
+Slew at the pin in the arc runs against the index slew, worst row of each table. The calibration tolerance is 1 % or 0.5 ps, whichever is larger, and a run outside it fails.
+
+| cell | arc | table | index slew (ps) | worst deviation (ps) | share of tolerance | trims in the arc |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | CLK_Q | Q/cell_fall | 174.0 | +1.49 | 0.85 | 1 |
+| sg13g2_dfrbp_1 | CLK_Q | Q/cell_rise | 174.0 | +1.25 | 0.72 | 1 |
+| sg13g2_dfrbp_1 | CLK_Q | Q/fall_transition | 174.0 | +1.49 | 0.85 | 1 |
+| sg13g2_dfrbp_1 | CLK_Q | Q/rise_transition | 174.0 | +1.25 | 0.72 | 1 |
+| sg13g2_dfrbp_1 | CLK_Q | Q_N/cell_fall | 174.0 | +1.25 | 0.72 | 1 |
+| sg13g2_dfrbp_1 | CLK_Q | Q_N/cell_rise | 174.0 | +1.49 | 0.85 | 1 |
+| sg13g2_dfrbp_1 | CLK_Q | Q_N/fall_transition | 174.0 | +1.25 | 0.72 | 1 |
+| sg13g2_dfrbp_1 | CLK_Q | Q_N/rise_transition | 174.0 | +1.49 | 0.85 | 1 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q/cell_fall | 329.4 | +3.23 | 0.98 | 2 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 174.0 | +1.62 | 0.93 | 2 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 329.4 | +3.23 | 0.98 | 2 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 174.0 | +1.63 | 0.93 | 2 |
+
+Constraint searches: runs a point, the relaxed runs included, and the final bracket of each table.
+
+| cell | table | points | runs | median runs a point | widest final bracket (ps) |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 87 | 5 | 0.098 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 85 | 5 | 0.100 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 52 | 13.5 | 0.091 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 48 | 11.5 | 0.094 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 44 | 11 | 0.094 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 94 | 5 | 0.098 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 169 | 9.5 | 0.099 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 98 | 5.5 | 0.100 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 96 | 5 | 0.097 |
+
+ngspice runs behind these results: 1176.
