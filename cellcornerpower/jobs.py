@@ -6,6 +6,7 @@ from pathlib import Path
 from . import engine
 from .cells import load_cell
 from .corners import load_corners, make_corner
+from .experiments import power_check
 from .experiments.calibration import calibrate
 from .experiments.capacitance import pin_capacitance
 from .experiments.constraint import case_name, cases, constraint_table, search_points
@@ -79,6 +80,13 @@ def run(spec):
         points = [(point[0], point[1]) for point in spec["points"]]
         result = {"case": spec["case"], "points": spec["points"],
                   "values": search_points(cell, corner, header, case, points, _calibration(spec))}
+    elif kind == "power_leakage":
+        result = {"states": power_check.hold_powers(cell, corner)}
+    elif kind == "power_points":
+        arc = next(a for a in cell.arcs if a.name == spec["arc"])
+        points = [(point[0], point[1]) for point in spec["points"]]
+        result = {"energies": power_check.arc_points(cell, corner, header, arc, spec["variants"],
+                                                     _calibration(spec), points, spec["minimum"], spec["leakage"])}
     elif kind == "row":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
         result = table_row(cell, corner, header, arc, spec["variants"], _calibration(spec), spec["leakage"], slews,

@@ -30,7 +30,7 @@ First review
      - High
      - The event is booked once, on Q, and Q_N holds only what its own load adds. A failing Q_N energy item in signoff gets a 'tool:' row and ``checks/power_unseen`` stands in.
      - ``checks/shift_register``, and a test that the Q and Q_N energies add to the event's supply energy.
-     - Convention built. ``checks/shift_register`` is not built yet and is listed in signoff/pending. ``tests/test_convention.py`` stands in.
+     - Convention built. ``checks/power_unseen`` compares every Q_N table, booked as the library books it, with separate decks, and ``tests/test_convention.py`` holds the sum rule at 0.5 %. ``checks/shift_register`` is not built yet and is listed in signoff/pending.
    * - 3
      - Kit power comparison out of reach
      - The shipped tables of two-output cells grow by V\ :sup:`2`/2 per unit of index load on both edges. The planned run put the other output's whole C V\ :sup:`2` on one edge. Errors reach about 35 % at 23.4 fF and 88 % at 0.3 pF (median 61 % on sg13g2_dfrbp_1), and a median pooled with hidden power could hide them.
@@ -51,14 +51,14 @@ First review
      - Medium
      - The fault patches only the writer's ``when`` label. The check finds each group's state by evaluating its written ``when`` string over the cell's states.
      - The fault entry with ``checks/power_unseen``.
-     - Not built yet. The fault and ``checks/power_unseen`` are listed in signoff/pending.
+     - ``checks/power_unseen`` is built for output power and leakage, and finds each leakage group by evaluating its written ``when`` string over the levels a hold ended in. Hidden power and its fault are not built yet and are listed in signoff/pending.
    * - 6
      - Windows closing at 1 % settling lose energy
      - On sg13g2_dfrbp_1 rising into 0.3 pF, 4.38 fJ arrives after the window closes. The written energy is 17 % low and the 0.5 % sum rule fails on three of seven load columns. The settling rule never fires because stack nodes rest at 0.75 V and 0.83 V.
      - High
      - Windows tile the experiment. The load energy subtracted is C VDD times the load's voltage change in the window. A settle check at each window's end doubles the spacing once or fails the run.
      - Plain-capacitor load test, and ``checks/power_unseen`` at 0.3 pF.
-     - Built. ``checks/power_unseen`` is not built yet and is listed in signoff/pending.
+     - Built. ``checks/power_unseen`` checks the output power tables at the midpoints of every load interval, up to 212 fF.
    * - 7
      - Operating points in arbitrary or metastable states
      - At 125 C, sg13g2_dfrbp_1 with RESET_B, CLK and D high settles with its master nodes near 0.6 V and draws 96.8 uW against about 20 nW. That current would be subtracted as leakage from every window. Some states also flip between 25 C and 125 C.
@@ -369,4 +369,26 @@ The first sample's searches took 11 to 14 runs a point, each run over a fixed sp
      - Medium
      - The window starts at the earlier of the last step's edges.
      - The run counts of the build
+     - Fixed.
+
+Power at unseen points
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - ``.measure integ`` reads short at the characterisation's time step
+     - The check's decks integrate the supply current from its saved time points. With the 50 ps largest step of the characterisation a plain 100 fF load behind a 100 ps edge read 2 % short, which at 0.3 pF is 8.6 fJ against a 3 fJ bound.
+     - High
+     - The check's decks run with a 10 ps largest step (0.15 % short there). The characterisation keeps its integrator node, which the simulator integrates itself.
+     - ``tests/test_power_unseen.py`` (C VDD\ :sup:`2` a cycle within 1 %, and a window less its load within 0.2 % of C VDD\ :sup:`2`)
      - Fixed.

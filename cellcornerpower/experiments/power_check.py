@@ -1,0 +1,188 @@
+import re
+
+from .. import decks, engine
+from ..cells import Sequence, evaluate, matching_state, parse_expression, predicted_outputs
+from ..drivers import SIDE_RUNG, Driver
+from ..measure import STATE_TOLERANCE, MeasureError, level
+from .calibration import point_at
+from .transition import senses
+
+START = 1.0e-9              # first step of a check deck
+RAMP = 20e-12               # ideal source edge ahead of the buffers
+SETTLE = 1.0e-9             # a step lasts this, plus four slews, plus 25 ns per pF of its largest load
+HOLD = 10e-6                # static hold of a leakage state
+HOLD_STEP = 2e-9            # largest step of the hold, where gear lets the step grow
+AVERAGE = 20e-9             # the hold's last 20 ns, ten of its largest steps
+STEP = 10e-12              # largest step: .measure integ sums the saved points, 2 % short at 50 ps on a 100 ps edge
+RESULT = re.compile(r"^(?:stdout\s+)?(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+def chain(pin, driver):
+    """Buffer stages from the ideal source to the shaping capacitor of one pin."""
+    stages = []
+    previous = f"s_{pin}"
+    for index, name in enumerate(driver.pre):
+        stages.append({"cell": name, "input": previous, "output": f"p{index}_{pin}"})
+        previous = f"p{index}_{pin}"
+    stages += [{"cell": driver.subckt, "input": previous, "output": f"d_{pin}"} for _ in range(driver.count)]
+    return stages
+
+
+def source_points(sequence, pin, times, vdd):
+    value = sequence.initial[pin]
+    points = [(0.0, value)]
+    for index, step in enumerate(sequence.all_steps):
+        if pin in step and step[pin] != value:
+            points += [(times[index], value), (times[index] + RAMP, step[pin])]
+            value = step[pin]
+    return " ".join(f"{time:.6e} {share * vdd:.6g}" for time, share in points)
+
+
+def run_check(cell, corner, title, sequence, drivers, loads, times, measures, stop=None, step=STEP):
+    """Render and run one check deck; the .measure results by name."""
+    extra = cell.raw.get("netlist")
+    netlist, ports = engine.stage_netlist([cell.name], engine.REPOSITORY / extra if extra else None)
+    pins = []
+    for pin in cell.inputs:
+        driver = drivers.get(pin) or Driver(SIDE_RUNG, 0.0)
+        pins.append({"name": pin, "points": source_points(sequence, pin, times, corner.vdd),
+                     "chain": chain(pin, driver), "cs": f"{driver.cs:.6e}"})
+    deck = decks.render("power_check.sp.j2", cell=cell, corner=corner, title=title, netlist=netlist,
+                        options=engine.SPICE_OPTIONS, pins=pins, loads=loads, measures=measures,
+                        ports=engine.cell_ports(cell, ports[cell.name]))
+    spice = engine.session()
+    spice.load(deck)
+    start = len(spice.lines)
+    spice.run(f"tran {step:.3e} {stop or times[-1]:.6e}")
+    found = {}
+    for line in spice.lines[start:]:
+        match = RESULT.match(line.strip())
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def state_levels(sequence, index, predicted):
+    levels = dict(sequence.initial)
+    for step in sequence.all_steps[:index + 1]:
+        levels.update(step)
+    levels.update(predicted[index])
+    return levels
+
+
+def hold_powers(cell, corner):
+    """Power of every source at the end of a static hold after each leakage state's lead-in, by .measure avg."""
+    found = []
+    for when, sequence in cell.leakage:
+        held = Sequence(sequence.initial, sequence.lead, [{}])
+        times = [START + index * (SETTLE + 4 * 50e-12) for index in range(len(held.all_steps) + 1)]
+        times[-1] = times[-2] + HOLD
+        window = f"from={times[-1] - AVERAGE:.6e} to={times[-1]:.6e}"
+        measures = [f".measure tran icell avg i(Vcell) {window}"]
+        for pin in cell.inputs:
+            measures += [f".measure tran i_{pin.lower()} avg i(Vi_{pin}) {window}",
+                         f".measure tran v_{pin.lower()} avg v({pin.lower()}) {window}"]
+        for out in cell.outputs:
+            measures.append(f".measure tran v_{out.lower()} avg v({out.lower()}) {window}")
+        results = run_check(cell, corner, f"leakage {when}", held,
+                            {pin: Driver(SIDE_RUNG, 0.0) for pin in cell.inputs},
+                            {out: 1e-15 for out in cell.outputs}, times, measures, times[-1] + 10e-12,
+                            HOLD_STEP)
+        levels = {pin: held.initial[pin] for pin in cell.inputs}
+        for step in held.all_steps:
+            levels.update(step)
+        for out in cell.outputs:
+            found_level = level(results[f"v_{out.lower()}"], corner.vdd, STATE_TOLERANCE)
+            if found_level is None:
+                raise MeasureError(f"{cell.name} leakage check '{when}': {out} not at a rail")
+            levels[out] = found_level
+        if not evaluate(parse_expression(when), levels):
+            raise MeasureError(f"{cell.name} leakage check '{when}': the hold ended in {levels}")
+        supply = corner.vdd * results["icell"]
+        inputs = sum(results[f"v_{pin.lower()}"] * results[f"i_{pin.lower()}"] for pin in cell.inputs)
+        found.append({"when": when, "levels": levels, "supply_power": supply, "power": supply + inputs})
+    return found
+
+
+def window_energies(cell, corner, sequence, drivers, loads, related, sense, slew, leakage):
+    """Supply energy of every measured window whose step makes the related pin's edge of this sense, less the
+    leakage of the state it ends in and the charge of every rising load: [(step, {output: edge}, energy)]."""
+    length = SETTLE + 4 * slew + 25e-9 / 1e-12 * max(loads.values())
+    times = [START + index * length for index in range(len(sequence.all_steps) + 1)]
+    predicted = predicted_outputs(cell, sequence)
+    windows = []
+    previous = dict(sequence.initial)
+    for index, step in enumerate(sequence.all_steps):
+        changed = step.get(related, previous[related]) != previous[related]
+        rising = step.get(related) == 1
+        previous.update(step)
+        if index >= len(sequence.lead) and changed and rising == (sense == "rise"):
+            windows.append(index)
+    if not windows:
+        raise MeasureError(f"{cell.name}: no {sense} edge of {related} in the check sequence")
+    measures = []
+    for index in windows:
+        span = f"from={times[index]:.6e} to={times[index + 1]:.6e}"
+        measures.append(f".measure tran q{index} integ i(Vcell) {span}")
+        for out in cell.outputs:
+            measures += [f".measure tran a{index}_{out.lower()} find v({out.lower()}) at={times[index]:.6e}",
+                         f".measure tran b{index}_{out.lower()} find v({out.lower()}) at={times[index + 1]:.6e}"]
+    # the run goes past the last window, so that a measure at its end has a point beyond it
+    results = run_check(cell, corner, f"{related} {sense}", sequence, drivers, loads, times, measures,
+                        times[-1] + 10e-12)
+    whens = [state["when"] for state in leakage]
+    found = []
+    for index in windows:
+        edges = {}
+        charge = 0.0
+        for out in cell.outputs:
+            before, after = results[f"a{index}_{out.lower()}"], results[f"b{index}_{out.lower()}"]
+            ends = level(after, corner.vdd, STATE_TOLERANCE)
+            if ends is None or (predicted[index][out] is not None and ends != predicted[index][out]):
+                raise MeasureError(f"{cell.name} check: {out} ends window {index} at {after:.3f} V, not at the "
+                                   f"level {predicted[index][out]} of the function")
+            if level(before, corner.vdd, STATE_TOLERANCE) == 1 - ends:
+                edges[out] = "rise" if ends else "fall"
+            charge += loads[out] * max(after - before, 0.0)
+        state = leakage[matching_state(whens, state_levels(sequence, index, predicted))]
+        energy = (corner.vdd * results[f"q{index}"] - state["supply_power"] * (times[index + 1] - times[index])
+                  - corner.vdd * charge)
+        found.append((index, edges, energy))
+    return found
+
+
+def arc_points(cell, corner, header, arc, variants, calibration, points, minimum, leakage):
+    """Energy of each output edge of an arc at (slew, load) points, booked as the library books it: the booked
+    output with the others at the smallest load, each other output less the same event at the smallest load."""
+    found = []
+    for sense in senses(arc):
+        for slew in sorted({point[0] for point in points}):
+            calibrated = point_at(calibration[(arc.related_pin, sense)], slew)
+            drivers = {arc.related_pin: Driver(calibrated["rung"], calibrated["cs"])}
+            baseline = {}
+            for load in [point[1] for point in points if point[0] == slew]:
+                for target in arc.outputs:
+                    edges_done = set()
+                    for edge in ("rise", "fall"):
+                        variant = variants.get(f"{target}/cell_{edge}", 0)
+                        if (variant, target) in edges_done:
+                            continue
+                        edges_done.add((variant, target))
+                        sequence = arc.variants[variant]
+                        loads = {out: (load if out == target else minimum) for out in cell.outputs}
+                        windows = window_energies(cell, corner, sequence, drivers, loads, arc.related_pin, sense,
+                                                  slew, leakage)
+                        if target != arc.book:
+                            if variant not in baseline:
+                                base = window_energies(cell, corner, sequence, drivers,
+                                                       {out: minimum for out in cell.outputs}, arc.related_pin,
+                                                       sense, slew, leakage)
+                                baseline[variant] = {index: energy for index, _, energy in base}
+                        for index, edges, energy in windows:
+                            if target not in edges or variants.get(f"{target}/cell_{edges[target]}", 0) != variant:
+                                continue
+                            if target != arc.book:
+                                energy -= baseline[variant][index]
+                            found.append({"output": target, "related_pin": arc.related_pin, "edge": edges[target],
+                                          "slew": slew, "load": load, "energy": energy})
+    return found

@@ -1,0 +1,273 @@
+import argparse
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from cellcornerpower import build
+from cellcornerpower.cache import Cache
+from cellcornerpower.cells import CellError, evaluate, load_cell, parse_expression
+from cellcornerpower.corners import load_corners
+from cellcornerpower.experiments.transition import senses
+from cellcornerpower.header import text_value
+from cellcornerpower.liberty import lookup
+
+ROOT = Path(__file__).resolve().parent.parent
+BOUND_SHARE = 0.05
+BOUND_ENERGY = 0.5e-15
+RANDOM_POINTS = 8
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+BINS = (0.25, 0.5, 0.75, 1.0)
+BAR = 40                    # characters of the fullest bin
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+# WRITTEN LIBRARY
+
+def unit(text, suffix):
+    match = re.fullmatch(rf"\s*([0-9.]+)\s*([fpnum]?){suffix}\s*", str(text).strip().strip('"'), re.I)
+    if not match:
+        raise CheckError(f"cannot read the unit '{text}'")
+    return float(match.group(1)) * UNITS[match.group(2).lower()]
+
+
+def read_power(lib_path, cell_name):
+    """Output internal_power tables and leakage groups of one cell, in joules, seconds, farads and watts."""
+    try:
+        library = parse_liberty(Path(lib_path).read_text())
+    except OSError as error:
+        raise CheckError(f"cannot read {lib_path}: {error}") from error
+    except Exception as error:
+        raise CheckError(f"{lib_path} does not parse: {error}") from error
+    try:
+        time_scale = unit(library["time_unit"], "s")
+        volt = unit(library["voltage_unit"], "V")
+        load_scale = capacitive_unit(library)
+        leakage_scale = unit(library["leakage_power_unit"], "W")
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise CheckError(f"{lib_path}: a unit is missing or garbled ({error})") from error
+    energy_scale = load_scale * volt * volt
+    cells = [group for group in library.get_groups("cell") if text_value(group.args[0]) == cell_name]
+    if not cells:
+        raise CheckError(f"{lib_path}: no cell {cell_name}")
+    tables = {}
+    for pin in cells[0].get_groups("pin"):
+        if text_value(pin["direction"]) != "output":
+            continue
+        for group in pin.get_groups("internal_power"):
+            key = (text_value(pin.args[0]), text_value(group["related_pin"]), text_value(group["when"] or ""))
+            for edge in ("rise", "fall"):
+                for table in group.get_groups(f"{edge}_power"):
+                    try:
+                        index_1 = [float(v) * time_scale for v in table.get_array("index_1")[0]]
+                        index_2 = [float(v) * load_scale for v in table.get_array("index_2")[0]]
+                        values = np.array(table.get_array("values"), dtype=float) * energy_scale
+                    except Exception as error:
+                        raise CheckError(f"{lib_path}: {cell_name} {key[0]} {edge}_power is garbled: {error}") \
+                            from error
+                    if values.shape != (len(index_1), len(index_2)):
+                        raise CheckError(f"{lib_path}: {cell_name} {key[0]} {edge}_power does not match its indexes")
+                    tables[key + (edge,)] = {"index_1": index_1, "index_2": index_2, "values": values.tolist()}
+    leakage = []
+    for group in cells[0].get_groups("leakage_power"):
+        try:
+            leakage.append({"when": text_value(group["when"]), "value": float(group["value"]) * leakage_scale})
+        except (TypeError, ValueError) as error:
+            raise CheckError(f"{lib_path}: {cell_name} leakage_power is garbled: {error}") from error
+    return tables, leakage
+
+
+def capacitive_unit(library):
+    found = re.search(r"capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*([fpnum]?)f\s*\)", str(library), re.I)
+    if not found:
+        raise CheckError("no capacitive_load_unit")
+    return float(found.group(1)) * UNITS[found.group(2).lower()]
+
+
+# POINTS
+
+def midpoints(axis):
+    return [math.sqrt(axis[k] * axis[k + 1]) for k in range(len(axis) - 1)]
+
+
+def unseen_points(index_1, index_2, seed=None):
+    """The geometric midpoint of every interval on both axes, the last included; with a seed, random points."""
+    if seed is None:
+        return [(slew, load) for slew in midpoints(index_1) for load in midpoints(index_2)]
+    generator = np.random.default_rng(seed)
+    return [(math.exp(generator.uniform(math.log(index_1[0]), math.log(index_1[-1]))),
+             math.exp(generator.uniform(math.log(index_2[0]), math.log(index_2[-1])))) for _ in range(RANDOM_POINTS)]
+
+
+# COMPARISON
+
+def error_of(measured, written):
+    """Error in joules and its share of the bound: 5 % of the measured energy or 0.5 fJ, whichever is larger."""
+    error = abs(written - measured)
+    return error, error / max(BOUND_SHARE * abs(measured), BOUND_ENERGY)
+
+
+def worst(rows):
+    if not rows:
+        raise CheckError("no point was compared")
+    return max(rows, key=lambda row: row["share"])
+
+
+def state_group(groups, levels):
+    """The one leakage group whose written when string the levels satisfy; none or several is an error."""
+    hits = []
+    for group in groups:
+        try:
+            if evaluate(parse_expression(group["when"]), levels):
+                hits.append(group)
+        except CellError as error:
+            raise CheckError(f"when '{group['when']}' cannot be evaluated: {error}") from error
+    if len(hits) != 1:
+        raise CheckError(f"levels {levels} satisfy {len(hits)} leakage groups, not one: the when states do not "
+                         f"partition the cell's states")
+    return hits[0]
+
+
+def histogram(rows):
+    lines = []
+    for name in sorted({row["class"] for row in rows}):
+        shares = [row["share"] for row in rows if row["class"] == name]
+        lines += ["", f"{name}: {len(shares)} points, worst {max(shares):.2f} of the bound", ""]
+        edges = [0.0, *BINS, math.inf]
+        counts = [sum(low <= share < high for share in shares) for low, high in zip(edges, edges[1:])]
+        labels = [f"{low:4.2f} to {high:4.2f}" for low, high in zip(edges, edges[1:-1])] + ["past the bound"]
+        for label, count in zip(labels, counts):
+            bar = "#" * round(BAR * count / max(counts))
+            lines.append(f"    {label:>14} | {bar} {count}")
+    return lines
+
+
+def report(rows, path, seed):
+    lines = ["# Power at unseen points", "",
+             "Each point is a separate deck whose supply charge `.measure integ` integrates, less the leakage of the "
+             "state a window ends in (from the check's own holds) and the charge of every rising load. The bound "
+             "is 5 % of the measured energy or 0.5 fJ, whichever is larger; leakage is held to 5 %."]
+    if seed is not None:
+        lines += ["", f"Random points, seed {seed}: a score, not a gate."]
+    lines += histogram(rows)
+    lines += ["", "| cell | class | pin | related | slew (ps) | load (fF) | Liberty (fJ) | measured (fJ) | share |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for row in sorted(rows, key=lambda row: -row["share"])[:20]:
+        lines.append(f"| {row['cell']} | {row['class']} | {row['pin']} | {row['related']} | {row['slew'] * 1e12:.1f} | "
+                     f"{row['load'] * 1e15:.2f} | {row['written'] * 1e15:.4f} | {row['measured'] * 1e15:.4f} | "
+                     f"{row['share']:.2f} |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m checks.power_unseen")
+    parser.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
+    parser.add_argument("--corners", default=str(build.jobs.CORNERS))
+    parser.add_argument("--root", default=str(ROOT))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--seed", type=int, help="random points instead of the fixed list: a score, not a gate")
+    arguments = parser.parse_args(argv)
+    try:
+        corners = load_corners(arguments.corners)
+        plan = tomllib.loads(Path(arguments.plan).read_text())["library"]
+        label = "power" if arguments.seed is None else f"power-seed{arguments.seed}"
+        work = []
+        for entry in plan:
+            corner = corners[entry["corner"]]
+            lib_path = Path(arguments.root) / "build" / "lib" / corner.name / f"{corner.library}.lib"
+            for name in entry["cells"]:
+                cell = load_cell(name)
+                tables, leakage = read_power(lib_path, name)
+                done = build.load_results(arguments.root, name, corner.name)
+                values = build.jobs.corner_values(corner)
+                base = {"cell": name, "corner": corner.name, "corner_values": values, "label": label}
+                for arc in cell.arcs:
+                    found = [key for key in tables if key[1] == arc.related_pin and key[2] == ""]
+                    if not found:
+                        raise CheckError(f"{lib_path}: {name} has no output internal_power related to "
+                                         f"{arc.related_pin}")
+                    any_table = tables[found[0]]
+                    points = unseen_points(any_table["index_1"], any_table["index_2"], arguments.seed)
+                    scan = done.get(f"scan-{arc.name}")
+                    # one job a slew, so that the workers share an arc's points
+                    for slew in sorted({point[0] for point in points}):
+                        chosen = [point for point in points if point[0] == slew]
+                        work.append((cell, corner, arc, tables, chosen,
+                                     dict(base, kind="power_points", arc=arc.name, row=f"{slew * 1e12:.2f}ps",
+                                          points=[list(point) for point in chosen],
+                                          variants=scan["variants"] if scan else {},
+                                          minimum=any_table["index_2"][0])))
+                work.append((cell, corner, None, leakage, None, dict(base, kind="power_leakage")))
+        cache = Cache(arguments.root)
+        workers = arguments.jobs or len(os.sched_getaffinity(0))
+
+        # drivers at the unseen slews, then the holds, then the points
+        wanted = {}
+        for cell, corner, arc, _, points, spec in work:
+            if arc is None:
+                continue
+            for sense in senses(arc):
+                wanted.setdefault((cell.name, corner.name, arc.related_pin, sense), set()).update(p[0] for p in points)
+        calibrations = [{"kind": "calibration", "cell": key[0], "corner": key[1], "pin": key[2], "sense": key[3],
+                         "targets": sorted(slews), "label": label,
+                         "corner_values": build.jobs.corner_values(corners[key[1]])}
+                        for key, slews in sorted(wanted.items())]
+        holds = [spec for _, _, arc, _, _, spec in work if arc is None]
+        progress = build.Progress(len(calibrations) + len(work))
+        drivers = build.run_jobs(arguments.root, calibrations + holds, workers, progress, cache)
+        point_specs = []
+        for cell, corner, arc, tables, points, spec in work:
+            if arc is None:
+                continue
+            pair = (cell.name, corner.name)
+            spec["calibration"] = [drivers[pair + (build.jobs.name(entry),)] for entry in calibrations
+                                   if (entry["cell"], entry["corner"]) == pair]
+            spec["leakage"] = drivers[pair + (f"power_leakage-{label}",)]["states"]
+            point_specs.append(spec)
+        results = build.run_jobs(arguments.root, point_specs, workers, progress, cache)
+
+        rows = []
+        for cell, corner, arc, tables, points, spec in work:
+            pair = (cell.name, corner.name)
+            if arc is None:
+                for state in drivers[pair + (f"power_leakage-{label}",)]["states"]:
+                    written = state_group(tables, state["levels"])
+                    error = abs(written["value"] - state["power"])
+                    rows.append({"cell": cell.name, "class": "leakage", "pin": state["when"], "related": "-",
+                                 "slew": 0.0, "load": 0.0, "written": written["value"], "measured": state["power"],
+                                 "error": error, "share": error / (BOUND_SHARE * abs(state["power"]))})
+                continue
+            for found in results[pair + (build.jobs.name(spec),)]["energies"]:
+                key = (found["output"], found["related_pin"], "", found["edge"])
+                if key not in tables:
+                    raise CheckError(f"{cell.name}: no {found['edge']}_power on {found['output']} related to "
+                                     f"{found['related_pin']}, where the cell makes that edge")
+                table = tables[key]
+                written = lookup(table["index_1"], table["index_2"], table["values"], found["slew"], found["load"])
+                error, share = error_of(found["energy"], written)
+                rows.append({"cell": cell.name, "class": f"output {found['edge']} power", "pin": found["output"],
+                             "related": found["related_pin"], "slew": found["slew"], "load": found["load"],
+                             "written": written, "measured": found["energy"], "error": error, "share": share})
+        suffix = "" if arguments.seed is None else f"-seed{arguments.seed}"
+        report(rows, Path(arguments.root) / "build" / "checks" / f"power_unseen{suffix}.md", arguments.seed)
+        top = worst(rows)
+    except Exception as error:
+        print(f"power_unseen: FAIL: {error}")
+        return 1
+    misses = [row for row in rows if row["share"] > 1.0]
+    print(f"power_unseen: {len(rows)} points, worst {top['share']:.2f} of its bound at {top['cell']} {top['class']} "
+          f"{top['pin']}; {len(misses)} beyond 5 % or 0.5 fJ: {'FAIL' if misses else 'PASS'}")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+import pytest
+
+from checks import power_unseen as check
+from cellcornerpower.cells import Sequence
+from cellcornerpower.drivers import Driver
+from cellcornerpower.experiments import power_check
+
+LOAD = 100e-15
+
+
+# WRITTEN LIBRARY
+
+def test_tables_and_leakage_are_read_in_si_units(cases):
+    tables, leakage = check.read_power(cases / "power_written.lib", "case_cell")
+    rise = tables[("Y", "A", "", "rise")]
+    assert rise["index_1"] == pytest.approx([0.1e-9, 0.4e-9])
+    assert rise["index_2"] == pytest.approx([1e-15, 100e-15])
+    assert rise["values"][1][1] == pytest.approx(0.05e-12)
+    assert [group["value"] for group in leakage] == pytest.approx([10e-12, 20e-12])
+
+
+@pytest.mark.parametrize("name, cell", [("power_garbled.lib", "case_cell"), ("power_written.lib", "other_cell"),
+                                        ("no_such.lib", "case_cell")])
+def test_garbled_or_missing_library_fails(cases, name, cell):
+    with pytest.raises(check.CheckError):
+        check.read_power(cases / name, cell)
+
+
+# POINTS AND BOUND
+
+def test_midpoints_cover_every_interval_the_last_included():
+    points = check.unseen_points([1.0, 4.0, 16.0], [1.0, 9.0])
+    assert points == [(2.0, 3.0), (8.0, 3.0)]
+
+
+def test_random_points_repeat_and_stay_inside():
+    first = check.unseen_points([1.0, 16.0], [1.0, 9.0], seed=3)
+    assert first == check.unseen_points([1.0, 16.0], [1.0, 9.0], seed=3)
+    assert all(1.0 <= slew <= 16.0 and 1.0 <= load <= 9.0 for slew, load in first)
+
+
+@pytest.mark.parametrize("measured, written, inside", [
+    (100e-15, 104.9e-15, True), (100e-15, 105.1e-15, False),      # 5 % of the measured energy
+    (4e-15, 4.49e-15, True), (4e-15, 4.51e-15, False),            # 0.5 fJ where that is larger
+    (105.1e-15, 100e-15, True), (104.9e-15, 110.2e-15, False)])
+def test_bound_is_five_percent_or_half_a_femtojoule(measured, written, inside):
+    _, share = check.error_of(measured, written)
+    assert (share <= 1.0) == inside
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_largest_share_in_either_order(order):
+    rows = [{"share": 0.3, "name": "a"}, {"share": 0.7, "name": "b"}][::order]
+    assert check.worst(rows)["name"] == "b"
+
+
+def test_no_rows_fails():
+    with pytest.raises(check.CheckError):
+        check.worst([])
+
+
+# STATES OF THE WRITTEN WHEN STRINGS
+
+GROUPS = [{"when": "!A & !Y", "value": 1.0}, {"when": "!A & Y", "value": 2.0}, {"when": "A", "value": 3.0}]
+
+
+def test_each_state_finds_its_one_group():
+    assert check.state_group(GROUPS, {"A": 0, "Y": 1})["value"] == 2.0
+    assert check.state_group(GROUPS, {"A": 1, "Y": 0})["value"] == 3.0
+
+
+@pytest.mark.parametrize("groups", [GROUPS + [{"when": "A & Y", "value": 4.0}], GROUPS[1:]],
+                         ids=["overlap", "gap"])
+def test_when_states_that_are_no_partition_fail(groups):
+    with pytest.raises(check.CheckError, match="partition"):
+        for levels in ({"A": 0, "Y": 0}, {"A": 1, "Y": 1}):
+            check.state_group(groups, levels)
+
+
+def test_garbled_when_fails():
+    with pytest.raises(check.CheckError):
+        check.state_group([{"when": "A &", "value": 1.0}], {"A": 1})
+
+
+# THE CHECK'S OWN DECK
+
+def test_check_deck_gives_c_vdd_squared_a_cycle(worker, corners, case_cell):
+    cell = case_cell("testswitch")
+    corner = corners["typ"]
+    sequence = Sequence({"A": 0}, [], [{"A": 1}, {"A": 0}])
+    times = [1e-9, 3e-9, 5e-9]
+    results = power_check.run_check(cell, corner, "plain load", sequence, {"A": Driver(1, 0.0)}, {"Y": LOAD}, times,
+                                    [".measure tran cycle integ i(Vcell) from=0.9e-9 to=5e-9",
+                                     ".measure tran rising integ i(Vcell) from=1e-9 to=3e-9"])
+    assert corner.vdd * results["cycle"] == pytest.approx(LOAD * corner.vdd ** 2, rel=0.01)
+    assert corner.vdd * results["rising"] == pytest.approx(LOAD * corner.vdd ** 2, rel=0.01)
+
+
+def test_window_energy_less_the_load_is_near_zero(worker, corners, case_cell):
+    cell = case_cell("testswitch")
+    corner = corners["typ"]
+    sequence = Sequence({"A": 0}, [{"A": 1}, {"A": 0}], [{"A": 1}, {"A": 0}])
+    leakage = [{"when": "!A", "supply_power": 0.0}, {"when": "A", "supply_power": 0.0}]
+    for sense in ("rise", "fall"):
+        found = power_check.window_energies(cell, corner, sequence, {"A": Driver(1, 0.0)}, {"Y": LOAD}, "A",
+                                            sense, 30e-12, leakage)
+        assert [edges for _, edges, _ in found] == [{"Y": sense}]
+        assert abs(found[0][2]) < 0.002 * LOAD * corner.vdd ** 2

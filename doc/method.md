@@ -109,3 +109,9 @@ Only a missed output level, a violated criterion or an input pulse that never cr
 A run ends once its output and supply current have settled after its last edge, by the rule of the switching windows (the output within 0.1 % of a rail, the supply current within 1 % of its peak). It is given the settling time of its slowest edge (0.6 ns plus three slews) past the later of the moved edge and the last step's start, and an unsettled end doubles that time once. Lead-in steps last only as long as their own edges need, and the last of them leaves room for the moved edge. A pin that is not searched is driven by a bare sg13g2_buf_2, and its lead-in edges are given the larger of the two bare slews measured for it in the calibration.
 
 For a latch the setup criterion will be the growth of the D-to-Q delay. The latches are not built yet.
+
+## Power at unseen points
+
+`checks/power_unseen` measures energy in a way of its own. Each point is a separate deck (`templates/power_check.sp.j2`) with no integrator node: `.measure integ` integrates the current of the cell's supply source over each window, and `.measure find` reads each load's voltage at the window's ends. The leakage subtracted is that of the check's own static holds, which it also compares with every `leakage_power` group. A group is found by evaluating its written `when` string over the levels that the hold ended in, so a group that is no partition of the states fails. Each output edge is booked as the library books it: the booked output at the index load with the others at the smallest load, and every other output less the same event with all outputs at the smallest load.
+
+The points are the geometric midpoints of every interval of both axes, the last interval included, behind drivers calibrated for those slews. The bound is 5 % of the measured energy or 0.5 fJ, whichever is larger, and leakage is held to 5 %. `.measure integ` sums the saved time points by the trapezoidal rule, so these decks run with a 10 ps largest step: on a plain 100 fF load behind a 100 ps edge it read 2 % short at 50 ps, 0.15 % at 10 ps and 0.03 % at 5 ps.
