@@ -6,7 +6,7 @@ from pathlib import Path
 from . import engine
 from .cells import load_cell
 from .corners import load_corners, make_corner
-from .experiments import power_check
+from .experiments import kit_compare, power_check
 from .experiments.calibration import calibrate
 from .experiments.capacitance import pin_capacitance
 from .experiments.constraint import case_name, cases, constraint_table, search_points
@@ -87,6 +87,10 @@ def run(spec):
         points = [(point[0], point[1]) for point in spec["points"]]
         result = {"energies": power_check.arc_points(cell, corner, header, arc, spec["variants"],
                                                      _calibration(spec), points, spec["minimum"], spec["leakage"])}
+    elif kind == "kit_row":
+        arc = next(a for a in cell.arcs if a.name == spec["arc"])
+        result = {"row": spec["row"], "energies": kit_compare.both_loaded_row(
+            cell, corner, header, arc, spec["variants"], spec["drivers"], spec["leakage"], spec["slew"], loads)}
     elif kind == "row":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
         result = table_row(cell, corner, header, arc, spec["variants"], _calibration(spec), spec["leakage"], slews,

@@ -37,7 +37,7 @@ First review
      - High
      - Compare like with like. Both outputs sit at the index load, each pin carries the whole event and half the other output's C V\ :sup:`2` goes on each edge. Output power and hidden power get separate medians.
      - ``checks/kit_power``, and a test of the convention transform on a synthetic table at one point.
-     - Not built yet. ``checks/kit_power`` is listed in signoff/pending.
+     - Built for output power: ``checks/kit_power`` runs each table row again with both outputs at the index load, and ``tests/test_kit_power.py`` shows the transform at one point by hand. Hidden power is not built yet and is listed in signoff/pending.
    * - 4
      - Table 1 not reproducible within 2 % with a real driver
      - Each buffer rung spends about 2.2 % of V\ :sup:`2` C of its own at its rated load. The 0.5-scaled input monitor reads 1x where the table's absolute-input row is 2x.

@@ -1,0 +1,40 @@
+import pytest
+
+from checks import kit_power as check
+
+
+def test_convention_transform_at_one_point_by_hand():
+    # 51.03 fJ event, other output at 23.4 fF, 1.2 V: 51.03 + 0.5 * 23.4 * 1.44 = 51.03 + 16.848 fJ
+    assert check.like_for_like(51.03e-15, 23.4e-15, 1.2) == pytest.approx(67.878e-15, abs=1e-21)
+
+
+def test_single_output_adds_nothing():
+    assert check.like_for_like(8.0e-15, 0.0, 1.0) == 8.0e-15
+
+
+@pytest.mark.parametrize("errors, inside", [([0.1, 0.349, 0.9], True), ([0.1, 0.351, 0.9], False),
+                                            ([0.9, 0.349, 0.1], True), ([0.9, 0.351, 0.1], False)])
+def test_median_limit_in_both_orders(errors, inside):
+    assert check.median_within(errors)[1] is inside
+
+
+def test_no_points_fails():
+    with pytest.raises(check.CheckError):
+        check.median_within([])
+
+
+def test_shipped_zero_cannot_be_compared():
+    with pytest.raises(check.CheckError):
+        check.relative_error(1e-15, 0.0)
+
+
+def test_shipped_tables_read_in_joules(cases):
+    tables = check.kit_tables(cases / "power_written.lib", "case_cell", 1e-12)
+    assert tables[("Y", "A", "rise")][1][1] == pytest.approx(0.05e-12)
+
+
+@pytest.mark.parametrize("name, cell", [("power_garbled.lib", "case_cell"), ("power_written.lib", "nokit_cell"),
+                                        ("no_such.lib", "case_cell")])
+def test_missing_or_garbled_shipped_table_fails(cases, name, cell):
+    with pytest.raises(check.CheckError):
+        check.kit_tables(cases / name, cell, 1e-12)

@@ -115,3 +115,7 @@ For a latch the setup criterion will be the growth of the D-to-Q delay. The latc
 `checks/power_unseen` measures energy in a way of its own. Each point is a separate deck (`templates/power_check.sp.j2`) with no integrator node: `.measure integ` integrates the current of the cell's supply source over each window, and `.measure find` reads each load's voltage at the window's ends. The leakage subtracted is that of the check's own static holds, which it also compares with every `leakage_power` group. A group is found by evaluating its written `when` string over the levels that the hold ended in, so a group that is no partition of the states fails. Each output edge is booked as the library books it: the booked output at the index load with the others at the smallest load, and every other output less the same event with all outputs at the smallest load.
 
 The points are the geometric midpoints of every interval of both axes, the last interval included, behind drivers calibrated for those slews. The bound is 5 % of the measured energy or 0.5 fJ, whichever is larger, and leakage is held to 5 %. `.measure integ` sums the saved time points by the trapezoidal rule, so these decks run with a 10 ps largest step: on a plain 100 fF load behind a 100 ps edge it read 2 % short at 50 ps, 0.15 % at 10 ps and 0.03 % at 5 ps.
+
+## Power against the shipped tables
+
+The kit's tables for sg13g2_dfrbp_1 book a clock or reset event on both Q and Q_N, each with both outputs at the index load, and grow on each edge by half the other output's C V^2. Ours book the event once. `checks/kit_power` compares like with like at typ: it runs every table row again with all outputs of the arc at the index load, books the whole event on each pin and adds half the other output's C V^2 (0.72 pJ/pF at 1.2 V) to each edge. The median error of output power is held to 35 %. The raw median of the written tables is given beside it and is not a limit, because the conventions differ.
