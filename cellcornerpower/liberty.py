@@ -6,7 +6,7 @@ import numpy as np
 
 from .corners import extrapolation_note
 from .decks import environment
-from .experiments.calibration import WAVEFORM_VOLTAGES, point_at
+from .experiments.calibration import WAVEFORM_VOLTAGES
 
 WAVEFORM_TEMPLATE = "driver_waveform_template"
 NOT_HELD = ("internal_power on input pins for edges that leave every output unchanged (hidden power)",

@@ -1,4 +1,4 @@
-from ..drivers import LADDER, Driver, tolerance, within
+from ..drivers import LADDER, Driver, within
 from ..measure import MeasureError
 from .calibration import FIRST_GUESS_CAP, point_at
 from .switching import run_windows

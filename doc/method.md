@@ -119,3 +119,9 @@ The points are the geometric midpoints of every interval of both axes, the last 
 ## Power against the shipped tables
 
 The kit's tables for sg13g2_dfrbp_1 book a clock or reset event on both Q and Q_N, each with both outputs at the index load, and grow on each edge by half the other output's C V^2. Ours book the event once. `checks/kit_power` compares like with like at typ: it runs every table row again with all outputs of the arc at the index load, books the whole event on each pin and adds half the other output's C V^2 (0.72 pJ/pF at 1.2 V) to each edge. The median error of output power is held to 35 %. The raw median of the written tables is given beside it and is not a limit, because the conventions differ.
+
+## Table 1 and the weighting factors
+
+`checks/table1` repeats Table 1 of the weighted-power paper (section 2) on a plain load: sg13g2_buf_1 drives 30 fF to ground (Cn) and 20 fF to the supply (Cp), and four monitors are integrated over one cycle: the whole supply, the driver's own supply, the input current of the load, and its absolute value with gain 1. A second run of the same driver with no load capacitor gives the driver's own energy, which is subtracted from every monitor. The sums must be 1x, 1x and 2x of VDD^2 (Cn + Cp) within 2 %.
+
+`cellcornerpower/weighted.py` holds the clock weighting factor of the paper's equation 9 (taper u, diffusion ratio delta, N stages) and its long-chain form, equation 10, the data weighting factor alpha / 0.5 of equation 11, and the average power, PDP and EDP of a weighted charge. alpha counts complete transitions (0 to 1 to 0) per clock cycle, so OpenSTA's `set_power_activity -activity`, which counts single transitions, is 2 alpha. The weighted switching experiment that uses them is not built yet.
