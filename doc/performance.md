@@ -4,19 +4,22 @@ Budgets are counted in ngspice runs first and turned into time with the measured
 
 ## CI on 2 cores
 
-Run: `.ci/run` on a clean clone of commit 610b297, with a copy of shared/ beside it and an empty HOME, under `taskset -c 0,1` on the development machine, on 2026-12-20. Other work ran on the remaining six cores during the run. The whole run took 12.9 minutes against the mission's 60. Its verdicts were SIGNOFF OPEN for `sample_typ` (the Q_N energy row of signoff/pending) and SIGNOFF PASS for `sample_mission_low`, and its last line was `CI: pass`.
+Run: `.ci/run` on a clean clone of commit 027e922, with a copy of shared/ beside it and an empty HOME, under `taskset -c 0,1` on the development machine, on 2026-12-20. Other work ran on the remaining six cores during the run. The whole run took 18.1 minutes against the mission's 60. Its verdicts were SIGNOFF OPEN for `sample_typ` (the Q_N energy row of signoff/pending) and SIGNOFF PASS for `sample_mission_low`, and its last line was `CI: pass`. `checks/table1` missed its 2 % on the absolute monitor, which signoff/pending lists, so it did not fail the run.
 
 | stage | time (s) |
 | --- | --- |
-| set-up and tests (502 passed) | 55 |
-| sample characterisation, 2,051 runs on 2 workers | 539 |
+| set-up and tests (562 passed) | 55 |
+| sample characterisation, 2,051 runs on 2 workers | 525 |
 | warm rebuild from the cache, no run | 1 |
-| constraints at 30 unseen points | 109 |
-| signoff `sample_typ`, three planted faults included (faults 53 s) | 67 |
-| signoff `sample_mission_low` | 5 |
-| whole run | 776 |
+| constraints at 30 unseen points | 99 |
+| power at 306 unseen points and leakage states | 284 |
+| Table 1 on a plain capacitor load | 1 |
+| output power against the shipped typ tables | 64 |
+| signoff `sample_typ`, four planted faults included (faults 40 s) | 55 |
+| signoff `sample_mission_low` | 3 |
+| whole run | 1087 |
 
-The first sample's CI (commit 45deb91, 42.9 minutes) spent 1982 s on the characterisation and 283 s on the unseen constraint points.
+The first sample's CI (commit 45deb91, 42.9 minutes) spent 1982 s on the characterisation and 283 s on the unseen constraint points. Commit 610b297, the search rebuild without the power checks, ran in 12.9 minutes on the same 2 cores (characterisation 539 s, unseen constraint points 109 s); the constraint counts and comparisons below are from that run, and 027e922 built the same constraint values.
 
 ## Where the time goes
 
@@ -78,6 +81,10 @@ The two searches' values differ by at most 0.09 ps there. These are the first tw
 The first sample's search counted its bracket on the source pulse. Near its floor a pulse changes faster at the pin than at its source: in a trial search of the RESET_B pulse of sg13g2_dfrbp_1 at the same slew, a source bracket of 0.09 ps was 0.20 ps at the pin. Its 16-run limit left a bracket of 2.11 ps at the source, wider at the pin, and it returned the passing end. The search now closes its bracket at the pin (finding S3 of the design review). With the expansion seen in that trial, the first sample's brackets span about 4.2 ps and 1.8 ps at the pin, about the differences found, but this was not shown point by point. The same table searched with runs over the whole last step gave the same four values to 0.01 ps, so the shorter runs play no part.
 
 `checks/constraint_unseen` passed in the CI run with searches on the new code: 30 points, worst 4.79 ps, 0.86 of its bound.
+
+### One worker or several
+
+Run on 2026-12-20 on commit 027e922: `cellcornerpower build --jobs 6`, then `cellcornerpower remake sg13g2_lgcp_1 mission_low constraint --jobs 1 --no-cache`, which ran the six constraint tables of sg13g2_lgcp_1 again on one worker (677 runs). All six tables came out identical, value for value and in their run counts. Each search is predicted from its own table inside one job, so the order in which workers finish plays no part.
 
 ## Runs of the sample
 
