@@ -617,3 +617,155 @@ def test_still_output_fails_are_measured_not_cliffs(distance):
     assert model.answer <= result["value"] <= model.answer + constraint.RESOLUTION
     assert result["slope"] is not None
     assert model.runs <= 6
+
+
+# FLIPS OF AN OUTPUT THAT MUST STAY STILL
+
+FLIP_TAU = 50e-12
+FLIP_A = 300e-12
+
+
+def flip_delay(boundary, value, a=FLIP_A, tau=FLIP_TAU):
+    return a - tau * math.log((boundary - value) / 1e-12)
+
+
+@pytest.mark.parametrize("where", STILL_CASES, ids="-".join)
+@pytest.mark.parametrize("peak, flips", [(0.499, False), (0.501, True)])
+def test_flip_delay_is_measured_past_half_the_swing(where, peak, flips, corners, kit_header):
+    case = find_case(*where)
+    corner = corners[BUILD_CORNER[where[0]]]
+    search = criterion(case, corner, kit_header)
+    search.flip = None
+    knots = [(0.0, 0.0), (START + 100e-12, 0.0), (START + 200e-12, peak), (END, peak)]
+
+    search._margin(vectors(case, corner.vdd, knots), START, STOP)
+
+    if flips:
+        # half the swing is crossed at 100 ps + 100 ps * 0.5 / peak from the start
+        assert search.flip == pytest.approx(100e-12 + 100e-12 * 0.5 / peak, abs=1e-15)
+    else:
+        assert search.flip is None
+
+
+def test_regeneration_boundary_through_three_flips():
+    boundary = -46.3e-12
+    flipped = [(v, flip_delay(boundary, v)) for v in (-52e-12, -48e-12, -47e-12)]
+
+    found, tau = constraint.regeneration_boundary(flipped)
+
+    assert found == pytest.approx(boundary, abs=1e-3 * constraint.RESOLUTION)
+    assert tau == pytest.approx(FLIP_TAU, rel=1e-6)
+
+
+@pytest.mark.parametrize("delays", [(300e-12, 320e-12, 310e-12),       # not growing
+                                    (300e-12, 310e-12, 320e-12),       # growing in step with the value
+                                    (300e-12, 330e-12, 340e-12)])      # growing ever slower
+def test_regeneration_boundary_needs_ever_faster_growth(delays):
+    flipped = list(zip((-50e-12, -48e-12, -46e-12), delays))
+
+    assert constraint.regeneration_boundary(flipped) is None
+
+
+def flip_runs(boundary, values, order=1):
+    runs = constraint.Runs(runt=(0.12, 0.6))
+    for value in values[::order]:
+        if value < boundary:
+            runs.add(value, 1.08, flip=flip_delay(boundary, value))
+        else:
+            runs.add(value, -0.1188)
+    return runs
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_boundary_takes_the_flips_nearest_the_bracket(order):
+    # the far flip at -80 ps lies off the law; the two nearest with a known tau, or the three nearest, find it
+    boundary = -46.3e-12
+    runs = flip_runs(boundary, [-80e-12, -50e-12, -47.5e-12, -46.9e-12, -40e-12], order)
+    runs.flips[-80e-12] = 200e-12
+
+    assert runs.flip_boundary(FLIP_TAU) == pytest.approx(boundary, abs=1e-3 * constraint.RESOLUTION)
+    assert runs.flip_boundary() == pytest.approx(boundary, abs=1e-3 * constraint.RESOLUTION)
+    assert runs.flip_tau(boundary) == pytest.approx(FLIP_TAU, rel=1e-3)
+
+
+def test_flip_boundary_needs_two_flips_and_tau_or_three():
+    boundary = -46.3e-12
+    assert flip_runs(boundary, [-50e-12, -40e-12]).flip_boundary(FLIP_TAU) is None
+    assert flip_runs(boundary, [-50e-12, -47e-12, -40e-12]).flip_boundary() is None
+    assert flip_runs(boundary, [-50e-12, -47e-12, -40e-12]).flip_boundary(-FLIP_TAU) is None
+    assert flip_runs(boundary, [-50e-12, -47e-12, -40e-12]).flip_tau(boundary) is not None
+    assert flip_runs(boundary, [-47e-12, -40e-12]).flip_tau(boundary) is None
+
+
+def test_inverse_quadratic_finds_the_zero_of_a_curved_measure():
+    # measure m(v) = v - 2 + 0.3 (v - 2)^2 near its zero at 2, in units of 1 ps; the third run is the nearest
+    # other smooth one
+    runs = constraint.Runs()
+    for value in (-30.0, 1.0, 2.5, 3.0):
+        runs.add(value, (value - 2.0) + 0.3 * (value - 2.0) ** 2)
+
+    found = constraint.inverse_quadratic(runs, 1.0, 3.0)
+
+    secant = 3.0 - runs.measure(3.0) * 2.0 / (runs.measure(3.0) - runs.measure(1.0))
+    assert abs(found - 2.0) < 0.3 * abs(secant - 2.0)
+    assert constraint.inverse_quadratic(flip_runs(0.0, [-2.0, 1.0]), -2.0, 1.0) is None
+
+
+class FlipModel(ModelSearch):
+    """An output that must stay low and flips below its answer, after a time that grows as the value nears it."""
+
+    def run(self, shift):
+        self.runs += 1
+        value = OFFSET + constraint.SIGNS[self.case.value] * shift
+        self.values.append(value)
+        if value < self.answer:
+            self.flip = flip_delay(self.answer, value)
+            return value, (self.corner.vdd, self.corner.vdd - constraint.STILL_LIMIT * self.corner.vdd)
+        self.flip = None
+        return value, (1e-3, 1e-3 - constraint.STILL_LIMIT * self.corner.vdd)
+
+    def passes(self, value):
+        return value >= self.answer
+
+
+@pytest.mark.parametrize("distance", [-5e-12, -0.4e-12, 0.4e-12, 5e-12])
+@pytest.mark.parametrize("tau", [None, FLIP_TAU])
+def test_flips_guide_a_search_with_no_runt(distance, tau):
+    case = find_case("sg13g2_dfrbp_1", "removal_rising", "RESET_B", "rise")
+    lowest, highest = span(case)
+    answer = -46.3e-12
+    model, bisected = FlipModel(case, answer), FlipModel(case, answer)
+
+    result = constraint.solve(model, lowest, highest, prediction=answer + distance, step=5e-12, tau=tau)
+    model.flip = None
+    bisected.run = lambda shift, run=bisected.run: (run(shift), setattr(bisected, "flip", None))[0]
+    baseline = constraint.solve(bisected, lowest, highest, prediction=answer + distance, step=5e-12)
+
+    assert answer <= result["value"] <= answer + constraint.RESOLUTION
+    # two flips and the neighbour's tau place the boundary; without tau it takes three, which bisection may
+    # give as soon
+    if tau is None:
+        assert result["runs"] <= baseline["runs"]
+    else:
+        assert result["runs"] < baseline["runs"]
+
+
+def test_flip_tau_needs_delays_that_grow_toward_the_boundary():
+    boundary = -46.3e-12
+    runs = flip_runs(boundary, [-50e-12, -48e-12, -47e-12, -40e-12])
+    runs.flips[-48e-12] = runs.flips[-47e-12] + 1e-12
+
+    assert runs.flip_tau(boundary) is None
+
+
+def test_flip_steps_that_fall_short_grow():
+    # a tau far too small makes every estimate from two flips land just past the last one
+    case = find_case("sg13g2_dfrbp_1", "removal_rising", "RESET_B", "rise")
+    lowest, highest = span(case)
+    answer = -46.3e-12
+    model = FlipModel(case, answer)
+
+    result = constraint.solve(model, lowest, highest, prediction=answer - 40e-12, step=2e-12, tau=1e-13)
+
+    assert answer <= result["value"] <= answer + constraint.RESOLUTION
+    assert result["runs"] <= 12

@@ -3,6 +3,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 from .. import decks, engine
 from ..drivers import SIDE_RUNG, Driver
@@ -135,6 +136,7 @@ class Search:
             self.expected_offset = delays[0] - delays[1]
         self.runs = 0
         self.relaxed_delay = None
+        self.flip = None                # time an output that must stay still took to flip, in the last run
         self.full_span = False          # every run over the whole last step, as the first sample's search ran
 
     def run(self, shift):
@@ -147,6 +149,7 @@ class Search:
         last_edge = max(times[last], times[case.moving[0]] + shift)
         first_edge = min(times[last], times[case.moving[0]] + shift)
         settle = self.settle if not self.full_span else times[-1] - last_edge
+        self.flip = None
         try:
             for attempt in range(SETTLE_RETRIES + 1):
                 end = last_edge + settle
@@ -232,6 +235,12 @@ class Search:
             rail = vdd if case.expect == "high" else 0.0
             inside = abs(wave[mask] - rail).max(initial=0.0)
             deviation = float(max(inside, abs(value_at(time, wave, start) - rail), abs(value_at(time, wave, stop) - rail)))
+            if deviation > 0.5 * vdd:
+                # flipped: the time it took, which grows as the edge nears the latch's decision
+                try:
+                    self.flip = crossing(time, wave, 0.5 * vdd, case.expect == "low", start, stop) - start
+                except NoCrossing:
+                    self.flip = None
             return deviation, deviation - STILL_LIMIT * vdd
         begin = value_at(time, wave, start)
         excursion = float(abs(wave[mask] - begin).max(initial=0.0))
@@ -282,6 +291,9 @@ class Runs:
     that must stay still grows about exponentially as the edge nears the latch's decision, so there the measure
     is the logarithm of the peak disturbance over its limit, between a hundredth of the limit and half the
     swing; an output that flips is a cliff. Other criteria use the margin itself.
+
+    An output that must stay still and flips takes longer to do so the nearer the edge comes to the latch's
+    decision, as d = a - tau ln(c - v) (regeneration), so its flipped runs give the value c where flips end.
     """
 
     def __init__(self, growth=None, runt=None):
@@ -290,17 +302,53 @@ class Runs:
         self.order = []
         self.growth = growth
         self.runt = runt
+        self.flips = {}
 
-    def add(self, value, margin, cliff=False):
+    def add(self, value, margin, cliff=False, flip=None):
         self.margins[value] = margin
         self.order.append(value)
         if cliff:
             self.cliffs.add(value)
+        if flip is not None and margin > 0:
+            self.flips[value] = flip
 
     def rename(self, moved):
         self.margins = {moved[value]: margin for value, margin in self.margins.items()}
         self.cliffs = {moved[value] for value in self.cliffs}
         self.order = [moved[value] for value in self.order]
+        self.flips = {moved[value]: delay for value, delay in self.flips.items()}
+
+    def flip_boundary(self, tau=None):
+        """Value where the flips end, from the flipped runs at or below the failing end of the bracket: through
+        the two nearest and a known tau, unless the three nearest give a tau of their own more than twice apart
+        from it, or through those three without a tau; None where their delays do not grow toward it."""
+        fail, _ = self.bracket()
+        flipped = sorted((value, delay) for value, delay in self.flips.items() if fail is None or value <= fail)
+        found = regeneration_boundary(flipped[-3:]) if len(flipped) >= 3 else None
+        if found is not None and (tau is None or not 0.5 * tau <= found[1] <= 2.0 * tau):
+            return found[0]
+        if len(flipped) >= 2 and tau is not None and tau > 0.0:
+            (v1, d1), (v2, d2) = flipped[-2:]
+            if d2 > d1:
+                ratio = math.exp(min((d2 - d1) / tau, 50.0))
+                return (v1 - ratio * v2) / (1.0 - ratio)
+        return None
+
+    def flip_tau(self, boundary):
+        """tau of the flipped runs below a found boundary, by least squares of d against ln(boundary - v), from
+        the three nearest to it at least two resolutions away (the law holds near the boundary); None with fewer
+        than two of them or delays that do not grow toward it."""
+        flipped = sorted((value, delay) for value, delay in self.flips.items()
+                         if boundary - value >= 2.0 * RESOLUTION)[-3:]
+        if len(flipped) < 2 or any(later[1] <= earlier[1] for earlier, later in zip(flipped, flipped[1:])):
+            return None
+        logs = np.log([boundary - value for value, _ in flipped])
+        delays = np.array([delay for _, delay in flipped])
+        spread = float(np.var(logs))
+        if spread <= 0.0:
+            return None
+        tau = -float(np.mean((logs - logs.mean()) * (delays - delays.mean()))) / spread
+        return tau if tau > 0.0 else None
 
     def bracket(self):
         """Largest failing value, and the smallest passing value above it; None where there is none."""
@@ -337,19 +385,29 @@ class Runs:
         return (self.measure(passed) - self.measure(fail)) / (passed - fail)
 
 
-def inside(runs, fail, passed, weights, same_side, slope, resolution=RESOLUTION):
-    """Next value inside the bracket (fail, passed). A secant step on the weighted measures where both ends are
-    smooth; a Newton step from the smooth end with the known slope, a tenth past its estimate, where only one is
-    and the step stays inside; else bisection, and bisection too after three steps that moved the same end. An
-    estimate within the resolution of an end steps just inside the resolution from it."""
+def inside(runs, fail, passed, weights, same_side, slope, resolution=RESOLUTION, tau=None):
+    """Next value inside the bracket (fail, passed). Where the failing end is a flip of an output that must stay
+    still, just past the end of the flips that its flipped runs give. Where both ends are smooth, inverse
+    quadratic interpolation through them and the nearest other smooth run, or a secant step on the weighted
+    measures where that has no third run or leaves the bracket; a Newton step from the smooth end with the known
+    slope, a tenth past its estimate, where only one is and the step stays inside; else bisection, and bisection
+    too after three steps that moved the same end. An estimate within the resolution of an end steps just inside
+    the resolution from it."""
     smooth_fail, smooth_pass = runs.smooth(fail), runs.smooth(passed)
     estimate = 0.5 * (fail + passed)
+    boundary = runs.flip_boundary(tau) if fail in runs.flips else None
     if same_side >= 3:
         pass
+    elif boundary is not None and fail < boundary < passed:
+        # just past the end of the flips, so that the next run likely holds
+        estimate = boundary + 0.5 * resolution
     elif smooth_fail and smooth_pass:
         m_fail = runs.measure(fail) * weights["fail"]
         m_pass = runs.measure(passed) * weights["pass"]
         estimate = passed - m_pass * (passed - fail) / (m_pass - m_fail)
+        quadratic = inverse_quadratic(runs, fail, passed)
+        if quadratic is not None and fail < quadratic < passed:
+            estimate = quadratic
     elif (smooth_fail or smooth_pass) and slope is not None and slope < 0.0:
         # a tenth past the Newton estimate, so that the next run likely lands on the other side
         start = fail if smooth_fail else passed
@@ -360,6 +418,54 @@ def inside(runs, fail, passed, weights, same_side, slope, resolution=RESOLUTION)
         return fail + CLOSE * resolution
     if passed - estimate < resolution:
         return passed - CLOSE * resolution
+    return estimate
+
+
+def regeneration_boundary(flipped):
+    """(c, tau) of d = a - tau ln(c - v) through three flipped runs [(v, d)] in rising v, whose delays grow ever
+    faster toward c; None otherwise."""
+    (v1, d1), (v2, d2), (v3, d3) = flipped
+    if not (v1 < v2 < v3 and d1 < d2 < d3):
+        return None
+    if (d3 - d2) * (v2 - v1) <= (d2 - d1) * (v3 - v2):
+        return None
+
+    def gap(c):
+        return (d3 - d2) * math.log((c - v1) / (c - v2)) - (d2 - d1) * math.log((c - v2) / (c - v3))
+
+    low, high = v3 + 1e-6 * (v3 - v1), v3 + (v3 - v1)
+    for _ in range(60):
+        if gap(high) > 0.0:
+            break
+        high = v3 + 2.0 * (high - v3)
+    else:
+        return None
+    if gap(low) >= 0.0:
+        return None
+    c = brentq(gap, low, high, xtol=1e-3 * RESOLUTION)
+    return c, (d2 - d1) / math.log((c - v1) / (c - v2))
+
+
+def inverse_quadratic(runs, fail, passed):
+    """Value where the quadratic in the measure through both bracket ends and the nearest other smooth run gives
+    a zero measure (inverse quadratic interpolation); None without a third smooth run of its own measure."""
+    ends = [(fail, runs.measure(fail)), (passed, runs.measure(passed))]
+    others = [(abs(value - 0.5 * (fail + passed)), value) for value in runs.order
+              if value not in (fail, passed) and runs.smooth(value)]
+    for _, value in sorted(set(others)):
+        measure = runs.measure(value)
+        if all(measure != known for _, known in ends) and ends[0][1] != ends[1][1]:
+            points = ends + [(value, measure)]
+            break
+    else:
+        return None
+    estimate = 0.0
+    for i, (value, measure) in enumerate(points):
+        term = value
+        for j, (_, other) in enumerate(points):
+            if j != i:
+                term *= other / (other - measure)
+        estimate += term
     return estimate
 
 
@@ -374,25 +480,40 @@ def known_slope(runs, neighbour):
 
 
 def outside(runs, lowest, highest, step):
-    """Next value while every run lies on one side of the constraint: a Newton step from the last run where it is
+    """Next value while every run lies on one side of the constraint: where every run flipped an output that must
+    stay still, just past the end of the flips that they give; a Newton step from the last run where it is
     smooth, with the slope of the last two smooth runs or of the neighbouring point, a tenth past its estimate;
-    otherwise the first step, then each step WIDEN times the last. A step is at least the resolution and at most
-    WIDEN times the last step; None at the end of the range."""
+    otherwise the first step, then each step WIDEN times the last. A step from the flips that follows one which
+    fell short is at least WIDEN times it. A step is at least the resolution and at most WIDEN times the last
+    step; None at the end of the range."""
     fail, passed = runs.bracket()
     last = runs.order[-1]
     toward = 1.0 if passed is None else -1.0          # failing values lie below the constraint
     slope = known_slope(runs, step["slope"])
-    if slope is not None and slope < 0.0 and runs.smooth(last):
+    boundary = runs.flip_boundary(step.get("tau")) if passed is None and last in runs.flips else None
+    # a step estimated from this point's own runs may grow further than one from the neighbour or none
+    widen = WIDEN
+    flipped_before = step.get("flip_move", False)
+    step["flip_move"] = False
+    if boundary is not None and boundary > last:
+        # an estimate that fell short once is not trusted to creep: the step then grows as a plain one would
+        move = boundary - last + 0.5 * RESOLUTION
+        if flipped_before:
+            move = max(move, WIDEN * step["moved"])
+        step["flip_move"] = True
+    elif slope is not None and slope < 0.0 and runs.smooth(last):
         move = 1.1 * (-runs.measure(last) / slope) * toward + 0.5 * RESOLUTION
+        if slope != step["slope"]:
+            widen = WIDEN * WIDEN
     else:
         move = WIDEN * step["moved"] if step["moved"] else step["first"]
-    move = min(max(move, RESOLUTION), WIDEN * max(step["moved"], step["first"]))
+    move = min(max(move, RESOLUTION), widen * max(step["moved"], step["first"]))
     step["moved"] = move
     value = min(max(last + toward * move, lowest), highest)
     return None if value == last else value
 
 
-def solve(search, lowest, highest, prediction=None, relaxed_delay=None, slope=None, step=FIRST_STEP):
+def solve(search, lowest, highest, prediction=None, relaxed_delay=None, slope=None, step=FIRST_STEP, tau=None):
     """Constraint value where the criterion's margin crosses zero, searched on the pin-level value.
 
     A delay criterion starts with a run at the relaxed end, unless a point of the same column has given the
@@ -446,7 +567,7 @@ def solve(search, lowest, highest, prediction=None, relaxed_delay=None, slope=No
         value = frame["offset"] + sign * shift
         shifts[value], measured_at[value] = shift, measured
         cliff = margin >= FAILED
-        runs.add(value, cliff_margin if cliff else margin, cliff)
+        runs.add(value, cliff_margin if cliff else margin, cliff, getattr(search, "flip", None))
 
     def pin_width(fail, passed):
         """Width of the bracket at the pin, where both of its ends measured their value."""
@@ -456,7 +577,7 @@ def solve(search, lowest, highest, prediction=None, relaxed_delay=None, slope=No
 
     try:
         # bracket
-        steps = {"first": step, "moved": 0.0, "slope": slope}
+        steps = {"first": step, "moved": 0.0, "slope": slope, "tau": tau}
         if prediction is None:
             if relaxed is not None:
                 runs.add(*relaxed)
@@ -484,7 +605,8 @@ def solve(search, lowest, highest, prediction=None, relaxed_delay=None, slope=No
             # is scaled to the pin
             scale = (passed - fail) / pin_width(fail, passed)
             before = fail
-            run(inside(runs, fail, passed, weights, same_side, known_slope(runs, slope), RESOLUTION * min(scale, 1.0)))
+            run(inside(runs, fail, passed, weights, same_side, known_slope(runs, slope), RESOLUTION * min(scale, 1.0),
+                       tau))
             fail, passed = runs.bracket()
             side = "fail" if fail != before else "pass"
             same_side = same_side + 1 if side == moved else 1
@@ -499,7 +621,8 @@ def solve(search, lowest, highest, prediction=None, relaxed_delay=None, slope=No
         if fail is None or passed is None:
             raise SearchError(f"{search.cell.name} {case_name(search.case)}: no bracket in {MAX_RUNS} runs")
     return {"value": measured_at[passed], "target": passed, "runs": search.runs, "offset": frame["offset"],
-            "resolution": pin_width(fail, passed), "relaxed_delay": search.relaxed_delay, "slope": runs.slope()}
+            "resolution": pin_width(fail, passed), "relaxed_delay": search.relaxed_delay, "slope": runs.slope(),
+            "tau": runs.flip_tau(0.5 * (fail + passed))}
 
 
 def span_of(case, slew_constrained, slew_related, floor=None):
@@ -538,6 +661,7 @@ def constraint_table(cell, corner, header, case, calibration, constrained_slews,
     side = side_slews(cell, case, calibration)
     relaxed = {}
     slope = None
+    tau = None
     # Predictions are made on the values the searches ran at, a fixed map of the shift. They equal the pin-level
     # values, except for pulses near their floor, which are narrower at the pin than at the source; a pulse's
     # value is predicted above its floor.
@@ -569,9 +693,10 @@ def constraint_table(cell, corner, header, case, calibration, constrained_slews,
             prediction = None if prediction is None else above + prediction
             # the relaxed clock-to-output delay depends on the related edge alone, so rows share it by column
             result = solve(search, lowest, highest, prediction,
-                           relaxed.get(column) if related_slew is not None else None, slope, step)
+                           relaxed.get(column) if related_slew is not None else None, slope, step, tau)
             relaxed.setdefault(column, result["relaxed_delay"])
             slope = result["slope"] if result["slope"] is not None else slope
+            tau = result["tau"] if result["tau"] is not None else tau
             row.append(result["value"])
             targets[-1].append(result["target"] - above)
             resolutions.append(result["resolution"])
