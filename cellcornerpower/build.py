@@ -34,6 +34,8 @@ def phases(cell_name, corner, values=None):
     first += [dict(base, kind="calibration", pin=pin, sense=sense) for pin in cell.inputs for sense in ("rise", "fall")]
     second = [dict(base, kind="capacitance")]
     second += [dict(base, kind="scan", arc=arc.name) for arc in cell.arcs if len(arc.variants) > 1]
+    hidden_pins = [pin for pin in cell.inputs if any(entry.pin == pin for entry in cell.hidden)]
+    second += [dict(base, kind="hidden", pin=pin, row=row) for pin in hidden_pins for row in range(7)]
     third = [dict(base, kind="constraint", case=case_name(case)) for case in cases(cell)]
     third += [dict(base, kind="row", arc=arc.name, row=row) for arc in cell.arcs for row in range(7)]
     return cell, [first, second, third]

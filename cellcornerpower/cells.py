@@ -48,6 +48,14 @@ class Arc:
 
 
 @dataclass
+class Hidden:
+    pin: str
+    when: str
+    booked: dict                # sense: "output" (moves an output, booked on that arc) or "none" (cannot happen)
+    sequence: Sequence = None   # steps whose edges of the pin are measured; None where both senses are booked
+
+
+@dataclass
 class Cell:
     name: str
     group: str
@@ -57,6 +65,7 @@ class Cell:
     leakage: list
     storage: list
     raw: dict = field(repr=False, default_factory=dict)
+    hidden: list = field(default_factory=list)
 
     @property
     def inputs(self):
@@ -147,7 +156,78 @@ def cell_from_dict(data, where="cell"):
             raise CellError(f"{where}: leakage state without when")
         parse_expression(entry["when"])
         leakage.append((entry["when"], _sequence(entry, pins, f"{where}: leakage {entry['when']}", need_steps=False)))
-    return Cell(name, group, pins, arcs, capacitance, leakage, list(data.get("storage", [])), data)
+    hidden = [_hidden(entry, pins, where) for entry in data.get("hidden", [])]
+    return Cell(name, group, pins, arcs, capacitance, leakage, list(data.get("storage", [])), data, hidden)
+
+
+BOOKINGS = ("output", "none")
+
+
+def _hidden(entry, pins, where):
+    pin, when = entry.get("pin"), entry.get("when")
+    label = f"{where}: hidden {pin} '{when}'"
+    if pin not in pins or pins[pin]["direction"] != "input":
+        raise CellError(f"{label}: not an input pin")
+    if not isinstance(when, str):
+        raise CellError(f"{label}: needs a when string")
+    tree = parse_expression(when)
+    if pin in _names(tree):
+        raise CellError(f"{label}: a pin's hidden-power state cannot name the pin")
+    booked = {sense: entry[sense] for sense in ("rise", "fall") if sense in entry}
+    if any(value not in BOOKINGS for value in booked.values()):
+        raise CellError(f"{label}: a booked sense is 'output' or 'none'")
+    sequence = None
+    if len(booked) < 2:
+        sequence = _sequence(entry, pins, label)
+    elif "steps" in entry:
+        raise CellError(f"{label}: both senses are booked, so it has no steps to run")
+    return Hidden(pin, when, booked, sequence)
+
+
+def _names(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(_names(branch) for branch in tree[1:]))
+
+
+def cell_states(cell):
+    """Every level of the inputs and the stored state, with the outputs that the functions give:
+    [{pin: level}]. Unreachable states (a stored 1 under an active clear) are included, so a partition must
+    cover them too."""
+    group = cell.raw.get(cell.group, {})
+    names = group.get("state") or [group.get("internal")]
+    if not names or names[0] is None:
+        raise CellError(f"{cell.name}: the {cell.group} group names no state")
+    found = []
+    inputs = cell.inputs
+    for mask in range(1 << (len(inputs) + 1)):
+        levels = {pin: (mask >> bit) & 1 for bit, pin in enumerate(inputs)}
+        stored = (mask >> len(inputs)) & 1
+        context = dict(levels, **{names[0]: stored}, **({names[1]: 1 - stored} if len(names) > 1 else {}))
+        for out in cell.outputs:
+            text = cell.pins[out].get("function") or cell.pins[out].get("state_function")
+            if not text:
+                raise CellError(f"{cell.name}: {out} has no function")
+            levels[out] = int(evaluate(parse_expression(text), context))
+        found.append(levels)
+    return found
+
+
+def hidden_states(cell, pin):
+    """The hidden-power when strings of one pin, checked to partition the cell's states: each state satisfies
+    exactly one."""
+    whens = [entry.when for entry in cell.hidden if entry.pin == pin]
+    if not whens:
+        raise CellError(f"{cell.name}: no hidden-power states for {pin}")
+    for levels in cell_states(cell):
+        hits = [when for when in whens if evaluate(parse_expression(when), levels)]
+        if len(hits) != 1:
+            shown = " ".join(f"{name}={value}" for name, value in levels.items())
+            raise CellError(f"{cell.name} {pin}: the state {shown} satisfies {len(hits)} of the hidden-power "
+                            f"states {whens}, not one")
+    return whens
 
 
 # BOOLEAN EXPRESSIONS (Liberty operators)

@@ -10,7 +10,7 @@ from .cells import CellError, load_cell
 from .corners import CornerError, load_corners
 from .header import read_header
 from .kit import open_kit
-from .liberty import write_library
+from .liberty import left_out, write_library
 from .report import corner_report
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,7 +80,7 @@ def write(root, plan, corners):
             pairs = [(load_cell(name), build.load_results(root, name, corner_name)) for name in cells]
         except FileNotFoundError as error:
             raise SystemExit(f"write: {error}; build them first") from error
-        path = write_library(library_path(root, corner), corner, header, kit, pairs)
+        path = write_library(library_path(root, corner), corner, header, kit, pairs, left_out(corner_name))
         written.append(path)
         written.append(corner_report(path.with_name("report.md"), corner, header, pairs, path))
     return written
@@ -103,7 +103,7 @@ def main(argv=None):
     remake_command = commands.add_parser("remake", help="run some job kinds again from stored inputs, then write")
     remake_command.add_argument("cell")
     remake_command.add_argument("corner")
-    remake_command.add_argument("kinds", nargs="+", choices=["capacitance", "scan", "row", "constraint"])
+    remake_command.add_argument("kinds", nargs="+", choices=["capacitance", "scan", "hidden", "row", "constraint"])
     remake_command.add_argument("--arc", help="only the rows of this arc")
     remake_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
     remake_command.add_argument("--corners", default=str(jobs.CORNERS), help="corner file that the plan's corners name")

@@ -10,6 +10,7 @@ from .experiments import kit_compare, power_check
 from .experiments.calibration import calibrate
 from .experiments.capacitance import pin_capacitance
 from .experiments.constraint import case_name, cases, constraint_table, search_points
+from .experiments.hidden import hidden_row
 from .experiments.leakage import leakage_states
 from .experiments.transition import scan_variants, table_row
 from .header import read_header
@@ -47,7 +48,7 @@ def _calibration(spec):
 def calibration_targets(header):
     """Every slew that a table of the library indexes: delay, power and constraint grids."""
     values = set(header.grid("delay", 1)) | set(header.grid("constraint", 1)) | set(header.grid("constraint", 2))
-    values |= set(header.grid("pulse", 1))
+    values |= set(header.grid("pulse", 1)) | set(header.grid("hidden", 1))
     return sorted(value * header.time_scale for value in values)
 
 
@@ -87,10 +88,17 @@ def run(spec):
         points = [(point[0], point[1]) for point in spec["points"]]
         result = {"energies": power_check.arc_points(cell, corner, header, arc, spec["variants"],
                                                      _calibration(spec), points, spec["minimum"], spec["leakage"])}
+    elif kind == "power_hidden":
+        result = {"energies": power_check.hidden_points(cell, corner, header, spec["pin"], spec["sense"],
+                                                        _calibration(spec), spec["slew"], spec["leakage"])}
     elif kind == "kit_row":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
         result = {"row": spec["row"], "energies": kit_compare.both_loaded_row(
             cell, corner, header, arc, spec["variants"], spec["drivers"], spec["leakage"], spec["slew"], loads)}
+    elif kind == "hidden":
+        hidden_slews = [value * header.time_scale for value in header.grid("hidden", 1)]
+        result = hidden_row(cell, corner, header, spec["pin"], _calibration(spec), spec["leakage"], hidden_slews,
+                            loads[0], spec["row"])
     elif kind == "row":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
         result = table_row(cell, corner, header, arc, spec["variants"], _calibration(spec), spec["leakage"], slews,

@@ -1,5 +1,6 @@
 import re
 import statistics
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +10,8 @@ from .decks import environment
 from .experiments.calibration import WAVEFORM_VOLTAGES
 
 WAVEFORM_TEMPLATE = "driver_waveform_template"
-NOT_HELD = ("internal_power on input pins for edges that leave every output unchanged (hidden power)",
-            "the mission's other cells (sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1)")
+LEFT_OUT = Path(__file__).resolve().parent.parent / "config" / "left_out.toml"
+NOT_HELD = ("the mission's other cells (sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1)",)
 
 
 def number(value):
@@ -91,8 +92,17 @@ def constraint_timings(results, pin, header):
     return list(groups.values())
 
 
-def cell_model(cell, results, header, kit, corner):
-    """Liberty groups of one cell from its job results."""
+def left_out(corner_name, path=LEFT_OUT):
+    """(cell, arc) pairs that the written library of a corner leaves out, from the left-out list."""
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("left_out", [])
+        return {(entry["cell"], entry["arc"]) for entry in entries if entry["corner"] == corner_name}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"cannot read the left-out list {path}: {error}") from error
+
+
+def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
+    """Liberty groups of one cell from its job results; leave_out names arcs ("hidden_power") not written."""
     calibration = {(r["pin"], r["sense"]): r for key, r in results.items() if key.startswith("calibration-")}
     loads = header.grid("delay", 2)
     energy = header.energy_scale
@@ -120,7 +130,7 @@ def cell_model(cell, results, header, kit, corner):
                   ("driver_waveform_fall", f'"{waveform_name(cell.name, name, "fall")}"'),
                   ("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
         pins.append({"name": name, "attributes": entry, "timings": constraint_timings(results, name, header),
-                     "powers": []})
+                     "powers": [] if "hidden_power" in leave_out else hidden_powers(cell, results, name, header)})
     for name in cell.outputs:
         data = cell.pins[name]
         entry = [("direction", "output")]
@@ -171,6 +181,37 @@ def cell_model(cell, results, header, kit, corner):
             "capacitance": {pin: caps["capacitance"] for pin, caps in capacitance.items()}}
 
 
+def hidden_powers(cell, results, pin, header):
+    """internal_power groups of an input pin, one per when state of the cell description, in its order; a sense
+    booked on an output arc or impossible in the state is a table of zeros on the same index."""
+    rows = sorted((r for key, r in results.items() if key.startswith(f"hidden-{pin}-")), key=lambda r: r["row"])
+    whens = [entry.when for entry in cell.hidden if entry.pin == pin]
+    if not whens:
+        return []
+    if len(rows) != len(header.grid("hidden", 1)):
+        raise ValueError(f"{cell.name} hidden {pin}: {len(rows)} of {len(header.grid('hidden', 1))} rows")
+    measured = [sense for sense in ("rise", "fall") if sense in rows[0]["index_slew"]]
+    if not measured:
+        raise ValueError(f"{cell.name} hidden {pin}: no sense measured in any state")
+    powers = []
+    for position, when in enumerate(whens):
+        tables = []
+        for sense in ("rise", "fall"):
+            index_sense = sense if sense in measured else measured[0]
+            index_1 = [r["index_slew"][index_sense] / header.time_scale for r in rows]
+            values = []
+            for r in rows:
+                group = r["groups"][position]
+                if group["when"] != when:
+                    raise ValueError(f"{cell.name} hidden {pin} row {r['row']}: group {position} is "
+                                     f"'{group['when']}', not '{when}'")
+                values.append(group[sense] / header.energy_scale)
+            tables.append({"name": f"{sense}_power", "template": header.templates["hidden"]["name"],
+                           "index_1": index_1, "values": values})
+        powers.append({"related_pin": "", "when": when, "tables": tables})
+    return powers
+
+
 def waveform_name(cell_name, pin, sense):
     return f"{cell_name}_{pin}_{sense}"
 
@@ -192,8 +233,10 @@ def waveforms(cells_with_results, header):
     return found
 
 
-def write_library(path, corner, header, kit, cells_with_results):
-    cells = [cell_model(cell, results, header, kit, corner) for cell, results in cells_with_results]
+def write_library(path, corner, header, kit, cells_with_results, leave_out=frozenset()):
+    """leave_out: (cell, arc) pairs measured but not written, because their model misses an accuracy gate."""
+    cells = [cell_model(cell, results, header, kit, corner, {arc for name, arc in leave_out if name == cell.name})
+             for cell, results in cells_with_results]
     driver = waveforms(cells_with_results, header)
     notes = ["Each input pin's driver waveforms are measured at that pin behind its calibrated sg13g2 buffer driver."]
     extrapolation = extrapolation_note(corner)
@@ -213,9 +256,12 @@ def write_library(path, corner, header, kit, cells_with_results):
     notes.append("leakage_power is the power of every source in a static hold: the cell's supply and the DC power "
                  "delivered into each input pin.")
     notes += [f"Not held yet: {item}." for item in NOT_HELD]
+    notes += [f"Left out: {name} {arc.replace('_', ' ')}, measured but missing an accuracy gate "
+              "(signoff/pending gives its error)." for name, arc in sorted(leave_out)]
     templates = []
     for kind, group in (("delay", "lu_table_template"), ("power", "power_lut_template"),
-                        ("constraint", "lu_table_template"), ("pulse", "lu_table_template")):
+                        ("hidden", "power_lut_template"), ("constraint", "lu_table_template"),
+                        ("pulse", "lu_table_template")):
         entry = header.templates[kind]
         axes = [axis for axis in (1, 2) if f"index_{axis}" in entry]
         templates.append({"group": group, "name": entry["name"],

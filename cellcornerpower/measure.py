@@ -87,8 +87,8 @@ def window_energy(time, charge, start, stop, vdd, leakage_w, loads):
     return supply - leakage_w * (stop - start) - load
 
 
-def settled(time, current, start, stop, leakage_a):
-    """Supply current at the window's end within 1 % of its peak above leakage."""
+def settled(time, current, start, stop, leakage_a, floor_a=0.0):
+    """Supply current at the window's end within 1 % of its peak above leakage, or within floor_a of leakage."""
     mask = (time >= start) & (time <= stop)
     if mask.sum() < 2:
         raise MeasureError("window holds fewer than two points")
@@ -96,7 +96,7 @@ def settled(time, current, start, stop, leakage_a):
     end = abs(value_at(time, current, stop)) - abs(leakage_a)
     if peak <= 0:
         return True
-    return end <= CURRENT_TOLERANCE * peak
+    return end <= max(CURRENT_TOLERANCE * peak, floor_a)
 
 
 def mean_between(time, values, start, stop):

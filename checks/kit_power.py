@@ -11,10 +11,11 @@ from liberty.parser import parse_liberty
 
 from cellcornerpower import build
 from cellcornerpower.cache import Cache
-from cellcornerpower.cells import load_cell
+from cellcornerpower.cells import CellError, cell_states, evaluate, load_cell, parse_expression
 from cellcornerpower.corners import load_corners
 from cellcornerpower.header import read_header, text_value
 from cellcornerpower.kit import open_kit
+from cellcornerpower.liberty import hidden_powers, left_out
 from checks.power_unseen import read_power
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,8 +27,8 @@ class CheckError(RuntimeError):
     pass
 
 
-def kit_tables(lib_path, cell_name, energy_scale):
-    """Output internal_power tables of one cell of the shipped library, in joules: {(pin, related, edge): 7x7}."""
+def shipped_cell(lib_path, cell_name):
+    """The cell group of one cell of the shipped library, parsed on its own."""
     try:
         text = Path(lib_path).read_text()
     except OSError as error:
@@ -46,9 +47,14 @@ def kit_tables(lib_path, cell_name, energy_scale):
         raise CheckError(f"{lib_path}: the group of {cell_name} does not close")
     body = text[found.start():end]
     try:
-        cell = parse_liberty("library (shipped) {" + body + "\n}").get_groups("cell")[0]
+        return parse_liberty("library (shipped) {" + body + "\n}").get_groups("cell")[0]
     except Exception as error:
         raise CheckError(f"{lib_path}: {cell_name} does not parse: {error}") from error
+
+
+def kit_tables(lib_path, cell_name, energy_scale):
+    """Output internal_power tables of one cell of the shipped library, in joules: {(pin, related, edge): 7x7}."""
+    cell = shipped_cell(lib_path, cell_name)
     tables = {}
     for pin in cell.get_groups("pin"):
         for group in pin.get_groups("internal_power"):
@@ -62,6 +68,77 @@ def kit_tables(lib_path, cell_name, energy_scale):
                         raise CheckError(f"{lib_path}: {cell_name} {edge}_power is garbled: {error}") from error
                     tables[(text_value(pin.args[0]), text_value(group["related_pin"]), edge)] = values.tolist()
     return tables
+
+
+def kit_hidden(lib_path, cell_name, energy_scale):
+    """Input internal_power tables with a when string of one shipped cell, in joules: [{pin, when, edge, values}];
+    scalar tables (an edge booked on an output) and groups without when are left out and counted."""
+    cell = shipped_cell(lib_path, cell_name)
+    found, left_out = [], 0
+    for pin in cell.get_groups("pin"):
+        if text_value(pin["direction"]) != "input":
+            continue
+        for group in pin.get_groups("internal_power"):
+            for edge in ("rise", "fall"):
+                for table in group.get_groups(f"{edge}_power"):
+                    try:
+                        values = np.array(table.get_array("values"), dtype=float).reshape(-1) * energy_scale
+                    except Exception as error:
+                        raise CheckError(f"{lib_path}: {cell_name} {edge}_power is garbled: {error}") from error
+                    if group["when"] is None or len(values) == 1:
+                        left_out += 1
+                        continue
+                    found.append({"pin": text_value(pin.args[0]), "when": text_value(group["when"]), "edge": edge,
+                                  "values": values.tolist()})
+    return found, left_out
+
+
+def hidden_pairs(cell, shipped, written):
+    """(shipped table, our table) pairs of the same pin and edge whose when strings select a common state of the
+    cell; written maps (pin, "", when, edge) to our tables. Our zero tables (an edge booked on an output) are left
+    out."""
+    states = cell_states(cell)
+    pairs = []
+    for table in shipped:
+        try:
+            theirs = {index for index, levels in enumerate(states)
+                      if evaluate(parse_expression(table["when"]), levels)}
+        except CellError as error:
+            raise CheckError(f"shipped {cell.name} {table['pin']} '{table['when']}': {error}") from error
+        for key, ours in written.items():
+            if key[0] != table["pin"] or key[1] != "" or key[3] != table["edge"]:
+                continue
+            if not any(value != 0.0 for value in ours["values"]):
+                continue
+            mine = {index for index, levels in enumerate(states) if evaluate(parse_expression(key[2]), levels)}
+            if theirs & mine:
+                if len(ours["values"]) != len(table["values"]):
+                    raise CheckError(f"{cell.name} {table['pin']}: our table has {len(ours['values'])} points, "
+                                     f"the shipped one {len(table['values'])}")
+                pairs.append((table, key[2], ours["values"]))
+    return pairs
+
+
+def measured_hidden(cell, results, header):
+    """Hidden-power tables of one cell from its measured results, as the writer would write them, in joules, keyed
+    like the written ones: (pin, "", when, edge)."""
+    found = {}
+    for pin in cell.inputs:
+        for power in hidden_powers(cell, results, pin, header):
+            for table in power["tables"]:
+                found[(pin, "", power["when"], table["name"].split("_")[0])] = {
+                    "index_1": [value * header.time_scale for value in table["index_1"]],
+                    "values": [value * header.energy_scale for value in table["values"]]}
+    return found
+
+
+def pending_keys(path):
+    """Keys of the rows of the pending list."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error}") from error
+    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
 
 
 def like_for_like(event_energy, other_load, vdd):
@@ -138,7 +215,50 @@ def main(argv=None):
                     like.append(error)
                     raw.append(relative_error(ours[spec["row"]][column], table[spec["row"]][column]))
                 rows.append((spec["cell"], out, arc.related_pin, edge, spec["row"], statistics.median(like[-len(values):])))
+        # hidden power: the written tables against the gate; an arc that the library leaves out is measured from
+        # its results, reported, and must stand in the pending list
+        hidden, hidden_rows, skipped_tables, held_out = [], [], 0, {}
+        leave = left_out(CORNER)
+        listed = pending_keys(Path(arguments.root) / "signoff" / "pending")
+        for name in names:
+            cell, _, written = cells[name]
+            shipped, skipped = kit_hidden(kit.liberty(), name, header.energy_scale)
+            skipped_tables += skipped
+            outside = (name, "hidden_power") in leave
+            if outside:
+                if f"mission:arc:{name}/hidden_power" not in listed:
+                    raise CheckError(f"{name} hidden power is left out of the library but not listed in "
+                                     "signoff/pending")
+                if any(key[1] == "" for key in written):
+                    raise CheckError(f"{name} hidden power is on the left-out list but written")
+                tables = measured_hidden(cell, build.load_results(arguments.root, name, CORNER), header)
+            else:
+                tables = written
+            errors_of_cell = []
+            for table, when, ours in hidden_pairs(cell, shipped, tables):
+                errors = [relative_error(value, theirs) for value, theirs in zip(ours, table["values"])]
+                errors_of_cell += errors
+                hidden_rows.append((name, table["pin"], table["edge"], table["when"], when,
+                                    statistics.median(errors), "left out" if outside else "written"))
+            if outside:
+                held_out[name] = median_within(errors_of_cell)[0]
+            else:
+                hidden += errors_of_cell
         median, inside = median_within(like)
+        if hidden:
+            hidden_median, hidden_inside = median_within(hidden)
+            hidden_line = f"| hidden power, written | {len(hidden)} | {hidden_median * 100:.1f} % | 35 % |"
+            hidden_text = f"hidden power, median {hidden_median * 100:.1f} % over {len(hidden)} points"
+        else:
+            if not held_out:
+                raise CheckError("no hidden power was compared")
+            hidden_inside = True
+            hidden_line = "| hidden power, written | 0 | none written at typ | 35 % |"
+            hidden_text = "no hidden power written at typ"
+        hidden_line += "".join(f"\n| hidden power of {name}, left out | - | {value * 100:.1f} % | 35 % |"
+                               for name, value in sorted(held_out.items()))
+        hidden_text += "".join(f"; {name} hidden power left out (median {value * 100:.1f} %, in signoff/pending)"
+                               for name, value in sorted(held_out.items()))
         raw_median = statistics.median(raw)
         lines = ["# Power against the shipped typ tables", "",
                  f"Cells at {CORNER}: {', '.join(names)}. The shipped tables book a two-output cell's whole clock or "
@@ -149,18 +269,28 @@ def main(argv=None):
                  "| comparison | points | median error | limit |", "| --- | --- | --- | --- |",
                  f"| output power, like for like | {len(like)} | {median * 100:.1f} % | 35 % |",
                  f"| output power, the written tables as they stand | {len(raw)} | {raw_median * 100:.1f} % | none |",
-                 "| hidden power | 0 | not built yet (signoff/pending) | 35 % |", "",
+                 hidden_line, "",
+                 "Hidden power pairs each shipped group that has a when string with every one of ours on the same "
+                 "pin and edge whose when string selects a common state of the cell. Shipped groups without when "
+                 f"and scalar tables are not compared ({skipped_tables} tables); nor are our zero tables, whose edge "
+                 "moves an output and is booked on that output's table. A cell whose hidden power misses the limit "
+                 "is left out of the library (config/left_out.toml) and listed in signoff/pending; its error is "
+                 "measured from its results.", "",
                  "| cell | pin | related | edge | row | median error |", "| --- | --- | --- | --- | --- | --- |"]
         lines += [f"| {c} | {o} | {r} | {e} | {row} | {m * 100:.1f} % |" for c, o, r, e, row, m in rows]
+        lines += ["", "| cell | pin | edge | shipped when | our when | median error | ours |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
+        lines += [f"| {c} | {p} | {e} | {k} | {o} | {m * 100:.1f} % | {w} |" for c, p, e, k, o, m, w in hidden_rows]
         path = Path(arguments.root) / "build" / "checks" / "kit_power.md"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
     except Exception as error:
         print(f"kit_power: FAIL: {error}")
         return 1
+    passed = inside and hidden_inside
     print(f"kit_power: output power like for like, median {median * 100:.1f} % over {len(like)} points (raw "
-          f"{raw_median * 100:.1f} %); limit 35 %: {'PASS' if inside else 'FAIL'}")
-    return 0 if inside else 1
+          f"{raw_median * 100:.1f} %); {hidden_text}; limit 35 % each: {'PASS' if passed else 'FAIL'}")
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

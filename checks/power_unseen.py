@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 
 from cellcornerpower import build
 from cellcornerpower.cache import Cache
-from cellcornerpower.cells import CellError, evaluate, load_cell, parse_expression
+from cellcornerpower.cells import CellError, cell_states, evaluate, load_cell, parse_expression
 from cellcornerpower.corners import load_corners
 from cellcornerpower.experiments.transition import senses
 from cellcornerpower.header import text_value
@@ -40,7 +40,8 @@ def unit(text, suffix):
 
 
 def read_power(lib_path, cell_name):
-    """Output internal_power tables and leakage groups of one cell, in joules, seconds, farads and watts."""
+    """Output internal_power tables, input internal_power (hidden power) tables and leakage groups of one cell, in
+    joules, seconds, farads and watts. Hidden tables are keyed (pin, "", when, edge) and have no index_2."""
     try:
         library = parse_liberty(Path(lib_path).read_text())
     except OSError as error:
@@ -61,6 +62,7 @@ def read_power(lib_path, cell_name):
     tables = {}
     for pin in cells[0].get_groups("pin"):
         if text_value(pin["direction"]) != "output":
+            tables.update(read_hidden(lib_path, cell_name, pin, time_scale, energy_scale))
             continue
         for group in pin.get_groups("internal_power"):
             key = (text_value(pin.args[0]), text_value(group["related_pin"]), text_value(group["when"] or ""))
@@ -83,6 +85,31 @@ def read_power(lib_path, cell_name):
         except (TypeError, ValueError) as error:
             raise CheckError(f"{lib_path}: {cell_name} leakage_power is garbled: {error}") from error
     return tables, leakage
+
+
+def read_hidden(lib_path, cell_name, pin, time_scale, energy_scale):
+    """Hidden-power tables of one input pin: every group needs a when string and a 1-D rise_power and fall_power."""
+    name = text_value(pin.args[0])
+    found = {}
+    for group in pin.get_groups("internal_power"):
+        when = group["when"]
+        if when is None:
+            raise CheckError(f"{lib_path}: {cell_name} {name} has an internal_power group without when")
+        for edge in ("rise", "fall"):
+            tables = group.get_groups(f"{edge}_power")
+            if len(tables) != 1:
+                raise CheckError(f"{lib_path}: {cell_name} {name} '{text_value(when)}' has {len(tables)} "
+                                 f"{edge}_power tables")
+            try:
+                index_1 = [float(v) * time_scale for v in tables[0].get_array("index_1")[0]]
+                values = np.array(tables[0].get_array("values"), dtype=float).reshape(-1) * energy_scale
+            except Exception as error:
+                raise CheckError(f"{lib_path}: {cell_name} {name} '{text_value(when)}' {edge}_power is garbled: "
+                                 f"{error}") from error
+            if len(values) != len(index_1):
+                raise CheckError(f"{lib_path}: {cell_name} {name} {edge}_power does not match its index")
+            found[(name, "", text_value(when), edge)] = {"index_1": index_1, "values": values.tolist()}
+    return found
 
 
 def capacitive_unit(library):
@@ -136,6 +163,54 @@ def state_group(groups, levels):
     return hits[0]
 
 
+def hidden_groups(tables, cell, pin):
+    """Written when strings of one pin's hidden power, checked to partition the cell's states."""
+    whens = sorted({key[2] for key in tables if key[0] == pin and key[1] == ""})
+    if not whens:
+        raise CheckError(f"{cell.name}: no hidden power written for {pin}")
+    for levels in cell_states(cell):
+        try:
+            hits = [when for when in whens if evaluate(parse_expression(when), levels)]
+        except CellError as error:
+            raise CheckError(f"{cell.name} {pin}: a when string cannot be evaluated: {error}") from error
+        if len(hits) != 1:
+            raise CheckError(f"{cell.name} {pin}: the state {levels} satisfies {len(hits)} of the written "
+                             f"hidden-power states {whens}, not one")
+    return whens
+
+
+def hidden_value(table, slew):
+    index = table["index_1"]
+    if not index[0] <= slew <= index[-1]:
+        raise CheckError(f"slew {slew * 1e12:.2f} ps lies outside the table")
+    return float(np.interp(slew, index, table["values"]))
+
+
+def hidden_rows(cell, tables, found):
+    """Each written hidden group and sense against every measured edge whose state its when string selects; a
+    group that selects no measured edge must be zero (an edge booked on an output arc or impossible)."""
+    rows = []
+    for pin in sorted({key[0] for key in tables if key[1] == ""}):
+        for when in hidden_groups(tables, cell, pin):
+            tree = parse_expression(when)
+            for sense in ("rise", "fall"):
+                table = tables[(pin, "", when, sense)]
+                chosen = [entry for entry in found if entry["pin"] == pin and entry["sense"] == sense
+                          and evaluate(tree, entry["levels"])]
+                if not chosen:
+                    if any(value != 0.0 for value in table["values"]):
+                        raise CheckError(f"{cell.name} {pin} '{when}' {sense}_power: no measured edge starts in "
+                                         "a state that it selects, yet it is not zero")
+                    continue
+                for entry in chosen:
+                    written = hidden_value(table, entry["slew"])
+                    error, share = error_of(entry["energy"], written)
+                    rows.append({"cell": cell.name, "class": f"hidden {pin} {sense}", "pin": f"{pin} '{when}'",
+                                 "related": entry["when"], "slew": entry["slew"], "load": 0.0, "written": written,
+                                 "measured": entry["energy"], "error": error, "share": share})
+    return rows
+
+
 def histogram(rows):
     lines = []
     for name in sorted({row["class"] for row in rows}):
@@ -181,6 +256,8 @@ def main(argv=None):
         plan = tomllib.loads(Path(arguments.plan).read_text())["library"]
         label = "power" if arguments.seed is None else f"power-seed{arguments.seed}"
         work = []
+        hidden_work = []
+        hidden_tables = {}
         for entry in plan:
             corner = corners[entry["corner"]]
             lib_path = Path(arguments.root) / "build" / "lib" / corner.name / f"{corner.library}.lib"
@@ -207,6 +284,14 @@ def main(argv=None):
                                           variants=scan["variants"] if scan else {},
                                           minimum=any_table["index_2"][0])))
                 work.append((cell, corner, None, leakage, None, dict(base, kind="power_leakage")))
+                for pin in sorted({key[0] for key in tables if key[1] == ""}):
+                    index = next(tables[key]["index_1"] for key in tables if key[0] == pin and key[1] == "")
+                    slews = [point[0] for point in unseen_points(index, [1.0, 2.0], arguments.seed)]
+                    for sense in ("rise", "fall"):
+                        for slew in sorted(set(slews)):
+                            hidden_work.append((cell, corner, dict(base, kind="power_hidden", pin=pin, sense=sense,
+                                                                   row=f"{slew * 1e12:.2f}ps", slew=slew)))
+                hidden_tables[(name, corner.name)] = (cell, tables)
         cache = Cache(arguments.root)
         workers = arguments.jobs or len(os.sched_getaffinity(0))
 
@@ -217,12 +302,14 @@ def main(argv=None):
                 continue
             for sense in senses(arc):
                 wanted.setdefault((cell.name, corner.name, arc.related_pin, sense), set()).update(p[0] for p in points)
+        for cell, corner, spec in hidden_work:
+            wanted.setdefault((cell.name, corner.name, spec["pin"], spec["sense"]), set()).add(spec["slew"])
         calibrations = [{"kind": "calibration", "cell": key[0], "corner": key[1], "pin": key[2], "sense": key[3],
                          "targets": sorted(slews), "label": label,
                          "corner_values": build.jobs.corner_values(corners[key[1]])}
                         for key, slews in sorted(wanted.items())]
         holds = [spec for _, _, arc, _, _, spec in work if arc is None]
-        progress = build.Progress(len(calibrations) + len(work))
+        progress = build.Progress(len(calibrations) + len(work) + len(hidden_work))
         drivers = build.run_jobs(arguments.root, calibrations + holds, workers, progress, cache)
         point_specs = []
         for cell, corner, arc, tables, points, spec in work:
@@ -231,6 +318,13 @@ def main(argv=None):
             pair = (cell.name, corner.name)
             spec["calibration"] = [drivers[pair + (build.jobs.name(entry),)] for entry in calibrations
                                    if (entry["cell"], entry["corner"]) == pair]
+            spec["leakage"] = drivers[pair + (f"power_leakage-{label}",)]["states"]
+            point_specs.append(spec)
+        for cell, corner, spec in hidden_work:
+            pair = (cell.name, corner.name)
+            spec["calibration"] = [drivers[pair + (build.jobs.name(entry),)] for entry in calibrations
+                                   if (entry["cell"], entry["corner"]) == pair and entry["pin"] == spec["pin"]
+                                   and entry["sense"] == spec["sense"]]
             spec["leakage"] = drivers[pair + (f"power_leakage-{label}",)]["states"]
             point_specs.append(spec)
         results = build.run_jobs(arguments.root, point_specs, workers, progress, cache)
@@ -257,6 +351,10 @@ def main(argv=None):
                 rows.append({"cell": cell.name, "class": f"output {found['edge']} power", "pin": found["output"],
                              "related": found["related_pin"], "slew": found["slew"], "load": found["load"],
                              "written": written, "measured": found["energy"], "error": error, "share": share})
+        for pair, (cell, tables) in sorted(hidden_tables.items()):
+            found = [entry for _, corner, spec in hidden_work if (spec["cell"], corner.name) == pair
+                     for entry in results[pair + (build.jobs.name(spec),)]["energies"]]
+            rows += hidden_rows(cell, tables, found)
         suffix = "" if arguments.seed is None else f"-seed{arguments.seed}"
         report(rows, Path(arguments.root) / "build" / "checks" / f"power_unseen{suffix}.md", arguments.seed)
         top = worst(rows)

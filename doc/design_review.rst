@@ -37,7 +37,7 @@ First review
      - High
      - Compare like with like. Both outputs sit at the index load, each pin carries the whole event and half the other output's C V\ :sup:`2` goes on each edge. Output power and hidden power get separate medians.
      - ``checks/kit_power``, and a test of the convention transform on a synthetic table at one point.
-     - Built for output power: ``checks/kit_power`` runs each table row again with both outputs at the index load, and ``tests/test_kit_power.py`` shows the transform at one point by hand. Hidden power is not built yet and is listed in signoff/pending.
+     - Built: ``checks/kit_power`` runs each table row again with both outputs at the index load, and ``tests/test_kit_power.py`` shows the transform at one point by hand. Hidden power has its own median; that of sg13g2_dfrbp_1 misses (finding H1), so it is left out of the library and listed in signoff/pending.
    * - 4
      - Table 1 not reproducible within 2 % with a real driver
      - Each buffer rung spends about 2.2 % of V\ :sup:`2` C of its own at its rated load. The 0.5-scaled input monitor reads 1x where the table's absolute-input row is 2x.
@@ -51,7 +51,7 @@ First review
      - Medium
      - The fault patches only the writer's ``when`` label. The check finds each group's state by evaluating its written ``when`` string over the cell's states.
      - The fault entry with ``checks/power_unseen``.
-     - ``checks/power_unseen`` is built for output power and leakage, and finds each leakage group by evaluating its written ``when`` string over the levels a hold ended in. Hidden power and its fault are not built yet and are listed in signoff/pending.
+     - Built. ``checks/power_unseen`` evaluates each written hidden-power ``when`` string over the state before every measured edge and over all of the cell's states, which the groups of a pin must partition. The fault ``hidden_when_mislabelled`` of ``signoff/sample_mission_low.toml`` gives the GATE group of !CLK the label of CLK & !GCLK in the writer and is caught. ``tests/test_power_unseen.py`` (a label of another state meets that state's edge).
    * - 6
      - Windows closing at 1 % settling lose energy
      - On sg13g2_dfrbp_1 rising into 0.3 pF, 4.38 fJ arrives after the window closes. The written energy is 17 % low and the 0.5 % sum rule fails on three of seven load columns. The settling rule never fires because stack nodes rest at 0.75 V and 0.83 V.
@@ -355,7 +355,7 @@ The first sample's searches took 11 to 14 runs a point, each run over a fixed sp
      - Medium
      - The steps work on 1/G - 1/(d - d0) for a delay and on the logarithm of the peak disturbance for a still output, both close to straight near the answer, with the Illinois rule and bisection as guards.
      - ``tests/test_constraint.py`` (delay model and still model), the run counts of the build
-     - Fixed. Searches whose output either holds or flips with no runt between (removal of sg13g2_dfrbp_1, the hold of an enabling GATE on sg13g2_lgcp_1) still bisect.
+     - Fixed. Searches whose output either holds or flips with no runt between take the regeneration law of S5. The hold of a disabling GATE on sg13g2_lgcp_1, whose GCLK pulse misses its level with no delay growth before, still bisects.
    * - S3
      - A pulse is narrower at the pin than at its source near the floor
      - Behind a 516 ps driver the RESET_B pulse of sg13g2_dfrbp_1 that just works is 326 ps wide at the pin and about 636 ps at its source. A bracket kept on pin-level values, with the map from shift to value taken afresh from each run, recorded a pulse that never crossed at a value above the answer and returned 408 ps.
@@ -370,6 +370,58 @@ The first sample's searches took 11 to 14 runs a point, each run over a fixed sp
      - The window starts at the earlier of the last step's edges.
      - The run counts of the build
      - Fixed.
+   * - S5
+     - An output that flips gives bisection only
+     - Removal of sg13g2_dfrbp_1 and the hold of an enabling GATE on sg13g2_lgcp_1: the output holds or flips fully, 8.8 to 11 runs a point. The time a flip takes grows as d = a − τ ln(c − v) up to the end c of the flips (τ 50 to 54 ps at typ, 2 ps to 0.03 ps from c).
+     - Medium
+     - Flipped runs place c, by three of them or by two and the neighbouring point's τ, and the next run goes just past it. A τ that the runs contradict is not used, and a step that fell short is followed by a longer one.
+     - ``tests/test_constraint.py`` (flip model with and without τ, a τ ten times too small, flips that do not grow)
+     - Removal went from 10.6 to 8.8 runs a point (build of 56988f3). A far flip lies off the law, so estimates from far runs fall short; the target of 5 is not met (signoff/pending).
+   * - S6
+     - The secant creeps on a measure that is not straight
+     - Inside a 22 ps bracket of a setup point of sg13g2_dfrbp_1 the secant moved the failing end 196.2, 197.2, 197.7 ps toward 197.6 ps.
+     - Low
+     - Inverse quadratic interpolation through both ends and the nearest other smooth run, the secant where it leaves the bracket. A Newton step from a point's own two runs may grow 16 times the last step instead of 4.
+     - ``tests/test_constraint.py`` (a curved measure), the run counts of the build
+     - Fixed; the median over the sample fell from 7 to 6.5.
+
+Hidden power
+------------
+
+Found while hidden power was built on the sample cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - H1
+     - The shipped hidden-power tables of sg13g2_dfrbp_1 do not follow clean states
+     - Our groups hold the energy of one edge in a state set by its own lead-in, and ``checks/power_unseen`` finds them within 0.20 of its bound. Against the shipped typ tables the median error is 43.2 % over 210 points. The shipped CLK fall in D & RESET_B & Q holds 20.7 fJ, the same as in D & RESET_B & !Q, where the master takes a new level (ours 20.0 fJ); in D & RESET_B & Q the master holds, and we measure 12.4 fJ. The D and RESET_B groups of a few fJ differ in sign as well.
+     - High
+     - The comparison stays as specified. The hidden power of sg13g2_dfrbp_1 at typ is left out of the library (``config/left_out.toml``) and stands in signoff/pending with its error; ``checks/kit_power`` measures it from the results, and fails if such an arc is written or not listed.
+     - ``checks/kit_power``
+     - Open: listed in signoff/pending.
+   * - H2
+     - The tail of a quiet edge does not reach 1 % of its peak
+     - D of sg13g2_dfrbp_1 in reset with CLK high, behind the 2.507 ns driver, draws a 300 nA peak, and 1 to 7 nA above leakage remain after 8 to 16 ns, so every run failed its settle check after doubling its spacing.
+     - Medium
+     - Hidden-power windows have also settled once their end current lies within 10 nA of leakage, at most 0.1 fJ carried into an 8 ns window.
+     - ``tests/test_hidden.py`` (a tail just inside and just past the floor)
+     - Fixed.
+   * - H3
+     - An edge that moves an output has no hidden energy
+     - The CLK rise of sg13g2_dfrbp_1 with D other than Q moves Q, and its energy is in the Q table. A partition of the pin's states still needs a group for that state.
+     - Medium
+     - Such a sense, and one that cannot happen in its state, is booked in the cell description and written as a table of zeros; ``checks/power_unseen`` accepts a group that selects no measured edge only where it is zero.
+     - ``tests/test_power_unseen.py`` (a group with energy and no stimulus fails)
+     - Fixed. Whether the Q table and the CLK groups count a switching clock edge once is ``checks/shift_register``'s, listed in signoff/pending.
 
 Power at unseen points
 ----------------------

@@ -38,3 +38,47 @@ def test_shipped_tables_read_in_joules(cases):
 def test_missing_or_garbled_shipped_table_fails(cases, name, cell):
     with pytest.raises(check.CheckError):
         check.kit_tables(cases / name, cell, 1e-12)
+
+
+# HIDDEN POWER
+
+def gated_cell():
+    from cellcornerpower.cells import cell_from_dict
+    return cell_from_dict({"name": "gated", "group": "statetable",
+                           "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                                    "Y": {"direction": "output", "state_function": "IQ"}},
+                           "statetable": {"inputs": "A", "internal": "IQ", "table": ["L : - : L", "H : - : H"]}})
+
+
+OURS = {("B", "", "!A & !Y", "rise"): {"values": [1.0, 2.0]}, ("B", "", "A", "rise"): {"values": [0.0, 0.0]},
+        ("B", "", "!A & Y", "rise"): {"values": [3.0, 4.0]}}
+
+
+def test_hidden_pairs_meet_on_a_common_state_and_skip_zero_tables():
+    shipped = [{"pin": "B", "when": "!A", "edge": "rise", "values": [1.5, 2.5]},
+               {"pin": "B", "when": "A", "edge": "rise", "values": [1.0, 1.0]}]
+
+    pairs = check.hidden_pairs(gated_cell(), shipped, OURS)
+
+    # the shipped !A meets both of our !A groups; the shipped A meets only our zero table, which is left out
+    assert sorted(when for _, when, _ in pairs) == ["!A & !Y", "!A & Y"]
+
+
+def test_hidden_pairs_of_unequal_length_fail():
+    shipped = [{"pin": "B", "when": "!A", "edge": "rise", "values": [1.5, 2.5, 3.5]}]
+    with pytest.raises(check.CheckError, match="points"):
+        check.hidden_pairs(gated_cell(), shipped, OURS)
+
+
+def test_garbled_shipped_when_fails():
+    shipped = [{"pin": "B", "when": "!A &", "edge": "rise", "values": [1.5, 2.5]}]
+    with pytest.raises(check.CheckError):
+        check.hidden_pairs(gated_cell(), shipped, OURS)
+
+
+def test_pending_keys_read_the_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\nmission:arc:x/hidden_power   left out\n\nother:row   reason\n")
+    assert check.pending_keys(path) == {"mission:arc:x/hidden_power", "other:row"}
+    with pytest.raises(check.CheckError):
+        check.pending_keys(tmp_path / "missing")

@@ -106,3 +106,86 @@ def test_window_energy_less_the_load_is_near_zero(worker, corners, case_cell):
                                             sense, 30e-12, leakage)
         assert [edges for _, edges, _ in found] == [{"Y": sense}]
         assert abs(found[0][2]) < 0.002 * LOAD * corner.vdd ** 2
+
+
+# HIDDEN POWER
+
+GATED = {"name": "gated", "group": "statetable",
+         "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                  "Y": {"direction": "output", "state_function": "IQ"}},
+         "statetable": {"inputs": "A", "internal": "IQ", "table": ["L : - : L", "H : - : H"]}}
+
+
+def gated_cell():
+    from cellcornerpower.cells import cell_from_dict
+    return cell_from_dict(GATED)
+
+
+def test_hidden_tables_are_read_in_si_units(cases):
+    tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
+    rise = tables[("B", "", "!A", "rise")]
+    assert rise["index_1"] == pytest.approx([0.1e-9, 0.4e-9, 1.6e-9])
+    assert rise["values"] == pytest.approx([2e-15, 3e-15, 7e-15])
+    assert tables[("B", "", "A", "fall")]["values"] == [0.0, 0.0, 0.0]
+
+
+@pytest.mark.parametrize("name", ["power_hidden_no_when.lib", "power_hidden_garbled.lib",
+                                  "power_hidden_missing_fall.lib"])
+def test_garbled_hidden_groups_fail(cases, name):
+    with pytest.raises(check.CheckError):
+        check.read_power(cases / name, "gated")
+
+
+def measured(when_levels, sense, slew, energy):
+    return {"pin": "B", "when": "stimulus", "sense": sense, "slew": slew, "energy": energy, "levels": when_levels}
+
+
+def test_hidden_value_off_the_grid_and_in_the_last_interval():
+    table = {"index_1": [1.0, 4.0, 16.0], "values": [2.0, 3.0, 7.0]}
+    assert check.hidden_value(table, 2.0) == pytest.approx(2.0 + 1.0 / 3.0)
+    assert check.hidden_value(table, 10.0) == pytest.approx(5.0)
+    with pytest.raises(check.CheckError):
+        check.hidden_value(table, 17.0)
+
+
+def test_each_hidden_group_meets_the_edge_of_its_state(cases):
+    tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
+    found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 2.33e-15),
+             measured({"A": 0, "B": 1, "Y": 0}, "fall", 0.2e-9, 4.33e-15)]
+
+    rows = check.hidden_rows(gated_cell(), tables, found)
+
+    assert len(rows) == 2
+    assert all(row["share"] < 1.0 for row in rows)
+    assert {row["pin"] for row in rows} == {"B '!A'"}
+
+
+def test_hidden_group_with_energy_but_no_stimulus_fails(cases):
+    tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
+    tables[("B", "", "A", "rise")]["values"] = [1e-15, 1e-15, 1e-15]
+    found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 2.33e-15),
+             measured({"A": 0, "B": 1, "Y": 0}, "fall", 0.2e-9, 4.33e-15)]
+
+    with pytest.raises(check.CheckError, match="not zero"):
+        check.hidden_rows(gated_cell(), tables, found)
+
+
+def test_hidden_label_of_another_state_meets_that_state(cases):
+    # the writer's label '!A' on the data of A: the edge of state !A meets the zeros and misses
+    tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
+    for sense in ("rise", "fall"):
+        tables[("B", "", "!A", sense)]["values"] = [0.0, 0.0, 0.0]
+    found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 2.33e-15)]
+
+    rows = check.hidden_rows(gated_cell(), tables, found)
+
+    assert max(row["share"] for row in rows) > 1.0
+
+
+def test_written_hidden_states_that_are_no_partition_fail(cases):
+    tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
+    for sense in ("rise", "fall"):
+        tables[("B", "", "A & Y", sense)] = tables.pop(("B", "", "A", sense))
+
+    with pytest.raises(check.CheckError, match="not one"):
+        check.hidden_groups(tables, gated_cell(), "B")

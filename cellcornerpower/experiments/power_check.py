@@ -186,3 +186,37 @@ def arc_points(cell, corner, header, arc, variants, calibration, points, minimum
                             found.append({"output": target, "related_pin": arc.related_pin, "edge": edges[target],
                                           "slew": slew, "load": load, "energy": energy})
     return found
+
+
+def edge_state(cell, sequence, index):
+    """Levels of the inputs and outputs just before step index, by the cell's function."""
+    padded = Sequence(sequence.initial, [{}] + sequence.lead, sequence.steps)
+    levels = dict(sequence.initial)
+    for step in sequence.all_steps[:index]:
+        levels.update(step)
+    outputs = predicted_outputs(cell, padded)[index]
+    if None in outputs.values():
+        raise MeasureError(f"{cell.name}: outputs unknown before step {index}")
+    levels.update(outputs)
+    return levels
+
+
+def hidden_points(cell, corner, header, pin, sense, calibration, slew, leakage):
+    """Supply energy of the first edge of this sense on a pin in the steps of each hidden-power state that measures
+    it, at one slew with the outputs at the smallest load, each by its own deck: [{pin, when, sense, slew, energy,
+    levels}], levels being the state before the edge, from the cell's function."""
+    entries = [entry for entry in cell.hidden if entry.pin == pin and sense not in entry.booked]
+    if not entries:
+        raise MeasureError(f"{cell.name}: no hidden-power state measures {pin} {sense}")
+    calibrated = point_at(calibration[(pin, sense)], slew)
+    drivers = {pin: Driver(calibrated["rung"], calibrated["cs"])}
+    minimum = header.grid("delay", 2)[0] * header.cap_scale
+    found = []
+    for entry in entries:
+        index, edges, energy = window_energies(cell, corner, entry.sequence, drivers,
+                                               {out: minimum for out in cell.outputs}, pin, sense, slew, leakage)[0]
+        if edges:
+            raise MeasureError(f"{cell.name} hidden {pin} {sense} '{entry.when}': {', '.join(edges)} moved")
+        found.append({"pin": pin, "when": entry.when, "sense": sense, "slew": slew, "energy": energy,
+                      "levels": edge_state(cell, entry.sequence, index)})
+    return found

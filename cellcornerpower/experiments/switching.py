@@ -16,7 +16,7 @@ def _voltage(vectors, pin):
 
 
 def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, title="switching",
-                spacing=None, loaded=None, probes=()):
+                spacing=None, loaded=None, probes=(), floor=0.0):
     """Run a sequence and measure every window of its steps; doubles the spacing once if a window is unsettled.
 
     The deck text depends only on the driver rungs, so points that share them reuse the loaded deck and
@@ -29,7 +29,8 @@ def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, t
     params.update({f"cl_{out.lower()}": value for out, value in loads.items()})
     for attempt in range(SPACING_RETRIES + 1):
         vectors = engine.simulate(deck, spacing, sequence.starts[-1], params, loaded)
-        windows, unsettled = measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage)
+        windows, unsettled = measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage,
+                                             floor)
         if not unsettled:
             return windows, spacing, vectors
         spacing *= 2.0
@@ -37,8 +38,10 @@ def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, t
                        f"to {spacing / 2:.3g} s")
 
 
-def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage):
+def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage, floor=0.0):
     """Energy, edges and end levels of every window; leakage is the list of the cell's states with their power.
+    A window has settled once its supply current lies within 1 % of its peak or within floor amperes of the
+    leakage.
 
     Each window's end levels are compared with the levels that the cell's function predicts, so a lost edge in a
     lead-in fails the run instead of booking the figure under another state.
@@ -97,7 +100,7 @@ def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, lea
             leak_w = leakage[matching_state(whens, end_levels)]["supply_power"]
         else:
             unsettled.append(index)
-        if not settled(time, current, start, stop, leak_w / vdd):
+        if not settled(time, current, start, stop, leak_w / vdd, floor):
             unsettled.append(index)
         load_changes = [(loads[out], window["outputs"][out]["v_start"], window["outputs"][out]["v_stop"])
                         for out in cell.outputs]

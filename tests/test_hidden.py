@@ -1,0 +1,157 @@
+import copy
+import tomllib
+
+import numpy as np
+import pytest
+
+from cellcornerpower import decks
+from cellcornerpower.cells import CELL_DIR, CellError, Sequence, cell_from_dict, cell_states, hidden_states
+from cellcornerpower.experiments.hidden import SETTLE_FLOOR, hidden_windows
+from cellcornerpower.experiments.switching import measure_windows
+from cellcornerpower.measure import MeasureError, settled
+
+SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_lgcp_1")
+
+# a buffer on A with a second input B that its output ignores
+GATED = {"name": "gated", "group": "statetable",
+         "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                  "Y": {"direction": "output", "state_function": "IQ"}},
+         "statetable": {"inputs": "A", "internal": "IQ", "table": ["L : - : L", "H : - : H"]},
+         "hidden": [{"pin": "B", "when": "!A", "initial": "A=0 B=0", "lead": [], "steps": ["B=1", "B=0"]},
+                    {"pin": "B", "when": "A", "rise": "none", "fall": "none"}]}
+SPACING = 1e-9
+LEAKAGE = [{"when": "!A", "supply_power": 2e-9}, {"when": "A", "supply_power": 3e-9}]
+
+
+def description(name):
+    return tomllib.loads((CELL_DIR / f"{name}.toml").read_text())
+
+
+@pytest.mark.parametrize("name", SAMPLE_CELLS)
+def test_sample_hidden_states_partition_every_input(name):
+    cell = cell_from_dict(description(name))
+    for pin in cell.inputs:
+        assert hidden_states(cell, pin)
+
+
+@pytest.mark.parametrize("change", ["drop", "duplicate", "overlap"])
+def test_hidden_states_that_are_no_partition_fail(change):
+    data = description("sg13g2_dfrbp_1")
+    clk = [entry for entry in data["hidden"] if entry["pin"] == "CLK"]
+    if change == "drop":
+        data["hidden"].remove(clk[0])
+    elif change == "duplicate":
+        data["hidden"].append(copy.deepcopy(clk[0]))
+    else:
+        clk[2]["when"] = "D"              # D & !RESET_B widened to D, over D & RESET_B & Q and D & RESET_B & !Q
+    cell = cell_from_dict(data)
+
+    with pytest.raises(CellError, match="not one"):
+        hidden_states(cell, "CLK")
+
+
+def test_cell_states_follow_the_functions():
+    cell = cell_from_dict(description("sg13g2_dfrbp_1"))
+    states = cell_states(cell)
+    assert len(states) == 16
+    assert all(state["Q_N"] == 1 - state["Q"] for state in states)
+    gate = cell_from_dict(description("sg13g2_lgcp_1"))
+    assert all(state["GCLK"] == (state["CLK"] and state["GCLK"]) for state in cell_states(gate))
+
+
+@pytest.mark.parametrize("garble, message", [
+    ({"when": "B & A"}, "cannot name the pin"),
+    ({"pin": "Y"}, "not an input"),
+    ({"rise": "elsewhere"}, "'output' or 'none'"),
+    ({"when": None}, "when string"),
+])
+def test_garbled_hidden_entry_fails(garble, message):
+    data = copy.deepcopy(GATED)
+    data["hidden"][0].update(garble)
+    with pytest.raises(CellError, match=message):
+        cell_from_dict(data)
+
+
+def test_booked_entry_with_steps_fails():
+    data = copy.deepcopy(GATED)
+    data["hidden"][1]["steps"] = ["B=1"]
+    with pytest.raises(CellError, match="no steps"):
+        cell_from_dict(data)
+
+
+# ONE WINDOW BY HAND
+
+def gated_vectors(vdd, charge_fc, follow_b=False):
+    """B rises in the first step and falls in the second; the supply integrator climbs by charge_fc over 100 ps
+    after each edge. Y stays low, or follows B when follow_b."""
+    sequence = cell_from_dict(GATED).hidden[0].sequence
+    times = decks.step_times(sequence, SPACING)
+    time = np.arange(0.0, times[-1] + 0.5e-12, 1e-12)
+    b = vdd * (np.clip((time - times[0]) / 20e-12, 0, 1) - np.clip((time - times[1]) / 20e-12, 0, 1))
+    charge = charge_fc * (np.clip((time - times[0]) / 100e-12, 0, 1) + np.clip((time - times[1]) / 100e-12, 0, 1))
+    return {"time": time, "a": np.zeros_like(time), "b": b, "y": b if follow_b else np.zeros_like(time),
+            "qt_vdd": charge, "vp#branch": np.zeros_like(time), "qt_a": np.zeros_like(time),
+            "qt_b": np.zeros_like(time)}
+
+
+def test_hidden_window_energy_against_a_hand_calculation(corners, typ_header):
+    corner = corners["typ"]
+    cell = cell_from_dict(GATED)
+    entry = cell.hidden[0]
+    windows, unsettled = measure_windows(cell, corner, typ_header, entry.sequence, gated_vectors(corner.vdd, 6.0),
+                                         SPACING, {"Y": 1e-15}, LEAKAGE)
+
+    chosen = hidden_windows(cell, corner, entry, windows, "rise")
+
+    # 6 fC from a 1.2 V supply, less 2 nW of the state !A over the 1 ns window
+    assert unsettled == []
+    assert len(chosen) == 1
+    assert chosen[0]["energy"] == pytest.approx(1.2 * 6e-15 - 2e-9 * 1e-9, rel=1e-9)
+    assert hidden_windows(cell, corner, entry, windows, "fall")[0]["step"] == 1
+
+
+def test_hidden_window_whose_output_moves_fails(corners, typ_header):
+    corner = corners["typ"]
+    data = copy.deepcopy(GATED)
+    data["pins"]["Y"]["state_function"] = "IQ | B"          # stand-in for a cell whose output follows B
+    cell = cell_from_dict(data)
+    entry = cell.hidden[0]
+    windows, _ = measure_windows(cell, corner, typ_header, entry.sequence,
+                                 gated_vectors(corner.vdd, 6.0, follow_b=True), SPACING, {"Y": 1e-15}, LEAKAGE)
+
+    with pytest.raises(MeasureError, match="moves"):
+        hidden_windows(cell, corner, entry, windows, "rise")
+
+
+def test_hidden_window_in_another_state_fails(corners, typ_header):
+    corner = corners["typ"]
+    cell = cell_from_dict(GATED)
+    entry = cell.hidden[0]
+    windows, _ = measure_windows(cell, corner, typ_header, entry.sequence, gated_vectors(corner.vdd, 6.0),
+                                 SPACING, {"Y": 1e-15}, LEAKAGE)
+    wrong = copy.copy(entry)
+    wrong.when = "A"
+
+    with pytest.raises(MeasureError, match="is not 'A'"):
+        hidden_windows(cell, corner, wrong, windows, "rise")
+
+
+def test_hidden_steps_without_the_edge_fail(corners, typ_header):
+    corner = corners["typ"]
+    cell = cell_from_dict(GATED)
+    entry = copy.copy(cell.hidden[0])
+    entry.sequence = Sequence({"A": 0, "B": 0}, [], [{"B": 1}])
+    windows = [{"lead": False, "changed": {"B": "rise"}, "outputs": {"Y": {"sense": None, "v_start": 0.0}}}]
+
+    with pytest.raises(MeasureError, match="no fall edge"):
+        hidden_windows(cell, corner, entry, windows, "fall")
+
+
+@pytest.mark.parametrize("end, passing", [(0.99 * SETTLE_FLOOR, True), (1.01 * SETTLE_FLOOR, False)])
+def test_settle_floor_of_hidden_windows(end, passing):
+    # a 300 nA peak, whose 1 % is 3 nA: only the floor lets a tail near 10 nA pass
+    time = np.array([0.0, 1e-9, 2e-9])
+    current = np.array([0.0, 300e-9, end])
+
+    assert settled(time, current, 0.0, 2e-9, 0.0, SETTLE_FLOOR) == passing
+    assert not settled(time, current, 0.0, 2e-9, 0.0)

@@ -44,15 +44,17 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/cellcornerpower write` | rewrites the Liberty files and reports from stored results |
 | `.venv/bin/cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
 | `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points and compares with the written library (`--seed N` draws random points instead, a score and not a gate) |
-| `.venv/bin/python -m checks.power_unseen` | compares every output power table at the geometric midpoints of its intervals, and every leakage state, with separate decks that integrate the supply by `.measure integ` (`--seed N` draws random points instead, a score and not a gate) |
-| `.venv/bin/python -m checks.kit_power` | median error of the typ output power against the kit's shipped tables, like for like, with the raw median of the written tables beside it |
+| `.venv/bin/python -m checks.power_unseen` | compares every output power table at the geometric midpoints of its intervals, every hidden-power group in each state its written `when` selects, and every leakage state, with separate decks that integrate the supply by `.measure integ` (`--seed N` draws random points instead, a score and not a gate) |
+| `.venv/bin/python -m checks.kit_power` | median error of the typ output power and hidden power against the kit's shipped tables, like for like, with the raw median of the written tables beside it |
 | `.venv/bin/python -m checks.table1` | the paper's Table 1 on a plain capacitor load split to ground and supply, less the driver's own energy |
 | `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list that holds an accuracy gate or an unreadable row |
 | `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes, then searches two rows of a setup table with the first sample's search and today's, on one core (`--profile`: where the time of one table run and one constraint run goes) |
 | `signoff run signoff/sample_typ.toml` | signs off the typ sample library |
 | `signoff run signoff/sample_mission_low.toml` | signs off the mission_low sample library |
 
-`write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`.
+`write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
+
+An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the hidden power of sg13g2_dfrbp_1 at typ, whose median error against the shipped tables is 43.2 % against 35 %.
 
 ## Sign-off
 

@@ -75,6 +75,24 @@ Q and Q_N of sg13g2_dfrbp_1 switch on the same event, and OpenSTA adds internal 
 - The Q table holds the whole event energy, measured with Q_N at 1 fF.
 - The Q_N table holds the event energy with Q_N at its index load, less the same event with Q_N at 1 fF.
 
+## Hidden power
+
+An input edge that leaves every output unchanged still draws energy from the supply: the input stage switches, and a transparent latch takes the new level. The cell description lists, for each input pin, `when` states that partition the cell's states. Each is set by its own lead-in and has steps that make the pin's rise, its fall, or both, in that state. `tests/test_hidden.py` checks every pin's states against all levels of the inputs and the stored state, unreachable ones included, so that each satisfies exactly one.
+
+| pin | states (`when`) |
+|---|---|
+| CLK of sg13g2_dfrbp_1 | D & RESET_B & Q, !D & RESET_B & !Q, D & !RESET_B, !D & !RESET_B, D & RESET_B & !Q, !D & RESET_B & Q |
+| D of sg13g2_dfrbp_1 | CLK & RESET_B & Q, CLK & RESET_B & !Q, !CLK & RESET_B & Q, !CLK & RESET_B & !Q, CLK & !RESET_B, !CLK & !RESET_B |
+| RESET_B of sg13g2_dfrbp_1 | !Q & CLK & D, !Q & CLK & !D, !Q & !CLK & D, !Q & !CLK & !D, Q |
+| CLK of sg13g2_lgcp_1 | !GATE & !GCLK, GATE & !GCLK, GCLK |
+| GATE of sg13g2_lgcp_1 | !CLK, CLK & GCLK, CLK & !GCLK |
+
+An edge that moves an output in its state (the CLK rise of sg13g2_dfrbp_1 with D other than Q, the RESET_B fall with Q high, the CLK rise of sg13g2_lgcp_1 with GATE high) is booked on that output's table, and an edge that cannot happen in its state (a RESET_B rise with Q high) has none. Both are written as tables of zeros, so every state of the pin has its group and OpenSTA counts the event once. No group without `when` is written.
+
+Each measured edge gets its own run per index slew, with the pin's calibrated driver for that sense, trimmed in the run as the table rows are, and the outputs at 1 fF. The energy is that of the window of the edge, by the formula above. Before the edge, the input levels and the measured output levels must satisfy the state's `when` string, and no output may move in the window, or the run fails.
+
+These edges draw a peak of a few hundred nA at the slowest slews, and their current above leakage then falls slowly: on D of sg13g2_dfrbp_1 in reset with CLK high, behind the 2.507 ns driver, 1 to 7 nA were left after 8 to 16 ns. One per cent of such a peak is a few nA, so the settle rule of these windows also accepts an end current within 10 nA of leakage. Such a tail carries at most 0.1 fJ into an 8 ns window, a fifth of the 0.5 fJ bound of `checks/power_unseen`.
+
 ## Pin capacitance
 
 The `capacitance` of a pin is the change of its 0.5-scaled input integrator over a whole rise and fall cycle, divided by VDD. Each edge alone gives half the absolute charge, so `rise_capacitance` and `fall_capacitance` are twice the integrator's change over the edge window, divided by VDD. The outputs are held during these runs, and a run in which an output switches is refused.
@@ -102,11 +120,13 @@ Each constraint point is a search on the time offset of one edge. The cell descr
 
 The search runs on the pin-level value (the offset between the two pins' 50 % crossings, or the width of the pulse at 50 %). A delay criterion needs the relaxed delay, which comes from one run at the relaxed end of the range and is shared by the points of a column, because it depends on the related edge alone. The range is 0.3 ns plus 0.75 times the sum of the two slews either side of zero. For pulse widths it runs from the time that the calibrated leading edge takes from its rail to the input threshold (a shorter pulse cannot cross it at the pin) to 0.5 ns plus twice the slew.
 
-Each point is predicted from the solved points of the same table, inside one job: planar from the neighbours to the left, above and diagonally above, else linear in the slew along the row or the column, else from the one neighbour. The first run is made at the prediction. While every run lies on one side of the constraint, the next one is a secant step through the last two runs, or a Newton step with the margin's slope at the neighbouring point, taken a tenth past its estimate. Without a usable slope (a missed level is a cliff, not a slope) the step starts at 2 ps or 3 % of the prediction and grows by a factor of 4, up to the whole range. Once a pass and a fail bracket the constraint, secant steps on the margin close it, with the Illinois rule against a curved margin and bisection across a cliff or after three steps that moved the same end. An estimate within 0.1 ps of an end is run 0.09 ps from that end, so that a good estimate closes the bracket in one more run. The first point of a table and every search of the `constraint_unseen` check have no prediction and take the whole range, so the check is not drawn toward the written value.
+Each point is predicted from the solved points of the same table, inside one job: planar from the neighbours to the left, above and diagonally above, else linear in the slew along the row or the column, else from the one neighbour. The first run is made at the prediction. While every run lies on one side of the constraint, the next one is a secant step through the last two runs, or a Newton step with the margin's slope at the neighbouring point, taken a tenth past its estimate. Without a usable slope (a missed level is a cliff, not a slope) the step starts at 2 ps or 3 % of the prediction and grows by a factor of 4, up to the whole range. Once a pass and a fail bracket the constraint, inverse quadratic interpolation through both ends and the nearest other smooth run closes it, or a secant step on the margin where there is no such run, with the Illinois rule against a curved margin and bisection across a cliff or after three steps that moved the same end. An estimate within 0.1 ps of an end is run 0.09 ps from that end, so that a good estimate closes the bracket in one more run. The first point of a table and every search of the `constraint_unseen` check have no prediction and take the whole range, so the check is not drawn toward the written value.
 
 Only a missed output level, a violated criterion or an input pulse that never crosses its thresholds at the pin is a failing margin. Any other measurement error fails the run, for example a missing edge of the related pin or data that end before the run's end. A search stops at a bracket of 0.1 ps or after 16 runs, the relaxed run included, and returns the smallest passing value above the largest failing one. A search with no bracket over the whole range is a failed run, never a default value.
 
 A run ends once its output and supply current have settled after its last edge, by the rule of the switching windows (the output within 0.1 % of a rail, the supply current within 1 % of its peak). It is given the settling time of its slowest edge (0.6 ns plus three slews) past the later of the moved edge and the last step's start, and an unsettled end doubles that time once. Lead-in steps last only as long as their own edges need, and the last of them leaves room for the moved edge. A pin that is not searched is driven by a bare sg13g2_buf_2, and its lead-in edges are given the larger of the two bare slews measured for it in the calibration.
+
+An output that must stay still and flips instead (removal of sg13g2_dfrbp_1, the hold of an enabling GATE on sg13g2_lgcp_1) gives no runt to step on, but the time it takes to flip grows as the edge nears the latch's decision, as d = a − τ ln(c − v) for the regeneration time τ. On a removal point of sg13g2_dfrbp_1 at typ (516 ps slews) the flip delay grew by 50 to 54 ps for each factor e nearer the end c, from 2 ps to 0.03 ps from it; farther out it grew more slowly. Two flipped runs and the τ of the neighbouring point, or three flipped runs, give c; the next run is made just past it. A τ that the three nearest runs contradict by more than a factor of 2 is not used, and a step from the flips that fell short is followed by one at least four times as long.
 
 For a latch the setup criterion will be the growth of the D-to-Q delay. The latches are not built yet.
 
