@@ -1,17 +1,22 @@
 import argparse
+import dataclasses
 import os
+import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
 
 from . import benchmark, build, jobs, searchbench
+from .cache import Cache
 from .cells import CellError, load_cell
 from .corners import CornerError, load_corners
+from .experiments import weighted
 from .header import read_header
 from .kit import open_kit
 from .liberty import left_out, write_library
-from .report import corner_report
+from .report import corner_report, weighted_report
+from .weighted import WeightError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -86,6 +91,36 @@ def write(root, plan, corners):
     return written
 
 
+def run_name(root):
+    """The commit that a report comes from, with a mark where the tree holds uncommitted changes, and the date."""
+    try:
+        commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "outside a git checkout", ""
+    return (f"`cellcornerpower weighted` on commit {commit}{' with uncommitted changes' if dirty else ''}, "
+            f"{time.strftime('%Y-%m-%d', time.gmtime())}")
+
+
+def weighted_reports(root, plan, corners, options, workers):
+    """Run the weighted experiment of each cell of the plan (cached) and write one report per corner."""
+    specs = [{"kind": "weighted", "cell": name, "corner": corner, "label": "weighted",
+              "corner_values": jobs.corner_values(corners[corner]), "options": dataclasses.asdict(options)}
+             for corner, cells in plan for name in cells]
+    results = build.run_jobs(root, specs, workers, build.Progress(len(specs)), Cache(root))
+    written = []
+    for corner_name, cells in plan:
+        corner = corners[corner_name]
+        found = {name: results[(name, corner_name, jobs.name(spec))] for spec in specs for name in [spec["cell"]]
+                 if spec["corner"] == corner_name}
+        path = Path(root) / "build" / "lib" / corner_name / "weighted.md"
+        written.append(weighted_report(path, corner, [load_cell(name) for name in cells], found, options,
+                                       run_name(root)))
+    return written
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cellcornerpower")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -111,6 +146,19 @@ def main(argv=None):
                                 help="workers; the cores this process may use by default")
     remake_command.add_argument("--root", default=str(ROOT))
     remake_command.add_argument("--no-cache", action="store_true", help="run every job and overwrite its cache entry")
+    weighted_command = commands.add_parser("weighted", help="the weighted switching experiment of every cell of "
+                                                            "the plan, and its report per corner")
+    weighted_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
+    weighted_command.add_argument("--corners", default=str(jobs.CORNERS), help="corner file that the plan's corners name")
+    weighted_command.add_argument("--alpha", type=float, default=0.25,
+                                  help="data activity: complete transitions (0 to 1 to 0) per clock cycle")
+    weighted_command.add_argument("--taper", type=float, default=3.6, help="u of the clock buffer chain")
+    weighted_command.add_argument("--diffusion", type=float, default=1.0, help="delta of the clock buffer chain")
+    weighted_command.add_argument("--stages", type=int, default=4, help="N of the clock buffer chain")
+    weighted_command.add_argument("--period", type=float, default=10.0, help="clock period in ns")
+    weighted_command.add_argument("--jobs", type=worker_count, default=allowed_cores(),
+                                  help="workers; the cores this process may use by default")
+    weighted_command.add_argument("--root", default=str(ROOT))
     job_command = commands.add_parser("job", help="run one job in this process")
     job_command.add_argument("cell")
     job_command.add_argument("corner")
@@ -133,7 +181,7 @@ def main(argv=None):
     open_kit()
 
     # plan and corners, checked before any worker starts
-    if arguments.command in ("build", "write", "remake"):
+    if arguments.command in ("build", "write", "remake", "weighted"):
         corners = read_corners(arguments.corners)
         if arguments.command == "remake":
             check_plan("remake", [(arguments.corner, [arguments.cell])], corners, arguments.corners)
@@ -154,6 +202,15 @@ def main(argv=None):
         except FileNotFoundError as error:
             raise SystemExit(f"remake: {error}; build them first") from error
         for path in write(arguments.root, plan, corners):
+            print(f"wrote {path}")
+    elif arguments.command == "weighted":
+        try:
+            options = weighted.Options(arguments.alpha, arguments.taper, arguments.diffusion, arguments.stages,
+                                       arguments.period * 1e-9)
+            options.w_c, options.w_d
+        except WeightError as error:
+            raise SystemExit(f"weighted: {error}") from error
+        for path in weighted_reports(arguments.root, plan, corners, options, arguments.jobs):
             print(f"wrote {path}")
     elif arguments.command == "write":
         for path in write(arguments.root, plan, corners):

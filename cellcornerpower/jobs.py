@@ -10,6 +10,7 @@ from .experiments import kit_compare, power_check
 from .experiments.calibration import calibrate
 from .experiments.capacitance import pin_capacitance
 from .experiments.constraint import case_name, cases, constraint_table, search_points
+from .experiments import weighted
 from .experiments.hidden import hidden_row
 from .experiments.leakage import leakage_states
 from .experiments.transition import scan_variants, table_row
@@ -91,6 +92,9 @@ def run(spec):
     elif kind == "power_hidden":
         result = {"energies": power_check.hidden_points(cell, corner, header, spec["pin"], spec["sense"],
                                                         _calibration(spec), spec["slew"], spec["leakage"])}
+    elif kind == "weighted":
+        options = weighted.Options(**spec["options"])
+        result = weighted.weighted_run(cell, corner, header, options)
     elif kind == "kit_row":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
         result = {"row": spec["row"], "energies": kit_compare.both_loaded_row(

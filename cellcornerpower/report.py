@@ -74,3 +74,49 @@ def worst_deviations(rows):
             if table not in worst or abs(error) / tolerance(index) >= abs(worst[table][1]) / tolerance(worst[table][0]):
                 worst[table] = (index, error)
     return dict(sorted(worst.items()))
+
+
+def weighted_report(path, corner, cells, results, options, run):
+    """The weighted power of each cell at one corner, laid out as Table 2 of the weighted-power paper: the
+    conditions, then the measured values, a column a cell. results maps a cell's name to its weighted run."""
+    names = [cell.name for cell in cells]
+    first = results[names[0]]
+    lines = ["# Weighted power", "",
+             f"Run: {run}. Each column is one weighted switching experiment (\"Measuring the weighted power of "
+             "CMOS latching circuits\", section 4) of two clock periods, in which the output rises once and falls "
+             "once and every node ends where it started. The charge on `qt_weighted` sums the supply monitor "
+             "(gain 1), the clock input monitor (gain 0.5 w_c, absolute) and the data input monitors (gain 0.5 w_d, "
+             "absolute); pins that are static in normal operation are held and carry no weight. PWR = VDD Q_sw / "
+             "T_fin, PDP = VDD Q_sw, EDP = PDP T_spec, with T_spec the mean clock-to-output delay of the same run.",
+             ""]
+    note = extrapolation_note(corner)
+    if note:
+        lines += [note.capitalize() + ".", ""]
+    lines += [f"alpha counts complete transitions (0 to 1 to 0) per clock cycle, as the paper does: alpha = "
+              f"{options.alpha:g} here. OpenSTA's `set_power_activity -activity` counts single transitions per clock "
+              f"period, so the matching OpenSTA activity is {2.0 * options.alpha:g}.", "",
+              "| conditions | |", "| --- | --- |",
+              f"| process | IHP sg13g2, section {corner.section} |", f"| corner | {corner.name} |",
+              f"| VDD | {corner.vdd:g} V |", f"| T | {corner.temp:g} C |",
+              f"| drivers | bare {first['driver']} on every input |", f"| load | {first['load']} |",
+              f"| clock period | {options.period * 1e9:g} ns (T_fin = {first['t_fin'] * 1e9:g} ns) |",
+              f"| w_c | {options.w_c:.4f} (equation 9: u = {options.taper:g}, delta = {options.diffusion:g}, "
+              f"N = {options.stages}) |",
+              f"| w_d | {options.w_d:.4f} (alpha / 0.5, alpha = {options.alpha:g}) |", "",
+              "| measured value | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
+    rows = (("avg. power", "power", 1.0, "W"), ("PDP", "pdp", 1.0, "J"), ("EDP", "edp", 1.0, "Js"),
+            ("T_spec", "t_spec", 1e12, "ps"), ("Q_sw", "q_sw", 1e15, "fC"))
+    for label, key, scale, unit in rows:
+        cells_text = [f"{results[name][key] * scale:.4g} {unit}" if unit in ("ps", "fC")
+                      else f"{results[name][key]:.3E} {unit}" for name in names]
+        lines.append(f"| {label} | " + " | ".join(cells_text) + " |")
+    lines += ["", "| cell | supply charge (fC) | input | role | absolute input charge / 2 (fC) | gain |",
+              "| --- | --- | --- | --- | --- | --- |"]
+    for name in names:
+        result = results[name]
+        for pin, gain in result["gains"].items():
+            lines.append(f"| {name} | {result['charges']['supply'] * 1e15:.3f} | {pin} | {result['roles'][pin]} | "
+                         f"{result['charges'][pin] * 1e15:.3f} | {gain:.4f} |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path

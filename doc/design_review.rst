@@ -423,6 +423,35 @@ Found while hidden power was built on the sample cells.
      - ``tests/test_power_unseen.py`` (a group with energy and no stimulus fails)
      - Fixed. Whether the Q table and the CLK groups count a switching clock edge once is ``checks/shift_register``'s, listed in signoff/pending.
 
+Weighted power and the tests
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - Comparisons of femtojoules passed whatever the values
+     - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless one is given, even beside ``rel``. A test of the weighted experiment held a PDP of 1.79e-13 J, with w_c applied twice, equal to the hand calculation's 1.63e-13 J; 41 comparisons of energies, charges, times and powers in the tests were as open.
+     - High
+     - Every ``pytest.approx`` in the tests states its absolute tolerance, 0 where the relative one is meant. All tests pass with it.
+     - ``tests/test_weighted_run.py`` under the fault ``w_c_applied_twice`` of ``signoff/sample_typ.toml``, which now fails it
+     - Fixed.
+   * - W2
+     - A weighted report needs a check that does not share its deck
+     - The report's figures come from integrator nodes in the experiment's own deck, so an error of gain or monitor would be read back the same way.
+     - Medium
+     - A second deck integrates each monitor by ``.measure integ`` and measures each delay by trig and targ, and the test combines them by hand with the paper's formulas.
+     - ``tests/test_weighted_run.py`` (PWR, PDP and EDP within 1 %; a factor of 2, w_c twice and swapped monitors shown to move PDP by more than 2 %)
+     - Fixed.
+
 Power at unseen points
 ----------------------
 

@@ -402,9 +402,9 @@ def test_prediction_from_solved_neighbours():
     # one neighbour, nothing
     assert constraint.predict(values, 1, 2, constrained, related) == 17.0 + 18.0 - 14.0
     assert constraint.predict([[10.0, 14.0]], 0, 2, constrained, related) == pytest.approx(
-        14.0 + 4.0 * (5 ** 0.5 - 3 ** 0.5) / (3 ** 0.5 - 1.0), rel=1e-12)
+        14.0 + 4.0 * (5 ** 0.5 - 3 ** 0.5) / (3 ** 0.5 - 1.0), rel=1e-12, abs=0)
     assert constraint.predict([[10.0], [12.0]], 2, 0, constrained, related) == pytest.approx(
-        12.0 + 2.0 * (4 ** 0.5 - 2 ** 0.5) / (2 ** 0.5 - 1.0), rel=1e-12)
+        12.0 + 2.0 * (4 ** 0.5 - 2 ** 0.5) / (2 ** 0.5 - 1.0), rel=1e-12, abs=0)
     assert constraint.predict([[10.0]], 0, 1, constrained, related) == 10.0
     assert constraint.predict([[]], 0, 0, constrained, related) is None
 
@@ -654,7 +654,7 @@ def test_regeneration_boundary_through_three_flips():
     found, tau = constraint.regeneration_boundary(flipped)
 
     assert found == pytest.approx(boundary, abs=1e-3 * constraint.RESOLUTION)
-    assert tau == pytest.approx(FLIP_TAU, rel=1e-6)
+    assert tau == pytest.approx(FLIP_TAU, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("delays", [(300e-12, 320e-12, 310e-12),       # not growing
@@ -685,7 +685,7 @@ def test_flip_boundary_takes_the_flips_nearest_the_bracket(order):
 
     assert runs.flip_boundary(FLIP_TAU) == pytest.approx(boundary, abs=1e-3 * constraint.RESOLUTION)
     assert runs.flip_boundary() == pytest.approx(boundary, abs=1e-3 * constraint.RESOLUTION)
-    assert runs.flip_tau(boundary) == pytest.approx(FLIP_TAU, rel=1e-3)
+    assert runs.flip_tau(boundary) == pytest.approx(FLIP_TAU, rel=1e-3, abs=0)
 
 
 def test_flip_boundary_needs_two_flips_and_tau_or_three():

@@ -26,15 +26,15 @@ def test_reads_both_tables(tables):
 def test_fixed_points_are_off_grid_and_one_is_in_the_last_interval(tables):
     setup = next(table for table in tables if table["timing_type"] == "setup_rising")
     interior, last = check.unseen_points(setup)
-    assert interior == pytest.approx((math.sqrt(0.2 * 0.4), math.sqrt(0.3 * 0.9)))
-    assert last == pytest.approx((math.sqrt(0.4 * 0.8), math.sqrt(0.9 * 2.7)))
+    assert interior == pytest.approx((math.sqrt(0.2 * 0.4), math.sqrt(0.3 * 0.9)), rel=1e-9, abs=0)
+    assert last == pytest.approx((math.sqrt(0.4 * 0.8), math.sqrt(0.9 * 2.7)), rel=1e-9, abs=0)
 
 
 def test_pulse_table_points_have_one_axis(tables):
     pulse = next(table for table in tables if table["timing_type"] == "min_pulse_width")
     points = check.unseen_points(pulse)
     assert all(point[1] is None for point in points)
-    assert check.table_value(pulse, (0.3, None)) == pytest.approx(0.15)
+    assert check.table_value(pulse, (0.3, None)) == pytest.approx(0.15, rel=1e-9, abs=0)
 
 
 def test_seeded_points_stay_inside_the_grid_and_repeat(tables):
@@ -47,7 +47,7 @@ def test_seeded_points_stay_inside_the_grid_and_repeat(tables):
 def test_value_between_points_is_bilinear(tables):
     setup = next(table for table in tables if table["timing_type"] == "setup_rising")
     # midway in both axes of the cell (0.2..0.4, 0.3..0.9): mean of 0.14, 0.18, 0.18, 0.24
-    assert check.table_value(setup, (0.3, 0.6)) == pytest.approx(0.185)
+    assert check.table_value(setup, (0.3, 0.6)) == pytest.approx(0.185, rel=1e-9, abs=0)
 
 
 def test_error_bound_is_five_percent_or_two_ps():

@@ -106,7 +106,7 @@ def test_hidden_window_energy_against_a_hand_calculation(corners, typ_header):
     # 6 fC from a 1.2 V supply, less 2 nW of the state !A over the 1 ns window
     assert unsettled == []
     assert len(chosen) == 1
-    assert chosen[0]["energy"] == pytest.approx(1.2 * 6e-15 - 2e-9 * 1e-9, rel=1e-9)
+    assert chosen[0]["energy"] == pytest.approx(1.2 * 6e-15 - 2e-9 * 1e-9, rel=1e-9, abs=0)
     assert hidden_windows(cell, corner, entry, windows, "fall")[0]["step"] == 1
 
 

@@ -30,7 +30,7 @@ def test_shipped_zero_cannot_be_compared():
 
 def test_shipped_tables_read_in_joules(cases):
     tables = check.kit_tables(cases / "power_written.lib", "case_cell", 1e-12)
-    assert tables[("Y", "A", "rise")][1][1] == pytest.approx(0.05e-12)
+    assert tables[("Y", "A", "rise")][1][1] == pytest.approx(0.05e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name, cell", [("power_garbled.lib", "case_cell"), ("power_written.lib", "nokit_cell"),

@@ -80,8 +80,8 @@ def test_edge_on_exponential_gives_tau_ln2_delay_and_tau_ln4_slew(typ_header, ri
     tau = 100e-12
     time, volts = exponential(rising, tau=tau)
     t_mid, slew = measure.edge(time, volts, VDD, rising, 0.5e-9, 3e-9, typ_header)
-    assert t_mid - 1e-9 == pytest.approx(tau * math.log(2), rel=1e-4)
-    assert slew == pytest.approx(tau * math.log(4), rel=1e-4)
+    assert t_mid - 1e-9 == pytest.approx(tau * math.log(2), rel=1e-4, abs=0)
+    assert slew == pytest.approx(tau * math.log(4), rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -151,7 +151,7 @@ def test_supply_energy_per_cycle_is_c_vdd_squared():
     capacitance = 10e-15
     time, _, charge = charged_capacitor(capacitance, 0.0)
     energy = measure.window_energy(time, charge, 0.9e-9, 5e-9, VDD, 0.0, [])
-    assert energy == pytest.approx(capacitance * VDD ** 2, rel=0.005)
+    assert energy == pytest.approx(capacitance * VDD ** 2, rel=0.005, abs=0)
 
 
 def test_falling_load_is_not_subtracted():
@@ -161,7 +161,7 @@ def test_falling_load_is_not_subtracted():
     loads = [(capacitance, measure.value_at(time, load, start), measure.value_at(time, load, stop))]
     assert loads[0][1] > loads[0][2]
     energy = measure.window_energy(time, charge, start, stop, VDD, 0.0, loads)
-    assert energy == pytest.approx(internal_charge * VDD, rel=1e-6)
+    assert energy == pytest.approx(internal_charge * VDD, rel=1e-6, abs=0)
 
 
 def test_window_energy_outside_data_raises():
@@ -217,8 +217,8 @@ def test_level_within_tenth_of_percent_of_rail(voltage, expected):
 def test_mean_between_on_piecewise_linear_matches_hand_value():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     values = np.array([0.0, 2.0, 2.0, 0.0])
-    assert measure.mean_between(time, values, 0.5, 2.5) == pytest.approx(1.75, rel=1e-12)
-    assert measure.mean_between(time, values, 0.0, 3.0) == pytest.approx(4.0 / 3.0, rel=1e-12)
+    assert measure.mean_between(time, values, 0.5, 2.5) == pytest.approx(1.75, rel=1e-12, abs=0)
+    assert measure.mean_between(time, values, 0.0, 3.0) == pytest.approx(4.0 / 3.0, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("start, stop", [(-0.1, 2.0), (1.0, 3.1), (2.0, 2.0), (2.0, 1.0)])

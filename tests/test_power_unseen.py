@@ -13,10 +13,10 @@ LOAD = 100e-15
 def test_tables_and_leakage_are_read_in_si_units(cases):
     tables, leakage = check.read_power(cases / "power_written.lib", "case_cell")
     rise = tables[("Y", "A", "", "rise")]
-    assert rise["index_1"] == pytest.approx([0.1e-9, 0.4e-9])
-    assert rise["index_2"] == pytest.approx([1e-15, 100e-15])
-    assert rise["values"][1][1] == pytest.approx(0.05e-12)
-    assert [group["value"] for group in leakage] == pytest.approx([10e-12, 20e-12])
+    assert rise["index_1"] == pytest.approx([0.1e-9, 0.4e-9], rel=1e-9, abs=0)
+    assert rise["index_2"] == pytest.approx([1e-15, 100e-15], rel=1e-9, abs=0)
+    assert rise["values"][1][1] == pytest.approx(0.05e-12, rel=1e-9, abs=0)
+    assert [group["value"] for group in leakage] == pytest.approx([10e-12, 20e-12], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name, cell", [("power_garbled.lib", "case_cell"), ("power_written.lib", "other_cell"),
@@ -92,8 +92,8 @@ def test_check_deck_gives_c_vdd_squared_a_cycle(worker, corners, case_cell):
     results = power_check.run_check(cell, corner, "plain load", sequence, {"A": Driver(1, 0.0)}, {"Y": LOAD}, times,
                                     [".measure tran cycle integ i(Vcell) from=0.9e-9 to=5e-9",
                                      ".measure tran rising integ i(Vcell) from=1e-9 to=3e-9"])
-    assert corner.vdd * results["cycle"] == pytest.approx(LOAD * corner.vdd ** 2, rel=0.01)
-    assert corner.vdd * results["rising"] == pytest.approx(LOAD * corner.vdd ** 2, rel=0.01)
+    assert corner.vdd * results["cycle"] == pytest.approx(LOAD * corner.vdd ** 2, rel=0.01, abs=0)
+    assert corner.vdd * results["rising"] == pytest.approx(LOAD * corner.vdd ** 2, rel=0.01, abs=0)
 
 
 def test_window_energy_less_the_load_is_near_zero(worker, corners, case_cell):
@@ -124,8 +124,8 @@ def gated_cell():
 def test_hidden_tables_are_read_in_si_units(cases):
     tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
     rise = tables[("B", "", "!A", "rise")]
-    assert rise["index_1"] == pytest.approx([0.1e-9, 0.4e-9, 1.6e-9])
-    assert rise["values"] == pytest.approx([2e-15, 3e-15, 7e-15])
+    assert rise["index_1"] == pytest.approx([0.1e-9, 0.4e-9, 1.6e-9], rel=1e-9, abs=0)
+    assert rise["values"] == pytest.approx([2e-15, 3e-15, 7e-15], rel=1e-9, abs=0)
     assert tables[("B", "", "A", "fall")]["values"] == [0.0, 0.0, 0.0]
 
 
@@ -142,8 +142,8 @@ def measured(when_levels, sense, slew, energy):
 
 def test_hidden_value_off_the_grid_and_in_the_last_interval():
     table = {"index_1": [1.0, 4.0, 16.0], "values": [2.0, 3.0, 7.0]}
-    assert check.hidden_value(table, 2.0) == pytest.approx(2.0 + 1.0 / 3.0)
-    assert check.hidden_value(table, 10.0) == pytest.approx(5.0)
+    assert check.hidden_value(table, 2.0) == pytest.approx(2.0 + 1.0 / 3.0, rel=1e-9, abs=0)
+    assert check.hidden_value(table, 10.0) == pytest.approx(5.0, rel=1e-9, abs=0)
     with pytest.raises(check.CheckError):
         check.hidden_value(table, 17.0)
 

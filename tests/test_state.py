@@ -68,7 +68,7 @@ def test_leakage_is_the_power_of_every_source(worker, corners, kit_header, dfrbp
         power = power + vectors[pin.lower()] * vectors[f"vin_{pin.lower()}#branch"]
     by_hand = np.trapezoid(power[last], time[last]) / (time[last][-1] - time[last][0])
 
-    assert found["power"] == pytest.approx(by_hand, rel=0.01)
-    assert found["power"] == pytest.approx(found["supply_power"] + sum(found["input_power"].values()), rel=1e-12)
+    assert found["power"] == pytest.approx(by_hand, rel=0.01, abs=0)
+    assert found["power"] == pytest.approx(found["supply_power"] + sum(found["input_power"].values()), rel=1e-12, abs=0)
     # every input of this state is high, so each branch takes some gate current
     assert all(value > 0.0 for value in found["input_power"].values())

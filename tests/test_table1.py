@@ -9,10 +9,10 @@ UNIT = VDD * VDD * (CN + CP)
 
 def test_paper_table_by_hand():
     found = table1.expected(VDD, CN, CP)
-    assert found["supply"] == pytest.approx((1.44 * 30e-15, 1.44 * 20e-15))
-    assert found["driver"] == pytest.approx((UNIT, 0.0))
-    assert found["input"] == pytest.approx((UNIT, -UNIT))
-    assert found["absolute"] == pytest.approx((UNIT, UNIT))
+    assert found["supply"] == pytest.approx((1.44 * 30e-15, 1.44 * 20e-15), rel=1e-9, abs=0)
+    assert found["driver"] == pytest.approx((UNIT, 0.0), rel=1e-9, abs=0)
+    assert found["input"] == pytest.approx((UNIT, -UNIT), rel=1e-9, abs=0)
+    assert found["absolute"] == pytest.approx((UNIT, UNIT), rel=1e-9, abs=0)
 
 
 def measured(scale):
@@ -34,7 +34,7 @@ def test_two_percent_limit_either_side(scale, passing):
 
 def test_bare_run_is_subtracted():
     rows = table1.compare(measured(1.0), BARE, VDD, CN, CP)
-    assert {row["monitor"]: row["total"] for row in rows}["absolute"] == pytest.approx(2 * UNIT)
+    assert {row["monitor"]: row["total"] for row in rows}["absolute"] == pytest.approx(2 * UNIT, rel=1e-9, abs=0)
 
 
 def test_missing_monitor_fails():

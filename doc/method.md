@@ -144,4 +144,18 @@ The kit's tables for sg13g2_dfrbp_1 book a clock or reset event on both Q and Q_
 
 `checks/table1` repeats Table 1 of the weighted-power paper (section 2) on a plain load: sg13g2_buf_1 drives 30 fF to ground (Cn) and 20 fF to the supply (Cp), and four monitors are integrated over one cycle: the whole supply, the driver's own supply, the input current of the load, and its absolute value with gain 1. A second run of the same driver with no load capacitor gives the driver's own energy, which is subtracted from every monitor. The sums must be 1x, 1x and 2x of VDD^2 (Cn + Cp) within 2 %.
 
-`cellcornerpower/weighted.py` holds the clock weighting factor of the paper's equation 9 (taper u, diffusion ratio delta, N stages) and its long-chain form, equation 10, the data weighting factor alpha / 0.5 of equation 11, and the average power, PDP and EDP of a weighted charge. alpha counts complete transitions (0 to 1 to 0) per clock cycle, so OpenSTA's `set_power_activity -activity`, which counts single transitions, is 2 alpha. The weighted switching experiment that uses them is not built yet.
+`cellcornerpower/weighted.py` holds the clock weighting factor of the paper's equation 9 (taper u, diffusion ratio delta, N stages) and its long-chain form, equation 10, the data weighting factor alpha / 0.5 of equation 11, and the average power, PDP and EDP of a weighted charge. alpha counts complete transitions (0 to 1 to 0) per clock cycle, so OpenSTA's `set_power_activity -activity`, which counts single transitions, is 2 alpha.
+
+## Weighted power
+
+`cellcornerpower weighted` runs the switching experiment of the weighted-power paper (section 4) for every cell of the plan and writes `build/lib/CORNER/weighted.md`, laid out as the paper's Table 2: the conditions, then the average power, PDP and EDP with a column a cell.
+
+| element | the experiment |
+|---|---|
+| sequence | the `[weighted]` table of the cell description: a lead-in, then two clock periods (10 ns each by default), the clock rising at the start and falling at the middle of each, the data changing at three quarters; the output rises once and falls once, and every input and output ends where the lead-in left it, which the description is checked for |
+| drivers | a bare sg13g2_buf_2 on every input, ideal sources behind them |
+| load | four sg13g2_inv_1 inputs on each output, the inverters on a supply of their own |
+| `qt_weighted` | the supply monitor (gain 1), the clock input monitor (gain 0.5 w_c, absolute) and the data input monitors (gain 0.5 w_d, absolute), summed on one 1 fF node; async pins are held and carry no weight |
+| figures | PWR = VDD Q_sw / T_fin, PDP = VDD Q_sw, EDP = PDP T_spec, with Q_sw the charge of `qt_weighted` over the two periods, T_fin their length and T_spec the mean delay from the clock to the booked output of the clock arc in the same run |
+
+alpha, u, delta, N and the period are options of the command (`--alpha`, `--taper`, `--diffusion`, `--stages`, `--period`). The report names the commit it was run on and marks a corner outside the models' temperature range as model extrapolation. `tests/test_weighted_run.py` runs the experiment for sg13g2_dfrbp_1 at typ and a second deck of its own, in which `.measure integ` integrates each monitor separately and trig and targ measure each delay; the paper's formulas applied by hand to those give PWR, PDP and EDP within 1 %, while a factor of 2, w_c applied twice or the clock and data monitors swapped move PDP by more than 2 %.
