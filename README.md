@@ -47,6 +47,7 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/python -m checks.power_unseen` | compares every output power table at the geometric midpoints of its intervals, every hidden-power group in each state its written `when` selects, and every leakage state, with separate decks that integrate the supply by `.measure integ` (`--seed N` draws random points instead, a score and not a gate) |
 | `.venv/bin/python -m checks.kit_power` | median error of the typ output power and hidden power against the kit's shipped tables, like for like, with the raw median of the written tables beside it |
 | `.venv/bin/cellcornerpower weighted` | the weighted switching experiment of every cell of the plan and `build/lib/CORNER/weighted.md`, laid out as Table 2 of the weighted-power paper (`--alpha`, `--taper`, `--diffusion`, `--stages`, `--period`) |
+| `.venv/bin/python -m checks.mapping` | Yosys maps a 4-bit shift register onto every written library (flip-flops by `dfflibmap`, the enable by `clockgate` where the library holds a clock gate); a warning or an unmapped cell fails |
 | `.venv/bin/python -m checks.table1` | the paper's Table 1 on a plain capacitor load split to ground and supply, less the driver's own energy |
 | `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list that holds an accuracy gate or an unreadable row |
 | `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes, then searches two rows of a setup table with the first sample's search and today's, on one core (`--profile`: where the time of one table run and one constraint run goes) |
