@@ -106,9 +106,10 @@ def _digest(path):
     return hashlib.sha256(_read(path)).hexdigest()
 
 
-# Modules and templates that schedule jobs or write files from their results; a job's figures do not depend on them.
+# Modules and templates that schedule jobs, write files from their results or render decks of checks that are
+# not cached; a job's figures do not depend on them.
 OUTSIDE_KEY = {"build.py", "cli.py", "liberty.py", "report.py", "cache.py", "benchmark.py", "searchbench.py",
-               "library.lib.j2"}
+               "library.lib.j2", "timed_paths.sp.j2"}
 
 
 def _tree(folder, pattern):

@@ -136,7 +136,7 @@ Second review
      - High
      - Subtract the related pin's hidden energy of the same edge, slew and state from each output event. Run the shift register also at one transition per cycle. A resulting whole-event mismatch in signoff is listed as 'tool:'.
      - ``checks/shift_register`` at one transition per cycle.
-     - Still open. Hidden power is not written yet, so the written library has no double count today. The fix goes with hidden power and is listed in signoff/pending.
+     - Still open. Hidden power is written at mission_low, where the clock gate's groups book a CLK rise that moves GCLK as zero, so that edge counts once, on the GCLK table. At typ the hidden power of both cells is left out (findings H1 and D1), so the written typ library has no double count; ``checks/shift_register`` is not built and is listed in signoff/pending.
    * - 2
      - Latch D-to-Q energy in no Liberty group
      - With GATE of sg13g2_dlhq_1 held high, each D edge switches Q and draws internal energy. Output groups are planned only for clock or asynchronous related pins, and hidden power on D covers only edges that leave the outputs still. OpenSTA weights output groups by their related pin's activity, so an open latch reports no internal switching energy. sg13g2_dllrq_1 has the same gap, and every power check can pass.
@@ -163,8 +163,8 @@ Second review
      - The shift register needs sg13g2_dfrbp_1 and sg13g2_lgcp_1 in one library corner. CI builds the flip-flop only at typ (1.2 V) and the clock gate only at mission_low (1.0 V), and its 2,600-run budget is exactly those two (1,600 and 1,000). The check then lacks a cell or links libraries of different supplies, yet report_power is an accuracy gate that may not be pending. The whole clock gate at typ would add about 8 minutes to a 50-minute plan.
      - High
      - CI also builds the delay, power, capacitance and leakage tables of sg13g2_lgcp_1 at typ, without constraint searches (about 70 runs plus driver calibration), and runs the shift-register check there.
-     - ``checks/shift_register`` in CI at typ.
-     - Not built yet. Listed in signoff/pending with the shift-register row.
+     - ``checks/shift_register`` in CI at typ; ``checks/timed_paths`` and ``checks/mapping`` in CI.
+     - Both cells are built whole at typ in CI (finding D1), and ``checks/timed_paths`` times four paths through both within 1 %. The shift register waits for hidden power at typ and is listed in signoff/pending.
 
 Findings of the build
 ---------------------
@@ -451,6 +451,42 @@ Weighted power and the tests
      - A second deck integrates each monitor by ``.measure integ`` and measures each delay by trig and targ, and the test combines them by hand with the paper's formulas.
      - ``tests/test_weighted_run.py`` (PWR, PDP and EDP within 1 %; a factor of 2, w_c twice and swapped monitors shown to move PDP by more than 2 %)
      - Fixed.
+
+Whole designs
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The two sample cells sat at different corners
+     - sg13g2_dfrbp_1 was built at typ and sg13g2_lgcp_1 at mission_low, so no whole path or register through both could be timed or powered from one library (review case 5 of the second review).
+     - High
+     - The sample builds sg13g2_lgcp_1 at typ as well, whole; its hidden power at typ misses the kit median and is left out (``config/left_out.toml``).
+     - ``checks/timed_paths``, ``checks/mapping``, the sample build
+     - Built. The shift register's report_power stays open (signoff/pending): it needs the hidden power that both cells leave out at typ.
+   * - D2
+     - A path's arrival is printed twice in a timing report
+     - ``report_checks`` prints the data arrival time in the path and again, negated, in the slack sum, so a count of four values for two paths failed the check on a good run.
+     - Low
+     - The first arrival of each reported path is read, and exactly two paths must be reported.
+     - ``tests/test_timed_paths.py`` (the report with its summary, one path, no path, a warning)
+     - Fixed.
+   * - D3
+     - The pooled output-power median hides a cell
+     - With sg13g2_lgcp_1 at typ the output power median against the shipped tables is 9.9 % over 392 points and passes, while the shipped GCLK fall tables lie 3 to 5 times below ours (GCLK rise 26 to 76 %).
+     - Medium
+     - None yet: the specification pools the tables of a corner. ``build/checks/kit_power.md`` gives the median of each row, so the GCLK fall rows are in view.
+     - ``checks/kit_power``
+     - Open; named here.
 
 Power at unseen points
 ----------------------

@@ -38,8 +38,8 @@ def source_points(sequence, pin, times, vdd):
     return " ".join(f"{time:.6e} {share * vdd:.6g}" for time, share in points)
 
 
-def run_check(cell, corner, title, sequence, drivers, loads, times, measures, stop=None, step=STEP):
-    """Render and run one check deck; the .measure results by name."""
+def run_check(cell, corner, title, sequence, drivers, loads, times, measures, stop=None, step=STEP, options=None):
+    """Render and run one check deck; the .measure results by name. options replaces the simulator options."""
     extra = cell.raw.get("netlist")
     netlist, ports = engine.stage_netlist([cell.name], engine.REPOSITORY / extra if extra else None)
     pins = []
@@ -48,7 +48,7 @@ def run_check(cell, corner, title, sequence, drivers, loads, times, measures, st
         pins.append({"name": pin, "points": source_points(sequence, pin, times, corner.vdd),
                      "chain": chain(pin, driver), "cs": f"{driver.cs:.6e}"})
     deck = decks.render("power_check.sp.j2", cell=cell, corner=corner, title=title, netlist=netlist,
-                        options=engine.SPICE_OPTIONS, pins=pins, loads=loads, measures=measures,
+                        options=options or engine.SPICE_OPTIONS, pins=pins, loads=loads, measures=measures,
                         ports=engine.cell_ports(cell, ports[cell.name]))
     spice = engine.session()
     spice.load(deck)
@@ -70,13 +70,14 @@ def state_levels(sequence, index, predicted):
     return levels
 
 
-def hold_powers(cell, corner):
-    """Power of every source at the end of a static hold after each leakage state's lead-in, by .measure avg."""
+def hold_powers(cell, corner, hold=HOLD, options=None):
+    """Power of every source at the end of a static hold after each leakage state's lead-in, by .measure avg;
+    hold and options (the simulator's) may differ from the characterisation's for a second method."""
     found = []
     for when, sequence in cell.leakage:
         held = Sequence(sequence.initial, sequence.lead, [{}])
         times = [START + index * (SETTLE + 4 * 50e-12) for index in range(len(held.all_steps) + 1)]
-        times[-1] = times[-2] + HOLD
+        times[-1] = times[-2] + hold
         window = f"from={times[-1] - AVERAGE:.6e} to={times[-1]:.6e}"
         measures = [f".measure tran icell avg i(Vcell) {window}"]
         for pin in cell.inputs:
@@ -87,7 +88,7 @@ def hold_powers(cell, corner):
         results = run_check(cell, corner, f"leakage {when}", held,
                             {pin: Driver(SIDE_RUNG, 0.0) for pin in cell.inputs},
                             {out: 1e-15 for out in cell.outputs}, times, measures, times[-1] + 10e-12,
-                            HOLD_STEP)
+                            HOLD_STEP, options)
         levels = {pin: held.initial[pin] for pin in cell.inputs}
         for step in held.all_steps:
             levels.update(step)

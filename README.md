@@ -2,7 +2,7 @@
 
 cellcornerpower characterises IHP sg13g2 sequential cells at supply and temperature corners that the kit does not ship. Every figure in its Liberty files comes from its own ngspice runs on the kit's transistor netlists, measured with charge monitors in the manner of the paper "Measuring the weighted power of CMOS latching circuits" (section 4). Nothing is taken from a shipped table.
 
-The default plan, `config/mission.toml`, builds sg13g2_dfrbp_1 at `typ` (1.20 V, 25 C) and sg13g2_lgcp_1 at `mission_low` (1.00 V, 25 C). The latches (sg13g2_dlhq_1, sg13g2_dllrq_1), the other flip-flops (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) and the `cold` and `hot` corners are planned and not built yet. Each of them has a row in `signoff/pending`.
+The default plan, `config/mission.toml`, builds sg13g2_dfrbp_1 and sg13g2_lgcp_1 at all four corners of `config/corners.toml`: `typ` (1.20 V, 25 C), `mission_low` (1.00 V, 25 C), `cold` (1.20 V, -55 C, model extrapolation) and `hot` (1.20 V, 125 C). CI builds a sample of it, `config/sample.toml`: both cells at typ, where they are timed together, and sg13g2_lgcp_1 at mission_low. The latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the other flip-flops (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) are planned and not built yet. Each of them has a row in `signoff/pending`.
 
 ## Set-up
 
@@ -24,7 +24,7 @@ The kit is fixed to ihp-sg13g2 in the folder that `PDK_ROOT` names. A `PDK` of a
 
 ## Build
 
-The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan takes about 2,000 ngspice runs, 2.7 min on 8 workers (a build on 2026-12-20; doc/performance.md gives the CI stages on 2 cores). Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
+The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan takes 3,236 ngspice runs, 13.4 min on 6 workers (a build on 2026-12-20 with other work on the machine; doc/performance.md gives the CI stages on 2 cores). Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
 
 | option of `build` | default | use |
 | --- | --- | --- |
@@ -48,11 +48,14 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/python -m checks.kit_power` | median error of the typ output power and hidden power against the kit's shipped tables, like for like, with the raw median of the written tables beside it |
 | `.venv/bin/cellcornerpower weighted` | the weighted switching experiment of every cell of the plan and `build/lib/CORNER/weighted.md`, laid out as Table 2 of the weighted-power paper (`--alpha`, `--taper`, `--diffusion`, `--stages`, `--period`) |
 | `.venv/bin/python -m checks.mapping` | Yosys maps a 4-bit shift register onto every written library (flip-flops by `dfflibmap`, the enable by `clockgate` where the library holds a clock gate); a warning or an unmapped cell fails |
+| `.venv/bin/python -m checks.timed_paths` | four whole paths at typ, from the clk port through sg13g2_lgcp_1 and a sg13g2_dfrbp_1 into the D of a second one, rising and falling at two loads: OpenSTA's arrival against ngspice on the same netlist, within 10 % |
 | `.venv/bin/python -m checks.table1` | the paper's Table 1 on a plain capacitor load split to ground and supply, less the driver's own energy |
 | `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list that holds an accuracy gate or an unreadable row |
 | `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes, then searches two rows of a setup table with the first sample's search and today's, on one core (`--profile`: where the time of one table run and one constraint run goes) |
 | `signoff run signoff/sample_typ.toml` | signs off the typ sample library |
 | `signoff run signoff/sample_mission_low.toml` | signs off the mission_low sample library |
+| `signoff run signoff/cellcornerpower.toml` | signs off the release: both cells at every corner of the default plan |
+| `.venv/bin/python -m checks.cold_leakage` | holds every leakage state at cold again for 100 us with a thousandth of the simulator's current tolerance, against the written figure within 10 % |
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
@@ -85,7 +88,7 @@ InSpice is not used. Its job here is only to hand decks to libngspice and read v
 | `cellcornerpower/` | kit and corner set-up, libngspice binding, experiments, measurement, Liberty writer, command line |
 | `templates/` | SPICE deck templates and the Liberty template (jinja2) |
 | `cells/` | one description per cell: pins, functions, arcs with their side states, leakage states |
-| `config/` | corners and the default plan |
+| `config/` | corners, the default plan, the CI sample and the arcs left out of the libraries |
 | `checks/` | our own checks |
 | `signoff/` | sign-off configurations, their locked limits and the pending list |
 | `doc/` | method, performance and the design review |

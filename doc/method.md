@@ -130,6 +130,12 @@ An output that must stay still and flips instead (removal of sg13g2_dfrbp_1, the
 
 For a latch the setup criterion will be the growth of the D-to-Q delay. The latches are not built yet.
 
+## Whole-design checks
+
+`checks/mapping` maps a 4-bit shift register with asynchronous reset onto each written library with Yosys. Where the library holds a clock gate, the register has an enable and `clockgate -liberty` turns it into that gate; its flip-flops map by `dfflibmap` onto the library's, or onto the kit's where the library holds none (sg13g2_lgcp_1 alone at mission_low), which are cells we do not write there. The run fails on any warning of Yosys or ABC, on a cell left as a Yosys primitive, and where the flip-flops or the gate are not the library's.
+
+`checks/timed_paths` runs one netlist at typ in ngspice and in OpenSTA: the clk port through sg13g2_lgcp_1 with GATE high, whose GCLK clocks two sg13g2_dfrbp_1, the Q of the first driving the D of the second. The ports are driven by bare sg13g2_buf_2 buffers from ideal sources. ngspice makes q1 rise at the second clock edge and fall at the third, once with nothing more on q1 and once with 30 fF. OpenSTA reads only our typ library, with a propagated clock, the clk port's rise and fall slews measured in the same ngspice run and the 30 fF as a net load, and reports the data arrival at ff2/D for a rising and a falling D, which includes the clock network through the gate. Each of the four arrivals must lie within 10 % of ngspice's, taken from the clk port's 50 % crossing to q1's.
+
 ## Power at unseen points
 
 `checks/power_unseen` measures energy in a way of its own. Each point is a separate deck (`templates/power_check.sp.j2`) with no integrator node: `.measure integ` integrates the current of the cell's supply source over each window, and `.measure find` reads each load's voltage at the window's ends. The leakage subtracted is that of the check's own static holds, which it also compares with every `leakage_power` group. A group is found by evaluating its written `when` string over the levels that the hold ended in, so a group that is no partition of the states fails. Each output edge is booked as the library books it: the booked output at the index load with the others at the smallest load, and every other output less the same event with all outputs at the smallest load.

@@ -38,27 +38,27 @@ The transient takes most of a run, and the deck load a quarter of a short one. E
 
 ## Constraint searches
 
-Counted in the CI run above. The runs a point include the relaxed run of each column (a delay criterion) and every rerun of an unsettled end.
+Counted in two builds of the sample on 2026-12-20 on 8 workers: commit edfecdf (the search of the first rebuild) and commit 56988f3 (inverse quadratic steps and the regeneration law of flipping outputs, design review findings S5 and S6). The runs a point include the relaxed run of each column and every rerun of an unsettled end.
 
-| cell | table | points | runs a point, first sample | runs a point now |
-| --- | --- | --- | --- | --- |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 16 | 14.5 | 10.8 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 16 | 14.6 | 11.2 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 4 | 15.5 | 11.2 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 14.8 | 15.2 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 15.4 | 6.8 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 10.2 | 6.9 |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 8.8 | 5.4 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 8.8 | 5.3 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 14.2 | 13.0 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 14.0 | 12.0 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 13.5 | 11.0 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 10.6 | 5.9 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 14.4 | 10.6 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 11.4 | 6.1 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 11.5 | 6.0 |
+| cell | table | points | runs a point, first sample | edfecdf | 56988f3 |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 16 | 14.5 | 10.8 | 10.7 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 16 | 14.6 | 11.2 | 10.1 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 4 | 15.5 | 11.2 | 11.5 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 14.8 | 15.2 | 15.2 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 15.4 | 6.8 | 7.3 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 10.2 | 6.9 | 6.7 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 8.8 | 5.4 | 5.4 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 8.8 | 5.3 | 5.2 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 14.2 | 13.0 | 13.0 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 14.0 | 12.0 | 11.5 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 13.5 | 11.0 | 10.2 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 10.6 | 5.9 | 5.6 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 14.4 | 10.6 | 8.8 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 11.4 | 6.1 | 6.0 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 11.5 | 6.0 | 5.6 |
 
-The median over the 180 points of the sample is 7 runs a point, against 11 to 14 for the first sample and the target of 5. The target is not met, and signoff/pending lists it. Tables whose criterion is a delay reach 5 to 6 runs a point. The removal of sg13g2_dfrbp_1 and the hold of an enabling GATE of sg13g2_lgcp_1 have outputs that either hold or flip, with no runt pulse between, so those searches bisect over 10 to 11 runs. The pulse widths take 11 to 15, because a table has only four points to predict from.
+The median over the 180 points of the sample is 6.5 runs a point on 56988f3 (7 on edfecdf, 11 to 14 for the first sample) against the target of 5; the total went from 1,450 to 1,387 runs. The target is not met, and signoff/pending lists it. Delay criteria take 5 to 7 runs a point, most interior points 4 or 5, the first row and column more, because a point there has one neighbour to predict from. The removal of sg13g2_dfrbp_1 now steps on the regeneration law of its flipping output, 8.8 runs a point; a far flip lies off the law and estimates from it fall short. The hold of sg13g2_lgcp_1 takes 10 to 11: an enabling GATE flips GCLK, and a disabling one leaves GCLK short of its level with no delay growth first, so that search still bisects. The pulse widths take 10 to 15, having only four points to predict from. With sg13g2_lgcp_1 at typ in the sample as well (a build of 19bce78 on 6 workers with other work on the machine), the median over 252 points is 7.
 
 Run: `cellcornerpower benchmark` on core 7 on 2026-12-20 at 05:12 UTC. The first two rows of setup_rising-D-rise of sg13g2_dfrbp_1 at typ were searched both ways in one libngspice session.
 
@@ -70,6 +70,8 @@ Run: `cellcornerpower benchmark` on core 7 on 2026-12-20 at 05:12 UTC. The first
 The two searches' values differ by at most 0.09 ps there. These are the first two rows, whose points have at most one or two solved neighbours; the interior points mostly take 4 to 6 runs.
 
 ### The same answers
+
+`python tools/compare_constraints.py` compared every constraint value of the 56988f3 build with the edfecdf build on the same cells and drivers: all 180 values agree within the larger of 0.5 ps and the two searches' final brackets; the largest difference is 0.21 ps (setup_rising-GATE-fall of sg13g2_lgcp_1). The comparison of edfecdf with the first sample's search (commit cf8d80c) follows.
 
 `python tools/compare_constraints.py` compared every constraint value of the CI run above with the sample built on commit cf8d80c (the first sample's search, on the same cells and drivers). 178 of the 180 values agree within the larger of 0.5 ps and the two searches' final brackets. The others lie at the slowest constrained slew of two pulse-width tables.
 
