@@ -66,8 +66,9 @@ class Progress:
         return f"cache: {self.cached} of {self.done} jobs from the cache, {self.runs} ngspice runs"
 
 
-def run_jobs(root, specs, workers, progress, cache):
-    """Take what the cache holds and run the rest in a pool; any failed job stops the build with its error."""
+def run_jobs(root, specs, workers, progress, cache, failures=None):
+    """Take what the cache holds and run the rest in a pool. A failed job stops the build with its error, or,
+    where failures is a dict, is recorded there under its (cell, corner) and the others go on."""
     results = {}
 
     # cache hits
@@ -93,7 +94,14 @@ def run_jobs(root, specs, workers, progress, cache):
             finished, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in finished:
                 spec = pending.pop(future)
-                result = future.result()
+                try:
+                    result = future.result()
+                except Exception as error:
+                    if failures is None:
+                        raise
+                    failures.setdefault((spec["cell"], spec["corner"]), f"{jobs.name(spec)}: {error}")
+                    progress.tick(f"{spec['cell']} {spec['corner']} {jobs.name(spec)} (failed)")
+                    continue
                 jobs.save(root, spec, result)
                 cache.save(spec, result)
                 results[(spec["cell"], spec["corner"], jobs.name(spec))] = result
@@ -115,10 +123,11 @@ def with_inputs(spec, stage, done):
     return spec
 
 
-def characterise(root, pairs, workers, use_cache=True, corners=None):
+def characterise(root, pairs, workers, use_cache=True, corners=None, failures=None):
     """Characterise (cell, corner) pairs phase by phase; returns {(cell, corner): {job name: result}}.
 
-    corners maps a name to its Corner; the project's corner file is read without it.
+    corners maps a name to its Corner; the project's corner file is read without it. With a failures dict, a
+    pair whose job fails is recorded there and runs no further phase, and the other pairs go on.
     """
     corners = corners or load_corners(jobs.CORNERS)
     plans = {(cell, corner): phases(cell, corner, jobs.corner_values(corners[corner])) for cell, corner in pairs}
@@ -129,10 +138,15 @@ def characterise(root, pairs, workers, use_cache=True, corners=None):
     for stage in range(3):
         specs = []
         for pair, (cell, stages) in plans.items():
+            if failures and pair in failures:
+                progress.total -= len(stages[stage])
+                continue
             done = collected[pair]
             specs += [with_inputs(spec, stage, done) for spec in stages[stage]]
-        results = run_jobs(root, specs, workers, progress, cache)
+        results = run_jobs(root, specs, workers, progress, cache, failures)
         for spec in specs:
+            if failures and (spec["cell"], spec["corner"]) in failures:
+                continue
             collected[(spec["cell"], spec["corner"])][jobs.name(spec)] = results[(spec["cell"], spec["corner"],
                                                                                   jobs.name(spec))]
     print(progress.summary(), flush=True)

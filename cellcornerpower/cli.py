@@ -75,12 +75,17 @@ def check_plan(where, plan, corners, corners_path):
                 raise SystemExit(f"{where}: cell '{name}': {error}") from error
 
 
-def write(root, plan, corners):
+def write(root, plan, corners, failed=()):
+    """Write each corner's library and report; a (cell, corner) of failed is left out, and a corner left with no
+    cell writes nothing."""
     kit = open_kit()
     header = read_header(kit.liberty())
     written = []
     for corner_name, cells in plan:
         corner = corners[corner_name]
+        cells = [name for name in cells if (name, corner_name) not in failed]
+        if not cells:
+            continue
         try:
             pairs = [(load_cell(name), build.load_results(root, name, corner_name)) for name in cells]
         except FileNotFoundError as error:
@@ -191,10 +196,16 @@ def main(argv=None):
     if arguments.command == "build":
         start = time.monotonic()
         pairs = [(cell, corner) for corner, cells in plan for cell in cells]
-        build.characterise(arguments.root, pairs, arguments.jobs, use_cache=not arguments.no_cache, corners=corners)
-        for path in write(arguments.root, plan, corners):
+        failures = {}
+        build.characterise(arguments.root, pairs, arguments.jobs, use_cache=not arguments.no_cache, corners=corners,
+                           failures=failures)
+        for path in write(arguments.root, plan, corners, set(failures)):
             print(f"wrote {path}")
         print(f"build: {(time.monotonic() - start) / 60:.1f} min on {arguments.jobs} workers")
+        if failures:
+            for (cell, corner), reason in sorted(failures.items()):
+                print(f"build: {cell} at {corner} failed and is left out of its library: {reason}")
+            return 1
     elif arguments.command == "remake":
         try:
             build.remake(arguments.root, arguments.cell, arguments.corner, set(arguments.kinds), arguments.jobs,
