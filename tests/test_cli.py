@@ -84,7 +84,7 @@ def three_cores(monkeypatch):
 def test_build_defaults_to_the_allowed_cores(three_cores, tmp_path, monkeypatch):
     seen = {}
     monkeypatch.setattr(build, "characterise", lambda root, pairs, workers, **options: seen.update(workers=workers))
-    monkeypatch.setattr(cli, "write", lambda root, plan, corners: [])
+    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(): [])
     cli.main(["build", "--root", str(tmp_path)])
     assert seen["workers"] == 3
 
@@ -93,7 +93,7 @@ def test_remake_defaults_to_the_allowed_cores(three_cores, tmp_path, monkeypatch
     seen = {}
     monkeypatch.setattr(build, "remake", lambda root, cell, corner, kinds, workers, arc, **options:
                         seen.update(workers=workers))
-    monkeypatch.setattr(cli, "write", lambda root, plan, corners: [])
+    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(): [])
     cli.main(["remake", "sg13g2_dfrbp_1", "typ", "row", "--root", str(tmp_path)])
     assert seen["workers"] == 3
 
@@ -102,7 +102,7 @@ def test_remake_defaults_to_the_allowed_cores(three_cores, tmp_path, monkeypatch
 def test_jobs_limit(jobs, passing, tmp_path, monkeypatch):
     seen = {}
     monkeypatch.setattr(build, "characterise", lambda root, pairs, workers, **options: seen.update(workers=workers))
-    monkeypatch.setattr(cli, "write", lambda root, plan, corners: [])
+    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(): [])
     if passing:
         cli.main(["build", "--root", str(tmp_path), "--jobs", jobs])
         assert seen["workers"] == 1
@@ -110,3 +110,20 @@ def test_jobs_limit(jobs, passing, tmp_path, monkeypatch):
         with pytest.raises(SystemExit):
             cli.main(["build", "--root", str(tmp_path), "--jobs", jobs])
         assert seen == {}
+
+
+def test_build_that_fails_a_cell_and_corner_writes_the_rest_and_says_so(monkeypatch, capsys):
+    import os
+    from cellcornerpower import build, cli
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+
+    def characterise(root, pairs, workers, failures=None, **options):
+        failures[("sg13g2_dfrbp_1", "typ")] = "row-CLK_Q-6: windows [4] unsettled"
+
+    seen = {}
+    monkeypatch.setattr(build, "characterise", characterise)
+    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(): seen.update(failed=set(failed)) or [])
+
+    assert cli.main(["build"]) == 1
+    assert seen["failed"] == {("sg13g2_dfrbp_1", "typ")}
+    assert "sg13g2_dfrbp_1 at typ failed and is left out" in capsys.readouterr().out
