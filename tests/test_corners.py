@@ -102,7 +102,7 @@ def recorded_specs(monkeypatch):
     """Specs of the first stage that reaches run_jobs; the run stops there, so no worker starts."""
     found = []
 
-    def record(root, specs, workers, progress, cache):
+    def record(root, specs, workers, progress, cache, failures=None):
         found.extend(specs)
         raise Stop
 
