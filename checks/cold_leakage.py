@@ -3,11 +3,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-from cellcornerpower import engine
+from cellcornerpower import build, engine
 from cellcornerpower.cells import load_cell
 from cellcornerpower.corners import load_corners
 from cellcornerpower.experiments.power_check import hold_powers
-from checks.power_unseen import read_power, state_group
+from checks.power_unseen import state_group
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "cold"
@@ -31,7 +31,9 @@ def compare(written, second):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m checks.cold_leakage")
-    parser.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
+    parser.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"),
+                        help="cells to check: those the plan builds at the corner, from their measured results, "
+                             "whether or not their library was written")
     parser.add_argument("--corners", default=str(ROOT / "config" / "corners.toml"))
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--root", default=str(ROOT))
@@ -42,11 +44,14 @@ def main(argv=None):
         names = [name for entry in plan if entry["corner"] == corner.name for name in entry["cells"]]
         if not names:
             raise CheckError(f"the plan builds no cell at {corner.name}")
-        lib_path = Path(arguments.root) / "build" / "lib" / corner.name / f"{corner.library}.lib"
         engine.start_worker(arguments.root, "cold_leakage")
         rows = []
         for name in names:
-            _, groups = read_power(lib_path, name)
+            try:
+                states = build.load_results(arguments.root, name, corner.name)["leakage"]["states"]
+                groups = [{"when": state["when"], "value": float(state["power"])} for state in states]
+            except (OSError, KeyError, TypeError, ValueError) as error:
+                raise CheckError(f"no measured leakage of {name} at {corner.name}: {error}") from error
             for state in hold_powers(load_cell(name), corner, hold=HOLD, options=SECOND):
                 written = state_group(groups, state["levels"])
                 share, inside = compare(written["value"], state["power"])
@@ -56,9 +61,10 @@ def main(argv=None):
                  f"At {corner.temp:g} C a state's leakage can fall toward the simulator's absolute current tolerance "
                  "(1e-12 A by default), where the figure would be the solver's. Each state is held again in a deck "
                  f"of its own for {HOLD * 1e6:g} us, ten times the characterisation's hold, with abstol = "
-                 f"{ABSTOL:g} A, and the power of every source averaged over the hold's last 20 ns. The written "
-                 "figure must lie within 10 % of it.", "",
-                 "| cell | state | written (pW) | second method (pW) | difference | result |",
+                 f"{ABSTOL:g} A, and the power of every source averaged over the hold's last 20 ns. The "
+                 "characterisation's figure (its leakage job, whether or not the cell's library was written) must "
+                 "lie within 10 % of it.", "",
+                 "| cell | state | characterisation (pW) | second method (pW) | difference | result |",
                  "| --- | --- | --- | --- | --- | --- |"]
         for row in rows:
             lines.append(f"| {row['cell']} | {row['when']} | {row['written'] * 1e12:.3f} | "

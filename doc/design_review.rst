@@ -488,6 +488,44 @@ Whole designs
      - ``checks/kit_power``
      - Open; named here.
 
+Mission corners
+---------------
+
+Found in the release build of 2026-12-20 (doc/performance.md), both cells at every corner of the default plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - A failed run stopped the whole build
+     - The RESET_B to Q row of sg13g2_dfrbp_1 at cold failed, and the build stopped with every other corner's jobs unfinished.
+     - High
+     - A failed job fails its cell and corner alone: the pair runs no further phase, is left out of its library, and the build names it and ends with exit 1; the release run checks the cells and corners that were written.
+     - ``tests/test_cli.py`` (a build that fails one cell and corner)
+     - Fixed.
+   * - C2
+     - At -55 C the slowest RESET_B edge does not settle
+     - Row 6 (2.507 ns) of RESET_B to Q of sg13g2_dfrbp_1 at cold: the window of the CLK rise after the release of reset is still not within 1 % of its peak after the spacing was doubled to 16.3 ns.
+     - High
+     - Not fixed: the cell is left out of the cold library and listed in signoff/pending.
+     - The release build
+     - Open.
+   * - C3
+     - At -55 C the clock gate's CLK fall slows with its load past the calibration tolerance
+     - Row 3 (329.4 ps) of CLK to GCLK of sg13g2_lgcp_1 at cold: the driver trimmed at the smallest load reaches the pin at 332.76 ps at a larger load, 1.02 % slow against the 1 %.
+     - Medium
+     - Not fixed: the cell is left out of the cold library and listed in signoff/pending. A trim per load, or the pin slew of the heaviest load, would serve.
+     - The release build
+     - Open.
+
 Power at unseen points
 ----------------------
 

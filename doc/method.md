@@ -136,6 +136,12 @@ For a latch the setup criterion will be the growth of the D-to-Q delay. The latc
 
 `checks/timed_paths` runs one netlist at typ in ngspice and in OpenSTA: the clk port through sg13g2_lgcp_1 with GATE high, whose GCLK clocks two sg13g2_dfrbp_1, the Q of the first driving the D of the second. The ports are driven by bare sg13g2_buf_2 buffers from ideal sources. ngspice makes q1 rise at the second clock edge and fall at the third, once with nothing more on q1 and once with 30 fF. OpenSTA reads only our typ library, with a propagated clock, the clk port's rise and fall slews measured in the same ngspice run and the 30 fF as a net load, and reports the data arrival at ff2/D for a rising and a falling D, which includes the clock network through the gate. Each of the four arrivals must lie within 10 % of ngspice's, taken from the clk port's 50 % crossing to q1's.
 
+## Mission corners
+
+The default plan builds both cells at typ, mission_low, cold (-55 C) and hot (125 C), each corner by the same method from its own runs. A run that fails at one corner fails that cell and corner only: it is left out of the library, which the build names, and a corner left with no cell writes no library. `tools/release.sh` runs the build, our checks on the cells and corners it wrote, the weighted reports and the release signoff. In the release build of 2026-12-20 both cells failed at cold (design review C2 and C3); the figures are in doc/performance.md.
+
+At cold a leakage state can fall toward the simulator's absolute current tolerance. `checks/cold_leakage` holds every state again in a deck of its own for 100 us, ten times the characterisation's hold, with abstol = 1e-15 A, and compares the characterisation's figure within 10 %. On the release build of 2026-12-20 the 18 states of the two cells at cold leak 92 to 148 pW, far above the 1 pA tolerance, and agree within 6.5 % (the worst, !CLK & GATE of sg13g2_lgcp_1: 98.4 pW against 92.4 pW); the leakage jobs ran although both cells were left out of the cold library for other reasons. At hot, where the subtracted leakage weighs more in each window, `checks/power_unseen` compares every output and hidden-power table with separate `.measure integ` decks at the midpoints of its intervals. On the release build it passed on both cells at mission_low and hot, 1,080 points, worst 0.45 of its bound (5 % or 0.5 fJ), at a Q_N fall table of sg13g2_dfrbp_1.
+
 ## Power at unseen points
 
 `checks/power_unseen` measures energy in a way of its own. Each point is a separate deck (`templates/power_check.sp.j2`) with no integrator node: `.measure integ` integrates the current of the cell's supply source over each window, and `.measure find` reads each load's voltage at the window's ends. The leakage subtracted is that of the check's own static holds, which it also compares with every `leakage_power` group. A group is found by evaluating its written `when` string over the levels that the hold ended in, so a group that is no partition of the states fails. Each output edge is booked as the library books it: the booked output at the index load with the others at the smallest load, and every other output less the same event with all outputs at the smallest load.

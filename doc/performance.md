@@ -112,6 +112,25 @@ Run: `cellcornerpower benchmark --row 3` on core 7 on 2026-12-20 at 05:11 UTC, w
 | --- | --- | --- | --- | --- | --- |
 | 14 | 14.7 | 13.3 | 15.5 | 1.10 | 0.95 |
 
+## Release build
+
+Run: `bash tools/release.sh` on commit d6817f4 and after, on 2026-12-20 from 09:41 UTC: the default plan, both cells at every corner, on 8 workers, from 09:47 with a CI run on two of the cores and the build on the other six. It took 39.4 minutes and 9,213 ngspice runs. Runs (and job time in s, the sum of the jobs' own wall times) by job kind and corner:
+
+| corner | cell | calibration | leakage | capacitance, scan | hidden power | table rows | constraints | total |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typ | sg13g2_dfrbp_1 | 105 (194) | 12 (71) | 10 (21) | 246 (462) | 276 (809) | 723 (1377) | 1372 (2934) |
+| typ | sg13g2_lgcp_1 | 73 (87) | 6 (23) | 8 (13) | 74 (142) | 104 (136) | 669 (498) | 934 (899) |
+| mission_low | sg13g2_dfrbp_1 | 122 (233) | 12 (75) | 10 (42) | 245 (718) | 287 (1079) | 761 (1374) | 1437 (3521) |
+| mission_low | sg13g2_lgcp_1 | 81 (104) | 6 (24) | 8 (16) | 68 (163) | 103 (171) | 664 (647) | 930 (1127) |
+| cold | sg13g2_dfrbp_1 | 104 (204) | 12 (76) | 10 (39) | 242 (860) | 248 (938) | 753 (1471) | 1369 (3588) |
+| cold | sg13g2_lgcp_1 | 69 (105) | 6 (21) | 8 (22) | 71 (206) | 87 (127) | 646 (564) | 887 (1045) |
+| hot | sg13g2_dfrbp_1 | 111 (266) | 12 (76) | 10 (42) | 244 (937) | 283 (1184) | 732 (1524) | 1392 (4029) |
+| hot | sg13g2_lgcp_1 | 72 (139) | 6 (26) | 8 (26) | 74 (248) | 104 (167) | 628 (648) | 892 (1254) |
+
+Both cells failed at cold, each in one table row, and are left out of the cold library, which is therefore not written (signoff/pending gives the reasons); their other jobs ran and are counted. A corner of the two cells takes about 2,300 runs; the constraint searches are about half of them.
+
+On the written corners (typ, mission_low and hot, both cells) `checks/constraint_unseen` passed at 90 points, worst 4.79 ps (0.86 of its bound), and `checks/mapping` mapped the register onto all three libraries; `checks/power_unseen` passed on both cells at mission_low and hot, 1,080 points with output power, hidden power and leakage, worst 0.45 of its bound (typ is the CI sample's run). `checks/cold_leakage` passed: the 18 leakage states at cold agree with a 100 us hold at abstol 1e-15 A within 6.5 %. `signoff run signoff/cellcornerpower.toml` on the release build ended SIGNOFF FAIL: 191 of 196 arcs items passed, and the failed ones are the Q_N energy item at typ, mission_low and hot (the 'tool:' convention of the sample) and the cold corner, whose missing library also errs in the liberty, reference and logic checks. Each of them but the reference check's stands in signoff/pending; the reference check is an accuracy gate and cannot be listed, so the release stays unsigned until the cold library is written.
+
 ## Full library
 
-Not run. The estimate takes the counted runs of the sample. A cell like sg13g2_dfrbp_1 takes about 1,180 runs a corner, one like sg13g2_lgcp_1 about 880. sg13g2_dfrbp_2 is counted as sg13g2_dfrbp_1, each latch as sg13g2_lgcp_1 with one arc more (about 1,000), and sg13g2_sdfbbp_1 with its 304 constraint searches at today's 7 runs a point and twice the table rows of sg13g2_dfrbp_1, about 2,700. That is about 7,900 runs a corner and 32,000 for the four corners, before hidden power and refinement. At the sample's 0.33 to 0.65 s of job time a run, on 8 workers that comes to about 30 to 45 minutes.
+Not run. The estimate takes the counted runs of the release build above. sg13g2_dfrbp_1 takes about 1,390 runs a corner and sg13g2_lgcp_1 about 910. sg13g2_dfrbp_2 is counted as sg13g2_dfrbp_1, each latch as sg13g2_lgcp_1 with one arc more and hidden power on three pins (about 1,150), and sg13g2_sdfbbp_1 with its 304 constraint searches at today's 7 runs a point, twice the table rows and hidden power on six pins, about 3,300. That is about 9,300 runs a corner and 37,000 for the four corners. The release build's job time was 2.0 s a run, on 6 to 8 workers with a CI run beside it, against 0.51 s a run in the CI run of 027e922 (525 s on 2 workers for 2,051 runs). At those rates the 37,000 runs of the full library take between 40 minutes and 2.6 hours on 8 workers; the release build says that a loaded machine sits near the upper end.

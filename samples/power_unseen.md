@@ -2,7 +2,23 @@
 
 Each point is a separate deck whose supply charge `.measure integ` integrates, less the leakage of the state a window ends in (from the check's own holds) and the charge of every rising load. The bound is 5 % of the measured energy or 0.5 fJ, whichever is larger; leakage is held to 5 %.
 
-leakage: 18 points, worst 0.00 of the bound
+hidden CLK fall: 12 points, worst 0.12 of the bound
+
+      0.00 to 0.25 | ######################################## 12
+      0.25 to 0.50 |  0
+      0.50 to 0.75 |  0
+      0.75 to 1.00 |  0
+    past the bound |  0
+
+hidden CLK rise: 6 points, worst 0.07 of the bound
+
+      0.00 to 0.25 | ######################################## 6
+      0.25 to 0.50 |  0
+      0.50 to 0.75 |  0
+      0.75 to 1.00 |  0
+    past the bound |  0
+
+hidden GATE fall: 18 points, worst 0.03 of the bound
 
       0.00 to 0.25 | ######################################## 18
       0.25 to 0.50 |  0
@@ -10,41 +26,57 @@ leakage: 18 points, worst 0.00 of the bound
       0.75 to 1.00 |  0
     past the bound |  0
 
-output fall power: 144 points, worst 0.10 of the bound
+hidden GATE rise: 18 points, worst 0.06 of the bound
 
-      0.00 to 0.25 | ######################################## 144
+      0.00 to 0.25 | ######################################## 18
       0.25 to 0.50 |  0
       0.50 to 0.75 |  0
       0.75 to 1.00 |  0
     past the bound |  0
 
-output rise power: 144 points, worst 0.10 of the bound
+leakage: 24 points, worst 0.00 of the bound
 
-      0.00 to 0.25 | ######################################## 144
+      0.00 to 0.25 | ######################################## 24
       0.25 to 0.50 |  0
+      0.50 to 0.75 |  0
+      0.75 to 1.00 |  0
+    past the bound |  0
+
+output fall power: 180 points, worst 0.15 of the bound
+
+      0.00 to 0.25 | ######################################## 180
+      0.25 to 0.50 |  0
+      0.50 to 0.75 |  0
+      0.75 to 1.00 |  0
+    past the bound |  0
+
+output rise power: 180 points, worst 0.31 of the bound
+
+      0.00 to 0.25 | ######################################## 178
+      0.25 to 0.50 |  2
       0.50 to 0.75 |  0
       0.75 to 1.00 |  0
     past the bound |  0
 
 | cell | class | pin | related | slew (ps) | load (fF) | Liberty (fJ) | measured (fJ) | share |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 42.4 | 232.38 | 8.0446 | 7.9938 | 0.10 |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 42.4 | 139.43 | 8.0344 | 7.9843 | 0.10 |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 42.4 | 30.21 | 7.9636 | 7.9139 | 0.10 |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 42.4 | 83.66 | 8.0203 | 7.9710 | 0.10 |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 129.6 | 4.84 | 7.3386 | 7.3874 | 0.10 |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 42.4 | 50.27 | 7.9984 | 7.9498 | 0.10 |
-| sg13g2_dfrbp_1 | output fall power | Q | CLK | 129.6 | 4.84 | 25.6932 | 25.8175 | 0.10 |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 4.84 | 7.9814 | 7.9333 | 0.10 |
-| sg13g2_dfrbp_1 | output rise power | Q | CLK | 42.4 | 30.21 | 25.6197 | 25.4986 | 0.10 |
-| sg13g2_dfrbp_1 | output fall power | Q_N | CLK | 42.4 | 4.84 | 0.0701 | 0.1175 | 0.09 |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 50.27 | 8.1600 | 8.1133 | 0.09 |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 83.66 | 8.2176 | 8.1712 | 0.09 |
-| sg13g2_dfrbp_1 | output rise power | Q | CLK | 1779.6 | 30.21 | 31.0252 | 30.8819 | 0.09 |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 30.21 | 8.1033 | 8.0572 | 0.09 |
-| sg13g2_dfrbp_1 | output rise power | Q_N | CLK | 899.6 | 4.84 | 0.0566 | 0.1023 | 0.09 |
-| sg13g2_dfrbp_1 | output rise power | Q_N | CLK | 239.4 | 4.84 | 0.0595 | 0.1046 | 0.09 |
-| sg13g2_dfrbp_1 | output fall power | Q | CLK | 239.4 | 4.84 | 25.9223 | 26.0394 | 0.09 |
-| sg13g2_dfrbp_1 | output rise power | Q_N | CLK | 129.6 | 4.84 | 0.0606 | 0.1052 | 0.09 |
-| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 139.43 | 8.2688 | 8.2244 | 0.09 |
-| sg13g2_dfrbp_1 | output rise power | Q | CLK | 42.4 | 139.43 | 25.7820 | 25.6681 | 0.09 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 4.84 | 18.7457 | 18.4630 | 0.31 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 899.6 | 4.84 | 13.5598 | 13.3776 | 0.27 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 42.4 | 30.21 | 11.3688 | 11.2579 | 0.20 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 42.4 | 50.27 | 11.4282 | 11.3259 | 0.18 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 42.4 | 83.66 | 11.4672 | 11.3681 | 0.17 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 42.4 | 232.38 | 11.5111 | 11.4125 | 0.17 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 42.4 | 139.43 | 11.4931 | 11.3951 | 0.17 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 899.6 | 30.21 | 13.6213 | 13.5052 | 0.17 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 899.6 | 50.27 | 13.6994 | 13.5861 | 0.17 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 899.6 | 83.66 | 13.7799 | 13.6698 | 0.16 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 899.6 | 139.43 | 13.8517 | 13.7460 | 0.15 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 899.6 | 232.38 | 13.9108 | 13.8066 | 0.15 |
+| sg13g2_lgcp_1 | output fall power | GCLK | CLK | 1779.6 | 4.84 | 37.1987 | 36.9255 | 0.15 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 30.21 | 18.5536 | 18.4323 | 0.13 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 459.4 | 4.84 | 11.4314 | 11.3578 | 0.13 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 459.4 | 30.21 | 11.6551 | 11.5826 | 0.13 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 50.27 | 18.6021 | 18.4873 | 0.12 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 83.66 | 18.6686 | 18.5563 | 0.12 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 139.43 | 18.7395 | 18.6289 | 0.12 |
+| sg13g2_lgcp_1 | output rise power | GCLK | CLK | 1779.6 | 232.38 | 18.8059 | 18.6967 | 0.12 |

@@ -7,6 +7,8 @@ Corner typ: mos_tt, 1.2 V, 25 C. Library sg13g2_seq_typ_1p20V_25C.lib, written b
 | sg13g2_dfrbp_1 | CLK | 3.764 | 3.773 | 3.756 |
 | sg13g2_dfrbp_1 | D | 1.727 | 1.731 | 1.723 |
 | sg13g2_dfrbp_1 | RESET_B | 3.846 | 3.855 | 3.837 |
+| sg13g2_lgcp_1 | CLK | 5.514 | 5.557 | 5.472 |
+| sg13g2_lgcp_1 | GATE | 3.097 | 3.139 | 3.055 |
 
 | cell | leakage state | power (pW) |
 | --- | --- | --- |
@@ -22,6 +24,12 @@ Corner typ: mos_tt, 1.2 V, 25 C. Library sg13g2_seq_typ_1p20V_25C.lib, written b
 | sg13g2_dfrbp_1 | CLK & !D & RESET_B & !Q | 480.0 |
 | sg13g2_dfrbp_1 | CLK & D & RESET_B & Q | 606.4 |
 | sg13g2_dfrbp_1 | CLK & D & RESET_B & !Q | 555.3 |
+| sg13g2_lgcp_1 | !CLK & !GATE | 357.9 |
+| sg13g2_lgcp_1 | !CLK & GATE | 353.7 |
+| sg13g2_lgcp_1 | CLK & !GATE & !GCLK | 355.2 |
+| sg13g2_lgcp_1 | CLK & !GATE & GCLK | 423.8 |
+| sg13g2_lgcp_1 | CLK & GATE & !GCLK | 371.9 |
+| sg13g2_lgcp_1 | CLK & GATE & GCLK | 376.0 |
 
 | cell | pin | sense | first index slew (ps) | reached (ps) | rung |
 | --- | --- | --- | --- | --- | --- |
@@ -31,6 +39,10 @@ Corner typ: mos_tt, 1.2 V, 25 C. Library sg13g2_seq_typ_1p20V_25C.lib, written b
 | sg13g2_dfrbp_1 | D | rise | 18.6 | 18.55 | 0 |
 | sg13g2_dfrbp_1 | RESET_B | fall | 18.6 | 18.24 | 1 |
 | sg13g2_dfrbp_1 | RESET_B | rise | 18.6 | 18.88 | 1 |
+| sg13g2_lgcp_1 | CLK | fall | 18.6 | 18.57 | 2 |
+| sg13g2_lgcp_1 | CLK | rise | 18.6 | 18.58 | 3 |
+| sg13g2_lgcp_1 | GATE | fall | 18.6 | 18.40 | 0 |
+| sg13g2_lgcp_1 | GATE | rise | 18.6 | 18.84 | 1 |
 
 Every index slew was reached by a calibrated driver.
 
@@ -50,19 +62,29 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 174.0 | +1.62 | 0.93 | 2 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 329.4 | +3.23 | 0.98 | 2 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 174.0 | +1.63 | 0.93 | 2 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 640.8 | +2.96 | 0.46 | 6 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.89 | 0.92 | 6 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 640.8 | +2.96 | 0.46 | 6 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.89 | 0.92 | 6 |
 
 Constraint searches: runs a point, the relaxed runs included, and the final bracket of each table.
 
 | cell | table | points | runs | median runs a point | widest final bracket (ps) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 87 | 5 | 0.098 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 85 | 5 | 0.100 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 52 | 13.5 | 0.091 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 48 | 11.5 | 0.094 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 44 | 11 | 0.094 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 94 | 5 | 0.098 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 169 | 9.5 | 0.099 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 98 | 5.5 | 0.100 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 96 | 5 | 0.097 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 86 | 5 | 0.100 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 83 | 5 | 0.100 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 52 | 13.5 | 0.092 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 46 | 10.5 | 0.095 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 41 | 10.5 | 0.090 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 89 | 5 | 0.100 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 141 | 8 | 0.214 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 96 | 5.5 | 0.098 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 89 | 5 | 0.097 |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 16 | 184 | 12 | 0.100 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 16 | 159 | 10 | 0.747 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 4 | 47 | 11 | 0.091 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 58 | 14.5 | 11.295 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 118 | 5.5 | 0.095 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 103 | 5.5 | 0.098 |
 
-ngspice runs behind these results: 1176.
+ngspice runs behind these results: 2306.

@@ -1,0 +1,90 @@
+# sg13g2_seq_typ_1p20V_125C
+
+Corner hot: mos_tt, 1.2 V, 125 C. Library sg13g2_seq_typ_1p20V_125C.lib, written by `cellcornerpower write` from the stored results.
+
+| cell | pin | capacitance (fF) | rise (fF) | fall (fF) |
+| --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | CLK | 3.762 | 3.767 | 3.756 |
+| sg13g2_dfrbp_1 | D | 1.726 | 1.728 | 1.723 |
+| sg13g2_dfrbp_1 | RESET_B | 3.879 | 3.885 | 3.873 |
+| sg13g2_lgcp_1 | CLK | 5.523 | 5.555 | 5.492 |
+| sg13g2_lgcp_1 | GATE | 3.135 | 3.161 | 3.109 |
+
+| cell | leakage state | power (pW) |
+| --- | --- | --- |
+| sg13g2_dfrbp_1 | !CLK & !D & !RESET_B & !Q | 16362.0 |
+| sg13g2_dfrbp_1 | !CLK & D & !RESET_B & !Q | 16779.8 |
+| sg13g2_dfrbp_1 | CLK & !D & !RESET_B & !Q | 15636.8 |
+| sg13g2_dfrbp_1 | CLK & D & !RESET_B & !Q | 16054.6 |
+| sg13g2_dfrbp_1 | !CLK & !D & RESET_B & Q | 25114.0 |
+| sg13g2_dfrbp_1 | !CLK & !D & RESET_B & !Q | 17441.1 |
+| sg13g2_dfrbp_1 | !CLK & D & RESET_B & Q | 22682.1 |
+| sg13g2_dfrbp_1 | !CLK & D & RESET_B & !Q | 23602.3 |
+| sg13g2_dfrbp_1 | CLK & !D & RESET_B & Q | 22921.0 |
+| sg13g2_dfrbp_1 | CLK & !D & RESET_B & !Q | 17077.3 |
+| sg13g2_dfrbp_1 | CLK & D & RESET_B & Q | 23079.7 |
+| sg13g2_dfrbp_1 | CLK & D & RESET_B & !Q | 21138.8 |
+| sg13g2_lgcp_1 | !CLK & !GATE | 12609.6 |
+| sg13g2_lgcp_1 | !CLK & GATE | 13448.0 |
+| sg13g2_lgcp_1 | CLK & !GATE & !GCLK | 13139.8 |
+| sg13g2_lgcp_1 | CLK & !GATE & GCLK | 16627.9 |
+| sg13g2_lgcp_1 | CLK & GATE & !GCLK | 13979.2 |
+| sg13g2_lgcp_1 | CLK & GATE & GCLK | 14568.0 |
+
+| cell | pin | sense | first index slew (ps) | reached (ps) | rung |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | CLK | fall | 18.6 | 18.32 | 1 |
+| sg13g2_dfrbp_1 | CLK | rise | 18.6 | 18.51 | 1 |
+| sg13g2_dfrbp_1 | D | fall | 18.6 | 18.58 | 0 |
+| sg13g2_dfrbp_1 | D | rise | 18.6 | 18.55 | 0 |
+| sg13g2_dfrbp_1 | RESET_B | fall | 18.6 | 18.59 | 2 |
+| sg13g2_dfrbp_1 | RESET_B | rise | 18.6 | 18.48 | 3 |
+| sg13g2_lgcp_1 | CLK | fall | 18.6 | 18.27 | 2 |
+| sg13g2_lgcp_1 | CLK | rise | 18.6 | 18.57 | 3 |
+| sg13g2_lgcp_1 | GATE | fall | 18.6 | 18.16 | 1 |
+| sg13g2_lgcp_1 | GATE | rise | 18.6 | 18.32 | 1 |
+
+Every index slew was reached by a calibrated driver.
+
+Slew at the pin in the arc runs against the index slew, worst row of each table. The calibration tolerance is 1 % or 0.5 ps, whichever is larger, and a run outside it fails.
+
+| cell | arc | table | index slew (ps) | worst deviation (ps) | share of tolerance | trims in the arc |
+| --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | CLK_Q | Q/cell_fall | 329.4 | +2.91 | 0.88 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q/cell_rise | 329.4 | +2.67 | 0.81 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q/fall_transition | 329.4 | +2.91 | 0.88 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q/rise_transition | 329.4 | +2.67 | 0.81 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q_N/cell_fall | 329.4 | +2.67 | 0.81 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q_N/cell_rise | 329.4 | +2.91 | 0.88 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q_N/fall_transition | 329.4 | +2.67 | 0.81 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q_N/rise_transition | 329.4 | +2.91 | 0.88 | 0 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q/cell_fall | 640.8 | +3.47 | 0.54 | 3 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 329.4 | +1.62 | 0.49 | 3 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 640.8 | +3.51 | 0.55 | 3 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 18.6 | -0.11 | 0.22 | 3 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 18.6 | -0.41 | 0.81 | 6 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.31 | 0.83 | 6 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 18.6 | -0.41 | 0.81 | 6 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.31 | 0.83 | 6 |
+
+Constraint searches: runs a point, the relaxed runs included, and the final bracket of each table.
+
+| cell | table | points | runs | median runs a point | widest final bracket (ps) |
+| --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 84 | 5 | 0.095 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 96 | 5.5 | 0.095 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 49 | 12 | 0.099 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 42 | 9.5 | 0.099 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 35 | 8.5 | 0.091 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 86 | 5 | 0.096 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 157 | 9 | 0.235 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 97 | 5.5 | 0.096 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 86 | 5 | 0.099 |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 16 | 155 | 10 | 0.100 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 16 | 163 | 9.5 | 0.094 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 4 | 44 | 11 | 0.093 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 57 | 15.5 | 26.715 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 113 | 5 | 0.099 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 96 | 5 | 0.100 |
+
+ngspice runs behind these results: 2284.
