@@ -24,7 +24,7 @@ The kit is fixed to ihp-sg13g2 in the folder that `PDK_ROOT` names. A `PDK` of a
 
 ## Build
 
-The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan takes 3,236 ngspice runs, 13.4 min on 6 workers (a build on 2026-12-20 with other work on the machine; doc/performance.md gives the CI stages on 2 cores). Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
+The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 9,213 ngspice runs, 39.4 min on 8 workers, in the release build of 2026-12-20, with a CI run on the same machine; the CI sample takes 3,236 runs (doc/performance.md gives the CI stages on 2 cores). Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
 
 | option of `build` | default | use |
 | --- | --- | --- |
@@ -59,7 +59,7 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
-An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the hidden power of sg13g2_dfrbp_1 at typ, whose median error against the shipped tables is 43.2 % against 35 %.
+An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the hidden power of both cells at typ: the median error against the shipped tables is 43.2 % for sg13g2_dfrbp_1 and 52.8 % for sg13g2_lgcp_1, against 35 %. Their hidden power is written at mission_low and hot, where `checks/power_unseen` holds it. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
 
 ## Sign-off
 
@@ -67,8 +67,9 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 | configuration | expected verdict | reason |
 | --- | --- | --- |
-| `signoff/sample_typ.toml` | SIGNOFF OPEN | One `tool:` row of `signoff/pending` stays open. signoff books a clock event's whole energy on Q_N as well as on Q, while we book it once on Q because OpenSTA adds the internal power of both pins. |
-| `signoff/sample_mission_low.toml` | SIGNOFF PASS | Every check of sg13g2_lgcp_1 at mission_low passes, so no signoff row is pending. |
+| `signoff/sample_typ.toml` | SIGNOFF OPEN | sg13g2_dfrbp_1 and sg13g2_lgcp_1 at typ, with five planted faults. One `tool:` row of `signoff/pending` stays open. signoff books a clock event's whole energy on Q_N as well as on Q, while we book it once on Q because OpenSTA adds the internal power of both pins. |
+| `signoff/sample_mission_low.toml` | SIGNOFF PASS | Every check of sg13g2_lgcp_1 at mission_low passes, the planted wrong-`when` fault included, so no signoff row is pending. |
+| `signoff/cellcornerpower.toml` | SIGNOFF FAIL | The release configuration. The cold library is not written, since both cells failed at cold (signoff/pending), and signoff's reference check, an accuracy gate, cannot be listed for it; the other failed items, cold's and the Q_N energy at typ, mission_low and hot, stand in `signoff/pending`. Run by `bash tools/release.sh`. |
 
 ## Tools
 
@@ -87,11 +88,12 @@ InSpice is not used. Its job here is only to hand decks to libngspice and read v
 | --- | --- |
 | `cellcornerpower/` | kit and corner set-up, libngspice binding, experiments, measurement, Liberty writer, command line |
 | `templates/` | SPICE deck templates and the Liberty template (jinja2) |
-| `cells/` | one description per cell: pins, functions, arcs with their side states, leakage states |
+| `cells/` | one description per cell: pins, functions, arcs with their side states, hidden-power and leakage states, the weighted experiment |
 | `config/` | corners, the default plan, the CI sample and the arcs left out of the libraries |
-| `checks/` | our own checks |
+| `checks/` | our own checks, and in `checks/designs/` the Verilog of the mapping and timed-path designs |
+| `tools/` | set-up, the release run (`release.sh`) and the comparison of two builds' constraint values |
 | `signoff/` | sign-off configurations, their locked limits and the pending list |
 | `doc/` | method, performance and the design review |
-| `samples/` | the two sample libraries and their reports, as a build wrote them |
+| `samples/` | the libraries of the release build and the reports of our checks, as they were written (`samples/README.md`) |
 
 The method is described in `doc/method.md`, the measured budgets in `doc/performance.md`, and the review findings with their covering tests in `doc/design_review.rst`.

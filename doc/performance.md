@@ -4,20 +4,17 @@ Budgets are counted in ngspice runs first and turned into time with the measured
 
 ## CI on 2 cores
 
-Run: `.ci/run` on a clean clone of commit 027e922, with a copy of shared/ beside it and an empty HOME, under `taskset -c 0,1` on the development machine, on 2026-12-20. Other work ran on the remaining six cores during the run. The whole run took 18.1 minutes against the mission's 60. Its verdicts were SIGNOFF OPEN for `sample_typ` (the Q_N energy row of signoff/pending) and SIGNOFF PASS for `sample_mission_low`, and its last line was `CI: pass`. `checks/table1` missed its 2 % on the absolute monitor, which signoff/pending lists, so it did not fail the run.
+Run: `.ci/run` on a clean clone of commit d78c026, with a copy of shared/ beside it and an empty HOME, under `taskset -c 0,1`, on 2026-12-20 from 10:54 UTC, with nothing else running on the machine. The session ended before the run did, so its verdict is not known: at 11:56 UTC, 62 minutes in, it was in `checks/power_unseen` with 35 of 59 jobs left. Every stage up to that point passed.
 
 | stage | time (s) |
 | --- | --- |
-| set-up and tests (562 passed) | 55 |
-| sample characterisation, 2,051 runs on 2 workers | 525 |
-| warm rebuild from the cache, no run | 1 |
-| constraints at 30 unseen points | 99 |
-| power at 306 unseen points and leakage states | 284 |
-| Table 1 on a plain capacitor load | 1 |
-| output power against the shipped typ tables | 64 |
-| signoff `sample_typ`, four planted faults included (faults 40 s) | 55 |
-| signoff `sample_mission_low` | 3 |
-| whole run | 1087 |
+| set-up and tests | 169 |
+| sample characterisation, 3,236 runs on 2 workers | 2,413 |
+| warm rebuild from the cache, no run | 3 |
+| constraints at 42 unseen points, passed (worst 0.86 of its bound) | 314 |
+| power at unseen points and leakage states | not finished at 3,720 s |
+
+The run takes longer than the mission's 60 minutes on this machine, whose cores run a simulation about three times slower than the machine of the earlier runs below: the same 2,051-run sample of edfecdf took 6.8 minutes on 8 workers here (1.6 s of job time a run) against 0.51 s a run in the CI of 027e922. The sample also grew: sg13g2_lgcp_1 at typ (about 930 runs and 12 more unseen constraint points) for the timed paths, and hidden power (about 390 runs, of which the 320 at typ are measured only for the kit comparison of the arcs left out). signoff/pending lists the time.
 
 The first sample's CI (commit 45deb91, 42.9 minutes) spent 1982 s on the characterisation and 283 s on the unseen constraint points. Commit 610b297, the search rebuild without the power checks, ran in 12.9 minutes on the same 2 cores (characterisation 539 s, unseen constraint points 109 s); the constraint counts and comparisons below are from that run, and 027e922 built the same constraint values.
 
@@ -73,7 +70,7 @@ The two searches' values differ by at most 0.09 ps there. These are the first tw
 
 `python tools/compare_constraints.py` compared every constraint value of the 56988f3 build with the edfecdf build on the same cells and drivers: all 180 values agree within the larger of 0.5 ps and the two searches' final brackets; the largest difference is 0.21 ps (setup_rising-GATE-fall of sg13g2_lgcp_1). The comparison of edfecdf with the first sample's search (commit cf8d80c) follows.
 
-`python tools/compare_constraints.py` compared every constraint value of the CI run above with the sample built on commit cf8d80c (the first sample's search, on the same cells and drivers). 178 of the 180 values agree within the larger of 0.5 ps and the two searches' final brackets. The others lie at the slowest constrained slew of two pulse-width tables.
+`python tools/compare_constraints.py` compared every constraint value of the CI run of 027e922 with the sample built on commit cf8d80c (the first sample's search, on the same cells and drivers). 178 of the 180 values agree within the larger of 0.5 ps and the two searches' final brackets. The others lie at the slowest constrained slew of two pulse-width tables.
 
 | cell | table | slew (ps) | first sample (ps) | now (ps) | first sample's bracket (ps) | bracket now (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -90,7 +87,7 @@ Run on 2026-12-20 on commit 027e922: `cellcornerpower build --jobs 6`, then `cel
 
 ## Runs of the sample
 
-Counted in the CI run above, on 2 workers. The job time is the sum of the jobs' own wall times.
+Counted in the CI run of 027e922, on 2 workers. The job time is the sum of the jobs' own wall times.
 
 | job | sg13g2_dfrbp_1 at typ: runs (job time, s) | sg13g2_lgcp_1 at mission_low: runs (job time, s) |
 | --- | --- | --- |
