@@ -4,7 +4,7 @@ Budgets are counted in ngspice runs first and turned into time with the measured
 
 ## CI on 2 cores
 
-Run: `.ci/run` on a clean clone of commit d78c026, with a copy of shared/ beside it and an empty HOME, under `taskset -c 0,1`, on 2026-12-20 from 10:54 UTC, with nothing else running on the machine. The session ended before the run did, so its verdict is not known: at 11:56 UTC, 62 minutes in, it was in `checks/power_unseen` with 35 of 59 jobs left. Every stage up to that point passed.
+Run: `.ci/run` on a clean clone of commit d78c026, with a copy of shared/ beside it and an empty HOME, under `taskset -c 0,1`, on 2026-12-20 from 10:54 UTC, with nothing else running on the machine. It ended `CI: pass` after 77.2 minutes, against the mission's 60. Its verdicts were SIGNOFF OPEN for `sample_typ` (the one 'tool:' Q_N row; five planted faults caught) and SIGNOFF PASS for `sample_mission_low` (its wrong-`when` fault caught). `checks/table1` missed on the absolute monitor, which signoff/pending lists.
 
 | stage | time (s) |
 | --- | --- |
@@ -12,9 +12,17 @@ Run: `.ci/run` on a clean clone of commit d78c026, with a copy of shared/ beside
 | sample characterisation, 3,236 runs on 2 workers | 2,413 |
 | warm rebuild from the cache, no run | 3 |
 | constraints at 42 unseen points, passed (worst 0.86 of its bound) | 314 |
-| power at unseen points and leakage states | not finished at 3,720 s |
+| power at 438 unseen points and leakage states, passed (worst 0.31) | 1,161 |
+| Table 1 on a plain capacitor load | 1 |
+| output and hidden power against the shipped typ tables, passed | about 287 |
+| mapping onto the written libraries, passed | about 2 |
+| timed paths against ngspice, passed (worst 0.93 %) | 24 |
+| weighted power reports | 13 |
+| signoff `sample_typ`, five planted faults included | 206 |
+| signoff `sample_mission_low`, one planted fault | 41 |
+| whole run | 4,634 |
 
-The run takes longer than the mission's 60 minutes on this machine, whose cores run a simulation about three times slower than the machine of the earlier runs below: the same 2,051-run sample of edfecdf took 6.8 minutes on 8 workers here (1.6 s of job time a run) against 0.51 s a run in the CI of 027e922. The sample also grew: sg13g2_lgcp_1 at typ (about 930 runs and 12 more unseen constraint points) for the timed paths, and hidden power (about 390 runs, of which the 320 at typ are measured only for the kit comparison of the arcs left out). signoff/pending lists the time.
+The run took longer than the mission's 60 minutes on this machine, whose cores run a simulation about three times slower than the machine of the earlier runs below: the same 2,051-run sample of edfecdf took 6.8 minutes on 8 workers here (1.6 s of job time a run) against 0.51 s a run in the CI of 027e922. The sample also grew: sg13g2_lgcp_1 at typ (about 930 runs and 12 more unseen constraint points) for the timed paths, and hidden power (about 390 runs, of which the 320 at typ are measured only for the kit comparison of the arcs left out). signoff/pending lists the time.
 
 The first sample's CI (commit 45deb91, 42.9 minutes) spent 1982 s on the characterisation and 283 s on the unseen constraint points. Commit 610b297, the search rebuild without the power checks, ran in 12.9 minutes on the same 2 cores (characterisation 539 s, unseen constraint points 109 s); the constraint counts and comparisons below are from that run, and 027e922 built the same constraint values.
 
