@@ -6,6 +6,7 @@ from ..cells import CellError, Sequence, _sequence, predicted_outputs
 from ..drivers import LADDER, SIDE_RUNG
 from ..measure import MeasureError, NoCrossing, crossing, level, value_at
 from ..weighted import clock_weight, data_weight, figures
+from .power_check import source_points
 
 PERIOD = 10e-9              # clock period of the experiment; two of them make T_fin
 CHECK_STEP = 10e-12         # largest step of the check deck, whose .measure integ sums the saved points
@@ -139,16 +140,6 @@ def weighted_run(cell, corner, header, options):
               "driver": buffer, "load": "4 sg13g2_inv_1 inputs on each output"}
     result.update(figures(corner.vdd, q_sw, stop - start, t_spec))
     return result
-
-
-def source_points(sequence, pin, times, vdd):
-    value = sequence.initial[pin]
-    points = [(0.0, value)]
-    for index, step in enumerate(sequence.all_steps):
-        if pin in step and step[pin] != value:
-            points += [(times[index], value), (times[index] + decks.SOURCE_RAMP, step[pin])]
-            value = step[pin]
-    return " ".join(f"{time:.6e} {share * vdd:.6g}" for time, share in points)
 
 
 def spec_measures(cell, sequence, times, header, vdd):
