@@ -24,8 +24,9 @@ def _init_worker(root, counter):
     engine.start_worker(root, number)
 
 
-def phases(cell_name, corner, values=None):
-    """Jobs of one cell and corner, in the order their inputs allow; values come from jobs.corner_values."""
+def phases(cell_name, corner, values=None, skip=frozenset()):
+    """Jobs of one cell and corner, in the order their inputs allow; values come from jobs.corner_values, and skip
+    names parts of the cell that the plan does not build (plan.PARTS)."""
     cell = load_cell(cell_name)
     base = {"cell": cell_name, "corner": corner}
     if values is not None:
@@ -35,8 +36,10 @@ def phases(cell_name, corner, values=None):
     second = [dict(base, kind="capacitance")]
     second += [dict(base, kind="scan", arc=arc.name) for arc in cell.arcs if len(arc.variants) > 1]
     hidden_pins = [pin for pin in cell.inputs if any(entry.pin == pin for entry in cell.hidden)]
-    second += [dict(base, kind="hidden", pin=pin, row=row) for pin in hidden_pins for row in range(7)]
-    third = [dict(base, kind="constraint", case=case_name(case)) for case in cases(cell)]
+    if "hidden_power" not in skip:
+        second += [dict(base, kind="hidden", pin=pin, row=row) for pin in hidden_pins for row in range(7)]
+    third = [] if "constraints" in skip else [dict(base, kind="constraint", case=case_name(case))
+                                              for case in cases(cell)]
     third += [dict(base, kind="row", arc=arc.name, row=row) for arc in cell.arcs for row in range(7)]
     return cell, [first, second, third]
 
@@ -123,14 +126,17 @@ def with_inputs(spec, stage, done):
     return spec
 
 
-def characterise(root, pairs, workers, use_cache=True, corners=None, failures=None):
+def characterise(root, pairs, workers, use_cache=True, corners=None, failures=None, without=None):
     """Characterise (cell, corner) pairs phase by phase; returns {(cell, corner): {job name: result}}.
 
     corners maps a name to its Corner; the project's corner file is read without it. With a failures dict, a
-    pair whose job fails is recorded there and runs no further phase, and the other pairs go on.
+    pair whose job fails is recorded there and runs no further phase, and the other pairs go on. without maps a
+    pair to the parts that the plan does not build.
     """
     corners = corners or load_corners(jobs.CORNERS)
-    plans = {(cell, corner): phases(cell, corner, jobs.corner_values(corners[corner])) for cell, corner in pairs}
+    without = without or {}
+    plans = {(cell, corner): phases(cell, corner, jobs.corner_values(corners[corner]),
+                                    without.get((cell, corner), frozenset())) for cell, corner in pairs}
     total = sum(len(stage) for _, stages in plans.values() for stage in stages)
     progress = Progress(total)
     cache = Cache(root, refresh=not use_cache)
@@ -163,11 +169,12 @@ def search_counts(collected):
             if name.startswith("constraint-") for count in result.get("runs_per_point", [])]
 
 
-def remake(root, cell_name, corner, kinds, workers, arc=None, use_cache=True, corners=None):
-    """Run again only the jobs of the given kinds, with the stored leakage, calibration and scans as inputs."""
+def remake(root, cell_name, corner, kinds, workers, arc=None, use_cache=True, corners=None, skip=frozenset()):
+    """Run again only the jobs of the given kinds, with the stored leakage, calibration and scans as inputs; skip
+    as for phases."""
     corners = corners or load_corners(jobs.CORNERS)
     done = load_results(root, cell_name, corner)
-    _, stages = phases(cell_name, corner, jobs.corner_values(corners[corner]))
+    _, stages = phases(cell_name, corner, jobs.corner_values(corners[corner]), skip)
     specs = []
     for stage, jobs_of_stage in enumerate(stages):
         for spec in jobs_of_stage:

@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from . import benchmark, build, jobs, searchbench
+from . import plan as plan_file
 from .cache import Cache
 from .cells import CellError, load_cell
 from .corners import CornerError, load_corners
@@ -39,21 +40,16 @@ def worker_count(text):
 
 def read_plan(path):
     try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise SystemExit(f"{path}: {error.strerror}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise SystemExit(f"{path}: {error}") from error
-    entries = data.get("library", [])
-    plan = []
-    for entry in entries if isinstance(entries, list) else [entries]:
-        if not (isinstance(entry, dict) and isinstance(entry.get("corner"), str)
-                and isinstance(entry.get("cells"), list) and all(isinstance(name, str) for name in entry["cells"])):
-            raise SystemExit(f"{path}: a [[library]] entry needs corner = NAME and cells = [NAME, ...]")
-        plan.append((entry["corner"], list(entry["cells"])))
-    if not plan:
-        raise SystemExit(f"{path}: no [[library]] entries")
-    return plan
+        return [(corner, cells) for corner, cells, _ in plan_file.read(path)]
+    except plan_file.PlanError as error:
+        raise SystemExit(str(error)) from error
+
+
+def read_without(path):
+    try:
+        return plan_file.without(path)
+    except plan_file.PlanError as error:
+        raise SystemExit(str(error)) from error
 
 
 def read_corners(path):
@@ -75,9 +71,13 @@ def check_plan(where, plan, corners, corners_path):
                 raise SystemExit(f"{where}: cell '{name}': {error}") from error
 
 
-def write(root, plan, corners, failed=()):
+def write(root, plan, corners, failed=(), without=None):
     """Write each corner's library and report; a (cell, corner) of failed is left out, and a corner left with no
-    cell writes nothing."""
+    cell writes nothing. without: {(cell, corner): parts} that the plan does not build."""
+    without = without or {}
+    missing = plan_file.unlisted(without, Path(root) / "signoff" / "pending")
+    if missing:
+        raise SystemExit(f"write: the plan builds parts without a pending row: {', '.join(missing)}")
     kit = open_kit()
     header = read_header(kit.liberty())
     written = []
@@ -90,7 +90,8 @@ def write(root, plan, corners, failed=()):
             pairs = [(load_cell(name), build.load_results(root, name, corner_name)) for name in cells]
         except FileNotFoundError as error:
             raise SystemExit(f"write: {error}; build them first") from error
-        path = write_library(library_path(root, corner), corner, header, kit, pairs, left_out(corner_name))
+        kept_out = {(name, part) for (name, where), parts in without.items() if where == corner_name for part in parts}
+        path = write_library(library_path(root, corner), corner, header, kit, pairs, left_out(corner_name), kept_out)
         written.append(path)
         written.append(corner_report(path.with_name("report.md"), corner, header, pairs, path))
     return written
@@ -191,6 +192,7 @@ def main(argv=None):
         if arguments.command == "remake":
             check_plan("remake", [(arguments.corner, [arguments.cell])], corners, arguments.corners)
         plan = read_plan(arguments.plan)
+        without = read_without(arguments.plan)
         check_plan(arguments.plan, plan, corners, arguments.corners)
 
     if arguments.command == "build":
@@ -198,8 +200,8 @@ def main(argv=None):
         pairs = [(cell, corner) for corner, cells in plan for cell in cells]
         failures = {}
         build.characterise(arguments.root, pairs, arguments.jobs, use_cache=not arguments.no_cache, corners=corners,
-                           failures=failures)
-        for path in write(arguments.root, plan, corners, set(failures)):
+                           failures=failures, without=without)
+        for path in write(arguments.root, plan, corners, set(failures), without):
             print(f"wrote {path}")
         print(f"build: {(time.monotonic() - start) / 60:.1f} min on {arguments.jobs} workers")
         if failures:
@@ -209,10 +211,11 @@ def main(argv=None):
     elif arguments.command == "remake":
         try:
             build.remake(arguments.root, arguments.cell, arguments.corner, set(arguments.kinds), arguments.jobs,
-                         arguments.arc, use_cache=not arguments.no_cache, corners=corners)
+                         arguments.arc, use_cache=not arguments.no_cache, corners=corners,
+                         skip=without.get((arguments.cell, arguments.corner), frozenset()))
         except FileNotFoundError as error:
             raise SystemExit(f"remake: {error}; build them first") from error
-        for path in write(arguments.root, plan, corners):
+        for path in write(arguments.root, plan, corners, without=without):
             print(f"wrote {path}")
     elif arguments.command == "weighted":
         try:
@@ -224,7 +227,7 @@ def main(argv=None):
         for path in weighted_reports(arguments.root, plan, corners, options, arguments.jobs):
             print(f"wrote {path}")
     elif arguments.command == "write":
-        for path in write(arguments.root, plan, corners):
+        for path in write(arguments.root, plan, corners, without=without):
             print(f"wrote {path}")
     elif arguments.command == "job":
         from . import engine

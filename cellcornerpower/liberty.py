@@ -8,6 +8,7 @@ import numpy as np
 from .corners import extrapolation_note
 from .decks import environment
 from .experiments.calibration import WAVEFORM_VOLTAGES
+from .experiments.constraint import case_name, cases
 
 WAVEFORM_TEMPLATE = "driver_waveform_template"
 LEFT_OUT = Path(__file__).resolve().parent.parent / "config" / "left_out.toml"
@@ -102,7 +103,12 @@ def left_out(corner_name, path=LEFT_OUT):
 
 
 def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
-    """Liberty groups of one cell from its job results; leave_out names arcs ("hidden_power") not written."""
+    """Liberty groups of one cell from its job results; leave_out names parts ("hidden_power", "constraints") not
+    written. Every constraint case of the cell has its table unless its constraints are left out."""
+    if "constraints" not in leave_out:
+        missing = [case_name(case) for case in cases(cell) if f"constraint-{case_name(case)}" not in results]
+        if missing:
+            raise ValueError(f"{cell.name}: no results for the constraint cases {', '.join(missing)}")
     calibration = {(r["pin"], r["sense"]): r for key, r in results.items() if key.startswith("calibration-")}
     loads = header.grid("delay", 2)
     energy = header.energy_scale
@@ -129,7 +135,8 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
                   ("driver_waveform_rise", f'"{waveform_name(cell.name, name, "rise")}"'),
                   ("driver_waveform_fall", f'"{waveform_name(cell.name, name, "fall")}"'),
                   ("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
-        pins.append({"name": name, "attributes": entry, "timings": constraint_timings(results, name, header),
+        timings = [] if "constraints" in leave_out else constraint_timings(results, name, header)
+        pins.append({"name": name, "attributes": entry, "timings": timings,
                      "powers": [] if "hidden_power" in leave_out else hidden_powers(cell, results, name, header)})
     for name in cell.outputs:
         data = cell.pins[name]
@@ -233,9 +240,11 @@ def waveforms(cells_with_results, header):
     return found
 
 
-def write_library(path, corner, header, kit, cells_with_results, leave_out=frozenset()):
-    """leave_out: (cell, arc) pairs measured but not written, because their model misses an accuracy gate."""
-    cells = [cell_model(cell, results, header, kit, corner, {arc for name, arc in leave_out if name == cell.name})
+def write_library(path, corner, header, kit, cells_with_results, leave_out=frozenset(), kept_out=frozenset()):
+    """leave_out: (cell, arc) pairs measured but not written, because their model misses an accuracy gate;
+    kept_out: (cell, part) pairs that the plan neither measures nor writes."""
+    cells = [cell_model(cell, results, header, kit, corner,
+                        {arc for name, arc in set(leave_out) | set(kept_out) if name == cell.name})
              for cell, results in cells_with_results]
     driver = waveforms(cells_with_results, header)
     notes = ["Each input pin's driver waveforms are measured at that pin behind its calibrated sg13g2 buffer driver."]
@@ -257,7 +266,9 @@ def write_library(path, corner, header, kit, cells_with_results, leave_out=froze
                  "delivered into each input pin.")
     notes += [f"Not held yet: {item}." for item in NOT_HELD]
     notes += [f"Left out: {name} {arc.replace('_', ' ')}, measured but missing an accuracy gate "
-              "(signoff/pending gives its error)." for name, arc in sorted(leave_out)]
+              "(signoff/pending gives its error)." for name, arc in sorted(set(leave_out) - set(kept_out))]
+    notes += [f"Not built by this plan: {name} {part.replace('_', ' ')} (signoff/pending gives the reason)."
+              for name, part in sorted(kept_out)]
     templates = []
     for kind, group in (("delay", "lu_table_template"), ("power", "power_lut_template"),
                         ("hidden", "power_lut_template"), ("constraint", "lu_table_template"),

@@ -15,6 +15,7 @@ from cellcornerpower.corners import load_corners
 from cellcornerpower.experiments.constraint import case_name, cases, needed_drivers, side_slews
 from cellcornerpower.header import text_value
 from cellcornerpower.liberty import lookup
+from cellcornerpower.plan import without as plan_without
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_PCT = 5.0
@@ -190,11 +191,18 @@ def main(argv=None):
     try:
         corners = load_corners(arguments.corners)
         plan = tomllib.loads(Path(arguments.plan).read_text())["library"]
+        kept_out = plan_without(arguments.plan)
         specs, expected = [], []
         for entry in plan:
             corner = corners[entry["corner"]]
             lib_path = Path(arguments.root) / "build" / "lib" / corner.name / f"{corner.library}.lib"
             for name in entry["cells"]:
+                if "constraints" in kept_out.get((name, corner.name), ()):
+                    if read_tables(lib_path, name):
+                        raise CheckError(f"{lib_path}: {name} has constraint tables that the plan does not build")
+                    print(f"constraint_unseen: {name} at {corner.name} is built without constraint tables by "
+                          f"{arguments.plan}; not checked here")
+                    continue
                 found_specs, found_expected = plan_specs(lib_path, load_cell(name), corner.name, arguments.seed)
                 specs += found_specs
                 expected += [(name, item) for item in found_expected]

@@ -16,6 +16,7 @@ from cellcornerpower.corners import load_corners
 from cellcornerpower.header import read_header, text_value
 from cellcornerpower.kit import open_kit
 from cellcornerpower.liberty import hidden_powers, left_out
+from cellcornerpower.plan import without as plan_without
 from checks.power_unseen import read_power
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -219,7 +220,9 @@ def main(argv=None):
         # its results, reported, and must stand in the pending list
         hidden, hidden_rows, skipped_tables, held_out = [], [], 0, {}
         leave = left_out(CORNER)
+        kept_out = plan_without(arguments.plan)
         listed = pending_keys(Path(arguments.root) / "signoff" / "pending")
+        unmeasured = []
         for name in names:
             cell, _, written = cells[name]
             shipped, skipped = kit_hidden(kit.liberty(), name, header.energy_scale)
@@ -231,6 +234,9 @@ def main(argv=None):
                                      "signoff/pending")
                 if any(key[1] == "" for key in written):
                     raise CheckError(f"{name} hidden power is on the left-out list but written")
+                if "hidden_power" in kept_out.get((name, CORNER), ()):
+                    unmeasured.append(name)
+                    continue
                 tables = measured_hidden(cell, build.load_results(arguments.root, name, CORNER), header)
             else:
                 tables = written
@@ -250,7 +256,7 @@ def main(argv=None):
             hidden_line = f"| hidden power, written | {len(hidden)} | {hidden_median * 100:.1f} % | 35 % |"
             hidden_text = f"hidden power, median {hidden_median * 100:.1f} % over {len(hidden)} points"
         else:
-            if not held_out:
+            if not held_out and not unmeasured:
                 raise CheckError("no hidden power was compared")
             hidden_inside = True
             hidden_line = "| hidden power, written | 0 | none written at typ | 35 % |"
@@ -259,6 +265,10 @@ def main(argv=None):
                                for name, value in sorted(held_out.items()))
         hidden_text += "".join(f"; {name} hidden power left out (median {value * 100:.1f} %, in signoff/pending)"
                                for name, value in sorted(held_out.items()))
+        hidden_line += "".join(f"\n| hidden power of {name}, left out | - | not measured by this plan | 35 % |"
+                               for name in unmeasured)
+        hidden_text += "".join(f"; {name} hidden power left out and not measured by this plan (signoff/pending "
+                               "gives the error of the release build)" for name in unmeasured)
         raw_median = statistics.median(raw)
         lines = ["# Power against the shipped typ tables", "",
                  f"Cells at {CORNER}: {', '.join(names)}. The shipped tables book a two-output cell's whole clock or "
@@ -274,8 +284,8 @@ def main(argv=None):
                  "pin and edge whose when string selects a common state of the cell. Shipped groups without when "
                  f"and scalar tables are not compared ({skipped_tables} tables); nor are our zero tables, whose edge "
                  "moves an output and is booked on that output's table. A cell whose hidden power misses the limit "
-                 "is left out of the library (config/left_out.toml) and listed in signoff/pending; its error is "
-                 "measured from its results.", "",
+                 "is left out of the library (config/left_out.toml) and listed in signoff/pending; where the plan "
+                 "measures it, its error is measured from its results.", "",
                  "| cell | pin | related | edge | row | median error |", "| --- | --- | --- | --- | --- | --- |"]
         lines += [f"| {c} | {o} | {r} | {e} | {row} | {m * 100:.1f} % |" for c, o, r, e, row, m in rows]
         lines += ["", "| cell | pin | edge | shipped when | our when | median error | ours |",

@@ -84,7 +84,7 @@ def three_cores(monkeypatch):
 def test_build_defaults_to_the_allowed_cores(three_cores, tmp_path, monkeypatch):
     seen = {}
     monkeypatch.setattr(build, "characterise", lambda root, pairs, workers, **options: seen.update(workers=workers))
-    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(): [])
+    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(), without=None: [])
     cli.main(["build", "--root", str(tmp_path)])
     assert seen["workers"] == 3
 
@@ -93,7 +93,7 @@ def test_remake_defaults_to_the_allowed_cores(three_cores, tmp_path, monkeypatch
     seen = {}
     monkeypatch.setattr(build, "remake", lambda root, cell, corner, kinds, workers, arc, **options:
                         seen.update(workers=workers))
-    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(): [])
+    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(), without=None: [])
     cli.main(["remake", "sg13g2_dfrbp_1", "typ", "row", "--root", str(tmp_path)])
     assert seen["workers"] == 3
 
@@ -102,7 +102,7 @@ def test_remake_defaults_to_the_allowed_cores(three_cores, tmp_path, monkeypatch
 def test_jobs_limit(jobs, passing, tmp_path, monkeypatch):
     seen = {}
     monkeypatch.setattr(build, "characterise", lambda root, pairs, workers, **options: seen.update(workers=workers))
-    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(): [])
+    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(), without=None: [])
     if passing:
         cli.main(["build", "--root", str(tmp_path), "--jobs", jobs])
         assert seen["workers"] == 1
@@ -122,7 +122,7 @@ def test_build_that_fails_a_cell_and_corner_writes_the_rest_and_says_so(monkeypa
 
     seen = {}
     monkeypatch.setattr(build, "characterise", characterise)
-    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(): seen.update(failed=set(failed)) or [])
+    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(), without=None: seen.update(failed=set(failed)) or [])
 
     assert cli.main(["build"]) == 1
     assert seen["failed"] == {("sg13g2_dfrbp_1", "typ")}

@@ -13,7 +13,7 @@ SETTLE = 1.0e-9             # a step lasts this, plus four slews, plus 25 ns per
 HOLD = 10e-6                # static hold of a leakage state
 HOLD_STEP = 2e-9            # largest step of the hold, where gear lets the step grow
 AVERAGE = 20e-9             # the hold's last 20 ns, ten of its largest steps
-STEP = 10e-12              # largest step: .measure integ sums the saved points, 2 % short at 50 ps on a 100 ps edge
+STEP = 10e-12              # largest step: .measure integ sums the saved points; 0.5 % off at 20 ps on a 30 ps edge
 RESULT = re.compile(r"^(?:stdout\s+)?(\w+)\s*=\s*([-+0-9.eE]+)")
 
 

@@ -1,0 +1,68 @@
+import pytest
+
+from cellcornerpower import build, cli, plan
+from cellcornerpower.cells import load_cell
+from cellcornerpower.liberty import cell_model
+
+
+def test_without_names_parts_by_cell_and_corner(cases):
+    assert plan.without(cases / "plan_without.toml") == {("sg13g2_lgcp_1", "typ"): {"constraints", "hidden_power"}}
+    assert [entry[:2] for entry in plan.read(cases / "plan_without.toml")] == [
+        ("typ", ["sg13g2_dfrbp_1", "sg13g2_lgcp_1"]), ("mission_low", ["sg13g2_lgcp_1"])]
+
+
+@pytest.mark.parametrize("without, words", [
+    ('{sg13g2_lgcp_1 = ["tables"]}', "without takes a list"),
+    ('{sg13g2_lgcp_1 = []}', "without takes a list"),
+    ('{sg13g2_lgcp_1 = "constraints"}', "without takes a list"),
+    ('{sg13g2_dfrbp_1 = ["constraints"]}', "does not build it"),
+    ('["constraints"]', "without = {CELL = [PART, ...]}"),
+])
+def test_bad_without_fails(without, words, tmp_path):
+    path = tmp_path / "plan.toml"
+    path.write_text(f'[[library]]\ncorner = "typ"\ncells = ["sg13g2_lgcp_1"]\nwithout = {without}\n')
+    with pytest.raises(plan.PlanError, match=words.replace("[", r"\[").replace("{", r"\{")):
+        plan.read(path)
+
+
+def test_unknown_key_of_an_entry_fails(tmp_path):
+    path = tmp_path / "plan.toml"
+    path.write_text('[[library]]\ncorner = "typ"\ncells = ["sg13g2_lgcp_1"]\nwithuot = {}\n')
+    with pytest.raises(plan.PlanError, match="unknown key withuot"):
+        plan.read(path)
+
+
+def test_phases_leave_out_only_the_named_parts():
+    kinds = lambda stages: [spec["kind"] for stage in stages for spec in stage]
+    _, whole = build.phases("sg13g2_lgcp_1", "typ")
+    _, part = build.phases("sg13g2_lgcp_1", "typ", skip=frozenset({"constraints"}))
+    _, bare = build.phases("sg13g2_lgcp_1", "typ", skip=frozenset({"constraints", "hidden_power"}))
+    assert "constraint" in kinds(whole) and "hidden" in kinds(whole)
+    assert "constraint" not in kinds(part) and "hidden" in kinds(part)
+    assert "constraint" not in kinds(bare) and "hidden" not in kinds(bare)
+    assert [k for k in kinds(whole) if k not in ("constraint", "hidden")] == kinds(bare)
+
+
+def test_parts_kept_out_must_stand_in_the_pending_list(tmp_path):
+    kept = {("sg13g2_lgcp_1", "typ"): frozenset({"constraints"})}
+    pending = tmp_path / "pending"
+    assert plan.unlisted(kept, pending) == ["mission:sample:sg13g2_lgcp_1/typ/constraints"]
+    pending.write_text("# rows\nmission:sample:sg13g2_lgcp_1/typ/hidden_power  another part\n")
+    assert plan.unlisted(kept, pending) == ["mission:sample:sg13g2_lgcp_1/typ/constraints"]
+    pending.write_text("mission:sample:sg13g2_lgcp_1/typ/constraints  for the CI's time\n")
+    assert plan.unlisted(kept, pending) == []
+
+
+def test_write_refuses_a_kept_out_part_that_is_not_listed(tmp_path, corners):
+    with pytest.raises(SystemExit, match="mission:sample:sg13g2_lgcp_1/typ/constraints"):
+        cli.write(tmp_path, [("typ", ["sg13g2_lgcp_1"])], corners,
+                  without={("sg13g2_lgcp_1", "typ"): frozenset({"constraints"})})
+
+
+def test_writer_needs_every_constraint_case_unless_they_are_left_out(typ_header, corners):
+    cell = load_cell("sg13g2_lgcp_1")
+    with pytest.raises(ValueError, match="no results for the constraint cases"):
+        cell_model(cell, {}, typ_header, None, corners["typ"])
+    # past the constraint check, the empty results fail at the leakage
+    with pytest.raises(KeyError, match="leakage"):
+        cell_model(cell, {}, typ_header, None, corners["typ"], {"constraints"})
