@@ -114,6 +114,30 @@ def load_cell(name, directory=CELL_DIR):
     return cell_from_dict(data, str(path))
 
 
+GROUP_KEYS = {"ff": (("clocked_on", "next_state"), ("clear", "preset")),
+              "latch": (("enable", "data_in"), ("clear", "preset"))}
+
+
+def _check_group(group, table, where):
+    """The ff or latch group names its state, its required functions, and parses every function it holds."""
+    if group not in GROUP_KEYS:
+        return
+    needed, optional = GROUP_KEYS[group]
+    if not isinstance(table, dict):
+        raise CellError(f"{where}: [{group}] is not a table")
+    missing = [key for key in needed if key not in table]
+    if missing:
+        raise CellError(f"{where}: [{group}] lacks {', '.join(missing)}")
+    for key in needed + optional:
+        if key in table:
+            if not isinstance(table[key], str):
+                raise CellError(f"{where}: [{group}] {key} is not a string")
+            try:
+                parse_expression(table[key])
+            except CellError as error:
+                raise CellError(f"{where}: [{group}] {key}: {error}") from error
+
+
 def cell_from_dict(data, where="cell"):
     try:
         name = data["name"]
@@ -125,6 +149,7 @@ def cell_from_dict(data, where="cell"):
         raise CellError(f"{where}: group '{group}' is not one of {', '.join(GROUPS)}")
     if group not in data:
         raise CellError(f"{where}: group '{group}' has no [{group}] table")
+    _check_group(group, data[group], where)
     for pin, entry in pins.items():
         if not isinstance(entry, dict) or entry.get("direction") not in DIRECTIONS:
             raise CellError(f"{where}: pin {pin} needs a direction of input or output")

@@ -61,6 +61,14 @@ def _group_text(cell):
                 lines.append(f'      {key} : "{group[key]}";')
         lines.append("    }")
         return "\n".join(lines) + "\n"
+    if cell.group == "latch":
+        group = raw["latch"]
+        lines = [f"    latch ({', '.join(group['state'])}) {{"]
+        for key in ("clear", "preset", "enable", "data_in", "clear_preset_var1", "clear_preset_var2"):
+            if key in group:
+                lines.append(f'      {key} : "{group[key]}";')
+        lines.append("    }")
+        return "\n".join(lines) + "\n"
     if cell.group == "statetable":
         group = raw["statetable"]
         table = ", \\\n               ".join(group["table"])

@@ -4,7 +4,8 @@ from pathlib import Path
 
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 KEY = re.compile(r"^[A-Za-z0-9_*.\-]+(:[A-Za-z0-9_*./\-]+){1,2}$")
-OWN_GATES = ("kit_power", "power_unseen", "constraint_unseen", "timed_paths", "shift_register", "report_power")
+OWN_GATES = ("kit_power", "power_unseen", "constraint_unseen", "timed_paths", "shift_register", "report_power",
+             "latch_power")
 TIMING_ITEMS = re.compile(r"delay|slew|cell_rise|cell_fall|transition", re.I)
 NOT_BUILT = "not built yet"
 

@@ -157,3 +157,38 @@ def test_whens_with_gap_raise():
     assert cells.matching_state(whens, {"A": 1, "B": 1}) == 0
     with pytest.raises(CellError, match="satisfy 0"):
         cells.matching_state(whens, {"A": 1, "B": 0})
+
+
+# LATCH DESCRIPTIONS
+
+def latch_text(cases, change):
+    import tomllib
+    data = tomllib.loads((cases / "latch_good.toml").read_text())
+    change(data["latch"])
+    return data
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda group: group.pop("enable"), "lacks enable"),
+    (lambda group: group.pop("data_in"), "lacks data_in"),
+    (lambda group: group.update(clear="!RESET_B &"), "clear"),
+    (lambda group: group.update(clear="(!RESET_B"), "clear"),
+    (lambda group: group.update(enable=1), "enable is not a string"),
+])
+def test_broken_latch_group_fails(cases, change, words):
+    with pytest.raises(CellError, match=words):
+        cells.cell_from_dict(latch_text(cases, change), "latch_good")
+
+
+def test_latch_with_a_clear_loads(cases):
+    cell = cells.cell_from_dict(latch_text(cases, lambda group: group.update(clear="!RESET_B")), "latch_good")
+    assert cell.raw["latch"]["clear"] == "!RESET_B"
+
+
+def test_sample_latch_follows_d_while_open_and_holds_while_closed():
+    cell = cells.load_cell("sg13g2_dlhq_1")
+    arc = next(arc for arc in cell.arcs if arc.name == "D_Q")
+    assert [out["Q"] for out in cells.predicted_outputs(cell, arc.variants[0])] == [0, 1, 0]
+    gate = next(arc for arc in cell.arcs if arc.name == "GATE_Q")
+    # lead: open (Q=0), close, D=1; then Q rises at the opening, holds, falls at the next opening
+    assert [out["Q"] for out in cells.predicted_outputs(cell, gate.variants[0])] == [0, 0, 0, 1, 1, 1, 0, 0, 0]

@@ -14,8 +14,9 @@ from cellcornerpower.experiments import constraint
 from cellcornerpower.experiments.calibration import WAVEFORM_VOLTAGES as WAVEFORM
 from cellcornerpower.experiments.constraint import SearchError
 
-SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_lgcp_1")
-BUILD_CORNER = {"sg13g2_dfrbp_1": "typ", "sg13g2_lgcp_1": "mission_low"}
+SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_lgcp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1")
+BUILD_CORNER = {"sg13g2_dfrbp_1": "typ", "sg13g2_lgcp_1": "mission_low", "sg13g2_dlhq_1": "typ",
+                "sg13g2_dllrq_1": "typ"}
 
 START = 1.0e-9              # window of the observed edge
 STOP = 2.0e-9
@@ -89,10 +90,17 @@ def pulse_knots(peak):
 
 EDGE_CASES = [("sg13g2_dfrbp_1", "setup_rising", "D", "rise"),
               ("sg13g2_dfrbp_1", "setup_rising", "D", "fall"),
-              ("sg13g2_lgcp_1", "setup_rising", "GATE", "rise")]
+              ("sg13g2_lgcp_1", "setup_rising", "GATE", "rise"),
+              # a latch's setup: the D-to-Q delay from D's own crossing
+              ("sg13g2_dlhq_1", "setup_falling", "D", "rise"),
+              ("sg13g2_dlhq_1", "setup_falling", "D", "fall"),
+              ("sg13g2_dllrq_1", "recovery_rising", "RESET_B", "rise")]
 STILL_CASES = [("sg13g2_dfrbp_1", "removal_rising", "RESET_B", "rise"),
                ("sg13g2_lgcp_1", "setup_rising", "GATE", "fall"),
-               ("sg13g2_lgcp_1", "hold_rising", "GATE", "rise")]
+               ("sg13g2_lgcp_1", "hold_rising", "GATE", "rise"),
+               # a closed latch's hold
+               ("sg13g2_dlhq_1", "hold_falling", "D", "rise"),
+               ("sg13g2_dllrq_1", "removal_rising", "RESET_B", "rise")]
 
 
 def edge_setup(where, corners, kit_header):
@@ -449,6 +457,43 @@ def test_tables_keep_their_own_answers(monkeypatch, kit_header):
                                                                       np.ravel(tables[1]["values"])))
 
 
+@pytest.mark.parametrize("cell_name, case_key, shared_by", [
+    ("sg13g2_dfrbp_1", ("setup_rising", "D", "rise"), "column"),
+    ("sg13g2_dlhq_1", ("setup_falling", "D", "rise"), "row")])
+def test_relaxed_delay_is_shared_along_the_observed_edge(monkeypatch, kit_header, cell_name, case_key, shared_by):
+    # a clock-to-output delay depends on the related (clock) slew, a latch's D-to-Q delay on the constrained one
+    seen = {}
+
+    def solve(search, lowest, highest, prediction=None, relaxed_delay=None, slope=None, step=None, tau=None):
+        row, column = search.point
+        seen[(row, column)] = relaxed_delay
+        return {"value": 0.0, "target": 0.0, "resolution": 0.0, "runs": 1, "slope": None, "tau": None,
+                "relaxed_delay": f"relaxed at row {row}, column {column}"}
+
+    points = iter((row, column) for row in range(2) for column in range(2))
+
+    def build(cell, corner, header, case, drivers, slews, span, delays=(0.0, 0.0), side_slews=None):
+        return SimpleNamespace(point=next(points))
+
+    monkeypatch.setattr(constraint, "Search", build)
+    monkeypatch.setattr(constraint, "solve", solve)
+    cell = load_cell(cell_name)
+    case = find_case(cell_name, *case_key)
+    slews = grid_slews(kit_header, "constraint", 1)[:2]
+    calibration = {(pin, sense): {"pin": pin, "sense": sense, "bare": {"1": 20e-12}, "points": [
+        {"target": slew, "rung": 0, "cs": 0.0, "delay": 0.0, "waveform": [share * 60e-12 for share in WAVEFORM]}
+        for slew in slews]} for pin in cell.inputs for sense in ("rise", "fall")}
+    constraint.constraint_table(cell, SimpleNamespace(vdd=1.2), kit_header, case, calibration, slews, slews)
+
+    assert seen[(0, 0)] is None
+    if shared_by == "column":
+        assert seen == {(0, 0): None, (0, 1): None, (1, 0): "relaxed at row 0, column 0",
+                        (1, 1): "relaxed at row 0, column 1"}
+    else:
+        assert seen == {(0, 0): None, (0, 1): "relaxed at row 0, column 0", (1, 0): None,
+                        (1, 1): "relaxed at row 1, column 0"}
+
+
 # CASES OF THE SAMPLE CELLS
 
 def test_sample_cells_have_every_constraint_case():
@@ -465,6 +510,22 @@ def test_sample_cells_have_every_constraint_case():
         ("setup_rising", "GATE", "rise"), ("setup_rising", "GATE", "fall"),
         ("hold_rising", "GATE", "rise"), ("hold_rising", "GATE", "fall"),
         ("min_pulse_width", "CLK", "rise"), ("min_pulse_width", "CLK", "fall")])
+    assert found["sg13g2_dlhq_1"] == sorted([
+        ("setup_falling", "D", "rise"), ("setup_falling", "D", "fall"),
+        ("hold_falling", "D", "rise"), ("hold_falling", "D", "fall"),
+        ("min_pulse_width", "GATE", "rise")])
+    assert found["sg13g2_dllrq_1"] == sorted([
+        ("setup_rising", "D", "rise"), ("setup_rising", "D", "fall"),
+        ("hold_rising", "D", "rise"), ("hold_rising", "D", "fall"),
+        ("recovery_rising", "RESET_B", "rise"), ("removal_rising", "RESET_B", "rise"),
+        ("min_pulse_width", "GATE_N", "fall"), ("min_pulse_width", "RESET_B", "fall")])
+
+
+def test_latch_setup_is_watched_from_the_data_edge_and_hold_from_the_closing_edge():
+    setup = find_case("sg13g2_dlhq_1", "setup_falling", "D", "rise")
+    hold = find_case("sg13g2_dlhq_1", "hold_falling", "D", "fall")
+    assert setup.observe == setup.moving == (1, "D")
+    assert hold.observe == (1, "GATE") and hold.expect == "high"
 
 
 def changes(sequence, step, pin):

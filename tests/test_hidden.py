@@ -6,11 +6,11 @@ import pytest
 
 from cellcornerpower import decks
 from cellcornerpower.cells import CELL_DIR, CellError, Sequence, cell_from_dict, cell_states, hidden_states
-from cellcornerpower.experiments.hidden import SETTLE_FLOOR, hidden_windows
-from cellcornerpower.experiments.switching import measure_windows
+from cellcornerpower.experiments.hidden import hidden_windows
+from cellcornerpower.experiments.switching import SETTLE_FLOOR, measure_windows, run_windows
 from cellcornerpower.measure import MeasureError, settled
 
-SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_lgcp_1")
+SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_lgcp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1")
 
 # a buffer on A with a second input B that its output ignores
 GATED = {"name": "gated", "group": "statetable",
@@ -155,3 +155,34 @@ def test_settle_floor_of_hidden_windows(end, passing):
 
     assert settled(time, current, 0.0, 2e-9, 0.0, SETTLE_FLOOR) == passing
     assert not settled(time, current, 0.0, 2e-9, 0.0)
+
+
+# ONE WINDOW OF THE CLOSED LATCH, BY HAND FROM A .measure integ RUN
+
+def test_closed_latch_hidden_window_against_a_measure_integ_run(worker, corners, kit_header):
+    from cellcornerpower.cells import load_cell
+    from cellcornerpower.drivers import Driver
+    from cellcornerpower.experiments import power_check
+    from cellcornerpower.experiments.calibration import calibrate
+    cell = load_cell("sg13g2_dlhq_1")
+    corner = corners["typ"]
+    slew = 174e-12
+    point = calibrate(cell, corner, kit_header, "D", "rise", [slew])["points"][0]
+    driver = {"D": Driver(point["rung"], point["cs"])}
+    entry = next(e for e in cell.hidden if e.pin == "D" and e.when == "!GATE & !Q")
+    no_leakage = [{"when": "1", "supply_power": 0.0}]
+    windows, _, _ = run_windows(cell, corner, kit_header, entry.sequence, driver, {"Q": 1e-15}, slew, no_leakage)
+    measured = hidden_windows(cell, corner, entry, windows, "rise")[0]["energy"]
+
+    # the check's own deck, the same D rise with GATE low: E = VDD * integral of the supply current
+    step = len(entry.sequence.lead)
+    times = [power_check.START + index * (power_check.SETTLE + 4 * slew)
+             for index in range(len(entry.sequence.all_steps) + 1)]
+    results = power_check.run_check(cell, corner, "closed latch, D rise", entry.sequence, driver, {"Q": 1e-15}, times,
+                                    [f".measure tran q integ i(Vcell) from={times[step]:.6e} to={times[step + 1]:.6e}"],
+                                    times[-1] + 10e-12)
+    by_hand = corner.vdd * results["q"]
+
+    # 1.39 fJ both ways on 2026-12-20; the bound is the unseen-point check's, 5 % or 0.5 fJ
+    assert by_hand > 1e-15
+    assert measured == pytest.approx(by_hand, rel=0.05, abs=0.5e-15)

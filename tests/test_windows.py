@@ -213,3 +213,54 @@ def test_trim_from_a_bare_rung_takes_the_calibration_first_guess():
 
     cs, index, _, trims = trimmed_driver(entry, entry["points"][0], run)
     assert index == 18.6e-12 and trims >= 1 and cs > 0.0
+
+
+# PIN SLEW AT EVERY LOAD OF A TABLE ROW
+
+def fake_row(monkeypatch, slows_per_ff):
+    """table_row on a one-output arc whose pin slew is 50 ps plus 2 ps per fF of shaping, plus slows_per_ff ps per fF
+    of output load (the Miller pull of a switching cell); the output follows 10 ps after the pin's edge."""
+    from types import SimpleNamespace
+    from cellcornerpower.experiments import transition
+    calls = []
+
+    def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, title="", loaded=None, **rest):
+        cs = drivers["CLK"].cs
+        load = loads["Q"]
+        calls.append((cs, load))
+        pin = 50e-12 + 2e-12 * cs / 1e-15 + slows_per_ff * 1e-12 * load / 1e-15
+        window = {"lead": False, "step": 0, "changed": {"CLK": "rise"}, "energy": 1e-14,
+                  "pins": {"CLK": {"t": 1e-9, "slew": pin}},
+                  "outputs": {"Q": {"sense": "rise", "t": 1.01e-9, "slew": 20e-12}}}
+        return [window], 1e-9, {}
+
+    monkeypatch.setattr(transition, "run_windows", run_windows)
+    arc = SimpleNamespace(name="CLK_Q", related_pin="CLK", outputs=["Q"], book="Q", sense="rise", variants=[None])
+    cell = SimpleNamespace(name="fake")
+    row = transition.table_row(cell, None, None, arc, {}, {("CLK", "rise"): ENTRY}, [], [150e-12],
+                               [1e-15, 5e-15, 10e-15], 0)
+    return row, calls
+
+
+def test_row_trims_again_at_a_load_that_slows_the_pin_past_the_tolerance(monkeypatch):
+    # 0.28 ps per fF: 10 fF adds 2.8 ps, past the 1.5 ps tolerance of 150 ps; 5 fF adds 1.4 ps, just inside
+    row, calls = fake_row(monkeypatch, 0.28)
+    driven = row["drivers"]["rise"][0]
+    assert list(driven["loads"]) == ["2"]
+    assert driven["loads"]["2"]["trims"] == 1
+    pin_at_last = 50e-12 + 2e-12 * driven["loads"]["2"]["cs"] / 1e-15 + 2.8e-12
+    assert pin_at_last == pytest.approx(150e-12, abs=0.05e-12)
+    assert all(abs(slew - 150e-12) <= 1.5e-12 for slew in row["pin_slews"]["rise"])
+    assert row["runs"] == len(calls)
+
+
+def test_row_within_tolerance_at_every_load_trims_once(monkeypatch):
+    row, calls = fake_row(monkeypatch, 0.1)
+    assert "loads" not in row["drivers"]["rise"][0]
+    assert len(calls) == 3
+
+
+def test_row_whose_load_trim_never_reaches_fails(monkeypatch):
+    # 20 ps per fF at 10 fF: 200 ps of Miller pull, more than any shaping capacitor can take back
+    with pytest.raises(MeasureError, match="not within"):
+        fake_row(monkeypatch, 20.0)

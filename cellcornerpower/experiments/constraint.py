@@ -691,10 +691,12 @@ def constraint_table(cell, corner, header, case, calibration, constrained_slews,
                       (related_slew or 0.0) - (related_slews[column - 1] if column else 0.0))
             step = FIRST_STEP if prediction is None else first_step(targets, row_index, column, prediction, change)
             prediction = None if prediction is None else above + prediction
-            # the relaxed clock-to-output delay depends on the related edge alone, so rows share it by column
+            # the relaxed delay to the output depends on the observed edge alone: a clock's, so rows share it by
+            # column, or a latch's data edge watched from its own crossing, so columns share it by row
+            shared = row_index if case.observe[1] == case.pin else column
             result = solve(search, lowest, highest, prediction,
-                           relaxed.get(column) if related_slew is not None else None, slope, step, tau)
-            relaxed.setdefault(column, result["relaxed_delay"])
+                           relaxed.get(shared) if related_slew is not None else None, slope, step, tau)
+            relaxed.setdefault(shared, result["relaxed_delay"])
             slope = result["slope"] if result["slope"] is not None else slope
             tau = result["tau"] if result["tau"] is not None else tau
             row.append(result["value"])

@@ -6,11 +6,6 @@ from .switching import run_windows
 from .transition import trimmed_driver
 
 SENSES = ("rise", "fall")
-# An edge that leaves the outputs still draws a peak of a few hundred nA at the slowest slews, and its tail above
-# leakage decays over tens of ns (1 to 7 nA at 8 to 16 ns on D of sg13g2_dfrbp_1 in reset, 2.5 ns). A window
-# whose end current lies within 10 nA of leakage has settled: that tail carries at most 0.1 fJ into a 8 ns window,
-# a fifth of the 0.5 fJ bound of the unseen-point check.
-SETTLE_FLOOR = 10e-9
 
 
 def pre_levels(sequence, windows, index):
@@ -79,7 +74,7 @@ def hidden_row(cell, corner, header, pin, calibration, leakage, slews_grid, mini
             def run(cs):
                 windows, _, _ = run_windows(cell, corner, header, entry.sequence, {pin: Driver(point["rung"], cs)},
                                             loads, point["slew"], leakage, title=f"hidden {pin} {sense}",
-                                            loaded=loaded, floor=SETTLE_FLOOR)
+                                            loaded=loaded)
                 chosen = hidden_windows(cell, corner, entry, windows, sense)
                 return [window["pins"][pin]["slew"] for window in chosen], chosen
 

@@ -4,6 +4,13 @@ from ..measure import (STATE_TOLERANCE, MeasureError, edge, input_edge, level, m
                        window_energy)
 
 SPACING_RETRIES = 1
+# A quiet window, one whose edge leaves the outputs still, draws a peak of a few hundred nA at the slowest slews,
+# and its tail above leakage decays over tens of ns (1 to 7 nA at 8 to 16 ns on D of sg13g2_dfrbp_1 in reset,
+# 2.5 ns). The solver's current at a window's end, a breakpoint after long quiet steps, is itself off by some nA
+# (-9.3 nA at the end of a quiet window of RESET_B to Q at cold, 0.6 nA 1.5 ns before). A window whose end current
+# lies within 10 nA of leakage has settled: that tail carries at most 0.1 fJ into a 8 ns window, a fifth of the
+# 0.5 fJ bound of the unseen-point check. Windows with a peak above 1 uA meet the 1 % of their peak first.
+SETTLE_FLOOR = 10e-9
 
 
 def first_spacing(slew, load):
@@ -16,7 +23,7 @@ def _voltage(vectors, pin):
 
 
 def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, title="switching",
-                spacing=None, loaded=None, probes=(), floor=0.0):
+                spacing=None, loaded=None, probes=(), floor=SETTLE_FLOOR):
     """Run a sequence and measure every window of its steps; doubles the spacing once if a window is unsettled.
 
     The deck text depends only on the driver rungs, so points that share them reuse the loaded deck and
@@ -38,7 +45,7 @@ def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, t
                        f"to {spacing / 2:.3g} s")
 
 
-def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage, floor=0.0):
+def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage, floor=SETTLE_FLOOR):
     """Energy, edges and end levels of every window; leakage is the list of the cell's states with their power.
     A window has settled once its supply current lies within 1 % of its peak or within floor amperes of the
     leakage.

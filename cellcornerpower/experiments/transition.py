@@ -136,7 +136,8 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
 
     variants maps each table ("Q/cell_rise") to the side-state variant scanned as its slowest; an arc with one
     variant has no scan and an empty map. Every measured edge's slew at the pin must lie within the calibration
-    tolerance of the index slew.
+    tolerance of the index slew; the driver is trimmed at the smallest load, and trimmed again at a load whose
+    output slows the pin's edge past the tolerance.
     """
     variants = variants or {}
     minimum = loads_grid[0]
@@ -178,6 +179,7 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
             driven.setdefault(sense, []).append({"variant": variant, "rung": point["rung"], "cs": cs,
                                                  "trims": trims})
             drivers = {arc.related_pin: Driver(point["rung"], cs)}
+            calibrated = entry
             baseline = None
             for column, load in enumerate(loads_grid):
                 done = {tuple(sorted(first_loads.items())): first} if column == 0 else {}
@@ -193,6 +195,23 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
                                                 leakage, title=f"{arc.name} {sense}", loaded=loaded)
                         runs += 1
                         spacings.append(done[key][1])
+                        slews = edge_slews(done[key][0], arc.related_pin, sense)
+                        if point["reached"] and not all(within(slew, target) for slew in slews):
+                            def run_loaded(trial, loads=loads):
+                                result = run_windows(cell, corner, header, sequence,
+                                                     {arc.related_pin: Driver(point["rung"], trial)}, loads,
+                                                     point["slew"], leakage, title=f"{arc.name} {sense}",
+                                                     loaded=loaded)
+                                return edge_slews(result[0], arc.related_pin, sense), result
+
+                            start = (slews, done[key])
+                            trial_cs, _, done[key], load_trims = trimmed_driver(
+                                calibrated, dict(point, cs=cs), lambda trial: start if trial == cs else
+                                run_loaded(trial))
+                            runs += load_trims
+                            spacings.append(done[key][1])
+                            driven[sense][-1].setdefault("loads", {})[str(column)] = {"cs": trial_cs,
+                                                                                     "trims": load_trims}
                     windows = done[key][0]
                     chosen = measured(windows, arc.related_pin, sense)
                     if not chosen:

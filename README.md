@@ -2,7 +2,7 @@
 
 cellcornerpower characterises IHP sg13g2 sequential cells at supply and temperature corners that the kit does not ship. Every figure in its Liberty files comes from its own ngspice runs on the kit's transistor netlists, measured with charge monitors in the manner of the paper "Measuring the weighted power of CMOS latching circuits" (section 4). Nothing is taken from a shipped table.
 
-The default plan, `config/mission.toml`, builds sg13g2_dfrbp_1 and sg13g2_lgcp_1 at all four corners of `config/corners.toml`: `typ` (1.20 V, 25 C), `mission_low` (1.00 V, 25 C), `cold` (1.20 V, -55 C, model extrapolation) and `hot` (1.20 V, 125 C). CI builds a sample of it, `config/sample.toml`: both cells at typ, where they are timed together, and sg13g2_lgcp_1 at mission_low. The latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the other flip-flops (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) are planned and not built yet. Each of them has a row in `signoff/pending`.
+The default plan, `config/mission.toml`, builds sg13g2_dfrbp_1 and sg13g2_lgcp_1 at all four corners of `config/corners.toml`: `typ` (1.20 V, 25 C), `mission_low` (1.00 V, 25 C), `cold` (1.20 V, -55 C, model extrapolation) and `hot` (1.20 V, 125 C). CI builds a sample of it, `config/sample.toml`: both cells at typ, where they are timed together, and sg13g2_lgcp_1 at mission_low. For CI's time the typ entry leaves out, by its `without` table, the hidden power that typ's library does not write and the clock gate's constraint tables; each part so left out stands in `signoff/pending`. The latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the other flip-flops (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) are planned and not built yet. Each of them has a row in `signoff/pending`.
 
 ## Set-up
 

@@ -19,7 +19,7 @@ E = VDD ΔQ − P_leak T − Σ C_L VDD ΔV_L
 
 where ΔQ is the change of the supply integrator, P_leak is the leakage power of the state the window ends in and T is the window length. The last term is taken over every load whose voltage rises in the window. A falling load returns its charge to ground, not to the supply, and is not subtracted.
 
-At the end of every window we check that the run has settled. Every output must be within 0.1 % of a rail, and the supply current must have fallen to within 1 % of its peak above leakage. If a window fails, the spacing of the stimulus is doubled once and the run repeated. A second failure is a failed run.
+At the end of every window we check that the run has settled. Every output must be within 0.1 % of a rail, and the supply current must have fallen to within 1 % of its peak above leakage, or to within 10 nA of it: a quiet window's peak is a few hundred nA, the solver's current at a window's end is itself off by some nA, and a 10 nA tail carries at most 0.1 fJ into the next window. If a window fails, the spacing of the stimulus is doubled once and the run repeated. A second failure is a failed run.
 
 ## Drivers
 
@@ -105,7 +105,7 @@ Some arcs can be driven with several side-state sequences, for example RESET_B t
 
 ## Slew at the pin in the arc runs
 
-The drivers are calibrated with the outputs held, but a switching cell loads its pin differently (the Miller charge of the first stage). In the first sample the CLK rise of sg13g2_lgcp_1 at mission_low reached the pin 2.2 % slow at the 96.6 ps index, against the 1 % calibration tolerance. Each row of a table therefore starts with a run at the smallest load, and where the pin slew misses the index slew by more than 1 % or 0.5 ps, the shaping capacitor is trimmed by secant steps (at most 6) in that run's own sequence. The trimmed driver serves every load of the row. The pin slew of every measured edge is recorded, a run whose edge misses the tolerance fails, and the corner report gives the worst deviation per table with the number of trims. Where the index slew is out of reach of the ladder, the table is indexed by the slew measured at the pin in the arc run. The driver waveforms of the library are the calibration's.
+The drivers are calibrated with the outputs held, but a switching cell loads its pin differently (the Miller charge of the first stage). In the first sample the CLK rise of sg13g2_lgcp_1 at mission_low reached the pin 2.2 % slow at the 96.6 ps index, against the 1 % calibration tolerance. Each row of a table therefore starts with a run at the smallest load, and where the pin slew misses the index slew by more than 1 % or 0.5 ps, the shaping capacitor is trimmed by secant steps (at most 6) in that run's own sequence. The trimmed driver serves every load of the row, except a load whose output pulls the pin's edge past the tolerance again: there the driver is trimmed once more, from the row's capacitor, in that load's own run (at cold the CLK fall of sg13g2_lgcp_1 reached the pin 1.02 % slow at a larger load of row 3). The pin slew of every measured edge is recorded, a run whose edge still misses the tolerance fails, and the corner report gives the worst deviation per table with the number of trims. Where the index slew is out of reach of the ladder, the table is indexed by the slew measured at the pin in the arc run. The driver waveforms of the library are the calibration's.
 
 ## Constraints
 
