@@ -142,6 +142,17 @@ def pending_keys(path):
     return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
 
 
+def written_row(written, arc, row):
+    """Energies of one row of a one-output arc's written tables, {"OUT/edge": [J per load]}."""
+    found = {}
+    for (out, related, when, edge), table in written.items():
+        if related == arc.related_pin and when == "" and out in arc.outputs:
+            found[f"{out}/{edge}"] = list(table["values"][row])
+    if not found:
+        raise CheckError(f"no written output power related to {arc.related_pin}")
+    return found
+
+
 def like_for_like(event_energy, other_load, vdd):
     """The shipped convention: the whole event on each output pin, and half the other output's C V^2 on each
     edge."""
@@ -194,14 +205,21 @@ def main(argv=None):
                                   "label": "kit", "corner_values": build.jobs.corner_values(corner),
                                   "variants": scan["variants"] if scan else {}, "drivers": result["drivers"],
                                   "slew": slews[row], "leakage": done["leakage"]["states"]})
+        # a cell with one output books each event whole on it at the index load already: its written tables are
+        # like for like, and only cells with more outputs are run again
+        rerun = [spec for spec in specs if len(cells[spec["cell"]][0].outputs) > 1]
         workers = arguments.jobs or len(os.sched_getaffinity(0))
-        results = build.run_jobs(arguments.root, specs, workers, build.Progress(len(specs)), Cache(arguments.root))
+        results = build.run_jobs(arguments.root, rerun, workers, build.Progress(len(rerun)), Cache(arguments.root))
 
         like, raw, rows = [], [], []
+        by_cell = {name: {"output": [], "hidden": []} for name in names}
         for spec in specs:
             cell, shipped, written = cells[spec["cell"]]
             arc = next(a for a in cell.arcs if a.name == spec["arc"])
-            energies = results[(spec["cell"], CORNER, build.jobs.name(spec))]["energies"]
+            if len(cell.outputs) > 1:
+                energies = results[(spec["cell"], CORNER, build.jobs.name(spec))]["energies"]
+            else:
+                energies = written_row(written, arc, spec["row"])
             for key, values in energies.items():
                 out, edge = key.split("/")
                 table = shipped.get((out, arc.related_pin, edge))
@@ -214,6 +232,7 @@ def main(argv=None):
                     other = loads[column] if others else 0.0
                     error = relative_error(like_for_like(value, other, corner.vdd), table[spec["row"]][column])
                     like.append(error)
+                    by_cell[spec["cell"]]["output"].append(error)
                     raw.append(relative_error(ours[spec["row"]][column], table[spec["row"]][column]))
                 rows.append((spec["cell"], out, arc.related_pin, edge, spec["row"], statistics.median(like[-len(values):])))
         # hidden power: the written tables against the gate; an arc that the library leaves out is measured from
@@ -246,6 +265,7 @@ def main(argv=None):
                 errors_of_cell += errors
                 hidden_rows.append((name, table["pin"], table["edge"], table["when"], when,
                                     statistics.median(errors), "left out" if outside else "written"))
+            by_cell[name]["hidden"] = errors_of_cell
             if outside:
                 held_out[name] = median_within(errors_of_cell)[0]
             else:
@@ -274,8 +294,9 @@ def main(argv=None):
                  f"Cells at {CORNER}: {', '.join(names)}. The shipped tables book a two-output cell's whole clock or "
                  "reset event on each output pin, with both outputs at the index load, and grow by half the other "
                  "output's C V^2 on each edge. Ours book the event once, on the first output, with the other at "
-                 "1 fF. Like for like, this check runs each table row again with every output at the index load, "
-                 "books the whole event on each pin and adds half the other output's C V^2 to each edge.", "",
+                 "1 fF. Like for like, this check runs each table row of a cell with more outputs again with every "
+                 "output at the index load, books the whole event on each pin and adds half the other output's "
+                 "C V^2 to each edge; a cell with one output is compared as written.", "",
                  "| comparison | points | median error | limit |", "| --- | --- | --- | --- |",
                  f"| output power, like for like | {len(like)} | {median * 100:.1f} % | 35 % |",
                  f"| output power, the written tables as they stand | {len(raw)} | {raw_median * 100:.1f} % | none |",
@@ -285,8 +306,16 @@ def main(argv=None):
                  f"and scalar tables are not compared ({skipped_tables} tables); nor are our zero tables, whose edge "
                  "moves an output and is booked on that output's table. A cell whose hidden power misses the limit "
                  "is left out of the library (config/left_out.toml) and listed in signoff/pending; where the plan "
-                 "measures it, its error is measured from its results.", "",
-                 "| cell | pin | related | edge | row | median error |", "| --- | --- | --- | --- | --- | --- |"]
+                 "measures it, its error is measured from its results."]
+        lines += ["", "Each cell alone, for reading; the gate is the median over all cells above.", "",
+                  "| cell | output power points | median | hidden power points | median |",
+                  "| --- | --- | --- | --- | --- |"]
+        for name, found in by_cell.items():
+            medians = [f"{statistics.median(found[kind]) * 100:.1f} %" if found[kind] else "-"
+                       for kind in ("output", "hidden")]
+            lines.append(f"| {name} | {len(found['output'])} | {medians[0]} | {len(found['hidden'])} | "
+                         f"{medians[1]} |")
+        lines += ["", "| cell | pin | related | edge | row | median error |", "| --- | --- | --- | --- | --- | --- |"]
         lines += [f"| {c} | {o} | {r} | {e} | {row} | {m * 100:.1f} % |" for c, o, r, e, row, m in rows]
         lines += ["", "| cell | pin | edge | shipped when | our when | median error | ours |",
                   "| --- | --- | --- | --- | --- | --- | --- |"]

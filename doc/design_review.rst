@@ -143,7 +143,7 @@ Second review
      - High
      - Output ``internal_power`` with ``related_pin`` D for the open state, on both latches.
      - ``checks/power_unseen``, and one report_power comparison of an open latch with D toggling.
-     - Not built yet. The rule goes into the latches' description, and the case is listed in signoff/pending.
+     - Fixed: both latches have an arc D_Q with output ``internal_power`` related to D. ``checks/latch_power`` compares report_power of an open sg13g2_dlhq_1 with ngspice (5.04 % and 8.61 % on the typ build of both latches, 2026-12-20), and ``checks/power_unseen`` checks the D_Q tables.
    * - 3
      - Result cache returns old figures after code or point changes
      - The key covers only what ngspice receives. If pin capacitance is 20 % low through a measurement bug and the Python is corrected, the next full build hits the cache and writes the old value, which passes signoff's factor of 1.35. CI starts with an empty cache and cannot show it. The key also omits the ``alter`` and ``alterparam`` values, so a refined grid can return a table without its new points.
@@ -157,7 +157,7 @@ Second review
      - High
      - Latch setup uses the growth of the D-to-Q delay. Where an output must stay still (clock-gate disable, hold of a closed latch, removal), its peak disturbance is limited as well as its final level checked.
      - Criterion tests just inside and just past each rule (``tests/test_constraint.py``), and ``checks/constraint_unseen``.
-     - Fixed for the clock gate and removal: their criterion is the peak disturbance of the output that must hold its rail. Latch setup waits for the latches and is listed in signoff/pending.
+     - Fixed. The clock gate and removal take the peak disturbance of the output that must hold its rail. A latch's setup watches Q from D's own crossing, so its criterion is the growth of the D-to-Q delay (finding L1), and a closed latch's hold is the peak disturbance of Q.
    * - 5
      - CI never builds the report_power gate's two cells at one corner
      - The shift register needs sg13g2_dfrbp_1 and sg13g2_lgcp_1 in one library corner. CI builds the flip-flop only at typ (1.2 V) and the clock gate only at mission_low (1.0 V), and its 2,600-run budget is exactly those two (1,600 and 1,000). The check then lacks a cell or links libraries of different supplies, yet report_power is an accuracy gate that may not be pending. The whole clock gate at typ would add about 8 minutes to a 50-minute plan.
@@ -513,18 +513,18 @@ Found in the release build of 2026-12-20 (doc/performance.md), both cells at eve
      - Fixed.
    * - C2
      - At -55 C the slowest RESET_B edge does not settle
-     - Row 6 (2.507 ns) of RESET_B to Q of sg13g2_dfrbp_1 at cold: the window of the CLK rise after the release of reset is still not within 1 % of its peak after the spacing was doubled to 16.3 ns.
+     - Row 6 (2.507 ns) of RESET_B to Q of sg13g2_dfrbp_1 at cold: a quiet window (peak 0.6 uA, no output moves) ends 15.5 nA above leakage at 8.1 ns, and after the spacing was doubled to 16.3 ns its tail is 0.4 nA 1.5 ns before the end, while the solver's current at the end itself, a breakpoint after long steps, reads -9.3 nA; 1 % of its peak is 6 nA.
      - High
-     - Not fixed: the cell is left out of the cold library and listed in signoff/pending.
-     - The release build
-     - Open.
+     - A window has also settled once its end current lies within 10 nA of leakage, as the hidden-power windows already did (H2): such a tail carries at most 0.1 fJ into the next window. Windows with a peak above 1 uA meet the 1 % rule first, so output events keep it.
+     - The cold build of both cells on 2026-12-20 (2,306 runs, no failed pair) and the release build; ``tests/test_hidden.py`` (the floor just inside and just past)
+     - Fixed. The doubled run of row 6 passes on a -9.3 nA end, close to the floor.
    * - C3
      - At -55 C the clock gate's CLK fall slows with its load past the calibration tolerance
      - Row 3 (329.4 ps) of CLK to GCLK of sg13g2_lgcp_1 at cold: the driver trimmed at the smallest load reaches the pin at 332.76 ps at a larger load, 1.02 % slow against the 1 %.
      - Medium
-     - Not fixed: the cell is left out of the cold library and listed in signoff/pending. A trim per load, or the pin slew of the heaviest load, would serve.
-     - The release build
-     - Open.
+     - A load whose run puts the pin's edge past the tolerance trims the driver again, from the row's capacitor, in that load's own runs; the row records the capacitor and trims of each such load.
+     - ``tests/test_windows.py`` (a row whose largest load pulls the pin 2.8 ps slow, one whose loads stay inside, one that cannot be trimmed); the cold build of both cells on 2026-12-20
+     - Fixed.
 
 Power at unseen points
 ----------------------
@@ -547,3 +547,70 @@ Power at unseen points
      - The check's decks run with a 10 ps largest step (0.15 % short there). The characterisation keeps its integrator node, which the simulator integrates itself.
      - ``tests/test_power_unseen.py`` (C VDD\ :sup:`2` a cycle within 1 %, and a window less its load within 0.2 % of C VDD\ :sup:`2`)
      - Fixed.
+
+Latches
+-------
+
+Found while sg13g2_dlhq_1 and sg13g2_dllrq_1 were built at typ on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - A latch's relaxed delay was shared along the wrong axis
+     - The searches share the relaxed delay of a table's first point by column, since a clock-to-output delay depends on the related slew. A latch's setup watches Q from D's own crossing, so its relaxed D-to-Q delay depends on D's slew: the 516 ps row took the 18.6 ps row's 169 ps, every run grew past 10 % of it, and setup of both latches failed with no bracket.
+     - High
+     - The relaxed delay is shared along the observed edge: by column where the related pin is watched, by row where the constrained pin is.
+     - ``tests/test_constraint.py`` (a flip-flop's setup shares by column, a latch's by row); the typ build of both latches
+     - Fixed.
+   * - L2
+     - The shipped power of sg13g2_dllrq_1 is a third of that of sg13g2_dlhq_1
+     - The two latches share their circuit, the clear aside. Our D to Q energies agree between them (15.3 and 19.1 fJ against 15.0 and 19.2 fJ at the first index), and the shipped sg13g2_dlhq_1 tables are close to ours (14.4 and 15.2 fJ), but the shipped sg13g2_dllrq_1 tables hold 6.3 and 3.6 fJ. Against them our output power misses by a median of about 200 %.
+     - Medium
+     - None in our method. ``checks/kit_power`` pools every cell at typ, as its specification says, and gives each table's median, so the cell stands out in its report.
+     - ``checks/kit_power`` in the release build
+     - Open: listed in signoff/pending.
+   * - L3
+     - Hidden power of the latches against the shipped tables
+     - Each D edge of a closed latch draws charge from VDD through the gate coupling of its input stage on the fall and gives it back on the rise (ours 5.4 and 1.2 fJ), while the shipped groups book about their mean on both (3.7 fJ); each RESET_B edge of sg13g2_dllrq_1 draws or gives back about 2 fJ, where the shipped groups hold 0.1 fJ. The median error is 38.4 % over 147 points, against 35 %.
+     - Medium
+     - The comparison stays as specified: the latches' hidden power is left out of the typ library (``config/left_out.toml``) and listed with its error.
+     - ``checks/kit_power``
+     - Open: listed in signoff/pending.
+   * - L4
+     - The release of RESET_B in an open latch raises Q in no arc
+     - With GATE_N low and D high, RESET_B rising raises Q. Neither our library nor the shipped one has that arc, and signoff notes it as left out.
+     - Low
+     - Not built: listed in signoff/pending; the hidden-power description books that edge as an output event.
+     - signoff's liberty check (a note)
+     - Open.
+
+CI time
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - CI spent its time on parts that its libraries do not write or read
+     - The CI run of d78c026 took 77.2 minutes on 2 cores, over the 60. About 320 of its runs measured typ hidden power that ``config/left_out.toml`` keeps out of the library, for the left-out report of ``checks/kit_power`` alone, and about 670 searched the clock gate's typ constraints, which only ``checks/constraint_unseen`` reads.
+     - High
+     - A plan entry may build a cell ``without`` its constraints or hidden power; the build runs no such job, the writer writes no such group (and refuses a missing constraint table otherwise), ``checks/constraint_unseen`` and ``checks/kit_power`` say what the plan left out, and each part so left out must stand in signoff/pending. The release plan leaves nothing out.
+     - ``tests/test_plan.py``; the CI run of 0dcfbed (doc/performance.md)
+     - Fixed in the CI sample.

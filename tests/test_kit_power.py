@@ -82,3 +82,19 @@ def test_pending_keys_read_the_rows(tmp_path):
     assert check.pending_keys(path) == {"mission:arc:x/hidden_power", "other:row"}
     with pytest.raises(check.CheckError):
         check.pending_keys(tmp_path / "missing")
+
+
+def test_written_row_of_a_one_output_arc():
+    from types import SimpleNamespace
+    arc = SimpleNamespace(related_pin="D", outputs=["Q"])
+    written = {("Q", "D", "", "rise"): {"values": [[1e-15, 2e-15], [3e-15, 4e-15]]},
+               ("Q", "D", "", "fall"): {"values": [[5e-15, 6e-15], [7e-15, 8e-15]]},
+               ("Q", "GATE", "", "rise"): {"values": [[9e-15, 9e-15], [9e-15, 9e-15]]},
+               ("D", "", "!GATE", "rise"): {"values": [[9e-15], [9e-15]]}}
+    assert check.written_row(written, arc, 1) == {"Q/rise": [3e-15, 4e-15], "Q/fall": [7e-15, 8e-15]}
+
+
+def test_written_row_without_a_table_fails():
+    from types import SimpleNamespace
+    with pytest.raises(check.CheckError, match="related to CLK"):
+        check.written_row({}, SimpleNamespace(related_pin="CLK", outputs=["GCLK"]), 0)

@@ -105,11 +105,25 @@ def hold_powers(cell, corner, hold=HOLD, options=None):
     return found
 
 
+def step_times(sequence, predicted, related, slew, load, measured):
+    """Start of every step and the end of the last. A measured step, and one that moves an output, lasts SETTLE,
+    four of its driven edge's slews and 25 ns per pF of the largest load; any other step only has to settle its
+    input edge: the related pin's four slews, or four of a side rung's 50 ps."""
+    times = [START]
+    before = {}
+    for index, step in enumerate(sequence.all_steps):
+        after = predicted[index]
+        moves = index in measured or None in after.values() or any(
+            before.get(out) is None or before[out] != value for out, value in after.items())
+        edge = slew if related in step else 50e-12
+        times.append(times[-1] + SETTLE + 4 * edge + (25e-9 / 1e-12 * load if moves else 0.0))
+        before = after
+    return times
+
+
 def window_energies(cell, corner, sequence, drivers, loads, related, sense, slew, leakage):
     """Supply energy of every measured window whose step makes the related pin's edge of this sense, less the
     leakage of the state it ends in and the charge of every rising load: [(step, {output: edge}, energy)]."""
-    length = SETTLE + 4 * slew + 25e-9 / 1e-12 * max(loads.values())
-    times = [START + index * length for index in range(len(sequence.all_steps) + 1)]
     predicted = predicted_outputs(cell, sequence)
     windows = []
     previous = dict(sequence.initial)
@@ -121,6 +135,7 @@ def window_energies(cell, corner, sequence, drivers, loads, related, sense, slew
             windows.append(index)
     if not windows:
         raise MeasureError(f"{cell.name}: no {sense} edge of {related} in the check sequence")
+    times = step_times(sequence, predicted, related, slew, max(loads.values()), windows)
     measures = []
     for index in windows:
         span = f"from={times[index]:.6e} to={times[index + 1]:.6e}"

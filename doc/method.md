@@ -117,8 +117,11 @@ Each constraint point is a search on the time offset of one edge. The cell descr
 | hold of a flip-flop, hold of the gate's enable (disable) | constrained pin, after the clock | output edge after the clock | as above |
 | removal, setup and hold of a disabled gate | constrained pin | output that must hold its rail | peak disturbance at most 10 % of VDD |
 | minimum pulse width of CLK and RESET_B | second edge of the pulse | output after the pulse | as setup, or a gate pulse that must reach 90 % of VDD |
+| setup and recovery of a latch | D or RESET_B, before the closing edge | output edge after the moved edge's own crossing | delay within 10 % of its relaxed value, final level right |
+| hold and removal of a latch | D or RESET_B, after the closing edge | output that must hold its rail | peak disturbance at most 10 % of VDD, final level right |
+| minimum pulse width of a latch's enable and clear | second edge of the pulse | output edge after the first | as setup |
 
-The search runs on the pin-level value (the offset between the two pins' 50 % crossings, or the width of the pulse at 50 %). A delay criterion needs the relaxed delay, which comes from one run at the relaxed end of the range and is shared by the points of a column, because it depends on the related edge alone. The range is 0.3 ns plus 0.75 times the sum of the two slews either side of zero. For pulse widths it runs from the time that the calibrated leading edge takes from its rail to the input threshold (a shorter pulse cannot cross it at the pin) to 0.5 ns plus twice the slew.
+The search runs on the pin-level value (the offset between the two pins' 50 % crossings, or the width of the pulse at 50 %). A delay criterion needs the relaxed delay, which comes from one run at the relaxed end of the range and is shared along the edge that the watched interval starts from: by the points of a column where that is the related (clock) edge, by the points of a row where it is the moved edge itself, as for a latch's setup (design review L1). The range is 0.3 ns plus 0.75 times the sum of the two slews either side of zero. For pulse widths it runs from the time that the calibrated leading edge takes from its rail to the input threshold (a shorter pulse cannot cross it at the pin) to 0.5 ns plus twice the slew.
 
 Each point is predicted from the solved points of the same table, inside one job: planar from the neighbours to the left, above and diagonally above, else linear in the slew along the row or the column, else from the one neighbour. The first run is made at the prediction. While every run lies on one side of the constraint, the next one is a secant step through the last two runs, or a Newton step with the margin's slope at the neighbouring point, taken a tenth past its estimate. Without a usable slope (a missed level is a cliff, not a slope) the step starts at 2 ps or 3 % of the prediction and grows by a factor of 4, up to the whole range. Once a pass and a fail bracket the constraint, inverse quadratic interpolation through both ends and the nearest other smooth run closes it, or a secant step on the margin where there is no such run, with the Illinois rule against a curved margin and bisection across a cliff or after three steps that moved the same end. An estimate within 0.1 ps of an end is run 0.09 ps from that end, so that a good estimate closes the bracket in one more run. The first point of a table and every search of the `constraint_unseen` check have no prediction and take the whole range, so the check is not drawn toward the written value.
 
@@ -128,7 +131,13 @@ A run ends once its output and supply current have settled after its last edge, 
 
 An output that must stay still and flips instead (removal of sg13g2_dfrbp_1, the hold of an enabling GATE on sg13g2_lgcp_1) gives no runt to step on, but the time it takes to flip grows as the edge nears the latch's decision, as d = a − τ ln(c − v) for the regeneration time τ. On a removal point of sg13g2_dfrbp_1 at typ (516 ps slews) the flip delay grew by 50 to 54 ps for each factor e nearer the end c, from 2 ps to 0.03 ps from it; farther out it grew more slowly. Two flipped runs and the τ of the neighbouring point, or three flipped runs, give c; the next run is made just past it. A τ that the three nearest runs contradict by more than a factor of 2 is not used, and a step from the flips that fell short is followed by one at least four times as long.
 
-For a latch the setup criterion will be the growth of the D-to-Q delay. The latches are not built yet.
+For a latch the setup criterion is the growth of the D-to-Q delay, measured from D's own 50 % crossing, so that an early D, whose Q follows through the open latch, is the relaxed case; the closing edge of the enable is the related edge (GATE falling on sg13g2_dlhq_1, GATE_N rising on sg13g2_dllrq_1).
+
+## Latches
+
+sg13g2_dlhq_1 and sg13g2_dllrq_1 are written with a `latch (IQ,IQN)` group (`enable`, `data_in`, and `clear : "!RESET_B"` on sg13g2_dllrq_1). Their arcs are D to Q through the open latch (combinational, positive unate, both senses), the opening edge of the enable to Q, and RESET_B to Q (clear) on sg13g2_dllrq_1 with the latch open or closed, the slower side state taken by the scan. Each arc has its output `internal_power` related to its own pin, so the D edges of an open latch are booked on Q (second review, case 2). Hidden power covers D while the latch is closed, the enable's edges that leave Q still, and RESET_B while Q is low; an edge that moves Q is booked on its arc. The release of RESET_B in an open latch with D high raises Q in no arc (design review L4).
+
+`checks/latch_power` runs an open sg13g2_dlhq_1 (GATE tied high) with D toggling every 4 ns behind a bare sg13g2_buf_2 in ngspice, and averages the latch's own supply power over eight D edges, once with 5 fF and once with 30 fF on q. OpenSTA reads only our typ library, with D's slews measured at the pin in that run, the same load on q and the activities set on the d port and on the latch's Q (one transition a 4 ns clock period, duty 0.5), and reports the latch's internal, switching and leakage power. The total must lie within 10 % of ngspice's.
 
 ## Whole-design checks
 
@@ -138,7 +147,7 @@ For a latch the setup criterion will be the growth of the D-to-Q delay. The latc
 
 ## Mission corners
 
-The default plan builds both cells at typ, mission_low, cold (-55 C) and hot (125 C), each corner by the same method from its own runs. A run that fails at one corner fails that cell and corner only: it is left out of the library, which the build names, and a corner left with no cell writes no library. `tools/release.sh` runs the build, our checks on the cells and corners it wrote, the weighted reports and the release signoff. In the release build of 2026-12-20 both cells failed at cold (design review C2 and C3); the figures are in doc/performance.md.
+The default plan builds the flip-flop, the clock gate and the two latches at typ, mission_low, cold (-55 C) and hot (125 C), each corner by the same method from its own runs. A plan entry may leave a cell's constraints or hidden power out with a `without` table (the CI sample does, for time); the build runs no such job, the writer writes no such group, and every part so left out must stand in signoff/pending. A run that fails at one corner fails that cell and corner only: it is left out of the library, which the build names, and a corner left with no cell writes no library. `tools/release.sh` runs the build, our checks on the cells and corners it wrote, the weighted reports and the release signoff. In the release build of 2026-12-20 both cells failed at cold (design review C2 and C3); the figures are in doc/performance.md.
 
 At cold a leakage state can fall toward the simulator's absolute current tolerance. `checks/cold_leakage` holds every state again in a deck of its own for 100 us, ten times the characterisation's hold, with abstol = 1e-15 A, and compares the characterisation's figure within 10 %. On the release build of 2026-12-20 the 18 states of the two cells at cold leak 92 to 148 pW, far above the 1 pA tolerance, and agree within 6.5 % (the worst, !CLK & GATE of sg13g2_lgcp_1: 98.4 pW against 92.4 pW); the leakage jobs ran although both cells were left out of the cold library for other reasons. At hot, where the subtracted leakage weighs more in each window, `checks/power_unseen` compares every output and hidden-power table with separate `.measure integ` decks at the midpoints of its intervals. On the release build it passed on both cells at mission_low and hot, 1,080 points, worst 0.45 of its bound (5 % or 0.5 fJ), at a Q_N fall table of sg13g2_dfrbp_1.
 
@@ -146,11 +155,11 @@ At cold a leakage state can fall toward the simulator's absolute current toleran
 
 `checks/power_unseen` measures energy in a way of its own. Each point is a separate deck (`templates/power_check.sp.j2`) with no integrator node: `.measure integ` integrates the current of the cell's supply source over each window, and `.measure find` reads each load's voltage at the window's ends. The leakage subtracted is that of the check's own static holds, which it also compares with every `leakage_power` group. A group is found by evaluating its written `when` string over the levels that the hold ended in, so a group that is no partition of the states fails. Each output edge is booked as the library books it: the booked output at the index load with the others at the smallest load, and every other output less the same event with all outputs at the smallest load.
 
-The points are the geometric midpoints of every interval of both axes, the last interval included, behind drivers calibrated for those slews. The bound is 5 % of the measured energy or 0.5 fJ, whichever is larger, and leakage is held to 5 %. `.measure integ` sums the saved time points by the trapezoidal rule, so these decks run with a 10 ps largest step: on a plain 100 fF load behind a 100 ps edge it read 2 % short at 50 ps, 0.15 % at 10 ps and 0.03 % at 5 ps.
+The points are the geometric midpoints of every interval of both axes, the last interval included, behind drivers calibrated for those slews. The bound is 5 % of the measured energy or 0.5 fJ, whichever is larger, and leakage is held to 5 %. `.measure integ` sums the saved time points by the trapezoidal rule, so these decks run with a 10 ps largest step: on a plain 100 fF load behind a 100 ps edge it read 2 % short at 50 ps, 0.15 % at 10 ps and 0.03 % at 5 ps, and on a plain load behind a 30 ps edge 0.53 % off at 20 ps. A measured step, and one that moves an output, lasts 1 ns, four slews of its edge and 25 ns per pF of the largest load; any other step lasts only 1 ns and four slews of its own edge (50 ps for a side rung). On sg13g2_dfrbp_1 at cold the energies of CLK to Q at two slews and two loads agreed within 0.01 fJ with decks whose steps all had the full length.
 
 ## Power against the shipped tables
 
-The kit's tables for sg13g2_dfrbp_1 book a clock or reset event on both Q and Q_N, each with both outputs at the index load, and grow on each edge by half the other output's C V^2. Ours book the event once. `checks/kit_power` compares like with like at typ: it runs every table row again with all outputs of the arc at the index load, books the whole event on each pin and adds half the other output's C V^2 (0.72 pJ/pF at 1.2 V) to each edge. The median error of output power is held to 35 %. The raw median of the written tables is given beside it and is not a limit, because the conventions differ.
+The kit's tables for sg13g2_dfrbp_1 book a clock or reset event on both Q and Q_N, each with both outputs at the index load, and grow on each edge by half the other output's C V^2. Ours book the event once. `checks/kit_power` compares like with like at typ: it runs every table row of a cell with more outputs again with all outputs of the arc at the index load, books the whole event on each pin and adds half the other output's C V^2 (0.72 pJ/pF at 1.2 V) to each edge. A cell with one output books each event whole at the index load already, so its written tables are compared as they stand. The median error of output power over every cell at typ is held to 35 %, and the report gives each cell's own median for reading. The raw median of the written tables is given beside it and is not a limit, because the conventions differ.
 
 ## Table 1 and the weighting factors
 
