@@ -189,3 +189,33 @@ def test_written_hidden_states_that_are_no_partition_fail(cases):
 
     with pytest.raises(check.CheckError, match="not one"):
         check.hidden_groups(tables, gated_cell(), "B")
+
+
+def test_check_steps_are_full_only_where_measured_or_an_output_moves():
+    from cellcornerpower.cells import load_cell, predicted_outputs
+    cell = load_cell("sg13g2_dfrbp_1")
+    sequence = next(arc for arc in cell.arcs if arc.name == "CLK_Q").variants[0]
+    # lead RESET_B=1; steps CLK=1 (Q rises), CLK=0, D=0, CLK=1 (Q falls), CLK=0, D=1
+    predicted = predicted_outputs(cell, sequence)
+    slew, load = 600e-12, 200e-15
+    times = power_check.step_times(sequence, predicted, "CLK", slew, load, [1, 4])
+    lengths = [round((b - a) * 1e12, 3) for a, b in zip(times, times[1:])]
+    full = round((power_check.SETTLE + 4 * slew + 25e-9 / 1e-12 * load) * 1e12, 3)
+    clock = round((power_check.SETTLE + 4 * slew) * 1e12, 3)
+    side = round((power_check.SETTLE + 4 * 50e-12) * 1e12, 3)
+    first = round((power_check.SETTLE + 4 * 50e-12 + 25e-9 / 1e-12 * load) * 1e12, 3)
+    # the lead's outputs are new, so it settles the load too; CLK falls and D edges only settle their own edge
+    assert lengths == [first, full, clock, side, full, clock, side]
+    assert times[0] == power_check.START
+
+
+def test_check_step_that_moves_an_output_unmeasured_stays_full():
+    from cellcornerpower.cells import load_cell, predicted_outputs
+    cell = load_cell("sg13g2_dfrbp_1")
+    sequence = next(arc for arc in cell.arcs if arc.name == "CLK_Q").variants[0]
+    predicted = predicted_outputs(cell, sequence)
+    # only the second CLK rise measured: the first still moves Q and keeps its full length
+    times = power_check.step_times(sequence, predicted, "CLK", 100e-12, 50e-15, [4])
+    lengths = [b - a for a, b in zip(times, times[1:])]
+    assert lengths[1] == pytest.approx(lengths[4], rel=1e-12, abs=0)
+    assert lengths[2] < lengths[1]

@@ -2,7 +2,7 @@
 
 cellcornerpower characterises IHP sg13g2 sequential cells at supply and temperature corners that the kit does not ship. Every figure in its Liberty files comes from its own ngspice runs on the kit's transistor netlists, measured with charge monitors in the manner of the paper "Measuring the weighted power of CMOS latching circuits" (section 4). Nothing is taken from a shipped table.
 
-The default plan, `config/mission.toml`, builds sg13g2_dfrbp_1 and sg13g2_lgcp_1 at all four corners of `config/corners.toml`: `typ` (1.20 V, 25 C), `mission_low` (1.00 V, 25 C), `cold` (1.20 V, -55 C, model extrapolation) and `hot` (1.20 V, 125 C). CI builds a sample of it, `config/sample.toml`: both cells at typ, where they are timed together, and sg13g2_lgcp_1 at mission_low. For CI's time the typ entry leaves out, by its `without` table, the hidden power that typ's library does not write and the clock gate's constraint tables; each part so left out stands in `signoff/pending`. The latches (sg13g2_dlhq_1, sg13g2_dllrq_1) and the other flip-flops (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) are planned and not built yet. Each of them has a row in `signoff/pending`.
+The default plan, `config/mission.toml`, builds the flip-flop sg13g2_dfrbp_1, the clock gate sg13g2_lgcp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 at all four corners of `config/corners.toml`: `typ` (1.20 V, 25 C), `mission_low` (1.00 V, 25 C), `cold` (1.20 V, -55 C, model extrapolation) and `hot` (1.20 V, 125 C). CI builds a sample of it, `config/sample.toml`: one cell of each kind at typ (sg13g2_dfrbp_1, sg13g2_lgcp_1, sg13g2_dlhq_1), where they are timed and powered together, and sg13g2_lgcp_1 at mission_low. For CI's time the sample leaves out, by the `without` table of a plan entry, the hidden power that typ's library does not write and the clock gate's constraint tables; each part so left out stands in `signoff/pending`, and the release build makes them all. The other two flip-flops of the mission (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) are planned and not built yet, each with a row in `signoff/pending`.
 
 ## Set-up
 
@@ -28,7 +28,7 @@ The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` b
 
 | option of `build` | default | use |
 | --- | --- | --- |
-| `--plan FILE` | `config/mission.toml` | libraries to build, each a `[[library]]` with its `corner` and `cells` |
+| `--plan FILE` | `config/mission.toml` | libraries to build, each a `[[library]]` with its `corner`, `cells` and an optional `without` table of parts (`constraints`, `hidden_power`) that a cell is built without |
 | `--corners FILE` | `config/corners.toml` | corners that the plan names, each with section, process, vdd, temp and library name |
 | `--jobs N` | cores this process may use (`taskset` is obeyed) | worker processes, one libngspice session each |
 | `--root DIR` | the repository's root | folder that receives `build/` |
@@ -45,10 +45,11 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
 | `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points and compares with the written library (`--seed N` draws random points instead, a score and not a gate) |
 | `.venv/bin/python -m checks.power_unseen` | compares every output power table at the geometric midpoints of its intervals, every hidden-power group in each state its written `when` selects, and every leakage state, with separate decks that integrate the supply by `.measure integ` (`--seed N` draws random points instead, a score and not a gate) |
-| `.venv/bin/python -m checks.kit_power` | median error of the typ output power and hidden power against the kit's shipped tables, like for like, with the raw median of the written tables beside it |
+| `.venv/bin/python -m checks.kit_power` | median error of the typ output power and hidden power against the kit's shipped tables, like for like, with the raw median of the written tables and each cell's own median beside it |
 | `.venv/bin/cellcornerpower weighted` | the weighted switching experiment of every cell of the plan and `build/lib/CORNER/weighted.md`, laid out as Table 2 of the weighted-power paper (`--alpha`, `--taper`, `--diffusion`, `--stages`, `--period`) |
 | `.venv/bin/python -m checks.mapping` | Yosys maps a 4-bit shift register onto every written library (flip-flops by `dfflibmap`, the enable by `clockgate` where the library holds a clock gate); a warning or an unmapped cell fails |
 | `.venv/bin/python -m checks.timed_paths` | four whole paths at typ, from the clk port through sg13g2_lgcp_1 and a sg13g2_dfrbp_1 into the D of a second one, rising and falling at two loads: OpenSTA's arrival against ngspice on the same netlist, within 10 % |
+| `.venv/bin/python -m checks.latch_power` | report_power of an open sg13g2_dlhq_1 with D toggling, against ngspice's average supply power of the same latch, at two loads, within 10 % |
 | `.venv/bin/python -m checks.table1` | the paper's Table 1 on a plain capacitor load split to ground and supply, less the driver's own energy |
 | `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list that holds an accuracy gate or an unreadable row |
 | `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes, then searches two rows of a setup table with the first sample's search and today's, on one core (`--profile`: where the time of one table run and one constraint run goes) |
@@ -59,7 +60,7 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
-An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the hidden power of both cells at typ: the median error against the shipped tables is 43.2 % for sg13g2_dfrbp_1 and 52.8 % for sg13g2_lgcp_1, against 35 %. Their hidden power is written at mission_low and hot, where `checks/power_unseen` holds it. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
+An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the hidden power of all four cells at typ: against the shipped tables the median error is 43.2 % for sg13g2_dfrbp_1 and 52.8 % for sg13g2_lgcp_1, and 38.4 % for the two latches together, against 35 % (design review H1 and L3). Their hidden power is written at the other corners, where `checks/power_unseen` holds it. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
 
 ## Sign-off
 
