@@ -44,7 +44,7 @@ First review
      - Medium
      - A minimum-load run of the same driver is subtracted. The 2x row uses a gain-1 absolute monitor.
      - ``checks/table1``.
-     - ``checks/table1`` is built and runs in CI. The supply and driver monitors read 1.83 % high and the absolute monitor 2.89 % high with sg13g2_buf_1 into 30 fF and 20 fF at typ, so the 2 % is missed on the absolute monitor: the run with no load capacitor does not hold the driver's short-circuit and feedthrough charge, which grow with the load. Listed in signoff/pending with its figures. Stronger buffers read further off (4.3 % with sg13g2_buf_2).
+     - ``checks/table1`` is built and runs in CI. The supply and driver monitors read 1.83 % high and the absolute monitor 2.89 % high with sg13g2_buf_1 into 30 fF and 20 fF at typ, so the 2 % is missed on the absolute monitor. On each edge the load first moves the wrong way by 13.5 mV (the driver's Miller feedthrough) and the absolute monitor counts that charge out and back, about 2.2 % of the 2x; the run with no load capacitor holds neither it nor the short-circuit charge that grows with the load. A pre-driver ahead of the buffer left the miss at 2.78 % (trial of 2026-12-20, not kept). Listed in signoff/pending with its figures. Stronger buffers read further off (4.3 % with sg13g2_buf_2).
    * - 5
      - Wrong-``when`` fault cannot be caught
      - Planted in the cell description, the fault moves the stimulus and the label together, so the per-state check still compares like with like.
