@@ -186,3 +186,48 @@ def test_closed_latch_hidden_window_against_a_measure_integ_run(worker, corners,
     # 1.39 fJ both ways on 2026-12-20; the bound is the unseen-point check's, 5 % or 0.5 fJ
     assert by_hand > 1e-15
     assert measured == pytest.approx(by_hand, rel=0.05, abs=0.5e-15)
+
+
+# ONE INDEX FOR EVERY STATE OF A ROW
+
+TWO_STATES = {"name": "twostates", "group": "statetable",
+              "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                       "Y": {"direction": "output", "state_function": "IQ"}},
+              "statetable": {"inputs": "A", "internal": "IQ", "table": ["L : - : L", "H : - : H"]},
+              "hidden": [{"pin": "B", "when": "!A", "initial": "A=0 B=0", "lead": [], "steps": ["B=1", "B=0"]},
+                         {"pin": "B", "when": "A", "initial": "A=1 B=0", "lead": [], "steps": ["B=1", "B=0"]}]}
+
+
+def two_state_row(monkeypatch, slews):
+    """hidden_row on B at an 18.6 ps index that a bare rung reached at 19.08 ps in the calibration; in the arc run
+    the pin's slew is slews[when] whatever the shaping capacitor."""
+    from cellcornerpower.experiments import hidden
+
+    def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, title="", loaded=None, **rest):
+        when = "A" if sequence.initial["A"] else "!A"
+        return [{"pins": {"B": {"slew": slews[when]}}, "energy": 1e-15}], 1e-9, {}
+
+    monkeypatch.setattr(hidden, "run_windows", run_windows)
+    monkeypatch.setattr(hidden, "hidden_windows", lambda cell, corner, entry, windows, sense: windows)
+    point = {"target": 18.6e-12, "rung": 4, "cs": 0.0, "slew": 19.08e-12, "reached": True}
+    calibration = {("B", sense): {"pin": "B", "sense": sense, "bare": {"4": 19.08e-12}, "points": [point]}
+                   for sense in ("rise", "fall")}
+    return hidden.hidden_row(cell_from_dict(TWO_STATES), None, None, "B", calibration, [], [18.6e-12], 1e-15, 0)
+
+
+def test_row_with_one_state_too_slow_on_its_bare_rung_takes_its_pin_slew(monkeypatch):
+    # !A reaches the pin at 19.05 ps, within 0.5 ps of the index; A at 19.12 ps, which no capacitor makes faster
+    row = two_state_row(monkeypatch, {"!A": 19.05e-12, "A": 19.12e-12})
+    assert row["index_slew"]["rise"] == pytest.approx(19.12e-12, rel=0, abs=1e-18)
+    assert row["slew_deviation"]["rise"][1] == pytest.approx(-0.07e-12, rel=0, abs=1e-18)
+
+
+def test_row_on_its_index_keeps_the_index(monkeypatch):
+    row = two_state_row(monkeypatch, {"!A": 19.05e-12, "A": 18.9e-12})
+    assert row["index_slew"]["fall"] == 18.6e-12
+
+
+def test_row_whose_states_lie_apart_from_the_measured_index_fails(monkeypatch):
+    # A only measurable at 19.9 ps, and !A 0.85 ps from it
+    with pytest.raises(MeasureError, match="different slews"):
+        two_state_row(monkeypatch, {"!A": 19.05e-12, "A": 19.9e-12})

@@ -264,3 +264,30 @@ def test_row_whose_load_trim_never_reaches_fails(monkeypatch):
     # 20 ps per fF at 10 fF: 200 ps of Miller pull, more than any shaping capacitor can take back
     with pytest.raises(MeasureError, match="not within"):
         fake_row(monkeypatch, 20.0)
+
+
+def test_bare_rung_too_slow_in_the_arc_run_is_indexed_by_the_pin():
+    # 18.6 ps reached by a bare rung in the calibration (19.08 ps), 19.12 ps with the switching cell: no shaping
+    # capacitor makes it faster, so the row is indexed by the pin's own slew
+    entry = {"pin": "GATE", "sense": "fall", "bare": {"4": 19.08e-12},
+             "points": [{"target": 18.6e-12, "rung": 4, "cs": 0.0, "slew": 19.08e-12, "reached": True}]}
+    calls = []
+
+    def run(cs):
+        calls.append(cs)
+        return [19.12e-12 + 0.2e-12 * cs / 1e-15], {}
+
+    cs, index, _, trims = trimmed_driver(entry, entry["points"][0], run)
+    assert (cs, trims, calls) == (0.0, 0, [0.0])
+    assert index == pytest.approx(19.12e-12, abs=1e-18)
+
+
+def test_bare_rung_too_slow_with_edges_apart_fails():
+    entry = {"pin": "GATE", "sense": "fall", "bare": {"4": 19.08e-12},
+             "points": [{"target": 18.6e-12, "rung": 4, "cs": 0.0, "slew": 19.08e-12, "reached": True}]}
+
+    def run(cs):
+        return [19.12e-12, 20.4e-12], {}
+
+    with pytest.raises(MeasureError, match="not within"):
+        trimmed_driver(entry, entry["points"][0], run)

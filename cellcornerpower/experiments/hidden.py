@@ -57,6 +57,7 @@ def hidden_row(cell, corner, header, pin, calibration, leakage, slews_grid, mini
     hidden_states(cell, pin)
     loads = {out: minimum for out in cell.outputs}
     groups = []
+    found = {}
     index = {}
     deviation = {}
     driven = {}
@@ -80,17 +81,25 @@ def hidden_row(cell, corner, header, pin, calibration, leakage, slews_grid, mini
 
             cs, target, chosen, trims = trimmed_driver(calibrated, point, run)
             runs += trims + 1
-            index.setdefault(sense, target)
-            if not within(target, index[sense]):
-                raise MeasureError(f"{cell.name} hidden {pin} {sense}: states reach the pin at different slews "
-                                   f"({target * 1e12:.2f} and {index[sense] * 1e12:.2f} ps)")
+            found.setdefault(sense, []).append((target, point["reached"] and target == point["target"], chosen))
             driven.setdefault(sense, []).append({"when": entry.when, "rung": point["rung"], "cs": cs, "trims": trims})
-            for window in chosen:
-                error = window["pins"][pin]["slew"] - index[sense]
-                if sense not in deviation or abs(error) >= abs(deviation[sense][1]):
-                    deviation[sense] = [index[sense], error]
             # the first measured edge; a later one of the same sense in the same state is its repeat
             group[sense] = chosen[0]["energy"]
         groups.append(group)
+    # One index a sense for all states: the index slew, or where a state's pin could only be measured (its bare
+    # rung too slow in the arc run, or the slew out of reach) the mean of those measured slews; every state's
+    # edges must lie within the tolerance of it.
+    for sense, states in found.items():
+        measured = [target for target, on_index, _ in states if not on_index]
+        index[sense] = sum(measured) / len(measured) if measured else states[0][0]
+        for target, _, chosen in states:
+            for window in chosen:
+                slew = window["pins"][pin]["slew"]
+                if not within(slew, index[sense]):
+                    raise MeasureError(f"{cell.name} hidden {pin} {sense}: states reach the pin at different slews "
+                                       f"({slew * 1e12:.2f} and {index[sense] * 1e12:.2f} ps)")
+                error = slew - index[sense]
+                if sense not in deviation or abs(error) >= abs(deviation[sense][1]):
+                    deviation[sense] = [index[sense], error]
     return {"pin": pin, "row": row, "groups": groups, "index_slew": index, "slew_deviation": deviation,
             "drivers": driven, "runs": runs}

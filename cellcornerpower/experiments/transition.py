@@ -105,7 +105,8 @@ def trimmed_driver(entry, point, run):
     loads the pin differently.
 
     run(cs) returns (the pin slew of every measured edge, result). Returns (cs, index slew, result of the last
-    run, trims); every edge of the last run lies within the calibration tolerance of the index slew.
+    run, trims); every edge of the last run lies within the calibration tolerance of the index slew. A bare rung that
+    the arc run leaves too slow is indexed by the slew at the pin.
     """
     cs = point["cs"]
     slews, result = run(cs)
@@ -123,7 +124,15 @@ def trimmed_driver(entry, point, run):
             slope = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
         if slope <= 0.0:
             break
-        cs = max(xs[-1] + (target - ys[-1]) / slope, 0.0)
+        proposal = xs[-1] + (target - ys[-1]) / slope
+        if proposal < 0.0 and xs[-1] == 0.0:
+            # The bare rung is as fast as the rung goes, and the switching cell holds the pin slower than the index:
+            # the table is indexed by the pin's own slew, as where the calibration cannot reach the index.
+            pinned = sum(slews) / len(slews)
+            if all(within(slew, pinned) for slew in slews):
+                return 0.0, pinned, result, trim
+            break
+        cs = max(proposal, 0.0)
         slews, result = run(cs)
         xs.append(cs)
         ys.append(sum(slews) / len(slews))
