@@ -585,6 +585,13 @@ Found while sg13g2_dlhq_1 and sg13g2_dllrq_1 were built at typ on 2026-12-20.
      - The comparison stays as specified: the latches' hidden power is left out of the typ library (``config/left_out.toml``) and listed with its error.
      - ``checks/kit_power``
      - Open: listed in signoff/pending.
+   * - L5
+     - A bare rung at the edge of the tolerance cannot be trimmed faster
+     - At mission_low the calibration reached the 18.6 ps index of the latches' enable fall with the bare strongest single rung at 19.08 ps, inside the 0.5 ps tolerance. In a hidden-power run of the latch the pin fell in 19.12 ps; no shaping capacitor makes a bare rung faster, so every trim stayed at none and the row failed, and with it both latches at mission_low in the release build.
+     - High
+     - A bare rung that the arc run leaves too slow indexes its row by the slew measured at the pin, as an index out of the ladder's reach does. A hidden-power row takes one index a sense for all its states: the index slew, or the mean of the states that could only be measured, and every state's edges must lie within the tolerance of it.
+     - ``tests/test_windows.py`` (a bare rung left 0.52 ps slow; edges apart), ``tests/test_hidden.py`` (a row with one such state, one on its index, one whose states lie apart)
+     - Fixed; both latches at mission_low were built again.
    * - L4
      - The release of RESET_B in an open latch raises Q in no arc
      - With GATE_N low and D high, RESET_B rising raises Q. Neither our library nor the shipped one has that arc, and signoff notes it as left out.

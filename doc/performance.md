@@ -4,25 +4,27 @@ Budgets are counted in ngspice runs first and turned into time with the measured
 
 ## CI on 2 cores
 
-Run: `.ci/run` on a clean clone of commit d78c026, with a copy of shared/ beside it and an empty HOME, under `taskset -c 0,1`, on 2026-12-20 from 10:54 UTC, with nothing else running on the machine. It ended `CI: pass` after 77.2 minutes, against the mission's 60. Its verdicts were SIGNOFF OPEN for `sample_typ` (the one 'tool:' Q_N row; five planted faults caught) and SIGNOFF PASS for `sample_mission_low` (its wrong-`when` fault caught). `checks/table1` missed on the absolute monitor, which signoff/pending lists.
+Run: `.ci/run` on a clean clone of commit 0dcfbed, with a copy of shared/ beside it and an empty HOME, under `taskset -c 0,1`, on 2026-12-20 from 12:58 UTC. The other six cores ran the cold build of both cells, the typ build of the latches and, from 13:35, the release build, so the run shared the machine the whole time. It ended `CI: pass` after 61.4 minutes. Its verdicts were SIGNOFF OPEN for `sample_typ` (the one 'tool:' Q_N row; five planted faults caught) and SIGNOFF PASS for `sample_mission_low` (its wrong-`when` fault caught); `checks/table1` missed on the absolute monitor, which signoff/pending lists. This sample built typ without the hidden power that typ leaves out and without the clock gate's constraints (design review T1).
 
-| stage | time (s) |
-| --- | --- |
-| set-up and tests | 169 |
-| sample characterisation, 3,236 runs on 2 workers | 2,413 |
-| warm rebuild from the cache, no run | 3 |
-| constraints at 42 unseen points, passed (worst 0.86 of its bound) | 314 |
-| power at 438 unseen points and leakage states, passed (worst 0.31) | 1,161 |
-| Table 1 on a plain capacitor load | 1 |
-| output and hidden power against the shipped typ tables, passed | about 287 |
-| mapping onto the written libraries, passed | about 2 |
-| timed paths against ngspice, passed (worst 0.93 %) | 24 |
-| weighted power reports | 13 |
-| signoff `sample_typ`, five planted faults included | 206 |
-| signoff `sample_mission_low`, one planted fault | 41 |
-| whole run | 4,634 |
+| stage | d78c026 (s) | 0dcfbed (s) |
+| --- | --- | --- |
+| set-up and tests | 169 | 140 |
+| sample characterisation | 2,413 (3,236 runs) | 1,632 |
+| warm rebuild from the cache, no run | 3 | 3 |
+| constraints at unseen points, passed | 314 (42 points) | 283 (30 points, worst 0.86 of its bound) |
+| power at unseen points and leakage states, passed | 1,161 | 1,147 (438 points, worst 0.31) |
+| Table 1 on a plain capacitor load | 1 | 1 |
+| output and hidden power against the shipped typ tables, passed | about 287 | 232 |
+| mapping onto the written libraries, passed | about 2 | 2 |
+| timed paths against ngspice, passed | 24 | 20 |
+| weighted power reports | 13 | 10 |
+| signoff `sample_typ`, five planted faults included | 206 | 183 |
+| signoff `sample_mission_low`, one planted fault | 41 | 33 |
+| whole run | 4,634 | 3,686 |
 
-The run took longer than the mission's 60 minutes on this machine, whose cores run a simulation about three times slower than the machine of the earlier runs below: the same 2,051-run sample of edfecdf took 6.8 minutes on 8 workers here (1.6 s of job time a run) against 0.51 s a run in the CI of 027e922. The sample also grew: sg13g2_lgcp_1 at typ (about 930 runs and 12 more unseen constraint points) for the timed paths, and hidden power (about 390 runs, of which the 320 at typ are measured only for the kit comparison of the arcs left out). signoff/pending lists the time.
+The machine's speed moved within the day: `cellcornerpower benchmark --row 3 --search-rows 0` ran the same 14-run table row of sg13g2_dfrbp_1 on one core in 14.7 s at 05:11, 35.1 s at 12:43 and 42.6 s at 12:55 UTC, so CI times of different hours differ by more than their code does.
+
+The later commits add sg13g2_dlhq_1 at typ to the sample (issue 13: one cell of each kind), and, to pay for it, build the clock gate without constraints at mission_low too, give the check decks' quiet steps only the time that their own edge needs, and compare one-output cells with the shipped tables as written rather than running their rows again. The CI run of the final commit is given below.
 
 The first sample's CI (commit 45deb91, 42.9 minutes) spent 1982 s on the characterisation and 283 s on the unseen constraint points. Commit 610b297, the search rebuild without the power checks, ran in 12.9 minutes on the same 2 cores (characterisation 539 s, unseen constraint points 109 s); the constraint counts and comparisons below are from that run, and 027e922 built the same constraint values.
 
