@@ -90,6 +90,9 @@ def sta_script(lib_path, slews, load, header):
         # one transition a clock period on D, and on Q, which follows D through the open latch
         "set_power_activity -input_ports d -activity 1 -duty 0.5 -clock clk",
         "set_power_activity -pins [get_pins lat/Q] -activity 1 -duty 0.5 -clock clk",
+        # GATE is tied high, but report_power weighs the when strings of the hidden-power groups by the pin's own
+        # activity, not by the tie: without this line the !GATE groups of D count half
+        "set_power_activity -pins [get_pins lat/GATE] -activity 0 -duty 1",
         "report_power -instances [get_cells lat] -digits 6", ""])
 
 
@@ -155,7 +158,8 @@ def main(argv=None):
                  f"runs the kit's netlist behind a bare sg13g2_buf_2 and averages the latch's own supply power over "
                  f"{EDGES} D edges. OpenSTA reads only our library, with D's rise and fall slews measured at the pin "
                  "in that run and the same load on q; the activities are set, not propagated: 1 transition a "
-                 f"{PERIOD * 1e9:g} ns clock period on the d port and on lat/Q, duty 0.5. The latch's row of "
+                 f"{PERIOD * 1e9:g} ns clock period on the d port and on lat/Q, duty 0.5, and none on lat/GATE, "
+                 "duty 1. The latch's row of "
                  "report_power holds its internal power, the switching power of q and its leakage; D's switching "
                  "power belongs to the driver in both. Limit 10 % of the total.", "",
                  "| load on q (fF) | internal (uW) | switching (uW) | leakage (nW) | OpenSTA total (uW) | "

@@ -592,6 +592,13 @@ Found while sg13g2_dlhq_1 and sg13g2_dllrq_1 were built at typ on 2026-12-20.
      - A bare rung that the arc run leaves too slow indexes its row by the slew measured at the pin, as an index out of the ladder's reach does. A hidden-power row takes one index a sense for all its states: the index slew, or the mean of the states that could only be measured, and every state's edges must lie within the tolerance of it.
      - ``tests/test_windows.py`` (a bare rung left 0.52 ps slow; edges apart), ``tests/test_hidden.py`` (a row with one such state, one on its index, one whose states lie apart)
      - Fixed; both latches at mission_low were built again.
+   * - L6
+     - report_power weighs hidden power of a tied pin's other state
+     - With GATE of sg13g2_dlhq_1 tied high in the netlist, OpenSTA still weighed the D groups whose when strings need GATE low: on the mission_low library, which holds hidden power, the open-latch total was 9.12 % above ngspice at 5 fF, and 0.92 % once GATE's activity was set to none with duty 1 (runs of 2026-12-20). The first typ run, whose library still held the latches' hidden power, was 8.61 % high for the same reason.
+     - Medium
+     - ``checks/latch_power`` sets GATE's activity and duty explicitly, as it does those of d and Q.
+     - ``checks/latch_power``
+     - Fixed in the check; a user who ties an enable must set its duty too (doc/method.md).
    * - L4
      - The release of RESET_B in an open latch raises Q in no arc
      - With GATE_N low and D high, RESET_B rising raises Q. Neither our library nor the shipped one has that arc, and signoff notes it as left out.

@@ -137,7 +137,7 @@ For a latch the setup criterion is the growth of the D-to-Q delay, measured from
 
 sg13g2_dlhq_1 and sg13g2_dllrq_1 are written with a `latch (IQ,IQN)` group (`enable`, `data_in`, and `clear : "!RESET_B"` on sg13g2_dllrq_1). Their arcs are D to Q through the open latch (combinational, positive unate, both senses), the opening edge of the enable to Q, and RESET_B to Q (clear) on sg13g2_dllrq_1 with the latch open or closed, the slower side state taken by the scan. Each arc has its output `internal_power` related to its own pin, so the D edges of an open latch are booked on Q (second review, case 2). Hidden power covers D while the latch is closed, the enable's edges that leave Q still, and RESET_B while Q is low; an edge that moves Q is booked on its arc. The release of RESET_B in an open latch with D high raises Q in no arc (design review L4).
 
-`checks/latch_power` runs an open sg13g2_dlhq_1 (GATE tied high) with D toggling every 4 ns behind a bare sg13g2_buf_2 in ngspice, and averages the latch's own supply power over eight D edges, once with 5 fF and once with 30 fF on q. OpenSTA reads only our typ library, with D's slews measured at the pin in that run, the same load on q and the activities set on the d port and on the latch's Q (one transition a 4 ns clock period, duty 0.5), and reports the latch's internal, switching and leakage power. The total must lie within 10 % of ngspice's.
+`checks/latch_power` runs an open sg13g2_dlhq_1 (GATE tied high) with D toggling every 4 ns behind a bare sg13g2_buf_2 in ngspice, and averages the latch's own supply power over eight D edges, once with 5 fF and once with 30 fF on q. OpenSTA reads only our typ library, with D's slews measured at the pin in that run, the same load on q and the activities set on the d port and on the latch's Q (one transition a 4 ns clock period, duty 0.5) and on its GATE (none, duty 1; without it report_power weighs the hidden-power groups of D whose when strings need GATE low, design review L6), and reports the latch's internal, switching and leakage power. The total must lie within 10 % of ngspice's.
 
 ## Whole-design checks
 

@@ -121,23 +121,31 @@ Run: `cellcornerpower benchmark --row 3` on core 7 on 2026-12-20 at 05:11 UTC, w
 
 ## Release build
 
-Run: `bash tools/release.sh` on commit d6817f4 and after, on 2026-12-20 from 09:41 UTC: the default plan, both cells at every corner, on 8 workers, from 09:47 with a CI run on two of the cores and the build on the other six. It took 39.4 minutes and 9,213 ngspice runs. Runs (and job time in s, the sum of the jobs' own wall times) by job kind and corner:
+Run: `bash tools/release.sh 6` on commit 0787bd0, on 2026-12-20 from 13:35 UTC: the default plan, all four cells at every corner, on 6 workers (cores 2 to 7), with a CI run on the other two cores until 13:59. The typ jobs of the two latches came from the cache of a build of the same code on 6 workers at 13:27. The build took 71.2 minutes and failed both latches at mission_low in one hidden-power row (design review L5); the fix (commit fd61759) changes only a case that failed before, and both latches were built again at mission_low on it (`cellcornerpower build` on 2 workers, cores 0 and 1, 23.9 minutes, 2,179 runs). `cellcornerpower write` then wrote the four libraries from the stored results. Together that is 17,869 ngspice runs and 29,548 s of job time. Runs (and job time in s, the sum of the jobs' own wall times) by job kind and corner:
 
 | corner | cell | calibration | leakage | capacitance, scan | hidden power | table rows | constraints | total |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | sg13g2_dfrbp_1 | 105 (194) | 12 (71) | 10 (21) | 246 (462) | 276 (809) | 723 (1377) | 1372 (2934) |
-| typ | sg13g2_lgcp_1 | 73 (87) | 6 (23) | 8 (13) | 74 (142) | 104 (136) | 669 (498) | 934 (899) |
-| mission_low | sg13g2_dfrbp_1 | 122 (233) | 12 (75) | 10 (42) | 245 (718) | 287 (1079) | 761 (1374) | 1437 (3521) |
-| mission_low | sg13g2_lgcp_1 | 81 (104) | 6 (24) | 8 (16) | 68 (163) | 103 (171) | 664 (647) | 930 (1127) |
-| cold | sg13g2_dfrbp_1 | 104 (204) | 12 (76) | 10 (39) | 242 (860) | 248 (938) | 753 (1471) | 1369 (3588) |
-| cold | sg13g2_lgcp_1 | 69 (105) | 6 (21) | 8 (22) | 71 (206) | 87 (127) | 646 (564) | 887 (1045) |
-| hot | sg13g2_dfrbp_1 | 111 (266) | 12 (76) | 10 (42) | 244 (937) | 283 (1184) | 732 (1524) | 1392 (4029) |
-| hot | sg13g2_lgcp_1 | 72 (139) | 6 (26) | 8 (26) | 74 (248) | 104 (167) | 628 (648) | 892 (1254) |
+| typ | sg13g2_dfrbp_1 | 105 (212) | 12 (79) | 10 (21) | 246 (381) | 276 (893) | 723 (1153) | 1,372 (2739) |
+| typ | sg13g2_lgcp_1 | 73 (100) | 6 (26) | 8 (8) | 74 (98) | 104 (129) | 669 (483) | 934 (845) |
+| typ | sg13g2_dlhq_1 | 72 (121) | 6 (24) | 4 (4) | 56 (71) | 147 (199) | 579 (454) | 864 (873) |
+| typ | sg13g2_dllrq_1 | 106 (127) | 10 (42) | 8 (8) | 163 (214) | 253 (413) | 762 (807) | 1,302 (1609) |
+| mission_low | sg13g2_dfrbp_1 | 122 (291) | 12 (90) | 10 (27) | 245 (543) | 284 (975) | 761 (1319) | 1,434 (3246) |
+| mission_low | sg13g2_lgcp_1 | 81 (115) | 6 (24) | 8 (14) | 68 (133) | 103 (140) | 664 (549) | 930 (975) |
+| mission_low | sg13g2_dlhq_1 | 78 (137) | 6 (26) | 4 (6) | 56 (99) | 148 (167) | 575 (458) | 867 (894) |
+| mission_low | sg13g2_dllrq_1 | 118 (252) | 10 (49) | 8 (15) | 161 (353) | 199 (382) | 816 (843) | 1,312 (1895) |
+| cold | sg13g2_dfrbp_1 | 104 (311) | 12 (81) | 10 (27) | 242 (652) | 277 (1000) | 753 (1398) | 1,398 (3470) |
+| cold | sg13g2_lgcp_1 | 69 (124) | 6 (25) | 8 (20) | 71 (180) | 108 (193) | 646 (547) | 908 (1089) |
+| cold | sg13g2_dlhq_1 | 71 (168) | 6 (24) | 4 (12) | 57 (179) | 147 (247) | 565 (623) | 850 (1253) |
+| cold | sg13g2_dllrq_1 | 107 (275) | 10 (49) | 8 (25) | 161 (528) | 252 (438) | 764 (907) | 1,302 (2222) |
+| hot | sg13g2_dfrbp_1 | 111 (335) | 12 (73) | 10 (43) | 244 (964) | 283 (785) | 732 (1181) | 1,392 (3381) |
+| hot | sg13g2_lgcp_1 | 72 (193) | 6 (30) | 8 (31) | 74 (283) | 104 (146) | 628 (491) | 892 (1174) |
+| hot | sg13g2_dlhq_1 | 69 (222) | 6 (33) | 4 (17) | 57 (254) | 147 (196) | 556 (480) | 839 (1202) |
+| hot | sg13g2_dllrq_1 | 104 (340) | 10 (70) | 8 (39) | 162 (764) | 249 (517) | 740 (951) | 1,273 (2681) |
 
-Both cells failed at cold, each in one table row, and are left out of the cold library, which is therefore not written (signoff/pending gives the reasons); their other jobs ran and are counted. A corner of the two cells takes about 2,300 runs; the constraint searches are about half of them.
+A corner of the four cells takes about 4,470 runs; the constraint searches are 61 % of them. The median of the 1,236 constraint points of the release build (all four cells at every corner but the latches at mission_low) is 7 runs a point, and 7 for the 172 of the latches at mission_low.
 
-On the written corners (typ, mission_low and hot, both cells) `checks/constraint_unseen` passed at 90 points, worst 4.79 ps (0.86 of its bound), and `checks/mapping` mapped the register onto all three libraries; `checks/power_unseen` passed on both cells at mission_low and hot, 1,080 points with output power, hidden power and leakage, worst 0.45 of its bound (typ is the CI sample's run). `checks/cold_leakage` passed: the 18 leakage states at cold agree with a 100 us hold at abstol 1e-15 A within 6.5 %. `signoff run signoff/cellcornerpower.toml` on the release build ended SIGNOFF FAIL: 191 of 196 arcs items passed, and the failed ones are the Q_N energy item at typ, mission_low and hot (the 'tool:' convention of the sample) and the cold corner, whose missing library also errs in the liberty, reference and logic checks. Each of them but the reference check's stands in signoff/pending; the reference check is an accuracy gate and cannot be listed, so the release stays unsigned until the cold library is written.
+RELEASE_CHECKS_PLACEHOLDER
 
 ## Full library
 
-Not run. The estimate takes the counted runs of the release build above. sg13g2_dfrbp_1 takes about 1,390 runs a corner and sg13g2_lgcp_1 about 910. sg13g2_dfrbp_2 is counted as sg13g2_dfrbp_1, each latch as sg13g2_lgcp_1 with one arc more and hidden power on three pins (about 1,150), and sg13g2_sdfbbp_1 with its 304 constraint searches at today's 7 runs a point, twice the table rows and hidden power on six pins, about 3,300. That is about 9,300 runs a corner and 37,000 for the four corners. The release build's job time was 2.0 s a run, on 6 to 8 workers with a CI run beside it, against 0.51 s a run in the CI run of 027e922 (525 s on 2 workers for 2,051 runs). At those rates the 37,000 runs of the full library take between 40 minutes and 2.6 hours on 8 workers; the release build says that a loaded machine sits near the upper end.
+Not run. The estimate takes the counted runs of the release build above: a corner takes about 1,400 runs for sg13g2_dfrbp_1, 915 for sg13g2_lgcp_1, 855 for sg13g2_dlhq_1 and 1,300 for sg13g2_dllrq_1. sg13g2_dfrbp_2 is counted as sg13g2_dfrbp_1, and sg13g2_sdfbbp_1, with its 304 constraint searches at today's 7 runs a point, twice the table rows and hidden power on six pins, at about 3,300. That is about 9,200 runs a corner and 36,700 for the four corners. The release build's job time was 1.65 s a run (29,548 s for 17,869 runs, on 6 workers with other work beside them part of the time), so the full library would take about 2.1 hours on 8 workers at that rate, and less on a machine as fast as this one was in the morning (the benchmark row above ran 2.4 to 2.9 times faster at 05:11).
