@@ -79,11 +79,12 @@ def _group_text(cell):
     raise ValueError(f"group {cell.group} not written yet")
 
 
-def constraint_timings(results, pin, header):
-    """Setup, hold, recovery, removal and pulse-width groups of one constrained pin."""
+def constraint_timings(results, pin, header, tables_out=frozenset()):
+    """Setup, hold, recovery, removal and pulse-width groups of one constrained pin, less the cases of
+    tables_out."""
     groups = {}
     for key, result in sorted(results.items()):
-        if not key.startswith("constraint-") or result["pin"] != pin:
+        if not key.startswith("constraint-") or result["pin"] != pin or result["case"] in tables_out:
             continue
         group = groups.setdefault((result["timing_type"], result["related_pin"]),
                                   {"related_pin": result["related_pin"], "timing_type": result["timing_type"],
@@ -113,8 +114,10 @@ def left_out(corner_name, path=LEFT_OUT):
 def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
     """Liberty groups of one cell from its job results; leave_out names parts ("hidden_power", "constraints") not
     written. Every constraint case of the cell has its table unless its constraints are left out."""
+    tables_out = {name.split(":", 1)[1] for name in leave_out if name.startswith("constraint:")}
     if "constraints" not in leave_out:
-        missing = [case_name(case) for case in cases(cell) if f"constraint-{case_name(case)}" not in results]
+        missing = [case_name(case) for case in cases(cell)
+                   if f"constraint-{case_name(case)}" not in results and case_name(case) not in tables_out]
         if missing:
             raise ValueError(f"{cell.name}: no results for the constraint cases {', '.join(missing)}")
     calibration = {(r["pin"], r["sense"]): r for key, r in results.items() if key.startswith("calibration-")}
@@ -143,7 +146,7 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
                   ("driver_waveform_rise", f'"{waveform_name(cell.name, name, "rise")}"'),
                   ("driver_waveform_fall", f'"{waveform_name(cell.name, name, "fall")}"'),
                   ("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
-        timings = [] if "constraints" in leave_out else constraint_timings(results, name, header)
+        timings = [] if "constraints" in leave_out else constraint_timings(results, name, header, tables_out)
         pins.append({"name": name, "attributes": entry, "timings": timings,
                      "powers": [] if "hidden_power" in leave_out else hidden_powers(cell, results, name, header)})
     for name in cell.outputs:
@@ -273,8 +276,10 @@ def write_library(path, corner, header, kit, cells_with_results, leave_out=froze
     notes.append("leakage_power is the power of every source in a static hold: the cell's supply and the DC power "
                  "delivered into each input pin.")
     notes += [f"Not held yet: {item}." for item in NOT_HELD]
-    notes += [f"Left out: {name} {arc.replace('_', ' ')}, measured but missing an accuracy gate "
-              "(signoff/pending gives its error)." for name, arc in sorted(set(leave_out) - set(kept_out))]
+    notes += [f"Left out: {name} "
+              f"{'the ' + arc.split(':', 1)[1] + ' table' if arc.startswith('constraint:') else arc.replace('_', ' ')}"
+              ", measured but missing an accuracy gate (signoff/pending gives its error)."
+              for name, arc in sorted(set(leave_out) - set(kept_out))]
     notes += [f"Not built by this plan: {name} {part.replace('_', ' ')} (signoff/pending gives the reason)."
               for name, part in sorted(kept_out)]
     templates = []

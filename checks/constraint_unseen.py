@@ -14,7 +14,7 @@ from cellcornerpower.cells import load_cell
 from cellcornerpower.corners import load_corners
 from cellcornerpower.experiments.constraint import case_name, cases, needed_drivers, side_slews
 from cellcornerpower.header import text_value
-from cellcornerpower.liberty import lookup
+from cellcornerpower.liberty import left_out, lookup
 from cellcornerpower.plan import without as plan_without
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +26,15 @@ CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_r
 
 class CheckError(RuntimeError):
     pass
+
+
+def pending_keys(path):
+    """Keys of the rows of the pending list; a missing list fails."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error}") from error
+    return {line.split()[0] for line in lines if line.strip() and not line.lstrip().startswith("#")}
 
 
 def read_tables(lib_path, cell_name):
@@ -108,8 +117,9 @@ def match_case(cell, table):
     raise CheckError(f"{cell.name}: no search case for {table['pin']} {table['timing_type']} {table['sense']}")
 
 
-def plan_specs(lib_path, cell, corner, seed=None):
-    """One search job per written table; every constraint case of the cell must have its table."""
+def plan_specs(lib_path, cell, corner, seed=None, left=frozenset()):
+    """One search job per written table; every constraint case of the cell must have its table, but for the cases
+    that left names, which must have none."""
     specs = []
     expected = []
     written = set()
@@ -124,7 +134,10 @@ def plan_specs(lib_path, cell, corner, seed=None):
                       "points": [[point[0] * 1e-9, None if point[1] is None else point[1] * 1e-9]
                                  for point in points]})
         expected.append((table, points))
-    missing = [case_name(case) for case in cases(cell) if case_name(case) not in written]
+    present = sorted(written & set(left))
+    if present:
+        raise CheckError(f"{lib_path}: {cell.name} has a table for {', '.join(present)}, which the left-out list names")
+    missing = [case_name(case) for case in cases(cell) if case_name(case) not in written | set(left)]
     if missing:
         raise CheckError(f"{lib_path}: {cell.name} has no written table for {', '.join(missing)}")
     return specs, expected
@@ -169,11 +182,11 @@ def search_calibration(spec, fresh, stored):
 
 
 def report(rows, path):
-    lines = ["| cell | table | constrained slew (ps) | related slew (ps) | Liberty (ps) | fresh search (ps) | "
-             "error (ps) | share of bound |", "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines = ["| cell | corner | table | constrained slew (ps) | related slew (ps) | Liberty (ps) | fresh search (ps) | "
+             "error (ps) | share of bound |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for row in rows:
         related = "-" if row["related"] is None else f"{row['related'] * 1e3:.1f}"
-        lines.append(f"| {row['cell']} | {row['table']} | {row['constrained'] * 1e3:.1f} | {related} | "
+        lines.append(f"| {row['cell']} | {row.get('corner', '-')} | {row['table']} | {row['constrained'] * 1e3:.1f} | {related} | "
                      f"{row['liberty'] * 1e3:.2f} | {row['fresh'] * 1e3:.2f} | {row['error']:.2f} | "
                      f"{row['share']:.2f} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -192,6 +205,7 @@ def main(argv=None):
         corners = load_corners(arguments.corners)
         plan = tomllib.loads(Path(arguments.plan).read_text())["library"]
         kept_out = plan_without(arguments.plan)
+        listed = pending_keys(Path(arguments.root) / "signoff" / "pending")
         specs, expected = [], []
         for entry in plan:
             corner = corners[entry["corner"]]
@@ -203,7 +217,17 @@ def main(argv=None):
                     print(f"constraint_unseen: {name} at {corner.name} is built without constraint tables by "
                           f"{arguments.plan}; not checked here")
                     continue
-                found_specs, found_expected = plan_specs(lib_path, load_cell(name), corner.name, arguments.seed)
+                left = {arc.split(":", 1)[1] for cell_name, arc in left_out(corner.name)
+                        if cell_name == name and arc.startswith("constraint:")}
+                unlisted = [case for case in sorted(left) if f"mission:arc:{name}/{corner.name}/{case}" not in listed]
+                if unlisted:
+                    raise CheckError(f"{name} at {corner.name}: {', '.join(unlisted)} left out but not listed in "
+                                     "signoff/pending")
+                for case in sorted(left):
+                    print(f"constraint_unseen: {name} at {corner.name}: {case} is left out of the library "
+                          "(config/left_out.toml); not checked here")
+                found_specs, found_expected = plan_specs(lib_path, load_cell(name), corner.name, arguments.seed,
+                                                         left)
                 specs += found_specs
                 expected += [(name, item) for item in found_expected]
         if not specs:
@@ -229,7 +253,7 @@ def main(argv=None):
             for point, value in zip(points, fresh):
                 liberty_ns = table_value(table, point)
                 error, share = error_of(value * 1e9, liberty_ns)
-                rows.append({"cell": cell_name, "table": spec["case"], "constrained": point[0], "related": point[1],
+                rows.append({"cell": cell_name, "corner": spec["corner"], "table": spec["case"], "constrained": point[0], "related": point[1],
                              "liberty": liberty_ns, "fresh": value * 1e9, "error": error, "share": share})
         suffix = "" if arguments.seed is None else f"-seed{arguments.seed}"
         report(rows, Path(arguments.root) / "build" / "checks" / f"constraint_unseen{suffix}.md")

@@ -196,3 +196,18 @@ def test_stored_calibration_missing_or_garbled_fails(files, tmp_path):
 
     with pytest.raises(check.CheckError, match="no stored calibration"):
         check.stored_calibration(tmp_path, "sg13g2_dfrbp_1", "typ")
+
+
+def test_left_out_table_must_be_absent_and_the_others_present(cases):
+    from cellcornerpower.cells import load_cell
+    cell = load_cell("sg13g2_dfrbp_1")
+    lib = cases / "constraint_table.lib"
+    written = {check.case_name(check.match_case(cell, table)) for table in check.read_tables(lib, cell.name)}
+    names = {check.case_name(case) for case in check.cases(cell)}
+    some = sorted(written)[0]
+    # a written table that the left-out list names fails
+    with pytest.raises(check.CheckError, match="left-out list names"):
+        check.plan_specs(lib, cell, "typ", left={some})
+    # naming every unwritten case lets the written ones through
+    specs, _ = check.plan_specs(lib, cell, "typ", left=names - written)
+    assert {spec["case"] for spec in specs} == written

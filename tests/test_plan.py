@@ -66,3 +66,22 @@ def test_writer_needs_every_constraint_case_unless_they_are_left_out(typ_header,
     # past the constraint check, the empty results fail at the leakage
     with pytest.raises(KeyError, match="leakage"):
         cell_model(cell, {}, typ_header, None, corners["typ"], {"constraints"})
+
+
+def test_writer_leaves_out_one_constraint_table_and_needs_the_others(typ_header, corners):
+    from cellcornerpower.liberty import constraint_timings
+    results = {"constraint-hold_falling-D-fall": {"case": "hold_falling-D-fall", "pin": "D", "related_pin": "GATE",
+                                                  "timing_type": "hold_falling", "sense": "fall", "index_1": [1e-9],
+                                                  "index_2": [1e-9], "values": [[1e-12]]},
+               "constraint-hold_falling-D-rise": {"case": "hold_falling-D-rise", "pin": "D", "related_pin": "GATE",
+                                                  "timing_type": "hold_falling", "sense": "rise", "index_1": [1e-9],
+                                                  "index_2": [1e-9], "values": [[2e-12]]}}
+    kept = constraint_timings(results, "D", typ_header, {"hold_falling-D-fall"})
+    assert [table["name"] for group in kept for table in group["tables"]] == ["rise_constraint"]
+    whole = constraint_timings(results, "D", typ_header)
+    assert sorted(table["name"] for group in whole for table in group["tables"]) == ["fall_constraint",
+                                                                                     "rise_constraint"]
+    # a table missing from the results is refused unless the left-out list names it
+    cell = load_cell("sg13g2_dlhq_1")
+    with pytest.raises(ValueError, match="setup_falling-D-rise"):
+        cell_model(cell, dict(results), typ_header, None, corners["typ"], {"constraint:hold_falling-D-fall"})
