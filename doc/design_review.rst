@@ -599,6 +599,13 @@ Found while sg13g2_dlhq_1 and sg13g2_dllrq_1 were built at typ on 2026-12-20.
      - ``checks/latch_power`` sets GATE's activity and duty explicitly, as it does those of d and Q.
      - ``checks/latch_power``
      - Fixed in the check; a user who ties an enable must set its duty too (doc/method.md).
+   * - L7
+     - Two latch constraint tables bend between the kit's index slews
+     - ``checks/constraint_unseen`` on the release build missed at four of its 224 points: the hold of a falling D of sg13g2_dlhq_1 at typ (2.16 ps from the table at 807.6 ps, bound 2 ps) and mission_low (2.53 ps at 1,779.6 ps), and the recovery of sg13g2_dllrq_1 at typ (3.61 ps against 3.34 ps) and mission_low (5.38 ps against 4.43 ps). The fresh searches agree with the written grid points' neighbours; the tables bend between the 516 and 1,263 ps and the 1,263 and 2,507 ps index slews of the kit's 4-point grid.
+     - High
+     - Each such table is left out of its corner's library by name (``config/left_out.toml``, ``constraint:CASE``) and listed with its error; the writer refuses any other missing constraint table, and ``checks/constraint_unseen`` refuses a left-out table that is written or not listed. A table of more index points would serve and is not built.
+     - ``tests/test_plan.py`` and ``tests/test_constraint_unseen.py`` (a left-out table, one written though named, one missing unnamed); the release checks of 2026-12-20
+     - Open: the four tables stand in signoff/pending.
    * - L4
      - The release of RESET_B in an open latch raises Q in no arc
      - With GATE_N low and D high, RESET_B rising raises Q. Neither our library nor the shipped one has that arc, and signoff notes it as left out.
