@@ -112,8 +112,10 @@ def left_out(corner_name, path=LEFT_OUT):
 
 
 def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
-    """Liberty groups of one cell from its job results; leave_out names parts ("hidden_power", "constraints") not
-    written. Every constraint case of the cell has its table unless its constraints are left out."""
+    """Liberty groups of one cell from its job results; leave_out names parts not written: "hidden_power",
+    "constraints", "output_power", one constraint table ("constraint:CASE") or one output's timing group
+    ("timing:OUT/RELATED").
+    Every constraint case of the cell has its table unless it is left out."""
     tables_out = {name.split(":", 1)[1] for name in leave_out if name.startswith("constraint:")}
     if "constraints" not in leave_out:
         missing = [case_name(case) for case in cases(cell)
@@ -187,8 +189,12 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
                 power["tables"].append({"name": f"{edge}_power", "template": header.templates["power"]["name"],
                                         "index_1": index_1, "index_2": loads,
                                         "values": _stack(rows, name, f"{edge}_energy", energy)})
-            pin["timings"].append(timing)
-            pin["powers"].append(power)
+            # a delay or slew table that misses signoff's bound at this corner leaves out its timing group by
+            # name (timing:OUT/RELATED); the arc's power stays
+            if f"timing:{name}/{arc.related_pin}" not in leave_out:
+                pin["timings"].append(timing)
+            if "output_power" not in leave_out:
+                pin["powers"].append(power)
         pins.append(pin)
     return {"name": cell.name, "area": lef_area(kit.base / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", cell.name),
             "attributes": attributes, "cell_leakage": number(statistics.fmean(leak_values)),
@@ -277,7 +283,7 @@ def write_library(path, corner, header, kit, cells_with_results, leave_out=froze
                  "delivered into each input pin.")
     notes += [f"Not held yet: {item}." for item in NOT_HELD]
     notes += [f"Left out: {name} "
-              f"{'the ' + arc.split(':', 1)[1] + ' table' if arc.startswith('constraint:') else arc.replace('_', ' ')}"
+              f"{'the ' + arc.split(':', 1)[1] + ' ' + arc.split(':', 1)[0] + ' group' if ':' in arc else arc.replace('_', ' ')}"
               ", measured but missing an accuracy gate (signoff/pending gives its error)."
               for name, arc in sorted(set(leave_out) - set(kept_out))]
     notes += [f"Not built by this plan: {name} {part.replace('_', ' ')} (signoff/pending gives the reason)."

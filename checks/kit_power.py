@@ -142,6 +142,20 @@ def pending_keys(path):
     return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
 
 
+def measured_row(result, arc):
+    """Energies of one row of a one-output arc from its job result, for a cell whose output power the library
+    leaves out: {"OUT/edge": [J per load]}."""
+    found = {}
+    for out in arc.outputs:
+        for edge in ("rise", "fall"):
+            values = result["outputs"].get(out, {}).get(f"{edge}_energy")
+            if values is not None:
+                found[f"{out}/{edge}"] = list(values)
+    if not found:
+        raise CheckError(f"row {result.get('row')} of {arc.name} holds no energy")
+    return found
+
+
 def written_row(written, arc, row):
     """Energies of one row of a one-output arc's written tables, {"OUT/edge": [J per load]}."""
     found = {}
@@ -192,10 +206,18 @@ def main(argv=None):
         lib_path = Path(arguments.root) / "build" / "lib" / CORNER / f"{corner.library}.lib"
         loads = [value * header.cap_scale for value in header.grid("delay", 2)]
         slews = [value * header.time_scale for value in header.grid("delay", 1)]
-        specs, cells = [], {}
+        specs, cells, done_of = [], {}, {}
+        leave = left_out(CORNER)
+        listed = pending_keys(Path(arguments.root) / "signoff" / "pending")
         for name in names:
             cell = load_cell(name)
-            done = build.load_results(arguments.root, name, CORNER)
+            done = done_of[name] = build.load_results(arguments.root, name, CORNER)
+            if (name, "output_power") in leave:
+                if len(cell.outputs) > 1:
+                    raise CheckError(f"{name}: output power left out of a cell with more outputs is not compared")
+                if f"mission:arc:{name}/output_power" not in listed:
+                    raise CheckError(f"{name} output power is left out of the library but not listed in "
+                                     "signoff/pending")
             cells[name] = (cell, kit_tables(kit.liberty(), name, header.energy_scale), read_power(lib_path, name)[0])
             for arc in cell.arcs:
                 scan = done.get(f"scan-{arc.name}")
@@ -216,7 +238,12 @@ def main(argv=None):
         for spec in specs:
             cell, shipped, written = cells[spec["cell"]]
             arc = next(a for a in cell.arcs if a.name == spec["arc"])
-            if len(cell.outputs) > 1:
+            outside = (spec["cell"], "output_power") in leave
+            if outside:
+                if any(key[1] == arc.related_pin and key[2] == "" for key in written):
+                    raise CheckError(f"{spec['cell']} output power is on the left-out list but written")
+                energies = measured_row(done_of[spec["cell"]][f"row-{arc.name}-{spec['row']}"], arc)
+            elif len(cell.outputs) > 1:
                 energies = results[(spec["cell"], CORNER, build.jobs.name(spec))]["energies"]
             else:
                 energies = written_row(written, arc, spec["row"])
@@ -226,21 +253,22 @@ def main(argv=None):
                 if table is None:
                     raise CheckError(f"the shipped {spec['cell']} has no {edge}_power on {out} related to "
                                      f"{arc.related_pin}")
-                ours = written[(out, arc.related_pin, "", edge)]["values"]
                 others = [o for o in arc.outputs if o != out]
+                errors = []
                 for column, value in enumerate(values):
                     other = loads[column] if others else 0.0
-                    error = relative_error(like_for_like(value, other, corner.vdd), table[spec["row"]][column])
-                    like.append(error)
-                    by_cell[spec["cell"]]["output"].append(error)
-                    raw.append(relative_error(ours[spec["row"]][column], table[spec["row"]][column]))
-                rows.append((spec["cell"], out, arc.related_pin, edge, spec["row"], statistics.median(like[-len(values):])))
+                    errors.append(relative_error(like_for_like(value, other, corner.vdd), table[spec["row"]][column]))
+                by_cell[spec["cell"]]["output"] += errors
+                if not outside:
+                    ours = written[(out, arc.related_pin, "", edge)]["values"]
+                    like += errors
+                    raw += [relative_error(ours[spec["row"]][column], table[spec["row"]][column])
+                            for column in range(len(values))]
+                rows.append((spec["cell"], out, arc.related_pin, edge, spec["row"], statistics.median(errors)))
         # hidden power: the written tables against the gate; an arc that the library leaves out is measured from
         # its results, reported, and must stand in the pending list
         hidden, hidden_rows, skipped_tables, held_out = [], [], 0, {}
-        leave = left_out(CORNER)
         kept_out = plan_without(arguments.plan)
-        listed = pending_keys(Path(arguments.root) / "signoff" / "pending")
         unmeasured = []
         for name in names:
             cell, _, written = cells[name]
@@ -307,14 +335,15 @@ def main(argv=None):
                  "moves an output and is booked on that output's table. A cell whose hidden power misses the limit "
                  "is left out of the library (config/left_out.toml) and listed in signoff/pending; where the plan "
                  "measures it, its error is measured from its results."]
-        lines += ["", "Each cell alone, for reading; the gate is the median over all cells above.", "",
+        lines += ["", "Each cell alone, for reading; the gate is the median over all written tables above, and a part that the library leaves out is measured from its results.", "",
                   "| cell | output power points | median | hidden power points | median |",
                   "| --- | --- | --- | --- | --- |"]
         for name, found in by_cell.items():
             medians = [f"{statistics.median(found[kind]) * 100:.1f} %" if found[kind] else "-"
                        for kind in ("output", "hidden")]
-            lines.append(f"| {name} | {len(found['output'])} | {medians[0]} | {len(found['hidden'])} | "
-                         f"{medians[1]} |")
+            marks = [" (left out)" if (name, part) in leave else "" for part in ("output_power", "hidden_power")]
+            lines.append(f"| {name} | {len(found['output'])} | {medians[0]}{marks[0]} | {len(found['hidden'])} | "
+                         f"{medians[1]}{marks[1]} |")
         lines += ["", "| cell | pin | related | edge | row | median error |", "| --- | --- | --- | --- | --- | --- |"]
         lines += [f"| {c} | {o} | {r} | {e} | {row} | {m * 100:.1f} % |" for c, o, r, e, row, m in rows]
         lines += ["", "| cell | pin | edge | shipped when | our when | median error | ours |",

@@ -15,7 +15,7 @@ from cellcornerpower.cells import CellError, cell_states, evaluate, load_cell, p
 from cellcornerpower.corners import load_corners
 from cellcornerpower.experiments.transition import senses
 from cellcornerpower.header import text_value
-from cellcornerpower.liberty import lookup
+from cellcornerpower.liberty import left_out, lookup
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_SHARE = 0.05
@@ -120,6 +120,15 @@ def capacitive_unit(library):
 
 
 # POINTS
+
+def pending_keys(path):
+    """Keys of the rows of the pending list; a missing list fails."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error}") from error
+    return {line.split()[0] for line in lines if line.strip() and not line.lstrip().startswith("#")}
+
 
 def midpoints(axis):
     return [math.sqrt(axis[k] * axis[k + 1]) for k in range(len(axis) - 1)]
@@ -267,7 +276,15 @@ def main(argv=None):
                 done = build.load_results(arguments.root, name, corner.name)
                 values = build.jobs.corner_values(corner)
                 base = {"cell": name, "corner": corner.name, "corner_values": values, "label": label}
-                for arc in cell.arcs:
+                outside = (name, "output_power") in left_out(corner.name)
+                if outside:
+                    if f"mission:arc:{name}/output_power" not in pending_keys(Path(arguments.root) / "signoff" / "pending"):
+                        raise CheckError(f"{name} output power is left out at {corner.name} but not listed")
+                    if any(key[2] == "" and key[1] for key in tables):
+                        raise CheckError(f"{name} output power is on the left-out list but written at {corner.name}")
+                    print(f"power_unseen: {name} at {corner.name}: output power left out (config/left_out.toml); "
+                          "not checked here")
+                for arc in [] if outside else cell.arcs:
                     found = [key for key in tables if key[1] == arc.related_pin and key[2] == ""]
                     if not found:
                         raise CheckError(f"{lib_path}: {name} has no output internal_power related to "

@@ -55,7 +55,7 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes, then searches two rows of a setup table with the first sample's search and today's, on one core (`--profile`: where the time of one table run and one constraint run goes) |
 | `signoff run signoff/sample_typ.toml` | signs off the typ sample library |
 | `signoff run signoff/sample_mission_low.toml` | signs off the mission_low sample library |
-| `signoff run signoff/cellcornerpower.toml` | signs off the release: both cells at every corner of the default plan |
+| `signoff run signoff/cellcornerpower.toml` | signs off the release: the four cells at every corner of the default plan |
 | `.venv/bin/python -m checks.cold_leakage` | holds every leakage state at cold again for 100 us with a thousandth of the simulator's current tolerance, against the written figure within 10 % |
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
@@ -68,8 +68,8 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 | configuration | expected verdict | reason |
 | --- | --- | --- |
-| `signoff/sample_typ.toml` | SIGNOFF OPEN | sg13g2_dfrbp_1 and sg13g2_lgcp_1 at typ, with five planted faults. One `tool:` row of `signoff/pending` stays open. signoff books a clock event's whole energy on Q_N as well as on Q, while we book it once on Q because OpenSTA adds the internal power of both pins. |
-| `signoff/sample_mission_low.toml` | SIGNOFF PASS | Every check of sg13g2_lgcp_1 at mission_low passes, the planted wrong-`when` fault included, so no signoff row is pending. |
+| `signoff/sample_typ.toml` | SIGNOFF OPEN | sg13g2_dfrbp_1, sg13g2_lgcp_1 and sg13g2_dlhq_1 at typ, with five planted faults. One `tool:` row of `signoff/pending` stays open. signoff books a clock event's whole energy on Q_N as well as on Q, while we book it once on Q because OpenSTA adds the internal power of both pins. |
+| `signoff/sample_mission_low.toml` | SIGNOFF PASS | Every check of sg13g2_lgcp_1 at mission_low passes, the planted wrong-`when` fault included, so no signoff row is pending. The CI sample builds it without constraint tables, which signoff notes. |
 | `signoff/cellcornerpower.toml` | SIGNOFF FAIL | The release configuration. The cold library is not written, since both cells failed at cold (signoff/pending), and signoff's reference check, an accuracy gate, cannot be listed for it; the other failed items, cold's and the Q_N energy at typ, mission_low and hot, stand in `signoff/pending`. Run by `bash tools/release.sh`. |
 
 ## Tools

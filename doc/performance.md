@@ -144,7 +144,16 @@ Run: `bash tools/release.sh 6` on commit 0787bd0, on 2026-12-20 from 13:35 UTC: 
 
 A corner of the four cells takes about 4,470 runs; the constraint searches are 61 % of them. The median of the 1,236 constraint points of the release build (all four cells at every corner but the latches at mission_low) is 7 runs a point, and 7 for the 172 of the latches at mission_low.
 
-RELEASE_CHECKS_PLACEHOLDER
+Our checks on the release build (the steps of `tools/release.sh` after its build, run by hand on the default plan once the latches at mission_low were built again, on 2026-12-20 from 15:06 UTC, beside a CI run):
+
+| check | result |
+| --- | --- |
+| `checks/constraint_unseen`, 224 points of 56 tables at four corners | 4 misses, all in latch tables: the hold of a falling D of sg13g2_dlhq_1 at typ (2.16 ps, bound 2 ps) and mission_low (2.53 ps), the recovery of sg13g2_dllrq_1 at typ (3.61 ps against 3.34 ps) and mission_low (5.38 ps against 4.43 ps). These four tables are left out of their libraries and listed (design review L7); on the libraries written without them, 216 points pass, worst 4.75 ps (0.97 of its bound, the hold of a falling D of sg13g2_dfrbp_1) |
+| `checks/mapping` | the register maps onto all four libraries |
+| `checks/timed_paths` | four paths at typ, worst 0.93 % |
+| `checks/latch_power` | open sg13g2_dlhq_1 at typ, 1.31 % at 5 fF (with GATE's duty set, design review L6) |
+| `signoff run signoff/cellcornerpower.toml` | SIGNOFF OPEN: reference passed (typ; mission_low, cold and hot are corners the kit does not ship), logic 20 of 20, arcs 507 of 511; what failed stands in signoff/pending: the Q_N energy item at each corner ('tool:') and the two cells not built yet. The first run on these libraries failed three delay and slew items at cold, 5.1 to 6.2 % against 5 % (design review C4); their timing groups are left out of the cold library and listed |
+POWER_ROWS
 
 ## Full library
 

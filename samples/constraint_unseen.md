@@ -1,92 +1,218 @@
-| cell | table | constrained slew (ps) | related slew (ps) | Liberty (ps) | fresh search (ps) | error (ps) | share of bound |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 807.6 | - | 321.23 | 329.94 | 8.72 | 0.53 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 1779.6 | - | 460.77 | 468.10 | 7.33 | 0.31 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 807.6 | - | 305.10 | 313.02 | 7.92 | 0.51 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 1779.6 | - | 403.87 | 410.85 | 6.98 | 0.34 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 807.6 | 807.6 | -157.72 | -162.77 | 5.05 | 0.62 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 1779.6 | 1779.6 | -223.34 | -227.31 | 3.97 | 0.35 |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 807.6 | 807.6 | -106.42 | -111.21 | 4.79 | 0.86 |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 1779.6 | 1779.6 | -183.61 | -188.98 | 5.37 | 0.57 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 807.6 | 807.6 | 223.30 | 225.76 | 2.46 | 0.22 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 1779.6 | 1779.6 | 284.92 | 286.29 | 1.38 | 0.10 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 807.6 | 807.6 | 207.49 | 211.00 | 3.51 | 0.33 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 1779.6 | 1779.6 | 289.50 | 293.39 | 3.88 | 0.26 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 807.6 | - | 393.50 | 403.95 | 10.45 | 0.52 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 1779.6 | - | 578.10 | 586.50 | 8.40 | 0.29 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 807.6 | 807.6 | 236.74 | 238.49 | 1.76 | 0.15 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 1779.6 | 1779.6 | 327.63 | 328.33 | 0.70 | 0.04 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 807.6 | 807.6 | -219.50 | -221.91 | 2.41 | 0.22 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | -313.96 | -316.05 | 2.08 | 0.13 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 807.6 | - | 264.24 | 271.05 | 6.81 | 0.50 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 1779.6 | - | 372.65 | 377.55 | 4.89 | 0.26 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 807.6 | - | 311.14 | 318.37 | 7.24 | 0.45 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 1779.6 | - | 439.48 | 448.40 | 8.92 | 0.40 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 807.6 | 807.6 | -163.35 | -164.10 | 0.75 | 0.09 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 1779.6 | 1779.6 | -244.63 | -245.89 | 1.26 | 0.10 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 807.6 | 807.6 | -47.07 | -46.71 | 0.36 | 0.16 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 1779.6 | 1779.6 | -51.71 | -52.41 | 0.70 | 0.27 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 807.6 | 807.6 | 217.12 | 220.74 | 3.63 | 0.33 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 1779.6 | 1779.6 | 323.78 | 327.36 | 3.58 | 0.22 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 807.6 | 807.6 | 81.27 | 83.74 | 2.48 | 0.59 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 1779.6 | 1779.6 | 88.73 | 90.23 | 1.50 | 0.33 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 807.6 | - | 502.76 | 516.64 | 13.88 | 0.54 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 1779.6 | - | 763.64 | 777.21 | 13.57 | 0.35 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 807.6 | - | 472.76 | 486.81 | 14.05 | 0.58 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 1779.6 | - | 655.88 | 667.57 | 11.69 | 0.35 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 807.6 | 807.6 | -220.43 | -227.97 | 7.54 | 0.66 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 1779.6 | 1779.6 | -340.97 | -347.50 | 6.53 | 0.38 |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 807.6 | 807.6 | -108.58 | -112.38 | 3.79 | 0.68 |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 1779.6 | 1779.6 | -206.55 | -213.87 | 7.31 | 0.68 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 807.6 | 807.6 | 345.60 | 348.63 | 3.03 | 0.17 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 1779.6 | 1779.6 | 462.37 | 464.90 | 2.53 | 0.11 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 807.6 | 807.6 | 276.65 | 278.57 | 1.92 | 0.14 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 1779.6 | 1779.6 | 385.51 | 389.82 | 4.31 | 0.22 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 807.6 | - | 590.27 | 608.16 | 17.89 | 0.59 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 1779.6 | - | 896.54 | 914.11 | 17.56 | 0.38 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 807.6 | 807.6 | 368.48 | 372.10 | 3.62 | 0.19 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 1779.6 | 1779.6 | 511.35 | 514.40 | 3.05 | 0.12 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 807.6 | 807.6 | -336.02 | -339.34 | 3.32 | 0.20 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | -482.17 | -483.97 | 1.80 | 0.07 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 807.6 | - | 432.17 | 444.09 | 11.91 | 0.54 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 1779.6 | - | 650.08 | 653.49 | 3.40 | 0.10 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 807.6 | - | 471.50 | 480.70 | 9.20 | 0.38 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 1779.6 | - | 680.96 | 707.74 | 26.79 | 0.76 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 807.6 | 807.6 | -248.88 | -241.06 | 7.82 | 0.65 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 1779.6 | 1779.6 | -368.60 | -370.86 | 2.26 | 0.12 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 807.6 | 807.6 | -68.33 | -67.87 | 0.46 | 0.14 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 1779.6 | 1779.6 | -80.02 | -80.29 | 0.27 | 0.07 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 807.6 | 807.6 | 299.51 | 299.59 | 0.08 | 0.01 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 1779.6 | 1779.6 | 455.99 | 459.50 | 3.51 | 0.15 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 807.6 | 807.6 | 105.41 | 107.26 | 1.85 | 0.34 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 1779.6 | 1779.6 | 128.83 | 132.03 | 3.20 | 0.48 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 807.6 | - | 292.22 | 299.60 | 7.38 | 0.49 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 1779.6 | - | 412.05 | 418.33 | 6.28 | 0.30 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 807.6 | - | 268.15 | 274.57 | 6.42 | 0.47 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 1779.6 | - | 346.57 | 352.54 | 5.98 | 0.34 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 807.6 | 807.6 | -150.71 | -155.14 | 4.43 | 0.57 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 1779.6 | 1779.6 | -210.11 | -214.04 | 3.93 | 0.37 |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 807.6 | 807.6 | -100.56 | -104.71 | 4.16 | 0.79 |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 1779.6 | 1779.6 | -169.37 | -174.19 | 4.82 | 0.55 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 807.6 | 807.6 | 218.13 | 220.15 | 2.01 | 0.18 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 1779.6 | 1779.6 | 273.57 | 274.67 | 1.10 | 0.08 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 807.6 | 807.6 | 198.84 | 201.82 | 2.98 | 0.30 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 1779.6 | 1779.6 | 271.76 | 275.31 | 3.55 | 0.26 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 807.6 | - | 343.40 | 351.27 | 7.87 | 0.45 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 1779.6 | - | 505.26 | 512.58 | 7.33 | 0.29 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 807.6 | 807.6 | 234.88 | 235.71 | 0.83 | 0.07 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 1779.6 | 1779.6 | 335.25 | 336.20 | 0.95 | 0.06 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 807.6 | 807.6 | -216.84 | -218.30 | 1.46 | 0.13 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | -321.21 | -323.02 | 1.81 | 0.11 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 807.6 | - | 240.84 | 245.24 | 4.41 | 0.36 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 1779.6 | - | 341.25 | 345.55 | 4.29 | 0.25 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 807.6 | - | 272.92 | 279.31 | 6.39 | 0.46 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 1779.6 | - | 380.82 | 386.71 | 5.89 | 0.30 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 807.6 | 807.6 | -160.65 | -161.50 | 0.85 | 0.11 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 1779.6 | 1779.6 | -253.54 | -255.90 | 2.36 | 0.18 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 807.6 | 807.6 | -35.85 | -36.19 | 0.35 | 0.17 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 1779.6 | 1779.6 | -28.68 | -27.47 | 1.21 | 0.60 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 807.6 | 807.6 | 215.48 | 218.33 | 2.85 | 0.26 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 1779.6 | 1779.6 | 320.21 | 323.98 | 3.78 | 0.23 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 807.6 | 807.6 | 68.38 | 69.83 | 1.46 | 0.42 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 1779.6 | 1779.6 | 58.63 | 58.83 | 0.19 | 0.07 |
+| cell | corner | table | constrained slew (ps) | related slew (ps) | Liberty (ps) | fresh search (ps) | error (ps) | share of bound |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | typ | min_pulse_width-CLK-rise | 807.6 | - | 321.23 | 329.94 | 8.72 | 0.53 |
+| sg13g2_dfrbp_1 | typ | min_pulse_width-CLK-rise | 1779.6 | - | 460.77 | 468.10 | 7.33 | 0.31 |
+| sg13g2_dfrbp_1 | typ | min_pulse_width-CLK-fall | 807.6 | - | 305.10 | 313.02 | 7.92 | 0.51 |
+| sg13g2_dfrbp_1 | typ | min_pulse_width-CLK-fall | 1779.6 | - | 403.87 | 410.85 | 6.98 | 0.34 |
+| sg13g2_dfrbp_1 | typ | hold_rising-D-rise | 807.6 | 807.6 | -157.72 | -162.77 | 5.05 | 0.62 |
+| sg13g2_dfrbp_1 | typ | hold_rising-D-rise | 1779.6 | 1779.6 | -223.34 | -227.31 | 3.97 | 0.35 |
+| sg13g2_dfrbp_1 | typ | hold_rising-D-fall | 807.6 | 807.6 | -106.42 | -111.21 | 4.79 | 0.86 |
+| sg13g2_dfrbp_1 | typ | hold_rising-D-fall | 1779.6 | 1779.6 | -183.61 | -188.98 | 5.37 | 0.57 |
+| sg13g2_dfrbp_1 | typ | setup_rising-D-rise | 807.6 | 807.6 | 223.30 | 225.76 | 2.46 | 0.22 |
+| sg13g2_dfrbp_1 | typ | setup_rising-D-rise | 1779.6 | 1779.6 | 284.92 | 286.29 | 1.38 | 0.10 |
+| sg13g2_dfrbp_1 | typ | setup_rising-D-fall | 807.6 | 807.6 | 207.49 | 211.00 | 3.51 | 0.33 |
+| sg13g2_dfrbp_1 | typ | setup_rising-D-fall | 1779.6 | 1779.6 | 289.50 | 293.39 | 3.88 | 0.26 |
+| sg13g2_dfrbp_1 | typ | min_pulse_width-RESET_B-fall | 807.6 | - | 393.50 | 403.95 | 10.45 | 0.52 |
+| sg13g2_dfrbp_1 | typ | min_pulse_width-RESET_B-fall | 1779.6 | - | 578.10 | 586.50 | 8.40 | 0.29 |
+| sg13g2_dfrbp_1 | typ | recovery_rising-RESET_B-rise | 807.6 | 807.6 | 236.74 | 238.49 | 1.76 | 0.15 |
+| sg13g2_dfrbp_1 | typ | recovery_rising-RESET_B-rise | 1779.6 | 1779.6 | 327.63 | 328.33 | 0.70 | 0.04 |
+| sg13g2_dfrbp_1 | typ | removal_rising-RESET_B-rise | 807.6 | 807.6 | -219.50 | -221.91 | 2.41 | 0.22 |
+| sg13g2_dfrbp_1 | typ | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | -313.96 | -316.05 | 2.08 | 0.13 |
+| sg13g2_lgcp_1 | typ | min_pulse_width-CLK-rise | 807.6 | - | 264.24 | 271.05 | 6.81 | 0.50 |
+| sg13g2_lgcp_1 | typ | min_pulse_width-CLK-rise | 1779.6 | - | 372.65 | 377.55 | 4.89 | 0.26 |
+| sg13g2_lgcp_1 | typ | min_pulse_width-CLK-fall | 807.6 | - | 311.14 | 318.37 | 7.24 | 0.45 |
+| sg13g2_lgcp_1 | typ | min_pulse_width-CLK-fall | 1779.6 | - | 439.48 | 448.40 | 8.92 | 0.40 |
+| sg13g2_lgcp_1 | typ | hold_rising-GATE-rise | 807.6 | 807.6 | -163.35 | -164.10 | 0.75 | 0.09 |
+| sg13g2_lgcp_1 | typ | hold_rising-GATE-rise | 1779.6 | 1779.6 | -244.63 | -245.89 | 1.26 | 0.10 |
+| sg13g2_lgcp_1 | typ | hold_rising-GATE-fall | 807.6 | 807.6 | -47.07 | -46.71 | 0.36 | 0.16 |
+| sg13g2_lgcp_1 | typ | hold_rising-GATE-fall | 1779.6 | 1779.6 | -51.71 | -52.41 | 0.70 | 0.27 |
+| sg13g2_lgcp_1 | typ | setup_rising-GATE-rise | 807.6 | 807.6 | 217.12 | 220.74 | 3.63 | 0.33 |
+| sg13g2_lgcp_1 | typ | setup_rising-GATE-rise | 1779.6 | 1779.6 | 323.78 | 327.36 | 3.58 | 0.22 |
+| sg13g2_lgcp_1 | typ | setup_rising-GATE-fall | 807.6 | 807.6 | 81.27 | 83.74 | 2.48 | 0.59 |
+| sg13g2_lgcp_1 | typ | setup_rising-GATE-fall | 1779.6 | 1779.6 | 88.73 | 90.23 | 1.50 | 0.33 |
+| sg13g2_dlhq_1 | typ | hold_falling-D-rise | 807.6 | 807.6 | -186.29 | -189.71 | 3.41 | 0.36 |
+| sg13g2_dlhq_1 | typ | hold_falling-D-rise | 1779.6 | 1779.6 | -240.48 | -243.36 | 2.88 | 0.24 |
+| sg13g2_dlhq_1 | typ | setup_falling-D-rise | 807.6 | 807.6 | 221.17 | 221.05 | 0.11 | 0.01 |
+| sg13g2_dlhq_1 | typ | setup_falling-D-rise | 1779.6 | 1779.6 | 300.56 | 297.51 | 3.05 | 0.20 |
+| sg13g2_dlhq_1 | typ | setup_falling-D-fall | 807.6 | 807.6 | 20.87 | 19.94 | 0.94 | 0.47 |
+| sg13g2_dlhq_1 | typ | setup_falling-D-fall | 1779.6 | 1779.6 | -1.45 | -1.02 | 0.43 | 0.21 |
+| sg13g2_dlhq_1 | typ | min_pulse_width-GATE-rise | 807.6 | - | 266.30 | 274.55 | 8.26 | 0.60 |
+| sg13g2_dlhq_1 | typ | min_pulse_width-GATE-rise | 1779.6 | - | 362.86 | 369.53 | 6.67 | 0.36 |
+| sg13g2_dllrq_1 | typ | hold_rising-D-rise | 807.6 | 807.6 | -81.00 | -79.60 | 1.41 | 0.35 |
+| sg13g2_dllrq_1 | typ | hold_rising-D-rise | 1779.6 | 1779.6 | -101.38 | -100.77 | 0.61 | 0.12 |
+| sg13g2_dllrq_1 | typ | hold_rising-D-fall | 807.6 | 807.6 | -183.86 | -187.05 | 3.19 | 0.34 |
+| sg13g2_dllrq_1 | typ | hold_rising-D-fall | 1779.6 | 1779.6 | -241.62 | -243.84 | 2.21 | 0.18 |
+| sg13g2_dllrq_1 | typ | setup_rising-D-rise | 807.6 | 807.6 | 85.79 | 84.31 | 1.48 | 0.35 |
+| sg13g2_dllrq_1 | typ | setup_rising-D-rise | 1779.6 | 1779.6 | 105.53 | 104.37 | 1.16 | 0.22 |
+| sg13g2_dllrq_1 | typ | setup_rising-D-fall | 807.6 | 807.6 | 213.96 | 214.23 | 0.27 | 0.03 |
+| sg13g2_dllrq_1 | typ | setup_rising-D-fall | 1779.6 | 1779.6 | 296.42 | 293.97 | 2.45 | 0.17 |
+| sg13g2_dllrq_1 | typ | min_pulse_width-GATE_N-fall | 807.6 | - | 298.12 | 305.71 | 7.60 | 0.50 |
+| sg13g2_dllrq_1 | typ | min_pulse_width-GATE_N-fall | 1779.6 | - | 433.04 | 439.19 | 6.15 | 0.28 |
+| sg13g2_dllrq_1 | typ | min_pulse_width-RESET_B-fall | 807.6 | - | 327.65 | 336.76 | 9.11 | 0.54 |
+| sg13g2_dllrq_1 | typ | min_pulse_width-RESET_B-fall | 1779.6 | - | 454.82 | 462.31 | 7.49 | 0.32 |
+| sg13g2_dllrq_1 | typ | removal_rising-RESET_B-rise | 807.6 | 807.6 | 79.97 | 82.67 | 2.70 | 0.65 |
+| sg13g2_dllrq_1 | typ | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | 89.36 | 91.05 | 1.70 | 0.37 |
+| sg13g2_dfrbp_1 | mission_low | min_pulse_width-CLK-rise | 807.6 | - | 502.76 | 516.64 | 13.88 | 0.54 |
+| sg13g2_dfrbp_1 | mission_low | min_pulse_width-CLK-rise | 1779.6 | - | 763.64 | 777.21 | 13.57 | 0.35 |
+| sg13g2_dfrbp_1 | mission_low | min_pulse_width-CLK-fall | 807.6 | - | 472.76 | 486.81 | 14.05 | 0.58 |
+| sg13g2_dfrbp_1 | mission_low | min_pulse_width-CLK-fall | 1779.6 | - | 655.88 | 667.57 | 11.69 | 0.35 |
+| sg13g2_dfrbp_1 | mission_low | hold_rising-D-rise | 807.6 | 807.6 | -220.43 | -227.97 | 7.54 | 0.66 |
+| sg13g2_dfrbp_1 | mission_low | hold_rising-D-rise | 1779.6 | 1779.6 | -340.97 | -347.50 | 6.53 | 0.38 |
+| sg13g2_dfrbp_1 | mission_low | hold_rising-D-fall | 807.6 | 807.6 | -108.58 | -112.38 | 3.79 | 0.68 |
+| sg13g2_dfrbp_1 | mission_low | hold_rising-D-fall | 1779.6 | 1779.6 | -206.55 | -213.87 | 7.31 | 0.68 |
+| sg13g2_dfrbp_1 | mission_low | setup_rising-D-rise | 807.6 | 807.6 | 345.60 | 348.63 | 3.03 | 0.17 |
+| sg13g2_dfrbp_1 | mission_low | setup_rising-D-rise | 1779.6 | 1779.6 | 462.37 | 464.90 | 2.53 | 0.11 |
+| sg13g2_dfrbp_1 | mission_low | setup_rising-D-fall | 807.6 | 807.6 | 276.65 | 278.57 | 1.92 | 0.14 |
+| sg13g2_dfrbp_1 | mission_low | setup_rising-D-fall | 1779.6 | 1779.6 | 385.51 | 389.82 | 4.31 | 0.22 |
+| sg13g2_dfrbp_1 | mission_low | min_pulse_width-RESET_B-fall | 807.6 | - | 590.27 | 608.16 | 17.89 | 0.59 |
+| sg13g2_dfrbp_1 | mission_low | min_pulse_width-RESET_B-fall | 1779.6 | - | 896.54 | 914.11 | 17.56 | 0.38 |
+| sg13g2_dfrbp_1 | mission_low | recovery_rising-RESET_B-rise | 807.6 | 807.6 | 368.48 | 372.10 | 3.62 | 0.19 |
+| sg13g2_dfrbp_1 | mission_low | recovery_rising-RESET_B-rise | 1779.6 | 1779.6 | 511.35 | 514.40 | 3.05 | 0.12 |
+| sg13g2_dfrbp_1 | mission_low | removal_rising-RESET_B-rise | 807.6 | 807.6 | -336.02 | -339.34 | 3.32 | 0.20 |
+| sg13g2_dfrbp_1 | mission_low | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | -482.17 | -483.97 | 1.80 | 0.07 |
+| sg13g2_lgcp_1 | mission_low | min_pulse_width-CLK-rise | 807.6 | - | 432.17 | 444.09 | 11.91 | 0.54 |
+| sg13g2_lgcp_1 | mission_low | min_pulse_width-CLK-rise | 1779.6 | - | 650.08 | 653.49 | 3.40 | 0.10 |
+| sg13g2_lgcp_1 | mission_low | min_pulse_width-CLK-fall | 807.6 | - | 471.50 | 480.70 | 9.20 | 0.38 |
+| sg13g2_lgcp_1 | mission_low | min_pulse_width-CLK-fall | 1779.6 | - | 680.96 | 707.74 | 26.79 | 0.76 |
+| sg13g2_lgcp_1 | mission_low | hold_rising-GATE-rise | 807.6 | 807.6 | -248.88 | -241.06 | 7.82 | 0.65 |
+| sg13g2_lgcp_1 | mission_low | hold_rising-GATE-rise | 1779.6 | 1779.6 | -368.60 | -370.86 | 2.26 | 0.12 |
+| sg13g2_lgcp_1 | mission_low | hold_rising-GATE-fall | 807.6 | 807.6 | -68.33 | -67.87 | 0.46 | 0.14 |
+| sg13g2_lgcp_1 | mission_low | hold_rising-GATE-fall | 1779.6 | 1779.6 | -80.02 | -80.29 | 0.27 | 0.07 |
+| sg13g2_lgcp_1 | mission_low | setup_rising-GATE-rise | 807.6 | 807.6 | 299.51 | 299.59 | 0.08 | 0.01 |
+| sg13g2_lgcp_1 | mission_low | setup_rising-GATE-rise | 1779.6 | 1779.6 | 455.99 | 459.50 | 3.51 | 0.15 |
+| sg13g2_lgcp_1 | mission_low | setup_rising-GATE-fall | 807.6 | 807.6 | 105.41 | 107.26 | 1.85 | 0.34 |
+| sg13g2_lgcp_1 | mission_low | setup_rising-GATE-fall | 1779.6 | 1779.6 | 128.83 | 132.03 | 3.20 | 0.48 |
+| sg13g2_dlhq_1 | mission_low | hold_falling-D-rise | 807.6 | 807.6 | -296.15 | -302.00 | 5.85 | 0.39 |
+| sg13g2_dlhq_1 | mission_low | hold_falling-D-rise | 1779.6 | 1779.6 | -405.53 | -410.70 | 5.17 | 0.25 |
+| sg13g2_dlhq_1 | mission_low | setup_falling-D-rise | 807.6 | 807.6 | 349.77 | 350.85 | 1.08 | 0.06 |
+| sg13g2_dlhq_1 | mission_low | setup_falling-D-rise | 1779.6 | 1779.6 | 495.11 | 492.04 | 3.07 | 0.12 |
+| sg13g2_dlhq_1 | mission_low | setup_falling-D-fall | 807.6 | 807.6 | 54.72 | 53.07 | 1.65 | 0.62 |
+| sg13g2_dlhq_1 | mission_low | setup_falling-D-fall | 1779.6 | 1779.6 | 40.11 | 38.66 | 1.45 | 0.72 |
+| sg13g2_dlhq_1 | mission_low | min_pulse_width-GATE-rise | 807.6 | - | 440.46 | 454.32 | 13.86 | 0.61 |
+| sg13g2_dlhq_1 | mission_low | min_pulse_width-GATE-rise | 1779.6 | - | 653.29 | 665.37 | 12.08 | 0.36 |
+| sg13g2_dllrq_1 | mission_low | hold_rising-D-rise | 807.6 | 807.6 | -119.62 | -118.36 | 1.26 | 0.21 |
+| sg13g2_dllrq_1 | mission_low | hold_rising-D-rise | 1779.6 | 1779.6 | -143.16 | -142.31 | 0.85 | 0.12 |
+| sg13g2_dllrq_1 | mission_low | hold_rising-D-fall | 807.6 | 807.6 | -269.50 | -275.23 | 5.73 | 0.42 |
+| sg13g2_dllrq_1 | mission_low | hold_rising-D-fall | 1779.6 | 1779.6 | -354.83 | -359.69 | 4.86 | 0.27 |
+| sg13g2_dllrq_1 | mission_low | setup_rising-D-rise | 807.6 | 807.6 | 131.29 | 129.18 | 2.11 | 0.33 |
+| sg13g2_dllrq_1 | mission_low | setup_rising-D-rise | 1779.6 | 1779.6 | 153.05 | 151.37 | 1.68 | 0.22 |
+| sg13g2_dllrq_1 | mission_low | setup_rising-D-fall | 807.6 | 807.6 | 313.52 | 315.29 | 1.77 | 0.11 |
+| sg13g2_dllrq_1 | mission_low | setup_rising-D-fall | 1779.6 | 1779.6 | 431.98 | 429.90 | 2.09 | 0.10 |
+| sg13g2_dllrq_1 | mission_low | min_pulse_width-GATE_N-fall | 807.6 | - | 451.25 | 465.27 | 14.02 | 0.60 |
+| sg13g2_dllrq_1 | mission_low | min_pulse_width-GATE_N-fall | 1779.6 | - | 658.49 | 669.69 | 11.20 | 0.33 |
+| sg13g2_dllrq_1 | mission_low | min_pulse_width-RESET_B-fall | 807.6 | - | 501.45 | 518.18 | 16.72 | 0.65 |
+| sg13g2_dllrq_1 | mission_low | min_pulse_width-RESET_B-fall | 1779.6 | - | 720.75 | 733.92 | 13.17 | 0.36 |
+| sg13g2_dllrq_1 | mission_low | removal_rising-RESET_B-rise | 807.6 | 807.6 | 120.03 | 122.18 | 2.16 | 0.35 |
+| sg13g2_dllrq_1 | mission_low | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | 151.69 | 154.47 | 2.79 | 0.36 |
+| sg13g2_dfrbp_1 | cold | min_pulse_width-CLK-rise | 807.6 | - | 371.57 | 382.12 | 10.55 | 0.55 |
+| sg13g2_dfrbp_1 | cold | min_pulse_width-CLK-rise | 1779.6 | - | 549.48 | 558.30 | 8.82 | 0.32 |
+| sg13g2_dfrbp_1 | cold | min_pulse_width-CLK-fall | 807.6 | - | 325.22 | 334.65 | 9.43 | 0.56 |
+| sg13g2_dfrbp_1 | cold | min_pulse_width-CLK-fall | 1779.6 | - | 431.84 | 440.08 | 8.24 | 0.37 |
+| sg13g2_dfrbp_1 | cold | hold_rising-D-rise | 807.6 | 807.6 | -167.99 | -173.58 | 5.59 | 0.64 |
+| sg13g2_dfrbp_1 | cold | hold_rising-D-rise | 1779.6 | 1779.6 | -244.89 | -249.44 | 4.54 | 0.36 |
+| sg13g2_dfrbp_1 | cold | hold_rising-D-fall | 807.6 | 807.6 | -93.16 | -97.91 | 4.75 | 0.97 |
+| sg13g2_dfrbp_1 | cold | hold_rising-D-fall | 1779.6 | 1779.6 | -166.79 | -172.97 | 6.17 | 0.71 |
+| sg13g2_dfrbp_1 | cold | setup_rising-D-rise | 807.6 | 807.6 | 236.05 | 238.70 | 2.65 | 0.22 |
+| sg13g2_dfrbp_1 | cold | setup_rising-D-rise | 1779.6 | 1779.6 | 308.80 | 310.83 | 2.03 | 0.13 |
+| sg13g2_dfrbp_1 | cold | setup_rising-D-fall | 807.6 | 807.6 | 196.70 | 199.64 | 2.94 | 0.29 |
+| sg13g2_dfrbp_1 | cold | setup_rising-D-fall | 1779.6 | 1779.6 | 277.02 | 281.52 | 4.50 | 0.32 |
+| sg13g2_dfrbp_1 | cold | min_pulse_width-RESET_B-fall | 807.6 | - | 428.81 | 442.43 | 13.61 | 0.62 |
+| sg13g2_dfrbp_1 | cold | min_pulse_width-RESET_B-fall | 1779.6 | - | 626.80 | 637.47 | 10.67 | 0.33 |
+| sg13g2_dfrbp_1 | cold | recovery_rising-RESET_B-rise | 807.6 | 807.6 | 251.92 | 254.88 | 2.97 | 0.23 |
+| sg13g2_dfrbp_1 | cold | recovery_rising-RESET_B-rise | 1779.6 | 1779.6 | 346.92 | 348.45 | 1.53 | 0.09 |
+| sg13g2_dfrbp_1 | cold | removal_rising-RESET_B-rise | 807.6 | 807.6 | -234.37 | -238.35 | 3.97 | 0.33 |
+| sg13g2_dfrbp_1 | cold | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | -332.78 | -333.43 | 0.65 | 0.04 |
+| sg13g2_lgcp_1 | cold | min_pulse_width-CLK-rise | 807.6 | - | 310.51 | 316.27 | 5.76 | 0.36 |
+| sg13g2_lgcp_1 | cold | min_pulse_width-CLK-rise | 1779.6 | - | 455.88 | 452.96 | 2.92 | 0.13 |
+| sg13g2_lgcp_1 | cold | min_pulse_width-CLK-fall | 807.6 | - | 333.85 | 342.06 | 8.21 | 0.48 |
+| sg13g2_lgcp_1 | cold | min_pulse_width-CLK-fall | 1779.6 | - | 467.16 | 474.71 | 7.55 | 0.32 |
+| sg13g2_lgcp_1 | cold | hold_rising-GATE-rise | 807.6 | 807.6 | -175.93 | -177.50 | 1.57 | 0.18 |
+| sg13g2_lgcp_1 | cold | hold_rising-GATE-rise | 1779.6 | 1779.6 | -256.64 | -257.27 | 0.62 | 0.05 |
+| sg13g2_lgcp_1 | cold | hold_rising-GATE-fall | 807.6 | 807.6 | -40.41 | -40.28 | 0.13 | 0.07 |
+| sg13g2_lgcp_1 | cold | hold_rising-GATE-fall | 1779.6 | 1779.6 | -40.27 | -40.14 | 0.13 | 0.07 |
+| sg13g2_lgcp_1 | cold | setup_rising-GATE-rise | 807.6 | 807.6 | 225.14 | 228.19 | 3.05 | 0.27 |
+| sg13g2_lgcp_1 | cold | setup_rising-GATE-rise | 1779.6 | 1779.6 | 340.85 | 345.56 | 4.71 | 0.27 |
+| sg13g2_lgcp_1 | cold | setup_rising-GATE-fall | 807.6 | 807.6 | 74.06 | 76.29 | 2.23 | 0.58 |
+| sg13g2_lgcp_1 | cold | setup_rising-GATE-fall | 1779.6 | 1779.6 | 84.47 | 87.48 | 3.01 | 0.69 |
+| sg13g2_dlhq_1 | cold | hold_falling-D-rise | 807.6 | 807.6 | -209.06 | -213.31 | 4.25 | 0.40 |
+| sg13g2_dlhq_1 | cold | hold_falling-D-rise | 1779.6 | 1779.6 | -284.88 | -288.30 | 3.42 | 0.24 |
+| sg13g2_dlhq_1 | cold | hold_falling-D-fall | 807.6 | 807.6 | -19.79 | -18.65 | 1.14 | 0.57 |
+| sg13g2_dlhq_1 | cold | hold_falling-D-fall | 1779.6 | 1779.6 | -2.61 | -2.01 | 0.60 | 0.30 |
+| sg13g2_dlhq_1 | cold | setup_falling-D-rise | 807.6 | 807.6 | 245.96 | 247.05 | 1.09 | 0.09 |
+| sg13g2_dlhq_1 | cold | setup_falling-D-rise | 1779.6 | 1779.6 | 344.44 | 343.27 | 1.17 | 0.07 |
+| sg13g2_dlhq_1 | cold | setup_falling-D-fall | 807.6 | 807.6 | 25.64 | 24.58 | 1.06 | 0.53 |
+| sg13g2_dlhq_1 | cold | setup_falling-D-fall | 1779.6 | 1779.6 | 8.65 | 7.82 | 0.82 | 0.41 |
+| sg13g2_dlhq_1 | cold | min_pulse_width-GATE-rise | 807.6 | - | 318.57 | 328.30 | 9.73 | 0.59 |
+| sg13g2_dlhq_1 | cold | min_pulse_width-GATE-rise | 1779.6 | - | 456.33 | 464.26 | 7.93 | 0.34 |
+| sg13g2_dllrq_1 | cold | hold_rising-D-rise | 807.6 | 807.6 | -76.56 | -75.21 | 1.35 | 0.36 |
+| sg13g2_dllrq_1 | cold | hold_rising-D-rise | 1779.6 | 1779.6 | -93.37 | -92.86 | 0.51 | 0.11 |
+| sg13g2_dllrq_1 | cold | hold_rising-D-fall | 807.6 | 807.6 | -181.26 | -185.19 | 3.94 | 0.43 |
+| sg13g2_dllrq_1 | cold | hold_rising-D-fall | 1779.6 | 1779.6 | -231.78 | -234.97 | 3.18 | 0.27 |
+| sg13g2_dllrq_1 | cold | setup_rising-D-rise | 807.6 | 807.6 | 81.79 | 80.33 | 1.46 | 0.36 |
+| sg13g2_dllrq_1 | cold | setup_rising-D-rise | 1779.6 | 1779.6 | 97.80 | 96.83 | 0.97 | 0.20 |
+| sg13g2_dllrq_1 | cold | setup_rising-D-fall | 807.6 | 807.6 | 213.95 | 215.11 | 1.15 | 0.11 |
+| sg13g2_dllrq_1 | cold | setup_rising-D-fall | 1779.6 | 1779.6 | 288.36 | 286.97 | 1.39 | 0.10 |
+| sg13g2_dllrq_1 | cold | min_pulse_width-GATE_N-fall | 807.6 | - | 316.67 | 325.62 | 8.95 | 0.55 |
+| sg13g2_dllrq_1 | cold | min_pulse_width-GATE_N-fall | 1779.6 | - | 450.37 | 457.62 | 7.24 | 0.32 |
+| sg13g2_dllrq_1 | cold | min_pulse_width-RESET_B-fall | 807.6 | - | 351.79 | 362.53 | 10.73 | 0.59 |
+| sg13g2_dllrq_1 | cold | min_pulse_width-RESET_B-fall | 1779.6 | - | 486.14 | 494.36 | 8.22 | 0.33 |
+| sg13g2_dllrq_1 | cold | recovery_rising-RESET_B-rise | 807.6 | 807.6 | -66.37 | -69.68 | 3.31 | 0.95 |
+| sg13g2_dllrq_1 | cold | recovery_rising-RESET_B-rise | 1779.6 | 1779.6 | -87.18 | -90.69 | 3.51 | 0.77 |
+| sg13g2_dllrq_1 | cold | removal_rising-RESET_B-rise | 807.6 | 807.6 | 84.70 | 86.79 | 2.09 | 0.48 |
+| sg13g2_dllrq_1 | cold | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | 103.12 | 105.67 | 2.55 | 0.48 |
+| sg13g2_dfrbp_1 | hot | min_pulse_width-CLK-rise | 807.6 | - | 292.22 | 299.60 | 7.38 | 0.49 |
+| sg13g2_dfrbp_1 | hot | min_pulse_width-CLK-rise | 1779.6 | - | 412.05 | 418.33 | 6.28 | 0.30 |
+| sg13g2_dfrbp_1 | hot | min_pulse_width-CLK-fall | 807.6 | - | 268.15 | 274.57 | 6.42 | 0.47 |
+| sg13g2_dfrbp_1 | hot | min_pulse_width-CLK-fall | 1779.6 | - | 346.57 | 352.54 | 5.98 | 0.34 |
+| sg13g2_dfrbp_1 | hot | hold_rising-D-rise | 807.6 | 807.6 | -150.71 | -155.14 | 4.43 | 0.57 |
+| sg13g2_dfrbp_1 | hot | hold_rising-D-rise | 1779.6 | 1779.6 | -210.11 | -214.04 | 3.93 | 0.37 |
+| sg13g2_dfrbp_1 | hot | hold_rising-D-fall | 807.6 | 807.6 | -100.56 | -104.71 | 4.16 | 0.79 |
+| sg13g2_dfrbp_1 | hot | hold_rising-D-fall | 1779.6 | 1779.6 | -169.37 | -174.19 | 4.82 | 0.55 |
+| sg13g2_dfrbp_1 | hot | setup_rising-D-rise | 807.6 | 807.6 | 218.13 | 220.15 | 2.01 | 0.18 |
+| sg13g2_dfrbp_1 | hot | setup_rising-D-rise | 1779.6 | 1779.6 | 273.57 | 274.67 | 1.10 | 0.08 |
+| sg13g2_dfrbp_1 | hot | setup_rising-D-fall | 807.6 | 807.6 | 198.84 | 201.82 | 2.98 | 0.30 |
+| sg13g2_dfrbp_1 | hot | setup_rising-D-fall | 1779.6 | 1779.6 | 271.76 | 275.31 | 3.55 | 0.26 |
+| sg13g2_dfrbp_1 | hot | min_pulse_width-RESET_B-fall | 807.6 | - | 343.40 | 351.27 | 7.87 | 0.45 |
+| sg13g2_dfrbp_1 | hot | min_pulse_width-RESET_B-fall | 1779.6 | - | 505.26 | 512.58 | 7.33 | 0.29 |
+| sg13g2_dfrbp_1 | hot | recovery_rising-RESET_B-rise | 807.6 | 807.6 | 234.88 | 235.71 | 0.83 | 0.07 |
+| sg13g2_dfrbp_1 | hot | recovery_rising-RESET_B-rise | 1779.6 | 1779.6 | 335.25 | 336.20 | 0.95 | 0.06 |
+| sg13g2_dfrbp_1 | hot | removal_rising-RESET_B-rise | 807.6 | 807.6 | -216.84 | -218.30 | 1.46 | 0.13 |
+| sg13g2_dfrbp_1 | hot | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | -321.21 | -323.02 | 1.81 | 0.11 |
+| sg13g2_lgcp_1 | hot | min_pulse_width-CLK-rise | 807.6 | - | 240.84 | 245.24 | 4.41 | 0.36 |
+| sg13g2_lgcp_1 | hot | min_pulse_width-CLK-rise | 1779.6 | - | 341.25 | 345.55 | 4.29 | 0.25 |
+| sg13g2_lgcp_1 | hot | min_pulse_width-CLK-fall | 807.6 | - | 272.92 | 279.31 | 6.39 | 0.46 |
+| sg13g2_lgcp_1 | hot | min_pulse_width-CLK-fall | 1779.6 | - | 380.82 | 386.71 | 5.89 | 0.30 |
+| sg13g2_lgcp_1 | hot | hold_rising-GATE-rise | 807.6 | 807.6 | -160.65 | -161.50 | 0.85 | 0.11 |
+| sg13g2_lgcp_1 | hot | hold_rising-GATE-rise | 1779.6 | 1779.6 | -253.54 | -255.90 | 2.36 | 0.18 |
+| sg13g2_lgcp_1 | hot | hold_rising-GATE-fall | 807.6 | 807.6 | -35.85 | -36.19 | 0.35 | 0.17 |
+| sg13g2_lgcp_1 | hot | hold_rising-GATE-fall | 1779.6 | 1779.6 | -28.68 | -27.47 | 1.21 | 0.60 |
+| sg13g2_lgcp_1 | hot | setup_rising-GATE-rise | 807.6 | 807.6 | 215.48 | 218.33 | 2.85 | 0.26 |
+| sg13g2_lgcp_1 | hot | setup_rising-GATE-rise | 1779.6 | 1779.6 | 320.21 | 323.98 | 3.78 | 0.23 |
+| sg13g2_lgcp_1 | hot | setup_rising-GATE-fall | 807.6 | 807.6 | 68.38 | 69.83 | 1.46 | 0.42 |
+| sg13g2_lgcp_1 | hot | setup_rising-GATE-fall | 1779.6 | 1779.6 | 58.63 | 58.83 | 0.19 | 0.07 |
+| sg13g2_dlhq_1 | hot | hold_falling-D-rise | 807.6 | 807.6 | -172.26 | -174.93 | 2.66 | 0.30 |
+| sg13g2_dlhq_1 | hot | hold_falling-D-rise | 1779.6 | 1779.6 | -214.28 | -216.71 | 2.43 | 0.22 |
+| sg13g2_dlhq_1 | hot | hold_falling-D-fall | 807.6 | 807.6 | -13.33 | -12.66 | 0.67 | 0.33 |
+| sg13g2_dlhq_1 | hot | hold_falling-D-fall | 1779.6 | 1779.6 | 16.90 | 17.44 | 0.54 | 0.27 |
+| sg13g2_dlhq_1 | hot | setup_falling-D-rise | 807.6 | 807.6 | 204.99 | 203.54 | 1.45 | 0.14 |
+| sg13g2_dlhq_1 | hot | setup_falling-D-rise | 1779.6 | 1779.6 | 273.40 | 268.72 | 4.68 | 0.35 |
+| sg13g2_dlhq_1 | hot | setup_falling-D-fall | 807.6 | 807.6 | 18.11 | 17.03 | 1.08 | 0.54 |
+| sg13g2_dlhq_1 | hot | setup_falling-D-fall | 1779.6 | 1779.6 | -11.92 | -12.99 | 1.07 | 0.53 |
+| sg13g2_dlhq_1 | hot | min_pulse_width-GATE-rise | 807.6 | - | 230.39 | 237.43 | 7.04 | 0.59 |
+| sg13g2_dlhq_1 | hot | min_pulse_width-GATE-rise | 1779.6 | - | 297.78 | 303.59 | 5.81 | 0.38 |
+| sg13g2_dllrq_1 | hot | hold_rising-D-rise | 807.6 | 807.6 | -85.92 | -84.73 | 1.19 | 0.28 |
+| sg13g2_dllrq_1 | hot | hold_rising-D-rise | 1779.6 | 1779.6 | -110.30 | -109.59 | 0.71 | 0.13 |
+| sg13g2_dllrq_1 | hot | hold_rising-D-fall | 807.6 | 807.6 | -179.18 | -181.85 | 2.67 | 0.29 |
+| sg13g2_dllrq_1 | hot | hold_rising-D-fall | 1779.6 | 1779.6 | -235.02 | -237.18 | 2.16 | 0.18 |
+| sg13g2_dllrq_1 | hot | setup_rising-D-rise | 807.6 | 807.6 | 90.54 | 89.04 | 1.50 | 0.34 |
+| sg13g2_dllrq_1 | hot | setup_rising-D-rise | 1779.6 | 1779.6 | 114.42 | 113.33 | 1.09 | 0.19 |
+| sg13g2_dllrq_1 | hot | setup_rising-D-fall | 807.6 | 807.6 | 211.14 | 210.25 | 0.89 | 0.08 |
+| sg13g2_dllrq_1 | hot | setup_rising-D-fall | 1779.6 | 1779.6 | 297.24 | 291.77 | 5.47 | 0.38 |
+| sg13g2_dllrq_1 | hot | min_pulse_width-GATE_N-fall | 807.6 | - | 264.71 | 270.92 | 6.21 | 0.46 |
+| sg13g2_dllrq_1 | hot | min_pulse_width-GATE_N-fall | 1779.6 | - | 388.46 | 393.60 | 5.14 | 0.26 |
+| sg13g2_dllrq_1 | hot | min_pulse_width-RESET_B-fall | 807.6 | - | 279.92 | 287.53 | 7.61 | 0.53 |
+| sg13g2_dllrq_1 | hot | min_pulse_width-RESET_B-fall | 1779.6 | - | 384.33 | 390.64 | 6.30 | 0.32 |
+| sg13g2_dllrq_1 | hot | recovery_rising-RESET_B-rise | 807.6 | 807.6 | -57.21 | -60.11 | 2.91 | 0.97 |
+| sg13g2_dllrq_1 | hot | recovery_rising-RESET_B-rise | 1779.6 | 1779.6 | -56.32 | -57.48 | 1.16 | 0.40 |
+| sg13g2_dllrq_1 | hot | removal_rising-RESET_B-rise | 807.6 | 807.6 | 74.17 | 76.48 | 2.31 | 0.60 |
+| sg13g2_dllrq_1 | hot | removal_rising-RESET_B-rise | 1779.6 | 1779.6 | 73.69 | 74.85 | 1.16 | 0.31 |

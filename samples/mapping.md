@@ -6,4 +6,5 @@ Yosys maps a 4-bit shift register with asynchronous reset onto each written libr
 | --- | --- | --- | --- | --- |
 | typ | sg13g2_seq_typ_1p20V_25C.lib | shift4 | 4 sg13g2_dfrbp_1, 1 sg13g2_lgcp_1 | pass |
 | mission_low | sg13g2_seq_typ_1p00V_25C.lib | shift4 | 4 sg13g2_dfrbp_1, 1 sg13g2_lgcp_1 | pass |
+| cold | sg13g2_seq_typ_1p20V_m55C.lib | shift4 | 4 sg13g2_dfrbp_1, 1 sg13g2_lgcp_1 | pass |
 | hot | sg13g2_seq_typ_1p20V_125C.lib | shift4 | 4 sg13g2_dfrbp_1, 1 sg13g2_lgcp_1 | pass |

@@ -9,6 +9,11 @@ Corner mission_low: mos_tt, 1 V, 25 C. Library sg13g2_seq_typ_1p00V_25C.lib, wri
 | sg13g2_dfrbp_1 | RESET_B | 3.721 | 3.726 | 3.717 |
 | sg13g2_lgcp_1 | CLK | 5.394 | 5.437 | 5.351 |
 | sg13g2_lgcp_1 | GATE | 3.006 | 3.054 | 2.958 |
+| sg13g2_dlhq_1 | GATE | 3.182 | 3.186 | 3.177 |
+| sg13g2_dlhq_1 | D | 2.763 | 2.768 | 2.758 |
+| sg13g2_dllrq_1 | GATE_N | 3.184 | 3.186 | 3.182 |
+| sg13g2_dllrq_1 | D | 2.763 | 2.767 | 2.758 |
+| sg13g2_dllrq_1 | RESET_B | 2.559 | 2.564 | 2.555 |
 
 | cell | leakage state | power (pW) |
 | --- | --- | --- |
@@ -30,6 +35,22 @@ Corner mission_low: mos_tt, 1 V, 25 C. Library sg13g2_seq_typ_1p00V_25C.lib, wri
 | sg13g2_lgcp_1 | CLK & !GATE & GCLK | 237.0 |
 | sg13g2_lgcp_1 | CLK & GATE & !GCLK | 197.4 |
 | sg13g2_lgcp_1 | CLK & GATE & GCLK | 199.8 |
+| sg13g2_dlhq_1 | GATE & D | 193.9 |
+| sg13g2_dlhq_1 | GATE & !D | 191.1 |
+| sg13g2_dlhq_1 | !GATE & D & Q | 179.4 |
+| sg13g2_dlhq_1 | !GATE & D & !Q | 221.6 |
+| sg13g2_dlhq_1 | !GATE & !D & Q | 172.8 |
+| sg13g2_dlhq_1 | !GATE & !D & !Q | 167.5 |
+| sg13g2_dllrq_1 | !RESET_B & GATE_N & !D | 173.0 |
+| sg13g2_dllrq_1 | !RESET_B & GATE_N & D | 218.2 |
+| sg13g2_dllrq_1 | !RESET_B & !GATE_N & !D | 180.2 |
+| sg13g2_dllrq_1 | !RESET_B & !GATE_N & D | 192.8 |
+| sg13g2_dllrq_1 | RESET_B & !GATE_N & D | 229.4 |
+| sg13g2_dllrq_1 | RESET_B & !GATE_N & !D | 188.6 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & D & Q | 216.9 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & D & !Q | 226.6 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & !D & Q | 207.0 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & !D & !Q | 181.4 |
 
 | cell | pin | sense | first index slew (ps) | reached (ps) | rung |
 | --- | --- | --- | --- | --- | --- |
@@ -43,6 +64,16 @@ Corner mission_low: mos_tt, 1 V, 25 C. Library sg13g2_seq_typ_1p00V_25C.lib, wri
 | sg13g2_lgcp_1 | CLK | rise | 18.6 | 18.63 | 4 |
 | sg13g2_lgcp_1 | GATE | fall | 18.6 | 18.46 | 5 |
 | sg13g2_lgcp_1 | GATE | rise | 18.6 | 18.45 | 3 |
+| sg13g2_dlhq_1 | D | fall | 18.6 | 19.04 | 4 |
+| sg13g2_dlhq_1 | D | rise | 18.6 | 18.11 | 3 |
+| sg13g2_dlhq_1 | GATE | fall | 18.6 | 19.08 | 4 |
+| sg13g2_dlhq_1 | GATE | rise | 18.6 | 18.34 | 3 |
+| sg13g2_dllrq_1 | D | fall | 18.6 | 19.06 | 4 |
+| sg13g2_dllrq_1 | D | rise | 18.6 | 18.26 | 3 |
+| sg13g2_dllrq_1 | GATE_N | fall | 18.6 | 19.08 | 4 |
+| sg13g2_dllrq_1 | GATE_N | rise | 18.6 | 18.37 | 3 |
+| sg13g2_dllrq_1 | RESET_B | fall | 18.6 | 18.51 | 5 |
+| sg13g2_dllrq_1 | RESET_B | rise | 18.6 | 18.47 | 3 |
 
 Every index slew was reached by a calibrated driver.
 
@@ -66,6 +97,24 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 1263.0 | +9.12 | 0.72 | 5 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 640.8 | +6.14 | 0.96 | 5 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 1263.0 | +9.12 | 0.72 | 5 |
+| sg13g2_dlhq_1 | D_Q | Q/cell_fall | 18.6 | +0.47 | 0.93 | 1 |
+| sg13g2_dlhq_1 | D_Q | Q/cell_rise | 329.4 | +2.67 | 0.81 | 1 |
+| sg13g2_dlhq_1 | D_Q | Q/fall_transition | 18.6 | +0.47 | 0.93 | 1 |
+| sg13g2_dlhq_1 | D_Q | Q/rise_transition | 329.4 | +2.67 | 0.81 | 1 |
+| sg13g2_dlhq_1 | GATE_Q | Q/cell_fall | 329.4 | +2.78 | 0.84 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/cell_rise | 329.4 | +2.44 | 0.74 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/fall_transition | 329.4 | +2.78 | 0.84 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/rise_transition | 329.4 | +2.44 | 0.74 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/cell_fall | 18.6 | +0.47 | 0.95 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/cell_rise | 329.4 | +2.83 | 0.86 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/fall_transition | 18.6 | +0.47 | 0.95 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/rise_transition | 329.4 | +2.83 | 0.86 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/cell_fall | 96.6 | -0.64 | 0.66 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/cell_rise | 96.6 | -0.55 | 0.57 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/fall_transition | 96.6 | -0.64 | 0.66 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/rise_transition | 96.6 | -0.55 | 0.57 | 0 |
+| sg13g2_dllrq_1 | RESET_B_Q | Q/cell_fall | 329.4 | +2.43 | 0.74 | 0 |
+| sg13g2_dllrq_1 | RESET_B_Q | Q/fall_transition | 329.4 | +2.43 | 0.74 | 0 |
 
 Constraint searches: runs a point, the relaxed runs included, and the final bracket of each table.
 
@@ -86,5 +135,18 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 | sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 61 | 16 | 35.144 |
 | sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 117 | 6 | 0.099 |
 | sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 107 | 5 | 0.095 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 16 | 177 | 11 | 0.415 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 16 | 117 | 5.5 | 0.099 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 4 | 43 | 11 | 0.091 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 16 | 116 | 6 | 0.099 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 16 | 122 | 6 | 0.097 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 16 | 147 | 9.5 | 3.503 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 16 | 183 | 11 | 3.885 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 4 | 32 | 7.5 | 0.094 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 4 | 48 | 12 | 0.153 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 16 | 94 | 5 | 0.099 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 16 | 109 | 5 | 1.757 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 16 | 108 | 5.5 | 0.096 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 16 | 95 | 5 | 0.099 |
 
-ngspice runs behind these results: 2367.
+ngspice runs behind these results: 4543.

@@ -9,6 +9,11 @@ Corner hot: mos_tt, 1.2 V, 125 C. Library sg13g2_seq_typ_1p20V_125C.lib, written
 | sg13g2_dfrbp_1 | RESET_B | 3.879 | 3.885 | 3.873 |
 | sg13g2_lgcp_1 | CLK | 5.523 | 5.555 | 5.492 |
 | sg13g2_lgcp_1 | GATE | 3.135 | 3.161 | 3.109 |
+| sg13g2_dlhq_1 | GATE | 3.234 | 3.239 | 3.230 |
+| sg13g2_dlhq_1 | D | 2.808 | 2.812 | 2.804 |
+| sg13g2_dllrq_1 | GATE_N | 3.238 | 3.239 | 3.237 |
+| sg13g2_dllrq_1 | D | 2.808 | 2.812 | 2.804 |
+| sg13g2_dllrq_1 | RESET_B | 2.662 | 2.667 | 2.657 |
 
 | cell | leakage state | power (pW) |
 | --- | --- | --- |
@@ -30,6 +35,22 @@ Corner hot: mos_tt, 1.2 V, 125 C. Library sg13g2_seq_typ_1p20V_125C.lib, written
 | sg13g2_lgcp_1 | CLK & !GATE & GCLK | 16627.9 |
 | sg13g2_lgcp_1 | CLK & GATE & !GCLK | 13979.2 |
 | sg13g2_lgcp_1 | CLK & GATE & GCLK | 14568.0 |
+| sg13g2_dlhq_1 | GATE & D | 13018.2 |
+| sg13g2_dlhq_1 | GATE & !D | 13387.8 |
+| sg13g2_dlhq_1 | !GATE & D & Q | 12558.8 |
+| sg13g2_dlhq_1 | !GATE & D & !Q | 16088.2 |
+| sg13g2_dlhq_1 | !GATE & !D & Q | 11812.5 |
+| sg13g2_dlhq_1 | !GATE & !D & !Q | 12274.0 |
+| sg13g2_dllrq_1 | !RESET_B & GATE_N & !D | 11288.5 |
+| sg13g2_dllrq_1 | !RESET_B & GATE_N & D | 15109.3 |
+| sg13g2_dllrq_1 | !RESET_B & !GATE_N & !D | 12395.6 |
+| sg13g2_dllrq_1 | !RESET_B & !GATE_N & D | 13188.3 |
+| sg13g2_dllrq_1 | RESET_B & !GATE_N & D | 15659.3 |
+| sg13g2_dllrq_1 | RESET_B & !GATE_N & !D | 13410.2 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & D & Q | 15345.2 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & D & !Q | 16124.0 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & !D & Q | 14423.5 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & !D & !Q | 12303.1 |
 
 | cell | pin | sense | first index slew (ps) | reached (ps) | rung |
 | --- | --- | --- | --- | --- | --- |
@@ -43,6 +64,16 @@ Corner hot: mos_tt, 1.2 V, 125 C. Library sg13g2_seq_typ_1p20V_125C.lib, written
 | sg13g2_lgcp_1 | CLK | rise | 18.6 | 18.57 | 3 |
 | sg13g2_lgcp_1 | GATE | fall | 18.6 | 18.16 | 1 |
 | sg13g2_lgcp_1 | GATE | rise | 18.6 | 18.32 | 1 |
+| sg13g2_dlhq_1 | D | fall | 18.6 | 18.86 | 0 |
+| sg13g2_dlhq_1 | D | rise | 18.6 | 18.73 | 1 |
+| sg13g2_dlhq_1 | GATE | fall | 18.6 | 18.54 | 1 |
+| sg13g2_dlhq_1 | GATE | rise | 18.6 | 18.63 | 1 |
+| sg13g2_dllrq_1 | D | fall | 18.6 | 18.86 | 0 |
+| sg13g2_dllrq_1 | D | rise | 18.6 | 18.73 | 1 |
+| sg13g2_dllrq_1 | GATE_N | fall | 18.6 | 18.55 | 1 |
+| sg13g2_dllrq_1 | GATE_N | rise | 18.6 | 18.70 | 1 |
+| sg13g2_dllrq_1 | RESET_B | fall | 18.6 | 18.11 | 1 |
+| sg13g2_dllrq_1 | RESET_B | rise | 18.6 | 18.30 | 1 |
 
 Every index slew was reached by a calibrated driver.
 
@@ -66,6 +97,24 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.31 | 0.83 | 6 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 18.6 | -0.41 | 0.81 | 6 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.31 | 0.83 | 6 |
+| sg13g2_dlhq_1 | D_Q | Q/cell_fall | 96.6 | -0.71 | 0.73 | 0 |
+| sg13g2_dlhq_1 | D_Q | Q/cell_rise | 174.0 | +1.63 | 0.94 | 0 |
+| sg13g2_dlhq_1 | D_Q | Q/fall_transition | 96.6 | -0.71 | 0.73 | 0 |
+| sg13g2_dlhq_1 | D_Q | Q/rise_transition | 174.0 | +1.63 | 0.94 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/cell_fall | 329.4 | +2.25 | 0.68 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/cell_rise | 329.4 | +2.13 | 0.65 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/fall_transition | 329.4 | +2.25 | 0.68 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/rise_transition | 329.4 | +2.13 | 0.65 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/cell_fall | 96.6 | -0.69 | 0.71 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/cell_rise | 329.4 | +1.65 | 0.50 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/fall_transition | 96.6 | -0.69 | 0.71 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/rise_transition | 329.4 | +1.65 | 0.50 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/cell_fall | 96.6 | -0.61 | 0.63 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/cell_rise | 96.6 | -0.50 | 0.52 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/fall_transition | 96.6 | -0.61 | 0.63 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/rise_transition | 96.6 | -0.50 | 0.52 | 0 |
+| sg13g2_dllrq_1 | RESET_B_Q | Q/cell_fall | 174.0 | +1.70 | 0.98 | 2 |
+| sg13g2_dllrq_1 | RESET_B_Q | Q/fall_transition | 174.0 | +1.57 | 0.90 | 2 |
 
 Constraint searches: runs a point, the relaxed runs included, and the final bracket of each table.
 
@@ -86,5 +135,18 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 | sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 57 | 15.5 | 26.715 |
 | sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 113 | 5 | 0.099 |
 | sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 96 | 5 | 0.100 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 16 | 160 | 10 | 0.100 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 16 | 108 | 5 | 0.099 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 4 | 42 | 11.5 | 0.091 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 16 | 118 | 5.5 | 0.099 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 16 | 128 | 6.5 | 0.214 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 16 | 133 | 6.5 | 0.099 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 16 | 125 | 7 | 0.099 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 4 | 34 | 9 | 0.093 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 4 | 46 | 11.5 | 0.090 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 16 | 98 | 4.5 | 0.097 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 16 | 110 | 5 | 0.096 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 16 | 106 | 6 | 0.095 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 16 | 88 | 5 | 0.100 |
 
-ngspice runs behind these results: 2284.
+ngspice runs behind these results: 4396.

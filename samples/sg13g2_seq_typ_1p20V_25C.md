@@ -9,6 +9,11 @@ Corner typ: mos_tt, 1.2 V, 25 C. Library sg13g2_seq_typ_1p20V_25C.lib, written b
 | sg13g2_dfrbp_1 | RESET_B | 3.846 | 3.855 | 3.837 |
 | sg13g2_lgcp_1 | CLK | 5.514 | 5.557 | 5.472 |
 | sg13g2_lgcp_1 | GATE | 3.097 | 3.139 | 3.055 |
+| sg13g2_dlhq_1 | GATE | 3.237 | 3.244 | 3.230 |
+| sg13g2_dlhq_1 | D | 2.810 | 2.816 | 2.804 |
+| sg13g2_dllrq_1 | GATE_N | 3.242 | 3.244 | 3.241 |
+| sg13g2_dllrq_1 | D | 2.810 | 2.816 | 2.804 |
+| sg13g2_dllrq_1 | RESET_B | 2.641 | 2.647 | 2.634 |
 
 | cell | leakage state | power (pW) |
 | --- | --- | --- |
@@ -30,6 +35,22 @@ Corner typ: mos_tt, 1.2 V, 25 C. Library sg13g2_seq_typ_1p20V_25C.lib, written b
 | sg13g2_lgcp_1 | CLK & !GATE & GCLK | 423.8 |
 | sg13g2_lgcp_1 | CLK & GATE & !GCLK | 371.9 |
 | sg13g2_lgcp_1 | CLK & GATE & GCLK | 376.0 |
+| sg13g2_dlhq_1 | GATE & D | 349.2 |
+| sg13g2_dlhq_1 | GATE & !D | 360.9 |
+| sg13g2_dlhq_1 | !GATE & D & Q | 325.1 |
+| sg13g2_dlhq_1 | !GATE & D & !Q | 395.0 |
+| sg13g2_dlhq_1 | !GATE & !D & Q | 317.6 |
+| sg13g2_dlhq_1 | !GATE & !D & !Q | 319.8 |
+| sg13g2_dllrq_1 | !RESET_B & GATE_N & !D | 329.9 |
+| sg13g2_dllrq_1 | !RESET_B & GATE_N & D | 396.5 |
+| sg13g2_dllrq_1 | !RESET_B & !GATE_N & !D | 347.3 |
+| sg13g2_dllrq_1 | !RESET_B & !GATE_N & D | 351.2 |
+| sg13g2_dllrq_1 | RESET_B & !GATE_N & D | 416.2 |
+| sg13g2_dllrq_1 | RESET_B & !GATE_N & !D | 367.6 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & D & Q | 394.9 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & D & !Q | 416.8 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & !D & Q | 380.0 |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & !D & !Q | 350.1 |
 
 | cell | pin | sense | first index slew (ps) | reached (ps) | rung |
 | --- | --- | --- | --- | --- | --- |
@@ -43,6 +64,16 @@ Corner typ: mos_tt, 1.2 V, 25 C. Library sg13g2_seq_typ_1p20V_25C.lib, written b
 | sg13g2_lgcp_1 | CLK | rise | 18.6 | 18.58 | 3 |
 | sg13g2_lgcp_1 | GATE | fall | 18.6 | 18.40 | 0 |
 | sg13g2_lgcp_1 | GATE | rise | 18.6 | 18.84 | 1 |
+| sg13g2_dlhq_1 | D | fall | 18.6 | 18.59 | 0 |
+| sg13g2_dlhq_1 | D | rise | 18.6 | 18.64 | 0 |
+| sg13g2_dlhq_1 | GATE | fall | 18.6 | 18.60 | 0 |
+| sg13g2_dlhq_1 | GATE | rise | 18.6 | 18.95 | 1 |
+| sg13g2_dllrq_1 | D | fall | 18.6 | 18.58 | 0 |
+| sg13g2_dllrq_1 | D | rise | 18.6 | 18.63 | 0 |
+| sg13g2_dllrq_1 | GATE_N | fall | 18.6 | 18.56 | 0 |
+| sg13g2_dllrq_1 | GATE_N | rise | 18.6 | 18.91 | 1 |
+| sg13g2_dllrq_1 | RESET_B | fall | 18.6 | 18.60 | 0 |
+| sg13g2_dllrq_1 | RESET_B | rise | 18.6 | 18.79 | 1 |
 
 Every index slew was reached by a calibrated driver.
 
@@ -66,6 +97,24 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.89 | 0.92 | 6 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 640.8 | +2.96 | 0.46 | 6 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.89 | 0.92 | 6 |
+| sg13g2_dlhq_1 | D_Q | Q/cell_fall | 96.6 | -0.63 | 0.65 | 0 |
+| sg13g2_dlhq_1 | D_Q | Q/cell_rise | 329.4 | +2.10 | 0.64 | 0 |
+| sg13g2_dlhq_1 | D_Q | Q/fall_transition | 96.6 | -0.63 | 0.65 | 0 |
+| sg13g2_dlhq_1 | D_Q | Q/rise_transition | 329.4 | +2.10 | 0.64 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/cell_fall | 329.4 | +2.86 | 0.87 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/cell_rise | 329.4 | +2.64 | 0.80 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/fall_transition | 329.4 | +2.86 | 0.87 | 0 |
+| sg13g2_dlhq_1 | GATE_Q | Q/rise_transition | 329.4 | +2.64 | 0.80 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/cell_fall | 96.6 | -0.63 | 0.65 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/cell_rise | 329.4 | +2.14 | 0.65 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/fall_transition | 96.6 | -0.63 | 0.65 | 0 |
+| sg13g2_dllrq_1 | D_Q | Q/rise_transition | 329.4 | +2.14 | 0.65 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/cell_fall | 96.6 | -0.60 | 0.62 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/cell_rise | 96.6 | -0.49 | 0.51 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/fall_transition | 96.6 | -0.60 | 0.62 | 0 |
+| sg13g2_dllrq_1 | GATE_N_Q | Q/rise_transition | 96.6 | -0.49 | 0.51 | 0 |
+| sg13g2_dllrq_1 | RESET_B_Q | Q/cell_fall | 174.0 | +1.27 | 0.73 | 0 |
+| sg13g2_dllrq_1 | RESET_B_Q | Q/fall_transition | 174.0 | +1.12 | 0.64 | 0 |
 
 Constraint searches: runs a point, the relaxed runs included, and the final bracket of each table.
 
@@ -86,5 +135,18 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 | sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 58 | 14.5 | 11.295 |
 | sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 118 | 5.5 | 0.095 |
 | sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 103 | 5.5 | 0.098 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 16 | 177 | 10 | 0.278 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 16 | 122 | 6 | 0.094 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 4 | 41 | 11 | 0.095 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 16 | 112 | 6 | 0.098 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 16 | 127 | 6 | 0.129 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 16 | 128 | 6 | 0.225 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 16 | 143 | 8 | 0.098 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 4 | 32 | 8 | 0.092 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 4 | 46 | 12 | 0.090 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 16 | 104 | 5 | 0.095 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 16 | 112 | 5 | 0.098 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 16 | 105 | 5 | 0.099 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 16 | 92 | 5 | 0.098 |
 
-ngspice runs behind these results: 2306.
+ngspice runs behind these results: 4472.
