@@ -24,7 +24,7 @@ The kit is fixed to ihp-sg13g2 in the folder that `PDK_ROOT` names. A `PDK` of a
 
 ## Build
 
-The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 9,213 ngspice runs, 39.4 min on 8 workers, in the release build of 2026-12-20, with a CI run on the same machine; the CI sample takes 3,236 runs (doc/performance.md gives the CI stages on 2 cores). Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
+The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 17,869 ngspice runs in the release build of 2026-12-20 (71.2 min on 6 workers for all but the latches at mission_low, which were built again on 2 workers), with other work on the same machine; doc/performance.md gives the runs by kind and corner and the CI stages on 2 cores. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
 
 | option of `build` | default | use |
 | --- | --- | --- |
@@ -60,7 +60,7 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
-An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the hidden power of all four cells at typ: against the shipped tables the median error is 43.2 % for sg13g2_dfrbp_1 and 52.8 % for sg13g2_lgcp_1, and 38.4 % for the two latches together, against 35 % (design review H1 and L3). Their hidden power is written at the other corners, where `checks/power_unseen` holds it. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
+An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the hidden power of all four cells at typ (against the shipped tables 43.2 % for sg13g2_dfrbp_1, 52.8 % for sg13g2_lgcp_1, 36.9 % for sg13g2_dlhq_1 and 41.2 % for sg13g2_dllrq_1, against 35 %; design review H1 and L3), the output power of sg13g2_dllrq_1 at typ (256.7 %, L2), four latch constraint tables at typ and mission_low (L7) and three timing groups at cold (C4). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
 
 ## Sign-off
 
@@ -70,7 +70,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 | --- | --- | --- |
 | `signoff/sample_typ.toml` | SIGNOFF OPEN | sg13g2_dfrbp_1, sg13g2_lgcp_1 and sg13g2_dlhq_1 at typ, with five planted faults. One `tool:` row of `signoff/pending` stays open. signoff books a clock event's whole energy on Q_N as well as on Q, while we book it once on Q because OpenSTA adds the internal power of both pins. |
 | `signoff/sample_mission_low.toml` | SIGNOFF PASS | Every check of sg13g2_lgcp_1 at mission_low passes, the planted wrong-`when` fault included, so no signoff row is pending. The CI sample builds it without constraint tables, which signoff notes. |
-| `signoff/cellcornerpower.toml` | SIGNOFF FAIL | The release configuration. The cold library is not written, since both cells failed at cold (signoff/pending), and signoff's reference check, an accuracy gate, cannot be listed for it; the other failed items, cold's and the Q_N energy at typ, mission_low and hot, stand in `signoff/pending`. Run by `bash tools/release.sh`. |
+| `signoff/cellcornerpower.toml` | SIGNOFF OPEN | The release configuration: the four cells at every corner, and the mission's two flip-flops not built yet, whose missing entries stand in `signoff/pending` by name. The other open items are the Q_N energy at each corner (the `tool:` convention of the sample). Signoff notes the parts that the libraries leave out (signoff/pending lists them with their errors). Run by `bash tools/release.sh`. |
 
 ## Tools
 

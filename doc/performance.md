@@ -24,7 +24,22 @@ Run: `.ci/run` on a clean clone of commit 0dcfbed, with a copy of shared/ beside
 
 The machine's speed moved within the day: `cellcornerpower benchmark --row 3 --search-rows 0` ran the same 14-run table row of sg13g2_dfrbp_1 on one core in 14.7 s at 05:11, 35.1 s at 12:43 and 42.6 s at 12:55 UTC, so CI times of different hours differ by more than their code does.
 
-The later commits add sg13g2_dlhq_1 at typ to the sample (issue 13: one cell of each kind), and, to pay for it, build the clock gate without constraints at mission_low too, give the check decks' quiet steps only the time that their own edge needs, and compare one-output cells with the shipped tables as written rather than running their rows again. The CI run of the final commit is given below.
+The later commits add sg13g2_dlhq_1 at typ to the sample (issue 13: one cell of each kind), and, to pay for it, build the clock gate without constraints at mission_low too, give the check decks' quiet steps only the time that their own edge needs, and compare one-output cells with the shipped tables as written rather than running their rows again. Run: `.ci/run` on a clean clone of commit 53902e3, as above, on 2026-12-20 from 15:33 UTC, with the release checks and signoff on the other six cores the whole time. It ended `CI: pass` after 71.6 minutes, over the 60 of the specification, and signoff/pending lists the time. SIGNOFF OPEN for `sample_typ` (the Q_N 'tool:' row; five planted faults caught), SIGNOFF PASS for `sample_mission_low` (its fault caught); `checks/table1` missed as before and is listed. The build counted 2,391 runs and a median of 6 runs a constraint point over 176 points (sg13g2_dfrbp_1 and sg13g2_dlhq_1).
+
+| stage | 53902e3 (s) |
+| --- | --- |
+| set-up and tests | 136 |
+| sample characterisation, 2,391 runs | 1,961 |
+| warm rebuild | 3 |
+| constraints at 26 unseen points, passed (worst 0.86) | 311 |
+| power at 588 unseen points and leakage states, passed (worst 0.31) | 1,458 |
+| Table 1 | 1 |
+| output power against the shipped typ tables, passed (24.4 % over 588 points) | 186 |
+| mapping, timed paths (worst 0.93 %), open latch power (1.31 %), weighted reports | 41 |
+| signoff `sample_typ` and `sample_mission_low` | 196 |
+| whole run | 4,293 |
+
+Commits after 53902e3 change the release's left-out lists, kit_power and power_unseen for a left-out output power, the writer for left-out timing groups and output power, and the docs; no part of the CI sample is left out by them, and CI did not run on them.
 
 The first sample's CI (commit 45deb91, 42.9 minutes) spent 1982 s on the characterisation and 283 s on the unseen constraint points. Commit 610b297, the search rebuild without the power checks, ran in 12.9 minutes on the same 2 cores (characterisation 539 s, unseen constraint points 109 s); the constraint counts and comparisons below are from that run, and 027e922 built the same constraint values.
 
@@ -152,8 +167,11 @@ Our checks on the release build (the steps of `tools/release.sh` after its build
 | `checks/mapping` | the register maps onto all four libraries |
 | `checks/timed_paths` | four paths at typ, worst 0.93 % |
 | `checks/latch_power` | open sg13g2_dlhq_1 at typ, 1.31 % at 5 fF (with GATE's duty set, design review L6) |
-| `signoff run signoff/cellcornerpower.toml` | SIGNOFF OPEN: reference passed (typ; mission_low, cold and hot are corners the kit does not ship), logic 20 of 20, arcs 507 of 511; what failed stands in signoff/pending: the Q_N energy item at each corner ('tool:') and the two cells not built yet. The first run on these libraries failed three delay and slew items at cold, 5.1 to 6.2 % against 5 % (design review C4); their timing groups are left out of the cold library and listed |
-POWER_ROWS
+| `signoff run signoff/cellcornerpower.toml` | SIGNOFF OPEN: reference passed (typ; mission_low, cold and hot are corners the kit does not ship), logic 20 of 20, arcs 506 of 510; what failed stands in signoff/pending: the Q_N energy item at each corner ('tool:') and the two cells not built yet. The first run on these libraries failed three delay and slew items at cold, 5.1 to 6.2 % against 5 % (design review C4); their timing groups are left out of the cold library and listed |
+| `checks/kit_power` at typ | output power like for like 39.2 % over 833 points with all four cells, against 35 %; sg13g2_dllrq_1 alone 256.7 % (design review L2), so its output power is left out of the typ library and listed; then 24.4 % over 588 points, a pass. Hidden power of every cell is left out at typ: 43.2 %, 52.8 %, 36.9 % and 41.2 % |
+| `checks/power_unseen` | 3,826 points of the four cells at four corners (output, hidden and leakage), worst 0.58 of its bound (a leakage state of sg13g2_dlhq_1), a pass; run on the libraries as written before the output power of sg13g2_dllrq_1 at typ was left out, so those tables were checked too |
+| `checks/cold_leakage` | 34 states of the four cells at cold, 83.5 to 148 pW, all within 6.5 % of a 100 us hold at abstol 1e-15 A (worst !CLK & GATE of sg13g2_lgcp_1, 98.4 against 92.4 pW) |
+| `cellcornerpower weighted` | the weighted reports of the four cells at every corner, cold marked as model extrapolation |
 
 ## Full library
 

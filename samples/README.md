@@ -12,9 +12,9 @@ Written by `cellcornerpower build` and `cellcornerpower write` on the default pl
 | `mapping.md` | Yosys mapping onto the four libraries |
 | `timed_paths.md` | four paths at typ, OpenSTA against ngspice |
 | `latch_power.md` | report_power of an open sg13g2_dlhq_1 at typ against ngspice |
-| `weighted_typ.md`, `weighted_mission_low.md`, `weighted_hot.md` | the weighted power reports of the earlier release build (commit d6817f4), laid out as Table 2 of the weighted-power paper |
-| `power_unseen.md` | power at the midpoints of every interval and the leakage states of the CI sample, a run of 0a3ad3d's code |
-| `power_unseen_mission_low_hot.md` | the same check on sg13g2_dfrbp_1 and sg13g2_lgcp_1 at mission_low and hot, from the earlier release build (1,080 points) |
-| `leakage_cold.md` | every leakage state at cold against a second method, from the earlier release build's leakage jobs |
-| `kit_power.md` | output and hidden power against the kit's shipped typ tables, a run of 0a3ad3d's code |
+| `weighted_typ.md`, `weighted_mission_low.md`, `weighted_cold.md`, `weighted_hot.md` | the weighted power reports of the four cells, laid out as Table 2 of the weighted-power paper |
+| `power_unseen.md` | power at the midpoints of every interval and the leakage states of the CI sample (588 points), from the CI run of 53902e3 |
+| `power_unseen_release.md` | the same check on the four cells at four corners, from the release build (3,826 points) |
+| `leakage_cold.md` | the 34 leakage states of the four cells at cold against a second method |
+| `kit_power.md` | output and hidden power against the kit's shipped typ tables, from the release build |
 | `table1.md` | the paper's Table 1 on a plain capacitor load (commit 027e922) |

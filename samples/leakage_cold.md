@@ -22,3 +22,19 @@ At -55 C a state's leakage can fall toward the simulator's absolute current tole
 | sg13g2_lgcp_1 | CLK & !GATE & GCLK | 101.403 | 100.263 | 1.1 % | pass |
 | sg13g2_lgcp_1 | CLK & GATE & !GCLK | 96.478 | 95.228 | 1.3 % | pass |
 | sg13g2_lgcp_1 | CLK & GATE & GCLK | 101.284 | 100.144 | 1.1 % | pass |
+| sg13g2_dlhq_1 | GATE & D | 93.722 | 89.742 | 4.4 % | pass |
+| sg13g2_dlhq_1 | GATE & !D | 99.433 | 96.956 | 2.6 % | pass |
+| sg13g2_dlhq_1 | !GATE & D & Q | 83.503 | 82.254 | 1.5 % | pass |
+| sg13g2_dlhq_1 | !GATE & D & !Q | 87.495 | 87.495 | 0.0 % | pass |
+| sg13g2_dlhq_1 | !GATE & !D & Q | 85.732 | 84.483 | 1.5 % | pass |
+| sg13g2_dlhq_1 | !GATE & !D & !Q | 89.217 | 89.217 | 0.0 % | pass |
+| sg13g2_dllrq_1 | !RESET_B & GATE_N & !D | 96.507 | 96.508 | 0.0 % | pass |
+| sg13g2_dllrq_1 | !RESET_B & GATE_N & D | 97.090 | 97.090 | 0.0 % | pass |
+| sg13g2_dllrq_1 | !RESET_B & !GATE_N & !D | 104.231 | 101.753 | 2.4 % | pass |
+| sg13g2_dllrq_1 | !RESET_B & !GATE_N & D | 94.265 | 90.275 | 4.4 % | pass |
+| sg13g2_dllrq_1 | RESET_B & !GATE_N & D | 108.076 | 104.376 | 3.5 % | pass |
+| sg13g2_dllrq_1 | RESET_B & !GATE_N & !D | 106.998 | 104.520 | 2.4 % | pass |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & D & Q | 98.147 | 96.897 | 1.3 % | pass |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & D & !Q | 99.857 | 99.857 | 0.0 % | pass |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & !D & Q | 97.957 | 96.708 | 1.3 % | pass |
+| sg13g2_dllrq_1 | RESET_B & GATE_N & !D & !Q | 99.275 | 99.275 | 0.0 % | pass |

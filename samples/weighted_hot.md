@@ -1,6 +1,6 @@
 # Weighted power
 
-Run: `cellcornerpower weighted` on commit b16e874 with uncommitted changes, 2026-12-20. Each column is one weighted switching experiment ("Measuring the weighted power of CMOS latching circuits", section 4) of two clock periods, in which the output rises once and falls once and every node ends where it started. The charge on `qt_weighted` sums the supply monitor (gain 1), the clock input monitor (gain 0.5 w_c, absolute) and the data input monitors (gain 0.5 w_d, absolute); pins that are static in normal operation are held and carry no weight. PWR = VDD Q_sw / T_fin, PDP = VDD Q_sw, EDP = PDP T_spec, with T_spec the mean clock-to-output delay of the same run.
+Run: `cellcornerpower weighted` on commit afa3399 with uncommitted changes, 2026-12-20. Each column is one weighted switching experiment ("Measuring the weighted power of CMOS latching circuits", section 4) of two clock periods, in which the output rises once and falls once and every node ends where it started. The charge on `qt_weighted` sums the supply monitor (gain 1), the clock input monitor (gain 0.5 w_c, absolute) and the data input monitors (gain 0.5 w_d, absolute); pins that are static in normal operation are held and carry no weight. PWR = VDD Q_sw / T_fin, PDP = VDD Q_sw, EDP = PDP T_spec, with T_spec the mean clock-to-output delay of the same run.
 
 alpha counts complete transitions (0 to 1 to 0) per clock cycle, as the paper does: alpha = 0.25 here. OpenSTA's `set_power_activity -activity` counts single transitions per clock period, so the matching OpenSTA activity is 0.5.
 
@@ -16,13 +16,13 @@ alpha counts complete transitions (0 to 1 to 0) per clock cycle, as the paper do
 | w_c | 1.7647 (equation 9: u = 3.6, delta = 1, N = 4) |
 | w_d | 0.5000 (alpha / 0.5, alpha = 0.25) |
 
-| measured value | sg13g2_dfrbp_1 | sg13g2_lgcp_1 |
-| --- | --- | --- |
-| avg. power | 8.226E-06 W | 6.288E-06 W |
-| PDP | 1.645E-13 J | 1.258E-13 J |
-| EDP | 3.303E-23 Js | 1.315E-23 Js |
-| T_spec | 200.7 ps | 104.5 ps |
-| Q_sw | 137.1 fC | 104.8 fC |
+| measured value | sg13g2_dfrbp_1 | sg13g2_lgcp_1 | sg13g2_dlhq_1 | sg13g2_dllrq_1 |
+| --- | --- | --- | --- | --- |
+| avg. power | 8.226E-06 W | 6.288E-06 W | 5.282E-06 W | 5.277E-06 W |
+| PDP | 1.645E-13 J | 1.258E-13 J | 1.056E-13 J | 1.055E-13 J |
+| EDP | 3.303E-23 Js | 1.315E-23 Js | 1.951E-23 Js | 2.253E-23 Js |
+| T_spec | 200.7 ps | 104.5 ps | 184.7 ps | 213.5 ps |
+| Q_sw | 137.1 fC | 104.8 fC | 88.04 fC | 87.95 fC |
 
 | cell | supply charge (fC) | input | role | absolute input charge / 2 (fC) | gain |
 | --- | --- | --- | --- | --- | --- |
@@ -30,3 +30,7 @@ alpha counts complete transitions (0 to 1 to 0) per clock cycle, as the paper do
 | sg13g2_dfrbp_1 | 118.311 | D | data | 2.465 | 0.2500 |
 | sg13g2_lgcp_1 | 74.720 | CLK | clock | 15.755 | 0.8823 |
 | sg13g2_lgcp_1 | 74.720 | GATE | data | 4.548 | 0.2500 |
+| sg13g2_dlhq_1 | 71.056 | D | data | 3.758 | 0.2500 |
+| sg13g2_dlhq_1 | 71.056 | GATE | clock | 8.557 | 0.8823 |
+| sg13g2_dllrq_1 | 71.001 | D | data | 3.753 | 0.2500 |
+| sg13g2_dllrq_1 | 71.001 | GATE_N | clock | 8.543 | 0.8823 |
