@@ -136,7 +136,7 @@ Second review
      - High
      - Subtract the related pin's hidden energy of the same edge, slew and state from each output event. Run the shift register also at one transition per cycle. A resulting whole-event mismatch in signoff is listed as 'tool:'.
      - ``checks/shift_register`` at one transition per cycle.
-     - Still open. Hidden power is written at mission_low, where the clock gate's groups book a CLK rise that moves GCLK as zero, so that edge counts once, on the GCLK table. At typ the hidden power of both cells is left out (findings H1 and D1), so the written typ library has no double count; ``checks/shift_register`` is not built and is listed in signoff/pending.
+     - Still open. Hidden power is written at mission_low, where the clock gate's groups book a CLK rise that moves GCLK as zero, so that edge counts once, on the GCLK table. At typ the hidden power of every cell is left out (findings H1, D1 and L3), so the written typ library has no double count; ``checks/shift_register`` is not built and is listed in signoff/pending.
    * - 2
      - Latch D-to-Q energy in no Liberty group
      - With GATE of sg13g2_dlhq_1 held high, each D edge switches Q and draws internal energy. Output groups are planned only for clock or asynchronous related pins, and hidden power on D covers only edges that leave the outputs still. OpenSTA weights output groups by their related pin's activity, so an open latch reports no internal switching energy. sg13g2_dllrq_1 has the same gap, and every power check can pass.
@@ -491,7 +491,7 @@ Whole designs
 Mission corners
 ---------------
 
-Found in the release build of 2026-12-20 (doc/performance.md), both cells at every corner of the default plan.
+Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the morning's, of the two first cells, C4 in the afternoon's, of the four cells, at every corner of the default plan.
 
 .. list-table::
    :header-rows: 1
