@@ -530,7 +530,7 @@ Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the 
      - In the release signoff of 2026-12-20: RESET_B to Q_N rise of sg13g2_dfrbp_1 at 18.6 ps and 64.8 fF, 374.1 ps written against 394.1 ps in ngspice from CLK=0 D=1 RESET_B=1, a side state that our scan, made at one inner point of the table, did not pick at -55 C; the GCLK fall slew of sg13g2_lgcp_1 between grid points (57.14 ps against 53.78 ps at 485.1 ps and 12.2 fF); RESET_B to Q fall of sg13g2_dllrq_1 between grid points (390.9 ps against 412.7 ps at 1,885 ps).
      - High
      - Each such timing group is left out of the cold library by name (``config/left_out.toml``, ``timing:OUT/RELATED``; the arc's power stays) and listed with its error. A scan of the side states at every table corner, and tables of more index points at cold, would serve and are not built.
-     - The release signoff (SIGNOFF OPEN once they were left out)
+     - ``tests/test_plan.py`` (a timing group, the output power and a name that matches nothing); the release signoff (SIGNOFF OPEN once they were left out)
      - Open: listed in signoff/pending.
 
 Power at unseen points

@@ -85,3 +85,34 @@ def test_writer_leaves_out_one_constraint_table_and_needs_the_others(typ_header,
     cell = load_cell("sg13g2_dlhq_1")
     with pytest.raises(ValueError, match="setup_falling-D-rise"):
         cell_model(cell, dict(results), typ_header, None, corners["typ"], {"constraint:hold_falling-D-fall"})
+
+
+def synthetic_results(cell, header):
+    """Job results of a one-arc cell with every table at made-up values: enough for the writer."""
+    slews = [value * header.time_scale for value in header.grid("delay", 1)]
+    arc = cell.arcs[0]
+    results = {"leakage": {"states": [{"when": when, "power": 1e-10} for when, _ in cell.leakage]},
+               "capacitance": {"pins": {pin: {"capacitance": 2e-15, "rise_capacitance": 2e-15,
+                                              "fall_capacitance": 2e-15} for pin in cell.inputs}}}
+    for row, slew in enumerate(slews):
+        values = [1e-12 * (row + 1) * (column + 1) for column in range(7)]
+        results[f"row-{arc.name}-{row}"] = {
+            "row": row, "index_slew": {"rise": slew, "fall": slew},
+            "outputs": {out: {key: values for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                                      "rise_energy", "fall_energy")} for out in arc.outputs}}
+    return results
+
+
+@pytest.mark.parametrize("left, timings, powers", [
+    (set(), 1, 1),
+    ({"timing:GCLK/CLK"}, 0, 1),
+    ({"output_power"}, 1, 0),
+    ({"timing:GCLK/GATE"}, 1, 1),
+])
+def test_writer_leaves_out_a_timing_group_or_the_output_power_by_name(typ_header, corners, left, timings, powers):
+    from cellcornerpower.kit import open_kit
+    cell = load_cell("sg13g2_lgcp_1")
+    model = cell_model(cell, synthetic_results(cell, typ_header), typ_header, open_kit(), corners["cold"],
+                       {"constraints", "hidden_power"} | left)
+    gclk = next(pin for pin in model["pins"] if pin["name"] == "GCLK")
+    assert (len(gclk["timings"]), len(gclk["powers"])) == (timings, powers)
