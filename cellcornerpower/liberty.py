@@ -53,20 +53,12 @@ def _stack(rows, output, key, scale):
 
 def _group_text(cell):
     raw = cell.raw
-    if cell.group == "ff":
-        group = raw["ff"]
-        lines = [f"    ff ({', '.join(group['state'])}) {{"]
-        for key in ("clear", "preset", "clocked_on", "next_state", "clear_preset_var1", "clear_preset_var2"):
-            if key in group:
-                lines.append(f'      {key} : "{group[key]}";')
-        lines.append("    }")
-        return "\n".join(lines) + "\n"
-    if cell.group == "latch":
-        group = raw["latch"]
-        lines = [f"    latch ({', '.join(group['state'])}) {{"]
-        for key in ("clear", "preset", "enable", "data_in", "clear_preset_var1", "clear_preset_var2"):
-            if key in group:
-                lines.append(f'      {key} : "{group[key]}";')
+    if cell.group in ("ff", "latch"):
+        group = raw[cell.group]
+        keys = {"ff": ("clear", "preset", "clocked_on", "next_state", "clear_preset_var1", "clear_preset_var2"),
+                "latch": ("clear", "preset", "enable", "data_in", "clear_preset_var1", "clear_preset_var2")}
+        lines = [f"    {cell.group} ({', '.join(group['state'])}) {{"]
+        lines += [f'      {key} : "{group[key]}";' for key in keys[cell.group] if key in group]
         lines.append("    }")
         return "\n".join(lines) + "\n"
     if cell.group == "statetable":

@@ -17,6 +17,7 @@ from cellcornerpower.header import read_header, text_value
 from cellcornerpower.kit import open_kit
 from cellcornerpower.liberty import hidden_powers, left_out
 from cellcornerpower.plan import without as plan_without
+from checks import pending
 from checks.power_unseen import read_power
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,12 +135,11 @@ def measured_hidden(cell, results, header):
 
 
 def pending_keys(path):
-    """Keys of the rows of the pending list."""
+    """Keys of the rows of the pending list; a missing list or an unreadable row fails."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error}") from error
-    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
+        return pending.keys(path)
+    except pending.PendingError as error:
+        raise CheckError(str(error)) from error
 
 
 def measured_row(result, arc):

@@ -1,9 +1,7 @@
 import argparse
 import re
 import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from cellcornerpower import decks, engine
@@ -12,6 +10,7 @@ from cellcornerpower.experiments.power_check import RESULT
 from cellcornerpower.header import read_header
 from cellcornerpower.kit import open_kit
 from cellcornerpower.measure import MeasureError, NoCrossing, edge
+from checks import sta
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "checks" / "designs" / "open_latch.v"
@@ -98,8 +97,8 @@ def sta_script(lib_path, slews, load, header):
 
 def instance_power(report):
     """Internal, switching, leakage and total power of the latch's row, in watts. Anything else is an error."""
-    if re.search(r"^(Warning|Error)", report, re.M):
-        raise CheckError("OpenSTA warned: " + "; ".join(re.findall(r"^(?:Warning|Error).*$", report, re.M)))
+    if sta.warnings(report):
+        raise CheckError("OpenSTA warned: " + "; ".join(sta.warnings(report)))
     rows = ROW.findall(report)
     if len(rows) != 1:
         raise CheckError(f"OpenSTA reported {len(rows)} rows for the latch, not 1")
@@ -107,19 +106,11 @@ def instance_power(report):
     return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
 
 
-def sta_power(sta, lib_path, slews, load, header):
-    with tempfile.TemporaryDirectory() as folder:
-        script = Path(folder) / "power.tcl"
-        script.write_text(sta_script(lib_path, slews, load, header))
-        try:
-            done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                                  text=True, timeout=300)
-        except subprocess.TimeoutExpired as error:
-            raise CheckError("OpenSTA did not end within 300 s") from error
-    report = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise CheckError(f"OpenSTA ended with {done.returncode}: {report.strip().splitlines()[-1:]}")
-    return instance_power(report)
+def sta_power(sta_command, lib_path, slews, load, header):
+    try:
+        return instance_power(sta.run(sta_command, sta_script(lib_path, slews, load, header)))
+    except sta.StaError as error:
+        raise CheckError(str(error)) from error
 
 
 def error_of(sta_value, spice_value):
@@ -136,8 +127,8 @@ def main(argv=None):
     parser.add_argument("--root", default=str(ROOT))
     arguments = parser.parse_args(argv)
     try:
-        sta = shutil.which("sta")
-        if sta is None:
+        sta_command = shutil.which("sta")
+        if sta_command is None:
             raise CheckError("no sta on PATH")
         kit = open_kit()
         header = read_header(kit.liberty())
@@ -150,7 +141,7 @@ def main(argv=None):
         rows = []
         for load in LOADS:
             measured, slews = spice_power(corner, header, load)
-            reported = sta_power(sta, lib_path, slews, load, header)
+            reported = sta_power(sta_command, lib_path, slews, load, header)
             share, inside = error_of(reported["total"], measured)
             rows.append(dict(reported, load=load, spice=measured, share=share, inside=inside, slews=slews))
         lines = ["# Open latch power", "",

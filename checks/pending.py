@@ -29,6 +29,11 @@ def read_rows(path):
     return rows
 
 
+def keys(path):
+    """Keys of the rows of a pending list; a missing list or an unreadable row fails."""
+    return {key for _, key, _ in read_rows(path)}
+
+
 def accuracy_problem(key, reason):
     """Why a row may not stand, or None: an accuracy gate is never pending once it exists."""
     parts = key.split(":")

@@ -16,6 +16,7 @@ from cellcornerpower.corners import load_corners
 from cellcornerpower.experiments.transition import senses
 from cellcornerpower.header import text_value
 from cellcornerpower.liberty import left_out, lookup
+from checks import pending
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_SHARE = 0.05
@@ -122,12 +123,11 @@ def capacitive_unit(library):
 # POINTS
 
 def pending_keys(path):
-    """Keys of the rows of the pending list; a missing list fails."""
+    """Keys of the rows of the pending list; a missing list or an unreadable row fails."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error}") from error
-    return {line.split()[0] for line in lines if line.strip() and not line.lstrip().startswith("#")}
+        return pending.keys(path)
+    except pending.PendingError as error:
+        raise CheckError(str(error)) from error
 
 
 def midpoints(axis):

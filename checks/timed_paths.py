@@ -1,9 +1,7 @@
 import argparse
 import re
 import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from cellcornerpower import decks, engine
@@ -11,6 +9,7 @@ from cellcornerpower.corners import load_corners
 from cellcornerpower.header import read_header
 from cellcornerpower.kit import open_kit
 from cellcornerpower.measure import MeasureError, NoCrossing, crossing, edge
+from checks import sta
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "checks" / "designs" / "timed_paths.v"
@@ -110,23 +109,16 @@ def arrivals(report, scale):
         found.append(float(values[0]) * scale)
     if len(found) != 2:
         raise CheckError(f"OpenSTA reported {len(found)} paths, not 2")
-    if re.search(r"^(Warning|Error)", report, re.M):
-        raise CheckError("OpenSTA warned: " + "; ".join(re.findall(r"^(?:Warning|Error).*$", report, re.M)))
+    if sta.warnings(report):
+        raise CheckError("OpenSTA warned: " + "; ".join(sta.warnings(report)))
     return {"rise": found[0], "fall": found[1]}
 
 
-def sta_paths(sta, lib_path, slews, extra, header):
-    with tempfile.TemporaryDirectory() as folder:
-        script = Path(folder) / "paths.tcl"
-        script.write_text(sta_script(lib_path, slews, extra, header))
-        try:
-            done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                                  text=True, timeout=300)
-        except subprocess.TimeoutExpired as error:
-            raise CheckError("OpenSTA did not end within 300 s") from error
-    report = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise CheckError(f"OpenSTA ended with {done.returncode}: {report.strip().splitlines()[-1:]}")
+def sta_paths(sta_command, lib_path, slews, extra, header):
+    try:
+        report = sta.run(sta_command, sta_script(lib_path, slews, extra, header))
+    except sta.StaError as error:
+        raise CheckError(str(error)) from error
     return arrivals(report, header.time_scale), report
 
 
@@ -144,8 +136,8 @@ def main(argv=None):
     parser.add_argument("--root", default=str(ROOT))
     arguments = parser.parse_args(argv)
     try:
-        sta = shutil.which("sta")
-        if sta is None:
+        sta_command = shutil.which("sta")
+        if sta_command is None:
             raise CheckError("no sta on PATH")
         kit = open_kit()
         header = read_header(kit.liberty())
@@ -159,7 +151,7 @@ def main(argv=None):
         rows = []
         for extra in LOADS:
             measured, slews = spice_paths(corner, header, extra)
-            timed, _ = sta_paths(sta, lib_path, slews, extra, header)
+            timed, _ = sta_paths(sta_command, lib_path, slews, extra, header)
             for sense in ("rise", "fall"):
                 share, inside = error_of(timed[sense], measured[sense])
                 rows.append({"load": extra, "sense": sense, "sta": timed[sense], "spice": measured[sense],
