@@ -74,11 +74,11 @@ def main(argv=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
     except Exception as error:
-        print(f"cold_leakage: FAIL: {error}")
-        return 1
+        print(f"cold_leakage: ERROR: {error}")
+        return 2
     outside = [row for row in rows if not row["inside"]]
     for row in outside:
-        print(f"cold_leakage: {row['cell']} '{row['when']}' written {row['written'] * 1e12:.3f} pW, second method "
+        print(f"cold_leakage: FAIL: {row['cell']} '{row['when']}' written {row['written'] * 1e12:.3f} pW, second method "
               f"{row['second'] * 1e12:.3f} pW ({row['share'] * 100:.1f} %)")
     print(f"cold_leakage: {len(rows)} states at {corner.name}, {len(outside)} beyond 10 %: "
           f"{'FAIL' if outside else 'PASS'}")

@@ -259,8 +259,8 @@ def main(argv=None):
         report(rows, Path(arguments.root) / "build" / "checks" / f"constraint_unseen{suffix}.md")
         top = worst(rows)
     except Exception as error:
-        print(f"constraint_unseen: FAIL: {error}")
-        return 1
+        print(f"constraint_unseen: ERROR: {error}")
+        return 2
     misses = [row for row in rows if row["share"] > 1.0]
     print(f"constraint_unseen: {len(rows)} points, worst {top['error']:.2f} ps ({top['share']:.2f} of its bound) "
           f"at {top['cell']} {top['table']}; {len(misses)} beyond 5 % or 2 ps: {'FAIL' if misses else 'PASS'}")

@@ -353,8 +353,8 @@ def main(argv=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
     except Exception as error:
-        print(f"kit_power: FAIL: {error}")
-        return 1
+        print(f"kit_power: ERROR: {error}")
+        return 2
     passed = inside and hidden_inside
     print(f"kit_power: output power like for like, median {median * 100:.1f} % over {len(like)} points (raw "
           f"{raw_median * 100:.1f} %); {hidden_text}; limit 35 % each: {'PASS' if passed else 'FAIL'}")

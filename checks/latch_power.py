@@ -163,10 +163,12 @@ def main(argv=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
     except Exception as error:
-        print(f"latch_power: FAIL: {error}")
-        return 1
+        print(f"latch_power: ERROR: {error}")
+        return 2
     worst = max(rows, key=lambda row: row["share"])
     failed = [row for row in rows if not row["inside"]]
+    for row in failed:
+        print(f"latch_power: FAIL: {row['load'] * 1e15:g} fF, {row['share'] * 100:.2f} % off ngspice")
     print(f"latch_power: {len(rows)} loads, worst {worst['share'] * 100:.2f} % ({worst['load'] * 1e15:g} fF); "
           f"limit 10 %: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0

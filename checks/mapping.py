@@ -138,11 +138,11 @@ def main(argv=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
     except Exception as error:
-        print(f"mapping: FAIL: {error}")
-        return 1
+        print(f"mapping: ERROR: {error}")
+        return 2
     failed = [row for row in rows if row["failures"]]
     for row in failed:
-        print(f"mapping: {row['library']}: {'; '.join(row['failures'])}")
+        print(f"mapping: FAIL: {row['library']}: {'; '.join(row['failures'])}")
     print(f"mapping: {len(rows)} libraries, {len(failed)} failed: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0
 

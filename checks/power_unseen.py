@@ -376,8 +376,8 @@ def main(argv=None):
         report(rows, Path(arguments.root) / "build" / "checks" / f"power_unseen{suffix}.md", arguments.seed)
         top = worst(rows)
     except Exception as error:
-        print(f"power_unseen: FAIL: {error}")
-        return 1
+        print(f"power_unseen: ERROR: {error}")
+        return 2
     misses = [row for row in rows if row["share"] > 1.0]
     print(f"power_unseen: {len(rows)} points, worst {top['share']:.2f} of its bound at {top['cell']} {top['class']} "
           f"{top['pin']}; {len(misses)} beyond 5 % or 0.5 fJ: {'FAIL' if misses else 'PASS'}")

@@ -1,10 +1,12 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from cellcornerpower import decks, engine
 from cellcornerpower.corners import load_corners
 from cellcornerpower.measure import MeasureError, value_at
+from checks import pending
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = "sg13g2_buf_1"
@@ -15,6 +17,9 @@ EDGE = 1e-9                 # source edges, 5 ns apart
 PERIOD = 5e-9
 LIMIT = 0.02
 MONITORS = ("supply", "driver", "input", "absolute")
+ROW = "mission:figure:table1"
+STATED = re.compile(r"^not met: worst ([0-9]+(?:\.[0-9]+)?) %")
+BEYOND_ROW = 3             # exit code of a miss that the pending list does not hold at its figure
 
 
 class CheckError(RuntimeError):
@@ -62,11 +67,26 @@ def compare(measured, bare, vdd, cn, cp):
     return rows
 
 
+def stated_worst(path):
+    """The worst error that the pending row of Table 1 states, as a share; no row or no figure is an error."""
+    try:
+        rows = {key: reason for _, key, reason in pending.read_rows(path)}
+    except pending.PendingError as error:
+        raise CheckError(str(error)) from error
+    if ROW not in rows:
+        raise CheckError(f"{path} has no row {ROW}")
+    match = STATED.match(rows[ROW])
+    if not match:
+        raise CheckError(f"the row {ROW} does not begin 'not met: worst N %'")
+    return float(match.group(1)) / 100
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m checks.table1")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--corners", default=str(ROOT / "config" / "corners.toml"))
     parser.add_argument("--root", default=str(ROOT))
+    parser.add_argument("--pending", help="a miss is held to the worst error that this list's row states")
     arguments = parser.parse_args(argv)
     try:
         corner = load_corners(arguments.corners)[arguments.corner]
@@ -92,13 +112,33 @@ def main(argv=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
     except Exception as error:
-        print(f"table1: FAIL: {error}")
-        return 1
-    misses = [row["monitor"] for row in rows if not row["passes"]]
+        print(f"table1: ERROR: {error}")
+        return 2
+    misses = [row for row in rows if not row["passes"]]
     worst = max(row["share"] for row in rows if row["share"] is not None)
+    for row in misses:
+        print(f"table1: FAIL: {row['monitor']} monitor {row['share'] * 100:.2f} % off the paper's cycle sum")
     print(f"table1: supply, driver and absolute input monitors within {worst * 100:.2f} % of 1x, 1x and 2x "
-          f"VDD^2 (Cn + Cp); {'FAIL: ' + ', '.join(misses) if misses else 'PASS'}")
-    return 1 if misses else 0
+          f"VDD^2 (Cn + Cp); {'FAIL' if misses else 'PASS'}")
+    if not misses:
+        return 0
+    if not arguments.pending:
+        return 1
+    try:
+        return listed_miss(worst, arguments.pending)
+    except CheckError as error:
+        print(f"table1: ERROR: {error}")
+        return 2
+
+
+def listed_miss(worst, path):
+    """Exit code of a miss: 1 where the pending row states at least the measured error, to its two decimals."""
+    stated = stated_worst(path)
+    if round(worst * 100, 2) > round(stated * 100, 2):
+        print(f"table1: FAIL: worst {worst * 100:.2f} % exceeds the {stated * 100:.2f} % of {ROW}")
+        return BEYOND_ROW
+    print(f"table1: the miss is listed as {ROW} at {stated * 100:.2f} %")
+    return 1
 
 
 if __name__ == "__main__":

@@ -173,10 +173,13 @@ def main(argv=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
     except Exception as error:
-        print(f"timed_paths: FAIL: {error}")
-        return 1
+        print(f"timed_paths: ERROR: {error}")
+        return 2
     worst = max(rows, key=lambda row: row["share"])
     failed = [row for row in rows if not row["inside"]]
+    for row in failed:
+        print(f"timed_paths: FAIL: {row['sense']} at {row['load'] * 1e15:g} fF, {row['share'] * 100:.2f} % off "
+              "ngspice")
     print(f"timed_paths: {len(rows)} paths, worst {worst['share'] * 100:.2f} % ({worst['sense']}, "
           f"{worst['load'] * 1e15:g} fF); limit 10 %: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0

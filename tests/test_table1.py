@@ -42,3 +42,31 @@ def test_missing_monitor_fails():
     del found["driver"]
     with pytest.raises(KeyError):
         table1.compare(found, BARE, VDD, CN, CP)
+
+
+def pending_list(tmp_path, reason):
+    path = tmp_path / "pending"
+    path.write_text(f"# rows\n{table1.ROW}  {reason}\n")
+    return path
+
+
+@pytest.mark.parametrize("worst, code", [(0.0289, 1), (0.02894, 1), (0.02896, table1.BEYOND_ROW),
+                                         (0.0290, table1.BEYOND_ROW)])
+def test_miss_held_to_the_row_figure(tmp_path, worst, code):
+    path = pending_list(tmp_path, "not met: worst 2.89 % (the absolute input monitor above 2x)")
+    assert table1.listed_miss(worst, path) == code
+
+
+@pytest.mark.parametrize("reason", ["not met: the absolute monitor is 2.89 % above 2x", "not met: worst two %"])
+def test_row_without_its_figure_is_an_error(tmp_path, reason):
+    with pytest.raises(table1.CheckError):
+        table1.listed_miss(0.0289, pending_list(tmp_path, reason))
+
+
+def test_missing_row_or_list_is_an_error(tmp_path):
+    other = tmp_path / "other"
+    other.write_text("mission:figure:ci_time  not met: 72 minutes\n")
+    with pytest.raises(table1.CheckError):
+        table1.listed_miss(0.0289, other)
+    with pytest.raises(table1.CheckError):
+        table1.listed_miss(0.0289, tmp_path / "absent")
