@@ -94,6 +94,21 @@ def constraint_timings(results, pin, header, tables_out=frozenset()):
     return list(groups.values())
 
 
+def left_out_entries(path=LEFT_OUT):
+    """Entries of the left-out list, each with its measured error split into value and unit ("ps" or "%")."""
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("left_out", [])
+        found = []
+        for entry in entries:
+            value, unit = entry["error"].split()
+            if unit not in ("ps", "%"):
+                raise ValueError(f"unit '{unit}' of {entry['cell']} {entry['arc']} is not ps or %")
+            found.append(dict(entry, error_value=float(value), error_unit=unit))
+        return found
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ValueError(f"cannot read the left-out list {path}: {error}") from error
+
+
 def left_out(corner_name, path=LEFT_OUT):
     """(cell, arc) pairs that the written library of a corner leaves out, from the left-out list."""
     try:
