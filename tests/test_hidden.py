@@ -183,9 +183,10 @@ def test_closed_latch_hidden_window_against_a_measure_integ_run(worker, corners,
                                     times[-1] + 10e-12)
     by_hand = corner.vdd * results["q"]
 
-    # 1.39 fJ both ways on 2026-12-20; the bound is the unseen-point check's, 5 % or 0.5 fJ
+    # 1.38693 fJ against 1.38709 fJ on 2026-12-20, 0.16 aJ apart. The test holds them to 5 aJ, a third of a
+    # percent of the window, because the check's own 5 % or 0.5 fJ would let a 0.4 fJ error pass here.
     assert by_hand > 1e-15
-    assert measured == pytest.approx(by_hand, rel=0.05, abs=0.5e-15)
+    assert measured == pytest.approx(by_hand, rel=0, abs=5e-18)
 
 
 # ONE INDEX FOR EVERY STATE OF A ROW
