@@ -12,7 +12,13 @@ from .experiments.constraint import case_name, cases
 
 WAVEFORM_TEMPLATE = "driver_waveform_template"
 LEFT_OUT = Path(__file__).resolve().parent.parent / "config" / "left_out.toml"
-NOT_HELD = ("the mission's other cells (sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfbbp_1)",)
+MISSION_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_lgcp_1",
+                 "sg13g2_sdfbbp_1")
+
+
+def absent_mission_cells(held):
+    held = set(held)
+    return [name for name in MISSION_CELLS if name not in held]
 
 
 def number(value):
@@ -288,7 +294,9 @@ def write_library(path, corner, header, kit, cells_with_results, leave_out=froze
                                  "OpenSTA adds the internal power of every output pin.")
     notes.append("leakage_power is the power of every source in a static hold: the cell's supply and the DC power "
                  "delivered into each input pin.")
-    notes += [f"Not held yet: {item}." for item in NOT_HELD]
+    absent = absent_mission_cells(cell.name for cell, _ in cells_with_results)
+    if absent:
+        notes.append(f"Not held in this library: the mission's cells {', '.join(absent)}.")
     notes += [f"Left out: {name} "
               f"{'the ' + arc.split(':', 1)[1] + ' ' + arc.split(':', 1)[0] + ' group' if ':' in arc else arc.replace('_', ' ')}"
               ", measured but missing an accuracy gate (signoff/pending gives its error)."

@@ -149,7 +149,7 @@ sg13g2_dlhq_1 and sg13g2_dllrq_1 are written with a `latch (IQ,IQN)` group (`ena
 
 The default plan builds the flip-flop, the clock gate and the two latches at typ, mission_low, cold (-55 C) and hot (125 C), each corner by the same method from its own runs. A plan entry may leave a cell's constraints or hidden power out with a `without` table (the CI sample does, for time); the build runs no such job, the writer writes no such group, and every part so left out must stand in signoff/pending. A run that fails at one corner fails that cell and corner only: it is left out of the library, which the build names, and a corner left with no cell writes no library. `tools/release.sh` runs the build, our checks on the cells and corners it wrote, the weighted reports and the release signoff. In the release build of 2026-12-20 every cell was written at every corner, the two latches at mission_low after the fix of design review L5; a few tables that miss an accuracy gate are left out by name and listed (design review C4 and L7). The figures are in doc/performance.md.
 
-At cold a leakage state can fall toward the simulator's absolute current tolerance. `checks/cold_leakage` holds every state again in a deck of its own for 100 us, ten times the characterisation's hold, with abstol = 1e-15 A, and compares the characterisation's figure within 10 %. On the release build of 2026-12-20 the 34 states of the four cells at cold leak 83.5 to 148 pW, far above the 1 pA tolerance, and agree within 6.5 % (the worst, !CLK & GATE of sg13g2_lgcp_1: 98.4 pW against 92.4 pW). At hot, where the subtracted leakage weighs more in each window, `checks/power_unseen` compares every output and hidden-power table with separate `.measure integ` decks at the midpoints of its intervals: on the release build it passed on the four cells at all four corners, 3,826 points, worst 0.58 of its bound (5 % or 0.5 fJ).
+At cold a leakage state can fall toward the simulator's absolute current tolerance. `checks/cold_leakage` holds every state again in a deck of its own for 100 us, ten times the characterisation's hold, with abstol = 1e-15 A, and compares the characterisation's figure within 10 %. On the release build of 2026-12-20 the 34 states of the four cells at cold leak 83.5 to 148 pW, far above the 1 pA tolerance, and agree within 6.5 % (the worst, !CLK & GATE of sg13g2_lgcp_1: 98.4 pW against 92.4 pW). At hot, where the subtracted leakage weighs more in each window, `checks/power_unseen` compares every written output and hidden-power table with separate `.measure integ` decks at the midpoints of its intervals. On the release build of 2026-12-20 it passed at 3,826 points, worst 0.58 of its bound (5 % or 0.5 fJ). That build wrote the four cells at all four corners, but its typ library held no hidden power and no output power of sg13g2_dllrq_1, so those were not compared at typ.
 
 ## Power at unseen points
 
