@@ -7,6 +7,8 @@ import time
 import tomllib
 from pathlib import Path
 
+from checks.pending import PendingError
+
 from . import benchmark, build, jobs, searchbench
 from . import plan as plan_file
 from .cache import Cache
@@ -20,6 +22,8 @@ from .report import corner_report, weighted_report
 from .weighted import WeightError
 
 ROOT = Path(__file__).resolve().parent.parent
+PENDING_REASON = "signoff/pending gives the reason"
+OWN_PLAN_REASON = "left out by the plan's own without table; the project's pending list does not cover this plan"
 
 
 def library_path(root, corner):
@@ -71,13 +75,26 @@ def check_plan(where, plan, corners, corners_path):
                 raise SystemExit(f"{where}: cell '{name}': {error}") from error
 
 
-def write(root, plan, corners, failed=(), without=None):
-    """Write each corner's library and report; a (cell, corner) of failed is left out, and a corner left with no
-    cell writes nothing. without: {(cell, corner): parts} that the plan does not build."""
-    without = without or {}
-    missing = plan_file.unlisted(without, Path(root) / "signoff" / "pending")
+def check_listed(where, root, without):
+    """Refuse a project plan that keeps parts out without their rows in the pending list."""
+    if not without:
+        return
+    try:
+        missing = plan_file.unlisted(without, Path(root) / "signoff" / "pending")
+    except PendingError as error:
+        raise SystemExit(f"{where}: {error}") from error
     if missing:
-        raise SystemExit(f"write: the plan builds parts without a pending row: {', '.join(missing)}")
+        raise SystemExit(f"{where}: the plan builds parts without a pending row: {', '.join(missing)}")
+
+
+def write(root, plan, corners, failed=(), without=None, project_plan=True):
+    """Write each corner's library and report; a (cell, corner) of failed is left out, and a corner left with no
+    cell writes nothing. without: {(cell, corner): parts} that the plan does not build; a project plan needs a
+    pending row for each of them, and a user's own plan only has them noted."""
+    without = without or {}
+    if project_plan:
+        check_listed("write", root, without)
+    reason = PENDING_REASON if project_plan else OWN_PLAN_REASON
     kit = open_kit()
     header = read_header(kit.liberty())
     written = []
@@ -91,9 +108,10 @@ def write(root, plan, corners, failed=(), without=None):
         except FileNotFoundError as error:
             raise SystemExit(f"write: {error}; build them first") from error
         kept_out = {(name, part) for (name, where), parts in without.items() if where == corner_name for part in parts}
-        path = write_library(library_path(root, corner), corner, header, kit, pairs, left_out(corner_name), kept_out)
+        path = write_library(library_path(root, corner), corner, header, kit, pairs, left_out(corner_name), kept_out,
+                             kept_reason=reason)
         written.append(path)
-        written.append(corner_report(path.with_name("report.md"), corner, header, pairs, path))
+        written.append(corner_report(path.with_name("report.md"), corner, header, pairs, path, kept_out, reason))
     return written
 
 
@@ -193,7 +211,10 @@ def main(argv=None):
             check_plan("remake", [(arguments.corner, [arguments.cell])], corners, arguments.corners)
         plan = read_plan(arguments.plan)
         without = read_without(arguments.plan)
+        project_plan = plan_file.is_project_plan(arguments.plan, arguments.root)
         check_plan(arguments.plan, plan, corners, arguments.corners)
+        if project_plan and arguments.command != "weighted":
+            check_listed(arguments.plan, arguments.root, without)
 
     if arguments.command == "build":
         start = time.monotonic()
@@ -201,7 +222,7 @@ def main(argv=None):
         failures = {}
         build.characterise(arguments.root, pairs, arguments.jobs, use_cache=not arguments.no_cache, corners=corners,
                            failures=failures, without=without)
-        for path in write(arguments.root, plan, corners, set(failures), without):
+        for path in write(arguments.root, plan, corners, set(failures), without, project_plan):
             print(f"wrote {path}")
         print(f"build: {(time.monotonic() - start) / 60:.1f} min on {arguments.jobs} workers")
         if failures:
@@ -215,7 +236,7 @@ def main(argv=None):
                          skip=without.get((arguments.cell, arguments.corner), frozenset()))
         except FileNotFoundError as error:
             raise SystemExit(f"remake: {error}; build them first") from error
-        for path in write(arguments.root, plan, corners, without=without):
+        for path in write(arguments.root, plan, corners, without=without, project_plan=project_plan):
             print(f"wrote {path}")
     elif arguments.command == "weighted":
         try:
@@ -227,7 +248,7 @@ def main(argv=None):
         for path in weighted_reports(arguments.root, plan, corners, options, arguments.jobs):
             print(f"wrote {path}")
     elif arguments.command == "write":
-        for path in write(arguments.root, plan, corners, without=without):
+        for path in write(arguments.root, plan, corners, without=without, project_plan=project_plan):
             print(f"wrote {path}")
     elif arguments.command == "job":
         from . import engine

@@ -264,9 +264,10 @@ def waveforms(cells_with_results, header):
     return found
 
 
-def write_library(path, corner, header, kit, cells_with_results, leave_out=frozenset(), kept_out=frozenset()):
+def write_library(path, corner, header, kit, cells_with_results, leave_out=frozenset(), kept_out=frozenset(),
+                  kept_reason="signoff/pending gives the reason"):
     """leave_out: (cell, arc) pairs measured but not written, because their model misses an accuracy gate;
-    kept_out: (cell, part) pairs that the plan neither measures nor writes."""
+    kept_out: (cell, part) pairs that the plan neither measures nor writes, noted with kept_reason."""
     cells = [cell_model(cell, results, header, kit, corner,
                         {arc for name, arc in set(leave_out) | set(kept_out) if name == cell.name})
              for cell, results in cells_with_results]
@@ -293,7 +294,7 @@ def write_library(path, corner, header, kit, cells_with_results, leave_out=froze
               f"{'the ' + arc.split(':', 1)[1] + ' ' + arc.split(':', 1)[0] + ' group' if ':' in arc else arc.replace('_', ' ')}"
               ", measured but missing an accuracy gate (signoff/pending gives its error)."
               for name, arc in sorted(set(leave_out) - set(kept_out))]
-    notes += [f"Not built by this plan: {name} {part.replace('_', ' ')} (signoff/pending gives the reason)."
+    notes += [f"Not built by this plan: {name} {part.replace('_', ' ')} ({kept_reason})."
               for name, part in sorted(kept_out)]
     templates = []
     for kind, group in (("delay", "lu_table_template"), ("power", "power_lut_template"),

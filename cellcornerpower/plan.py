@@ -1,6 +1,8 @@
 import tomllib
 from pathlib import Path
 
+from checks.pending import keys
+
 PARTS = ("constraints", "hidden_power")     # parts of a cell that a plan may build without
 
 
@@ -50,13 +52,18 @@ def pending_key(cell, corner, part):
     return f"mission:sample:{cell}/{corner}/{part}"
 
 
+def is_project_plan(path, root):
+    """Whether a plan is one of the project's own, in the config folder of the build root or of this checkout;
+    only those answer to the project's pending list."""
+    path = Path(path).resolve()
+    folders = {(Path(root) / "config").resolve(), (Path(__file__).resolve().parent.parent / "config")}
+    return any(path.is_relative_to(folder) for folder in folders)
+
+
 def unlisted(without_parts, pending_path):
-    """Keys of the plan's kept-out parts that the pending list does not hold; a missing list holds none."""
-    try:
-        lines = Path(pending_path).read_text().splitlines()
-    except OSError:
-        lines = []
-    keys = {line.split()[0] for line in lines if line.strip() and not line.lstrip().startswith("#")}
+    """Keys of the plan's kept-out parts that the pending list does not hold; a missing list or a garbled row
+    raises checks.pending.PendingError."""
+    listed = keys(pending_path)
     wanted = [pending_key(cell, corner, part) for (cell, corner), parts in sorted(without_parts.items())
               for part in sorted(parts)]
-    return [key for key in wanted if key not in keys]
+    return [key for key in wanted if key not in listed]

@@ -5,14 +5,18 @@ from .corners import extrapolation_note
 from .drivers import tolerance
 
 
-def corner_report(path, corner, header, cells_with_results, library_path):
-    """Short text report of one library: conditions, drivers out of reach, capacitances, leakage and run counts."""
+def corner_report(path, corner, header, cells_with_results, library_path, kept_out=frozenset(), kept_reason=""):
+    """Short text report of one library: conditions, parts the plan does not build, drivers out of reach,
+    capacitances, leakage and run counts."""
     lines = [f"# {corner.library}", "",
              f"Corner {corner.name}: {corner.section}, {corner.vdd:g} V, {corner.temp:g} C. "
              f"Library {Path(library_path).name}, written by `cellcornerpower write` from the stored results.", ""]
     note = extrapolation_note(corner)
     if note:
         lines += [note.capitalize() + ".", ""]
+    if kept_out:
+        lines += [f"Not built by this plan ({kept_reason}): "
+                  + ", ".join(f"{name} {part.replace('_', ' ')}" for name, part in sorted(kept_out)) + ".", ""]
     lines += ["| cell | pin | capacitance (fF) | rise (fF) | fall (fF) |", "| --- | --- | --- | --- | --- |"]
     for cell, results in cells_with_results:
         for pin, caps in results["capacitance"]["pins"].items():

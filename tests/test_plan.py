@@ -1,6 +1,7 @@
 import pytest
 
 from cellcornerpower import build, cli, plan
+from checks.pending import PendingError
 from cellcornerpower.cells import load_cell
 from cellcornerpower.liberty import cell_model
 
@@ -46,14 +47,33 @@ def test_phases_leave_out_only_the_named_parts():
 def test_parts_kept_out_must_stand_in_the_pending_list(tmp_path):
     kept = {("sg13g2_lgcp_1", "typ"): frozenset({"constraints"})}
     pending = tmp_path / "pending"
-    assert plan.unlisted(kept, pending) == ["mission:sample:sg13g2_lgcp_1/typ/constraints"]
     pending.write_text("# rows\nmission:sample:sg13g2_lgcp_1/typ/hidden_power  another part\n")
     assert plan.unlisted(kept, pending) == ["mission:sample:sg13g2_lgcp_1/typ/constraints"]
     pending.write_text("mission:sample:sg13g2_lgcp_1/typ/constraints  for the CI's time\n")
     assert plan.unlisted(kept, pending) == []
 
 
+@pytest.mark.parametrize("text", [None, "mission:sample:sg13g2_lgcp_1/typ/constraints\n",
+                                  "mission:sample:sg13g2_lgcp_1/typ/constraints  for the CI's time\nno key here\n"],
+                         ids=["missing list", "row without a reason", "garbled row after the listed one"])
+def test_missing_or_garbled_pending_list_fails(tmp_path, text):
+    pending = tmp_path / "pending"
+    if text is not None:
+        pending.write_text(text)
+    with pytest.raises(PendingError, match=str(pending)):
+        plan.unlisted({("sg13g2_lgcp_1", "typ"): frozenset({"constraints"})}, pending)
+
+
+@pytest.mark.parametrize("where, project", [("config/own.toml", True), ("config/nested/own.toml", True),
+                                            ("own.toml", False), ("plans/config.toml", False)])
+def test_project_plans_are_those_under_config(tmp_path, where, project):
+    assert plan.is_project_plan(tmp_path / where, tmp_path) == project
+    assert plan.is_project_plan(cli.ROOT / "config" / "sample.toml", tmp_path)
+
+
 def test_write_refuses_a_kept_out_part_that_is_not_listed(tmp_path, corners):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("mission:sample:sg13g2_lgcp_1/typ/hidden_power  another part\n")
     with pytest.raises(SystemExit, match="mission:sample:sg13g2_lgcp_1/typ/constraints"):
         cli.write(tmp_path, [("typ", ["sg13g2_lgcp_1"])], corners,
                   without={("sg13g2_lgcp_1", "typ"): frozenset({"constraints"})})
