@@ -1,9 +1,13 @@
 import json
 import multiprocessing
-import statistics
 import os
+import shutil
+import signal
+import statistics
+import tempfile
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from . import engine, jobs
@@ -13,15 +17,60 @@ from .corners import load_corners
 from .experiments.constraint import case_name, cases
 
 JOBS_PER_WORKER = 200
-_counter = None
+_journal = {}
 
 
-def _init_worker(root, counter):
+class WorkerLost(RuntimeError):
+    pass
+
+
+def _init_worker(root, counter, journal, simulate):
     with counter.get_lock():
         counter.value += 1
         number = counter.value
     os.environ["CCP_ROOT"] = str(root)
-    engine.start_worker(root, number)
+    _journal["folder"] = Path(journal)
+    if simulate:
+        engine.start_worker(root, number)
+
+
+def _work(task, index, spec):
+    """Run one job with its number in this worker's journal file while it runs, so that the parent can tell
+    which job a worker held when it died."""
+    folder = _journal.get("folder")
+    if folder is None:
+        return task(spec)
+    record = folder / str(os.getpid())
+    temporary = folder / f".{os.getpid()}"
+    temporary.write_text(str(index))
+    os.replace(temporary, record)
+    try:
+        return task(spec)
+    finally:
+        record.unlink(missing_ok=True)
+
+
+def held_jobs(journal, processes):
+    """{job number: exit code} of the workers that ended while they held a job, from the journal files they
+    left; the code is None where the pool kept no record of the process."""
+    held = {}
+    for record in Path(journal).iterdir():
+        if record.name.startswith("."):
+            continue
+        process = (processes or {}).get(int(record.name))
+        held[int(record.read_text())] = process.exitcode if process is not None else None
+    return held
+
+
+def ending(code):
+    if code is None:
+        return "an unrecorded end"
+    if code < 0:
+        try:
+            return signal.Signals(-code).name
+        except ValueError:
+            return f"signal {-code}"
+    return f"exit code {code}"
 
 
 def phases(cell_name, corner, values=None, skip=frozenset()):
@@ -69,9 +118,14 @@ class Progress:
         return f"cache: {self.cached} of {self.done} jobs from the cache, {self.runs} ngspice runs"
 
 
-def run_jobs(root, specs, workers, progress, cache, failures=None):
+def run_jobs(root, specs, workers, progress, cache, failures=None, task=None):
     """Take what the cache holds and run the rest in a pool. A failed job stops the build with its error, or,
-    where failures is a dict, is recorded there under its (cell, corner) and the others go on."""
+    where failures is a dict, is recorded there under its (cell, corner) and the others go on.
+
+    A worker that dies breaks the pool: a new pool runs the unfinished jobs again, and a job whose worker dies a
+    second time fails in one line naming it and the worker's signal. task runs one spec in a worker: jobs.run in
+    an ngspice session by default; a test passes its own, which starts no session.
+    """
     results = {}
 
     # cache hits
@@ -90,36 +144,95 @@ def run_jobs(root, specs, workers, progress, cache, failures=None):
         return results
     context = multiprocessing.get_context("spawn")
     counter = context.Value("i", 0)
+    run_folder = Path(root) / "build" / "run"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    losses = {}
+    waiting = list(range(len(misses)))
+    while waiting:
+        journal = Path(tempfile.mkdtemp(prefix="journal-", dir=run_folder))
+        try:
+            broken = _pool_round(root, misses, waiting, workers, progress, cache, failures, task, results, context,
+                                 counter, journal)
+            if not broken:
+                break
+            waiting, processes, breakage = broken
+            held = {index: code for index, code in held_jobs(journal, processes).items() if index in waiting}
+        finally:
+            shutil.rmtree(journal, ignore_errors=True)
+
+        # The pool stops its other workers with SIGTERM once one has died, so those are not counted as losses.
+        lost = {index: code for index, code in held.items() if code != -signal.SIGTERM} or held
+        if not lost:
+            _fail(misses, waiting, f"the worker pool broke with no job running ({breakage})", failures, progress)
+            break
+        for index, code in sorted(lost.items()):
+            spec = misses[index]
+            label = f"{spec['cell']} {spec['corner']} {jobs.name(spec)}"
+            losses[index] = losses.get(index, 0) + 1
+            if losses[index] > 1:
+                waiting.remove(index)
+                _fail(misses, [index], f"its worker ended by {ending(code)} twice", failures, progress)
+            else:
+                print(f"lost worker: the worker running {label} ended by {ending(code)}; a new pool runs it once "
+                      f"more with {len(waiting) - 1} other unfinished jobs", flush=True)
+    return results
+
+
+def _fail(misses, indexes, reason, failures, progress):
+    """Jobs that cannot be run: an error, or entries in failures."""
+    for index in indexes:
+        spec = misses[index]
+        if failures is None:
+            raise WorkerLost(f"{spec['cell']} {spec['corner']} {jobs.name(spec)}: {reason}")
+        failures.setdefault((spec["cell"], spec["corner"]), f"{jobs.name(spec)}: {reason}")
+        progress.tick(f"{spec['cell']} {spec['corner']} {jobs.name(spec)} (failed: {reason})")
+
+
+def _pool_round(root, misses, waiting, workers, progress, cache, failures, task, results, context, counter, journal):
+    """Run the waiting jobs in one pool; returns None, or, where a worker died, the jobs left unfinished, the
+    pool's processes by pid and the pool's error."""
+    unfinished = []
+    breakage = None
     with ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=JOBS_PER_WORKER,
-                             initializer=_init_worker, initargs=(str(root), counter)) as pool:
-        pending = {pool.submit(jobs.run, spec): spec for spec in misses}
+                             initializer=_init_worker, initargs=(str(root), counter, str(journal), task is None)) as pool:
+        # The exit codes of dead workers are read from the pool's own table of processes; no public call gives
+        # them.
+        processes = getattr(pool, "_processes", None)
+        pending = {pool.submit(_work, task or jobs.run, index, misses[index]): index for index in waiting}
         while pending:
             finished, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in finished:
-                spec = pending.pop(future)
+                index = pending.pop(future)
+                spec = misses[index]
+                label = f"{spec['cell']} {spec['corner']} {jobs.name(spec)}"
                 try:
                     result = future.result()
+                except BrokenProcessPool as error:
+                    unfinished.append(index)
+                    breakage = error
+                    continue
                 except Exception as error:
                     if failures is None:
                         raise
                     failures.setdefault((spec["cell"], spec["corner"]), f"{jobs.name(spec)}: {error}")
-                    progress.tick(f"{spec['cell']} {spec['corner']} {jobs.name(spec)} (failed)")
+                    progress.tick(f"{label} (failed: {error})")
                     continue
                 jobs.save(root, spec, result)
                 cache.save(spec, result)
                 results[(spec["cell"], spec["corner"], jobs.name(spec))] = result
                 progress.runs += result.get("runs", 0)
-                progress.tick(f"{spec['cell']} {spec['corner']} {jobs.name(spec)} ({result.get('runs', '-')} runs)")
-    return results
+                progress.tick(f"{label} ({result.get('runs', '-')} runs)")
+    return (sorted(unfinished), processes, breakage) if unfinished else None
 
 
 def with_inputs(spec, stage, done):
     """A spec with the results its job reads: leakage and calibration after the first stage, the scanned side
-    state for table rows."""
+    state for table rows. Only values that decide the figures go in, since the spec is the job's cache key."""
     spec = dict(spec)
     if stage >= 1:
         spec["leakage"] = done["leakage"]["states"]
-        spec["calibration"] = [value for key, value in done.items() if key.startswith("calibration-")]
+        spec["calibration"] = [jobs.calibration_inputs(value) for key, value in sorted(done.items())
+                               if key.startswith("calibration-")]
     if spec["kind"] == "row":
         scan = done.get(f"scan-{spec['arc']}")
         spec["variants"] = scan["variants"] if scan else {}

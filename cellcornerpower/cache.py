@@ -15,6 +15,7 @@ from .kit import open_kit
 from .ngspice import LIBRARY_NAMES
 
 FORMAT = 1
+DAMAGED = "damaged"             # folder of entries set aside
 LONGEST_LIST = 10_000
 PACKAGE = Path(__file__).resolve().parent
 SYSTEM_LIBRARY_DIRS = ("/lib", "/usr/lib")
@@ -198,19 +199,18 @@ def read_entry(path):
     except FileNotFoundError:
         return None
     except (OSError, UnicodeDecodeError) as error:
-        raise CacheError(f"cache entry {path} cannot be read ({error}); remove it or build with --no-cache") from error
+        raise CacheError(f"cache entry {path} cannot be read ({error})") from error
     try:
         entry = json.loads(text)
     except ValueError as error:
-        raise CacheError(f"cache entry {path} is not valid JSON ({error}); remove it or build with --no-cache") from error
+        raise CacheError(f"cache entry {path} is not valid JSON ({error})") from error
     if not isinstance(entry, dict) or entry.get("key") != path.stem:
         stored = entry.get("key") if isinstance(entry, dict) else None
-        raise CacheError(f"cache entry {path} holds key {stored!r}, not its file name; remove it or build with "
-                         f"--no-cache")
+        raise CacheError(f"cache entry {path} holds key {stored!r}, not its file name")
     if entry.get("format") != FORMAT:
         raise CacheError(f"cache entry {path} has format {entry.get('format')!r}, not {FORMAT}")
     if not isinstance(entry.get("result"), dict):
-        raise CacheError(f"cache entry {path} holds no result; remove it or build with --no-cache")
+        raise CacheError(f"cache entry {path} holds no result")
     return entry["result"]
 
 
@@ -234,10 +234,31 @@ class Cache:
         return self.folder / f"{self.key(spec)}.json"
 
     def load(self, spec):
-        """The stored result of spec, or None on a miss; a refreshing cache misses every time."""
+        """The stored result of spec, or None on a miss; a refreshing cache misses every time. A damaged entry
+        is moved aside, with one line saying so, and misses."""
         if self.refresh:
             return None
-        return read_entry(self.path(spec))
+        path = self.path(spec)
+        try:
+            return read_entry(path)
+        except CacheError as error:
+            aside = self.set_aside(path, error)
+            print(f"cache: {error}; moved to {aside}, and the job runs again", flush=True)
+            return None
+
+    def set_aside(self, path, error):
+        """Move a damaged entry into the damaged folder under a free name; it is kept for a look, not deleted."""
+        folder = self.folder / DAMAGED
+        number = 0
+        while (folder / f"{path.stem}-{number}.json").exists():
+            number += 1
+        aside = folder / f"{path.stem}-{number}.json"
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            os.replace(path, aside)
+        except OSError as moving:
+            raise CacheError(f"{error}, and it cannot be moved aside ({moving.strerror}); remove it") from moving
+        return aside
 
     def save(self, spec, result):
         return write_entry(self.folder, self.key(spec), result)

@@ -1,4 +1,5 @@
 import argparse
+import contextlib
 import dataclasses
 import os
 import subprocess
@@ -11,7 +12,7 @@ from checks.pending import PendingError
 
 from . import benchmark, build, jobs, searchbench
 from . import plan as plan_file
-from .cache import Cache
+from .cache import Cache, CacheError
 from .cells import CellError, load_cell
 from .corners import CornerError, load_corners
 from .experiments import weighted
@@ -73,6 +74,15 @@ def check_plan(where, plan, corners, corners_path):
                 load_cell(name)
             except CellError as error:
                 raise SystemExit(f"{where}: cell '{name}': {error}") from error
+
+
+@contextlib.contextmanager
+def in_one_line(command):
+    """A cache that cannot be read or a job whose worker died twice ends the command in one line."""
+    try:
+        yield
+    except (CacheError, build.WorkerLost) as error:
+        raise SystemExit(f"{command}: {error}") from error
 
 
 def check_listed(where, root, without):
@@ -220,8 +230,9 @@ def main(argv=None):
         start = time.monotonic()
         pairs = [(cell, corner) for corner, cells in plan for cell in cells]
         failures = {}
-        build.characterise(arguments.root, pairs, arguments.jobs, use_cache=not arguments.no_cache, corners=corners,
-                           failures=failures, without=without)
+        with in_one_line("build"):
+            build.characterise(arguments.root, pairs, arguments.jobs, use_cache=not arguments.no_cache,
+                               corners=corners, failures=failures, without=without)
         for path in write(arguments.root, plan, corners, set(failures), without, project_plan):
             print(f"wrote {path}")
         print(f"build: {(time.monotonic() - start) / 60:.1f} min on {arguments.jobs} workers")
@@ -231,9 +242,10 @@ def main(argv=None):
             return 1
     elif arguments.command == "remake":
         try:
-            build.remake(arguments.root, arguments.cell, arguments.corner, set(arguments.kinds), arguments.jobs,
-                         arguments.arc, use_cache=not arguments.no_cache, corners=corners,
-                         skip=without.get((arguments.cell, arguments.corner), frozenset()))
+            with in_one_line("remake"):
+                build.remake(arguments.root, arguments.cell, arguments.corner, set(arguments.kinds), arguments.jobs,
+                             arguments.arc, use_cache=not arguments.no_cache, corners=corners,
+                             skip=without.get((arguments.cell, arguments.corner), frozenset()))
         except FileNotFoundError as error:
             raise SystemExit(f"remake: {error}; build them first") from error
         for path in write(arguments.root, plan, corners, without=without, project_plan=project_plan):
@@ -245,7 +257,9 @@ def main(argv=None):
             options.w_c, options.w_d
         except WeightError as error:
             raise SystemExit(f"weighted: {error}") from error
-        for path in weighted_reports(arguments.root, plan, corners, options, arguments.jobs):
+        with in_one_line("weighted"):
+            written = weighted_reports(arguments.root, plan, corners, options, arguments.jobs)
+        for path in written:
             print(f"wrote {path}")
     elif arguments.command == "write":
         for path in write(arguments.root, plan, corners, without=without, project_plan=project_plan):

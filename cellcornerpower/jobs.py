@@ -20,6 +20,7 @@ from .kit import open_kit
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ROOT / "config" / "corners.toml"
 CORNER_VALUES = ("section", "process", "vdd", "temp", "library")
+CALIBRATION_INPUTS = ("pin", "sense", "bare", "points")
 
 
 def corner_values(corner):
@@ -40,6 +41,13 @@ def context(spec):
     cell = load_cell(spec["cell"])
     header = read_header(kit.liberty())
     return kit, corner, cell, header
+
+
+def calibration_inputs(result):
+    """What later jobs read of a calibration result: its pin, sense, bare rung slews and driver points. Its run
+    count, wall time and job record stay out, so that a calibration run again to the same values leaves the
+    cache keys of the jobs after it alone."""
+    return {key: result[key] for key in CALIBRATION_INPUTS}
 
 
 def _calibration(spec):

@@ -5,6 +5,7 @@ import json
 import os
 import re
 import shutil
+import signal
 from concurrent.futures import Future
 from pathlib import Path
 
@@ -220,7 +221,7 @@ def test_garbled_entry_raises(store):
     path = store.save(SPEC, RESULT)
     path.write_text(path.read_text()[:-20])
     with pytest.raises(CacheError, match=re.escape(str(path))):
-        store.load(SPEC)
+        cache.read_entry(path)
 
 
 def test_entry_under_another_key_raises(store):
@@ -228,7 +229,7 @@ def test_entry_under_another_key_raises(store):
     other = store.path(spec_with(row=4))
     shutil.copyfile(path, other)
     with pytest.raises(CacheError, match=re.escape(str(other))):
-        store.load(spec_with(row=4))
+        cache.read_entry(other)
 
 
 def test_entry_without_result_raises(store):
@@ -236,7 +237,42 @@ def test_entry_without_result_raises(store):
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"format": cache.FORMAT, "key": store.key(SPEC)}))
     with pytest.raises(CacheError, match="no result"):
+        cache.read_entry(path)
+
+
+@pytest.mark.parametrize("damage", [lambda data: data[:-20], lambda data: b"",
+                                    lambda data: data.replace(b'"key"', b'"yek"'), lambda data: b"\xff\xfe{"],
+                         ids=["cut short", "empty", "no key", "not text"])
+def test_damaged_entry_is_set_aside_and_misses(store, capsys, damage):
+    path = store.save(SPEC, RESULT)
+    path.write_bytes(damage(path.read_bytes()))
+    kept = path.read_bytes()
+    assert store.load(SPEC) is None
+    assert not path.exists()
+    aside = store.folder / cache.DAMAGED / f"{path.stem}-0.json"
+    assert aside.read_bytes() == kept
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"cache: cache entry {path} ") and lines[0].endswith(
+        f"; moved to {aside}, and the job runs again")
+
+    # a second damaged entry of the same key keeps the first one set aside
+    path.write_text("{")
+    assert store.load(SPEC) is None
+    assert aside.read_bytes() == kept
+    assert (store.folder / cache.DAMAGED / f"{path.stem}-1.json").read_text() == "{"
+
+
+def test_damaged_entry_that_cannot_be_moved_raises(store, monkeypatch):
+    path = store.save(SPEC, RESULT)
+    path.write_text("{")
+
+    def refuse(source, target):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(cache.os, "replace", refuse)
+    with pytest.raises(CacheError, match="cannot be moved aside"):
         store.load(SPEC)
+    assert path.read_text() == "{"
 
 
 def test_refresh_skips_and_overwrites_a_damaged_entry(tmp_path, sources, store):
@@ -284,10 +320,10 @@ class InlinePool:
     def __exit__(self, *error):
         return False
 
-    def submit(self, function, spec):
+    def submit(self, function, *arguments):
         future = Future()
         try:
-            future.set_result(function(spec))
+            future.set_result(function(*arguments))
         except Exception as error:
             future.set_exception(error)
         return future
@@ -337,3 +373,142 @@ def test_failed_job_is_not_cached(tmp_path, store, inline_pool, monkeypatch):
     with pytest.raises(SpiceError):
         build.run_jobs(tmp_path / "root", [spec_with(row=5)], 1, build.Progress(1), store)
     assert store.load(spec_with(row=5)) is None
+
+
+def test_truncated_entry_is_set_aside_and_its_job_run_again(tmp_path, store, inline_pool, monkeypatch, capsys):
+    root = tmp_path / "root"
+    specs = [spec_with(row=row) for row in range(3)]
+    monkeypatch.setattr(jobs, "run", fake_run)
+    build.run_jobs(root, specs, 1, build.Progress(len(specs)), store)
+    path = store.path(specs[1])
+    path.write_text(path.read_text()[:-20])
+    capsys.readouterr()
+
+    ran = []
+    monkeypatch.setattr(jobs, "run", lambda spec: ran.append(spec["row"]) or fake_run(spec))
+    progress = build.Progress(len(specs))
+    build.run_jobs(root, specs, 1, progress, store)
+    assert ran == [1]
+    assert progress.summary() == "cache: 2 of 3 jobs from the cache, 3 ngspice runs"
+    assert store.load(specs[1]) == fake_run(specs[1])
+    said = [line for line in capsys.readouterr().out.splitlines() if line.startswith("cache:")]
+    aside = store.folder / cache.DAMAGED / f"{path.stem}-0.json"
+    assert len(said) == 1
+    assert re.fullmatch(rf"cache: cache entry {re.escape(str(path))} is not valid JSON \(.+\); moved to "
+                        rf"{re.escape(str(aside))}, and the job runs again", said[0])
+    assert aside.is_file()
+
+
+# LOST WORKERS, IN A REAL POOL
+
+def killing_run(spec):
+    """Kills its own worker on row 1: the first time only, or every time."""
+    mark = Path(spec["marks"]) / f"killed-{os.getpid()}"
+    if spec["row"] == 1 and (spec["kill"] == "always" or not list(Path(spec["marks"]).iterdir())):
+        mark.write_text("")
+        os.kill(os.getpid(), signal.SIGKILL)
+    return {"delay": 1e-11 * (spec["row"] + 1), "runs": 3}
+
+
+def killing_specs(tmp_path, kill):
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    return [spec_with(row=row, marks=str(marks), kill=kill) for row in range(4)], marks
+
+
+def test_job_of_a_killed_worker_runs_again(tmp_path, store, capsys):
+    specs, marks = killing_specs(tmp_path, "once")
+    progress = build.Progress(len(specs))
+    failures = {}
+    results = build.run_jobs(tmp_path / "root", specs, 2, progress, store, failures, task=killing_run)
+    assert failures == {}
+    assert len(list(marks.iterdir())) == 1
+    assert sorted(results) == [("testcap", "typ", f"row-A_to_Y-{row}") for row in range(4)]
+    assert [store.load(spec) for spec in specs] == [{"delay": 1e-11 * (row + 1), "runs": 3} for row in range(4)]
+    lost = [line for line in capsys.readouterr().out.splitlines() if line.startswith("lost worker")]
+    assert len(lost) == 1
+    assert re.fullmatch(r"lost worker: the worker running testcap typ row-A_to_Y-1 ended by SIGKILL; a new pool runs "
+                        r"it once more with [0-3] other unfinished jobs", lost[0])
+    assert progress.summary() == "cache: 0 of 4 jobs from the cache, 12 ngspice runs"
+    assert not [path for path in (tmp_path / "root" / "build" / "run").iterdir() if path.name.startswith("journal")]
+
+
+def test_job_whose_worker_dies_twice_fails_in_one_line(tmp_path, store, capsys):
+    specs, marks = killing_specs(tmp_path, "always")
+    failures = {}
+    results = build.run_jobs(tmp_path / "root", specs, 2, build.Progress(len(specs)), store, failures,
+                             task=killing_run)
+    assert failures == {("testcap", "typ"): "row-A_to_Y-1: its worker ended by SIGKILL twice"}
+    assert len(list(marks.iterdir())) == 2
+    assert ("testcap", "typ", "row-A_to_Y-1") not in results
+    assert store.load(specs[1]) is None
+    out = capsys.readouterr().out
+    assert out.count("lost worker: the worker running testcap typ row-A_to_Y-1 ended by SIGKILL") == 1
+    assert "testcap typ row-A_to_Y-1 (failed: its worker ended by SIGKILL twice)" in out
+
+    # without a failures dict the second loss is an error of that one line
+    shutil.rmtree(marks)
+    marks.mkdir()
+    with pytest.raises(build.WorkerLost) as caught:
+        build.run_jobs(tmp_path / "root", [specs[1]], 1, build.Progress(1), store, task=killing_run)
+    assert str(caught.value) == "testcap typ row-A_to_Y-1: its worker ended by SIGKILL twice"
+
+
+@pytest.mark.parametrize("code, words", [(-9, "SIGKILL"), (-11, "SIGSEGV"), (3, "exit code 3"),
+                                         (None, "an unrecorded end")])
+def test_ending_names_the_signal(code, words):
+    assert build.ending(code) == words
+
+
+# INPUTS OF LATER JOBS
+
+def calibration_result(pin, sense, seconds, slew=2.0e-11):
+    """A calibration job's result as jobs.run returns it, with its run count, time and job record."""
+    return {"pin": pin, "sense": sense, "bare": {"1": 1.5e-11, "3": 9.0e-11},
+            "points": [{"target": 2e-11, "rung": 1, "cs": 1e-15, "slew": slew, "reached": True, "delay": 3e-11,
+                        "waveform": [0.0, 1e-11, 2e-11]}],
+            "runs": 6, "seconds": seconds, "ngspice": "ngspice-44",
+            "job": {"kind": "calibration", "cell": "sg13g2_lgcp_1", "corner": "typ", "pin": pin, "sense": sense}}
+
+
+def stage_results(seconds, slew=2.0e-11):
+    """Results of the first two stages of sg13g2_lgcp_1, as characterise collects them."""
+    done = {"leakage": {"states": [{"when": "!CLK & !GATE", "power": 1e-10, "current": 8e-11}], "runs": 4,
+                        "seconds": seconds}}
+    for pin in ("CLK", "GATE"):
+        for sense in ("rise", "fall"):
+            done[f"calibration-{pin}-{sense}"] = calibration_result(pin, sense, seconds, slew)
+    done["scan-CLK_GCLK"] = {"variants": {"GCLK/cell_rise": 1}, "figures": {}, "runs": 8, "seconds": seconds}
+    return done
+
+
+def later_keys(done):
+    cell, stages = build.phases("sg13g2_lgcp_1", "typ")
+    store = Cache(REPOSITORY, Sources.project())
+    return {jobs.name(spec): store.key(build.with_inputs(spec, stage, done))
+            for stage in (1, 2) for spec in stages[stage]}
+
+
+def test_calibration_run_again_to_equal_values_leaves_later_keys_alone():
+    first = later_keys(stage_results(seconds=41.7))
+    assert len(first) > 20
+    assert later_keys(stage_results(seconds=44.2)) == first
+
+    # a run count or job record that differs leaves them alone too; a changed figure changes every one
+    again = stage_results(seconds=41.7)
+    again["calibration-CLK-rise"]["runs"] = 9
+    assert later_keys(again) == first
+    changed = later_keys(stage_results(seconds=41.7, slew=2.01e-11))
+    assert all(changed[name] != key for name, key in first.items())
+
+
+def test_later_jobs_receive_what_they_read_of_the_stages_before():
+    done = stage_results(seconds=41.7)
+    _, stages = build.phases("sg13g2_lgcp_1", "typ")
+    row = build.with_inputs(next(spec for spec in stages[2] if spec["kind"] == "row"), 2, done)
+    assert row["leakage"] == done["leakage"]["states"]
+    assert row["variants"] == {"GCLK/cell_rise": 1}
+    assert row["calibration"] == [{key: done[f"calibration-{pin}-{sense}"][key]
+                                   for key in ("pin", "sense", "bare", "points")}
+                                  for pin, sense in (("CLK", "fall"), ("CLK", "rise"), ("GATE", "fall"), ("GATE", "rise"))]
+    assert "seconds" not in json.dumps(row) and '"runs"' not in json.dumps(row)

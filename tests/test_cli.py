@@ -4,6 +4,7 @@ import os
 import pytest
 
 from cellcornerpower import build, cli
+from cellcornerpower.cache import CacheError
 
 MISSION_PLAN = str(cli.ROOT / "config" / "mission.toml")
 
@@ -231,3 +232,14 @@ def test_write_of_a_project_plan_checks_its_rows_too(tmp_path, typ_header, corne
     written = cli.write(tmp_path, [("mission_low", ["sg13g2_lgcp_1"])], corners,
                         without={("sg13g2_lgcp_1", "mission_low"): frozenset(KEPT_OUT)}, project_plan=False)
     assert [path.name for path in written] == [f"{corners['mission_low'].library}.lib", "report.md"]
+
+
+@pytest.mark.parametrize("error", [build.WorkerLost("sg13g2_lgcp_1 typ row-CLK_GCLK-3: its worker ended by SIGKILL "
+                                                    "twice"),
+                                   CacheError("cache entry build/cache/x.json is not valid JSON (line 1), and it "
+                                              "cannot be moved aside (Permission denied); remove it")])
+def test_lost_job_or_unreadable_cache_ends_remake_in_one_line(error, tmp_path, monkeypatch):
+    def remake(*arguments, **options):
+        raise error
+    monkeypatch.setattr(build, "remake", remake)
+    assert refusal(["remake", "sg13g2_dfrbp_1", "typ", "row", "--root", str(tmp_path)]) == f"remake: {error}"
