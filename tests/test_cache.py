@@ -454,6 +454,15 @@ def test_job_whose_worker_dies_twice_fails_in_one_line(tmp_path, store, capsys):
     assert str(caught.value) == "testcap typ row-A_to_Y-1: its worker ended by SIGKILL twice"
 
 
+def test_pool_that_breaks_with_no_job_held_fails_its_jobs_and_stops(tmp_path, store, monkeypatch):
+    specs, _ = killing_specs(tmp_path, "always")
+    monkeypatch.setattr(build, "held_jobs", lambda journal, processes: {})
+    failures = {}
+    build.run_jobs(tmp_path / "root", specs[1:2], 1, build.Progress(1), store, failures, task=killing_run)
+    assert list(failures) == [("testcap", "typ")]
+    assert failures[("testcap", "typ")].startswith("row-A_to_Y-1: the worker pool broke with no job running (")
+
+
 @pytest.mark.parametrize("code, words", [(-9, "SIGKILL"), (-11, "SIGSEGV"), (3, "exit code 3"),
                                          (None, "an unrecorded end")])
 def test_ending_names_the_signal(code, words):
