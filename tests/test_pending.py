@@ -94,20 +94,22 @@ def test_tool_row_on_energy_item_passes(tmp_path, capsys):
 def test_garbled_line_fails(tmp_path, capsys, line):
     path = write_list(tmp_path, NOT_BUILT_ROW, line)
     code, out = run(path, capsys)
-    assert code == 1
-    assert f"pending: FAIL: {path}:2: cannot read" in out
+    assert code == 2
+    assert f"pending: ERROR: {path}:2: cannot read" in out
+    with pytest.raises(pending.PendingError, match="cannot read"):
+        pending.keys(path)
 
 
 def test_missing_list_fails(tmp_path, capsys):
     path = tmp_path / "pending"
     code, out = run(path, capsys)
-    assert code == 1
-    assert f"pending: FAIL: {path}: no pending list" in out
+    assert code == 2
+    assert f"pending: ERROR: {path}: no pending list" in out
 
 
 def test_directory_in_place_of_list_fails(tmp_path, capsys):
     code, out = run(tmp_path, capsys)
-    assert code == 1
+    assert code == 2
     assert "no pending list" in out
 
 
@@ -139,3 +141,79 @@ def test_wildcard_or_missing_item_over_gates_fails(tmp_path, key):
     path = tmp_path / "pending"
     path.write_text(f"{key}  not built yet: anything\n")
     assert pending.main([str(path)]) == 1
+
+
+def test_key_given_twice_fails(tmp_path, capsys):
+    path = write_list(tmp_path, NOT_BUILT_ROW, ENERGY_ROW, NOT_BUILT_ROW.replace("needs", "still needs"))
+    code, out = run(path, capsys)
+    assert code == 2
+    assert "mission:check:shift_register is also the key of line 1" in out
+
+
+# GATES NAMED ANYWHERE IN A KEY
+
+@pytest.mark.parametrize(
+    "row",
+    [
+        "mission:figure:kit_median  not met: 39.2 %",
+        "mission:gate:timed_paths  12 % off",
+        "mission:checks:power_unseen  two midpoints miss",
+        "mission:check:kit_power  not built yet: anything",
+        "mission:figure:kit-median  not met: 39.2 %",
+        "mission:figure:KitMedian  not met: 39.2 %",
+        "mission:check:kit_median  not built yet: a check of its own",
+        "mission:check:report_power  not built yet: the shift register",
+        "mission:arc:sg13g2_dfrbp_1/typ/kit_power  left out",
+        "mission:figure:constraint_unseen_points  not met",
+        "mission:arc:sg13g2_dlhq_1/typ/report_power  left out",
+        "mission:sample:latch_power  not built in CI",
+        "mission:design_power:register  not met",
+        "mission:check:table1  not built yet: it is",
+    ],
+)
+def test_row_naming_a_gate_or_a_built_check_fails(tmp_path, capsys, row):
+    code, out = run(write_list(tmp_path, row), capsys)
+    assert code == 1
+    assert f"pending: FAIL: line 1: {row.split()[0]}:" in out
+
+
+@pytest.mark.parametrize(
+    "row",
+    [
+        "mission:arc:sg13g2_dfrbp_1/hidden_power  left out, 43.2 %",
+        "mission:arc:sg13g2_dfrbp_1/typ/hidden_power  left out, 43.2 %",
+        "mission:arc:sg13g2_dllrq_1/typ/output_power  left out, 256.7 %",
+        "mission:arc:sg13g2_dlhq_1/typ/constraint/hold_falling-D-fall  left out, 2.16 ps",
+        "mission:arc:sg13g2_dfrbp_1/cold/timing/Q_N/RESET_B  left out, 5.1 %",
+        "mission:figure:constraint_runs_per_point  not met: 7 runs a point",
+        "mission:figure:table1  not met: worst 2.89 %",
+        "mission:check:design_power  not built yet: two registers",
+        "mission:check:no_such_check  not built yet: planned",
+    ],
+)
+def test_row_just_short_of_a_gate_passes(tmp_path, capsys, row):
+    code, out = run(write_list(tmp_path, row), capsys)
+    assert code == 0, out
+
+
+def test_not_built_yet_is_refused_once_the_check_exists(tmp_path, capsys):
+    path = write_list(tmp_path, NOT_BUILT_ROW)
+    checks = tmp_path / "checks"
+    checks.mkdir()
+    assert pending.check(path, checks)[1] == []
+    (checks / "shift_register.py").write_text("")
+    assert pending.check(path, checks)[1] == [
+        "line 1: mission:check:shift_register: checks/shift_register.py exists, so it is built"]
+
+
+@pytest.mark.parametrize("order", [("kit_median", "timed_paths"), ("timed_paths", "kit_median")])
+def test_key_naming_two_gates_fails_in_either_order(tmp_path, order):
+    path = write_list(tmp_path, f"mission:figure:{order[0]}/{order[1]}  not met")
+    assert "accuracy gate" in pending.check(path)[1][0]
+
+
+def test_left_out_key_writes_the_part_with_slashes():
+    assert pending.left_out_key("sg13g2_lgcp_1", "cold", "timing:GCLK/CLK") == \
+        "mission:arc:sg13g2_lgcp_1/cold/timing/GCLK/CLK"
+    assert pending.left_out_key("sg13g2_dlhq_1", "typ", "hidden_power") == "mission:arc:sg13g2_dlhq_1/typ/hidden_power"
+
