@@ -15,14 +15,15 @@ from cellcornerpower.cells import CellError, cell_states, evaluate, load_cell, p
 from cellcornerpower.corners import load_corners
 from cellcornerpower.header import read_header, text_value
 from cellcornerpower.kit import open_kit
-from cellcornerpower.liberty import hidden_powers, left_out
+from cellcornerpower.liberty import LEFT_OUT, hidden_powers, left_out, left_out_entries
 from cellcornerpower.plan import without as plan_without
-from checks import pending
 from checks.power_unseen import read_power
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "typ"
 LIMIT = 0.35
+PARTS = ("hidden_power", "output_power")
+GATE = "checks/kit_power"
 
 
 class CheckError(RuntimeError):
@@ -134,12 +135,55 @@ def measured_hidden(cell, results, header):
     return found
 
 
-def pending_keys(path):
-    """Keys of the rows of the pending list; a missing list or an unreadable row fails."""
+def gate_entries(path=LEFT_OUT):
+    """{(cell, part): entry} of the left-out list whose gate is this check: the hidden and output power at typ,
+    each with its error in %. An entry of another gate at those parts, or of this gate elsewhere, fails."""
     try:
-        return pending.keys(path)
-    except pending.PendingError as error:
+        entries = left_out_entries(path)
+    except ValueError as error:
         raise CheckError(str(error)) from error
+    found = {}
+    for entry in entries:
+        ours = str(entry.get("gate", "")).startswith(GATE)
+        where = f"left-out {entry['cell']} {entry['arc']} at {entry.get('corner')}"
+        if ours != (entry.get("corner") == CORNER and entry["arc"] in PARTS):
+            raise CheckError(f"{where}: {GATE} is the gate of hidden and output power at {CORNER}, and only of them")
+        if not ours:
+            continue
+        if entry["error_unit"] != "%":
+            raise CheckError(f"{where}: the error {entry['error']} is not a median in %")
+        found[(entry["cell"], entry["arc"])] = entry
+    return found
+
+
+def judge(entry, median, limit=LIMIT):
+    """Why a left-out part measured again misses, or None: it now passes its gate and should be written, or its
+    error moved from the entry's by more than a tenth of the entry's figure."""
+    stated = entry["error_value"] / 100
+    where = f"{entry['cell']} {entry['arc'].replace('_', ' ')}, left out at {entry['error']}"
+    if median <= limit:
+        return (f"{where}, now {median * 100:.1f} %, within {limit * 100:g} %: write it (drop its entry and its "
+                "pending row)")
+    if abs(median - stated) > stated / 10:
+        return (f"{where}, now {median * 100:.1f} %, more than a tenth of {entry['error']} away: restate the "
+                "entry and its row")
+    return None
+
+
+def measure_again(gated, by_cell, unmeasured):
+    """Each left-out part of this gate that the build makes, judged by its cell's own median: [(entry, median,
+    miss or None)]; and those it does not make: [(entry, why)]. by_cell holds each built cell's errors by kind
+    ("output", "hidden"); unmeasured names the cells built without hidden power."""
+    again, unmade = [], []
+    for (name, part), entry in sorted(gated.items()):
+        if name not in by_cell:
+            unmade.append((entry, f"the plan builds no {name} at {CORNER}"))
+        elif part == "hidden_power" and name in unmeasured:
+            unmade.append((entry, f"the plan builds {name} without hidden power"))
+        else:
+            median = median_within(by_cell[name]["hidden" if part == "hidden_power" else "output"])[0]
+            again.append((entry, median, judge(entry, median)))
+    return again, unmade
 
 
 def measured_row(result, arc):
@@ -193,6 +237,7 @@ def main(argv=None):
     parser.add_argument("--corners", default=str(build.jobs.CORNERS))
     parser.add_argument("--root", default=str(ROOT))
     parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--left-out", default=str(LEFT_OUT))
     arguments = parser.parse_args(argv)
     try:
         kit = open_kit()
@@ -207,17 +252,14 @@ def main(argv=None):
         loads = [value * header.cap_scale for value in header.grid("delay", 2)]
         slews = [value * header.time_scale for value in header.grid("delay", 1)]
         specs, cells, done_of = [], {}, {}
-        leave = left_out(CORNER)
-        listed = pending_keys(Path(arguments.root) / "signoff" / "pending")
+        leave = left_out(CORNER, arguments.left_out)
+        gated = gate_entries(arguments.left_out)
         for name in names:
             cell = load_cell(name)
             done = done_of[name] = build.load_results(arguments.root, name, CORNER)
             if (name, "output_power") in leave:
                 if len(cell.outputs) > 1:
                     raise CheckError(f"{name}: output power left out of a cell with more outputs is not compared")
-                if f"mission:arc:{name}/output_power" not in listed:
-                    raise CheckError(f"{name} output power is left out of the library but not listed in "
-                                     "signoff/pending")
             cells[name] = (cell, kit_tables(kit.liberty(), name, header.energy_scale), read_power(lib_path, name)[0])
             for arc in cell.arcs:
                 scan = done.get(f"scan-{arc.name}")
@@ -276,9 +318,6 @@ def main(argv=None):
             skipped_tables += skipped
             outside = (name, "hidden_power") in leave
             if outside:
-                if f"mission:arc:{name}/hidden_power" not in listed:
-                    raise CheckError(f"{name} hidden power is left out of the library but not listed in "
-                                     "signoff/pending")
                 if any(key[1] == "" for key in written):
                     raise CheckError(f"{name} hidden power is on the left-out list but written")
                 if "hidden_power" in kept_out.get((name, CORNER), ()):
@@ -317,6 +356,15 @@ def main(argv=None):
                                for name in unmeasured)
         hidden_text += "".join(f"; {name} hidden power left out and not measured by this plan (signoff/pending "
                                "gives the error of the release build)" for name in unmeasured)
+        again, unmade = measure_again(gated, by_cell, unmeasured)
+        misses = [miss for _, _, miss in again if miss]
+        if not inside:
+            misses.append(f"output power like for like, median {median * 100:.1f} % over {len(like)} points, "
+                          "beyond 35 %")
+        if not hidden_inside:
+            misses.append(f"hidden power written, median {hidden_median * 100:.1f} % over {len(hidden)} points, "
+                          "beyond 35 %")
+
         raw_median = statistics.median(raw)
         lines = ["# Power against the shipped typ tables", "",
                  f"Cells at {CORNER}: {', '.join(names)}. The shipped tables book a two-output cell's whole clock or "
@@ -344,6 +392,15 @@ def main(argv=None):
             marks = [" (left out)" if (name, part) in leave else "" for part in ("output_power", "hidden_power")]
             lines.append(f"| {name} | {len(found['output'])} | {medians[0]}{marks[0]} | {len(found['hidden'])} | "
                          f"{medians[1]}{marks[1]} |")
+        lines += ["", "Each hidden- or output-power part that config/left_out.toml leaves out at typ is measured again "
+                  "from the results of any build that makes it, by the cell's own median. It fails when it now "
+                  "lies within 35 %, so that it is written, or when it lies more than a tenth of the entry's figure "
+                  "from the entry's error.", "",
+                  "| cell | part left out | entry's error | measured | verdict |", "| --- | --- | --- | --- | --- |"]
+        lines += [f"| {entry['cell']} | {entry['arc']} | {entry['error']} | {value * 100:.1f} % | "
+                  f"{'FAIL' if miss else 'as the entry states'} |" for entry, value, miss in again]
+        lines += [f"| {entry['cell']} | {entry['arc']} | {entry['error']} | not made by this build ({why}) | - |"
+                  for entry, why in unmade]
         lines += ["", "| cell | pin | related | edge | row | median error |", "| --- | --- | --- | --- | --- | --- |"]
         lines += [f"| {c} | {o} | {r} | {e} | {row} | {m * 100:.1f} % |" for c, o, r, e, row, m in rows]
         lines += ["", "| cell | pin | edge | shipped when | our when | median error | ours |",
@@ -355,10 +412,12 @@ def main(argv=None):
     except Exception as error:
         print(f"kit_power: ERROR: {error}")
         return 2
-    passed = inside and hidden_inside
+    for miss in misses:
+        print(f"kit_power: FAIL: {miss}")
     print(f"kit_power: output power like for like, median {median * 100:.1f} % over {len(like)} points (raw "
-          f"{raw_median * 100:.1f} %); {hidden_text}; limit 35 % each: {'PASS' if passed else 'FAIL'}")
-    return 0 if passed else 1
+          f"{raw_median * 100:.1f} %); {hidden_text}; limit 35 % each; left-out parts measured again "
+          f"{len(again)}, not made by this build {len(unmade)}: {'FAIL' if misses else 'PASS'}")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":
