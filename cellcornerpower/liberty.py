@@ -118,11 +118,25 @@ def left_out(corner_name, path=LEFT_OUT):
         raise ValueError(f"cannot read the left-out list {path}: {error}") from error
 
 
+def parts(cell):
+    """Names of the parts that a cell description makes, by which a library may leave them out."""
+    names = {"output_power"} | {f"timing:{out}/{arc.related_pin}" for arc in cell.arcs for out in arc.outputs}
+    if cell.hidden:
+        names.add("hidden_power")
+    found = [case_name(case) for case in cases(cell)]
+    if found:
+        names |= {"constraints"} | {f"constraint:{name}" for name in found}
+    return names
+
+
 def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
     """Liberty groups of one cell from its job results; leave_out names parts not written: "hidden_power",
     "constraints", "output_power", one constraint table ("constraint:CASE") or one output's timing group
     ("timing:OUT/RELATED").
     Every constraint case of the cell has its table unless it is left out."""
+    unknown = sorted(set(leave_out) - parts(cell))
+    if unknown:
+        raise ValueError(f"{cell.name}: {', '.join(unknown)} left out, but the cell description makes no such part")
     tables_out = {name.split(":", 1)[1] for name in leave_out if name.startswith("constraint:")}
     if "constraints" not in leave_out:
         missing = [case_name(case) for case in cases(cell)

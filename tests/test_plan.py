@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from cellcornerpower import build, cli, plan
@@ -107,7 +109,6 @@ def synthetic_results(cell, header):
     (set(), 1, 1),
     ({"timing:GCLK/CLK"}, 0, 1),
     ({"output_power"}, 1, 0),
-    ({"timing:GCLK/GATE"}, 1, 1),
 ])
 def test_writer_leaves_out_a_timing_group_or_the_output_power_by_name(typ_header, corners, left, timings, powers):
     from cellcornerpower.kit import open_kit
@@ -116,3 +117,13 @@ def test_writer_leaves_out_a_timing_group_or_the_output_power_by_name(typ_header
                        {"constraints", "hidden_power"} | left)
     gclk = next(pin for pin in model["pins"] if pin["name"] == "GCLK")
     assert (len(gclk["timings"]), len(gclk["powers"])) == (timings, powers)
+
+
+@pytest.mark.parametrize("left", ["timing:GCLK/GATE", "timing:GCLK/CLK ", "constraint:hold_falling-D-fall",
+                                  "output power"])
+def test_writer_refuses_a_left_out_name_that_matches_no_group(typ_header, corners, left):
+    from cellcornerpower.kit import open_kit
+    cell = load_cell("sg13g2_lgcp_1")
+    with pytest.raises(ValueError, match=f"sg13g2_lgcp_1: {re.escape(left)} left out, but the cell description makes no such part"):
+        cell_model(cell, synthetic_results(cell, typ_header), typ_header, open_kit(), corners["cold"],
+                   {"constraints", "hidden_power", left})
