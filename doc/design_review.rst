@@ -486,7 +486,7 @@ Whole designs
      - Medium
      - None yet: the specification pools the tables of a corner. ``build/checks/kit_power.md`` gives the median of each row, so the GCLK fall rows are in view.
      - ``checks/kit_power``
-     - Open; named here.
+     - Open; listed in signoff/pending as ``mission:review:D3``.
 
 Mission corners
 ---------------
