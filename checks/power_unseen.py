@@ -3,13 +3,12 @@ import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 
-from cellcornerpower import build
+from cellcornerpower import build, plan as plans
 from cellcornerpower.cache import Cache
 from cellcornerpower.cells import CellError, cell_states, evaluate, load_cell, parse_expression
 from cellcornerpower.corners import load_corners
@@ -67,6 +66,9 @@ def read_power(lib_path, cell_name):
             continue
         for group in pin.get_groups("internal_power"):
             key = (text_value(pin.args[0]), text_value(group["related_pin"]), text_value(group["when"] or ""))
+            if any(found[:3] == key for found in tables):
+                raise CheckError(f"{lib_path}: {cell_name} {key[0]} has two internal_power groups related to "
+                                 f"{key[1]}{f' when {key[2]!r}' if key[2] else ''}")
             for edge in ("rise", "fall"):
                 for table in group.get_groups(f"{edge}_power"):
                     try:
@@ -96,6 +98,9 @@ def read_hidden(lib_path, cell_name, pin, time_scale, energy_scale):
         when = group["when"]
         if when is None:
             raise CheckError(f"{lib_path}: {cell_name} {name} has an internal_power group without when")
+        if any(key[2] == text_value(when) for key in found):
+            raise CheckError(f"{lib_path}: {cell_name} {name} has two internal_power groups with when "
+                             f"'{text_value(when)}'")
         for edge in ("rise", "fall"):
             tables = group.get_groups(f"{edge}_power")
             if len(tables) != 1:
@@ -143,6 +148,49 @@ def unseen_points(index_1, index_2, seed=None):
              math.exp(generator.uniform(math.log(index_2[0]), math.log(index_2[-1])))) for _ in range(RANDOM_POINTS)]
 
 
+# GROUPS THE DESCRIPTION MAKES
+
+def parts_out(name, left, kept):
+    """Power parts of a cell that a corner's library holds none of: left out by the left-out list (cell, arc pairs
+    of the corner) or built without by the plan (parts of the cell)."""
+    listed = {arc for cell, arc in left if cell == name and arc in ("output_power", "hidden_power")}
+    return listed | (set(kept) & {"hidden_power"})
+
+
+def described_groups(cell, out):
+    """(pin, related pin, when) of each power group that the cell description makes, less the parts out: the
+    output power of every arc and output, and the hidden power of every pin and when state."""
+    groups = []
+    if "output_power" not in out:
+        groups += [(output, arc.related_pin, "") for arc in cell.arcs for output in arc.outputs]
+    if "hidden_power" not in out:
+        groups += [(entry.pin, "", entry.when) for entry in cell.hidden]
+    return groups
+
+
+def group_name(key):
+    pin, related, when = key
+    if related:
+        return f"output power {pin} related {related}"
+    return f"hidden power {pin} when '{when}'"
+
+
+def group_misses(cell, corner_name, tables, out):
+    """A group that the description makes and the library lacks, and a group written that it does not make."""
+    described = described_groups(cell, out)
+    written = list(dict.fromkeys(key[:3] for key in tables))
+    misses = [f"{cell.name} {corner_name} {group_name(key)} is missing from the library"
+              for key in described if key not in written]
+    for key in written:
+        if key in described:
+            continue
+        part = "output_power" if key[1] else "hidden_power"
+        why = (f"its cell's {part.replace('_', ' ')} is left out or built without" if part in out
+               else "the cell description makes no such group")
+        misses.append(f"{cell.name} {corner_name} {group_name(key)} is written, but {why}")
+    return misses
+
+
 # COMPARISON
 
 def error_of(measured, written):
@@ -155,6 +203,12 @@ def worst(rows):
     if not rows:
         raise CheckError("no point was compared")
     return max(rows, key=lambda row: row["share"])
+
+
+def miss_line(row):
+    scale, unit_name = (1e12, "pW") if row["class"] == "leakage" else (1e15, "fJ")
+    return (f"power_unseen: FAIL: {row['point']}: written {row['written'] * scale:.4f} {unit_name}, measured "
+            f"{row['measured'] * scale:.4f} {unit_name}, {row['share']:.2f} of the bound")
 
 
 def state_group(groups, levels):
@@ -170,6 +224,41 @@ def state_group(groups, levels):
         raise CheckError(f"levels {levels} satisfy {len(hits)} leakage groups, not one: the when states do not "
                          f"partition the cell's states")
     return hits[0]
+
+
+def leakage_rows(cell, corner_name, groups, states):
+    rows = []
+    for state in states:
+        written = state_group(groups, state["levels"])
+        error = abs(written["value"] - state["power"])
+        rows.append({"cell": cell.name, "corner": corner_name, "class": "leakage", "pin": state["when"],
+                     "related": "-", "slew": 0.0, "load": 0.0, "written": written["value"],
+                     "measured": state["power"], "error": error, "share": error / (BOUND_SHARE * abs(state["power"])),
+                     "point": f"{cell.name} {corner_name} leakage in state '{state['when']}'"})
+    return rows
+
+
+def output_rows(cell, corner_name, tables, energies):
+    """Each measured output edge against its written table: (rows, misses), a measured edge whose table is
+    missing being a miss."""
+    rows, misses = [], []
+    for found in energies:
+        key = (found["output"], found["related_pin"], "", found["edge"])
+        if key not in tables:
+            misses.append(f"{cell.name} {corner_name} output power {found['output']} related {found['related_pin']} "
+                          f"has no {found['edge']}_power, where the cell makes that edge")
+            continue
+        table = tables[key]
+        written = lookup(table["index_1"], table["index_2"], table["values"], found["slew"], found["load"])
+        error, share = error_of(found["energy"], written)
+        rows.append({"cell": cell.name, "corner": corner_name, "class": f"output {found['edge']} power",
+                     "pin": found["output"], "related": found["related_pin"], "slew": found["slew"],
+                     "load": found["load"], "written": written, "measured": found["energy"], "error": error,
+                     "share": share,
+                     "point": f"{cell.name} {corner_name} output {found['edge']} power {found['output']} related "
+                              f"{found['related_pin']} at {found['slew'] * 1e12:.1f} ps, "
+                              f"{found['load'] * 1e15:.2f} fF"})
+    return rows, list(dict.fromkeys(misses))
 
 
 def hidden_groups(tables, cell, pin):
@@ -195,12 +284,18 @@ def hidden_value(table, slew):
     return float(np.interp(slew, index, table["values"]))
 
 
-def hidden_rows(cell, tables, found):
-    """Each written hidden group and sense against every measured edge whose state its when string selects; a
-    group that selects no measured edge must be zero (an edge booked on an output arc or impossible)."""
-    rows = []
-    for pin in sorted({key[0] for key in tables if key[1] == ""}):
-        for when in hidden_groups(tables, cell, pin):
+def hidden_rows(cell, corner_name, tables, found, pins):
+    """Each written hidden group of the pins and sense against every measured edge whose state its when string
+    selects: (rows, misses). A group that selects no measured edge must be zero (an edge booked on an output arc
+    or impossible). The written states of a pin must partition the cell's states, unless a described group is
+    missing, which group_misses reports."""
+    rows, misses = [], []
+    for pin in pins:
+        described = [entry.when for entry in cell.hidden if entry.pin == pin]
+        written = sorted({key[2] for key in tables if key[0] == pin and key[1] == ""})
+        if all(when in written for when in described):
+            written = hidden_groups(tables, cell, pin)
+        for when in written:
             tree = parse_expression(when)
             for sense in ("rise", "fall"):
                 table = tables[(pin, "", when, sense)]
@@ -208,16 +303,20 @@ def hidden_rows(cell, tables, found):
                           and evaluate(tree, entry["levels"])]
                 if not chosen:
                     if any(value != 0.0 for value in table["values"]):
-                        raise CheckError(f"{cell.name} {pin} '{when}' {sense}_power: no measured edge starts in "
-                                         "a state that it selects, yet it is not zero")
+                        misses.append(f"{cell.name} {corner_name} hidden {sense} power {pin} when '{when}' holds up "
+                                      f"to {max(map(abs, table['values'])) * 1e15:.4f} fJ, but no measured edge "
+                                      "starts in a state that it selects, so it must be zero")
                     continue
                 for entry in chosen:
-                    written = hidden_value(table, entry["slew"])
-                    error, share = error_of(entry["energy"], written)
-                    rows.append({"cell": cell.name, "class": f"hidden {pin} {sense}", "pin": f"{pin} '{when}'",
-                                 "related": entry["when"], "slew": entry["slew"], "load": 0.0, "written": written,
-                                 "measured": entry["energy"], "error": error, "share": share})
-    return rows
+                    written_energy = hidden_value(table, entry["slew"])
+                    error, share = error_of(entry["energy"], written_energy)
+                    rows.append({"cell": cell.name, "corner": corner_name, "class": f"hidden {pin} {sense}",
+                                 "pin": f"{pin} '{when}'", "related": entry["when"], "slew": entry["slew"],
+                                 "load": 0.0, "written": written_energy, "measured": entry["energy"], "error": error,
+                                 "share": share,
+                                 "point": f"{cell.name} {corner_name} hidden {sense} power {pin} when '{when}', edge "
+                                          f"of state '{entry['when']}', at {entry['slew'] * 1e12:.1f} ps"})
+    return rows, misses
 
 
 def histogram(rows):
@@ -234,20 +333,23 @@ def histogram(rows):
     return lines
 
 
-def report(rows, path, seed):
+def report(rows, misses, path, seed):
     lines = ["# Power at unseen points", "",
              "Each point is a separate deck whose supply charge `.measure integ` integrates, less the leakage of the "
              "state a window ends in (from the check's own holds) and the charge of every rising load. The bound "
              "is 5 % of the measured energy or 0.5 fJ, whichever is larger; leakage is held to 5 %."]
     if seed is not None:
         lines += ["", f"Random points, seed {seed}: a score, not a gate."]
+    if misses:
+        lines += ["", "## Power groups missing or out of place", ""] + [f"- {text}" for text in misses]
     lines += histogram(rows)
-    lines += ["", "| cell | class | pin | related | slew (ps) | load (fF) | Liberty (fJ) | measured (fJ) | share |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines += ["", "| cell | corner | class | pin | related | slew (ps) | load (fF) | Liberty (fJ) | measured (fJ) "
+                  "| share |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for row in sorted(rows, key=lambda row: -row["share"])[:20]:
-        lines.append(f"| {row['cell']} | {row['class']} | {row['pin']} | {row['related']} | {row['slew'] * 1e12:.1f} | "
-                     f"{row['load'] * 1e15:.2f} | {row['written'] * 1e15:.4f} | {row['measured'] * 1e15:.4f} | "
-                     f"{row['share']:.2f} |")
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['class']} | {row['pin']} | {row['related']} | "
+                     f"{row['slew'] * 1e12:.1f} | {row['load'] * 1e15:.2f} | {row['written'] * 1e15:.4f} | "
+                     f"{row['measured'] * 1e15:.4f} | {row['share']:.2f} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -262,33 +364,35 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         corners = load_corners(arguments.corners)
-        plan = tomllib.loads(Path(arguments.plan).read_text())["library"]
         label = "power" if arguments.seed is None else f"power-seed{arguments.seed}"
         work = []
         hidden_work = []
         hidden_tables = {}
-        for entry in plan:
-            corner = corners[entry["corner"]]
+        misses = []
+        for corner_name, names, kept in plans.read(arguments.plan):
+            corner = corners[corner_name]
             lib_path = Path(arguments.root) / "build" / "lib" / corner.name / f"{corner.library}.lib"
-            for name in entry["cells"]:
+            left = left_out(corner.name)
+            for name in names:
                 cell = load_cell(name)
                 tables, leakage = read_power(lib_path, name)
                 done = build.load_results(arguments.root, name, corner.name)
                 values = build.jobs.corner_values(corner)
                 base = {"cell": name, "corner": corner.name, "corner_values": values, "label": label}
-                outside = (name, "output_power") in left_out(corner.name)
-                if outside:
-                    if f"mission:arc:{name}/output_power" not in pending_keys(Path(arguments.root) / "signoff" / "pending"):
-                        raise CheckError(f"{name} output power is left out at {corner.name} but not listed")
-                    if any(key[2] == "" and key[1] for key in tables):
-                        raise CheckError(f"{name} output power is on the left-out list but written at {corner.name}")
-                    print(f"power_unseen: {name} at {corner.name}: output power left out (config/left_out.toml); "
-                          "not checked here")
-                for arc in [] if outside else cell.arcs:
+                out = parts_out(name, left, kept.get(name, ()))
+                pending_path = Path(arguments.root) / "signoff" / "pending"
+                if (name, "output_power") in left and f"mission:arc:{name}/output_power" not in pending_keys(
+                        pending_path):
+                    raise CheckError(f"{name} output power is left out at {corner.name} but not listed")
+                for part in sorted(out):
+                    why = ("left out (config/left_out.toml)" if (name, part) in left
+                           else "built without (the plan's without table)")
+                    print(f"power_unseen: {name} at {corner.name}: {part.replace('_', ' ')} {why}; not checked here")
+                misses += group_misses(cell, corner.name, tables, out)
+                for arc in [] if "output_power" in out else cell.arcs:
                     found = [key for key in tables if key[1] == arc.related_pin and key[2] == ""]
                     if not found:
-                        raise CheckError(f"{lib_path}: {name} has no output internal_power related to "
-                                         f"{arc.related_pin}")
+                        continue
                     any_table = tables[found[0]]
                     points = unseen_points(any_table["index_1"], any_table["index_2"], arguments.seed)
                     scan = done.get(f"scan-{arc.name}")
@@ -301,14 +405,18 @@ def main(argv=None):
                                           variants=scan["variants"] if scan else {},
                                           minimum=any_table["index_2"][0])))
                 work.append((cell, corner, None, leakage, None, dict(base, kind="power_leakage")))
-                for pin in sorted({key[0] for key in tables if key[1] == ""}):
+                # the description's pins, less those whose groups are all missing
+                pins = [] if "hidden_power" in out else [
+                    pin for pin in dict.fromkeys(entry.pin for entry in cell.hidden)
+                    if any(key[0] == pin and key[1] == "" for key in tables)]
+                for pin in pins:
                     index = next(tables[key]["index_1"] for key in tables if key[0] == pin and key[1] == "")
                     slews = [point[0] for point in unseen_points(index, [1.0, 2.0], arguments.seed)]
                     for sense in ("rise", "fall"):
                         for slew in sorted(set(slews)):
                             hidden_work.append((cell, corner, dict(base, kind="power_hidden", pin=pin, sense=sense,
                                                                    row=f"{slew * 1e12:.2f}ps", slew=slew)))
-                hidden_tables[(name, corner.name)] = (cell, tables)
+                hidden_tables[(name, corner.name)] = (cell, tables, pins)
         cache = Cache(arguments.root)
         workers = arguments.jobs or len(os.sched_getaffinity(0))
 
@@ -350,38 +458,41 @@ def main(argv=None):
         for cell, corner, arc, tables, points, spec in work:
             pair = (cell.name, corner.name)
             if arc is None:
-                for state in drivers[pair + (f"power_leakage-{label}",)]["states"]:
-                    written = state_group(tables, state["levels"])
-                    error = abs(written["value"] - state["power"])
-                    rows.append({"cell": cell.name, "class": "leakage", "pin": state["when"], "related": "-",
-                                 "slew": 0.0, "load": 0.0, "written": written["value"], "measured": state["power"],
-                                 "error": error, "share": error / (BOUND_SHARE * abs(state["power"]))})
+                rows += leakage_rows(cell, corner.name, tables, drivers[pair + (f"power_leakage-{label}",)]["states"])
                 continue
-            for found in results[pair + (build.jobs.name(spec),)]["energies"]:
-                key = (found["output"], found["related_pin"], "", found["edge"])
-                if key not in tables:
-                    raise CheckError(f"{cell.name}: no {found['edge']}_power on {found['output']} related to "
-                                     f"{found['related_pin']}, where the cell makes that edge")
-                table = tables[key]
-                written = lookup(table["index_1"], table["index_2"], table["values"], found["slew"], found["load"])
-                error, share = error_of(found["energy"], written)
-                rows.append({"cell": cell.name, "class": f"output {found['edge']} power", "pin": found["output"],
-                             "related": found["related_pin"], "slew": found["slew"], "load": found["load"],
-                             "written": written, "measured": found["energy"], "error": error, "share": share})
-        for pair, (cell, tables) in sorted(hidden_tables.items()):
+            energies = results[pair + (build.jobs.name(spec),)]["energies"]
+            found, missing = output_rows(cell, corner.name, tables, energies)
+            rows += found
+            misses += missing
+        for pair, (cell, tables, pins) in sorted(hidden_tables.items()):
             found = [entry for _, corner, spec in hidden_work if (spec["cell"], corner.name) == pair
                      for entry in results[pair + (build.jobs.name(spec),)]["energies"]]
-            rows += hidden_rows(cell, tables, found)
+            found, missing = hidden_rows(cell, pair[1], tables, found, pins)
+            rows += found
+            misses += missing
+        misses = list(dict.fromkeys(misses))
         suffix = "" if arguments.seed is None else f"-seed{arguments.seed}"
-        report(rows, Path(arguments.root) / "build" / "checks" / f"power_unseen{suffix}.md", arguments.seed)
-        top = worst(rows)
+        report(rows, misses, Path(arguments.root) / "build" / "checks" / f"power_unseen{suffix}.md", arguments.seed)
+        if not misses:
+            worst(rows)
     except Exception as error:
         print(f"power_unseen: ERROR: {error}")
         return 2
-    misses = [row for row in rows if row["share"] > 1.0]
-    print(f"power_unseen: {len(rows)} points, worst {top['share']:.2f} of its bound at {top['cell']} {top['class']} "
-          f"{top['pin']}; {len(misses)} beyond 5 % or 0.5 fJ: {'FAIL' if misses else 'PASS'}")
-    return 1 if misses else 0
+
+    beyond = sorted((row for row in rows if row["share"] > 1.0), key=lambda row: -row["share"])
+    for text in misses:
+        print(f"power_unseen: FAIL: {text}")
+    for row in beyond:
+        print(miss_line(row))
+    summary = f"power_unseen: {len(rows)} points"
+    if rows:
+        top = worst(rows)
+        summary += f", worst {top['share']:.2f} of its bound at {top['point']}"
+    summary += f"; {len(beyond)} beyond 5 % or 0.5 fJ"
+    if misses:
+        summary += f", {len(misses)} power groups missing or out of place"
+    print(f"{summary}: {'FAIL' if beyond or misses else 'PASS'}")
+    return 1 if beyond or misses else 0
 
 
 if __name__ == "__main__":

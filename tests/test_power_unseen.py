@@ -1,11 +1,23 @@
+import importlib.util
+import json
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
 from checks import power_unseen as check
-from cellcornerpower.cells import Sequence
+from cellcornerpower.cells import Sequence, load_cell
 from cellcornerpower.drivers import Driver
 from cellcornerpower.experiments import power_check
 
 LOAD = 100e-15
+REPOSITORY = Path(__file__).resolve().parent.parent
+CASES_DIR = REPOSITORY / "tests" / "cases"
+FAULTS = REPOSITORY / "tests" / "faults"
 
 
 # WRITTEN LIBRARY
@@ -24,6 +36,36 @@ def test_tables_and_leakage_are_read_in_si_units(cases):
 def test_garbled_or_missing_library_fails(cases, name, cell):
     with pytest.raises(check.CheckError):
         check.read_power(cases / name, cell)
+
+
+
+@pytest.mark.parametrize("name, cell, words", [
+    ("power_hidden_repeated_when.lib", "gated", "B has two internal_power groups with when '!A'"),
+    ("power_repeated_group.lib", "case_cell", "Y has two internal_power groups related to A")],
+    ids=["hidden_when", "output_related_pin"])
+def test_repeated_group_on_one_pin_fails(cases, name, cell, words):
+    with pytest.raises(check.CheckError, match=re.escape(words)):
+        check.read_power(cases / name, cell)
+
+
+def test_repeated_when_stops_the_check_on_its_error_path(tmp_path, capsys):
+    library = tmp_path / "build" / "lib" / "mission_low" / "sg13g2_seq_typ_1p00V_25C.lib"
+    library.parent.mkdir(parents=True)
+    text = (CASES_DIR / "power_hidden_repeated_when.lib").read_text()
+    library.write_text(text.replace("cell (gated)", "cell (sg13g2_lgcp_1)"))
+    plan = tmp_path / "plan.toml"
+    plan.write_text('[[library]]\ncorner = "mission_low"\ncells = ["sg13g2_lgcp_1"]\n')
+
+    assert check.main(["--plan", str(plan), "--root", str(tmp_path)]) == 2
+    assert capsys.readouterr().out.splitlines() == [
+        f"power_unseen: ERROR: {library}: sg13g2_lgcp_1 B has two internal_power groups with when '!A'"]
+
+
+@pytest.mark.parametrize("plan", ["plan_garbled.toml", "no_such_plan.toml", "sample"])
+def test_garbled_plan_or_missing_library_stops_the_check_on_its_error_path(plan, tmp_path, capsys):
+    path = REPOSITORY / "config" / "sample.toml" if plan == "sample" else CASES_DIR / plan
+    assert check.main(["--plan", str(path), "--root", str(tmp_path)]) == 2
+    assert capsys.readouterr().out.startswith("power_unseen: ERROR: ")
 
 
 # POINTS AND BOUND
@@ -113,7 +155,9 @@ def test_window_energy_less_the_load_is_near_zero(worker, corners, case_cell):
 GATED = {"name": "gated", "group": "statetable",
          "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
                   "Y": {"direction": "output", "state_function": "IQ"}},
-         "statetable": {"inputs": "A", "internal": "IQ", "table": ["L : - : L", "H : - : H"]}}
+         "statetable": {"inputs": "A", "internal": "IQ", "table": ["L : - : L", "H : - : H"]},
+         "hidden": [{"pin": "B", "when": "!A", "initial": "A=0 B=0", "lead": [], "steps": ["B=1", "B=0"]},
+                    {"pin": "B", "when": "A", "rise": "none", "fall": "none"}]}
 
 
 def gated_cell():
@@ -153,21 +197,23 @@ def test_each_hidden_group_meets_the_edge_of_its_state(cases):
     found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 2.33e-15),
              measured({"A": 0, "B": 1, "Y": 0}, "fall", 0.2e-9, 4.33e-15)]
 
-    rows = check.hidden_rows(gated_cell(), tables, found)
+    rows, misses = check.hidden_rows(gated_cell(), "typ", tables, found, ["B"])
 
-    assert len(rows) == 2
+    assert (len(rows), misses) == (2, [])
     assert all(row["share"] < 1.0 for row in rows)
     assert {row["pin"] for row in rows} == {"B '!A'"}
 
 
-def test_hidden_group_with_energy_but_no_stimulus_fails(cases):
+def test_hidden_group_with_energy_but_no_stimulus_misses(cases):
     tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
-    tables[("B", "", "A", "rise")]["values"] = [1e-15, 1e-15, 1e-15]
+    tables[("B", "", "A", "rise")]["values"] = [0.0, 1e-18, 0.0]
     found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 2.33e-15),
              measured({"A": 0, "B": 1, "Y": 0}, "fall", 0.2e-9, 4.33e-15)]
 
-    with pytest.raises(check.CheckError, match="not zero"):
-        check.hidden_rows(gated_cell(), tables, found)
+    _, misses = check.hidden_rows(gated_cell(), "typ", tables, found, ["B"])
+
+    assert misses == ["gated typ hidden rise power B when 'A' holds up to 0.0010 fJ, but no measured edge starts in a "
+                      "state that it selects, so it must be zero"]
 
 
 def test_hidden_label_of_another_state_meets_that_state(cases):
@@ -177,7 +223,7 @@ def test_hidden_label_of_another_state_meets_that_state(cases):
         tables[("B", "", "!A", sense)]["values"] = [0.0, 0.0, 0.0]
     found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 2.33e-15)]
 
-    rows = check.hidden_rows(gated_cell(), tables, found)
+    rows, _ = check.hidden_rows(gated_cell(), "typ", tables, found, ["B"])
 
     assert max(row["share"] for row in rows) > 1.0
 
@@ -219,3 +265,168 @@ def test_check_step_that_moves_an_output_unmeasured_stays_full():
     lengths = [b - a for a, b in zip(times, times[1:])]
     assert lengths[1] == pytest.approx(lengths[4], rel=1e-12, abs=0)
     assert lengths[2] < lengths[1]
+
+
+
+# GROUPS THE DESCRIPTION MAKES
+
+def test_dropped_hidden_group_misses(cases):
+    tables, _ = check.read_power(cases / "power_hidden_dropped.lib", "gated")
+    assert check.group_misses(gated_cell(), "mission_low", tables, set()) == [
+        "gated mission_low hidden power B when '!A' is missing from the library"]
+
+
+@pytest.mark.parametrize("left, kept", [({("gated", "hidden_power")}, ()), (set(), frozenset({"hidden_power"}))],
+                         ids=["left_out", "built_without"])
+def test_hidden_power_left_out_or_built_without_is_not_missing(cases, left, kept):
+    tables, _ = check.read_power(cases / "power_hidden_none.lib", "gated")
+    out = check.parts_out("gated", left, kept)
+
+    assert out == {"hidden_power"}
+    assert check.group_misses(gated_cell(), "typ", tables, out) == []
+    assert len(check.group_misses(gated_cell(), "typ", tables, set())) == 2
+
+
+def test_parts_of_other_cells_or_other_kinds_are_not_out():
+    left = {("other", "hidden_power"), ("gated", "constraint:hold_rising-B-rise"), ("gated", "timing:Y/A")}
+    assert check.parts_out("gated", left, frozenset({"constraints"})) == set()
+    assert check.parts_out("gated", {("gated", "output_power")}, ()) == {"output_power"}
+
+
+def test_hidden_group_written_although_left_out_misses(cases):
+    tables, _ = check.read_power(cases / "power_hidden_dropped.lib", "gated")
+    assert check.group_misses(gated_cell(), "typ", tables, {"hidden_power"}) == [
+        "gated typ hidden power B when 'A' is written, but its cell's hidden power is left out or built without"]
+
+
+def clock_gate_tables(drop=(), add=()):
+    cell = load_cell("sg13g2_lgcp_1")
+    keys = [("GCLK", "CLK", "")] + [(entry.pin, "", entry.when) for entry in cell.hidden] + list(add)
+    return cell, {key + (edge,): {} for key in keys if key not in drop for edge in ("rise", "fall")}
+
+
+def test_every_described_group_written_passes():
+    cell, tables = clock_gate_tables()
+    assert check.group_misses(cell, "mission_low", tables, set()) == []
+
+
+@pytest.mark.parametrize("out, misses", [
+    (set(), ["sg13g2_lgcp_1 typ output power GCLK related CLK is missing from the library"]),
+    ({"output_power"}, [])], ids=["written", "left_out"])
+def test_dropped_output_group_misses_unless_left_out(out, misses):
+    cell, tables = clock_gate_tables(drop=[("GCLK", "CLK", "")])
+    assert check.group_misses(cell, "typ", tables, out) == misses
+
+
+def test_group_the_description_does_not_make_misses():
+    cell, tables = clock_gate_tables(add=[("GATE", "", "CLK")])
+    assert check.group_misses(cell, "typ", tables, set()) == [
+        "sg13g2_lgcp_1 typ hidden power GATE when 'CLK' is written, but the cell description makes no such group"]
+
+
+def test_present_group_of_a_pin_with_a_dropped_group_is_still_compared(cases):
+    tables, _ = check.read_power(cases / "power_hidden_dropped.lib", "gated")
+    found = [measured({"A": 1, "B": 0, "Y": 1}, "rise", 0.2e-9, 1.0e-15)]
+
+    rows, misses = check.hidden_rows(gated_cell(), "typ", tables, found, ["B"])
+
+    # 1 fJ measured against the zeros written, past 0.5 fJ
+    assert [row["share"] for row in rows] == pytest.approx([2.0], rel=1e-9, abs=0)
+    assert misses == []
+
+
+# MISS LINES
+
+def case_energy(share_of_written, edge="rise"):
+    tables, _ = check.read_power(CASES_DIR / "power_written.lib", "case_cell")
+    table = tables[("Y", "A", "", "rise")]
+    written = check.lookup(table["index_1"], table["index_2"], table["values"], 0.2e-9, 50e-15)
+    return tables, {"output": "Y", "related_pin": "A", "edge": edge, "slew": 0.2e-9, "load": 50e-15,
+                    "energy": written / (1.0 + share_of_written)}
+
+
+@pytest.mark.parametrize("off, inside", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
+def test_output_point_just_past_the_bound_either_way_misses(off, inside):
+    tables, energy = case_energy(off)
+    rows, misses = check.output_rows(SimpleNamespace(name="case_cell"), "typ", tables, [energy])
+    assert (rows[0]["share"] <= 1.0, misses) == (inside, [])
+
+
+def test_output_miss_line_names_the_point_and_both_figures():
+    tables, energy = case_energy(0.06)
+    rows, _ = check.output_rows(SimpleNamespace(name="case_cell"), "typ", tables, [energy])
+    assert check.miss_line(rows[0]) == ("power_unseen: FAIL: case_cell typ output rise power Y related A at 200.0 ps, "
+                                        "50.00 fF: written 23.2660 fJ, measured 21.9491 fJ, 1.20 of the bound")
+
+
+def test_measured_edge_without_its_table_misses():
+    tables, energy = case_energy(0.0, edge="fall")
+    del tables[("Y", "A", "", "fall")]
+    rows, misses = check.output_rows(SimpleNamespace(name="case_cell"), "typ", tables, [energy, energy])
+    assert (rows, misses) == ([], ["case_cell typ output power Y related A has no fall_power, where the cell makes "
+                                   "that edge"])
+
+
+def test_hidden_and_leakage_miss_lines(cases):
+    tables, leakage = check.read_power(cases / "power_hidden.lib", "gated")
+    found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 4e-15)]
+    rows, _ = check.hidden_rows(gated_cell(), "mission_low", tables, found, ["B"])
+    held = [{"when": "!A", "levels": {"A": 0, "B": 0, "Y": 0}, "power": 9e-12}]
+    rows += check.leakage_rows(gated_cell(), "mission_low", leakage, held)
+
+    assert [check.miss_line(row) for row in rows] == [
+        "power_unseen: FAIL: gated mission_low hidden rise power B when '!A', edge of state 'stimulus', at 200.0 ps: "
+        "written 2.3333 fJ, measured 4.0000 fJ, 3.33 of the bound",
+        "power_unseen: FAIL: gated mission_low leakage in state '!A': written 10.0000 pW, measured 9.0000 pW, "
+        "2.22 of the bound"]
+
+
+
+# THE RISE AND FALL SWAP
+
+def patched_writer(tmp_path, patch):
+    tree = tmp_path / "tree"
+    (tree / "cellcornerpower").mkdir(parents=True)
+    shutil.copy(REPOSITORY / "cellcornerpower" / "liberty.py", tree / "cellcornerpower")
+    subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(tree), "-i", str(FAULTS / patch)], check=True,
+                   capture_output=True)
+    spec = importlib.util.spec_from_file_location("cellcornerpower.liberty_patched",
+                                                  tree / "cellcornerpower" / "liberty.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def clock_gate_comparison(tmp_path, writer, header, corners):
+    # the typ results and measured energies recorded by tests/cases/power_clock_gate_typ.py
+    from cellcornerpower.kit import open_kit
+    record = json.loads((CASES_DIR / "power_clock_gate_typ.json").read_text())
+    cell = load_cell(record["cell"])
+    path = tmp_path / "typ.lib"
+    writer.write_library(path, corners["typ"], header, open_kit(), [(cell, record["results"])],
+                         kept_out={(cell.name, "constraints"), (cell.name, "hidden_power")})
+    tables, _ = check.read_power(path, cell.name)
+    return check.output_rows(cell, "typ", tables, record["energies"])
+
+
+def swap_says():
+    faults = tomllib.loads((REPOSITORY / "signoff" / "sample_typ.toml").read_text())["fault"]
+    return next(fault["says"] for fault in faults if fault["patch"].endswith("power_rise_fall_swapped.patch"))
+
+
+def test_clock_gate_as_written_meets_its_measured_energies(tmp_path, typ_header, corners):
+    from cellcornerpower import liberty
+    rows, misses = clock_gate_comparison(tmp_path, liberty, typ_header, corners)
+    assert misses == []
+    assert len(rows) == 72
+    assert max(row["share"] for row in rows) <= 1.0
+
+
+def test_rise_and_fall_swap_misses_gclk_related_clk_on_the_fault_line(tmp_path, typ_header, corners):
+    writer = patched_writer(tmp_path, "power_rise_fall_swapped.patch")
+    rows, misses = clock_gate_comparison(tmp_path, writer, typ_header, corners)
+    lines = [check.miss_line(row) for row in rows if row["share"] > 1.0]
+
+    assert misses == []
+    assert {(row["pin"], row["related"]) for row in rows if row["share"] > 1.0} == {("GCLK", "CLK")}
+    assert [line for line in lines if line.startswith(swap_says())] != []

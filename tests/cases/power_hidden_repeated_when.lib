@@ -1,0 +1,25 @@
+library (power_hidden_case) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,pf);
+  cell (gated) {
+    leakage_power () { when : "!A"; value : 10; }
+    leakage_power () { when : "A"; value : 20; }
+    pin (A) { direction : input; }
+    pin (B) {
+      direction : input;
+      internal_power () {
+        when : "!A";
+        rise_power (H) { index_1 ("0.1, 0.4, 1.6"); values ("0.002, 0.003, 0.007"); }
+        fall_power (H) { index_1 ("0.1, 0.4, 1.6"); values ("0.004, 0.005, 0.009"); }
+      }
+      internal_power () {
+        when : "!A";
+        rise_power (H) { index_1 ("0.1, 0.4, 1.6"); values ("0, 0, 0"); }
+        fall_power (H) { index_1 ("0.1, 0.4, 1.6"); values ("0, 0, 0"); }
+      }
+    }
+    pin (Y) { direction : output; }
+  }
+}
