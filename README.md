@@ -34,7 +34,7 @@ The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` b
 | `--root DIR` | the repository's root | folder that receives `build/` |
 | `--no-cache` | off | runs every job and overwrites its cache entry |
 
-The plan is checked against `cells/NAME.toml` and the corner file before any worker starts, and an unknown corner or cell is refused in one line. A corner of another mission needs no change of code. It is added to a corner file of its own, named in a plan and built with `--corners FILE --plan PLAN`.
+The plan is checked against `cells/NAME.toml` and the corner file before any worker starts, and an unknown corner or cell is refused in one line. A plan of your own outside config/ may build cells `without` constraints or hidden power, and its library and report note the parts left out. The project's plans under config/ need a `signoff/pending` row for each such part, checked before any worker starts. A corner of another mission needs no change of code. It is added to a corner file of its own, named in a plan and built with `--corners FILE --plan PLAN`.
 
 ## Commands
 
@@ -44,19 +44,22 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/cellcornerpower write` | rewrites the Liberty files and reports from stored results |
 | `.venv/bin/cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
 | `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points and compares with the written library (`--seed N` draws random points instead, a score and not a gate) |
-| `.venv/bin/python -m checks.power_unseen` | compares every output power table at the geometric midpoints of its intervals, every hidden-power group in each state its written `when` selects, and every leakage state, with separate decks that integrate the supply by `.measure integ` (`--seed N` draws random points instead, a score and not a gate) |
-| `.venv/bin/python -m checks.kit_power` | median error of the typ output power and hidden power against the kit's shipped tables, like for like, with the raw median of the written tables and each cell's own median beside it |
+| `.venv/bin/python -m checks.power_unseen` | compares every output power table at the geometric midpoints of its intervals, every hidden-power group that the cell description makes (less the parts that `config/left_out.toml` leaves out or the plan builds without) in each state its written `when` selects, and every leakage state, with separate decks that integrate the supply by `.measure integ`; a group missing from the library, or written where the description makes none, is a miss (`--seed N` draws random points instead, a score and not a gate) |
+| `.venv/bin/python -m checks.kit_power` | median error of the typ output power and hidden power against the kit's shipped tables, like for like, with the raw median of the written tables and each cell's own median beside it; a left-out hidden or output power that the build makes is measured again by its cell's own median, and fails when it now passes or moved by more than a tenth from its `config/left_out.toml` figure |
 | `.venv/bin/cellcornerpower weighted` | the weighted switching experiment of every cell of the plan and `build/lib/CORNER/weighted.md`, laid out as Table 2 of the weighted-power paper (`--alpha`, `--taper`, `--diffusion`, `--stages`, `--period`) |
 | `.venv/bin/python -m checks.mapping` | Yosys maps a 4-bit shift register onto every written library (flip-flops by `dfflibmap`, the enable by `clockgate` where the library holds a clock gate); a warning or an unmapped cell fails |
 | `.venv/bin/python -m checks.timed_paths` | four whole paths at typ, from the clk port through sg13g2_lgcp_1 and a sg13g2_dfrbp_1 into the D of a second one, rising and falling at two loads: OpenSTA's arrival against ngspice on the same netlist, within 10 % |
 | `.venv/bin/python -m checks.latch_power` | report_power of an open sg13g2_dlhq_1 with D toggling, against ngspice's average supply power of the same latch, at two loads, within 10 % |
-| `.venv/bin/python -m checks.table1` | the paper's Table 1 on a plain capacitor load split to ground and supply, less the driver's own energy |
-| `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list that holds an accuracy gate or an unreadable row |
+| `.venv/bin/python -m checks.table1` | the paper's Table 1 on a plain capacitor load split to ground and supply, less the driver's own energy; with `--pending signoff/pending` a miss exits 1 only where its row states at least the measured error, and 3 beyond it |
+| `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list with an unreadable row or a key given twice, a row whose key names one of our accuracy gates (kit median, kit_power, power_unseen, constraint_unseen, timed_paths, report_power, shift_register, design_power, latch_power), a `not built yet` row for a check that exists, and signoff's reference, wildcard and delay or slew items |
+| `.venv/bin/python -m checks.left_out` | every entry of `config/left_out.toml` names a part that its cell description makes at a corner of `config/corners.toml`, and has its own row `mission:arc:CELL/CORNER/PART` in `signoff/pending` that states its error; a left-out row without its entry fails |
 | `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes, then searches two rows of a setup table with the first sample's search and today's, on one core (`--profile`: where the time of one table run and one constraint run goes) |
 | `signoff run signoff/sample_typ.toml` | signs off the typ sample library |
 | `signoff run signoff/sample_mission_low.toml` | signs off the mission_low sample library |
 | `signoff run signoff/cellcornerpower.toml` | signs off the release: the four cells at every corner of the default plan |
 | `.venv/bin/python -m checks.cold_leakage` | holds every leakage state at cold again for 100 us with a thousandth of the simulator's current tolerance, against the written figure within 10 % |
+
+Each check exits 0 when it passes, 1 when it misses, with one `NAME: FAIL:` line for each missed point, and 2 with a `NAME: ERROR:` line when it cannot run (a missing file or tool, a garbled input, a crash).
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
@@ -68,7 +71,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 | configuration | expected verdict | reason |
 | --- | --- | --- |
-| `signoff/sample_typ.toml` | SIGNOFF OPEN | sg13g2_dfrbp_1, sg13g2_lgcp_1 and sg13g2_dlhq_1 at typ, with five planted faults. One `tool:` row of `signoff/pending` stays open. signoff books a clock event's whole energy on Q_N as well as on Q, while we book it once on Q because OpenSTA adds the internal power of both pins. |
+| `signoff/sample_typ.toml` | SIGNOFF OPEN | sg13g2_dfrbp_1, sg13g2_lgcp_1 and sg13g2_dlhq_1 at typ, with five planted faults, all caught in the run of 2026-12-20 on commit 1f99c55 (the rise and fall swap on its miss line for GCLK related CLK). One `tool:` row of `signoff/pending` stays open. signoff books a clock event's whole energy on Q_N as well as on Q, while we book it once on Q because OpenSTA adds the internal power of both pins. |
 | `signoff/sample_mission_low.toml` | SIGNOFF PASS | Every check of sg13g2_lgcp_1 at mission_low passes, the planted wrong-`when` fault included, so no signoff row is pending. The CI sample builds it without constraint tables, which signoff notes. |
 | `signoff/cellcornerpower.toml` | SIGNOFF OPEN | The release configuration: the four cells at every corner, and the mission's two flip-flops not built yet, whose missing entries stand in `signoff/pending` by name. The other open items are the Q_N energy at each corner (the `tool:` convention of the sample). Signoff notes the parts that the libraries leave out (signoff/pending lists them with their errors). Run by `bash tools/release.sh`. |
 
