@@ -8,11 +8,15 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from cellcornerpower import cells
+from cellcornerpower import cells, decks, engine
 from cellcornerpower.cells import CellError, cell_from_dict, load_cell
+from cellcornerpower.drivers import Driver
 from cellcornerpower.experiments import constraint
 from cellcornerpower.experiments.calibration import WAVEFORM_VOLTAGES as WAVEFORM
-from cellcornerpower.experiments.constraint import SearchError
+from cellcornerpower.experiments.calibration import CalibrationError
+from cellcornerpower.experiments.switching import first_spacing
+from cellcornerpower.measure import MeasureError, NoCrossing, crossing
+from test_constraint_search import SOLVE_CASES, ModelSearch, grid_slews
 
 SAMPLE_CELLS = ("sg13g2_dfrbp_1", "sg13g2_lgcp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1")
 BUILD_CORNER = {"sg13g2_dfrbp_1": "typ", "sg13g2_lgcp_1": "mission_low", "sg13g2_dlhq_1": "typ",
@@ -23,13 +27,10 @@ STOP = 2.0e-9
 END = 2.5e-9
 RELAXED_DELAY = 100e-12
 RAMP = 40e-12
-
-GROWTH = 1.1                # delay over its relaxed value at the model's answer
-D0 = 100e-12
-CLIFF = 40e-12              # model's failed runs begin this far below its answer
-OFFSET = 7e-12              # model's value at no shift, apart from the search's expected offset
 SLEW = 50e-12
-FLOOR = 30e-12              # pulse-width floor of the model's drivers
+SIDE = 20e-12               # bare rung slew of the pins that are not searched
+SHIFT = -100e-12
+FLOOR = 30e-12              # pulse-width floor of the stand-in drivers
 
 
 @functools.cache
@@ -120,7 +121,7 @@ def test_delay_growth_limit(where, growth, passing, corners, kit_header):
     delay, margin = criterion(case, corner, kit_header, RELAXED_DELAY)._margin(wave, START, STOP)
 
     assert delay == pytest.approx(growth * RELAXED_DELAY, abs=1e-16)
-    assert margin == pytest.approx((growth - GROWTH) * RELAXED_DELAY, abs=1e-16)
+    assert margin == pytest.approx((growth - 1.0 - constraint.DELAY_GROWTH) * RELAXED_DELAY, abs=1e-16)
     assert (margin < 0) == passing
 
 
@@ -191,231 +192,7 @@ def test_pulse_reach_limit(peak, passing, corners, kit_header):
     assert (margin < 0) == passing
 
 
-# SEARCH ON A DELAY MODEL
-
-class ModelSearch:
-    """Stand-in for one constraint point, with delay = D0 + gain / (value - cliff) above its cliff.
-
-    At or below the cliff a run fails as a real one does when the output misses its level. The gain puts
-    the growth limit exactly at the answer. The model's offset differs from the expected one, as a real
-    cell's does from its drivers' calibrated delays.
-    """
-
-    def __init__(self, case, answer, cliff=None, cell=None, corner=None):
-        self.values = []
-        self.case = case
-        self.cell = cell or SimpleNamespace(name="model")
-        self.corner = corner or SimpleNamespace(vdd=1.2)
-        self.spacing = 1.5e-9
-        self.expected_offset = 0.0
-        self.runs = 0
-        self.relaxed_delay = None
-        self.answer = answer
-        self.cliff = answer - CLIFF if cliff is None else cliff
-        self.gain = (GROWTH - 1.0) * D0 * (answer - self.cliff)
-
-    def passes(self, value):
-        return value > self.cliff and D0 + self.gain / (value - self.cliff) <= GROWTH * D0
-
-    def run(self, shift):
-        self.runs += 1
-        value = OFFSET + constraint.SIGNS[self.case.value] * shift
-        self.values.append(value)
-        if value <= self.cliff:
-            return None, (None, constraint.FAILED)
-        delay = D0 + self.gain / (value - self.cliff)
-        if self.relaxed_delay is None:
-            return value, (delay, 0.0)
-        return value, (delay, delay - GROWTH * D0)
-
-
-SOLVE_CASES = [find_case("sg13g2_dfrbp_1", "setup_rising", "D", "rise"),
-               find_case("sg13g2_dfrbp_1", "hold_rising", "D", "fall"),
-               find_case("sg13g2_dfrbp_1", "min_pulse_width", "CLK", "rise"),
-               find_case("sg13g2_lgcp_1", "setup_rising", "GATE", "rise")]
-
-
-def grid_slews(header, kind, axis):
-    return [value * header.time_scale for value in header.grid(kind, axis)]
-
-
-def span(case, slew=SLEW):
-    return constraint.span_of(case, slew, slew, FLOOR)
-
-
-def answer_in_span(case, share, slew=SLEW):
-    lowest, highest = span(case, slew)
-    return lowest + share * (highest - lowest)
-
-
-@pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
-@pytest.mark.parametrize("share", [0.05, 0.5, 0.95])
-def test_search_returns_smallest_passing_value(case, share):
-    lowest, highest = span(case)
-    model = ModelSearch(case, answer_in_span(case, share))
-
-    result = constraint.solve(model, lowest, highest)
-
-    assert model.passes(result["value"])
-    assert model.answer <= result["value"] <= model.answer + constraint.RESOLUTION
-    assert result["value"] - result["resolution"] <= model.answer
-    assert result["resolution"] <= constraint.RESOLUTION
-    assert result["runs"] == model.runs <= constraint.MAX_RUNS
-    assert result["offset"] == pytest.approx(OFFSET, abs=1e-18)
-    assert result["relaxed_delay"] > D0
-
-
-@pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
-@pytest.mark.parametrize("share", [0.05, 0.5, 0.95])
-@pytest.mark.parametrize("distance", [-30e-12, 30e-12])
-def test_predicted_search_returns_smallest_passing_value(case, share, distance):
-    lowest, highest = span(case)
-    model = ModelSearch(case, answer_in_span(case, share))
-
-    result = constraint.solve(model, lowest, highest, prediction=model.answer + distance)
-
-    assert model.answer <= result["value"] <= model.answer + constraint.RESOLUTION
-    assert result["runs"] == model.runs <= constraint.MAX_RUNS
-    assert all(lowest <= value <= highest for value in model.values[1:])
-
-
-@pytest.mark.parametrize("distance", [-30e-12, 30e-12])
-def test_prediction_near_answer_takes_no_more_runs(distance, kit_header):
-    case = SOLVE_CASES[0]
-    worse = []
-    for slew in grid_slews(kit_header, "constraint", 1):
-        lowest, highest = span(case, slew)
-        for share in np.linspace(0.05, 0.95, 19):
-            answer = lowest + share * (highest - lowest)
-            whole = constraint.solve(ModelSearch(case, answer), lowest, highest)
-            predicted = constraint.solve(ModelSearch(case, answer), lowest, highest, prediction=answer + distance)
-            if predicted["runs"] > whole["runs"]:
-                worse.append((slew, answer, predicted["runs"], whole["runs"]))
-
-    assert worse == []
-
-
-@pytest.mark.parametrize("prediction", [None, -93.4567e-12])
-def test_search_on_a_cliff_errs_on_safe_side(prediction, kit_header):
-    case = SOLVE_CASES[0]
-    widest = grid_slews(kit_header, "constraint", 1)[-1]
-    lowest, highest = span(case, widest)
-    # Without gain every margin is a tenth of D0 either way, so the search can only halve its bracket and
-    # may run out of runs before it reaches the resolution.
-    model = ModelSearch(case, -123.4567e-12, cliff=-123.4567e-12)
-
-    result = constraint.solve(model, lowest, highest, prediction)
-
-    assert result["runs"] == model.runs <= constraint.MAX_RUNS
-    assert model.passes(result["value"])
-    assert model.cliff < result["value"] <= model.cliff + result["resolution"]
-    assert all(lowest <= value <= highest for value in model.values[1:])
-
-
-@pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
-@pytest.mark.parametrize("predicted", [False, True])
-def test_search_passing_everywhere_has_no_bracket(case, predicted):
-    lowest, highest = span(case)
-    model = ModelSearch(case, lowest - 100e-12)
-
-    with pytest.raises(SearchError, match="no bracket"):
-        constraint.solve(model, lowest, highest, prediction=lowest + 50e-12 if predicted else None)
-
-    assert model.runs <= constraint.MAX_RUNS
-
-
-@pytest.mark.parametrize("case", SOLVE_CASES, ids=case_id)
-def test_search_failing_at_relaxed_value_raises(case):
-    lowest, highest = span(case)
-    model = ModelSearch(case, highest + 90e-12)
-
-    with pytest.raises(SearchError, match="fails at the relaxed value"):
-        constraint.solve(model, lowest, highest)
-
-    assert model.runs == 1
-
-
-# PREDICTION AND BRACKET ON RECORDED MARGINS
-
-def neighbour_slope(case, answer):
-    """Margin slope of the delay model at its answer, as the neighbouring point's search leaves it."""
-    model = ModelSearch(case, answer)
-    lowest, highest = span(case)
-    return constraint.solve(model, lowest, highest)["slope"]
-
-
-def test_prediction_within_the_first_step_closes_in_few_runs():
-    case = SOLVE_CASES[0]
-    answer = 83.21e-12
-    slope = neighbour_slope(case, answer + 3e-12)
-    model = ModelSearch(case, answer)
-    model.expected_offset = OFFSET - 0.3e-12            # the drivers' calibrated delays, close to the cell's own
-    lowest, highest = span(case)
-
-    result = constraint.solve(model, lowest, highest, prediction=answer + 0.7e-12, relaxed_delay=D0, slope=slope)
-
-    assert answer <= result["value"] <= answer + constraint.RESOLUTION
-    assert result["runs"] <= 4
-
-
-def test_prediction_off_by_far_widens_its_steps():
-    case = SOLVE_CASES[0]
-    answer = 83.21e-12
-    model = ModelSearch(case, answer)
-    lowest, highest = span(case)
-
-    result = constraint.solve(model, lowest, highest, prediction=answer + 150e-12, relaxed_delay=D0)
-
-    assert answer <= result["value"] <= answer + constraint.RESOLUTION
-    moves = np.abs(np.diff(model.values[:4]))
-    assert moves[1] > moves[0]
-    assert result["runs"] <= constraint.MAX_RUNS
-
-
-def test_steps_stay_inside_the_range_on_a_cliff_past_a_steep_margin():
-    # The margin grows steeply toward a cliff 0.3 ps below the answer, where a secant through two passing runs
-    # would step far past the cliff and out of the range.
-    case = SOLVE_CASES[0]
-    lowest, highest = span(case)
-    answer = lowest + 5e-12
-    model = ModelSearch(case, answer, cliff=answer - 0.3e-12)
-
-    result = constraint.solve(model, lowest, highest, prediction=answer + 40e-12, relaxed_delay=D0)
-
-    assert answer <= result["value"] <= answer + constraint.RESOLUTION
-    assert all(lowest <= value <= highest for value in model.values[1:])
-
-
-def test_whole_range_pulse_search_at_the_widest_slew(kit_header):
-    # A 2.507 ns driver: pulses narrower than the floor never cross the threshold at the pin and fail as a cliff.
-    case = SOLVE_CASES[2]
-    widest = grid_slews(kit_header, "pulse", 1)[-1]
-    floor = 0.62e-9
-    lowest, highest = constraint.span_of(case, widest, widest, floor)
-    model = ModelSearch(case, floor + 0.3538e-9, cliff=floor)
-
-    result = constraint.solve(model, lowest, highest)
-
-    assert model.answer <= result["value"] <= model.answer + constraint.RESOLUTION
-    assert result["runs"] <= constraint.MAX_RUNS
-    assert lowest == floor
-
-
-def test_prediction_from_solved_neighbours():
-    constrained = [1.0, 2.0, 4.0]
-    related = [1.0, 3.0, 5.0]
-    values = [[10.0, 14.0, 18.0], [12.0, 17.0]]
-
-    # planar from three neighbours, linear in the square root of the slew along the row or the column from two,
-    # one neighbour, nothing
-    assert constraint.predict(values, 1, 2, constrained, related) == 17.0 + 18.0 - 14.0
-    assert constraint.predict([[10.0, 14.0]], 0, 2, constrained, related) == pytest.approx(
-        14.0 + 4.0 * (5 ** 0.5 - 3 ** 0.5) / (3 ** 0.5 - 1.0), rel=1e-12, abs=0)
-    assert constraint.predict([[10.0], [12.0]], 2, 0, constrained, related) == pytest.approx(
-        12.0 + 2.0 * (4 ** 0.5 - 2 ** 0.5) / (2 ** 0.5 - 1.0), rel=1e-12, abs=0)
-    assert constraint.predict([[10.0]], 0, 1, constrained, related) == 10.0
-    assert constraint.predict([[]], 0, 0, constrained, related) is None
-
+# SEARCH OF A TABLE
 
 def table_answer(name, constrained_slew, related_slew):
     base = {"setup_rising-D-rise": 60e-12, "hold_rising-D-fall": -25e-12, "min_pulse_width-CLK-rise": 180e-12}[name]
@@ -604,41 +381,7 @@ def test_garbled_case_outside_check_raises(garble):
         constraint.cases(cell)
 
 
-# SEARCH SPANS
-
-SETUP_LIKE = [(name, case) for name, case in all_cases() if case.value != "pulse"]
-PULSES = [(name, case) for name, case in all_cases() if case.value == "pulse"]
-
-
-@pytest.mark.parametrize("name, case", SETUP_LIKE, ids=case_id)
-def test_setup_like_span_is_symmetric_and_grows_with_both_slews(name, case, kit_header):
-    constrained_slews = grid_slews(kit_header, "constraint", 1)
-    related_slews = grid_slews(kit_header, "constraint", 2)
-
-    for constrained_slew in constrained_slews:
-        for related_slew in related_slews:
-            lowest, highest = constraint.span_of(case, constrained_slew, related_slew)
-            assert lowest == -highest
-            assert highest > 0
-    for smaller, larger in zip(constrained_slews, constrained_slews[1:]):
-        assert constraint.span_of(case, larger, SLEW)[1] > constraint.span_of(case, smaller, SLEW)[1]
-    for smaller, larger in zip(related_slews, related_slews[1:]):
-        assert constraint.span_of(case, SLEW, larger)[1] > constraint.span_of(case, SLEW, smaller)[1]
-
-
-@pytest.mark.parametrize("name, case", PULSES, ids=case_id)
-def test_pulse_span_starts_above_zero(name, case, kit_header):
-    for slew in grid_slews(kit_header, "pulse", 1):
-        lowest, highest = span(case, slew)
-        assert 0 < lowest < highest
-
-
-@pytest.mark.parametrize("name, case", [(name, case) for name, case in all_cases() if case.value == "pulse"],
-                         ids=case_id)
-def test_pulse_span_needs_its_floor(name, case):
-    with pytest.raises(SearchError, match="floor"):
-        constraint.span_of(case, SLEW, SLEW)
-
+# PULSE-WIDTH FLOOR
 
 def test_pulse_floor_is_the_climb_to_the_input_threshold(kit_header):
     # a waveform that passes 50 % of its swing 0.4 ns after it leaves the rail
@@ -646,49 +389,7 @@ def test_pulse_floor_is_the_climb_to_the_input_threshold(kit_header):
     assert constraint.pulse_floor({"waveform": waveform}, kit_header, "rise") == pytest.approx(0.4e-9, abs=1e-15)
 
 
-class StillModel(ModelSearch):
-    """An output that must stay low, whose runt pulse peaks at limit * exp((answer - value) / tau) and flips to the
-    other rail past half the swing."""
-
-    TAU = 2e-12
-
-    def run(self, shift):
-        self.runs += 1
-        value = OFFSET + constraint.SIGNS[self.case.value] * shift
-        self.values.append(value)
-        limit = constraint.STILL_LIMIT * self.corner.vdd
-        deviation = min(limit * math.exp((self.answer - value) / self.TAU), self.corner.vdd)
-        if deviation > 0.5 * self.corner.vdd:
-            deviation = self.corner.vdd
-        return value, (deviation, deviation - limit)
-
-    def passes(self, value):
-        return value >= self.answer
-
-
-@pytest.mark.parametrize("distance", [-3e-12, 3e-12])
-def test_still_output_fails_are_measured_not_cliffs(distance):
-    # a failing margin of a still output is a voltage and must not be taken for a missed level
-    case = find_case("sg13g2_lgcp_1", "setup_rising", "GATE", "fall")
-    lowest, highest = span(case)
-    model = StillModel(case, 63.3e-12)
-
-    result = constraint.solve(model, lowest, highest, prediction=model.answer + distance, step=5e-12)
-
-    assert model.answer <= result["value"] <= model.answer + constraint.RESOLUTION
-    assert result["slope"] is not None
-    assert model.runs <= 6
-
-
 # FLIPS OF AN OUTPUT THAT MUST STAY STILL
-
-FLIP_TAU = 50e-12
-FLIP_A = 300e-12
-
-
-def flip_delay(boundary, value, a=FLIP_A, tau=FLIP_TAU):
-    return a - tau * math.log((boundary - value) / 1e-12)
-
 
 @pytest.mark.parametrize("where", STILL_CASES, ids="-".join)
 @pytest.mark.parametrize("peak, flips", [(0.499, False), (0.501, True)])
@@ -708,125 +409,280 @@ def test_flip_delay_is_measured_past_half_the_swing(where, peak, flips, corners,
         assert search.flip is None
 
 
-def test_regeneration_boundary_through_three_flips():
-    boundary = -46.3e-12
-    flipped = [(v, flip_delay(boundary, v)) for v in (-52e-12, -48e-12, -47e-12)]
-
-    found, tau = constraint.regeneration_boundary(flipped)
-
-    assert found == pytest.approx(boundary, abs=1e-3 * constraint.RESOLUTION)
-    assert tau == pytest.approx(FLIP_TAU, rel=1e-6, abs=0)
+SETUP = ("sg13g2_dfrbp_1", "setup_rising", "D", "rise")
+PULSE = ("sg13g2_dfrbp_1", "min_pulse_width", "CLK", "rise")
 
 
-@pytest.mark.parametrize("delays", [(300e-12, 320e-12, 310e-12),       # not growing
-                                    (300e-12, 310e-12, 320e-12),       # growing in step with the value
-                                    (300e-12, 330e-12, 340e-12)])      # growing ever slower
-def test_regeneration_boundary_needs_ever_faster_growth(delays):
-    flipped = list(zip((-50e-12, -48e-12, -46e-12), delays))
+# RECORDED VECTORS
 
-    assert constraint.regeneration_boundary(flipped) is None
-
-
-def flip_runs(boundary, values, order=1):
-    runs = constraint.Runs(runt=(0.12, 0.6))
-    for value in values[::order]:
-        if value < boundary:
-            runs.add(value, 1.08, flip=flip_delay(boundary, value))
-        else:
-            runs.add(value, -0.1188)
-    return runs
+def search_for(where, corner, header, monkeypatch, side=None):
+    """A Search of one dfrbp case on a deck that is never rendered."""
+    monkeypatch.setattr(engine, "render_sequence", lambda *args, **kwargs: "deck")
+    case = find_case(*where)
+    lowest, highest = constraint.span_of(case, SLEW, SLEW, FLOOR)
+    drivers = {case.pin: Driver(1, 0.0), case.related_pin: Driver(1, 0.0)}
+    side = {"RESET_B": SIDE} if side is None else side
+    return constraint.Search(load_cell(where[0]), corner, header, case, drivers, (SLEW, SLEW),
+                             2.0 * max(abs(lowest), highest), side_slews=side)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_flip_boundary_takes_the_flips_nearest_the_bracket(order):
-    # the far flip at -80 ps lies off the law; the two nearest with a known tau, or the three nearest, find it
-    boundary = -46.3e-12
-    runs = flip_runs(boundary, [-80e-12, -50e-12, -47.5e-12, -46.9e-12, -40e-12], order)
-    runs.flips[-80e-12] = 200e-12
-
-    assert runs.flip_boundary(FLIP_TAU) == pytest.approx(boundary, abs=1e-3 * constraint.RESOLUTION)
-    assert runs.flip_boundary() == pytest.approx(boundary, abs=1e-3 * constraint.RESOLUTION)
-    assert runs.flip_tau(boundary) == pytest.approx(FLIP_TAU, rel=1e-3, abs=0)
-
-
-def test_flip_boundary_needs_two_flips_and_tau_or_three():
-    boundary = -46.3e-12
-    assert flip_runs(boundary, [-50e-12, -40e-12]).flip_boundary(FLIP_TAU) is None
-    assert flip_runs(boundary, [-50e-12, -47e-12, -40e-12]).flip_boundary() is None
-    assert flip_runs(boundary, [-50e-12, -47e-12, -40e-12]).flip_boundary(-FLIP_TAU) is None
-    assert flip_runs(boundary, [-50e-12, -47e-12, -40e-12]).flip_tau(boundary) is not None
-    assert flip_runs(boundary, [-47e-12, -40e-12]).flip_tau(boundary) is None
+def ramps(time, vdd, initial, changes):
+    """A pin from its initial share of VDD through (start, share) ramps of RAMP each."""
+    knots, shares = [0.0], [initial]
+    for start, share in changes:
+        knots += [start, start + RAMP]
+        shares += [shares[-1], share]
+    knots.append(time[-1])
+    shares.append(shares[-1])
+    return vdd * np.interp(time, knots, shares)
 
 
-def test_inverse_quadratic_finds_the_zero_of_a_curved_measure():
-    # measure m(v) = v - 2 + 0.3 (v - 2)^2 near its zero at 2, in units of 1 ps; the third run is the nearest
-    # other smooth one
-    runs = constraint.Runs()
-    for value in (-30.0, 1.0, 2.5, 3.0):
-        runs.add(value, (value - 2.0) + 0.3 * (value - 2.0) ** 2)
-
-    found = constraint.inverse_quadratic(runs, 1.0, 3.0)
-
-    secant = 3.0 - runs.measure(3.0) * 2.0 / (runs.measure(3.0) - runs.measure(1.0))
-    assert abs(found - 2.0) < 0.3 * abs(secant - 2.0)
-    assert constraint.inverse_quadratic(flip_runs(0.0, [-2.0, 1.0]), -2.0, 1.0) is None
+def sample(end, knots):
+    return np.union1d(np.arange(0.0, end, 1e-12), [k for k in knots if 0.0 <= k <= end] + [end])
 
 
-class FlipModel(ModelSearch):
-    """An output that must stay low and flips below its answer, after a time that grows as the value nears it."""
+def setup_vectors(search, shift, delay, output_share=1.0, d_share=1.0, clock=True, end=None):
+    """setup_rising D rise: D and CLK rise in step 1, D moved by shift; Q rises delay after CLK's midpoint."""
+    sequence = search.case.sequence
+    times = decks.step_times(sequence, search.spacing)
+    vdd = search.corner.vdd
+    t_clock = times[1] + search.header.threshold("input_threshold_pct_rise") * RAMP
+    q_start = t_clock + delay - search.header.threshold("output_threshold_pct_rise") * RAMP
+    end = times[-1] if end is None else end
+    time = sample(end, [times[0], times[1], times[1] + shift, q_start] +
+                  [t + RAMP for t in (times[0], times[1], times[1] + shift, q_start)])
+    return {"time": time,
+            "reset_b": ramps(time, vdd, 0.0, [(times[0], 1.0)]),
+            "d": ramps(time, vdd, 0.0, [(times[1] + shift, d_share)]),
+            "clk": ramps(time, vdd, 0.0, [(times[1], 1.0)] if clock else []),
+            "q": ramps(time, vdd, 0.0, [(q_start, output_share)])}
 
-    def run(self, shift):
-        self.runs += 1
-        value = OFFSET + constraint.SIGNS[self.case.value] * shift
-        self.values.append(value)
-        if value < self.answer:
-            self.flip = flip_delay(self.answer, value)
-            return value, (self.corner.vdd, self.corner.vdd - constraint.STILL_LIMIT * self.corner.vdd)
-        self.flip = None
-        return value, (1e-3, 1e-3 - constraint.STILL_LIMIT * self.corner.vdd)
 
-    def passes(self, value):
-        return value >= self.answer
+def pulse_vectors(search, shift, high=1.0, low=0.0):
+    """min_pulse_width CLK rise: CLK rises to high in step 1 and falls to low at step 2 moved by shift."""
+    times = decks.step_times(search.case.sequence, search.spacing)
+    vdd = search.corner.vdd
+    falls = times[2] + shift
+    time = sample(times[-1], [times[0], times[1], falls, times[0] + RAMP, times[1] + RAMP, falls + RAMP])
+    return {"time": time,
+            "reset_b": ramps(time, vdd, 0.0, [(times[0], 1.0)]),
+            "d": ramps(time, vdd, 1.0, []),
+            "clk": ramps(time, vdd, 0.0, [(times[1], high), (falls, low)]),
+            "q": ramps(time, vdd, 0.0, [(times[1] + 150e-12, 1.0)])}
 
 
-@pytest.mark.parametrize("distance", [-5e-12, -0.4e-12, 0.4e-12, 5e-12])
-@pytest.mark.parametrize("tau", [None, FLIP_TAU])
-def test_flips_guide_a_search_with_no_runt(distance, tau):
-    case = find_case("sg13g2_dfrbp_1", "removal_rising", "RESET_B", "rise")
-    lowest, highest = span(case)
-    answer = -46.3e-12
-    model, bisected = FlipModel(case, answer), FlipModel(case, answer)
+def recorded(monkeypatch, make, short=0.0):
+    """engine.simulate replaced by vectors made from the run's shift, ended at the run's stop time (short of it by
+    a share, where given) with a settled supply current."""
+    def simulate(deck, spacing, units, params=None, loaded=None, step=None, hold=0.0):
+        stop = (decks.LEAD + units * spacing + hold) * (1.0 - short)
+        found = make(params["shift"])
+        time = found["time"]
+        kept = time < stop
+        clipped = {name: np.append(values[kept], np.interp(stop, time, values)) for name, values in found.items()
+                   if name != "time"}
+        clipped["time"] = np.append(time[kept], stop)
+        clipped.setdefault("vp#branch", np.zeros_like(clipped["time"]))
+        return clipped
 
-    result = constraint.solve(model, lowest, highest, prediction=answer + distance, step=5e-12, tau=tau)
-    model.flip = None
-    bisected.run = lambda shift, run=bisected.run: (run(shift), setattr(bisected, "flip", None))[0]
-    baseline = constraint.solve(bisected, lowest, highest, prediction=answer + distance, step=5e-12)
+    monkeypatch.setattr(engine, "simulate", simulate)
 
-    assert answer <= result["value"] <= answer + constraint.RESOLUTION
-    # two flips and the neighbour's tau place the boundary; without tau it takes three, which bisection may
-    # give as soon
-    if tau is None:
-        assert result["runs"] <= baseline["runs"]
+
+@pytest.mark.parametrize("growth", [1.05, 1.15])
+def test_good_run_gives_value_and_margin(growth, monkeypatch, corners, kit_header):
+    search = search_for(SETUP, corners["typ"], kit_header, monkeypatch)
+    delay = growth * RELAXED_DELAY
+    recorded(monkeypatch, lambda shift: setup_vectors(search, shift, delay))
+
+    value, (measured, margin) = search.run(SHIFT)
+    assert value == pytest.approx(-SHIFT, abs=1e-16)
+    assert measured == pytest.approx(delay, abs=1e-16)
+    assert margin == 0.0
+
+    search.relaxed_delay = RELAXED_DELAY
+    value, (measured, margin) = search.run(SHIFT)
+    assert margin == pytest.approx((growth - 1.0 - constraint.DELAY_GROWTH) * RELAXED_DELAY, abs=1e-16)
+    assert (margin < 0) == (growth < 1.0 + constraint.DELAY_GROWTH)
+
+
+@pytest.mark.parametrize("final", [0.0, 0.6])
+def test_output_missing_its_level_is_a_failing_margin(final, monkeypatch, corners, kit_header):
+    search = search_for(SETUP, corners["typ"], kit_header, monkeypatch)
+    search.relaxed_delay = RELAXED_DELAY
+    recorded(monkeypatch, lambda shift: setup_vectors(search, shift, RELAXED_DELAY, output_share=final))
+
+    value, (measured, margin) = search.run(SHIFT)
+
+    assert value == pytest.approx(-SHIFT, abs=1e-16)
+    assert (measured, margin) == (None, constraint.FAILED)
+
+
+@pytest.mark.parametrize("where, make", [
+    (SETUP, lambda search, shift: setup_vectors(search, shift, RELAXED_DELAY, d_share=0.45)),
+    (PULSE, lambda search, shift: pulse_vectors(search, shift, high=0.45)),
+    (PULSE, lambda search, shift: pulse_vectors(search, shift, low=0.55)),
+], ids=["setup moved edge", "pulse first edge", "pulse moved edge"])
+def test_moving_pin_short_of_its_threshold_is_a_failing_margin(where, make, monkeypatch, corners, kit_header):
+    search = search_for(where, corners["typ"], kit_header, monkeypatch)
+    recorded(monkeypatch, lambda shift: make(search, shift))
+
+    assert search.run(SHIFT) == (None, (None, constraint.FAILED))
+
+
+@pytest.mark.parametrize("share", [0.501, 0.499])
+def test_pulse_limit_at_the_input_threshold(share, monkeypatch, corners, kit_header):
+    search = search_for(PULSE, corners["typ"], kit_header, monkeypatch)
+    assert kit_header.threshold("input_threshold_pct_rise") == 0.5
+    recorded(monkeypatch, lambda shift: pulse_vectors(search, shift, high=share))
+
+    value, (measured, margin) = search.run(SHIFT)
+
+    assert (margin == constraint.FAILED) == (share < 0.5)
+    assert (value is None) == (share < 0.5)
+
+
+@pytest.mark.parametrize("make, short, far, message", [
+    (lambda search, shift: setup_vectors(search, shift, RELAXED_DELAY, clock=False), 0.0, False, "no rising crossing"),
+    (lambda search, shift: setup_vectors(search, shift, RELAXED_DELAY), 0.5, False, "before the run's end"),
+    (lambda search, shift: setup_vectors(search, SHIFT, RELAXED_DELAY), 0.5, True, "before the run's end"),
+], ids=["related edge missing", "vectors end before the watched window", "moved window past the vectors"])
+def test_other_measurement_errors_raise(make, short, far, message, monkeypatch, corners, kit_header):
+    search = search_for(SETUP, corners["typ"], kit_header, monkeypatch)
+    recorded(monkeypatch, lambda shift: make(search, shift), short=short)
+    # the last case moves D far past the clock, with vectors of an ordinary run that end half way
+    shift = 10 * search.spacing if far else SHIFT
+
+    with pytest.raises(MeasureError, match=message):
+        search.run(shift)
+
+
+@pytest.mark.parametrize("short, passing", [(0.5e-6, True), (2e-6, False)])
+def test_vectors_end_limit(short, passing, monkeypatch, corners, kit_header):
+    search = search_for(SETUP, corners["typ"], kit_header, monkeypatch)
+    recorded(monkeypatch, lambda shift: setup_vectors(search, shift, RELAXED_DELAY), short=short)
+
+    if passing:
+        assert search.run(SHIFT)[0] == pytest.approx(-SHIFT, abs=1e-16)
     else:
-        assert result["runs"] < baseline["runs"]
+        with pytest.raises(MeasureError, match="before the run's end"):
+            search.run(SHIFT)
 
 
-def test_flip_tau_needs_delays_that_grow_toward_the_boundary():
-    boundary = -46.3e-12
-    runs = flip_runs(boundary, [-50e-12, -48e-12, -47e-12, -40e-12])
-    runs.flips[-48e-12] = runs.flips[-47e-12] + 1e-12
+def test_broken_run_stops_the_search(monkeypatch, corners, kit_header):
+    search = search_for(SETUP, corners["typ"], kit_header, monkeypatch)
+    recorded(monkeypatch, lambda shift: setup_vectors(search, shift, RELAXED_DELAY, clock=False))
+    lowest, highest = constraint.span_of(search.case, SLEW, SLEW)
 
-    assert runs.flip_tau(boundary) is None
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        constraint.solve(search, lowest, highest)
+
+    assert search.runs == 1
 
 
-def test_flip_steps_that_fall_short_grow():
-    # a tau far too small makes every estimate from two flips land just past the last one
-    case = find_case("sg13g2_dfrbp_1", "removal_rising", "RESET_B", "rise")
-    lowest, highest = span(case)
-    answer = -46.3e-12
-    model = FlipModel(case, answer)
+# CROSSING KINDS
 
-    result = constraint.solve(model, lowest, highest, prediction=answer - 40e-12, step=2e-12, tau=1e-13)
+def test_missing_crossing_is_its_own_error():
+    time = np.linspace(0.0, 1e-9, 101)
+    volts = np.interp(time, [0.0, 0.4e-9, 0.5e-9, 1e-9], [0.0, 0.0, 1.2, 1.2])
 
-    assert answer <= result["value"] <= answer + constraint.RESOLUTION
-    assert result["runs"] <= 12
+    with pytest.raises(NoCrossing):
+        crossing(time, volts, 0.6, False, 0.0, 1e-9)
+    with pytest.raises(NoCrossing):
+        crossing(time, volts, 0.6, True, 0.6e-9, 1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(1e-9, 2e-9), (1.5e-9, 2e-9), (-2e-9, -1e-9), (-2e-9, 0.0)],
+                         ids=["from the end", "after the end", "before the start", "up to the start"])
+def test_window_outside_the_vectors_is_not_a_missing_crossing(start, stop):
+    time = np.linspace(0.0, 1e-9, 101)
+    volts = np.interp(time, [0.0, 0.4e-9, 0.5e-9, 1e-9], [0.0, 0.0, 1.2, 1.2])
+
+    with pytest.raises(MeasureError) as raised:
+        crossing(time, volts, 0.6, True, start, stop)
+
+    assert not isinstance(raised.value, NoCrossing)
+
+
+# SLEW OF PINS THAT ARE NOT SEARCHED
+
+def bare_calibration(slews):
+    """Calibration entries with only their ladder probe: {(pin, sense): {rung: slew}}."""
+    return {(pin, sense): {"pin": pin, "sense": sense, "bare": bare, "points": []}
+            for (pin, sense), bare in slews.items()}
+
+
+@pytest.mark.parametrize("rise, fall", [(21e-12, 19e-12), (19e-12, 21e-12)])
+def test_side_slew_is_the_larger_bare_edge(rise, fall):
+    case = find_case(*SETUP)
+    calibration = bare_calibration({("RESET_B", "rise"): {"0": 30e-12, "1": rise},
+                                    ("RESET_B", "fall"): {"0": 30e-12, "1": fall}})
+
+    assert constraint.side_slews(load_cell("sg13g2_dfrbp_1"), case, calibration) == {"RESET_B": 21e-12}
+
+
+@pytest.mark.parametrize("garble", ["rung 1 not probed", "no entry", "no bare", "not a number", "negative",
+                                    "not finite"])
+def test_side_slew_missing_or_garbled_fails(garble):
+    case = find_case(*SETUP)
+    slews = {("RESET_B", "rise"): {"0": 30e-12, "1": 20e-12}, ("RESET_B", "fall"): {"0": 30e-12, "1": 20e-12}}
+    fall = slews[("RESET_B", "fall")]
+    if garble == "rung 1 not probed":
+        del fall["1"]
+    elif garble == "not a number":
+        fall["1"] = "fast"
+    elif garble == "negative":
+        fall["1"] = -20e-12
+    elif garble == "not finite":
+        fall["1"] = math.nan
+    calibration = bare_calibration(slews)
+    if garble == "no entry":
+        del calibration[("RESET_B", "fall")]
+    elif garble == "no bare":
+        del calibration[("RESET_B", "fall")]["bare"]
+
+    with pytest.raises(CalibrationError, match="RESET_B fall"):
+        constraint.side_slews(load_cell("sg13g2_dfrbp_1"), case, calibration)
+
+
+@pytest.mark.parametrize("side", [15e-12, 60e-12])
+def test_lead_in_follows_the_measured_side_slew(side, monkeypatch, corners, kit_header):
+    where = ("sg13g2_dfrbp_1", "setup_rising", "D", "fall")
+    assert [sorted(step) for step in find_case(*where).sequence.lead] == [["RESET_B"], ["CLK"], ["CLK"]]
+
+    search = search_for(where, corners["typ"], kit_header, monkeypatch, side={"RESET_B": side})
+    weights = search.case.sequence.weights
+
+    assert weights[0] * search.spacing == pytest.approx(first_spacing(side, 1e-15), abs=1e-18)
+    assert weights[1] * search.spacing == pytest.approx(first_spacing(SLEW, 1e-15), abs=1e-18)
+
+
+def test_lead_in_without_a_side_slew_fails(monkeypatch, corners, kit_header):
+    with pytest.raises(constraint.SearchError, match="no slew for RESET_B"):
+        search_for(SETUP, corners["typ"], kit_header, monkeypatch, side={})
+
+
+def test_table_searches_get_the_measured_side_slews(monkeypatch, kit_header):
+    seen = []
+
+    def build(cell, corner, header, case, drivers, slews, span, delays=(0.0, 0.0), side_slews=None):
+        seen.append(side_slews)
+        raise constraint.SearchError("stop after the first search")
+
+    monkeypatch.setattr(constraint, "Search", build)
+    case = find_case(*SETUP)
+    slew = kit_header.grid("constraint", 1)[0] * kit_header.time_scale
+    calibration = bare_calibration({("RESET_B", "rise"): {"1": 22e-12}, ("RESET_B", "fall"): {"1": 18e-12}})
+    for pin in ("D", "CLK"):
+        calibration[(pin, "rise")] = {"pin": pin, "sense": "rise", "bare": {"0": 30e-12},
+                                      "points": [{"target": slew, "rung": 0, "cs": 0.0, "delay": 0.0}]}
+
+    with pytest.raises(constraint.SearchError, match="stop after"):
+        constraint.constraint_table(load_cell("sg13g2_dfrbp_1"), SimpleNamespace(vdd=1.2), kit_header, case,
+                                    calibration, [slew], [slew])
+    assert seen == [{"RESET_B": 22e-12}]
+
+    del calibration[("RESET_B", "rise")]["bare"]["1"]
+    with pytest.raises(CalibrationError, match="RESET_B rise: no bare rung 1 slew"):
+        constraint.constraint_table(load_cell("sg13g2_dfrbp_1"), SimpleNamespace(vdd=1.2), kit_header, case,
+                                    calibration, [slew], [slew])
+    assert len(seen) == 1
