@@ -13,14 +13,16 @@ from cellcornerpower.cache import Cache
 from cellcornerpower.cells import load_cell
 from cellcornerpower.corners import load_corners
 from cellcornerpower.experiments.constraint import case_name, cases, needed_drivers, side_slews
-from cellcornerpower.header import text_value
-from cellcornerpower.liberty import left_out, lookup
+from cellcornerpower.header import read_header, text_value
+from cellcornerpower.kit import open_kit
+from cellcornerpower.liberty import LEFT_OUT, constraint_timings, left_out_entries, lookup, number
 from cellcornerpower.plan import without as plan_without
 from checks import pending
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
+FIGURE_SHARE = 0.1          # a left-out table's worst error may lie this share of its listed figure from it
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "setup_falling",
                     "hold_falling", "min_pulse_width")
 
@@ -77,15 +79,22 @@ def read_tables(lib_path, cell_name):
 
 
 def unseen_points(table, seed=None):
-    """The fixed list: the geometric midpoint of the second interval of each axis, and of the last interval.
-    With a seed, two points drawn at random inside the grid instead."""
+    """The fixed list: an interior point at the geometric midpoints of the first interval of index_1 and the second
+    of index_2, and a point at the midpoints of the last interval of each axis. With a seed, two points drawn at
+    random inside the grid instead."""
     axes = [table["index_1"]] + ([table["index_2"]] if table["index_2"] else [])
     if seed is not None:
         generator = np.random.default_rng(seed)
         draws = [[math.exp(generator.uniform(math.log(axis[0]), math.log(axis[-1]))) for axis in axes]
                  for _ in range(2)]
     else:
-        draws = [[math.sqrt(axis[1] * axis[2]) for axis in axes], [math.sqrt(axis[-2] * axis[-1]) for axis in axes]]
+        # Both axes of the kit's constraint grid hold the same slews, and on its diagonal a table and its transpose
+        # interpolate alike, so the interior point takes a different interval on each axis.
+        interior = [math.sqrt(axes[0][0] * axes[0][1])]
+        if len(axes) > 1:
+            second = min(1, len(axes[1]) - 2)
+            interior.append(math.sqrt(axes[1][second] * axes[1][second + 1]))
+        draws = [interior, [math.sqrt(axis[-2] * axis[-1]) for axis in axes]]
     return [(point[0], point[1] if len(point) > 1 else None) for point in draws]
 
 
@@ -117,6 +126,17 @@ def match_case(cell, table):
     raise CheckError(f"{cell.name}: no search case for {table['pin']} {table['timing_type']} {table['sense']}")
 
 
+def search_spec(cell, corner, case, table, seed=None):
+    """One search job at the points of a table, and the table with its points."""
+    points = unseen_points(table, seed)
+    # Each search starts from its own relaxed run over the whole range. A seed from the written table would pull a
+    # search stopped at its run limit toward the value under test.
+    spec = {"kind": "unseen", "cell": cell.name, "corner": corner, "case": case_name(case),
+            "label": f"{case_name(case)}{'' if seed is None else f'-seed{seed}'}",
+            "points": [[point[0] * 1e-9, None if point[1] is None else point[1] * 1e-9] for point in points]}
+    return spec, (table, points)
+
+
 def plan_specs(lib_path, cell, corner, seed=None, left=frozenset()):
     """One search job per written table; every constraint case of the cell must have its table, but for the cases
     that left names, which must have none."""
@@ -126,14 +146,9 @@ def plan_specs(lib_path, cell, corner, seed=None, left=frozenset()):
     for table in read_tables(lib_path, cell.name):
         case = match_case(cell, table)
         written.add(case_name(case))
-        points = unseen_points(table, seed)
-        # Each search starts from its own relaxed run over the whole range. A seed from the written table would
-        # pull a search stopped at its run limit toward the value under test.
-        specs.append({"kind": "unseen", "cell": cell.name, "corner": corner, "case": case_name(case),
-                      "label": f"{case_name(case)}{'' if seed is None else f'-seed{seed}'}",
-                      "points": [[point[0] * 1e-9, None if point[1] is None else point[1] * 1e-9]
-                                 for point in points]})
-        expected.append((table, points))
+        spec, item = search_spec(cell, corner, case, table, seed)
+        specs.append(spec)
+        expected.append(item)
     present = sorted(written & set(left))
     if present:
         raise CheckError(f"{lib_path}: {cell.name} has a table for {', '.join(present)}, which the left-out list names")
@@ -141,6 +156,96 @@ def plan_specs(lib_path, cell, corner, seed=None, left=frozenset()):
     if missing:
         raise CheckError(f"{lib_path}: {cell.name} has no written table for {', '.join(missing)}")
     return specs, expected
+
+
+# LEFT-OUT TABLES
+
+def left_out_tables(entries, cell_name, corner_name):
+    """{case: entry} of the constraint tables that the left-out list keeps out of one cell's library at a corner;
+    each entry's figure must be in ps."""
+    found = {}
+    for entry in entries:
+        if (entry["cell"], entry["corner"]) != (cell_name, corner_name) or not entry["arc"].startswith("constraint:"):
+            continue
+        if entry["error_unit"] != "ps":
+            raise CheckError(f"{cell_name} at {corner_name}: {entry['arc']} has its error '{entry['error']}' in the "
+                             "left-out list, not in ps")
+        found[entry["arc"].split(":", 1)[1]] = entry
+    return found
+
+
+def written_table(result, header):
+    """A constraint table as the writer would write it from its job result, in the library's units."""
+    try:
+        groups = constraint_timings({f"constraint-{result['case']}": result}, result["pin"], header)
+        table = groups[0]["tables"][0]
+        pulse = table["index_2"] is None
+        rows = [table["values"]] if pulse else table["values"]
+        return {"pin": result["pin"], "related_pin": result["related_pin"], "timing_type": result["timing_type"],
+                "sense": result["sense"], "index_1": [float(number(value)) for value in table["index_1"]],
+                "index_2": None if pulse else [float(number(value)) for value in table["index_2"]],
+                "values": [[float(number(value)) for value in row] for row in rows]}
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise CheckError(f"the result of {result.get('case', 'a constraint table')} is garbled: "
+                         f"{type(error).__name__} {error}") from error
+
+
+def left_out_specs(root, cell, corner, left, header):
+    """One search job per left-out table, at the points of the table that its results would write; the build must
+    hold those results."""
+    try:
+        results = build.load_results(root, cell.name, corner)
+    except (OSError, ValueError) as error:
+        raise CheckError(f"{cell.name} at {corner}: no results of the left-out tables ({error})") from error
+    specs, expected = [], []
+    for name in sorted(left):
+        if f"constraint-{name}" not in results:
+            raise CheckError(f"{cell.name} at {corner}: {name} is left out, but the build holds no result for it")
+        table = written_table(results[f"constraint-{name}"], header)
+        case = match_case(cell, table)
+        if case_name(case) != name:
+            raise CheckError(f"{cell.name} at {corner}: the result constraint-{name} holds {case_name(case)}")
+        spec, item = search_spec(cell, corner, case, table)
+        specs.append(spec)
+        expected.append(item)
+    return specs, expected
+
+
+def left_out_misses(entry, rows):
+    """Miss lines of one left-out table searched again: it passes now, or its worst error lies more than a tenth of
+    the listed figure from it."""
+    top = worst(rows)
+    where = f"{entry['cell']} at {entry['corner']}: {entry['arc'].split(':', 1)[1]} (left out) at {point_text(top)}"
+    figure = entry["error_value"]
+    misses = []
+    if top["share"] <= 1.0:
+        misses.append(f"{where} now passes, worst {top['error']:.2f} ps ({top['share']:.2f} of its bound): write "
+                      "it into the library")
+    if abs(top["error"] - figure) > FIGURE_SHARE * figure:
+        misses.append(f"{where} has its worst error {top['error']:.2f} ps where the left-out list gives "
+                      f"{entry['error']}, more than a tenth apart")
+    return misses
+
+
+# COMPARISON
+
+def point_text(row):
+    related = "" if row["related"] is None else f", {row['related'] * 1e3:.1f}"
+    return f"({row['constrained'] * 1e3:.1f}{related}) ps"
+
+
+def compare(cell_name, corner, table_name, table, points, fresh, left_out=False):
+    """Rows of one table against its fresh searches, values in ns and errors in ps."""
+    if len(fresh) != len(points):
+        raise CheckError(f"{cell_name} {corner} {table_name}: {len(fresh)} fresh values for {len(points)} points")
+    rows = []
+    for point, value in zip(points, fresh):
+        liberty_ns = table_value(table, point)
+        error, share = error_of(value * 1e9, liberty_ns)
+        rows.append({"cell": cell_name, "corner": corner, "table": table_name, "constrained": point[0],
+                     "related": point[1], "liberty": liberty_ns, "fresh": value * 1e9, "error": error, "share": share,
+                     "left_out": left_out})
+    return rows
 
 
 def driver_specs(specs):
@@ -186,11 +291,19 @@ def report(rows, path):
              "error (ps) | share of bound |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for row in rows:
         related = "-" if row["related"] is None else f"{row['related'] * 1e3:.1f}"
-        lines.append(f"| {row['cell']} | {row.get('corner', '-')} | {row['table']} | {row['constrained'] * 1e3:.1f} | {related} | "
+        table = f"{row['table']} (left out)" if row["left_out"] else row["table"]
+        lines.append(f"| {row['cell']} | {row['corner']} | {table} | {row['constrained'] * 1e3:.1f} | {related} | "
                      f"{row['liberty'] * 1e3:.2f} | {row['fresh'] * 1e3:.2f} | {row['error']:.2f} | "
                      f"{row['share']:.2f} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_left_out(path):
+    try:
+        return left_out_entries(path)
+    except ValueError as error:
+        raise CheckError(str(error)) from error
 
 
 def main(argv=None):
@@ -198,6 +311,7 @@ def main(argv=None):
     parser.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
     parser.add_argument("--root", default=str(ROOT))
     parser.add_argument("--corners", default=str(build.jobs.CORNERS), help="corner file that the plan's corners name")
+    parser.add_argument("--left-out", default=str(LEFT_OUT), help="list of the parts left out of the libraries")
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--seed", type=int, help="random points instead of the fixed list: a score, not a gate")
     arguments = parser.parse_args(argv)
@@ -206,7 +320,9 @@ def main(argv=None):
         plan = tomllib.loads(Path(arguments.plan).read_text())["library"]
         kept_out = plan_without(arguments.plan)
         listed = pending_keys(Path(arguments.root) / "signoff" / "pending")
-        specs, expected = [], []
+        entries = read_left_out(arguments.left_out)
+        header = None
+        searches = []
         for entry in plan:
             corner = corners[entry["corner"]]
             lib_path = Path(arguments.root) / "build" / "lib" / corner.name / f"{corner.library}.lib"
@@ -217,21 +333,29 @@ def main(argv=None):
                     print(f"constraint_unseen: {name} at {corner.name} is built without constraint tables by "
                           f"{arguments.plan}; not checked here")
                     continue
-                left = {arc.split(":", 1)[1] for cell_name, arc in left_out(corner.name)
-                        if cell_name == name and arc.startswith("constraint:")}
+                cell = load_cell(name)
+                left = left_out_tables(entries, name, corner.name)
                 unlisted = [case for case in sorted(left) if f"mission:arc:{name}/{corner.name}/{case}" not in listed]
                 if unlisted:
                     raise CheckError(f"{name} at {corner.name}: {', '.join(unlisted)} left out but not listed in "
                                      "signoff/pending")
-                for case in sorted(left):
-                    print(f"constraint_unseen: {name} at {corner.name}: {case} is left out of the library "
-                          "(config/left_out.toml); not checked here")
-                found_specs, found_expected = plan_specs(lib_path, load_cell(name), corner.name, arguments.seed,
-                                                         left)
-                specs += found_specs
-                expected += [(name, item) for item in found_expected]
-        if not specs:
+                found_specs, found_expected = plan_specs(lib_path, cell, corner.name, arguments.seed, set(left))
+                searches += [{"spec": spec, "table": table, "points": points, "entry": None}
+                             for spec, (table, points) in zip(found_specs, found_expected)]
+                if not left:
+                    continue
+                if arguments.seed is not None:
+                    for case in sorted(left):
+                        print(f"constraint_unseen: {name} at {corner.name}: {case} is left out of the library; its "
+                              "figure stands at the fixed points, so it is not searched with a seed")
+                    continue
+                header = header or read_header(open_kit().liberty())
+                found_specs, found_expected = left_out_specs(arguments.root, cell, corner.name, left, header)
+                searches += [{"spec": spec, "table": table, "points": points, "entry": left[spec["case"]]}
+                             for spec, (table, points) in zip(found_specs, found_expected)]
+        if not searches:
             raise CheckError("no constraint table in the written libraries")
+        specs = [search["spec"] for search in searches]
         cache = Cache(arguments.root)
         workers = arguments.jobs or len(os.sched_getaffinity(0))
         pairs = sorted({(spec["cell"], spec["corner"]) for spec in specs})
@@ -247,24 +371,40 @@ def main(argv=None):
                      for entry in calibration_specs if (entry["cell"], entry["corner"]) == pair}
             spec["calibration"] = search_calibration(spec, fresh, stored[pair])
         results = build.run_jobs(arguments.root, specs, workers, progress, cache)
-        rows = []
-        for spec, (cell_name, (table, points)) in zip(specs, expected):
+
+        rows, left_misses = [], []
+        for search in searches:
+            spec, entry = search["spec"], search["entry"]
             fresh = results[(spec["cell"], spec["corner"], build.jobs.name(spec))]["values"]
-            for point, value in zip(points, fresh):
-                liberty_ns = table_value(table, point)
-                error, share = error_of(value * 1e9, liberty_ns)
-                rows.append({"cell": cell_name, "corner": spec["corner"], "table": spec["case"], "constrained": point[0], "related": point[1],
-                             "liberty": liberty_ns, "fresh": value * 1e9, "error": error, "share": share})
+            found = compare(spec["cell"], spec["corner"], spec["case"], search["table"], search["points"], fresh,
+                            left_out=entry is not None)
+            rows += found
+            if entry is not None:
+                top = worst(found)
+                print(f"constraint_unseen: {spec['cell']} at {spec['corner']}: {spec['case']} is left out of the "
+                      f"library and searched again: worst {top['error']:.2f} ps ({top['share']:.2f} of its bound) "
+                      f"at {point_text(top)}, listed {entry['error']}")
+                left_misses += left_out_misses(entry, found)
         suffix = "" if arguments.seed is None else f"-seed{arguments.seed}"
         report(rows, Path(arguments.root) / "build" / "checks" / f"constraint_unseen{suffix}.md")
-        top = worst(rows)
+        written = [row for row in rows if not row["left_out"]]
+        top = worst(written)
     except Exception as error:
         print(f"constraint_unseen: ERROR: {error}")
         return 2
-    misses = [row for row in rows if row["share"] > 1.0]
-    print(f"constraint_unseen: {len(rows)} points, worst {top['error']:.2f} ps ({top['share']:.2f} of its bound) "
-          f"at {top['cell']} {top['table']}; {len(misses)} beyond 5 % or 2 ps: {'FAIL' if misses else 'PASS'}")
-    return 1 if misses else 0
+    misses = [row for row in written if row["share"] > 1.0]
+    for row in misses:
+        print(f"constraint_unseen: FAIL: {row['cell']} at {row['corner']}: {row['table']} at {point_text(row)}: "
+              f"{row['liberty'] * 1e3:.2f} ps written, {row['fresh'] * 1e3:.2f} ps searched, {row['error']:.2f} ps "
+              f"beyond 5 % or 2 ps ({row['share']:.2f} of its bound)")
+    for line in left_misses:
+        print(f"constraint_unseen: FAIL: {line}")
+    left_tables = sum(search["entry"] is not None for search in searches)
+    failed = misses or left_misses
+    print(f"constraint_unseen: {len(written)} points, worst {top['error']:.2f} ps ({top['share']:.2f} of its bound) "
+          f"at {top['cell']} {top['table']}; {len(misses)} beyond 5 % or 2 ps; left-out tables searched again: "
+          f"{left_tables}, misses of the left-out list: {len(left_misses)}: {'FAIL' if failed else 'PASS'}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

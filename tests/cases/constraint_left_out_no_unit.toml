@@ -1,0 +1,7 @@
+# a constraint entry whose error has no unit
+[[left_out]]
+cell = "sg13g2_dlhq_1"
+corner = "typ"
+arc = "constraint:hold_falling-D-fall"
+gate = "checks/constraint_unseen, 5 % or 2 ps at the fixed points"
+error = "2.16"
