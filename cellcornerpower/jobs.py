@@ -3,7 +3,7 @@ import os
 import time
 from pathlib import Path
 
-from . import engine
+from . import engine, grids
 from .cells import load_cell
 from .corners import load_corners, make_corner
 from .experiments import kit_compare, power_check
@@ -54,10 +54,13 @@ def _calibration(spec):
     return {(entry["pin"], entry["sense"]): entry for entry in spec.get("calibration", [])}
 
 
-def calibration_targets(header):
-    """Every slew that a table of the library indexes: delay, power and constraint grids."""
-    values = set(header.grid("delay", 1)) | set(header.grid("constraint", 1)) | set(header.grid("constraint", 2))
-    values |= set(header.grid("pulse", 1)) | set(header.grid("hidden", 1))
+def calibration_targets(header, refinement=None):
+    """Every slew that a table of the library indexes: delay, power and constraint grids, with the points that
+    refinement (grids.added of the corner) adds."""
+    refinement = refinement or {}
+    values = set(header.grid("delay", 1)) | set(header.grid("hidden", 1))
+    values |= set(grids.index(header, "constraint", 1, refinement)) | set(grids.index(header, "constraint", 2, refinement))
+    values |= set(grids.index(header, "pulse", 1, refinement))
     return sorted(value * header.time_scale for value in values)
 
 
@@ -72,7 +75,7 @@ def run(spec):
     if kind == "leakage":
         result = {"states": leakage_states(cell, corner, header)}
     elif kind == "calibration":
-        targets = spec.get("targets") or calibration_targets(header)
+        targets = spec.get("targets") or calibration_targets(header, spec.get("grids"))
         result = calibrate(cell, corner, header, spec["pin"], spec["sense"], targets)
     elif kind == "capacitance":
         result = {"pins": pin_capacitance(cell, corner, header, spec["leakage"], _calibration(spec))}
@@ -82,8 +85,10 @@ def run(spec):
     elif kind == "constraint":
         case = next(c for c in cases(cell) if case_name(c) == spec["case"])
         grid = "pulse" if case.value == "pulse" else "constraint"
-        constrained = [value * header.time_scale for value in header.grid(grid, 1)]
-        related = [] if case.value == "pulse" else [value * header.time_scale for value in header.grid(grid, 2)]
+        refinement = spec.get("grids", {})
+        constrained = [value * header.time_scale for value in grids.index(header, grid, 1, refinement)]
+        related = [] if case.value == "pulse" else [value * header.time_scale
+                                                    for value in grids.index(header, grid, 2, refinement)]
         result = constraint_table(cell, corner, header, case, _calibration(spec), constrained, related)
     elif kind == "unseen":
         case = next(c for c in cases(cell) if case_name(c) == spec["case"])

@@ -77,6 +77,35 @@ def _group_text(cell):
     raise ValueError(f"group {cell.group} not written yet")
 
 
+def table_template(header, kind, index_1, index_2=None):
+    """The kit's template of a kind, or, for a table that refinement gave more points, a template of the same
+    variables named by its size."""
+    entry = header.templates[kind]
+    sizes = [len(index_1)] + ([] if index_2 is None else [len(index_2)])
+    if sizes == [len(entry[f"index_{axis}"]) for axis in (1, 2) if f"index_{axis}" in entry]:
+        return entry["name"]
+    return f"{entry['name']}_{'x'.join(str(size) for size in sizes)}"
+
+
+def refined_templates(cells, header):
+    """lu_table_template groups for the tables whose template is not the kit's, from the first table of each."""
+    kit_names = {entry["name"] for entry in header.templates.values()}
+    found = {}
+    for cell in cells:
+        for pin in cell["pins"]:
+            for timing in pin["timings"]:
+                for table in timing["tables"]:
+                    if table["template"] in kit_names or table["template"] in found:
+                        continue
+                    entry = header.templates[table["kind"]]
+                    axes = [axis for axis in (1, 2) if f"index_{axis}" in entry]
+                    found[table["template"]] = {
+                        "group": "lu_table_template", "name": table["template"],
+                        "axes": [{"variable": entry[f"variable_{axis}"],
+                                  "points": [number(v) for v in table[f"index_{axis}"]]} for axis in axes]}
+    return list(found.values())
+
+
 def constraint_timings(results, pin, header, tables_out=frozenset()):
     """Setup, hold, recovery, removal and pulse-width groups of one constrained pin, less the cases of
     tables_out."""
@@ -88,12 +117,13 @@ def constraint_timings(results, pin, header, tables_out=frozenset()):
                                   {"related_pin": result["related_pin"], "timing_type": result["timing_type"],
                                    "timing_sense": "", "tables": []})
         pulse = result["index_2"] is None
+        kind = "pulse" if pulse else "constraint"
         values = [[value / header.time_scale for value in row] for row in result["values"]]
+        index_1 = [value / header.time_scale for value in result["index_1"]]
+        index_2 = None if pulse else [value / header.time_scale for value in result["index_2"]]
         group["tables"].append({
-            "name": f"{result['sense']}_constraint",
-            "template": header.templates["pulse" if pulse else "constraint"]["name"],
-            "index_1": [value / header.time_scale for value in result["index_1"]],
-            "index_2": None if pulse else [value / header.time_scale for value in result["index_2"]],
+            "name": f"{result['sense']}_constraint", "template": table_template(header, kind, index_1, index_2),
+            "kind": kind, "index_1": index_1, "index_2": index_2,
             "values": [row[0] for row in values] if pulse else values})
     for group in groups.values():
         group["tables"].sort(key=lambda table: table["name"] != "rise_constraint")
@@ -327,6 +357,7 @@ def write_library(path, corner, header, kit, cells_with_results, leave_out=froze
         templates.append({"group": group, "name": entry["name"],
                           "axes": [{"variable": entry[f"variable_{axis}"],
                                     "points": [number(v) for v in entry[f"index_{axis}"]]} for axis in axes]})
+    templates += refined_templates(cells, header)
     templates.append({"group": "lu_table_template", "name": WAVEFORM_TEMPLATE,
                       "axes": [{"variable": "input_net_transition", "points": driver[0]["index_1"]},
                                {"variable": "normalized_voltage", "points": driver[0]["index_2"]}]})

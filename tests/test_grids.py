@@ -1,0 +1,167 @@
+import shutil
+
+import pytest
+from liberty.parser import parse_liberty
+
+from cellcornerpower import grids, jobs
+from cellcornerpower.liberty import _lut, constraint_timings, refined_templates, table_template
+from checks import sta
+
+KIT = [0.0186, 0.51636, 1.263, 2.5074]
+MIDPOINT = 0.098                # of 18.6 and 516.36 ps, in ns
+
+
+def write(tmp_path, text):
+    path = tmp_path / "grids.toml"
+    path.write_text(text)
+    return path
+
+
+ENTRY = '''[[refine]]
+corner = "typ"
+grid = "constraint"
+axis = 1
+add = [0.098]
+round = 1
+asked_by = "checks/constraint_unseen at 98.0 ps: 11.46 ps against 2 ps"
+'''
+
+
+# READING
+
+def test_entry_adds_its_points_at_its_corner_only(tmp_path):
+    path = write(tmp_path, ENTRY)
+    assert grids.added("typ", path) == {"constraint": {"1": [(1, 0.098)]}}
+    assert grids.added("hot", path) == {}
+
+
+@pytest.mark.parametrize("change, words", [
+    (("grid = \"constraint\"", "grid = \"delay\""), "grid = one of"),
+    (("axis = 1", "axis = 3"), "axis must be"),
+    (("add = [0.098]", "add = []"), "add takes"),
+    (("add = [0.098]", "add = [-0.098]"), "add takes"),
+    (("round = 1", "round = 3"), "round must be 1 to 2"),
+    (("asked_by = \"checks/constraint_unseen at 98.0 ps: 11.46 ps against 2 ps\"", "asked_by = \"\""), "asked_by"),
+    (("round = 1", "round = 1\nrounds = 2"), "unknown key rounds"),
+    (("[[refine]]", "[[refine]"), "grids.toml"),
+])
+def test_garbled_entry_fails(tmp_path, change, words):
+    with pytest.raises(grids.GridError, match=words):
+        grids.read(write(tmp_path, ENTRY.replace(*change)))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(grids.GridError, match="cannot read"):
+        grids.read(tmp_path / "absent.toml")
+
+
+def test_project_file_reads():
+    assert grids.read()
+
+
+# ROUNDS
+
+def test_first_round_adds_the_midpoint_of_the_first_interval():
+    assert grids.refine(KIT, [(1, MIDPOINT)]) == [0.0186, 0.098, 0.51636, 1.263, 2.5074]
+
+
+def test_second_round_takes_a_midpoint_of_the_first_round_index():
+    second = (0.0186 * 0.098) ** 0.5
+    assert grids.refine(KIT, [(2, second), (1, MIDPOINT)])[1] == second
+
+
+@pytest.mark.parametrize("points", [
+    [(1, 0.1)],                        # 2 % off the midpoint
+    [(1, 0.0426)],                     # a second-round point given as the first
+    [(1, MIDPOINT), (2, MIDPOINT)],    # the first round's interval is split already
+])
+def test_point_that_is_no_midpoint_of_its_round_fails(points):
+    with pytest.raises(grids.GridError, match="no interval's geometric midpoint"):
+        grids.refine(KIT, points)
+
+
+def test_just_inside_the_midpoint_tolerance_passes():
+    exact = (0.0186 * 0.51636) ** 0.5
+    assert grids.refine(KIT, [(1, exact * (1 + 0.9e-3))])
+    with pytest.raises(grids.GridError):
+        grids.refine(KIT, [(1, exact * (1 + 1.1e-3))])
+
+
+def test_index_of_an_unrefined_axis_is_the_kit_grid(typ_header):
+    refinement = {"constraint": {"1": [(1, MIDPOINT)]}}
+    assert grids.index(typ_header, "constraint", 2, refinement) == typ_header.grid("constraint", 2)
+    assert grids.index(typ_header, "pulse", 1, refinement) == typ_header.grid("pulse", 1)
+    assert len(grids.index(typ_header, "constraint", 1, refinement)) == 5
+
+
+def test_calibration_reaches_the_added_slew(typ_header):
+    plain = jobs.calibration_targets(typ_header)
+    refined = jobs.calibration_targets(typ_header, {"pulse": {"1": [(1, MIDPOINT)]}})
+    assert MIDPOINT * typ_header.time_scale not in plain
+    assert sorted(set(refined) - set(plain)) == [MIDPOINT * typ_header.time_scale]
+
+
+# WRITER
+
+def constraint_result(case, sense, index_1, index_2, pin="D", related="CLK", timing_type="setup_rising"):
+    values = [[1e-12 * (1 + row + 10 * column) for column in range(len(index_2 or [0]))] for row in range(len(index_1))]
+    return {"case": case, "pin": pin, "related_pin": related, "timing_type": timing_type, "sense": sense,
+            "index_1": [value * 1e-9 for value in index_1],
+            "index_2": None if index_2 is None else [value * 1e-9 for value in index_2], "values": values}
+
+
+def test_refined_table_takes_a_template_of_its_own_size(typ_header):
+    refined = grids.refine(KIT, [(1, MIDPOINT)])
+    assert table_template(typ_header, "constraint", KIT, KIT) == "CONSTRAINT_4x4"
+    assert table_template(typ_header, "constraint", refined, KIT) == "CONSTRAINT_4x4_5x4"
+    assert table_template(typ_header, "pulse", refined) == "mpw_CONSTRAINT_4x4_5"
+
+
+def refined_library(typ_header):
+    """A library of one cell with a refined setup table beside a table on the kit's index."""
+    refined = grids.refine(KIT, [(1, MIDPOINT)])
+    results = {"constraint-a": constraint_result("setup_rising-D-rise", "rise", refined, KIT),
+               "constraint-b": constraint_result("setup_rising-D-fall", "fall", KIT, KIT)}
+    timings = constraint_timings(results, "D", typ_header)
+    cell = {"pins": [{"timings": timings}]}
+    templates = [{"name": entry["name"], "axes": [(entry[f"variable_{axis}"], entry[f"index_{axis}"])
+                                                 for axis in (1, 2) if f"index_{axis}" in entry]}
+                 for entry in (typ_header.templates["constraint"],)]
+    templates += [{"name": found["name"], "axes": [(axis["variable"], axis["points"]) for axis in found["axes"]]}
+                  for found in refined_templates([cell], typ_header)]
+    lines = ["library (refined) {", "  delay_model : table_lookup;", "  time_unit : \"1ns\";",
+             "  capacitive_load_unit (1, pf);", "  voltage_unit : \"1V\";", "  current_unit : \"1uA\";",
+             "  nom_voltage : 1.2;", "  nom_temperature : 25;", "  nom_process : 1;"]
+    for template in templates:
+        lines.append(f"  lu_table_template ({template['name']}) {{")
+        lines += [f"    variable_{number} : {variable};" for number, (variable, _) in enumerate(template["axes"], 1)]
+        lines += [f"    index_{number} (\"{', '.join(str(v) for v in points)}\");"
+                  for number, (_, points) in enumerate(template["axes"], 1)]
+        lines.append("  }")
+    lines += ["  cell (refined_ff) {", "    area : 1;", "    ff (IQ, IQN) {", "      clocked_on : \"CLK\";",
+              "      next_state : \"D\";", "    }", "    pin (CLK) {", "      direction : input;", "      clock : true;",
+              "      capacitance : 0.002;", "    }", "    pin (Q) {", "      direction : output;",
+              "      function : \"IQ\";", "    }", "    pin (D) {", "      direction : input;",
+              "      capacitance : 0.002;"]
+    for timing in timings:
+        lines += ["      timing () {", f"        related_pin : \"{timing['related_pin']}\";",
+                  f"        timing_type : {timing['timing_type']};"]
+        lines += [_lut(table, 8).rstrip("\n") for table in timing["tables"]]
+        lines.append("      }")
+    lines += ["    }", "  }", "}"]
+    return "\n".join(lines) + "\n", refined
+
+
+def test_two_tables_of_one_group_on_different_indices_read_back(typ_header, tmp_path):
+    text, refined = refined_library(typ_header)
+    path = tmp_path / "refined.lib"
+    path.write_text(text)
+    library = parse_liberty(text)
+    names = [str(group.args[0]) for group in library.get_groups("lu_table_template")]
+    assert names == ["CONSTRAINT_4x4", "CONSTRAINT_4x4_5x4"]
+    program = shutil.which("sta")
+    if program is None:
+        pytest.fail("OpenSTA (sta) is not on PATH")
+    report = sta.run(program, f"read_liberty {path}\nreport_lib_cell refined/refined_ff\n")
+    assert sta.warnings(report) == []
+    assert "refined_ff" in report
