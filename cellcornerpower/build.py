@@ -81,18 +81,20 @@ def phases(cell_name, corner, values=None, skip=frozenset()):
     if values is not None:
         base["corner_values"] = values
     # points that refinement adds to this corner's grids travel in the specs, so that they reach the cache keys
-    refinement = grids.added(corner)
-    refined = {"grids": refinement} if refinement else {}
+    def refined(case=None):
+        refinement = grids.added(corner, cell_name, case)
+        return {"grids": refinement} if refinement else {}
+
     first = [dict(base, kind="leakage")]
-    first += [dict(base, kind="calibration", pin=pin, sense=sense, **refined) for pin in cell.inputs
+    first += [dict(base, kind="calibration", pin=pin, sense=sense, **refined()) for pin in cell.inputs
               for sense in ("rise", "fall")]
     second = [dict(base, kind="capacitance")]
     second += [dict(base, kind="scan", arc=arc.name) for arc in cell.arcs if len(arc.variants) > 1]
     hidden_pins = [pin for pin in cell.inputs if any(entry.pin == pin for entry in cell.hidden)]
     if "hidden_power" not in skip:
         second += [dict(base, kind="hidden", pin=pin, row=row) for pin in hidden_pins for row in range(7)]
-    third = [] if "constraints" in skip else [dict(base, kind="constraint", case=case_name(case), **refined)
-                                              for case in cases(cell)]
+    third = [] if "constraints" in skip else [dict(base, kind="constraint", case=case_name(case),
+                                                   **refined(case_name(case))) for case in cases(cell)]
     third += [dict(base, kind="row", arc=arc.name, row=row) for arc in cell.arcs for row in range(7)]
     return cell, [first, second, third]
 

@@ -13,8 +13,9 @@ class GridError(ValueError):
 
 
 def read(path=GRIDS):
-    """[[refine]] entries of the grid file: index points added to a kit grid at one corner, each with the round
-    that added it and the check and figure that asked for it."""
+    """[[refine]] entries of the grid file: index points added to a kit grid at one corner, for every table of the
+    grid or, with cell and case, for one table, each with the round that added it and the check and figure that
+    asked for it."""
     try:
         entries = tomllib.loads(Path(path).read_text()).get("refine", [])
     except OSError as error:
@@ -25,7 +26,7 @@ def read(path=GRIDS):
         raise GridError(f"{path}: refine must be a list of [[refine]] entries")
     for entry in entries:
         where = f"{path}: [[refine]] {entry.get('corner')} {entry.get('grid')}"
-        unknown = set(entry) - {"corner", "grid", "axis", "add", "round", "asked_by"}
+        unknown = set(entry) - {"corner", "grid", "axis", "add", "round", "asked_by", "cell", "case"}
         if unknown:
             raise GridError(f"{where}: unknown key {', '.join(sorted(unknown))}")
         if not isinstance(entry.get("corner"), str) or entry.get("grid") not in KINDS:
@@ -37,16 +38,23 @@ def read(path=GRIDS):
             raise GridError(f"{where}: add takes a list of positive index values")
         if entry.get("round") not in range(1, MAX_ROUNDS + 1):
             raise GridError(f"{where}: round must be 1 to {MAX_ROUNDS}")
+        if ("case" in entry) != ("cell" in entry) or not all(isinstance(entry.get(key, ""), str)
+                                                               for key in ("cell", "case")):
+            raise GridError(f"{where}: one table is named by both cell = NAME and case = NAME")
         if not (isinstance(entry.get("asked_by"), str) and entry["asked_by"].strip()):
             raise GridError(f"{where}: asked_by must name the check and figure that asked for the points")
     return entries
 
 
-def added(corner, path=GRIDS):
-    """{grid: {axis: [(round, value), ...]}} of one corner, axes as strings so that a job spec carries them."""
+def added(corner, cell=None, case=None, path=GRIDS):
+    """{grid: {axis: [(round, value), ...]}} of one corner, axes as strings so that a job spec carries them: the
+    points of every table of the grid, and those of one table where cell and case name it. With a cell and no
+    case, the points of all its tables, which its drivers must reach."""
     found = {}
     for entry in read(path):
         if entry["corner"] != corner:
+            continue
+        if "cell" in entry and (entry["cell"] != cell or case is not None and entry["case"] != case):
             continue
         axis = found.setdefault(entry["grid"], {}).setdefault(str(entry["axis"]), [])
         axis += [(entry["round"], float(value)) for value in entry["add"]]

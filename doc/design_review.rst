@@ -642,3 +642,118 @@ CI time
      - A plan entry may build a cell ``without`` its constraints or hidden power; the build runs no such job, the writer writes no such group (and refuses a missing constraint table otherwise), ``checks/constraint_unseen`` and ``checks/kit_power`` say what the plan left out, and each part so left out must stand in signoff/pending. The release plan leaves nothing out.
      - ``tests/test_plan.py``; the CI run of 0dcfbed (doc/performance.md)
      - Fixed in the CI sample.
+
+Checks that passed without comparing
+------------------------------------
+
+A strict reading of the code at 7b6bef2 found checks that could pass without the comparison they stand for, faults that were caught by a crash, and lists that could drift from the libraries. Each case is now a test that fails on the code before the fix, or a run named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Faults caught by the error path
+     - ``power_unseen: FAIL`` was printed only by the exception handler. The rise and fall swap was caught because Q related to RESET_B has only a fall table, so the swapped lookup raised, and the wrong-``when`` patch left GATE of sg13g2_lgcp_1 without a ``!CLK`` group, whose partition check raised; the second ``CLK & !GCLK`` group overwrote the first unnoticed.
+     - High
+     - Every check prints ``NAME: ERROR`` and exits 2 when it cannot run, and one ``NAME: FAIL`` line for each missed point with exit 1. A repeated ``when`` on one pin is an error. The swap patch swaps only groups that hold both tables, and the wrong-``when`` patch exchanges the labels ``!CLK`` and ``CLK & !GCLK`` of GATE, keeping a partition. Each fault's ``says`` is the miss line of its caught point.
+     - ``tests/test_power_unseen.py`` (a repeated group, the swap caught on GCLK related CLK from a recorded fixture, the miss lines); the faults of ``signoff/sample_typ.toml`` and ``signoff/sample_mission_low.toml``, caught on their miss lines in the signoff runs of 2026-12-20 on commit 1f99c55 (SIGNOFF OPEN on the Q_N 'tool:' row, and SIGNOFF PASS)
+     - Fixed.
+   * - R2
+     - The pending reader let gates through
+     - Only keys whose middle part was ``check``, ``reference``, ``*`` or ``arcs`` were read, so ``mission:figure:kit_median``, ``mission:gate:timed_paths``, ``mission:checks:power_unseen`` and a ``not built yet`` row of the existing kit_power check all stood.
+     - High
+     - A key that names one of our accuracy gates anywhere is refused, and so is a ``not built yet`` row of a check whose module exists, and a key given twice.
+     - ``tests/test_pending.py`` (the four rows, keys just short of a gate, a check built after its row)
+     - Fixed.
+   * - R3
+     - The fixed constraint points could not tell a table from its transpose
+     - Both fixed points lay on the diagonal of the 4 by 4 grid, where a table and its transpose interpolate alike, and the 18.6 to 516 ps interval was never sampled.
+     - High
+     - The interior point lies at the midpoints of the first interval of the constrained slew and the second of the related slew. At that point 9 of the 10 setup, hold, recovery and removal tables of the CI sample missed (R15).
+     - ``tests/test_constraint_unseen.py`` (a transposed table fails at the interior point and passes the old ones)
+     - Fixed; the tables it found are R15.
+   * - R4
+     - Table 1 accepted any failure
+     - CI passed a non-zero exit of ``checks/table1`` whenever its pending row stood, so a crash or a 50 % miss passed.
+     - Medium
+     - A miss exits 1 and a run that cannot be made 2. With ``--pending`` a miss beyond the worst error that its row states exits 3. CI accepts 0 and 1 only.
+     - ``tests/test_table1.py`` (the row's figure just met and just exceeded, a row without its figure, no row)
+     - Fixed.
+   * - R5
+     - Left-out parts that nothing watched
+     - A ``timing:`` entry or hidden power left out at another corner needed no row, a left-out name that matched no group still printed "Left out", and ``power_unseen`` took its hidden pins from what it found written, so a dropped group passed.
+     - High
+     - ``checks/left_out`` in CI: every entry names a part that its cell description makes, at a known corner, and has its own row ``mission:arc:CELL/CORNER/PART`` that states its error. The writer refuses a left-out name that matches no part. ``power_unseen`` takes its groups from the description, less the parts left out or built without.
+     - ``tests/test_left_out.py``; ``tests/test_plan.py`` (a name with no group); ``tests/test_power_unseen.py`` (a dropped hidden or output group)
+     - Fixed.
+   * - R6
+     - Left-out parts were never measured again
+     - A part left out for missing a gate was not compared on later builds, so it would stay out after it passed, and its row's figure was never checked. One row gave the two latches' pooled figure.
+     - High
+     - ``checks/kit_power`` and ``checks/constraint_unseen`` measure every left-out part that the build makes against its gate, by the cell's own figure, and fail when it now passes or when its error moved by more than a tenth from the entry's. The three timing groups left out at cold have signoff's arcs item as their gate, which we do not repeat, and stand in signoff/pending as not measured again.
+     - ``tests/test_kit_power.py``, ``tests/test_constraint_unseen.py`` (a part that now passes, a figure moved by just over and just under a tenth, a missing figure)
+     - Fixed, but for the cold timing groups (listed).
+   * - R7
+     - Claims the code did not back
+     - The README said that ``checks.pending`` refused an accuracy gate, the method said that ``power_unseen`` compared hidden power at typ, the left-out list named the wrong points, the README credited the typ sample with faults from a run before the swap patch was remade, D3 had no pending row, and every library listed the latches as not held.
+     - Medium
+     - Each is restated from a run, D3 stands in signoff/pending, and the library notes name the mission's cells that the library lacks.
+     - ``tests/test_library_notes.py``; the runs named in the README
+     - Fixed.
+   * - R8
+     - A test looser than what it guarded
+     - The closed-latch window of sg13g2_dlhq_1 was held to 0.5 fJ of its ``.measure integ`` run on a 1.39 fJ window, about 36 %.
+     - Low
+     - The two methods agreed to 0.16 aJ on 2026-12-20, and the test holds them to 5 aJ.
+     - ``tests/test_hidden.py``
+     - Fixed.
+   * - R9
+     - CI's tail passed failures
+     - The status of the warm rebuild was not read, and ``sample_mission_low``, which the README expects to pass, could end OPEN.
+     - Medium
+     - The warm rebuild's status gates CI, and a configuration that the README expects to end SIGNOFF PASS fails CI on OPEN.
+     - ``.ci/run``
+     - Fixed.
+   * - R10
+     - Two readers of one list, and the search tangled with the decks
+     - ``plan.unlisted`` read the pending list a second time and accepted a garbled row, and the constraint search shared a 760-line module with the decks and measurements.
+     - Low
+     - One pending reader, which fails on a garbled row. The search is ``cellcornerpower/search.py``, with no simulator; a table searched with the old code and the new gave the same values in the same 177 runs.
+     - ``tests/test_plan.py``, ``tests/test_constraint_search.py`` (the search imports no simulator)
+     - Fixed.
+   * - R11
+     - A user's own plan was refused for the project's list
+     - A plan of one's own with a ``without`` table built its 198 runs and then failed its write, because the project's signoff/pending had no row for the parts it left out.
+     - Medium
+     - Only the project's plans under config/ need their rows, checked before any worker starts. A user's plan notes the parts in its library comment and report, and exits 0.
+     - ``tests/test_cli.py``
+     - Fixed.
+   * - R12
+     - A garbled cache entry stopped the build
+     - An entry cut short ended ``build`` with a traceback.
+     - Medium
+     - The entry is moved to ``build/cache/damaged/``, one line says so, and the job runs again and rewrites it.
+     - ``tests/test_cache.py`` (a truncated entry run again)
+     - Fixed.
+   * - R13
+     - A lost worker stopped the build silently
+     - With one worker killed during the calibration of sg13g2_lgcp_1, three jobs failed with no reason and nine never started.
+     - Medium
+     - Each worker records the job it holds. A broken pool is started again and its unfinished jobs run once more, and a job whose worker dies twice fails in one line that names it and the signal.
+     - ``tests/test_cache.py`` (a worker that kills itself once and twice)
+     - Fixed.
+   * - R14
+     - Wall-clock time in the cache key
+     - Every later job's spec held the calibration's whole result, its ``seconds`` included, so a calibration run again to equal values made 171 of 198 runs miss the cache.
+     - Medium
+     - Later jobs carry only the calibration's pin, sense, bare slews and driver points.
+     - ``tests/test_cache.py`` (a calibration run again leaves every later key unchanged)
+     - Fixed.

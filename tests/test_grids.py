@@ -31,8 +31,8 @@ asked_by = "checks/constraint_unseen at 98.0 ps: 11.46 ps against 2 ps"
 
 def test_entry_adds_its_points_at_its_corner_only(tmp_path):
     path = write(tmp_path, ENTRY)
-    assert grids.added("typ", path) == {"constraint": {"1": [(1, 0.098)]}}
-    assert grids.added("hot", path) == {}
+    assert grids.added("typ", path=path) == {"constraint": {"1": [(1, 0.098)]}}
+    assert grids.added("hot", path=path) == {}
 
 
 @pytest.mark.parametrize("change, words", [
@@ -165,3 +165,34 @@ def test_two_tables_of_one_group_on_different_indices_read_back(typ_header, tmp_
     report = sta.run(program, f"read_liberty {path}\nreport_lib_cell refined/refined_ff\n")
     assert sta.warnings(report) == []
     assert "refined_ff" in report
+
+
+# ONE TABLE
+
+ONE_TABLE = ENTRY + '''
+[[refine]]
+corner = "typ"
+grid = "constraint"
+axis = 1
+add = [0.0427]
+round = 2
+cell = "sg13g2_dfrbp_1"
+case = "setup_rising-D-fall"
+asked_by = "checks/constraint_unseen at 42.7 ps: 4.60 ps against 2 ps"
+'''
+
+
+def test_one_table_entry_reaches_that_table_and_its_cell_drivers_only(tmp_path):
+    path = write(tmp_path, ONE_TABLE)
+    everywhere = {"constraint": {"1": [(1, 0.098)]}}
+    assert grids.added("typ", path=path) == everywhere
+    assert grids.added("typ", "sg13g2_dfrbp_1", "setup_rising-D-rise", path) == everywhere
+    assert grids.added("typ", "sg13g2_dlhq_1", "setup_rising-D-fall", path) == everywhere
+    both = {"constraint": {"1": [(1, 0.098), (2, 0.0427)]}}
+    assert grids.added("typ", "sg13g2_dfrbp_1", "setup_rising-D-fall", path) == both
+    assert grids.added("typ", "sg13g2_dfrbp_1", path=path) == both
+
+
+def test_case_without_its_cell_fails(tmp_path):
+    with pytest.raises(grids.GridError, match="both cell"):
+        grids.read(write(tmp_path, ONE_TABLE.replace('cell = "sg13g2_dfrbp_1"\n', "")))
