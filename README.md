@@ -43,7 +43,7 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/cellcornerpower build` | characterises the plan's cells at their corners and writes the libraries |
 | `.venv/bin/cellcornerpower write` | rewrites the Liberty files and reports from stored results |
 | `.venv/bin/cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
-| `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points and compares with the written library (`--seed N` draws random points instead, a score and not a gate) |
+| `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points (the first interval of the constrained slew with the second of the related, and the last interval of both, on the table's written index) and compares with the written library; every left-out table that the build made is searched at the same points, and the check fails when it passes or when its error lies more than a tenth from its figure in `config/left_out.toml` (`--seed N` draws random points instead, a score and not a gate, and does not search the left-out tables) |
 | `.venv/bin/python -m checks.power_unseen` | compares every output power table at the geometric midpoints of its intervals, every hidden-power group that the cell description makes (less the parts that `config/left_out.toml` leaves out or the plan builds without) in each state its written `when` selects, and every leakage state, with separate decks that integrate the supply by `.measure integ`; a group missing from the library, or written where the description makes none, is a miss (`--seed N` draws random points instead, a score and not a gate) |
 | `.venv/bin/python -m checks.kit_power` | median error of the typ output power and hidden power against the kit's shipped tables, like for like, with the raw median of the written tables and each cell's own median beside it; a left-out hidden or output power that the build makes is measured again by its cell's own median, and fails when it now passes or moved by more than a tenth from its `config/left_out.toml` figure |
 | `.venv/bin/cellcornerpower weighted` | the weighted switching experiment of every cell of the plan and `build/lib/CORNER/weighted.md`, laid out as Table 2 of the weighted-power paper (`--alpha`, `--taper`, `--diffusion`, `--stages`, `--period`) |
@@ -93,7 +93,7 @@ InSpice is not used. Its job here is only to hand decks to libngspice and read v
 | `cellcornerpower/` | kit and corner set-up, libngspice binding, experiments, measurement, Liberty writer, command line |
 | `templates/` | SPICE deck templates and the Liberty template (jinja2) |
 | `cells/` | one description per cell: pins, functions, arcs with their side states, hidden-power and leakage states, the weighted experiment |
-| `config/` | corners, the default plan, the CI sample and the arcs left out of the libraries |
+| `config/` | corners, the default plan, the CI sample, the index points added to the kit's grids (`grids.toml`) and the arcs left out of the libraries |
 | `checks/` | our own checks, and in `checks/designs/` the Verilog of the mapping and timed-path designs |
 | `tools/` | set-up, the release run (`release.sh`) and the comparison of two builds' constraint values |
 | `signoff/` | sign-off configurations, their locked limits and the pending list |

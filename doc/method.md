@@ -133,6 +133,21 @@ An output that must stay still and flips instead (removal of sg13g2_dfrbp_1, the
 
 For a latch the setup criterion is the growth of the D-to-Q delay, measured from D's own 50 % crossing, so that an early D, whose Q follows through the open latch, is the relaxed case; the closing edge of the enable is the related edge (GATE falling on sg13g2_dlhq_1, GATE_N rising on sg13g2_dllrq_1).
 
+## Refined grids
+
+The kit's constraint grid has four slews on each axis (18.6, 516.4, 1,263 and 2,507 ps), and its first interval is too wide for the curve of a setup or hold time over the constrained slew. `checks/constraint_unseen` searches every table afresh at two fixed points, the geometric midpoints of the first interval of the constrained slew and the second of the related slew, and of the last interval of both. On the CI sample at commit 0cc739c, 9 of the 10 setup, hold, recovery and removal tables and 3 of the 4 pulse-width tables missed 5 % or 2 ps at the first of these points, by up to 11.46 ps, while the second point passed everywhere.
+
+Where the check misses, the interval's geometric midpoint is added to that axis in `config/grids.toml`, with the check and figure that asked for it, and the tables are built again: at most two rounds. An entry serves every table of its grid at its corner, so that the library keeps one template a grid, or one table named by cell and case. The points reach the drivers' calibration and the constraint jobs through their specs, so they are part of the cache key. A table on a refined index is written on an `lu_table_template` of its own size (`CONSTRAINT_4x4_5x4`), beside the kit's template. The check's fixed points follow the written index, so after a round they lie in the new first interval.
+
+| corner | grid | round 1 | round 2 |
+| --- | --- | --- | --- |
+| typ | constraint, constrained slew | 98.0 ps, every table | 42.7 ps, setup of a falling D of sg13g2_dfrbp_1 |
+| typ | pulse width | 98.0 ps | |
+| mission_low | constraint, constrained slew | 98.0 ps, every table | |
+| mission_low | pulse width | 98.0 ps | |
+
+After round 1 the sample's tables passed at 42.7 ps but one, the setup of a falling D of sg13g2_dfrbp_1 (4.60 ps, 2.30 of its bound, build of 948d06e), which took the second round. Cold and hot keep the kit's grid until the release build's check asks.
+
 ## Latches
 
 sg13g2_dlhq_1 and sg13g2_dllrq_1 are written with a `latch (IQ,IQN)` group (`enable`, `data_in`, and `clear : "!RESET_B"` on sg13g2_dllrq_1). Their arcs are D to Q through the open latch (combinational, positive unate, both senses), the opening edge of the enable to Q, and RESET_B to Q (clear) on sg13g2_dllrq_1 with the latch open or closed, the slower side state taken by the scan. Each arc has its output `internal_power` related to its own pin, so the D edges of an open latch are booked on Q (second review, case 2). Hidden power covers D while the latch is closed, the enable's edges that leave Q still, and RESET_B while Q is low; an edge that moves Q is booked on its arc. The release of RESET_B in an open latch with D high raises Q in no arc (design review L4).
