@@ -375,7 +375,7 @@ def test_left_out_figure_missing_or_garbled_fails(name, message):
 
 
 def test_left_out_tables_of_one_cell_and_corner():
-    entries = check.read_left_out(check.LEFT_OUT)
+    entries = check.read_left_out(CASES / "constraint_left_out_listed.toml")
 
     found = check.left_out_tables(entries, "sg13g2_dlhq_1", "typ")
 
