@@ -141,12 +141,13 @@ Where the check misses, the interval's geometric midpoint is added to that axis 
 
 | corner | grid | round 1 | round 2 |
 | --- | --- | --- | --- |
-| typ | constraint, constrained slew | 98.0 ps, every table | 42.7 ps, setup of a falling D of sg13g2_dfrbp_1 |
+| typ | constraint, constrained slew | 98.0 ps, every table | |
+| typ | constraint, related slew | | 807.6 ps, setup of a falling D of sg13g2_dfrbp_1 |
 | typ | pulse width | 98.0 ps | |
 | mission_low | constraint, constrained slew | 98.0 ps, every table | |
 | mission_low | pulse width | 98.0 ps | |
 
-After round 1 the sample's tables passed at 42.7 ps but one, the setup of a falling D of sg13g2_dfrbp_1 (4.60 ps, 2.30 of its bound, build of 948d06e), which took the second round. Cold and hot keep the kit's grid until the release build's check asks.
+After round 1 the sample's tables passed at 42.7 ps but one, the setup of a falling D of sg13g2_dfrbp_1 (4.60 ps, 2.30 of its bound, build of 948d06e). A second round on D's slew (42.7 ps, build of 1f7a3d5) did not help: its new 42.7 ps row still interpolated 5.15 ps from the search at 807.6 ps on CLK, so the bend lies along the related slew, and the second round splits CLK's interval from 516.4 to 1,263 ps instead. Cold and hot keep the kit's grid until the release build's check asks.
 
 ## Latches
 
