@@ -63,7 +63,7 @@ Each check exits 0 when it passes, 1 when it misses, with one `NAME: FAIL:` line
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
-An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the hidden power of all four cells at typ (against the shipped tables 43.2 % for sg13g2_dfrbp_1, 52.8 % for sg13g2_lgcp_1, 36.9 % for sg13g2_dlhq_1 and 41.2 % for sg13g2_dllrq_1, against 35 %; design review H1 and L3), the output power of sg13g2_dllrq_1 at typ (256.7 %, L2), four latch constraint tables at typ and mission_low (L7) and three timing groups at cold (C4). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
+An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the hidden power of all four cells at typ (against the shipped tables 43.2 % for sg13g2_dfrbp_1, 52.8 % for sg13g2_lgcp_1, 36.9 % for sg13g2_dlhq_1 and 41.2 % for sg13g2_dllrq_1, against 35 %; design review H1 and L3), the output power of sg13g2_dllrq_1 at typ (256.7 %, L2), the hold of a falling D of sg13g2_dlhq_1 at mission_low (L7; the other three latch tables of L7 pass since the constraint grids were refined, `config/grids.toml`) and three timing groups at cold (C4). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
 
 ## Sign-off
 
