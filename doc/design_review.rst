@@ -757,3 +757,10 @@ A strict reading of the code at 7b6bef2 found checks that could pass without the
      - Later jobs carry only the calibration's pin, sense, bare slews and driver points.
      - ``tests/test_cache.py`` (a calibration run again leaves every later key unchanged)
      - Fixed.
+   * - R15
+     - Constraint tables too coarse over the kit's first slew interval
+     - Once the interior point of ``checks/constraint_unseen`` left the diagonal (R3), it fell in the constrained slew's first interval, 18.6 to 516 ps, where 9 of the 10 setup, hold, recovery and removal tables and 3 of the 4 pulse-width tables of the CI sample missed 5 % or 2 ps, by up to 11.46 ps (sample of dbf74e9, check of 0cc739c); a scratch build of the latches missed likewise at mission_low.
+     - High
+     - The interval's midpoint, 98 ps, is added to the constrained slew of every constraint and pulse-width table at typ and mission_low (``config/grids.toml``), and the tables are written on templates of their own size. The one table left beyond its bound, the setup of a falling D of sg13g2_dfrbp_1 at typ, takes a second round on the related slew (807.6 ps), after a trial on D's slew did not help. Cold and hot keep the kit's grid until the release build's check asks.
+     - ``tests/test_grids.py`` (rounds, midpoints, one table, a refined table read back by liberty-parser and OpenSTA); ``checks/constraint_unseen`` on the CI sample built at 42a583f: 28 points, worst 1.00 of its bound (2026-12-20)
+     - Fixed in the CI sample. Five tables of sg13g2_dllrq_1, built only in the release, still miss after round 1 and stand in signoff/pending until the release build's second round.
