@@ -2,6 +2,8 @@
 
 Written by `cellcornerpower build` and `cellcornerpower write` on the default plan (`config/mission.toml`) in the release build of 2026-12-20 (commit 0787bd0; both latches at mission_low built again on fd61759, and the libraries written again on 53902e3 and after, which leave out the tables of design review C4 and L7), and by our own checks; kept here for reading. The build writes its own copies under `build/` and the checks read those. doc/performance.md gives the runs.
 
+The release has not been built again since the repairs of the checks (commits from dbf74e9 on). So these libraries still list sg13g2_dlhq_1 and sg13g2_dllrq_1 under "Not held yet" in their header comment, which the writer no longer says, their constraint tables lie on the kit's 4 by 4 grid rather than the refined grids of `config/grids.toml`, and `constraint_unseen.md` was made at the old diagonal points. signoff/pending lists the release rebuild.
+
 | file | contents |
 | --- | --- |
 | `sg13g2_seq_typ_1p20V_25C.lib`, `.md` | sg13g2_dfrbp_1, sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 at typ, and the corner report |
