@@ -763,4 +763,4 @@ A strict reading of the code at 7b6bef2 found checks that could pass without the
      - High
      - The interval's midpoint, 98 ps, is added to the constrained slew of every constraint and pulse-width table at typ and mission_low (``config/grids.toml``), and the tables are written on templates of their own size. The one table left beyond its bound, the setup of a falling D of sg13g2_dfrbp_1 at typ, takes a second round on the related slew (807.6 ps), after a trial on D's slew did not help. Cold and hot keep the kit's grid until the release build's check asks.
      - ``tests/test_grids.py`` (rounds, midpoints, one table, a refined table read back by liberty-parser and OpenSTA); ``checks/constraint_unseen`` on the CI sample built at 42a583f: 28 points, worst 1.00 of its bound (2026-12-20)
-     - Fixed in the CI sample. Five tables of sg13g2_dllrq_1, built only in the release, still miss after round 1 and stand in signoff/pending until the release build's second round.
+     - Fixed in the CI sample, and in a scratch build of the latches at typ and mission_low after a second round on five tables of sg13g2_dllrq_1 (commit 6540845). The mission_low hold of a falling D of sg13g2_dlhq_1 misses after two rounds and stays out of the library, listed. The release has not been built on the refined grids (listed).
