@@ -70,3 +70,9 @@ def test_missing_row_or_list_is_an_error(tmp_path):
         table1.listed_miss(0.0289, other)
     with pytest.raises(table1.CheckError):
         table1.listed_miss(0.0289, tmp_path / "absent")
+
+
+def test_run_that_cannot_be_made_exits_2(tmp_path, capsys):
+    # an unknown corner fails before any simulation
+    assert table1.main(["--corner", "nocorner", "--root", str(tmp_path), "--pending", str(tmp_path / "absent")]) == 2
+    assert capsys.readouterr().out.startswith("table1: ERROR: ")
