@@ -88,6 +88,8 @@ def main(argv=None):
     parser.add_argument("--root", default=str(ROOT))
     parser.add_argument("--pending", help="a miss is held to the worst error that this list's row states")
     arguments = parser.parse_args(argv)
+    # the worker's session runs in its own folder, so a relative list path is taken from here first
+    pending_path = Path(arguments.pending).resolve() if arguments.pending else None
     try:
         corner = load_corners(arguments.corners)[arguments.corner]
         engine.start_worker(arguments.root, "table1")
@@ -122,10 +124,10 @@ def main(argv=None):
           f"VDD^2 (Cn + Cp); {'FAIL' if misses else 'PASS'}")
     if not misses:
         return 0
-    if not arguments.pending:
+    if pending_path is None:
         return 1
     try:
-        return listed_miss(worst, arguments.pending)
+        return listed_miss(worst, pending_path)
     except CheckError as error:
         print(f"table1: ERROR: {error}")
         return 2

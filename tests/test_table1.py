@@ -76,3 +76,17 @@ def test_run_that_cannot_be_made_exits_2(tmp_path, capsys):
     # an unknown corner fails before any simulation
     assert table1.main(["--corner", "nocorner", "--root", str(tmp_path), "--pending", str(tmp_path / "absent")]) == 2
     assert capsys.readouterr().out.startswith("table1: ERROR: ")
+
+
+def test_relative_pending_path_survives_the_worker_folder(tmp_path, monkeypatch):
+    # the worker moves into its run folder, as the simulator's session does; the miss is held to the row
+    list_folder = tmp_path / "project"
+    (list_folder / "signoff").mkdir(parents=True)
+    (list_folder / "signoff" / "pending").write_text(f"{table1.ROW}  not met: worst 2.89 % (a run)\n")
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    monkeypatch.chdir(list_folder)
+    monkeypatch.setattr(table1.engine, "start_worker", lambda root, name: monkeypatch.chdir(run_folder))
+    monkeypatch.setattr(table1, "run", lambda corner, cn, cp: measured(1.0289) if cn == CN else BARE)
+    code = table1.main(["--root", str(tmp_path), "--pending", "signoff/pending"])
+    assert code == 1
