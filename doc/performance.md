@@ -41,6 +41,22 @@ The later commits add sg13g2_dlhq_1 at typ to the sample (issue 13: one cell of 
 
 Commits after 53902e3 change the release's left-out lists, kit_power and power_unseen for a left-out output power, the writer for left-out timing groups and output power, and the docs; no part of the CI sample is left out by them, and CI did not run on them.
 
+The repairs of the checks moved the interior point of the unseen constraint check off the diagonal and refined the constraint grids at typ and mission_low (doc/method.md, Refined grids), which adds a fifth slew to every constraint and pulse-width table of the sample and a fifth related slew to one. Run: `.ci/run` on a clean clone of commit 47982f4, as above, on 2026-12-20 from 21:22 UTC, with a scratch build of the latches on five of the other cores for part of the time. It ended after 65.0 minutes with `CI: fail` on one stage: Table 1 read its pending list by a relative path after its worker had moved into its run folder, and so ended with ERROR; commit 398afa6 mends it. Every other stage passed. SIGNOFF OPEN for `sample_typ` (the Q_N 'tool:' row; 5 of 5 planted faults caught, the rise and fall swap on its miss line), SIGNOFF PASS for `sample_mission_low` (its fault caught on its miss line). The build counted 2,723 runs and a median of 6 runs a constraint point over 225 points.
+
+| stage | 47982f4 (s) |
+| --- | --- |
+| set-up and tests (979 tests) | 133 |
+| sample characterisation, 2,723 runs | 1,869 |
+| warm rebuild | 4 |
+| constraints at 28 unseen points, passed (worst 1.00) | 243 |
+| power at 588 unseen points and leakage states, passed (worst 0.31) | 1,227 |
+| Table 1 | 1 |
+| output power against the shipped typ tables, passed | 178 |
+| mapping, timed paths (worst 0.93 %), open latch power (1.31 %), weighted reports | 35 |
+| signoff `sample_typ` and `sample_mission_low` | 207 |
+| left-out and pending lists | 2 |
+| whole run | 3,899 |
+
 The first sample's CI (commit 45deb91, 42.9 minutes) spent 1982 s on the characterisation and 283 s on the unseen constraint points. Commit 610b297, the search rebuild without the power checks, ran in 12.9 minutes on the same 2 cores (characterisation 539 s, unseen constraint points 109 s); the constraint counts and comparisons below are from that run, and 027e922 built the same constraint values.
 
 ## Where the time goes
