@@ -45,7 +45,7 @@ The repairs of the checks moved the interior point of the unseen constraint chec
 
 | stage | 47982f4 (s) |
 | --- | --- |
-| set-up and tests (979 tests) | 133 |
+| set-up and tests (978 tests) | 133 |
 | sample characterisation, 2,723 runs | 1,869 |
 | warm rebuild | 4 |
 | constraints at 28 unseen points, passed (worst 1.00) | 243 |
