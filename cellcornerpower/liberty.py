@@ -21,6 +21,19 @@ def absent_mission_cells(held):
     return [name for name in MISSION_CELLS if name not in held]
 
 
+def left_out_notes(leave_out, kept_out, held):
+    """Notes of the (cell, part) pairs that the left-out list keeps out of a library that holds the cell."""
+    notes = []
+    for name, arc in sorted(set(leave_out) - set(kept_out)):
+        if name not in held:
+            continue
+        kind, _, table = arc.partition(":")
+        part = f"the {table} {kind} group" if table else arc.replace("_", " ")
+        notes.append(f"Left out: {name} {part}, measured but missing an accuracy gate (signoff/pending gives its "
+                     "error).")
+    return notes
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -321,6 +334,7 @@ def write_library(path, corner, header, kit, cells_with_results, leave_out=froze
     cells = [cell_model(cell, results, header, kit, corner,
                         {arc for name, arc in set(leave_out) | set(kept_out) if name == cell.name})
              for cell, results in cells_with_results]
+    held = {cell.name for cell, _ in cells_with_results}
     driver = waveforms(cells_with_results, header)
     notes = ["Each input pin's driver waveforms are measured at that pin behind its calibrated sg13g2 buffer driver."]
     extrapolation = extrapolation_note(corner)
@@ -339,13 +353,10 @@ def write_library(path, corner, header, kit, cells_with_results, leave_out=froze
                                  "OpenSTA adds the internal power of every output pin.")
     notes.append("leakage_power is the power of every source in a static hold: the cell's supply and the DC power "
                  "delivered into each input pin.")
-    absent = absent_mission_cells(cell.name for cell, _ in cells_with_results)
+    absent = absent_mission_cells(held)
     if absent:
         notes.append(f"Not held in this library: the mission's cells {', '.join(absent)}.")
-    notes += [f"Left out: {name} "
-              f"{'the ' + arc.split(':', 1)[1] + ' ' + arc.split(':', 1)[0] + ' group' if ':' in arc else arc.replace('_', ' ')}"
-              ", measured but missing an accuracy gate (signoff/pending gives its error)."
-              for name, arc in sorted(set(leave_out) - set(kept_out))]
+    notes += left_out_notes(leave_out, kept_out, held)
     notes += [f"Not built by this plan: {name} {part.replace('_', ' ')} ({kept_reason})."
               for name, part in sorted(kept_out)]
     templates = []

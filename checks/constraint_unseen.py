@@ -353,7 +353,9 @@ def main(argv=None):
         drivers = build.run_jobs(arguments.root, calibration_specs, workers, progress, cache)
         for spec in specs:
             pair = (spec["cell"], spec["corner"])
-            fresh = {(entry["pin"], entry["sense"]): drivers[pair + (build.jobs.name(entry),)]
+            # only what a search reads of a calibration, so that its run count and wall time stay out of the key
+            fresh = {(entry["pin"], entry["sense"]):
+                     build.jobs.calibration_inputs(drivers[pair + (build.jobs.name(entry),)])
                      for entry in calibration_specs if (entry["cell"], entry["corner"]) == pair}
             spec["calibration"] = search_calibration(spec, fresh, stored[pair])
         results = build.run_jobs(arguments.root, specs, workers, progress, cache)

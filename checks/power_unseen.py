@@ -428,15 +428,15 @@ def main(argv=None):
             if arc is None:
                 continue
             pair = (cell.name, corner.name)
-            spec["calibration"] = [drivers[pair + (build.jobs.name(entry),)] for entry in calibrations
-                                   if (entry["cell"], entry["corner"]) == pair]
+            spec["calibration"] = [build.jobs.calibration_inputs(drivers[pair + (build.jobs.name(entry),)])
+                                   for entry in calibrations if (entry["cell"], entry["corner"]) == pair]
             spec["leakage"] = drivers[pair + (f"power_leakage-{label}",)]["states"]
             point_specs.append(spec)
         for cell, corner, spec in hidden_work:
             pair = (cell.name, corner.name)
-            spec["calibration"] = [drivers[pair + (build.jobs.name(entry),)] for entry in calibrations
-                                   if (entry["cell"], entry["corner"]) == pair and entry["pin"] == spec["pin"]
-                                   and entry["sense"] == spec["sense"]]
+            spec["calibration"] = [build.jobs.calibration_inputs(drivers[pair + (build.jobs.name(entry),)])
+                                   for entry in calibrations if (entry["cell"], entry["corner"]) == pair
+                                   and entry["pin"] == spec["pin"] and entry["sense"] == spec["sense"]]
             spec["leakage"] = drivers[pair + (f"power_leakage-{label}",)]["states"]
             point_specs.append(spec)
         results = build.run_jobs(arguments.root, point_specs, workers, progress, cache)

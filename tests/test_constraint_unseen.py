@@ -591,3 +591,28 @@ def test_left_out_table_that_cannot_be_searched_is_an_error(change, message, tmp
 
     out = capsys.readouterr().out
     assert "constraint_unseen: ERROR: " in out and message in out
+
+
+def test_search_specs_carry_no_run_count_or_wall_time_of_their_calibrations(tmp_path, corners, monkeypatch):
+    arguments = latch_root(tmp_path, corners, WRITTEN)
+    searches = []
+
+    def run_jobs(root, specs, workers, progress, cache, failures=None):
+        found = {}
+        for spec in specs:
+            key = (spec["cell"], spec["corner"], check.build.jobs.name(spec))
+            if spec["kind"] == "calibration":
+                found[key] = dict(calibration_entry(spec["pin"], spec["sense"], "fresh"), runs=5, seconds=12.3)
+                continue
+            searches.append(spec)
+            table = LATCH_TABLES[spec["case"]]
+            points = [(x * 1e9, None if y is None else y * 1e9) for x, y in spec["points"]]
+            found[key] = {"values": [check.table_value(table, point) * 1e-9 for point in points]}
+        return found
+
+    monkeypatch.setattr(check.build, "run_jobs", run_jobs)
+    check.main(arguments)
+
+    assert searches
+    assert all(set(entry) == set(check.build.jobs.CALIBRATION_INPUTS) for spec in searches
+               for entry in spec["calibration"])
