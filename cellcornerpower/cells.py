@@ -53,6 +53,7 @@ class Hidden:
     when: str
     booked: dict                # sense: "output" (moves an output, booked on that arc) or "none" (cannot happen)
     sequence: Sequence = None   # steps whose edges of the pin are measured; None where both senses are booked
+    reference: dict = field(default_factory=dict)   # booked sense: when of its reference state
 
 
 @dataclass
@@ -111,7 +112,9 @@ def load_cell(name, directory=CELL_DIR):
         raise CellError(f"no cell description {path}") from error
     except tomllib.TOMLDecodeError as error:
         raise CellError(f"{path}: {error}") from error
-    return cell_from_dict(data, str(path))
+    cell = cell_from_dict(data, str(path))
+    check_references(cell)
+    return cell
 
 
 GROUP_KEYS = {"ff": (("clocked_on", "next_state"), ("clear", "preset")),
@@ -201,12 +204,22 @@ def _hidden(entry, pins, where):
     booked = {sense: entry[sense] for sense in ("rise", "fall") if sense in entry}
     if any(value not in BOOKINGS for value in booked.values()):
         raise CellError(f"{label}: a booked sense is 'output' or 'none'")
+    reference = entry.get("reference", {})
+    if not isinstance(reference, dict) or not all(isinstance(text, str) for text in reference.values()):
+        raise CellError(f"{label}: reference is a table of when strings by sense")
+    for sense, text in reference.items():
+        if sense not in booked:
+            raise CellError(f"{label}: reference for '{sense}', which is not a booked sense")
+        try:
+            parse_expression(text)
+        except CellError as error:
+            raise CellError(f"{label}: reference for {sense}: {error}") from error
     sequence = None
     if len(booked) < 2:
         sequence = _sequence(entry, pins, label)
     elif "steps" in entry:
         raise CellError(f"{label}: both senses are booked, so it has no steps to run")
-    return Hidden(pin, when, booked, sequence)
+    return Hidden(pin, when, booked, sequence, dict(reference))
 
 
 def _names(tree):
@@ -443,3 +456,184 @@ def predicted_outputs(cell, sequence):
         found.append({out: None if tree is None else _known(tree, context, unknown)
                       for out, tree in functions.items()})
     return found
+
+
+# REFERENCE STATES (judged by the Liberty group: inputs and the one stored level)
+
+def _state_names(cell):
+    group = cell.raw.get(cell.group, {})
+    names = group.get("state") or [group.get("internal")]
+    if not names or names[0] is None:
+        raise CellError(f"{cell.name}: the {cell.group} group names no state")
+    return names
+
+
+def _context(cell, inputs, stored):
+    names = _state_names(cell)
+    return dict(inputs, **{names[0]: stored}, **({names[1]: 1 - stored} if len(names) > 1 else {}))
+
+
+def _levels(cell, inputs, stored):
+    """Inputs, stored level and outputs of one state, for evaluating when strings."""
+    context = _context(cell, inputs, stored)
+    for out in cell.outputs:
+        text = cell.pins[out].get("function") or cell.pins[out].get("state_function")
+        if not text:
+            raise CellError(f"{cell.name}: {out} has no function")
+        context[out] = int(evaluate(parse_expression(text), context))
+    return context
+
+
+def _forced(cell, inputs, stored):
+    """The level that an active clear or preset forces; None where neither is active."""
+    group = cell.raw[cell.group]
+    context = _context(cell, inputs, stored)
+    if "clear" in group and evaluate(parse_expression(group["clear"]), context):
+        return 0
+    if "preset" in group and evaluate(parse_expression(group["preset"]), context):
+        return 1
+    return None
+
+
+def _held(cell, inputs, stored):
+    """The stored level that steady inputs leave; a state whose level differs is unreachable."""
+    group = cell.raw[cell.group]
+    if cell.group == "statetable":
+        if "inputs" not in group or "table" not in group:
+            raise CellError(f"{cell.name}: the statetable lacks inputs or table, so no reference can be judged")
+        return _statetable_next(group["table"], group["inputs"].split(), inputs, stored)
+    forced = _forced(cell, inputs, stored)
+    if forced is not None:
+        return forced
+    context = _context(cell, inputs, stored)
+    if cell.group == "latch" and evaluate(parse_expression(group["enable"]), context):
+        return int(evaluate(parse_expression(group["data_in"]), context))
+    return stored
+
+
+def _after_edge(cell, inputs, stored, pin):
+    after = dict(inputs, **{pin: 1 - inputs[pin]})
+    if cell.group != "ff":
+        return after, _held(cell, after, stored)
+    group = cell.raw["ff"]
+    forced = _forced(cell, after, stored)
+    if forced is not None:
+        return after, forced
+    clock = parse_expression(group["clocked_on"])
+    if evaluate(clock, after) and not evaluate(clock, inputs):
+        return after, int(evaluate(parse_expression(group["next_state"]), _context(cell, inputs, stored)))
+    return after, stored
+
+
+def _model_states(cell):
+    inputs = cell.inputs
+    for mask in range(1 << len(inputs)):
+        levels = {pin: (mask >> bit) & 1 for bit, pin in enumerate(inputs)}
+        for stored in (0, 1):
+            yield levels, stored
+
+
+def _edge_states(cell, pin, sense, when):
+    """Reachable states of a when string in which the pin stands before its edge of that sense."""
+    tree = parse_expression(when)
+    before = 0 if sense == "rise" else 1
+    return [(inputs, stored) for inputs, stored in _model_states(cell)
+            if inputs[pin] == before and _held(cell, inputs, stored) == stored
+            and evaluate(tree, _levels(cell, inputs, stored))]
+
+
+def _event_states(cell, pin, sense, when):
+    """States of a booked when before the edge: the reachable ones, else (an edge that cannot occur) every one,
+    else those of the when with the pin set to its level before the edge."""
+    found = _edge_states(cell, pin, sense, when)
+    if found:
+        return found
+    tree = parse_expression(when)
+    before = 0 if sense == "rise" else 1
+    satisfied = [(inputs, stored) for inputs, stored in _model_states(cell)
+                 if evaluate(tree, _levels(cell, inputs, stored))]
+    found = [(inputs, stored) for inputs, stored in satisfied if inputs[pin] == before]
+    if found:
+        return found
+    forced = []
+    for inputs, stored in satisfied:
+        state = (dict(inputs, **{pin: before}), stored)
+        if state not in forced:
+            forced.append(state)
+    return forced
+
+
+def _moves(cell, pin, state):
+    """Outputs and stored level that the pin's edge moves in a state."""
+    inputs, stored = state
+    after, stored_after = _after_edge(cell, inputs, stored, pin)
+    before_levels, after_levels = _levels(cell, inputs, stored), _levels(cell, after, stored_after)
+    moved = [out for out in cell.outputs if before_levels[out] != after_levels[out]]
+    if stored_after != stored:
+        moved.append(f"the stored level {_state_names(cell)[0]}")
+    return moved
+
+
+def _distance(first, second):
+    return sum(first[0][pin] != second[0][pin] for pin in first[0]) + (first[1] != second[1])
+
+
+def _shown(cell, state):
+    inputs, stored = state
+    return " ".join([f"{pin}={level}" for pin, level in inputs.items()] + [f"{_state_names(cell)[0]}={stored}"])
+
+
+def _admissible(cell, pin, sense, when):
+    """Whether the edge in every reachable state of the when moves nothing, with one such state at least."""
+    states = _edge_states(cell, pin, sense, when)
+    return bool(states) and not any(_moves(cell, pin, state) for state in states)
+
+
+def _nearness(cell, entry, sense, when):
+    events = _event_states(cell, entry.pin, sense, entry.when)
+    return min(_distance(event, state) for event in events for state in _edge_states(cell, entry.pin, sense, when))
+
+
+def nearest_references(cell, entry, sense):
+    """The measured when strings of the pin that are admissible references for a booked sense, nearest first:
+    [(levels apart, when)]."""
+    measured = [other.when for other in cell.hidden if other.pin == entry.pin and sense not in other.booked]
+    found = [(_nearness(cell, entry, sense, when), when) for when in measured
+             if _admissible(cell, entry.pin, sense, when)]
+    return sorted(found, key=lambda item: item[0])
+
+
+def check_references(cell):
+    """Every booked sense of a hidden-power state names a measured state of its pin in which the same edge moves
+    no output and no stored level, and no other such state is nearer to the event."""
+    for entry in cell.hidden:
+        for sense in ("rise", "fall"):
+            if sense in entry.booked:
+                _check_reference(cell, entry, sense)
+
+
+def _check_reference(cell, entry, sense):
+    label = f"{cell.name}: {entry.pin} {sense} in '{entry.when}'"
+    reference = entry.reference.get(sense)
+    if reference is None:
+        raise CellError(f"{label}: booked '{entry.booked[sense]}' but names no reference state")
+    measured = [other.when for other in cell.hidden if other.pin == entry.pin and sense not in other.booked]
+    if reference not in measured:
+        raise CellError(f"{label}: reference '{reference}' is not a when of {entry.pin} measured for {sense} "
+                        f"({', '.join(measured) or 'none'})")
+    if not _event_states(cell, entry.pin, sense, entry.when):
+        raise CellError(f"{label}: no state of the cell satisfies the when")
+    named = _edge_states(cell, entry.pin, sense, reference)
+    if not named:
+        raise CellError(f"{label}: reference '{reference}' holds no reachable state with {entry.pin} "
+                        f"{'low' if sense == 'rise' else 'high'}")
+    for state in named:
+        moved = _moves(cell, entry.pin, state)
+        if moved:
+            raise CellError(f"{label}: in the reference '{reference}' state {_shown(cell, state)} the {sense} of "
+                            f"{entry.pin} moves {', '.join(moved)}")
+    nearest = nearest_references(cell, entry, sense)[0]
+    apart = _nearness(cell, entry, sense, reference)
+    if apart > nearest[0]:
+        raise CellError(f"{label}: reference '{reference}' is {apart} levels from the event, '{nearest[1]}' only "
+                        f"{nearest[0]}")
