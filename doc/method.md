@@ -93,6 +93,8 @@ Each measured edge gets its own run per index slew, with the pin's calibrated dr
 
 These edges draw a peak of a few hundred nA at the slowest slews, and their current above leakage then falls slowly: on D of sg13g2_dfrbp_1 in reset with CLK high, behind the 2.507 ns driver, 1 to 7 nA were left after 8 to 16 ns. One per cent of such a peak is a few nA, so the settle rule of these windows also accepts an end current within 10 nA of leakage. Such a tail carries at most 0.1 fJ into an 8 ns window, a fifth of the 0.5 fJ bound of `checks/power_unseen`.
 
+Each booked sense also names its reference state (`reference` in the description): a state of the same pin's partition, measured for that sense, in which the same edge moves no output and changes no stored level, and which differs from the event's state in the fewest levels. Loading a cell refuses a booked sense without one, and a reference that is not measured, moves an output or the stored level by the cell's Liberty group, or lies farther than another admissible state. The Liberty group shows one stored level, so the check cannot see a flip-flop's master latch. For RESET_B of sg13g2_dfrbp_1 the reference is `!Q & CLK & D`, where the master already holds the 0 that reset forces, as the kit netlist shows. The writer does not use the references yet: the hidden groups of booked senses are still written as zero.
+
 ## Pin capacitance
 
 The `capacitance` of a pin is the change of its 0.5-scaled input integrator over a whole rise and fall cycle, divided by VDD. Each edge alone gives half the absolute charge, so `rise_capacitance` and `fall_capacitance` are twice the integrator's change over the edge window, divided by VDD. The outputs are held during these runs, and a run in which an output switches is refused.
