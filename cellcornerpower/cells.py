@@ -45,6 +45,9 @@ class Arc:
     book: str
     variants: list
     timing_sense: str = ""
+    steady: int = 0             # side state of normal operation, whose energy the output power holds
+    side_whens: list = None     # per variant, its side state as a when string
+    causes: list = None         # per variant, (pin, when, sense) of the input edge that its extra energy is booked on
 
 
 @dataclass
@@ -54,6 +57,7 @@ class Hidden:
     booked: dict                # sense: "output" (moves an output, booked on that arc) or "none" (cannot happen)
     sequence: Sequence = None   # steps whose edges of the pin are measured; None where both senses are booked
     reference: dict = field(default_factory=dict)   # booked sense: when of its reference state
+    caused: dict = field(default_factory=dict)      # sense: (pin, when, sense) of the edge that caused this one's extra
 
 
 @dataclass
@@ -171,6 +175,7 @@ def cell_from_dict(data, where="cell"):
             raise CellError(f"{label}: sense must be rise, fall or both")
         if arc.book not in arc.outputs:
             raise CellError(f"{label}: book must name one of its outputs")
+        _side_states(arc, entry, pins, label)
         arcs.append(arc)
     capacitance = {}
     for entry in data.get("capacitance", []):
@@ -191,6 +196,42 @@ def cell_from_dict(data, where="cell"):
 BOOKINGS = ("output", "none")
 
 
+def _edge_target(text, pins, label):
+    """(pin, when, sense) of an input edge named by a table {pin, when, sense}."""
+    if not isinstance(text, dict) or set(text) != {"pin", "when", "sense"}:
+        raise CellError(f"{label}: an edge is named by pin, when and sense")
+    if text["pin"] not in pins or pins[text["pin"]]["direction"] != "input":
+        raise CellError(f"{label}: {text['pin']} is not an input pin")
+    if text["sense"] not in ("rise", "fall"):
+        raise CellError(f"{label}: sense must be rise or fall")
+    parse_expression(text["when"])
+    return (text["pin"], text["when"], text["sense"])
+
+
+def _side_states(arc, entry, pins, label):
+    """Side state of every variant, the steady one, and where a variant's extra energy is booked."""
+    variants = entry["variant"]
+    arc.steady = entry.get("steady", 0)
+    if not isinstance(arc.steady, int) or not 0 <= arc.steady < len(variants):
+        raise CellError(f"{label}: steady must be the index of a variant")
+    arc.side_whens = [variant.get("when") for variant in variants]
+    arc.causes = [None] * len(variants)
+    if len(variants) == 1:
+        return
+    for index, variant in enumerate(variants):
+        text = variant.get("when")
+        if not isinstance(text, str):
+            raise CellError(f"{label}: variant {index} needs its side state as a when string")
+        if arc.related_pin in _names(parse_expression(text)):
+            raise CellError(f"{label}: variant {index}: a side state cannot name the related pin")
+        if "causes" in variant:
+            if index == arc.steady:
+                raise CellError(f"{label}: the steady variant adds no energy to book elsewhere")
+            arc.causes[index] = _edge_target(variant["causes"], pins, f"{label}: variant {index} causes")
+    if len(set(arc.side_whens)) != len(variants):
+        raise CellError(f"{label}: two variants have the same side state")
+
+
 def _hidden(entry, pins, where):
     pin, when = entry.get("pin"), entry.get("when")
     label = f"{where}: hidden {pin} '{when}'"
@@ -208,18 +249,28 @@ def _hidden(entry, pins, where):
     if not isinstance(reference, dict) or not all(isinstance(text, str) for text in reference.values()):
         raise CellError(f"{label}: reference is a table of when strings by sense")
     for sense, text in reference.items():
-        if sense not in booked:
-            raise CellError(f"{label}: reference for '{sense}', which is not a booked sense")
         try:
             parse_expression(text)
         except CellError as error:
             raise CellError(f"{label}: reference for {sense}: {error}") from error
+    caused = entry.get("caused", {})
+    if not isinstance(caused, dict):
+        raise CellError(f"{label}: caused is a table of edges by sense")
+    caused = {sense: _edge_target(target, pins, f"{label}: caused {sense}") for sense, target in caused.items()}
+    for sense in caused:
+        if sense in booked or sense not in ("rise", "fall"):
+            raise CellError(f"{label}: caused names '{sense}', which is not a measured sense")
+        if sense not in reference:
+            raise CellError(f"{label}: caused {sense} needs a reference state")
+    for sense in reference:
+        if sense not in booked and sense not in caused:
+            raise CellError(f"{label}: reference for '{sense}', which is not a booked sense or a caused one")
     sequence = None
     if len(booked) < 2:
         sequence = _sequence(entry, pins, label)
     elif "steps" in entry:
         raise CellError(f"{label}: both senses are booked, so it has no steps to run")
-    return Hidden(pin, when, booked, sequence, dict(reference))
+    return Hidden(pin, when, booked, sequence, dict(reference), caused)
 
 
 def _names(tree):
@@ -608,15 +659,29 @@ def check_references(cell):
     no output and no stored level, and no other such state is nearer to the event."""
     for entry in cell.hidden:
         for sense in ("rise", "fall"):
-            if sense in entry.booked:
+            if sense in entry.booked or sense in entry.caused:
                 _check_reference(cell, entry, sense)
+        for sense, target in entry.caused.items():
+            _check_target(cell, target, f"{cell.name}: {entry.pin} {sense} in '{entry.when}' caused by")
+    for arc in cell.arcs:
+        for index, target in enumerate(arc.causes or []):
+            if target is not None:
+                _check_target(cell, target, f"{cell.name}: {arc.name} variant {index} caused by")
+
+
+def _check_target(cell, target, label):
+    """An edge that extra energy is booked on: a when of the pin's partition that measures that sense."""
+    pin, when, sense = target
+    found = [entry for entry in cell.hidden if entry.pin == pin and entry.when == when]
+    if not found or sense in found[0].booked:
+        raise CellError(f"{label} {pin} {sense} in '{when}', which no hidden-power state of {pin} measures")
 
 
 def _check_reference(cell, entry, sense):
     label = f"{cell.name}: {entry.pin} {sense} in '{entry.when}'"
     reference = entry.reference.get(sense)
     if reference is None:
-        raise CellError(f"{label}: booked '{entry.booked[sense]}' but names no reference state")
+        raise CellError(f"{label}: booked '{entry.booked.get(sense, 'caused')}' but names no reference state")
     measured = [other.when for other in cell.hidden if other.pin == entry.pin and sense not in other.booked]
     if reference not in measured:
         raise CellError(f"{label}: reference '{reference}' is not a when of {entry.pin} measured for {sense} "

@@ -147,6 +147,9 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
     variant has no scan and an empty map. Every measured edge's slew at the pin must lie within the calibration
     tolerance of the index slew; the driver is trimmed at the smallest load, and trimmed again at a load whose
     output slows the pin's edge past the tolerance.
+
+    Energies come from the arc's steady side state. An arc with several side states runs every one of them, so that
+    side_energies holds each output's energies in each ({variant: {output: {edge_energy: [by load]}}}).
     """
     variants = variants or {}
     minimum = loads_grid[0]
@@ -158,13 +161,16 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
     spacings = []
     runs = 0
 
+    side = {}
+    several = len(arc.variants) > 1
+
     def variant_of(out, key):
+        if key.endswith("_energy"):
+            return arc.steady
         return variants.get(table_key(out, key), 0 if not variants else None)
 
-    for variant in sorted(set(variants.values()) or {0}):
+    for variant in range(len(arc.variants)) if several else [0]:
         sequence = arc.variants[variant]
-        uses = {out: not variants or any(chosen == variant for table, chosen in variants.items()
-                                         if table.startswith(out + "/")) for out in arc.outputs}
         for sense in senses(arc):
             entry = calibration[(arc.related_pin, sense)]
             point = point_at(entry, slews_grid[row])
@@ -193,10 +199,6 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
             for column, load in enumerate(loads_grid):
                 done = {tuple(sorted(first_loads.items())): first} if column == 0 else {}
                 for output, loads in load_configs(arc, load, minimum):
-                    book_baseline = column == 0 and output == arc.book and any(
-                        uses[out] for out in arc.outputs if out != arc.book)
-                    if not uses[output] and not book_baseline:
-                        continue
                     # at the first column every load set is the same, so it is run once
                     key = tuple(sorted(loads.items()))
                     if key not in done:
@@ -234,6 +236,14 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
                         edge = entry["sense"]
                         figures = [name for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_energy")
                                    if variant_of(output, name) == variant]
+                        if several:
+                            energies = side.setdefault(str(variant), {}).setdefault(output, {}).setdefault(
+                                f"{edge}_energy", [None] * len(loads_grid))
+                            if energies[column] is None:
+                                energy = window["energy"]
+                                if output != arc.book:
+                                    energy -= baseline[window["step"]]
+                                energies[column] = energy
                         if not figures:
                             continue
                         pin = window["pins"][arc.related_pin]
@@ -259,9 +269,13 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
                                 error = pin["slew"] - target
                                 if table not in deviation or abs(error) >= abs(deviation[table][1]):
                                     deviation[table] = [target, error]
-    for out, record in outputs.items():
+    for out, record in list(outputs.items()) + [(f"{out} variant {key}", record) for key, found in side.items()
+                                                for out, record in found.items()]:
         for key, values in record.items():
             if None in values:
                 raise MeasureError(f"{cell.name} {arc.name}: {out} {key} missing at some loads of row {row}")
-    return {"row": row, "outputs": outputs, "pin_slews": pin_slews, "index_slew": index, "slew_deviation": deviation,
-            "drivers": driven, "spacings": spacings, "runs": runs}
+    result = {"row": row, "outputs": outputs, "pin_slews": pin_slews, "index_slew": index,
+              "slew_deviation": deviation, "drivers": driven, "spacings": spacings, "runs": runs}
+    if several:
+        result["side_energies"] = side
+    return result
