@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import booking
 from .corners import extrapolation_note
 from .decks import environment
 from .experiments.calibration import WAVEFORM_VOLTAGES
@@ -202,6 +203,8 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
     attributes = []
     if "clock_gating_integrated_cell" in cell.raw:
         attributes.append(("clock_gating_integrated_cell", f'"{cell.raw["clock_gating_integrated_cell"]}"'))
+    hidden_written = "hidden_power" not in leave_out and any(key.startswith("hidden-") for key in results)
+    booked_hidden, booked_outputs = booking.book_cell(cell, results, header, hidden_written)
     pins = []
     for name in cell.inputs:
         data = cell.pins[name]
@@ -220,7 +223,7 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
                   ("related_power_pin", "VDD"), ("related_ground_pin", "VSS")]
         timings = [] if "constraints" in leave_out else constraint_timings(results, name, header, tables_out)
         pins.append({"name": name, "attributes": entry, "timings": timings,
-                     "powers": [] if "hidden_power" in leave_out else hidden_powers(cell, results, name, header)})
+                     "powers": hidden_powers(cell, booked_hidden, name, header) if hidden_written else []})
     for name in cell.outputs:
         data = cell.pins[name]
         entry = [("direction", "output")]
@@ -247,7 +250,6 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
                 timing_type = "clear" if falls else "preset"
                 sense = "positive_unate" if falls else "negative_unate"
             timing = {"related_pin": arc.related_pin, "timing_type": timing_type, "timing_sense": sense, "tables": []}
-            power = {"related_pin": arc.related_pin, "when": "", "tables": []}
             for edge in edges:
                 pin_sense = edge if arc.sense == "both" else arc.sense
                 index_1 = [r["index_slew"][pin_sense] / time_scale for r in rows]
@@ -256,15 +258,20 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
                     timing["tables"].append({"name": table, "template": header.templates["delay"]["name"],
                                              "index_1": index_1, "index_2": loads,
                                              "values": _stack(rows, name, key, scale)})
-                power["tables"].append({"name": f"{edge}_power", "template": header.templates["power"]["name"],
-                                        "index_1": index_1, "index_2": loads,
-                                        "values": _stack(rows, name, f"{edge}_energy", energy)})
             # a delay or slew table that misses signoff's bound at this corner leaves out its timing group by
             # name (timing:OUT/RELATED); the arc's power stays
             if f"timing:{name}/{arc.related_pin}" not in leave_out:
                 pin["timings"].append(timing)
-            if "output_power" not in leave_out:
-                pin["powers"].append(power)
+            if "output_power" in leave_out:
+                continue
+            for group in booked_outputs[name]:
+                if group["related_pin"] != arc.related_pin:
+                    continue
+                pin["powers"].append({"related_pin": arc.related_pin, "when": group["when"], "tables": [
+                    {"name": f"{edge}_power", "template": header.templates["power"]["name"],
+                     "index_1": [value / time_scale for value in group["index"][edge]], "index_2": loads,
+                     "values": (np.asarray(values) / energy).tolist()}
+                    for edge, values in group["tables"].items()]})
         pins.append(pin)
     return {"name": cell.name, "area": lef_area(kit.base / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", cell.name),
             "attributes": attributes, "cell_leakage": number(statistics.fmean(leak_values)),
@@ -275,33 +282,23 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
             "capacitance": {pin: caps["capacitance"] for pin, caps in capacitance.items()}}
 
 
-def hidden_powers(cell, results, pin, header):
-    """internal_power groups of an input pin, one per when state of the cell description, in its order; a sense
-    booked on an output arc or impossible in the state is a table of zeros on the same index."""
-    rows = sorted((r for key, r in results.items() if key.startswith(f"hidden-{pin}-")), key=lambda r: r["row"])
-    whens = [entry.when for entry in cell.hidden if entry.pin == pin]
-    if not whens:
+def hidden_powers(cell, booked, pin, header):
+    """internal_power groups of an input pin, one per when state of the cell description, in its order, from the
+    booked energies (booking.book_cell)."""
+    if pin not in booked:
         return []
-    if len(rows) != len(header.grid("hidden", 1)):
-        raise ValueError(f"{cell.name} hidden {pin}: {len(rows)} of {len(header.grid('hidden', 1))} rows")
-    measured = [sense for sense in ("rise", "fall") if sense in rows[0]["index_slew"]]
-    if not measured:
-        raise ValueError(f"{cell.name} hidden {pin}: no sense measured in any state")
+    found = booked[pin]
+    rows = len(header.grid("hidden", 1))
     powers = []
-    for position, when in enumerate(whens):
+    for when in [entry.when for entry in cell.hidden if entry.pin == pin]:
         tables = []
         for sense in ("rise", "fall"):
-            index_sense = sense if sense in measured else measured[0]
-            index_1 = [r["index_slew"][index_sense] / header.time_scale for r in rows]
-            values = []
-            for r in rows:
-                group = r["groups"][position]
-                if group["when"] != when:
-                    raise ValueError(f"{cell.name} hidden {pin} row {r['row']}: group {position} is "
-                                     f"'{group['when']}', not '{when}'")
-                values.append(group[sense] / header.energy_scale)
+            values = found["groups"][when][sense]
+            if len(values) != rows:
+                raise ValueError(f"{cell.name} hidden {pin}: {len(values)} of {rows} rows")
             tables.append({"name": f"{sense}_power", "template": header.templates["hidden"]["name"],
-                           "index_1": index_1, "values": values})
+                           "index_1": [value / header.time_scale for value in found["index"][sense]],
+                           "values": [value / header.energy_scale for value in values]})
         powers.append({"related_pin": "", "when": when, "tables": tables})
     return powers
 
@@ -344,13 +341,22 @@ def write_library(path, corner, header, kit, cells_with_results, leave_out=froze
         for item in cell["out_of_reach"]:
             notes.append(f"{cell['name']} {item}: the first index slew is out of reach of the driver ladder; "
                          "that table starts at the fastest reachable slew.")
-    for cell, _ in cells_with_results:
+    for cell, model in zip([cell for cell, _ in cells_with_results], cells):
+        hidden = any(pin["powers"] for pin in model["pins"] if pin["name"] in cell.inputs)
         for arc in cell.arcs:
-            for out in arc.outputs:
-                if out != arc.book:
-                    notes.append(f"{cell.name} {out} internal_power related to {arc.related_pin} holds only what "
-                                 f"{out}'s own load adds; the event's energy is booked once, on {arc.book}, because "
-                                 "OpenSTA adds the internal power of every output pin.")
+            if len(arc.outputs) > 1:
+                outputs = " and ".join(arc.outputs)
+                notes.append(f"{cell.name}: the {arc.related_pin} event switches {outputs} together, and OpenSTA adds "
+                             "the internal power of every output pin, so " + (
+                                 f"each holds an even share of it, less the {arc.related_pin} energy that the "
+                                 "input group holds, plus what its own load adds." if hidden else
+                                 f"it is booked once, on {arc.book}; "
+                                 f"{' and '.join(out for out in arc.outputs if out != arc.book)} holds only what "
+                                 "its own load adds."))
+        if hidden:
+            notes.append(f"{cell.name}: every input edge is booked on its pin in every state of its when partition; "
+                         "where the edge moves an output, the input group holds the energy of the same edge in a "
+                         "reference state and the output group what the event draws beyond it.")
     notes.append("leakage_power is the power of every source in a static hold: the cell's supply and the DC power "
                  "delivered into each input pin.")
     absent = absent_mission_cells(held)

@@ -162,6 +162,10 @@ def store_results(root, cell_name, corner, header):
                             for out in arc.outputs},
                 "drivers": {"rise": [{"trims": 0}], "fall": [{"trims": 1}]},
                 "slew_deviation": {"cell_rise": [slew, 1e-13]}, "runs": 14}
+            if len(arc.variants) > 1:
+                results[f"row-{arc.name}-{row}"]["side_energies"] = {
+                    str(variant): {out: {"rise_energy": values, "fall_energy": values} for out in arc.outputs}
+                    for variant in range(len(arc.variants))}
     folder = root / "build" / "results" / corner / cell_name
     folder.mkdir(parents=True)
     for name, result in results.items():

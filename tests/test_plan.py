@@ -122,6 +122,10 @@ def synthetic_results(cell, header):
             "row": row, "index_slew": {"rise": slew, "fall": slew},
             "outputs": {out: {key: values for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                                       "rise_energy", "fall_energy")} for out in arc.outputs}}
+        if len(arc.variants) > 1:
+            results[f"row-{arc.name}-{row}"]["side_energies"] = {
+                str(variant): {out: {"rise_energy": values, "fall_energy": values} for out in arc.outputs}
+                for variant in range(len(arc.variants))}
     return results
 
 

@@ -235,7 +235,8 @@ def fake_row(monkeypatch, slows_per_ff):
         return [window], 1e-9, {}
 
     monkeypatch.setattr(transition, "run_windows", run_windows)
-    arc = SimpleNamespace(name="CLK_Q", related_pin="CLK", outputs=["Q"], book="Q", sense="rise", variants=[None])
+    arc = SimpleNamespace(name="CLK_Q", related_pin="CLK", outputs=["Q"], book="Q", sense="rise", variants=[None],
+                          steady=0)
     cell = SimpleNamespace(name="fake")
     row = transition.table_row(cell, None, None, arc, {}, {("CLK", "rise"): ENTRY}, [], [150e-12],
                                [1e-15, 5e-15, 10e-15], 0)
