@@ -136,7 +136,7 @@ Second review
      - High
      - Subtract the related pin's hidden energy of the same edge, slew and state from each output event. Run the shift register also at one transition per cycle. A resulting whole-event mismatch in signoff is listed as 'tool:'.
      - ``checks/shift_register`` at one transition per cycle.
-     - Still open. Hidden power is written at mission_low, where the clock gate's groups book a CLK rise that moves GCLK as zero, so that edge counts once, on the GCLK table. At typ the hidden power of every cell is left out (findings H1, D1 and L3), so the written typ library has no double count; ``checks/shift_register`` is not built and is listed in signoff/pending.
+     - Fix built with the power booking revision (P19): each output table holds the event less the related pin's reference energy, which the input group holds. ``tests/test_booking.py`` holds reference plus tables to the event's window at one point. ``checks/shift_register`` is not built and is listed in signoff/pending.
    * - 2
      - Latch D-to-Q energy in no Liberty group
      - With GATE of sg13g2_dlhq_1 held high, each D edge switches Q and draws internal energy. Output groups are planned only for clock or asynchronous related pins, and hidden power on D covers only edges that leave the outputs still. OpenSTA weights output groups by their related pin's activity, so an open latch reports no internal switching energy. sg13g2_dllrq_1 has the same gap, and every power check can pass.
@@ -764,3 +764,55 @@ A strict reading of the code at 7b6bef2 found checks that could pass without the
      - The interval's midpoint, 98 ps, is added to the constrained slew of every constraint and pulse-width table at typ and mission_low (``config/grids.toml``), and the tables are written on templates of their own size. The one table left beyond its bound, the setup of a falling D of sg13g2_dfrbp_1 at typ, takes a second round on the related slew (807.6 ps), after a trial on D's slew did not help. Cold and hot keep the kit's grid until the release build's check asks.
      - ``tests/test_grids.py`` (rounds, midpoints, one table, a refined table read back by liberty-parser and OpenSTA); ``checks/constraint_unseen`` on the CI sample built at 42a583f: 28 points, worst 1.00 of its bound (2026-12-20)
      - Fixed in the CI sample, and in a scratch build of the latches at typ and mission_low after a second round on five tables of sg13g2_dllrq_1 (commit 6540845). The mission_low hold of a falling D of sg13g2_dlhq_1 misses after two rounds and stays out of the library, listed. The release has not been built on the refined grids (listed).
+
+Power booking revision
+----------------------
+
+The plan was revised to book energy the way OpenSTA weighs it (plan, "Energies written to Liberty") after held-out designs read 31 % low and 30 % high in report_power. Findings 19 to 22 of the plan's review of that revision, and B1, found in the trial of the new booking on the CI sample of 90c95c5 (2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P19
+     - The clock gate's nearest state reloads its latch
+     - For GCLK falling with GATE steady, the nearest state in which the CLK fall moves no output is the latch at 0 with GATE high, where the CLK fall reloads the latch: 20.09 fJ against 17.61 fJ for the whole event, a GCLK fall table of -2.48 fJ.
+     - High
+     - The reference state changes no stored level either (GATE low, latch at 0); loading a cell refuses a reference that moves an output or the stored level, or that lies farther than another; the reload goes on the GATE edge that causes it; the writer refuses an output table more negative than the power bound.
+     - ``tests/test_reference.py`` (a reference that reloads a stored level fails), ``tests/test_booking.py`` (reference plus tables against the event's window at one point, for CLK to Q of sg13g2_dfrbp_1 and D to Q of sg13g2_dlhq_1; a remainder just past the bound refused)
+     - Built. On the CI sample of 90c95c5 the GCLK fall table holds 5.4 to 12.0 fJ at typ.
+   * - P20
+     - An edge that cannot occur kept a zero table
+     - An open latch closes with D equal to Q, so the GATE fall in D & !Q and !D & Q was written as zeros; OpenSTA averages rise and fall and weighs the four states at 0.25 each, and the latch register read 20 % low.
+     - High
+     - Such an edge, and one that moves an output, holds the same edge's energy in its reference state.
+     - ``tests/test_booking.py`` (OpenSTA on one sg13g2_dlhq_1 against the tables summed by hand); ``checks/design_power`` on the latch register is not built (listed)
+     - Built in the writer; the design check is listed in signoff/pending.
+   * - P21
+     - The CI budget did not hold the new checks
+     - Typ hidden power and output power in every side state add about 550 runs; the shift register at mission_low needs a flip-flop that the CI sample does not build there.
+     - Medium
+     - CI builds typ hidden power again and runs the design checks at typ; cheaper check decks and searches pay for it.
+     - The CI stages in ``doc/performance.md``
+     - Open: CI on 2 cores is over its 60 minutes (listed as ``mission:figure:ci_time``).
+   * - P22
+     - The 'tool:' rows for Q_N energy were not true
+     - signoff divides an event's energy between outputs that switch together, so it does not book the whole event on each pin.
+     - Medium
+     - Q and Q_N each hold half of the event at 1 fF less half of the reference energy, plus what their own load adds; the five 'tool:' rows are removed.
+     - signoff's energy items on Q and Q_N (``signoff run signoff/sample_typ.toml``: 92 of 92 arcs items on the CI sample of 90c95c5 written by the new booking), ``tests/test_booking.py`` (Q and Q_N with the reference add up to the event)
+     - Built.
+   * - B1
+     - A reload booked on GATE alone fails signoff's GATE energy
+     - With the CLK fall's reload booked on the GATE rise in CLK & !GCLK, that group's rise plus fall held 8.16 fJ at 18.6 ps, where signoff's GATE pulse with CLK held high draws 0.05 fJ (no reload happens), and its energy item failed.
+     - High
+     - The other edge of GATE in the same state can only come before the CLK fall and cancels the pending reload, so it gives the same energy back; any sequence then sums to what it draws.
+     - signoff's energy item for GATE of sg13g2_lgcp_1 at typ and mission_low (92 of 92 and 17 of 17 arcs items on the CI sample of 90c95c5)
+     - Built. OpenSTA averages rise and fall, so it misses the reload of an enable that changes while CLK is high (measurement method, section Hidden power).

@@ -275,7 +275,7 @@ def test_side_state_of_an_output_whose_function_leaves_out_the_related_pin(kit_h
 @pytest.mark.parametrize("steady_energy", [20 * FJ, 6 * FJ])
 @pytest.mark.parametrize("share, apart", [(1.001, True), (-1.001, True), (0.999, False), (-0.999, False)])
 def test_side_state_of_an_output_whose_function_names_the_related_pin(kit_header, steady_energy, share, apart):
-    # the clock gate's description with a lead-in before each variant (see the first-step test below)
+    # the clock gate's description with a lead-in before each variant
     cell = load_cell("side_states_good", CASES)
     arc = next(arc for arc in cell.arcs if arc.name == "CLK_GCLK")
     assert booking.names_pin(cell, "GCLK", "CLK") and arc.causes[1] == ("GATE", "CLK & GCLK", "fall")
@@ -297,14 +297,13 @@ def test_side_state_of_an_output_whose_function_names_the_related_pin(kit_header
         return
     assert extra[SIDE_ROW] == pytest.approx(share * bound(steady_energy), rel=1e-9, abs=0)
     assert np.count_nonzero(extra) == 1
-    # the rise of GATE in the same state and the other states keep their energies
-    assert hidden["GATE"]["groups"]["CLK & GCLK"]["rise"] == hidden_plain["GATE"]["groups"]["CLK & GCLK"]["rise"]
+    # the rise of GATE in the same state cancels the pending reload and gives it back; other states keep theirs
+    given = np.array(hidden_plain["GATE"]["groups"]["CLK & GCLK"]["rise"]) - np.array(hidden["GATE"]["groups"][
+        "CLK & GCLK"]["rise"])
+    assert np.allclose(given, extra, rtol=0, atol=1e-21)
     assert hidden["GATE"]["groups"]["!CLK"] == hidden_plain["GATE"]["groups"]["!CLK"]
 
 
-@pytest.mark.xfail(strict=True, raises=booking.BookingError, reason=(
-    "booking.event_state takes the outputs before a variant's first step as unknown, so a variant without a "
-    "lead-in has no event at its first step: the GCLK rise of both CLK_GCLK variants of sg13g2_lgcp_1"))
 def test_clock_gate_books_the_gclk_rise_of_a_variant_without_lead_in(kit_header):
     cell = load_cell("sg13g2_lgcp_1")
     arc = next(arc for arc in cell.arcs if arc.name == "CLK_GCLK")

@@ -68,12 +68,20 @@ Each `when` state of `leakage_power` is set by a lead-in transient, never by a b
 
 Every switching run is checked against the cell's own function. The `ff`, `latch` or `statetable` group of the description is stepped through the sequence (clear and preset first, then the clock edge, the open latch or the matching statetable row), and each output level that it predicts is compared with the measured level at every window's end. The state is unknown until a lead-in sets it, and every output with a function must be known from the first measured window on. A lead-in that loses its clock edge therefore fails the run instead of booking the figure under another state.
 
-## Booking of two-output cells
+## Booking of energy
 
-Q and Q_N of sg13g2_dfrbp_1 switch on the same event, and OpenSTA adds internal power over all output pins. The event is therefore booked once.
+The library is booked for the way OpenSTA reads it (`power/Power.cc`, `findInputInternalPower` and `findOutputInternalPower`): it uses only the mean of a group's rise and fall tables, weighs an input group by the probability of its `when` with the pins taken as independent, and adds the internal power of every output pin. `cellcornerpower/booking.py` turns the measured windows into tables:
 
-- The Q table holds the whole event energy, measured with Q_N at 1 fF.
-- The Q_N table holds the event energy with Q_N at its index load, less the same event with Q_N at 1 fF.
+| group | holds |
+|---|---|
+| input group, a measured edge | the edge's own window |
+| input group, an edge that moves an output (`output`) or cannot occur (`none`) in its state | the same edge at the same slew in the state's reference state |
+| output group of a one-output arc | the event's window less the reference energy of the related pin's edge at the row's slew |
+| output group of Q and Q_N of sg13g2_dfrbp_1 | each half of the event with both outputs at 1 fF, less half the reference energy, plus what its own load adds (the event with that output at the index load, less the same at 1 fF) |
+
+Each output edge's reference is found from the arc's sequence: the levels before the edge select one hidden-power state of the related pin, whose `reference` names it. The CLK rise of sg13g2_dfrbp_1 takes D & RESET_B & Q for a rising Q and !D & RESET_B & !Q for a falling one, so a reference taken from the wrong edge shows as a shift of 5 fJ and more in every row. An output table more negative than the power bound of `checks/power_unseen` (5 % of the event or 0.5 fJ) would mean a wrong reference, and the writer refuses it. A library that leaves a cell's hidden power out writes its output tables as whole events, the event once on the booked output, since no input group would carry the reference.
+
+At typ on the CI sample of 90c95c5 the CLK to Q tables of sg13g2_dfrbp_1 hold 8.8 to 10.2 fJ on each output, and signoff's energy items on both Q and Q_N pass (`signoff run signoff/sample_typ.toml --only arcs`, 92 of 92 items).
 
 ## Hidden power
 
@@ -87,13 +95,15 @@ An input edge that leaves every output unchanged still draws energy from the sup
 | CLK of sg13g2_lgcp_1 | !GATE & !GCLK, GATE & !GCLK, GCLK |
 | GATE of sg13g2_lgcp_1 | !CLK, CLK & GCLK, CLK & !GCLK |
 
-An edge that moves an output in its state (the CLK rise of sg13g2_dfrbp_1 with D other than Q, the RESET_B fall with Q high, the CLK rise of sg13g2_lgcp_1 with GATE high) is booked on that output's table, and an edge that cannot happen in its state (a RESET_B rise with Q high) has none. Both are written as tables of zeros, so every state of the pin has its group and OpenSTA counts the event once. No group without `when` is written.
+An edge that moves an output in its state (the CLK rise of sg13g2_dfrbp_1 with D other than Q, the RESET_B fall with Q high, the CLK rise of sg13g2_lgcp_1 with GATE high) and an edge that cannot happen in its state (a RESET_B rise with Q high) are not run. Their groups hold the energy of the same edge in the state's reference state, never zero, so that every state of a pin carries about the same energy and OpenSTA's state weights matter little. No group without `when` is written.
 
 Each measured edge gets its own run per index slew, with the pin's calibrated driver for that sense, trimmed in the run as the table rows are, and the outputs at 1 fF. The energy is that of the window of the edge, by the formula above. Before the edge, the input levels and the measured output levels must satisfy the state's `when` string, and no output may move in the window, or the run fails.
 
 These edges draw a peak of a few hundred nA at the slowest slews, and their current above leakage then falls slowly: on D of sg13g2_dfrbp_1 in reset with CLK high, behind the 2.507 ns driver, 1 to 7 nA were left after 8 to 16 ns. One per cent of such a peak is a few nA, so the settle rule of these windows also accepts an end current within 10 nA of leakage. Such a tail carries at most 0.1 fJ into an 8 ns window, a fifth of the 0.5 fJ bound of `checks/power_unseen`.
 
-Each booked sense also names its reference state (`reference` in the description): a state of the same pin's partition, measured for that sense, in which the same edge moves no output and changes no stored level, and which differs from the event's state in the fewest levels. Loading a cell refuses a booked sense without one, and a reference that is not measured, moves an output or the stored level by the cell's Liberty group, or lies farther than another admissible state. The Liberty group shows one stored level, so the check cannot see a flip-flop's master latch. For RESET_B of sg13g2_dfrbp_1 the reference is `!Q & CLK & D`, where the master already holds the 0 that reset forces, as the kit netlist shows. The writer does not use the references yet: the hidden groups of booked senses are still written as zero.
+Each booked sense also names its reference state (`reference` in the description): a state of the same pin's partition, measured for that sense, in which the same edge moves no output and changes no stored level, and which differs from the event's state in the fewest levels. Loading a cell refuses a booked sense without one, and a reference that is not measured, moves an output or the stored level by the cell's Liberty group, or lies farther than another admissible state. The Liberty group shows one stored level, so the check cannot see a flip-flop's master latch. For RESET_B of sg13g2_dfrbp_1 the reference is `!Q & CLK & D`, where the master already holds the 0 that reset forces, as the kit netlist shows.
+
+Energy that an edge causes at a later edge is booked on the causing edge (`caused` on a hidden state, `causes` on a side state of an arc). GATE of sg13g2_lgcp_1 rising while CLK is high leaves the latch at 0 until the CLK fall reloads it; the CLK fall in GATE & !GCLK therefore holds its reference, !GATE & !GCLK, and the rest of its window goes on the GATE rise in CLK & !GCLK. A GATE fall while CLK is high makes the CLK fall reload 0, the extra of the arc's second side state over the steady one at the smallest load, which goes on the GATE fall in CLK & GCLK. The other edge of GATE in the same state can only come before the CLK fall and cancels the pending reload, so it gives the same energy back. signoff's energy item for GATE pulses GATE in one state with CLK held high, where no reload happens: with the reload on the causing edge alone, the CLK & !GCLK group held 8.16 fJ against signoff's 0.05 fJ at 18.6 ps and failed (trial on the CI sample of 90c95c5); with the energy given back by the cancelling edge all 92 arcs items passed. OpenSTA takes the mean of rise and fall, so it does not count the reload of an enable that changes while CLK is high.
 
 ## Pin capacitance
 
@@ -103,7 +113,15 @@ Each edge is driven by the pin's calibrated driver for that sense at the fifth i
 
 ## Side states
 
-Some arcs can be driven with several side-state sequences, for example RESET_B to Q of sg13g2_dfrbp_1 with CLK and D at either level. Each such arc is scanned at one point, the fourth index slew and the fourth index load, with every output of the arc at that load. Each delay and transition table then takes the variant that is slowest for that table alone, and the power table of an edge goes with its delay table. A row runs each variant that some table takes, so an arc whose tables agree costs no more than one variant. Signoff compares a delay with the slowest side state that its `when` allows, so no table may be faster than that.
+Some arcs can be driven with several side-state sequences, for example RESET_B to Q of sg13g2_dfrbp_1 with CLK and D at either level. Each such arc is scanned at one point, the fourth index slew and the fourth index load, with every output of the arc at that load, and each delay and transition table takes the variant that is slowest for that table alone. Signoff compares a delay with the slowest side state that its `when` allows, so no table may be faster than that.
+
+Power is measured in every side state: a row runs every variant, and each variant names its side state (`when`). The output power group holds the steady variant (`steady`, the first unless named), in which no other input moved since the related pin's last edge, where the others' events lie within the power bound of it. Where one does not, the writer makes a group per side state with `when` set to the side state and the related pin's level after the edge, if OpenSTA weighs that `when` (an output whose function does not name the related pin), else keeps the steady group and books the variant's extra on the edge that the description names (`causes`). At typ on the CI sample of 90c95c5:
+
+| arc | side states | event at the fourth slew and load (fJ) | written |
+|---|---|---|---|
+| RESET_B to Q of sg13g2_dfrbp_1 | !CLK & D, CLK & D, !CLK & !D, CLK & !D | 33.9, 34.2, 23.2, 31.2 | a group per side state on Q and Q_N |
+| CLK to GCLK of sg13g2_lgcp_1, GCLK fall | GATE (steady), !GATE | 18.3, 29.0 | steady group; the reload on GATE's fall in CLK & GCLK |
+| CLK to GCLK of sg13g2_lgcp_1, GCLK rise | GATE, !GATE | 11.3, 11.3 | steady group |
 
 ## Slew at the pin in the arc runs
 
