@@ -123,6 +123,8 @@ Power is measured in every side state: a row runs every variant, and each varian
 | CLK to GCLK of sg13g2_lgcp_1, GCLK fall | GATE (steady), !GATE | 18.3, 29.0 | steady group; the reload on GATE's fall in CLK & GCLK |
 | CLK to GCLK of sg13g2_lgcp_1, GCLK rise | GATE, !GATE | 11.3, 11.3 | steady group |
 
+OpenSTA weighs the `when` of such a group by its probability from the pins' duties (`tests/test_booking.py`, OpenSTA 3.1.0 on a library written from made-up RESET_B groups of 60 to 90 fJ: the weights it applied were 0.810, 0.090, 0.090 and 0.010, the probabilities of the four side states, and the instance's internal power matched that weighting to 1 pW in 3.62 uW). With RESET_B held high the groups, whose `when` holds !RESET_B, take almost none of Q's transitions, which then go to the CLK group.
+
 ## Slew at the pin in the arc runs
 
 The drivers are calibrated with the outputs held, but a switching cell loads its pin differently (the Miller charge of the first stage). In the first sample the CLK rise of sg13g2_lgcp_1 at mission_low reached the pin 2.2 % slow at the 96.6 ps index, against the 1 % calibration tolerance. Each row of a table therefore starts with a run at the smallest load, and where the pin slew misses the index slew by more than 1 % or 0.5 ps, the shaping capacitor is trimmed by secant steps (at most 6) in that run's own sequence. The trimmed driver serves every load of the row, except a load whose output pulls the pin's edge past the tolerance again: there the driver is trimmed once more, from the row's capacitor, in that load's own run (at cold the CLK fall of sg13g2_lgcp_1 reached the pin 1.02 % slow at a larger load of row 3). The pin slew of every measured edge is recorded, a run whose edge still misses the tolerance fails, and the corner report gives the worst deviation per table with the number of trims. Where the index slew is out of reach of the ladder, the table is indexed by the slew measured at the pin in the arc run. The driver waveforms of the library are the calibration's.
