@@ -271,6 +271,18 @@ def output_errors(ours, shipped, name):
     return errors, rows
 
 
+def hidden_errors(ours, shipped):
+    """Errors of our means against the shipped ones at each slew, and the slews where the shipped rise and fall
+    cancel to a mean of zero, which no relative error can measure and which are listed instead."""
+    errors, cancelled = [], []
+    for index, (value, other) in enumerate(zip(ours, shipped)):
+        if other == 0.0:
+            cancelled.append(index)
+        else:
+            errors.append(relative_error(value, other))
+    return errors, cancelled
+
+
 def relative_error(ours, shipped):
     if shipped == 0.0:
         raise CheckError("a shipped energy of zero cannot be compared")
@@ -428,7 +440,7 @@ def main(argv=None):
 
         by_cell = {name: {"output": [], "hidden": []} for name in names}
         sources = {name: {"output": "-", "hidden": "-"} for name in names}
-        output_rows, hidden_rows, listed, unmeasured = [], [], [], []
+        output_rows, hidden_rows, listed, unmeasured, zeros = [], [], [], [], []
         skipped = []
         for name in names:
             cell, results, written, measured = cells[name]
@@ -461,10 +473,11 @@ def main(argv=None):
                 ours = booked_hidden(booked[0]) if hidden_out else ours_written
                 sources[name]["hidden"] = "its results (left out)" if hidden_out else "the library"
                 for group, when, theirs, mine in hidden_pairs(cell, hidden_groups, ours):
-                    errors = [relative_error(value, other) for value, other in zip(mine, theirs)]
+                    errors, cancelled = hidden_errors(mine, theirs)
                     by_cell[name]["hidden"] += errors
-                    hidden_rows.append((name, group["pin"], group["when"] or "none (default)", when, theirs, mine,
-                                        statistics.median(errors)))
+                    hidden_rows.append((name, group["pin"], group["when"] or "none", when, theirs, mine,
+                                        cell_median(errors)))
+                    zeros += [(name, group["pin"], group["when"] or "none", when, index) for index in cancelled]
             listed += [(name,) + item for item in contradicted(cell, hidden_groups, ours)]
 
             # output power
@@ -516,7 +529,9 @@ def main(argv=None):
         lines += ["", f"Pooled over the written cells, for reading: output power {percent(pooled['output'])}, hidden "
                   f"power {percent(pooled['hidden'])}. Shipped input groups without when beside groups with a when "
                   f"on the same pin, not compared: {len(skipped)}, of which {sum(skipped)} repeat, edge by edge, a "
-                  "table of a group with a when."]
+                  "table of a group with a when. Shipped means of zero, where rise and fall cancel, not compared: "
+                  f"{len(zeros)}" + "".join(f"; {name} {pin} when {when} against our {ours} at slew {index + 1}"
+                                            for name, pin, when, ours, index in zeros) + "."]
         lines += ["", "## Shipped groups that contradict themselves", "",
                   "These stay in their cell's median. Energies in fJ at each index slew.", "",
                   "| cell | pin | edge | shipped when | shipped | our when | ours |",

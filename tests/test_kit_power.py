@@ -106,6 +106,14 @@ def test_group_without_when_counts_on_every_state_only_where_its_pin_has_no_when
     assert check.relative_error(found["A"][1][0], found["A"][0][0]) == pytest.approx(0.475, abs=1e-12)
 
 
+def test_shipped_mean_of_zero_is_listed_not_compared():
+    # the shipped sg13g2_dllrq_1 RESET_B when (!D * GATE_N * !Q) at its last slew: rise 0.073173 fJ, fall -0.073173
+    mean = check.edge_mean({"rise": [0.073173e-15], "fall": [-0.073173e-15]}, 1)
+    errors, cancelled = check.hidden_errors([0.02e-15, 1.1e-15], mean + [1e-15])
+    assert mean == [0.0]
+    assert cancelled == [0] and errors == pytest.approx([0.1], abs=1e-12)
+
+
 def test_missing_edge_counts_as_zero_and_halves():
     assert check.edge_mean({"fall": [2.0, 4.0]}, 2) == [1.0, 2.0]
 
