@@ -2,7 +2,7 @@
 
 cellcornerpower characterises IHP sg13g2 sequential cells at supply and temperature corners that the kit does not ship. Every figure in its Liberty files comes from its own ngspice runs on the kit's transistor netlists, measured with charge monitors in the manner of the paper "Measuring the weighted power of CMOS latching circuits" (section 4). Nothing is taken from a shipped table.
 
-The default plan, `config/mission.toml`, builds the flip-flop sg13g2_dfrbp_1, the clock gate sg13g2_lgcp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 at all four corners of `config/corners.toml`: `typ` (1.20 V, 25 C), `mission_low` (1.00 V, 25 C), `cold` (1.20 V, -55 C, model extrapolation) and `hot` (1.20 V, 125 C). CI builds a sample of it, `config/sample.toml`: one cell of each kind at typ (sg13g2_dfrbp_1, sg13g2_lgcp_1, sg13g2_dlhq_1), where they are timed and powered together, and sg13g2_lgcp_1 at mission_low. For CI's time the sample leaves out, by the `without` table of a plan entry, the hidden power that typ's library does not write and the clock gate's constraint tables; each part so left out stands in `signoff/pending`, and the release build makes them all. The other two flip-flops of the mission (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) are planned and not built yet, each with a row in `signoff/pending`.
+The default plan, `config/mission.toml`, builds the flip-flop sg13g2_dfrbp_1, the clock gate sg13g2_lgcp_1 and the latches sg13g2_dlhq_1 and sg13g2_dllrq_1 at all four corners of `config/corners.toml`: `typ` (1.20 V, 25 C), `mission_low` (1.00 V, 25 C), `cold` (1.20 V, -55 C, model extrapolation) and `hot` (1.20 V, 125 C). CI builds a sample of it, `config/sample.toml`: one cell of each kind at typ (sg13g2_dfrbp_1, sg13g2_lgcp_1, sg13g2_dlhq_1), where they are timed and powered together, and sg13g2_lgcp_1 at mission_low. For CI's time the sample leaves out, by the `without` table of a plan entry, the clock gate's constraint tables; each part so left out stands in `signoff/pending`, and the release build makes them all. The other two flip-flops of the mission (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) are planned and not built yet, each with a row in `signoff/pending`.
 
 ## Set-up
 
@@ -45,7 +45,7 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
 | `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points (the first interval of the constrained slew with the second of the related, and the last interval of both, on the table's written index) and compares with the written library; every left-out table that the build made is searched at the same points, and the check fails when it passes or when its error lies more than a tenth from its figure in `config/left_out.toml` (`--seed N` draws random points instead, a score and not a gate, and does not search the left-out tables) |
 | `.venv/bin/python -m checks.power_unseen` | compares every output power table at the geometric midpoints of its intervals, every hidden-power group that the cell description makes (less the parts that `config/left_out.toml` leaves out or the plan builds without) in each state its written `when` selects, and every leakage state, with separate decks that integrate the supply by `.measure integ`; a group missing from the library, or written where the description makes none, is a miss (`--seed N` draws random points instead, a score and not a gate) |
-| `.venv/bin/python -m checks.kit_power` | median error of the typ output power and hidden power against the kit's shipped tables, like for like, with the raw median of the written tables and each cell's own median beside it; a left-out hidden or output power that the build makes is measured again by its cell's own median, and fails when it now passes or moved by more than a tenth from its `config/left_out.toml` figure |
+| `.venv/bin/python -m checks.kit_power` | each written cell's own median error of typ output power and of hidden power against the kit's shipped tables, at most 35 %, like for like: hidden power as the mean of rise and fall per `when` state, a one-output cell's output tables as booked, and sg13g2_dfrbp_1's events rerun with both outputs loaded and booked whole on each pin; the pooled median is printed for reading, and the shipped groups that contradict themselves are listed beside our values; a left-out part that the build makes is measured again by its cell's own median, and fails when it now passes or moved by more than a tenth from its `config/left_out.toml` figure (`--shipped FILE` names another shipped library) |
 | `.venv/bin/cellcornerpower weighted` | the weighted switching experiment of every cell of the plan and `build/lib/CORNER/weighted.md`, laid out as Table 2 of the weighted-power paper (`--alpha`, `--taper`, `--diffusion`, `--stages`, `--period`) |
 | `.venv/bin/python -m checks.mapping` | Yosys maps a 4-bit shift register onto every written library (flip-flops by `dfflibmap`, the enable by `clockgate` where the library holds a clock gate); a warning or an unmapped cell fails |
 | `.venv/bin/python -m checks.timed_paths` | four whole paths at typ, from the clk port through sg13g2_lgcp_1 and a sg13g2_dfrbp_1 into the D of a second one, rising and falling at two loads: OpenSTA's arrival against ngspice on the same netlist, within 10 % |
@@ -63,7 +63,9 @@ Each check exits 0 when it passes, 1 when it misses, with one `NAME: FAIL:` line
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
-An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the hidden power of all four cells at typ (against the shipped tables 43.2 % for sg13g2_dfrbp_1, 52.8 % for sg13g2_lgcp_1, 36.9 % for sg13g2_dlhq_1 and 41.2 % for sg13g2_dllrq_1, against 35 %; design review H1 and L3), the output power of sg13g2_dllrq_1 at typ (256.7 %, L2), the hold of a falling D of sg13g2_dlhq_1 at mission_low (L7; the other three latch tables of L7 pass since the constraint grids were refined, `config/grids.toml`) and three timing groups at cold (C4). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
+An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the output power of sg13g2_dllrq_1 at typ (its own median 110.3 % against the shipped tables, where 35 % is allowed; design review L2), the hold of a falling D of sg13g2_dlhq_1 at mission_low (L7; the other three latch tables of L7 pass since the constraint grids were refined, `config/grids.toml`) and three timing groups at cold (C4). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
+
+Energy is booked for the way OpenSTA's report_power reads it: every input edge on its pin in every `when` state of a partition, an edge that moves an output at the energy of the same edge in a reference state named in the cell description, and the output table holding what the event draws beyond that, shared evenly between Q and Q_N where both switch (doc/method.md, section Booking of energy).
 
 ## Sign-off
 
