@@ -142,6 +142,21 @@ Counted in the CI run of 027e922, on 2 workers. The job time is the sum of the j
 
 The first sample counted 1531 runs (2781 s of job time on 6 workers) for sg13g2_dfrbp_1 and 1194 (882 s) for sg13g2_lgcp_1. A table row of RESET_B_Q now runs two side-state variants, because its delay and its transition tables each take their own slowest one.
 
+With the power booking revision the CI sample builds typ hidden power again and measures output power in every side state. Counted in the build of the CI sample on 90c95c5 (`cellcornerpower build --plan config/sample.toml --jobs 6`, 2026-12-21 from 23:56 UTC, 15.6 minutes beside other work): 3,502 runs, against 2,723 in the 2-core CI run of 47982f4. Runs (job time, s):
+
+| job | sg13g2_dfrbp_1 at typ | sg13g2_dlhq_1 at typ | sg13g2_lgcp_1 at typ | sg13g2_lgcp_1 at mission_low |
+| --- | --- | --- | --- | --- |
+| calibration | 129 (236) | 80 (158) | 81 (119) | 89 (147) |
+| leakage | 12 (72) | 6 (29) | 6 (21) | 6 (30) |
+| capacitance | 6 (8) | 4 (7) | 4 (5) | 4 (5) |
+| scan | 4 (12) | 0 (0) | 4 (6) | 4 (6) |
+| hidden power | 246 (452) | 56 (105) | 74 (114) | 68 (127) |
+| table rows | 468 (1436) | 147 (168) | 212 (199) | 206 (162) |
+| constraint tables | 884 (1188) | 702 (535) | 0 (0) | 0 (0) |
+| total | 1749 (3404) | 995 (1002) | 381 (464) | 377 (477) |
+
+The typ hidden power adds 376 runs; the rows of RESET_B to Q of sg13g2_dfrbp_1 now run all four side states for their energies.
+
 ## Benchmark of the binding
 
 Run: `cellcornerpower benchmark --row 3` on core 7 on 2026-12-20 at 05:11 UTC, while a CI run used cores 0 and 1. One table row of sg13g2_dfrbp_1 at typ (arc CLK_Q, row 3, 14 runs) ran through the job code in one libngspice session, then the same decks, with their alterparam values written as .param lines, as one `ngspice -b` process each.
