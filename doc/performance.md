@@ -142,7 +142,7 @@ Counted in the CI run of 027e922, on 2 workers. The job time is the sum of the j
 
 The first sample counted 1531 runs (2781 s of job time on 6 workers) for sg13g2_dfrbp_1 and 1194 (882 s) for sg13g2_lgcp_1. A table row of RESET_B_Q now runs two side-state variants, because its delay and its transition tables each take their own slowest one.
 
-With the power booking revision the CI sample builds typ hidden power again and measures output power in every side state. Counted in the build of the CI sample on 90c95c5 (`cellcornerpower build --plan config/sample.toml --jobs 6`, 2026-12-20 from 23:57 UTC, 15.6 minutes beside other work): 3,502 runs, against 2,723 in the 2-core CI run of 47982f4. Runs (job time, s):
+With the power booking revision the CI sample builds typ hidden power again and measures output power in every side state. Counted in the build of the CI sample on 90c95c5 (`cellcornerpower build --plan config/sample.toml --jobs 6`, 2026-12-20 from 23:56 UTC, 15.6 minutes beside other work): 3,502 runs, against 2,723 in the 2-core CI run of 47982f4. Runs (job time, s):
 
 | job | sg13g2_dfrbp_1 at typ | sg13g2_dlhq_1 at typ | sg13g2_lgcp_1 at typ | sg13g2_lgcp_1 at mission_low |
 | --- | --- | --- | --- | --- |
