@@ -1,6 +1,6 @@
 import numpy as np
 
-from .cells import _names, evaluate, parse_expression, predicted_outputs
+from .cells import Sequence, _names, evaluate, parse_expression, predicted_outputs
 
 BOUND_SHARE = 0.05
 BOUND_ENERGY = 0.5e-15
@@ -80,19 +80,18 @@ def event_state(cell, arc, variant, out, edge):
     """Levels just before the first step of a variant's measured part in which the related pin's edge moves the
     output with this edge."""
     sequence = arc.variants[variant]
-    predicted = predicted_outputs(cell, sequence)
+    # an empty first step gives the outputs of the initial levels
+    padded = predicted_outputs(cell, Sequence(sequence.initial, [{}] + sequence.lead, sequence.steps))
     sense = related_sense(arc, edge)
     levels = dict(sequence.initial)
-    before = {name: None for name in cell.outputs}
     for index, step in enumerate(sequence.all_steps):
+        before, after = padded[index], padded[index + 1]
         changed = arc.related_pin in step and step[arc.related_pin] != levels[arc.related_pin]
         rising = step.get(arc.related_pin) == 1
-        after = predicted[index]
         if (index >= len(sequence.lead) and changed and rising == (sense == "rise") and before[out] is not None
                 and after[out] is not None and after[out] != before[out] and after[out] == (edge == "rise")):
             return dict(levels, **before)
         levels.update(step)
-        before = after
     raise BookingError(f"{cell.name} {arc.name} variant {variant}: no {edge} of {out} on a {sense} of "
                        f"{arc.related_pin}")
 
@@ -157,13 +156,15 @@ def _partner_edge(cell, arc, variant, out, edge, other):
     """The edge that another output makes in the same event."""
     if other == out:
         return edge
-    sequence = arc.variants[variant]
-    predicted = predicted_outputs(cell, sequence)
     state = event_state(cell, arc, variant, out, edge)
-    for index, after in enumerate(predicted):
-        before = predicted[index - 1] if index else {name: None for name in cell.outputs}
-        if before == {name: state[name] for name in cell.outputs} and after[out] == (edge == "rise") \
-                and before[out] != after[out] and before[other] != after[other]:
+    if state[other] is None:
+        raise BookingError(f"{cell.name} {arc.name}: {other} unknown before the {edge} of {out}")
+    sequence = arc.variants[variant]
+    padded = predicted_outputs(cell, Sequence(sequence.initial, [{}] + sequence.lead, sequence.steps))
+    for before, after in zip(padded, padded[1:]):
+        if all(before[name] == state[name] for name in cell.outputs) and after[out] != before[out]:
+            if after[other] == before[other]:
+                break
             return "rise" if after[other] else "fall"
     raise BookingError(f"{cell.name} {arc.name}: {other} does not switch with the {edge} of {out}")
 
