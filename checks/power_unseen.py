@@ -8,13 +8,15 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from cellcornerpower import build, plan as plans
+from cellcornerpower import booking, build, plan as plans
 from cellcornerpower.cache import Cache
 from cellcornerpower.cells import CellError, cell_states, evaluate, load_cell, parse_expression
 from cellcornerpower.corners import load_corners
+from cellcornerpower.experiments import power_check
 from cellcornerpower.experiments.transition import senses
 from cellcornerpower.header import text_value
 from cellcornerpower.liberty import left_out, lookup
+from cellcornerpower.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_SHARE = 0.05
@@ -148,12 +150,24 @@ def parts_out(name, left, kept):
     return listed | (set(kept) & {"hidden_power"})
 
 
+def side_whens(arc):
+    """When strings of an arc's output groups written one per side state: the side state and the related pin's
+    level after its edge."""
+    after = f"{'!' if arc.sense == 'fall' else ''}{arc.related_pin}"
+    return [f"{when} & {after}" for when in arc.side_whens]
+
+
 def described_groups(cell, out):
-    """(pin, related pin, when) of each power group that the cell description makes, less the parts out: the
-    output power of every arc and output, and the hidden power of every pin and when state."""
+    """(pin, related pin, when) of each power group that the cell description may make, less the parts out: the
+    output power of every arc and output, with no when or, for an arc with several side states, one group per side
+    state; and the hidden power of every pin and when state."""
     groups = []
     if "output_power" not in out:
-        groups += [(output, arc.related_pin, "") for arc in cell.arcs for output in arc.outputs]
+        for arc in cell.arcs:
+            for output in arc.outputs:
+                groups.append((output, arc.related_pin, ""))
+                if len(arc.variants) > 1:
+                    groups += [(output, arc.related_pin, when) for when in side_whens(arc)]
     if "hidden_power" not in out:
         groups += [(entry.pin, "", entry.when) for entry in cell.hidden]
     return groups
@@ -162,17 +176,28 @@ def described_groups(cell, out):
 def group_name(key):
     pin, related, when = key
     if related:
-        return f"output power {pin} related {related}"
+        return f"output power {pin} related {related}" + (f" when '{when}'" if when else "")
     return f"hidden power {pin} when '{when}'"
 
 
 def group_misses(cell, corner_name, tables, out):
-    """A group that the description makes and the library lacks, and a group written that it does not make."""
+    """A group that the description makes and the library lacks, and a group written that it does not make. An
+    arc's output is written either as one group without when or as one group for each side state, never both."""
     described = described_groups(cell, out)
     written = list(dict.fromkeys(key[:3] for key in tables))
-    misses = [f"{cell.name} {corner_name} {group_name(key)} is missing from the library"
-              for key in described if key not in written]
+    misses = []
+    for key in described:
+        if key in written:
+            continue
+        if key[1]:
+            side = [found[2] for found in written if found[:2] == key[:2]]
+            # written one group per side state, or without when, or not at all (told once, on the group without)
+            if (not key[2] and side) or (key[2] and (not side or "" in side)):
+                continue
+        misses.append(f"{cell.name} {corner_name} {group_name(key)} is missing from the library")
     for key in written:
+        if key[1] and key[2] and (key[0], key[1], "") in written:
+            misses.append(f"{cell.name} {corner_name} {group_name(key)} is written beside a group without when")
         if key in described:
             continue
         part = "output_power" if key[1] else "hidden_power"
@@ -229,25 +254,128 @@ def leakage_rows(cell, corner_name, groups, states):
     return rows
 
 
-def output_rows(cell, corner_name, tables, energies):
-    """Each measured output edge against its written table: (rows, misses), a measured edge whose table is
-    missing being a miss."""
+def selected(whens, levels):
+    """The written when strings that the levels satisfy; an empty when satisfies every level."""
+    hits = []
+    for when in whens:
+        try:
+            if not when or evaluate(parse_expression(when), levels):
+                hits.append(when)
+        except CellError as error:
+            raise CheckError(f"when '{when}' cannot be evaluated: {error}") from error
+    return hits
+
+
+def output_table(tables, output, related, edge, levels, steady):
+    """The written table of an output edge in the side state of the levels: (when, table, None), or (None, None,
+    reason). A pin written without when holds only the steady side state; reason None means the event is not
+    compared."""
+    whens = sorted({key[2] for key in tables if key[:2] == (output, related)})
+    if not whens:
+        return None, None, "has no output power group"
+    if whens == [""]:
+        if not steady:
+            return None, None, None
+        when = ""
+    else:
+        hits = selected(whens, levels)
+        if len(hits) != 1:
+            return None, None, f"has {len(hits)} groups whose when the side state {shown(levels)} satisfies, not one"
+        when = hits[0]
+    table = tables.get((output, related, when, edge))
+    if table is None:
+        named = f" when '{when}'" if when else ""
+        return None, None, f"has no {edge}_power{named}, where the cell makes that edge"
+    return when, table, None
+
+
+def shown(levels):
+    return " ".join(f"{name}={value}" for name, value in levels.items())
+
+
+def reference_levels(cell, pin, when, sense):
+    """Levels before the first measured edge of a pin's hidden-power state, from the cell's function."""
+    entries = [entry for entry in cell.hidden if entry.pin == pin and entry.when == when and entry.sequence]
+    if not entries:
+        raise CheckError(f"{cell.name}: no measured hidden-power state '{when}' of {pin}")
+    steps = power_check.edge_steps(entries[0].sequence, pin, sense)
+    if not steps:
+        raise CheckError(f"{cell.name}: hidden-power state '{when}' of {pin} makes no {sense} edge")
+    try:
+        return power_check.edge_state(cell, entries[0].sequence, steps[0])
+    except MeasureError as error:
+        raise CheckError(str(error)) from error
+
+
+def reference_energy(cell, tables, arc, found):
+    """The related pin's written hidden power in the event's reference state at the event's slew: (energy, when
+    of the reference) or (None, reason)."""
+    sense = booking.related_sense(arc, found["edge"])
+    try:
+        when = booking.event_reference(cell, arc, found["variant"], found["output"], found["edge"])
+    except booking.BookingError as error:
+        return None, str(error)
+    levels = reference_levels(cell, arc.related_pin, when, sense)
+    whens = sorted({key[2] for key in tables if key[0] == arc.related_pin and key[1] == ""})
+    hits = selected([text for text in whens if text], levels)
+    if len(hits) != 1:
+        return None, (f"{len(hits)} written hidden-power groups of {arc.related_pin} select its reference state "
+                      f"'{when}', not one")
+    table = tables.get((arc.related_pin, "", hits[0], sense))
+    if table is None:
+        return None, f"the hidden-power group of {arc.related_pin} when '{hits[0]}' has no {sense}_power"
+    return hidden_value(table, found["slew"]), when
+
+
+def output_rows(cell, corner_name, tables, energies, hidden_written=True):
+    """Each fresh event against its written total: the table of the output's edge at the load, the table of every
+    other output that switched with it at the smallest load, and, where hidden power is written, the related pin's
+    hidden group of the reference state at the same slew. (rows, misses); a table that the event needs and the
+    library lacks is a miss."""
     rows, misses = [], []
+    arcs = {arc.name: arc for arc in cell.arcs}
     for found in energies:
-        key = (found["output"], found["related_pin"], "", found["edge"])
-        if key not in tables:
-            misses.append(f"{cell.name} {corner_name} output power {found['output']} related {found['related_pin']} "
-                          f"has no {found['edge']}_power, where the cell makes that edge")
+        arc = arcs[found["arc"]]
+        label = (f"{cell.name} {corner_name} output {found['edge']} power {found['output']} related "
+                 f"{found['related_pin']}")
+        steady = found["variant"] == arc.steady
+        when, table, reason = output_table(tables, found["output"], arc.related_pin, found["edge"], found["levels"],
+                                           steady)
+        if table is None:
+            if reason:
+                misses.append(f"{label} {reason}")
             continue
-        table = tables[key]
         written = lookup(table["index_1"], table["index_2"], table["values"], found["slew"], found["load"])
+        parts = [f"{found['output']} {found['edge']} at the load"]
+        missing = False
+        for other, edge in sorted(found["edges"].items()):
+            if other == found["output"] or other not in arc.outputs:
+                continue
+            _, other_table, reason = output_table(tables, other, arc.related_pin, edge, found["levels"], steady)
+            if other_table is None:
+                misses.append(f"{label}: {other}, which switches with it, {reason or 'is not written here'}")
+                missing = True
+                continue
+            written += lookup(other_table["index_1"], other_table["index_2"], other_table["values"], found["slew"],
+                              found["minimum"])
+            parts.append(f"{other} {edge} at the smallest load")
+        if hidden_written:
+            reference, text = reference_energy(cell, tables, arc, found)
+            if reference is None:
+                misses.append(f"{label}: {text}")
+                continue
+            written += reference
+            parts.append(f"{arc.related_pin} '{text}'")
+        if missing:
+            continue
         error, share = error_of(found["energy"], written)
+        named = f" when '{when}'" if when else ""
         rows.append({"cell": cell.name, "corner": corner_name, "class": f"output {found['edge']} power",
-                     "pin": found["output"], "related": found["related_pin"], "slew": found["slew"],
-                     "load": found["load"], "written": written, "measured": found["energy"], "error": error,
-                     "share": share,
-                     "point": f"{cell.name} {corner_name} output {found['edge']} power {found['output']} related "
-                              f"{found['related_pin']} at {found['slew'] * 1e12:.1f} ps, "
+                     "pin": found["output"] + (f" '{when}'" if when else ""), "related_pin": arc.related_pin,
+                     "related": " + ".join(parts),
+                     "slew": found["slew"], "load": found["load"], "written": written, "measured": found["energy"],
+                     "error": error, "share": share,
+                     "point": f"{label}{named} at {found['slew'] * 1e12:.1f} ps, "
                               f"{found['load'] * 1e15:.2f} fF"})
     return rows, list(dict.fromkeys(misses))
 
@@ -275,11 +403,98 @@ def hidden_value(table, slew):
     return float(np.interp(slew, index, table["values"]))
 
 
-def hidden_rows(cell, corner_name, tables, found, pins):
-    """Each written hidden group of the pins and sense against every measured edge whose state its when string
-    selects: (rows, misses). A group that selects no measured edge must be zero (an edge booked on an output arc
-    or impossible). The written states of a pin must partition the cell's states, unless a described group is
-    missing, which group_misses reports."""
+def arc_extras(cell, energies, written_apart=()):
+    """Extra energy of each side state that the description books on an input edge, at the slews of the extra
+    points: the fresh event of the side state less the steady one, both at the smallest load, summed over the
+    booked output's edges. {(pin, when, sense, slew): (energy, text)}; written_apart names the arcs whose output is
+    written one group per side state, which carry no extra elsewhere."""
+    extras = {}
+    arcs = {arc.name: arc for arc in cell.arcs}
+    events = {}
+    for found in energies:
+        arc = arcs[found["arc"]]
+        if found["output"] != arc.book or found["load"] != found["minimum"]:
+            continue
+        key = (arc.name, found["variant"], found["slew"], found["edge"])
+        if key in events:
+            raise CheckError(f"{cell.name} {arc.name} side state {found['variant']}: two {found['edge']} edges of "
+                             f"{arc.book}, so its extra is not one event")
+        events[key] = found["energy"]
+    for arc in cell.arcs:
+        if arc.name in written_apart:
+            continue
+        for variant, target in enumerate(arc.causes or []):
+            if target is None:
+                continue
+            slews = sorted({key[2] for key in events if key[:2] == (arc.name, variant)})
+            for slew in slews:
+                edges = [key[3] for key in events if key[:3] == (arc.name, variant, slew)]
+                missing = [edge for edge in edges if (arc.name, arc.steady, slew, edge) not in events]
+                if missing:
+                    raise CheckError(f"{cell.name} {arc.name}: no steady {', '.join(missing)} of {arc.book} at "
+                                     f"{slew * 1e12:.1f} ps to take its side state's extra from")
+                extra = sum(events[(arc.name, variant, slew, edge)] - events[(arc.name, arc.steady, slew, edge)]
+                            for edge in edges)
+                key = tuple(target) + (slew,)
+                energy, text = extras.get(key, (0.0, ""))
+                extras[key] = (energy + extra, " + ".join(filter(None, [text, f"{arc.name} in "
+                                                                               f"'{arc.side_whens[variant]}'"])))
+    return extras
+
+
+def hidden_expected(cell, found, extras=None):
+    """Each described hidden-power state, sense and slew with the energy that its group must hold: a measured
+    sense its own fresh edge, a sense booked on an output, impossible or caused elsewhere the fresh edge of its
+    reference state, each plus the fresh extras booked on it (a caused reload: the fresh caused edge less the
+    fresh reference edge; a side state: extras from arc_extras). [{pin, when, sense, slew, energy, levels, basis}],
+    levels being the states that the group must be selected by."""
+    fresh = {(entry["pin"], entry["when"], entry["sense"], entry["slew"]): entry for entry in found}
+    extras = extras or {}
+    states = cell_states(cell)
+    expected = []
+    for entry in cell.hidden:
+        for sense in ("rise", "fall"):
+            slews = sorted({key[3] for key in fresh if key[0] == entry.pin and key[2] == sense})
+            for slew in slews:
+                source = entry.reference[sense] if sense in entry.booked or sense in entry.caused else entry.when
+                own = fresh.get((entry.pin, source, sense, slew))
+                if own is None:
+                    raise CheckError(f"{cell.name} {entry.pin} {sense}: no fresh edge of '{source}' at "
+                                     f"{slew * 1e12:.1f} ps")
+                energy = own["energy"]
+                basis = [f"'{source}'"]
+                for other in cell.hidden:
+                    for other_sense, target in other.caused.items():
+                        if tuple(target) != (entry.pin, entry.when, sense):
+                            continue
+                        caused = fresh.get((other.pin, other.when, other_sense, slew))
+                        reference = fresh.get((other.pin, other.reference[other_sense], other_sense, slew))
+                        if caused is None or reference is None:
+                            raise CheckError(f"{cell.name} {other.pin} {other_sense} in '{other.when}': no fresh "
+                                             f"caused and reference edges at {slew * 1e12:.1f} ps")
+                        energy += caused["energy"] - reference["energy"]
+                        basis.append(f"{other.pin} {other_sense} in '{other.when}' less '{other.reference[other_sense]}'")
+                extra = extras.get((entry.pin, entry.when, sense, slew))
+                if extra is None and any(tuple(key[:3]) == (entry.pin, entry.when, sense) for key in extras):
+                    raise CheckError(f"{cell.name} {entry.pin} {sense} in '{entry.when}': no fresh side-state extra "
+                                     f"at {slew * 1e12:.1f} ps")
+                if extra is not None:
+                    energy += extra[0]
+                    basis.append(extra[1])
+                if source == entry.when:
+                    levels = [own["levels"]]
+                else:
+                    tree = parse_expression(entry.when)
+                    levels = [state for state in states if evaluate(tree, state)]
+                expected.append({"pin": entry.pin, "when": entry.when, "sense": sense, "slew": slew,
+                                 "energy": energy, "levels": levels, "basis": " + ".join(basis)})
+    return expected
+
+
+def hidden_rows(cell, corner_name, tables, expected, pins):
+    """Each written hidden group of the pins and sense against every described state whose levels its when string
+    selects: (rows, misses). A group that selects no described state misses. The written states of a pin must
+    partition the cell's states, unless a described group is missing, which group_misses reports."""
     rows, misses = [], []
     for pin in pins:
         described = [entry.when for entry in cell.hidden if entry.pin == pin]
@@ -290,19 +505,17 @@ def hidden_rows(cell, corner_name, tables, found, pins):
             tree = parse_expression(when)
             for sense in ("rise", "fall"):
                 table = tables[(pin, "", when, sense)]
-                chosen = [entry for entry in found if entry["pin"] == pin and entry["sense"] == sense
-                          and evaluate(tree, entry["levels"])]
+                chosen = [entry for entry in expected if entry["pin"] == pin and entry["sense"] == sense
+                          and any(evaluate(tree, levels) for levels in entry["levels"])]
                 if not chosen:
-                    if any(value != 0.0 for value in table["values"]):
-                        misses.append(f"{cell.name} {corner_name} hidden {sense} power {pin} when '{when}' holds up "
-                                      f"to {max(map(abs, table['values'])) * 1e15:.4f} fJ, but no measured edge "
-                                      "starts in a state that it selects, so it must be zero")
+                    misses.append(f"{cell.name} {corner_name} hidden {sense} power {pin} when '{when}' selects no "
+                                  "state that the cell description books")
                     continue
                 for entry in chosen:
                     written_energy = hidden_value(table, entry["slew"])
                     error, share = error_of(entry["energy"], written_energy)
                     rows.append({"cell": cell.name, "corner": corner_name, "class": f"hidden {pin} {sense}",
-                                 "pin": f"{pin} '{when}'", "related": entry["when"], "slew": entry["slew"],
+                                 "pin": f"{pin} '{when}'", "related": entry["basis"], "slew": entry["slew"],
                                  "load": 0.0, "written": written_energy, "measured": entry["energy"], "error": error,
                                  "share": share,
                                  "point": f"{cell.name} {corner_name} hidden {sense} power {pin} when '{when}', edge "
@@ -328,7 +541,15 @@ def report(rows, misses, path, seed):
     lines = ["# Power at unseen points", "",
              "Each point is a separate deck whose supply charge `.measure integ` integrates, less the leakage of the "
              "state a window ends in (from the check's own holds) and the charge of every rising load. The bound "
-             "is 5 % of the measured energy or 0.5 fJ, whichever is larger; leakage is held to 5 %."]
+             "is 5 % of the measured energy or 0.5 fJ, whichever is larger; leakage is held to 5 %.", "",
+             "An output point is the whole event, with that output at the load and any other at the smallest load, "
+             "against the sum of the written tables of every output that switched (the others at the smallest "
+             "load) and the related pin's hidden group of the event's reference state. A side state meets the "
+             "group whose when its levels select; a group without when, the steady side state only. A hidden "
+             "group holds its own edge, or for an edge booked on an output, impossible or caused elsewhere the "
+             "edge of its reference state, plus any extra booked on it: a caused reload (the caused edge less its "
+             "reference) or a side state's extra (its event less the steady one at the smallest load). The "
+             "column 'related' names what each written figure adds up."]
     if seed is not None:
         lines += ["", f"Random points, seed {seed}: a score, not a gate."]
     if misses:
@@ -345,6 +566,28 @@ def report(rows, misses, path, seed):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def written_apart(tables, cell):
+    """Arcs whose output power is written one group per side state."""
+    return {arc.name for arc in cell.arcs
+            if any(key[1] == arc.related_pin and key[2] and key[0] in arc.outputs for key in tables)}
+
+
+def extra_targets(cell, apart):
+    """Hidden-power edges (pin, sense) that carry extra energy caused by another edge: {(pin, sense): [(kind, arc or
+    pin, sense)]}, kind "arc" for a side state's extra, "hidden" for a caused reload."""
+    found = {}
+    for arc in cell.arcs:
+        if arc.name in apart:
+            continue
+        for target in arc.causes or []:
+            if target is not None:
+                found.setdefault((target[0], target[2]), []).append(("arc", arc.name, None))
+    for entry in cell.hidden:
+        for sense, target in entry.caused.items():
+            found.setdefault((target[0], target[2]), []).append(("hidden", entry.pin, sense))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m checks.power_unseen")
     parser.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
@@ -357,8 +600,8 @@ def main(argv=None):
         corners = load_corners(arguments.corners)
         label = "power" if arguments.seed is None else f"power-seed{arguments.seed}"
         work = []
-        hidden_work = []
-        hidden_tables = {}
+        hidden_work = {}
+        compared = {}
         misses = []
         for corner_name, names, kept in plans.read(arguments.plan):
             corner = corners[corner_name]
@@ -367,7 +610,6 @@ def main(argv=None):
             for name in names:
                 cell = load_cell(name)
                 tables, leakage = read_power(lib_path, name)
-                done = build.load_results(arguments.root, name, corner.name)
                 values = build.jobs.corner_values(corner)
                 base = {"cell": name, "corner": corner.name, "corner_values": values, "label": label}
                 out = parts_out(name, left, kept.get(name, ()))
@@ -376,40 +618,68 @@ def main(argv=None):
                            else "built without (the plan's without table)")
                     print(f"power_unseen: {name} at {corner.name}: {part.replace('_', ' ')} {why}; not checked here")
                 misses += group_misses(cell, corner.name, tables, out)
+                apart = written_apart(tables, cell)
+                minimum = None
                 for arc in [] if "output_power" in out else cell.arcs:
-                    found = [key for key in tables if key[1] == arc.related_pin and key[2] == ""]
+                    found = [key for key in tables if key[1] == arc.related_pin and key[0] in arc.outputs]
                     if not found:
                         continue
                     any_table = tables[found[0]]
+                    minimum = any_table["index_2"][0]
                     points = unseen_points(any_table["index_1"], any_table["index_2"], arguments.seed)
-                    scan = done.get(f"scan-{arc.name}")
+                    variants = list(range(len(arc.variants))) if arc.name in apart else [arc.steady]
                     # one job a slew, so that the workers share an arc's points
                     for slew in sorted({point[0] for point in points}):
                         chosen = [point for point in points if point[0] == slew]
-                        work.append((cell, corner, arc, tables, chosen,
+                        work.append((cell, corner, arc, chosen,
                                      dict(base, kind="power_points", arc=arc.name, row=f"{slew * 1e12:.2f}ps",
-                                          points=[list(point) for point in chosen],
-                                          variants=scan["variants"] if scan else {},
-                                          minimum=any_table["index_2"][0])))
-                work.append((cell, corner, None, leakage, None, dict(base, kind="power_leakage")))
+                                          points=[list(point) for point in chosen], variants=variants,
+                                          minimum=minimum)))
+                work.append((cell, corner, None, None, dict(base, kind="power_leakage")))
                 # the description's pins, less those whose groups are all missing
                 pins = [] if "hidden_power" in out else [
                     pin for pin in dict.fromkeys(entry.pin for entry in cell.hidden)
                     if any(key[0] == pin and key[1] == "" for key in tables)]
+                targets = extra_targets(cell, apart)
+                loads = [tables[key]["index_2"][0] for key in tables if key[1]]
+                minimum = min(loads) if loads else None
                 for pin in pins:
                     index = next(tables[key]["index_1"] for key in tables if key[0] == pin and key[1] == "")
-                    slews = [point[0] for point in unseen_points(index, [1.0, 2.0], arguments.seed)]
+                    # to the attosecond, so that a slew and its job name are one
+                    slews = sorted({round(point[0], 18) for point in unseen_points(index, [1.0, 2.0], arguments.seed)})
                     for sense in ("rise", "fall"):
-                        for slew in sorted(set(slews)):
-                            hidden_work.append((cell, corner, dict(base, kind="power_hidden", pin=pin, sense=sense,
-                                                                   row=f"{slew * 1e12:.2f}ps", slew=slew)))
-                hidden_tables[(name, corner.name)] = (cell, tables, pins)
+                        wanted = [(pin, sense)]
+                        for kind, source, source_sense in targets.get((pin, sense), []):
+                            if kind == "hidden":
+                                wanted.append((source, source_sense))
+                                continue
+                            arc = next(arc for arc in cell.arcs if arc.name == source)
+                            if minimum is None:
+                                raise CheckError(f"{name} at {corner.name}: the extra of {arc.name} on {pin} "
+                                                 f"{sense} needs the smallest output load, and no output power is "
+                                                 "written")
+                            variants = sorted({arc.steady} | {index for index, target in enumerate(arc.causes)
+                                                              if target is not None and target[0] == pin
+                                                              and target[2] == sense})
+                            for slew in slews:
+                                work.append((cell, corner, arc, [(slew, minimum)],
+                                             dict(base, kind="power_points", arc=arc.name,
+                                                  row=f"extra-{pin}-{sense}-{slew * 1e12:.6f}ps",
+                                                  points=[[slew, minimum]], variants=variants, minimum=minimum)))
+                        for source, source_sense in wanted:
+                            for slew in slews:
+                                spec = dict(base, kind="power_hidden", pin=source, sense=source_sense,
+                                            row=f"{slew * 1e12:.6f}ps", slew=slew)
+                                hidden_work.setdefault(build.jobs.name(spec) + f"@{name}/{corner.name}",
+                                                       (cell, corner, spec))
+                compared[(name, corner.name)] = (cell, tables, leakage, pins, "hidden_power" not in out, apart)
+        hidden_work = list(hidden_work.values())
         cache = Cache(arguments.root)
         workers = arguments.jobs or len(os.sched_getaffinity(0))
 
         # drivers at the unseen slews, then the holds, then the points
         wanted = {}
-        for cell, corner, arc, _, points, spec in work:
+        for cell, corner, arc, points, spec in work:
             if arc is None:
                 continue
             for sense in senses(arc):
@@ -420,11 +690,11 @@ def main(argv=None):
                          "targets": sorted(slews), "label": label,
                          "corner_values": build.jobs.corner_values(corners[key[1]])}
                         for key, slews in sorted(wanted.items())]
-        holds = [spec for _, _, arc, _, _, spec in work if arc is None]
+        holds = [spec for _, _, arc, _, spec in work if arc is None]
         progress = build.Progress(len(calibrations) + len(work) + len(hidden_work))
         drivers = build.run_jobs(arguments.root, calibrations + holds, workers, progress, cache)
         point_specs = []
-        for cell, corner, arc, tables, points, spec in work:
+        for cell, corner, arc, points, spec in work:
             if arc is None:
                 continue
             pair = (cell.name, corner.name)
@@ -442,21 +712,23 @@ def main(argv=None):
         results = build.run_jobs(arguments.root, point_specs, workers, progress, cache)
 
         rows = []
-        for cell, corner, arc, tables, points, spec in work:
-            pair = (cell.name, corner.name)
-            if arc is None:
-                rows += leakage_rows(cell, corner.name, tables, drivers[pair + (f"power_leakage-{label}",)]["states"])
-                continue
-            energies = results[pair + (build.jobs.name(spec),)]["energies"]
-            found, missing = output_rows(cell, corner.name, tables, energies)
+        for pair, (cell, tables, leakage, pins, hidden_written, apart) in sorted(compared.items()):
+            rows += leakage_rows(cell, pair[1], leakage, drivers[pair + (f"power_leakage-{label}",)]["states"])
+            energies = [entry for _, corner, arc, _, spec in work
+                        if arc is not None and (spec["cell"], corner.name) == pair
+                        for entry in results[pair + (build.jobs.name(spec),)]["energies"]]
+            extra_points = [entry for entry in energies if entry["load"] == entry["minimum"]]
+            points = [entry for entry in energies if entry["load"] != entry["minimum"]]
+            found, missing = output_rows(cell, pair[1], tables, points, hidden_written)
             rows += found
             misses += missing
-        for pair, (cell, tables, pins) in sorted(hidden_tables.items()):
-            found = [entry for _, corner, spec in hidden_work if (spec["cell"], corner.name) == pair
+            fresh = [entry for _, corner, spec in hidden_work if (spec["cell"], corner.name) == pair
                      for entry in results[pair + (build.jobs.name(spec),)]["energies"]]
-            found, missing = hidden_rows(cell, pair[1], tables, found, pins)
-            rows += found
-            misses += missing
+            if pins:
+                expected = hidden_expected(cell, fresh, arc_extras(cell, extra_points, apart))
+                found, missing = hidden_rows(cell, pair[1], tables, expected, pins)
+                rows += found
+                misses += missing
         misses = list(dict.fromkeys(misses))
         suffix = "" if arguments.seed is None else f"-seed{arguments.seed}"
         report(rows, misses, Path(arguments.root) / "build" / "checks" / f"power_unseen{suffix}.md", arguments.seed)

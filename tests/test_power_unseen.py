@@ -157,7 +157,8 @@ GATED = {"name": "gated", "group": "statetable",
                   "Y": {"direction": "output", "state_function": "IQ"}},
          "statetable": {"inputs": "A", "internal": "IQ", "table": ["L : - : L", "H : - : H"]},
          "hidden": [{"pin": "B", "when": "!A", "initial": "A=0 B=0", "lead": [], "steps": ["B=1", "B=0"]},
-                    {"pin": "B", "when": "A", "rise": "none", "fall": "none"}]}
+                    {"pin": "B", "when": "A", "rise": "none", "fall": "none",
+                     "reference": {"rise": "!A", "fall": "!A"}}]}
 
 
 def gated_cell():
@@ -181,7 +182,20 @@ def test_garbled_hidden_groups_fail(cases, name):
 
 
 def measured(when_levels, sense, slew, energy):
-    return {"pin": "B", "when": "stimulus", "sense": sense, "slew": slew, "energy": energy, "levels": when_levels}
+    return {"pin": "B", "when": "!A", "sense": sense, "slew": slew, "energy": energy, "levels": when_levels}
+
+
+def gated_expected(rise=2.33e-15, fall=4.33e-15):
+    return check.hidden_expected(gated_cell(), [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, rise),
+                                                measured({"A": 0, "B": 1, "Y": 0}, "fall", 0.2e-9, fall)])
+
+
+def gated_tables(cases, booked=(2e-15, 3e-15, 7e-15)):
+    """The case's tables with the booked state A holding the rise energy of its reference !A on both senses."""
+    tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
+    for sense in ("rise", "fall"):
+        tables[("B", "", "A", sense)]["values"] = list(booked) if sense == "rise" else [4e-15, 5e-15, 9e-15]
+    return tables
 
 
 def test_hidden_value_off_the_grid_and_in_the_last_interval():
@@ -193,39 +207,41 @@ def test_hidden_value_off_the_grid_and_in_the_last_interval():
 
 
 def test_each_hidden_group_meets_the_edge_of_its_state(cases):
-    tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
-    found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 2.33e-15),
-             measured({"A": 0, "B": 1, "Y": 0}, "fall", 0.2e-9, 4.33e-15)]
+    rows, misses = check.hidden_rows(gated_cell(), "typ", gated_tables(cases), gated_expected(), ["B"])
 
-    rows, misses = check.hidden_rows(gated_cell(), "typ", tables, found, ["B"])
-
-    assert (len(rows), misses) == (2, [])
+    assert (len(rows), misses) == (4, [])
     assert all(row["share"] < 1.0 for row in rows)
-    assert {row["pin"] for row in rows} == {"B '!A'"}
+    assert {row["pin"] for row in rows} == {"B '!A'", "B 'A'"}
 
 
-def test_hidden_group_with_energy_but_no_stimulus_misses(cases):
-    tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
-    tables[("B", "", "A", "rise")]["values"] = [0.0, 1e-18, 0.0]
-    found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 2.33e-15),
-             measured({"A": 0, "B": 1, "Y": 0}, "fall", 0.2e-9, 4.33e-15)]
+def test_booked_state_holds_its_reference_not_zero(cases):
+    # the booked state A written as zeros, the rule before reference states: its reference !A meets them
+    tables = gated_tables(cases, booked=(0.0, 0.0, 0.0))
 
-    _, misses = check.hidden_rows(gated_cell(), "typ", tables, found, ["B"])
+    rows, _ = check.hidden_rows(gated_cell(), "typ", tables, gated_expected(), ["B"])
 
-    assert misses == ["gated typ hidden rise power B when 'A' holds up to 0.0010 fJ, but no measured edge starts in a "
-                      "state that it selects, so it must be zero"]
+    missed = [row for row in rows if row["share"] > 1.0]
+    assert [(row["pin"], row["class"], row["related"]) for row in missed] == [("B 'A'", "hidden B rise", "'!A'")]
+    assert missed[0]["measured"] == pytest.approx(2.33e-15, rel=1e-12, abs=0)
 
 
 def test_hidden_label_of_another_state_meets_that_state(cases):
-    # the writer's label '!A' on the data of A: the edge of state !A meets the zeros and misses
-    tables, _ = check.read_power(cases / "power_hidden.lib", "gated")
+    # the writer's label '!A' on the data of A: the edge of state !A meets other energies and misses
+    tables = gated_tables(cases, booked=(9e-15, 9e-15, 9e-15))
     for sense in ("rise", "fall"):
-        tables[("B", "", "!A", sense)]["values"] = [0.0, 0.0, 0.0]
+        tables[("B", "", "!A", sense)], tables[("B", "", "A", sense)] = (tables[("B", "", "A", sense)],
+                                                                         tables[("B", "", "!A", sense)])
+
+    rows, _ = check.hidden_rows(gated_cell(), "typ", tables, gated_expected(), ["B"])
+
+    assert max(row["share"] for row in rows if row["pin"] == "B '!A'") > 1.0
+
+
+def test_hidden_state_without_its_fresh_reference_fails():
     found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 2.33e-15)]
-
-    rows, _ = check.hidden_rows(gated_cell(), "typ", tables, found, ["B"])
-
-    assert max(row["share"] for row in rows) > 1.0
+    found[0]["when"] = "A & Y"
+    with pytest.raises(check.CheckError, match="no fresh edge of '!A'"):
+        check.hidden_expected(gated_cell(), found)
 
 
 def test_written_hidden_states_that_are_no_partition_fail(cases):
@@ -326,56 +342,352 @@ def test_group_the_description_does_not_make_misses():
 
 def test_present_group_of_a_pin_with_a_dropped_group_is_still_compared(cases):
     tables, _ = check.read_power(cases / "power_hidden_dropped.lib", "gated")
-    found = [measured({"A": 1, "B": 0, "Y": 1}, "rise", 0.2e-9, 1.0e-15)]
+    expected = check.hidden_expected(gated_cell(), [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 1.0e-15)])
 
-    rows, misses = check.hidden_rows(gated_cell(), "typ", tables, found, ["B"])
+    rows, misses = check.hidden_rows(gated_cell(), "typ", tables, expected, ["B"])
 
-    # 1 fJ measured against the zeros written, past 0.5 fJ
+    # 1 fJ measured on the reference !A against the zeros written in A, past 0.5 fJ
     assert [row["share"] for row in rows] == pytest.approx([2.0], rel=1e-9, abs=0)
-    assert misses == []
+    assert misses == ["gated typ hidden fall power B when 'A' selects no state that the cell description books"]
 
 
 # MISS LINES
 
+CASE_CELL = {"name": "case_cell", "group": "statetable",
+             "pins": {"A": {"direction": "input"}, "Y": {"direction": "output", "state_function": "IQ"}},
+             "statetable": {"inputs": "A", "internal": "IQ", "table": ["L : - : L", "H : - : H"]},
+             "arc": [{"name": "A_Y", "related_pin": "A", "timing_type": "combinational", "sense": "both",
+                      "outputs": ["Y"], "book": "Y",
+                      "variant": [{"initial": "A=0", "lead": [], "steps": ["A=1", "A=0"]}]}]}
+
+
 def case_energy(share_of_written, edge="rise"):
+    from cellcornerpower.cells import cell_from_dict
     tables, _ = check.read_power(CASES_DIR / "power_written.lib", "case_cell")
     table = tables[("Y", "A", "", "rise")]
     written = check.lookup(table["index_1"], table["index_2"], table["values"], 0.2e-9, 50e-15)
-    return tables, {"output": "Y", "related_pin": "A", "edge": edge, "slew": 0.2e-9, "load": 50e-15,
-                    "energy": written / (1.0 + share_of_written)}
+    return cell_from_dict(CASE_CELL), tables, event("A_Y", "Y", "A", edge, 0.2e-9, 50e-15,
+                                                    written / (1.0 + share_of_written), {"Y": edge},
+                                                    {"A": int(edge == "rise"), "Y": int(edge == "rise")})
+
+
+def event(arc, output, related, edge, slew, load, energy, edges, levels, variant=0, minimum=1e-15):
+    return {"arc": arc, "output": output, "related_pin": related, "variant": variant, "edge": edge, "slew": slew,
+            "load": load, "minimum": minimum, "energy": energy, "edges": edges, "levels": levels}
 
 
 @pytest.mark.parametrize("off, inside", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
 def test_output_point_just_past_the_bound_either_way_misses(off, inside):
-    tables, energy = case_energy(off)
-    rows, misses = check.output_rows(SimpleNamespace(name="case_cell"), "typ", tables, [energy])
+    cell, tables, energy = case_energy(off)
+    rows, misses = check.output_rows(cell, "typ", tables, [energy], hidden_written=False)
     assert (rows[0]["share"] <= 1.0, misses) == (inside, [])
 
 
 def test_output_miss_line_names_the_point_and_both_figures():
-    tables, energy = case_energy(0.06)
-    rows, _ = check.output_rows(SimpleNamespace(name="case_cell"), "typ", tables, [energy])
+    cell, tables, energy = case_energy(0.06)
+    rows, _ = check.output_rows(cell, "typ", tables, [energy], hidden_written=False)
     assert check.miss_line(rows[0]) == ("power_unseen: FAIL: case_cell typ output rise power Y related A at 200.0 ps, "
                                         "50.00 fF: written 23.2660 fJ, measured 21.9491 fJ, 1.20 of the bound")
 
 
 def test_measured_edge_without_its_table_misses():
-    tables, energy = case_energy(0.0, edge="fall")
+    cell, tables, energy = case_energy(0.0, edge="fall")
     del tables[("Y", "A", "", "fall")]
-    rows, misses = check.output_rows(SimpleNamespace(name="case_cell"), "typ", tables, [energy, energy])
-    assert (rows, misses) == ([], ["case_cell typ output power Y related A has no fall_power, where the cell makes "
-                                   "that edge"])
+    rows, misses = check.output_rows(cell, "typ", tables, [energy, energy], hidden_written=False)
+    assert (rows, misses) == ([], ["case_cell typ output fall power Y related A has no fall_power, where the cell "
+                                   "makes that edge"])
+
+
+# EVENT TOTALS
+
+FEMTO = 1e-15
+NANO = 1e-9
+
+
+def output_group(values, index_1=(0.1 * NANO, 0.4 * NANO), index_2=(1 * FEMTO, 100 * FEMTO)):
+    return {"index_1": list(index_1), "index_2": list(index_2),
+            "values": [[value * FEMTO for value in row] for row in values]}
+
+
+def hidden_group(values, index_1=(0.1 * NANO, 0.4 * NANO, 1.6 * NANO)):
+    return {"index_1": list(index_1), "values": [value * FEMTO for value in values]}
+
+
+def clock_gate_written(reference=(2.0, 3.0, 7.0), drop=()):
+    """GCLK related CLK and the hidden groups of CLK as a library of sg13g2_lgcp_1 might hold them."""
+    tables = {("GCLK", "CLK", "", "rise"): output_group([[10.0, 20.0], [30.0, 40.0]]),
+              ("GCLK", "CLK", "", "fall"): output_group([[12.0, 14.0], [16.0, 18.0]])}
+    groups = {"!GATE & !GCLK": reference, "GATE & !GCLK": (5.0, 5.0, 5.0), "GCLK": (6.0, 6.0, 6.0)}
+    for when, values in groups.items():
+        for sense in ("rise", "fall"):
+            if when not in drop:
+                tables[("CLK", "", when, sense)] = hidden_group(values)
+    return tables
+
+
+def test_event_total_is_the_output_table_plus_the_reference_group():
+    cell = load_cell("sg13g2_lgcp_1")
+    # by hand at 0.2 ns (a third into the slew interval) and 20 fF (19/99 into the load interval):
+    # GCLK rise 10 + 20/3 + 10 * 19/99 fJ, CLK rise in the reference !GATE & !GCLK 2 + 1/3 fJ
+    hand = (10.0 + 20.0 / 3.0 + 10.0 * 19.0 / 99.0 + 2.0 + 1.0 / 3.0) * FEMTO
+    found = event("CLK_GCLK", "GCLK", "CLK", "rise", 0.2 * NANO, 20 * FEMTO, hand * 1.04, {"GCLK": "rise"},
+                  {"CLK": 1, "GATE": 1, "GCLK": 1})
+
+    rows, misses = check.output_rows(cell, "mission_low", clock_gate_written(), [found])
+
+    assert misses == []
+    assert rows[0]["written"] == pytest.approx(hand, rel=1e-9, abs=0)
+    assert rows[0]["share"] == pytest.approx(0.04 / 1.04 / 0.05, rel=1e-6, abs=0)
+    assert rows[0]["related"] == "GCLK rise at the load + CLK '!GATE & !GCLK'"
+
+
+def test_event_total_takes_the_reference_group_not_the_event_state():
+    # the reference group raised by 1 fJ moves the written total by 1 fJ; GATE & !GCLK, the event's own state,
+    # holds 5 fJ and is not read
+    cell = load_cell("sg13g2_lgcp_1")
+    found = event("CLK_GCLK", "GCLK", "CLK", "rise", 0.2 * NANO, 20 * FEMTO, 20 * FEMTO, {"GCLK": "rise"},
+                  {"CLK": 1, "GATE": 1, "GCLK": 1})
+    low, _ = check.output_rows(cell, "mission_low", clock_gate_written(), [found])
+    high, _ = check.output_rows(cell, "mission_low", clock_gate_written(reference=(3.0, 4.0, 8.0)), [found])
+    assert high[0]["written"] - low[0]["written"] == pytest.approx(1 * FEMTO, rel=1e-9, abs=0)
+
+
+def test_missing_reference_group_fails():
+    cell = load_cell("sg13g2_lgcp_1")
+    found = event("CLK_GCLK", "GCLK", "CLK", "fall", 0.2 * NANO, 20 * FEMTO, 20 * FEMTO, {"GCLK": "fall"},
+                  {"CLK": 0, "GATE": 1, "GCLK": 0})
+
+    rows, misses = check.output_rows(cell, "mission_low", clock_gate_written(drop=["!GATE & !GCLK"]), [found])
+
+    assert rows == []
+    assert misses == ["sg13g2_lgcp_1 mission_low output fall power GCLK related CLK: 0 written hidden-power groups "
+                      "of CLK select its reference state '!GATE & !GCLK', not one"]
+
+
+def test_without_hidden_power_the_output_table_holds_the_whole_event():
+    cell = load_cell("sg13g2_lgcp_1")
+    hand = (10.0 + 20.0 / 3.0 + 10.0 * 19.0 / 99.0) * FEMTO
+    found = event("CLK_GCLK", "GCLK", "CLK", "rise", 0.2 * NANO, 20 * FEMTO, hand, {"GCLK": "rise"},
+                  {"CLK": 1, "GATE": 1, "GCLK": 1})
+    rows, misses = check.output_rows(cell, "typ", clock_gate_written(drop=["!GATE & !GCLK"]), [found],
+                                     hidden_written=False)
+    assert (rows[0]["written"], misses) == (pytest.approx(hand, rel=1e-9, abs=0), [])
+
+
+def flip_flop_written():
+    tables = {("Q", "CLK", "", "rise"): output_group([[20.0, 30.0], [40.0, 50.0]]),
+              ("Q", "CLK", "", "fall"): output_group([[21.0, 31.0], [41.0, 51.0]]),
+              ("Q_N", "CLK", "", "rise"): output_group([[1.0, 11.0], [3.0, 13.0]]),
+              ("Q_N", "CLK", "", "fall"): output_group([[2.0, 12.0], [4.0, 14.0]])}
+    cell = load_cell("sg13g2_dfrbp_1")
+    for entry in cell.hidden:
+        if entry.pin == "CLK":
+            values = (8.0, 9.0, 10.0) if entry.when == "D & RESET_B & Q" else (1.0, 1.0, 1.0)
+            for sense in ("rise", "fall"):
+                tables[("CLK", "", entry.when, sense)] = hidden_group(values)
+    return cell, tables
+
+
+@pytest.mark.parametrize("target", ["Q", "Q_N"])
+def test_two_outputs_add_the_other_at_the_smallest_load(target):
+    cell, tables = flip_flop_written()
+    # CLK rise with D high: Q rises, Q_N falls; the reference D & RESET_B & Q holds 8 + 1/3 fJ at 0.2 ns
+    u, v = 1.0 / 3.0, 19.0 / 99.0
+    at_load = {"Q": 20.0 + 20.0 * u + 10.0 * v, "Q_N": 2.0 + 2.0 * u + 10.0 * v}
+    at_minimum = {"Q": 20.0 + 20.0 * u, "Q_N": 2.0 + 2.0 * u}
+    other = "Q_N" if target == "Q" else "Q"
+    hand = (at_load[target] + at_minimum[other] + 8.0 + 1.0 / 3.0) * FEMTO
+    edge = "rise" if target == "Q" else "fall"
+    found = event("CLK_Q", target, "CLK", edge, 0.2 * NANO, 20 * FEMTO, hand, {"Q": "rise", "Q_N": "fall"},
+                  {"CLK": 1, "D": 1, "RESET_B": 1, "Q": 1, "Q_N": 0})
+
+    rows, misses = check.output_rows(cell, "typ", tables, [found])
+
+    assert misses == []
+    assert rows[0]["written"] == pytest.approx(hand, rel=1e-9, abs=0)
+    assert rows[0]["related"] == (f"{target} {edge} at the load + {other} {'fall' if other == 'Q_N' else 'rise'} "
+                                  "at the smallest load + CLK 'D & RESET_B & Q'")
+
+
+def test_two_outputs_without_the_other_table_miss():
+    cell, tables = flip_flop_written()
+    del tables[("Q_N", "CLK", "", "fall")]
+    found = event("CLK_Q", "Q", "CLK", "rise", 0.2 * NANO, 20 * FEMTO, 1e-14, {"Q": "rise", "Q_N": "fall"},
+                  {"CLK": 1, "D": 1, "RESET_B": 1, "Q": 1, "Q_N": 0})
+    rows, misses = check.output_rows(cell, "typ", tables, [found])
+    assert rows == []
+    assert misses == ["sg13g2_dfrbp_1 typ output rise power Q related CLK: Q_N, which switches with it, has no "
+                      "fall_power, where the cell makes that edge"]
+
+
+RESET_SIDES = {"!CLK & D & !RESET_B": 10.0, "CLK & D & !RESET_B": 20.0, "!CLK & !D & !RESET_B": 30.0,
+               "CLK & !D & !RESET_B": 40.0}
+
+
+def reset_written(apart=True):
+    cell = load_cell("sg13g2_dfrbp_1")
+    tables = {}
+    for when, value in RESET_SIDES.items() if apart else [("", 10.0)]:
+        tables[("Q", "RESET_B", when, "fall")] = output_group([[value, value], [value, value]])
+        tables[("Q_N", "RESET_B", when, "rise")] = output_group([[1.0, 1.0], [1.0, 1.0]])
+    for entry in cell.hidden:
+        if entry.pin == "RESET_B":
+            for sense in ("rise", "fall"):
+                tables[("RESET_B", "", entry.when, sense)] = hidden_group((0.5, 0.5, 0.5))
+    return cell, tables
+
+
+@pytest.mark.parametrize("variant, levels, when", [
+    (0, {"CLK": 0, "D": 1}, "!CLK & D & !RESET_B"), (1, {"CLK": 1, "D": 1}, "CLK & D & !RESET_B"),
+    (3, {"CLK": 1, "D": 0}, "CLK & !D & !RESET_B")])
+def test_side_state_meets_the_group_that_its_levels_select(variant, levels, when):
+    cell, tables = reset_written()
+    found = event("RESET_B_Q", "Q", "RESET_B", "fall", 0.2 * NANO, 20 * FEMTO, 1e-14, {"Q": "fall", "Q_N": "rise"},
+                  dict(levels, RESET_B=0, Q=0, Q_N=1), variant=variant)
+
+    rows, misses = check.output_rows(cell, "typ", tables, [found])
+
+    assert misses == []
+    assert rows[0]["written"] == pytest.approx((RESET_SIDES[when] + 1.0 + 0.5) * FEMTO, rel=1e-9, abs=0)
+    assert rows[0]["point"] == (f"sg13g2_dfrbp_1 typ output fall power Q related RESET_B when '{when}' at 200.0 ps, "
+                                "20.00 fF")
+
+
+def test_only_the_steady_side_state_meets_a_group_without_when():
+    cell, tables = reset_written(apart=False)
+    found = [event("RESET_B_Q", "Q", "RESET_B", "fall", 0.2 * NANO, 20 * FEMTO, 1.15e-14,
+                   {"Q": "fall", "Q_N": "rise"}, {"CLK": int(variant % 2), "D": 1, "RESET_B": 0, "Q": 0, "Q_N": 1},
+                   variant=variant) for variant in (1, 0)]
+
+    rows, misses = check.output_rows(cell, "typ", tables, found)
+
+    assert misses == []
+    assert [row["point"] for row in rows] == ["sg13g2_dfrbp_1 typ output fall power Q related RESET_B at 200.0 ps, "
+                                              "20.00 fF"]
+
+
+def test_side_state_that_no_written_group_selects_misses():
+    cell, tables = reset_written()
+    for key in [key for key in tables if key[2] == "CLK & !D & !RESET_B"]:
+        del tables[key]
+    found = event("RESET_B_Q", "Q", "RESET_B", "fall", 0.2 * NANO, 20 * FEMTO, 1e-14, {"Q": "fall", "Q_N": "rise"},
+                  {"CLK": 1, "D": 0, "RESET_B": 0, "Q": 0, "Q_N": 1}, variant=3)
+    rows, misses = check.output_rows(cell, "typ", tables, [found])
+    assert rows == []
+    assert misses == ["sg13g2_dfrbp_1 typ output fall power Q related RESET_B has 0 groups whose when the side state "
+                      "CLK=1 D=0 RESET_B=0 Q=0 Q_N=1 satisfies, not one"]
+
+
+def test_side_state_groups_beside_a_group_without_when_miss():
+    cell, tables = reset_written()
+    tables[("Q", "RESET_B", "", "fall")] = output_group([[1.0, 1.0], [1.0, 1.0]])
+    misses = check.group_misses(cell, "typ", tables, {"hidden_power"})
+    assert "sg13g2_dfrbp_1 typ output power Q related RESET_B when '!CLK & D & !RESET_B' is written beside a group " \
+           "without when" in misses
+
+
+# EXTRAS BOOKED ON ANOTHER EDGE
+
+def clock_gate_fresh(slew=0.2 * NANO):
+    """Fresh hidden edges of sg13g2_lgcp_1 at one slew, a different energy for every state and sense."""
+    cell = load_cell("sg13g2_lgcp_1")
+    found = []
+    for number, entry in enumerate(cell.hidden):
+        for sense in ("rise", "fall"):
+            if sense in entry.booked:
+                continue
+            steps = power_check.edge_steps(entry.sequence, entry.pin, sense)
+            found.append({"pin": entry.pin, "when": entry.when, "sense": sense, "slew": slew,
+                          "energy": (number + 1 + (0.5 if sense == "fall" else 0.0)) * FEMTO,
+                          "levels": power_check.edge_state(cell, entry.sequence, steps[0])})
+    return cell, found
+
+
+def test_caused_reload_goes_on_the_edge_that_caused_it():
+    cell, found = clock_gate_fresh()
+    energy = {(entry["pin"], entry["when"], entry["sense"]): entry["energy"] for entry in found}
+
+    expected = {(entry["pin"], entry["when"], entry["sense"]): entry for entry in check.hidden_expected(cell, found)}
+
+    reload = energy[("CLK", "GATE & !GCLK", "fall")] - energy[("CLK", "!GATE & !GCLK", "fall")]
+    assert expected[("GATE", "CLK & !GCLK", "rise")]["energy"] == pytest.approx(
+        energy[("GATE", "CLK & !GCLK", "rise")] + reload, rel=1e-12, abs=0)
+    # the CLK fall that reloads holds only its reference
+    assert expected[("CLK", "GATE & !GCLK", "fall")]["energy"] == energy[("CLK", "!GATE & !GCLK", "fall")]
+    assert expected[("CLK", "GATE & !GCLK", "rise")]["energy"] == energy[("CLK", "!GATE & !GCLK", "rise")]
+    assert expected[("CLK", "GCLK", "fall")]["energy"] == energy[("CLK", "!GATE & !GCLK", "fall")]
+    assert expected[("GATE", "!CLK", "rise")]["energy"] == energy[("GATE", "!CLK", "rise")]
+
+
+def side_extra_events(slew, steady, changed):
+    """Fresh CLK_GCLK events at the smallest load, the steady side state and GATE falling while CLK is high."""
+    levels = {"CLK": 0, "GATE": 1, "GCLK": 0}
+    return [event("CLK_GCLK", "GCLK", "CLK", edge, slew, FEMTO, energy, {"GCLK": edge}, levels, variant=variant)
+            for variant, energies in ((0, steady), (1, changed)) for edge, energy in zip(("rise", "fall"), energies)]
+
+
+def test_side_state_extra_goes_on_the_gate_fall_that_causes_it():
+    cell, found = clock_gate_fresh()
+    energy = {(entry["pin"], entry["when"], entry["sense"]): entry["energy"] for entry in found}
+    events = side_extra_events(0.2 * NANO, (8.0 * FEMTO, 18.0 * FEMTO), (8.1 * FEMTO, 29.0 * FEMTO))
+
+    extras = check.arc_extras(cell, events)
+    expected = {(entry["pin"], entry["when"], entry["sense"]): entry
+                for entry in check.hidden_expected(cell, found, extras)}
+
+    assert list(extras) == [("GATE", "CLK & GCLK", "fall", 0.2 * NANO)]
+    assert expected[("GATE", "CLK & GCLK", "fall")]["energy"] == pytest.approx(
+        energy[("GATE", "CLK & GCLK", "fall")] + 11.1 * FEMTO, rel=1e-12, abs=0)
+    assert expected[("GATE", "CLK & GCLK", "rise")]["energy"] == energy[("GATE", "CLK & GCLK", "rise")]
+
+
+def test_side_state_extra_is_none_where_the_output_is_written_per_side_state():
+    cell, _ = clock_gate_fresh()
+    events = side_extra_events(0.2 * NANO, (8.0 * FEMTO, 18.0 * FEMTO), (8.1 * FEMTO, 29.0 * FEMTO))
+    assert check.arc_extras(cell, events, written_apart={"CLK_GCLK"}) == {}
+
+
+def test_side_state_extra_without_its_steady_event_fails():
+    cell, _ = clock_gate_fresh()
+    events = side_extra_events(0.2 * NANO, (8.0 * FEMTO, 18.0 * FEMTO), (8.1 * FEMTO, 29.0 * FEMTO))[2:]
+    with pytest.raises(check.CheckError, match="no steady"):
+        check.arc_extras(cell, events)
+
+
+def clock_gate_hidden_written(cell, expected, change=None):
+    tables = {}
+    for entry in expected:
+        key = (entry["pin"], "", entry["when"], entry["sense"])
+        value = entry["energy"] + (change[1] if change and change[0] == key else 0.0)
+        tables[key] = {"index_1": [0.1 * NANO, 0.4 * NANO], "values": [value, value]}
+    return tables
+
+
+@pytest.mark.parametrize("change, missed", [
+    (None, []), ((("GATE", "", "CLK & !GCLK", "rise"), -0.51 * FEMTO), ["GATE 'CLK & !GCLK'"]),
+    ((("GATE", "", "CLK & GCLK", "fall"), 0.49 * FEMTO), [])])
+def test_written_group_meets_its_window_plus_the_extra(change, missed):
+    cell, found = clock_gate_fresh()
+    events = side_extra_events(0.2 * NANO, (8.0 * FEMTO, 18.0 * FEMTO), (8.1 * FEMTO, 29.0 * FEMTO))
+    expected = check.hidden_expected(cell, found, check.arc_extras(cell, events))
+    tables = clock_gate_hidden_written(cell, expected, change)
+
+    rows, misses = check.hidden_rows(cell, "mission_low", tables, expected, ["CLK", "GATE"])
+
+    assert misses == []
+    assert len(rows) == 12
+    assert [row["pin"] for row in rows if row["share"] > 1.0] == missed
 
 
 def test_hidden_and_leakage_miss_lines(cases):
     tables, leakage = check.read_power(cases / "power_hidden.lib", "gated")
-    found = [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 4e-15)]
-    rows, _ = check.hidden_rows(gated_cell(), "mission_low", tables, found, ["B"])
+    expected = check.hidden_expected(gated_cell(), [measured({"A": 0, "B": 0, "Y": 0}, "rise", 0.2e-9, 4e-15)])
+    rows, _ = check.hidden_rows(gated_cell(), "mission_low", tables, expected[:1], ["B"])
     held = [{"when": "!A", "levels": {"A": 0, "B": 0, "Y": 0}, "power": 9e-12}]
     rows += check.leakage_rows(gated_cell(), "mission_low", leakage, held)
 
     assert [check.miss_line(row) for row in rows] == [
-        "power_unseen: FAIL: gated mission_low hidden rise power B when '!A', edge of state 'stimulus', at 200.0 ps: "
+        "power_unseen: FAIL: gated mission_low hidden rise power B when '!A', edge of state '!A', at 200.0 ps: "
         "written 2.3333 fJ, measured 4.0000 fJ, 3.33 of the bound",
         "power_unseen: FAIL: gated mission_low leakage in state '!A': written 10.0000 pW, measured 9.0000 pW, "
         "2.22 of the bound"]
@@ -398,7 +710,8 @@ def patched_writer(tmp_path, patch):
 
 
 def clock_gate_comparison(tmp_path, writer, header, corners):
-    # the typ results and measured energies recorded by tests/cases/power_clock_gate_typ.py
+    # the typ results and fresh events recorded by tests/cases/power_clock_gate_typ.py; typ holds no hidden power
+    # of the clock gate, so each output table holds the whole event of the steady side state
     from cellcornerpower.kit import open_kit
     record = json.loads((CASES_DIR / "power_clock_gate_typ.json").read_text())
     cell = load_cell(record["cell"])
@@ -406,7 +719,7 @@ def clock_gate_comparison(tmp_path, writer, header, corners):
     writer.write_library(path, corners["typ"], header, open_kit(), [(cell, record["results"])],
                          kept_out={(cell.name, "constraints"), (cell.name, "hidden_power")})
     tables, _ = check.read_power(path, cell.name)
-    return check.output_rows(cell, "typ", tables, record["energies"])
+    return check.output_rows(cell, "typ", tables, record["energies"], hidden_written=False)
 
 
 def swap_says():
@@ -428,5 +741,5 @@ def test_rise_and_fall_swap_misses_gclk_related_clk_on_the_fault_line(tmp_path, 
     lines = [check.miss_line(row) for row in rows if row["share"] > 1.0]
 
     assert misses == []
-    assert {(row["pin"], row["related"]) for row in rows if row["share"] > 1.0} == {("GCLK", "CLK")}
+    assert {(row["pin"], row["related_pin"]) for row in rows if row["share"] > 1.0} == {("GCLK", "CLK")}
     assert [line for line in lines if line.startswith(swap_says())] != []

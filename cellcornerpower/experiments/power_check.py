@@ -121,18 +121,24 @@ def step_times(sequence, predicted, related, slew, load, measured):
     return times
 
 
+def edge_steps(sequence, pin, sense):
+    """Indexes of the measured steps that make the pin's edge of this sense."""
+    found = []
+    previous = dict(sequence.initial)
+    for index, step in enumerate(sequence.all_steps):
+        changed = step.get(pin, previous[pin]) != previous[pin]
+        rising = step.get(pin) == 1
+        previous.update(step)
+        if index >= len(sequence.lead) and changed and rising == (sense == "rise"):
+            found.append(index)
+    return found
+
+
 def window_energies(cell, corner, sequence, drivers, loads, related, sense, slew, leakage):
     """Supply energy of every measured window whose step makes the related pin's edge of this sense, less the
     leakage of the state it ends in and the charge of every rising load: [(step, {output: edge}, energy)]."""
     predicted = predicted_outputs(cell, sequence)
-    windows = []
-    previous = dict(sequence.initial)
-    for index, step in enumerate(sequence.all_steps):
-        changed = step.get(related, previous[related]) != previous[related]
-        rising = step.get(related) == 1
-        previous.update(step)
-        if index >= len(sequence.lead) and changed and rising == (sense == "rise"):
-            windows.append(index)
+    windows = edge_steps(sequence, related, sense)
     if not windows:
         raise MeasureError(f"{cell.name}: no {sense} edge of {related} in the check sequence")
     times = step_times(sequence, predicted, related, slew, max(loads.values()), windows)
@@ -168,39 +174,34 @@ def window_energies(cell, corner, sequence, drivers, loads, related, sense, slew
 
 
 def arc_points(cell, corner, header, arc, variants, calibration, points, minimum, leakage):
-    """Energy of each output edge of an arc at (slew, load) points, booked as the library books it: the booked
-    output with the others at the smallest load, each other output less the same event at the smallest load."""
+    """Whole energy of every output edge that an arc's variants make at (slew, load) points, with that output at
+    the load and every other output at the smallest load: [{output, related_pin, arc, variant, edge, slew, load,
+    minimum, energy, edges, levels}], edges being every output's edge in the same window and levels the inputs
+    and outputs just after the related pin's edge."""
     found = []
-    for sense in senses(arc):
-        for slew in sorted({point[0] for point in points}):
-            calibrated = point_at(calibration[(arc.related_pin, sense)], slew)
-            drivers = {arc.related_pin: Driver(calibrated["rung"], calibrated["cs"])}
-            baseline = {}
-            for load in [point[1] for point in points if point[0] == slew]:
-                for target in arc.outputs:
-                    edges_done = set()
-                    for edge in ("rise", "fall"):
-                        variant = variants.get(f"{target}/cell_{edge}", 0)
-                        if (variant, target) in edges_done:
-                            continue
-                        edges_done.add((variant, target))
-                        sequence = arc.variants[variant]
+    for variant in variants:
+        sequence = arc.variants[variant]
+        predicted = predicted_outputs(cell, sequence)
+        for sense in senses(arc):
+            for slew in sorted({point[0] for point in points}):
+                calibrated = point_at(calibration[(arc.related_pin, sense)], slew)
+                drivers = {arc.related_pin: Driver(calibrated["rung"], calibrated["cs"])}
+                for load in [point[1] for point in points if point[0] == slew]:
+                    # two outputs at the smallest load make one deck, whichever is the target
+                    runs = {}
+                    for target in arc.outputs:
                         loads = {out: (load if out == target else minimum) for out in cell.outputs}
-                        windows = window_energies(cell, corner, sequence, drivers, loads, arc.related_pin, sense,
-                                                  slew, leakage)
-                        if target != arc.book:
-                            if variant not in baseline:
-                                base = window_energies(cell, corner, sequence, drivers,
-                                                       {out: minimum for out in cell.outputs}, arc.related_pin,
-                                                       sense, slew, leakage)
-                                baseline[variant] = {index: energy for index, _, energy in base}
-                        for index, edges, energy in windows:
-                            if target not in edges or variants.get(f"{target}/cell_{edges[target]}", 0) != variant:
+                        key = tuple(sorted(loads.items()))
+                        if key not in runs:
+                            runs[key] = window_energies(cell, corner, sequence, drivers, loads, arc.related_pin,
+                                                        sense, slew, leakage)
+                        for index, edges, energy in runs[key]:
+                            if target not in edges:
                                 continue
-                            if target != arc.book:
-                                energy -= baseline[variant][index]
-                            found.append({"output": target, "related_pin": arc.related_pin, "edge": edges[target],
-                                          "slew": slew, "load": load, "energy": energy})
+                            found.append({"output": target, "related_pin": arc.related_pin, "arc": arc.name,
+                                          "variant": variant, "edge": edges[target], "slew": slew, "load": load,
+                                          "minimum": minimum, "energy": energy, "edges": edges,
+                                          "levels": state_levels(sequence, index, predicted)})
     return found
 
 
