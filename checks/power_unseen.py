@@ -24,6 +24,7 @@ BOUND_ENERGY = 0.5e-15
 RANDOM_POINTS = 8
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 BINS = (0.25, 0.5, 0.75, 1.0)
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 BAR = 40                    # characters of the fullest bin
 
 
@@ -463,24 +464,29 @@ def hidden_expected(cell, found, extras=None):
                                      f"{slew * 1e12:.1f} ps")
                 energy = own["energy"]
                 basis = [f"'{source}'"]
+                # the target edge takes the extra, and the other edge in the same state, which cancels it, gives it
+                # back
                 for other in cell.hidden:
                     for other_sense, target in other.caused.items():
-                        if tuple(target) != (entry.pin, entry.when, sense):
+                        if tuple(target[:2]) != (entry.pin, entry.when):
                             continue
+                        sign = 1.0 if target[2] == sense else -1.0
                         caused = fresh.get((other.pin, other.when, other_sense, slew))
                         reference = fresh.get((other.pin, other.reference[other_sense], other_sense, slew))
                         if caused is None or reference is None:
                             raise CheckError(f"{cell.name} {other.pin} {other_sense} in '{other.when}': no fresh "
                                              f"caused and reference edges at {slew * 1e12:.1f} ps")
-                        energy += caused["energy"] - reference["energy"]
-                        basis.append(f"{other.pin} {other_sense} in '{other.when}' less '{other.reference[other_sense]}'")
-                extra = extras.get((entry.pin, entry.when, sense, slew))
-                if extra is None and any(tuple(key[:3]) == (entry.pin, entry.when, sense) for key in extras):
-                    raise CheckError(f"{cell.name} {entry.pin} {sense} in '{entry.when}': no fresh side-state extra "
-                                     f"at {slew * 1e12:.1f} ps")
-                if extra is not None:
-                    energy += extra[0]
-                    basis.append(extra[1])
+                        energy += sign * (caused["energy"] - reference["energy"])
+                        basis.append(f"{'' if sign > 0 else 'less '}{other.pin} {other_sense} in '{other.when}' less "
+                                     f"'{other.reference[other_sense]}'")
+                for target_sense, sign in ((sense, 1.0), (OPPOSITE[sense], -1.0)):
+                    extra = extras.get((entry.pin, entry.when, target_sense, slew))
+                    if extra is None and any(tuple(key[:3]) == (entry.pin, entry.when, target_sense) for key in extras):
+                        raise CheckError(f"{cell.name} {entry.pin} {target_sense} in '{entry.when}': no fresh "
+                                         f"side-state extra at {slew * 1e12:.1f} ps")
+                    if extra is not None:
+                        energy += sign * extra[0]
+                        basis.append(("" if sign > 0 else "less ") + extra[1])
                 if source == entry.when:
                     levels = [own["levels"]]
                 else:

@@ -612,6 +612,8 @@ def test_caused_reload_goes_on_the_edge_that_caused_it():
     reload = energy[("CLK", "GATE & !GCLK", "fall")] - energy[("CLK", "!GATE & !GCLK", "fall")]
     assert expected[("GATE", "CLK & !GCLK", "rise")]["energy"] == pytest.approx(
         energy[("GATE", "CLK & !GCLK", "rise")] + reload, rel=1e-12, abs=0)
+    assert expected[("GATE", "CLK & !GCLK", "fall")]["energy"] == pytest.approx(
+        energy[("GATE", "CLK & !GCLK", "fall")] - reload, rel=1e-12, abs=0)
     # the CLK fall that reloads holds only its reference
     assert expected[("CLK", "GATE & !GCLK", "fall")]["energy"] == energy[("CLK", "!GATE & !GCLK", "fall")]
     assert expected[("CLK", "GATE & !GCLK", "rise")]["energy"] == energy[("CLK", "!GATE & !GCLK", "rise")]
@@ -638,7 +640,9 @@ def test_side_state_extra_goes_on_the_gate_fall_that_causes_it():
     assert list(extras) == [("GATE", "CLK & GCLK", "fall", 0.2 * NANO)]
     assert expected[("GATE", "CLK & GCLK", "fall")]["energy"] == pytest.approx(
         energy[("GATE", "CLK & GCLK", "fall")] + 11.1 * FEMTO, rel=1e-12, abs=0)
-    assert expected[("GATE", "CLK & GCLK", "rise")]["energy"] == energy[("GATE", "CLK & GCLK", "rise")]
+    # the GATE rise in the same state cancels the pending reload and gives it back
+    assert expected[("GATE", "CLK & GCLK", "rise")]["energy"] == pytest.approx(
+        energy[("GATE", "CLK & GCLK", "rise")] - 11.1 * FEMTO, rel=1e-12, abs=0)
 
 
 def test_side_state_extra_is_none_where_the_output_is_written_per_side_state():

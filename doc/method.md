@@ -194,7 +194,7 @@ At cold a leakage state can fall toward the simulator's absolute current toleran
 
 ## Power at unseen points
 
-`checks/power_unseen` measures energy in a way of its own. Each point is a separate deck (`templates/power_check.sp.j2`) with no integrator node: `.measure integ` integrates the current of the cell's supply source over each window, and `.measure find` reads each load's voltage at the window's ends. The leakage subtracted is that of the check's own static holds, which it also compares with every `leakage_power` group. A group is found by evaluating its written `when` string over the levels that the hold ended in, so a group that is no partition of the states fails. Each output edge is booked as the library books it: the booked output at the index load with the others at the smallest load, and every other output less the same event with all outputs at the smallest load.
+`checks/power_unseen` measures energy in a way of its own. Each point is a separate deck (`templates/power_check.sp.j2`) with no integrator node: `.measure integ` integrates the current of the cell's supply source over each window, and `.measure find` reads each load's voltage at the window's ends. The leakage subtracted is that of the check's own static holds, which it also compares with every `leakage_power` group. A group is found by evaluating its written `when` string over the levels that the hold ended in, so a group that is no partition of the states fails. Each output point is a whole event, with that output at the point's load and every other output at the smallest load. It is compared with what the library books for it: the table of that output's edge at the load, the table of every other output that switched in the same window at the smallest load, and, where hidden power is written, the related pin's hidden group of the event's reference state at the same slew. An arc written one group per side state is measured in each side state, each against the group whose `when` its levels select; an arc written without `when`, in its steady side state only. A hidden group holds its own edge, or for an edge booked on an output, impossible or caused elsewhere the edge of its reference state, plus every extra booked on it, each measured afresh: a caused reload as the caused edge less its reference edge at the same slew, a side state's extra as its event less the steady event at the smallest load. The other edge of the same state, which cancels the reload, is held to its own edge less that extra.
 
 The points are the geometric midpoints of every interval of both axes, the last interval included, behind drivers calibrated for those slews. The bound is 5 % of the measured energy or 0.5 fJ, whichever is larger, and leakage is held to 5 %. `.measure integ` sums the saved time points by the trapezoidal rule, so these decks run with a 10 ps largest step: on a plain 100 fF load behind a 100 ps edge it read 2 % short at 50 ps, 0.15 % at 10 ps and 0.03 % at 5 ps, and on a plain load behind a 30 ps edge 0.53 % off at 20 ps. A measured step, and one that moves an output, lasts 1 ns, four slews of its edge and 25 ns per pF of the largest load; any other step lasts only 1 ns and four slews of its own edge (50 ps for a side rung). On sg13g2_dfrbp_1 at cold the energies of CLK to Q at two slews and two loads agreed within 0.01 fJ with decks whose steps all had the full length.
 
