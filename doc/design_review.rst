@@ -407,7 +407,7 @@ Found while hidden power was built on the sample cells.
      - High
      - The comparison stays as specified. The hidden power of sg13g2_dfrbp_1 at typ is left out of the library (``config/left_out.toml``) and stands in signoff/pending with its error; ``checks/kit_power`` measures it from the results, and fails if such an arc is written or not listed.
      - ``checks/kit_power``
-     - Open: listed in signoff/pending.
+     - Closed by the power booking revision: compared as the mean of rise and fall per state, OpenSTA's only use of them, the cell's own hidden power median is 17.5 % over 112 points on the CI sample of 90c95c5 (``checks/kit_power``, 2026-12-21), and it is written at typ. The contradicting CLK fall group is listed in the check's report beside our 12.4 fJ.
    * - H2
      - The tail of a quiet edge does not reach 1 % of its peak
      - D of sg13g2_dfrbp_1 in reset with CLK high, behind the 2.507 ns driver, draws a 300 nA peak, and 1 to 7 nA above leakage remain after 8 to 16 ns, so every run failed its settle check after doubling its spacing.
@@ -421,7 +421,7 @@ Found while hidden power was built on the sample cells.
      - Medium
      - Such a sense, and one that cannot happen in its state, is booked in the cell description and written as a table of zeros; ``checks/power_unseen`` accepts a group that selects no measured edge only where it is zero.
      - ``tests/test_power_unseen.py`` (a group with energy and no stimulus fails)
-     - Fixed. Whether the Q table and the CLK groups count a switching clock edge once is ``checks/shift_register``'s, listed in signoff/pending.
+     - Replaced by the power booking revision: such a sense holds the same edge's energy in its reference state (P20), and ``checks/power_unseen`` compares it with that state's fresh edge.
 
 Weighted power and the tests
 ----------------------------
@@ -472,7 +472,7 @@ Whole designs
      - High
      - The sample builds sg13g2_lgcp_1 at typ as well, whole; its hidden power at typ misses the kit median and is left out (``config/left_out.toml``).
      - ``checks/timed_paths``, ``checks/mapping``, the sample build
-     - Built. The shift register's report_power stays open (signoff/pending): it needs the hidden power that both cells leave out at typ.
+     - Built. The typ library holds both cells' hidden power since the power booking revision; the shift register's report_power is not built (signoff/pending).
    * - D2
      - A path's arrival is printed twice in a timing report
      - ``report_checks`` prints the data arrival time in the path and again, negated, in the slack sum, so a count of four values for two paths failed the check on a good run.
@@ -486,7 +486,7 @@ Whole designs
      - Medium
      - None yet: the specification pools the tables of a corner. ``build/checks/kit_power.md`` gives the median of each row, so the GCLK fall rows are in view.
      - ``checks/kit_power``
-     - Open; listed in signoff/pending as ``mission:review:D3``.
+     - Closed: ``checks/kit_power`` gates each cell's own median since the power booking revision, with one-output cells' tables booked as the shipped ones are; sg13g2_lgcp_1's output power median is 5.9 % over 98 points on the CI sample of 90c95c5 (2026-12-21).
 
 Mission corners
 ---------------
@@ -584,14 +584,14 @@ Found while sg13g2_dlhq_1 and sg13g2_dllrq_1 were built at typ on 2026-12-20.
      - Medium
      - None in our method. ``checks/kit_power`` pools every written cell at typ, as its specification says, and gives each cell's median. With sg13g2_dllrq_1 the release build's median was 39.2 % over 833 points against 35 %, so its output power is left out of the typ library (``config/left_out.toml``), measured from its results (256.7 % over 245 points) and listed; without it the median is 24.4 % over 588 points.
      - ``checks/kit_power`` in the release build
-     - Open: listed in signoff/pending.
+     - Open: like for like the cell's own output power median is 110.3 % over 294 points (a typ build of sg13g2_dllrq_1 without constraints, 2026-12-21); left out of the typ library and listed in signoff/pending.
    * - L3
      - Hidden power of the latches against the shipped tables
      - Each D edge of a closed latch draws charge from VDD through the gate coupling of its input stage on the fall and gives it back on the rise (ours 5.4 and 1.2 fJ), while the shipped groups book about their mean on both (3.7 fJ); each RESET_B edge of sg13g2_dllrq_1 draws or gives back about 2 fJ, where the shipped groups hold 0.1 fJ. The median error is 38.4 % over 147 points, against 35 %.
      - Medium
      - The comparison stays as specified: the latches' hidden power is left out of the typ library (``config/left_out.toml``) and listed with its error.
      - ``checks/kit_power``
-     - Open: listed in signoff/pending.
+     - Closed by the power booking revision: as the mean of rise and fall, sg13g2_dlhq_1's hidden power median is 11.3 % over 21 points (CI sample of 90c95c5) and sg13g2_dllrq_1's 32.1 % over 55 points (a typ build without constraints), both on 2026-12-21; both are written at typ.
    * - L5
      - A bare rung at the edge of the tolerance cannot be trimmed faster
      - At mission_low the calibration reached the 18.6 ps index of the latches' enable fall with the bare strongest single rung at 19.08 ps, inside the 0.5 ps tolerance. In a hidden-power run of the latch the pin fell in 19.12 ps; no shaping capacitor makes a bare rung faster, so every trim stayed at none and the row failed, and with it both latches at mission_low in the release build.
@@ -793,7 +793,7 @@ The plan was revised to book energy the way OpenSTA weighs it (plan, "Energies w
      - An open latch closes with D equal to Q, so the GATE fall in D & !Q and !D & Q was written as zeros; OpenSTA averages rise and fall and weighs the four states at 0.25 each, and the latch register read 20 % low.
      - High
      - Such an edge, and one that moves an output, holds the same edge's energy in its reference state.
-     - ``tests/test_booking.py`` (OpenSTA on one sg13g2_dlhq_1 against the tables summed by hand); ``checks/design_power`` on the latch register is not built (listed)
+     - ``tests/test_booking.py`` (``test_data_event_of_the_open_latch_sums_to_its_window``: the D group of the open latch holds the closed latch's measured edge; ``test_opensta_latch_power_against_the_tables_by_hand``: OpenSTA on one sg13g2_dlhq_1 against the tables by hand); ``checks/design_power`` on the latch register is not built (listed)
      - Built in the writer; the design check is listed in signoff/pending.
    * - P21
      - The CI budget did not hold the new checks
@@ -807,7 +807,7 @@ The plan was revised to book energy the way OpenSTA weighs it (plan, "Energies w
      - signoff divides an event's energy between outputs that switch together, so it does not book the whole event on each pin.
      - Medium
      - Q and Q_N each hold half of the event at 1 fF less half of the reference energy, plus what their own load adds; the five 'tool:' rows are removed.
-     - signoff's energy items on Q and Q_N (``signoff run signoff/sample_typ.toml``: 92 of 92 arcs items on the CI sample of 90c95c5 written by the new booking), ``tests/test_booking.py`` (Q and Q_N with the reference add up to the event)
+     - signoff's energy items on Q and Q_N (``signoff run signoff/sample_typ.toml``: 92 of 92 arcs items on the CI sample of 90c95c5 written by the new booking), ``tests/test_booking.py`` (``test_clock_event_of_the_flip_flop_splits_evenly_and_sums_to_its_window``: Q and Q_N with the reference add up to the ngspice event, each 1 fF entry half of the event less the reference)
      - Built.
    * - B1
      - A reload booked on GATE alone fails signoff's GATE energy
