@@ -109,8 +109,8 @@ def _digest(path):
 
 # Modules and templates that schedule jobs, write files from their results or render decks of checks that are
 # not cached; a job's figures do not depend on them.
-OUTSIDE_KEY = {"booking.py", "build.py", "cli.py", "liberty.py", "report.py", "cache.py", "benchmark.py", "searchbench.py",
-               "library.lib.j2", "timed_paths.sp.j2"}
+OUTSIDE_KEY = {"booking.py", "build.py", "cli.py", "liberty.py", "report.py", "cache.py", "benchmark.py",
+               "searchbench.py", "library.lib.j2", "timed_paths.sp.j2"}
 
 
 def _tree(folder, pattern):
