@@ -1,6 +1,7 @@
 import numpy as np
 
 from .cells import Sequence, _names, evaluate, parse_expression, predicted_outputs
+from .drivers import within
 
 BOUND_SHARE = 0.05
 BOUND_ENERGY = 0.5e-15
@@ -48,7 +49,10 @@ def measured_energy(cell, rows, pin, when, sense):
 def reference_at(cell, rows, pin, when, sense, slew):
     """Energy of a pin's edge in a measured state at a slew, linear between its index slews."""
     index, values = measured_energy(cell, rows, pin, when, sense)
-    if not index[0] * (1 - 1e-3) <= slew <= index[-1] * (1 + 1e-3):
+    # an end point out of the ladder's reach is indexed by the slew measured at the pin in each run, so the arc's
+    # and the hidden rows' first slews may differ within the calibration tolerance
+    inside = index[0] <= slew <= index[-1] or within(slew, index[0]) or within(slew, index[-1])
+    if not inside:
         raise BookingError(f"{cell.name} {pin} {sense}: slew {slew * 1e12:.2f} ps outside the hidden index")
     return float(np.interp(slew, index, values))
 

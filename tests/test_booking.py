@@ -587,3 +587,25 @@ def test_opensta_weighs_the_when_of_each_side_state_group():
           f"transitions, one group without when would take {plain_share:.4f}")
     assert reported == pytest.approx(weighed, rel=2e-6, abs=0)
     assert abs(weighed - unweighed) > 1e-3 * weighed
+
+
+def made_up_hidden_rows(cell, pin, first):
+    """Hidden rows of one pin whose first index slew lies off the kit's, each state's energy its row number in fJ."""
+    slews = [first] + [value * 1e-9 for value in (0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)]
+    entries = [entry for entry in cell.hidden if entry.pin == pin]
+    return [{"row": row, "index_slew": {"rise": slew, "fall": slew},
+             "groups": [{"when": entry.when, "rise": (row + 1) * FJ, "fall": (row + 2) * FJ} for entry in entries]}
+            for row, slew in enumerate(slews)]
+
+
+@pytest.mark.parametrize("below, inside", [(0.49e-12, True), (0.51e-12, False)])
+def test_reference_below_an_out_of_reach_first_slew(below, inside):
+    # the first slew out of the ladder's reach: the arc row and the hidden rows each index it by their own pin slew
+    cell = load_cell("sg13g2_dlhq_1")
+    rows = made_up_hidden_rows(cell, "D", 19.13e-12)
+    if not inside:
+        with pytest.raises(booking.BookingError, match="outside the hidden index"):
+            booking.reference_at(cell, rows, "D", "!GATE & !Q", "rise", 19.13e-12 - below)
+        return
+    assert booking.reference_at(cell, rows, "D", "!GATE & !Q", "rise", 19.13e-12 - below) == 1 * FJ
+    assert booking.reference_at(cell, rows, "D", "!GATE & !Q", "fall", 2.5074e-9 + below) == 8 * FJ
