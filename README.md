@@ -24,7 +24,7 @@ The kit is fixed to ihp-sg13g2 in the folder that `PDK_ROOT` names. A `PDK` of a
 
 ## Build
 
-The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 17,869 ngspice runs in the release build of 2026-12-20 (71.2 min on 6 workers for all but the latches at mission_low, which were built again on 2 workers), with other work on the same machine; doc/performance.md gives the runs by kind and corner and the CI stages on 2 cores. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
+The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 20,431 ngspice runs in the release build of 2026-12-21 (119 min on 5 workers, with other work on the same cores); doc/performance.md gives the runs by cell and corner and the CI stages. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
 
 | option of `build` | default | use |
 | --- | --- | --- |
@@ -73,9 +73,9 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 | configuration | expected verdict | reason |
 | --- | --- | --- |
-| `signoff/sample_typ.toml` | SIGNOFF OPEN | sg13g2_dfrbp_1, sg13g2_lgcp_1 and sg13g2_dlhq_1 at typ, with five planted faults, all caught in the run of 2026-12-20 on commit 1f99c55 (the rise and fall swap on its miss line for GCLK related CLK). One `tool:` row of `signoff/pending` stays open. signoff books a clock event's whole energy on Q_N as well as on Q, while we book it once on Q because OpenSTA adds the internal power of both pins. |
+| `signoff/sample_typ.toml` | SIGNOFF PASS | sg13g2_dfrbp_1, sg13g2_lgcp_1 and sg13g2_dlhq_1 at typ, with hidden power written, and five planted faults, all caught, in the CI run of 2026-12-21 on commit fa71473 (arcs 92 of 92, the energy items of Q and Q_N among them since the clock event is split evenly between them). |
 | `signoff/sample_mission_low.toml` | SIGNOFF PASS | Every check of sg13g2_lgcp_1 at mission_low passes, the planted wrong-`when` fault included, so no signoff row is pending. The CI sample builds it without constraint tables, which signoff notes. |
-| `signoff/cellcornerpower.toml` | SIGNOFF OPEN | The release configuration: the four cells at every corner, and the mission's two flip-flops not built yet, whose missing entries stand in `signoff/pending` by name. The other open items are the Q_N energy at each corner (the `tool:` convention of the sample). Signoff notes the parts that the libraries leave out (signoff/pending lists them with their errors). Run by `bash tools/release.sh`. |
+| `signoff/cellcornerpower.toml` | SIGNOFF OPEN | The release configuration: the four cells at every corner, and the mission's two flip-flops not built yet, whose missing entries stand in `signoff/pending` by name. Signoff notes the parts that the libraries leave out (signoff/pending lists them with their errors). Run by `bash tools/release.sh`; not run on the libraries of the power booking revision (signoff/pending). |
 
 ## Tools
 

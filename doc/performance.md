@@ -59,6 +59,23 @@ The repairs of the checks moved the interior point of the unseen constraint chec
 
 The first sample's CI (commit 45deb91, 42.9 minutes) spent 1982 s on the characterisation and 283 s on the unseen constraint points. Commit 610b297, the search rebuild without the power checks, ran in 12.9 minutes on the same 2 cores (characterisation 539 s, unseen constraint points 109 s); the constraint counts and comparisons below are from that run, and 027e922 built the same constraint values.
 
+### With the power booking revision
+
+Run: `.ci/run` on a clean clone of commit fa71473, empty HOME, under `taskset -c 3-7` (5 cores), on 2026-12-21 from 02:00 UTC, with the release build on 5 workers across all cores for its whole length. It ended `CI: pass` after 55.3 minutes: SIGNOFF PASS for both samples (five planted faults of `sample_typ` and the one of `sample_mission_low` caught), Table 1 a listed miss. Not run on 2 cores.
+
+| stage | fa71473, 5 cores (s) |
+| --- | --- |
+| set-up and tests | 206 |
+| sample characterisation (3,502 runs) | 1,568 |
+| warm rebuild | 4 |
+| constraints at unseen points (28 points) | 146 |
+| power at unseen points (1,182 points) | 1,112 |
+| Table 1 | 1 |
+| power against the shipped tables | 101 |
+| mapping, timed paths, open latch, weighted report | 36 |
+| signoff of both samples | 142 |
+| total | 3,317 |
+
 ## Where the time goes
 
 Run: `cellcornerpower benchmark --profile` on core 6 on 2026-12-20 at 05:09 UTC, on the results of a sample build of the same code. One delay-table point and one relaxed constraint run of each sample cell, the constraint run once over the whole last step and once ended when settled. The constraint runs are at the second constraint slew (516 ps) on both pins.
@@ -203,6 +220,19 @@ Our checks on the release build (the steps of `tools/release.sh` after its build
 | `checks/power_unseen` | 3,826 points of the four cells at four corners (output, hidden and leakage), worst 0.58 of its bound (a leakage state of sg13g2_dlhq_1), a pass; run on the libraries as written before the output power of sg13g2_dllrq_1 at typ was left out, so those tables were checked too |
 | `checks/cold_leakage` | 34 states of the four cells at cold, 83.5 to 148 pW, all within 6.5 % of a 100 us hold at abstol 1e-15 A (worst !CLK & GATE of sg13g2_lgcp_1, 98.4 against 92.4 pW) |
 | `cellcornerpower weighted` | the weighted reports of the four cells at every corner, cold marked as model extrapolation |
+
+### With the power booking revision
+
+Run: `cellcornerpower build --jobs 5` on commit 8eaaf6d, the default plan, on 2026-12-21 from 00:53 to 02:52 UTC, with helpers' check runs and a CI run on the same cores. 740 jobs, 20,431 ngspice runs, 44,706 s of job time (2.19 s a run under that load). The build wrote no library: the writer stopped on a reference slew of sg13g2_dllrq_1 at mission_low (GATE_N fall, 19.10 ps in the arc row against 19.13 ps as the hidden rows' first index, both out of the ladder's reach), mended in 3eefb32, whose `cellcornerpower write` then wrote all four libraries. The measurement code of 8eaaf6d is that of 3eefb32 (only the checks' own deck code differs). Runs (job time, s):
+
+| cell | typ | mission_low | cold | hot |
+| --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | 1,749 (4,020) | 1,781 (4,884) | 1,582 (5,400) | 1,569 (5,244) |
+| sg13g2_dlhq_1 | 995 (1,307) | 1,044 (1,714) | 850 (1,722) | 839 (1,671) |
+| sg13g2_dllrq_1 | 1,519 (2,942) | 1,590 (3,285) | 1,302 (3,162) | 1,273 (3,086) |
+| sg13g2_lgcp_1 | 1,152 (1,114) | 1,180 (1,428) | 1,010 (1,925) | 996 (1,800) |
+
+Its checks and the release signoff were not run on the commit of this note (signoff/pending).
 
 ## Full library
 
