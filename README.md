@@ -67,6 +67,43 @@ An arc that is measured but misses an accuracy gate is left out of its library b
 
 Energy is booked for the way OpenSTA's report_power reads it: every input edge on its pin in every `when` state of a partition, an edge that moves an output at the energy of the same edge in a reference state named in the cell description, and the output table holding what the event draws beyond that, shared evenly between Q and Q_N where both switch (doc/method.md, section Booking of energy).
 
+## Using the libraries in OpenSTA
+
+Every corner's library holds the same cells under the same names, so read one library per corner: alone, or all of them under `define_corners` with `read_liberty -corner`, and name the corner in `report_power`. This script runs as shown in OpenSTA 3.1.0 from the repository's root on a `top.v` of one sg13g2_dfrbp_1 (ports clk, rst_n, d, q):
+
+```tcl
+define_corners typ mission_low
+read_liberty -corner typ build/lib/typ/sg13g2_seq_typ_1p20V_25C.lib
+read_liberty -corner mission_low build/lib/mission_low/sg13g2_seq_typ_1p00V_25C.lib
+read_verilog top.v
+link_design top
+create_clock -name clk -period 10 [get_ports clk]
+set_clock_transition 0.1 [get_clocks clk]
+set_input_transition 0.1 [all_inputs -no_clocks]
+set_load 0.01 [all_outputs]
+set_power_activity -input -activity 0.25 -duty 0.5
+set_power_activity -input_ports rst_n -activity 0 -duty 1
+report_power -corner typ
+report_power -corner mission_low
+```
+
+The figures below are report_power of that flip-flop, set up as above unless the line says otherwise, from OpenSTA 3.1.0 on the release libraries of 2026-12-21.
+
+| libraries read | cell linked from | total power |
+| --- | --- | --- |
+| typ alone | typ | 3.101 uW |
+| mission_low alone | mission_low | 2.137 uW |
+| typ, then mission_low, no `define_corners` | typ | 2.137 uW |
+| mission_low, then typ, no `define_corners` | mission_low | 3.101 uW |
+| both under `define_corners`, `-corner typ` and `-corner mission_low` | each its own | 3.101 uW and 2.137 uW |
+
+Read without `define_corners`, the netlist links to the first library and report_power takes every table, and the supply of the switching power, from the last one read. Reading both either way prints four warnings 1111 about the hold of sg13g2_dlhq_1, since mission_low leaves out its hold table of a falling D; the power figures are those of each library read alone.
+
+- **Clock transition.** OpenSTA looks the clock pins' power up at the ideal clock's transition, so give it `set_clock_transition`; `set_input_transition` on the clock port counts only once the clock is propagated. With only the clock toggling, the flip-flop's internal power is 1.937 uW at a clock transition of 0.1 ns, still 1.937 uW with `set_input_transition 1.0` added on clk, and 2.470 uW at a clock transition of 1.0 ns; without `set_clock_transition` it is 2.017 uW, as at a set 0 ns, which lies below the tables' first index of 0.0186 ns (2.002 uW there). report_power keeps its figures after a later `set_clock_transition` in the same run until an activity is set again, so set transitions before the first report, or set the activities again.
+- **Activities on ports.** `set_power_activity -input_ports P -activity A -duty D` gives A transitions a clock period (0.25 on the 10 ns clock reads back as 2.5e7 a second from `get_property [get_ports d] activity`) and D the time high. OpenSTA refuses activity on a clock port (warning 310) and takes the clock's from its waveform, 2 transitions a period at duty 0.5. A port given nothing is not quiet: it takes OpenSTA's default input activity, 0.1 a period at duty 0.5.
+- **Registers in a loop.** OpenSTA's propagation does not find the activity of a register whose Q feeds back to its own D. One sg13g2_dfrbp_1, instance t, with Q_N wired to D toggles Q once a clock cycle, but OpenSTA settles Q at activity 0, duty 0, and reports 2.690 uW. Set the register's outputs with `set_power_activity -pins [get_pins {t/Q t/Q_N}] -activity 1 -duty 0.5`, which gives 5.531 uW. Set Q_N as well as Q: with Q alone, Q_N and D stay at 0 and the figure is 3.949 uW.
+- **A reset held high.** `set_power_activity -input` sets every input port but the clocks, the reset included. The flip-flop then sees rst_n at 0.25 a period and duty 0.5, so OpenSTA adds RESET_B events and weighs the flip-flop as held in reset half its time: 2.887 uW against 3.101 uW once `-input_ports rst_n -activity 0 -duty 1` is set (the two commands in either order give the same). The 6.9 % drop is the duty's: rst_n at activity 0 and duty 0.5 gives 2.841 uW, and the RESET_B events add 0.046 uW back.
+
 ## Sign-off
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, a row each with its reason.
