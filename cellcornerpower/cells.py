@@ -646,9 +646,12 @@ def _nearness(cell, entry, sense, when):
 
 
 def nearest_references(cell, entry, sense):
-    """The measured when strings of the pin that are admissible references for a booked sense, nearest first:
-    [(levels apart, when)]."""
-    measured = [other.when for other in cell.hidden if other.pin == entry.pin and sense not in other.booked]
+    """The measured when strings of the pin that are admissible references for a booked or caused sense, nearest
+    first: [(levels apart, when)]. A caused edge draws more in its own state than its reference, which may hold a
+    stored level that the description does not show (the master of a flip-flop), so its own state is no
+    reference."""
+    measured = [other.when for other in cell.hidden if other.pin == entry.pin and sense not in other.booked
+                and not (sense in entry.caused and other.when == entry.when)]
     found = [(_nearness(cell, entry, sense, when), when) for when in measured
              if _admissible(cell, entry.pin, sense, when)]
     return sorted(found, key=lambda item: item[0])
