@@ -80,7 +80,7 @@ LOAD = 10e-15
 TWO_PHASE = {"clk": 0.0, "clk_n": 0.5}
 CASES = [Case(f"latch register, {activity:g}", "latch_register", activity, TWO_PHASE, streams=("d",),
               loads={"q": LOAD}) for activity in (0.25, 1.0)]
-CASES += [Case(f"latch register with a reset slave, {activity:g}", "latch_register_reset", activity, TWO_PHASE,
+CASES += [Case(f"latch register with a reset slave, {activity:g}", "latch_register_reset", activity, {"clk": 0.0},
                streams=("d",), resets=("rst_n",), loads={"q": LOAD}) for activity in (0.25, 1.0)]
 CASES += [Case("clock gate, enable steady", "clock_gate", 0.0, {"clk": 0.0}, levels={"en": held(1)},
                loads={"gclk": LOAD}),
@@ -314,14 +314,31 @@ def one_group(keys, state, what):
     return hits[0]
 
 
+def causes(pins, tables, edges):
+    """{(output, moment): (related pin, its moment, its slew)} for every output edge: the related pin of the
+    output's groups that crossed last before it; None where none did."""
+    found = {}
+    for pin, moves in edges.items():
+        if pins[pin][0] == "input":
+            continue
+        related = {key[1] for key in tables if key[0] == pin and key[1]}
+        for moment, _, _ in moves:
+            before = [(when, name, slew) for name in related for when, _, slew in edges.get(name, ()) if when < moment]
+            found[(pin, moment)] = (lambda last: (last[1], last[0], last[2]))(max(before)) if before else None
+    return found
+
+
 def event_sum(instance, pins, tables, leakage, edges, loads, levels, start, stop, vdd):
     """Energy of one instance over [start, stop] from the library's tables and the edges ngspice showed:
     each input edge on its pin's group of the state before it, at its own slew; each output edge on the group of
-    the related pin that moved last, at that edge's slew and the output's load; each output net's C V^2 / 2 an
-    edge; and leakage by state over time. Returns {internal, switching, leakage} in joules."""
-    events = sorted((moment, pin, rising, slew) for pin, found in edges.items() for moment, rising, slew in found)
+    the related pin that crossed last, at that edge's slew and the output's load; each output net's C V^2 / 2 an
+    edge; and leakage by state over time. edges: {pin: [(moment, rising, slew)]} from before start on, so that
+    each output finds its cause. Returns {internal, switching, leakage} in joules."""
+    cause_of = causes(pins, tables, edges)
+    events = sorted((moment, pin, rising, slew) for pin, found in edges.items() for moment, rising, slew in found
+                    if start <= moment <= stop)
+    outputs = [(moment, pin, rising, slew) for moment, pin, rising, slew in events if pins[pin][0] != "input"]
     state = dict(levels)
-    last = {}
     internal = switching = 0.0
     leaked, moment_before = 0.0, start
     leakage_keys = [("", "", entry["when"] or "") for entry in leakage]
@@ -331,30 +348,38 @@ def event_sum(instance, pins, tables, leakage, edges, loads, levels, start, stop
         key = one_group(leakage_keys, state, f"{instance} leakage") if leakage_keys else None
         return (power_of[key] if key else 0.0) * (until - moment_before)
 
+    def seen(moment, pin):
+        """The state that an input edge meets: an output already moving for an earlier cause counts as moved,
+        since a flip-flop's D driven by a like flip-flop crosses within picoseconds of the cell's own Q."""
+        found = dict(state)
+        for other, output, rising, slew in outputs:
+            cause = cause_of[(output, other)]
+            if other > moment and other - slew / 2 <= moment and cause and cause[0] != pin and cause[1] < moment:
+                found[output] = int(rising)
+        return found
+
     for moment, pin, rising, slew in events:
         sense = "rise" if rising else "fall"
         leaked += leak(moment)
         moment_before = moment
-        direction = pins[pin][0]
-        if direction == "input":
+        if pins[pin][0] == "input":
             keys = {key[:3] for key in tables if key[0] == pin and not key[1]}
             if keys:
-                key = one_group(keys, state, f"{instance} {pin} {sense}")
-                table = tables[key + (sense,)]
-                internal += interpolate(table["index_1"], table["values"], slew)
-            last[pin] = (moment, slew)
+                key = one_group(keys, seen(moment, pin), f"{instance} {pin} {sense}")
+                internal += interpolate(tables[key + (sense,)]["index_1"], tables[key + (sense,)]["values"], slew)
         else:
-            related = {key[1] for key in tables if key[0] == pin and key[1]}
-            moved = [(last[name][0], name) for name in related if name in last]
-            if not moved:
-                raise CheckError(f"{instance} {pin} {sense} at {moment * 1e9:.3f} ns follows no related edge")
-            cause = max(moved)[1]
-            keys = {key[:3] for key in tables if key[0] == pin and key[1] == cause}
-            key = one_group(keys, state, f"{instance} {pin} {sense} by {cause}")
-            table = tables.get(key + (sense,))
-            if table is not None:
-                internal += lookup(table["index_1"], table["index_2"], table["values"], last[cause][1], loads[pin])
             switching += 0.5 * loads[pin] * vdd * vdd
+            related = {key[1] for key in tables if key[0] == pin and key[1]}
+            # a library without the output's power groups: OpenSTA charges its net alone
+            if related:
+                cause = cause_of[(pin, moment)]
+                if cause is None:
+                    raise CheckError(f"{instance} {pin} {sense} at {moment * 1e9:.3f} ns follows no related edge")
+                keys = {key[:3] for key in tables if key[0] == pin and key[1] == cause[0]}
+                key = one_group(keys, state, f"{instance} {pin} {sense} by {cause[0]}")
+                table = tables.get(key + (sense,))
+                if table is not None:
+                    internal += lookup(table["index_1"], table["index_2"], table["values"], cause[2], loads[pin])
         state[pin] = int(rising)
     leaked += leak(stop)
     return {"internal": internal, "switching": switching, "leakage": leaked}
@@ -408,18 +433,16 @@ def spice_run(case, corner, header, module, library):
         if node not in vectors:
             raise CheckError(f"{case.name}: ngspice saved no vector of {node}")
         try:
-            edges[node] = net_edges(time, vectors[node], corner.vdd, header, start, stop)
+            edges[node] = net_edges(time, vectors[node], corner.vdd, header, 0.0, stop)
         except CheckError as error:
             raise CheckError(f"{case.name}: net {node}: {error}") from error
     slews = {}
     for port, node in inputs.items():
-        senses = {}
-        for sense, rising in (("rise", True), ("fall", False)):
-            values = [slew for _, moving, slew in net_edges(time, vectors[node], corner.vdd, header, 0.0, stop)
-                      if moving == rising]
-            if values:
-                senses[sense] = float(np.mean(values))
-        slews[port] = senses
+        if node not in edges:
+            raise CheckError(f"{case.name}: input port {port} reaches no cell")
+        slews[port] = {sense: float(np.mean(values)) for sense, values in (
+            ("rise", [slew for _, moving, slew in edges[node] if moving]),
+            ("fall", [slew for _, moving, slew in edges[node] if not moving])) if values}
     return {"power": corner.vdd * found["charge"] / (stop - start), "slews": slews, "edges": edges,
             "levels": {node: level(float(np.interp(start, time, vectors[node])), corner.vdd) for node in saved}}
 
@@ -511,10 +534,27 @@ def error_of(sta_value, spice_value):
     return share, share <= LIMIT
 
 
+def missing_parts(module, library, power):
+    """Why a case cannot run on a library: a cell it lacks, or a cell written without output power."""
+    needed = sorted({entry["type"] for entry in module["cells"].values()})
+    lacking = [cell for cell in needed if cell not in library]
+    if lacking:
+        return f"the library holds no {', '.join(lacking)}"
+    bare = [cell for cell in needed if not any(key[1] for key in power[cell][0])]
+    if bare:
+        return f"the library holds {', '.join(bare)} without output power"
+    return None
+
+
 def run_case(case, corner, header, lib_path, yosys, sta_command, library, folder):
+    """The case's row, or {"case", "corner", "not_run": reason} where the library cannot carry it."""
     verilog, module = elaborate(yosys, lib_path, case, folder)
+    held = sorted({entry["type"] for entry in module["cells"].values()} & set(library))
+    power = cell_power(lib_path, held)
+    reason = missing_parts(module, library, power)
+    if reason:
+        return {"case": case, "corner": corner.name, "not_run": reason}
     cells = instances(module, library)
-    power = cell_power(lib_path, sorted({cell for _, cell, _ in cells}))
     run = spice_run(case, corner, header, module, library)
     tables, by_instance = table_sum(case, module, library, power, run, corner.vdd)
     try:
@@ -534,7 +574,7 @@ def report_lines(rows, title, text):
              "| corner | design | port activities (transitions a cycle, duty) | ngspice (uW) | OpenSTA internal, switching, leakage (uW) | "
              "OpenSTA total (uW) | error | tables over the events (uW) | error | result |",
              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-    for row in rows:
+    for row in [row for row in rows if "not_run" not in row]:
         reported = row["sta"]
         shown = ", ".join(f"{port} {moves:.3g} {duty:.3g}" for port, (moves, duty) in sorted(activities(row["case"]).items()))
         lines.append(f"| {row['corner']} | {row['case'].name} | {shown} | "
@@ -543,7 +583,9 @@ def report_lines(rows, title, text):
                      f"{reported['total'] * 1e6:.4f} | {row['share'] * 100:.2f} % | "
                      f"{row['tables']['total'] * 1e6:.4f} | {row['table_share'] * 100:.2f} % | "
                      f"{'pass' if row['inside'] else 'FAIL'} |")
-    misses = [row for row in rows if not row["inside"]]
+    for row in [row for row in rows if "not_run" in row]:
+        lines += ["", f"{row['case'].name} at {row['corner']}: not run, since {row['not_run']} (signoff/pending)."]
+    misses = [row for row in rows if "not_run" not in row and not row["inside"]]
     for row in misses:
         whose = ("the tables summed over the events lie within the bound, so the miss is OpenSTA's weighting or "
                  "activity propagation" if row["table_share"] <= LIMIT else
@@ -582,12 +624,18 @@ def check(name, cases, title, text, argv=None):
     except Exception as error:
         print(f"{name}: ERROR: {error}")
         return 2
-    failed = [row for row in rows if not row["inside"]]
+    for row in [row for row in rows if "not_run" in row]:
+        print(f"{name}: not run: {row['case'].name} at {row['corner']}, since {row['not_run']}")
+    rows_run = [row for row in rows if "not_run" not in row]
+    if not rows_run:
+        print(f"{name}: ERROR: no case ran")
+        return 2
+    failed = [row for row in rows_run if not row["inside"]]
     for row in failed:
         print(f"{name}: FAIL: {row['case'].name} at {row['corner']}: OpenSTA {row['share'] * 100:.2f} % off "
               f"ngspice, the tables over the events {row['table_share'] * 100:.2f} %")
-    worst = max(rows, key=lambda row: row["share"])
-    print(f"{name}: {len(rows)} runs, worst {worst['share'] * 100:.2f} % ({worst['case'].name} at "
+    worst = max(rows_run, key=lambda row: row["share"])
+    print(f"{name}: {len(rows_run)} runs, worst {worst['share'] * 100:.2f} % ({worst['case'].name} at "
           f"{worst['corner']}); limit 10 %: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0
 

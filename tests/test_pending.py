@@ -15,6 +15,18 @@ REFERENCE_ROW = "sample_typ:reference  kit median off by 12 %"
 DELAY_ROW = "sample_typ:arcs:sg13g2_dfrbp_1/typ/Q/delay  misses by 6 % at the largest load"
 
 
+@pytest.fixture(autouse=True)
+def no_checks_built(tmp_path_factory, monkeypatch):
+    """The shift register and design checks are built in the repository, so a folder of the other checks stands
+    in for the rows that list them as not built; a test of the repository's own folder passes it."""
+    empty = tmp_path_factory.mktemp("checks")
+    for source in pending.CHECKS.glob("*.py"):
+        if source.stem not in ("shift_register", "design_power"):
+            (empty / source.name).write_text("")
+    monkeypatch.setattr(pending.check, "__defaults__", (empty,))
+    monkeypatch.setattr(pending.accuracy_problem, "__defaults__", (empty,))
+
+
 def write_list(tmp_path, *lines):
     path = tmp_path / "pending"
     path.write_text("\n".join(lines) + "\n")
@@ -166,7 +178,7 @@ def test_key_given_twice_fails(tmp_path, capsys):
         "mission:arc:sg13g2_dfrbp_1/typ/kit_power  left out",
         "mission:figure:constraint_unseen_points  not met",
         "mission:arc:sg13g2_dlhq_1/typ/report_power  left out",
-        "mission:sample:latch_power  not built in CI",
+        "mission:sample:design_power  not built in CI",
         "mission:design_power:register  not met",
         "mission:check:table1  not built yet: it is",
     ],
@@ -217,3 +229,9 @@ def test_left_out_key_writes_the_part_with_slashes():
         "mission:arc:sg13g2_lgcp_1/cold/timing/GCLK/CLK"
     assert pending.left_out_key("sg13g2_dlhq_1", "typ", "hidden_power") == "mission:arc:sg13g2_dlhq_1/typ/hidden_power"
 
+
+
+def test_rows_of_the_built_design_checks_are_refused_in_the_repository(tmp_path):
+    path = write_list(tmp_path, NOT_BUILT_ROW, "mission:check:design_power  not built yet: two registers")
+    assert [problem.split(": ", 2)[2] for problem in pending.check(path, pending.CHECKS)[1]] == [
+        "checks/shift_register.py exists, so it is built", "checks/design_power.py exists, so it is built"]

@@ -33,7 +33,8 @@ step kit_power .venv/bin/python -m checks.kit_power --plan "$plan" --jobs "$jobs
 step cold_leakage .venv/bin/python -m checks.cold_leakage
 step mapping .venv/bin/python -m checks.mapping --plan "$plan"
 step timed_paths .venv/bin/python -m checks.timed_paths
-step latch_power .venv/bin/python -m checks.latch_power
+step shift_register .venv/bin/python -m checks.shift_register --plan "$plan"
+step design_power .venv/bin/python -m checks.design_power --plan "$plan"
 step weighted .venv/bin/cellcornerpower weighted --plan "$plan" --jobs "$jobs"
 step signoff signoff run signoff/cellcornerpower.toml
 echo "release: ${#failed[@]} steps failed${failed[*]:+: ${failed[*]}}"

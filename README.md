@@ -49,9 +49,10 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/cellcornerpower weighted` | the weighted switching experiment of every cell of the plan and `build/lib/CORNER/weighted.md`, laid out as Table 2 of the weighted-power paper (`--alpha`, `--taper`, `--diffusion`, `--stages`, `--period`) |
 | `.venv/bin/python -m checks.mapping` | Yosys maps a 4-bit shift register onto every written library (flip-flops by `dfflibmap`, the enable by `clockgate` where the library holds a clock gate); a warning or an unmapped cell fails |
 | `.venv/bin/python -m checks.timed_paths` | four whole paths at typ, from the clk port through sg13g2_lgcp_1 and a sg13g2_dfrbp_1 into the D of a second one, rising and falling at two loads: OpenSTA's arrival against ngspice on the same netlist, within 10 % |
-| `.venv/bin/python -m checks.latch_power` | report_power of an open sg13g2_dlhq_1 with D toggling, against ngspice's average supply power of the same latch, at two loads, within 10 % |
+| `.venv/bin/python -m checks.shift_register` | the 4-bit register of sg13g2_dfrbp_1 behind sg13g2_lgcp_1, mapped by Yosys onto each written library that holds both, run for 64 clock cycles in ngspice at 0.25 and at 1 data transition a cycle with the enable low for four of them: OpenSTA's report_power with the ports' activities set from the stimulus, against the cells' average supply power, within 10 %; beside it the library's tables summed over the edges that ngspice showed |
+| `.venv/bin/python -m checks.design_power` | the same comparison on a register of two sg13g2_dlhq_1 on complementary clocks, one of sg13g2_dlhq_1 and sg13g2_dllrq_1 with its reset held, each at 0.25 and 1, and sg13g2_lgcp_1 alone with its enable held and toggling every eight cycles; a case whose cells a library does not hold whole (a cell missing, or written without output power) is printed as not run |
 | `.venv/bin/python -m checks.table1` | the paper's Table 1 on a plain capacitor load split to ground and supply, less the driver's own energy; with `--pending signoff/pending` a miss exits 1 only where its row states at least the measured error, and 3 beyond it |
-| `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list with an unreadable row or a key given twice, a row whose key names one of our accuracy gates (kit median, kit_power, power_unseen, constraint_unseen, timed_paths, report_power, shift_register, design_power, latch_power), a `not built yet` row for a check that exists, and signoff's reference, wildcard and delay or slew items |
+| `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list with an unreadable row or a key given twice, a row whose key names one of our accuracy gates (kit median, kit_power, power_unseen, constraint_unseen, timed_paths, report_power, shift_register, design_power), a `not built yet` row for a check that exists, and signoff's reference, wildcard and delay or slew items |
 | `.venv/bin/python -m checks.left_out` | every entry of `config/left_out.toml` names a part that its cell description makes at a corner of `config/corners.toml`, and has its own row `mission:arc:CELL/CORNER/PART` in `signoff/pending` that states its error; a left-out row without its entry fails |
 | `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes, then searches two rows of a setup table with the first sample's search and today's, on one core (`--profile`: where the time of one table run and one constraint run goes) |
 | `signoff run signoff/sample_typ.toml` | signs off the typ sample library |
