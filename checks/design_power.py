@@ -99,7 +99,7 @@ def stream(activity, seed=SEED):
     """Level taken at each rising edge, cycles 0 to LEAD + CYCLES: low through the lead, then round(activity *
     CYCLES) toggles at cycles drawn from a fixed seed."""
     count = round(activity * CYCLES)
-    if not 0 <= count <= CYCLES:
+    if not 0 <= activity <= 1:
         raise CheckError(f"activity {activity} is not between 0 and 1 transition a cycle")
     toggles = set(int(k) for k in np.random.default_rng(seed).choice(CYCLES, size=count, replace=False) + LEAD + 1)
     levels, value = [], 0
@@ -283,6 +283,8 @@ def net_edges(time, values, vdd, header, start, stop):
     crossings = np.nonzero(above[1:] != above[:-1])[0]
     found = []
     for number, index in enumerate(crossings):
+        if time[index + 1] < start or time[index] > stop:
+            continue
         rising = bool(above[index + 1])
         before = time[crossings[number - 1]] if number else time[0]
         after = time[crossings[number + 1] + 1] if number + 1 < len(crossings) else time[-1]
@@ -499,7 +501,10 @@ def design_total(report):
     rows = TOTAL.findall(report)
     if len(rows) != 1:
         raise CheckError(f"OpenSTA reported {len(rows)} Total rows, not 1")
-    internal, switching, leakage, total = (float(value) for value in rows[0])
+    try:
+        internal, switching, leakage, total = (float(value) for value in rows[0])
+    except ValueError as error:
+        raise CheckError(f"OpenSTA's Total row is garbled: {error}") from error
     return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
 
 
