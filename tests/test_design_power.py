@@ -6,12 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cellcornerpower.kit import open_kit
 from checks import design_power
 from checks.design_power import CYCLES, LEAD, Case, CheckError, burst, runs
 
 PS, NS, FF, FJ = 1e-12, 1e-9, 1e-15, 1e-15
 VDD = 1.2
-RELEASE_TYP = Path("/work/rel19/build/lib/typ/sg13g2_seq_typ_1p20V_25C.lib")
 
 
 # LIMIT
@@ -294,12 +294,13 @@ def test_levels_of_the_wrong_length_fail():
 def test_clock_gate_into_a_large_load_draws_c_v_squared_f(worker, corners, kit_header, tmp_path):
     yosys = shutil.which("yosys")
     assert yosys, "no yosys on PATH"
-    assert RELEASE_TYP.exists(), f"no release library at {RELEASE_TYP}"
+    # the shipped library serves for the cell's pins and the Yosys netlist; no table of it is read
+    shipped = open_kit().liberty()
     corner = corners["typ"]
     steady = next(case for case in design_power.CASES if case.name == "clock gate, enable steady")
     case = dataclasses.replace(steady, loads={"gclk": 200 * FF})
-    library = design_power.library_cells(RELEASE_TYP)
-    _, module = design_power.elaborate(yosys, RELEASE_TYP, case, tmp_path)
+    library = design_power.library_cells(shipped)
+    _, module = design_power.elaborate(yosys, shipped, case, tmp_path)
 
     run = design_power.spice_run(case, corner, kit_header, module, library)
 

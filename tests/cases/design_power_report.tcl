@@ -1,6 +1,7 @@
-# Run from the repository root with OpenSTA 3.1.0 on the typ release library in /work/rel19 (checkout at 2192b6e):
+# Run from the repository root with OpenSTA 3.1.0 after a typ build, on the typ library it wrote (recorded on the
+# release library of 2026-12-21):
 #   sta -no_init -no_splash -exit tests/cases/design_power_report.tcl > tests/cases/design_power_report.txt 2>&1
-read_liberty /work/rel19/build/lib/typ/sg13g2_seq_typ_1p20V_25C.lib
+read_liberty build/lib/typ/sg13g2_seq_typ_1p20V_25C.lib
 read_verilog checks/designs/clock_gate.v
 link_design clock_gate
 create_clock -name clk -period 4 -waveform {0 2} [get_ports clk]
