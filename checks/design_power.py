@@ -606,24 +606,28 @@ def check(name, cases, title, text, argv=None):
     parser.add_argument("--corners", default=str(ROOT / "config" / "corners.toml"))
     parser.add_argument("--root", default=str(ROOT))
     arguments = parser.parse_args(argv)
+    # the worker moves into its run folder, so paths are taken from here first
+    plan, corners_path, root = (Path(value).resolve() for value in (arguments.plan, arguments.corners, arguments.root))
     try:
         yosys, sta_command = shutil.which("yosys"), shutil.which("sta")
         if yosys is None or sta_command is None:
             raise CheckError(f"no {'yosys' if yosys is None else 'sta'} on PATH")
         header = read_header(open_kit().liberty())
-        corners = load_corners(arguments.corners)
-        engine.start_worker(arguments.root, name)
-        rows = []
-        for corner_name, names, _ in plans.read(arguments.plan):
+        corners = load_corners(corners_path)
+        libraries = []
+        for corner_name, _, _ in plans.read(plan):
             corner = corners[corner_name]
-            lib_path = Path(arguments.root) / "build" / "lib" / corner.name / f"{corner.library}.lib"
-            library = library_cells(lib_path)
+            lib_path = root / "build" / "lib" / corner.name / f"{corner.library}.lib"
+            libraries.append((corner, lib_path, library_cells(lib_path)))
+        if not libraries:
+            raise CheckError(f"{plan} names no corner")
+        engine.start_worker(root, name)
+        rows = []
+        for corner, lib_path, library in libraries:
             for case in cases:
                 with tempfile.TemporaryDirectory() as folder:
                     rows.append(run_case(case, corner, header, lib_path, yosys, sta_command, library, folder))
-        if not rows:
-            raise CheckError(f"{arguments.plan} names no corner")
-        path = Path(arguments.root) / "build" / "checks" / f"{name}.md"
+        path = root / "build" / "checks" / f"{name}.md"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(report_lines(rows, title, text)) + "\n")
     except Exception as error:

@@ -307,3 +307,19 @@ def test_clock_gate_into_a_large_load_draws_c_v_squared_f(worker, corners, kit_h
     # the load alone, charged from the cell's supply once a cycle: 200 fF * 1.44 V^2 / 4 ns = 72 uW
     by_hand = 200 * FF * corner.vdd ** 2 / design_power.PERIOD
     assert by_hand <= run["power"] <= 1.25 * by_hand
+
+
+def test_check_reads_a_relative_plan_before_its_worker_moves(tmp_path, monkeypatch, capsys):
+    (tmp_path / "plan.toml").write_text('[[library]]\ncorner = "typ"\ncells = ["sg13g2_dlhq_1"]\n')
+    monkeypatch.chdir(tmp_path)
+    code = design_power.main(["--plan", "plan.toml", "--root", "root"])
+    out = capsys.readouterr().out
+    # the plan is read; the missing library of its corner ends the check before any worker starts
+    assert code == 2
+    assert "cannot read" in out and str(tmp_path / "root" / "build" / "lib" / "typ") in out
+
+
+def test_check_of_a_plan_without_corners_fails(tmp_path, capsys):
+    (tmp_path / "plan.toml").write_text("")
+    assert design_power.main(["--plan", str(tmp_path / "plan.toml"), "--root", str(tmp_path)]) == 2
+    assert "design_power: ERROR:" in capsys.readouterr().out
