@@ -20,10 +20,12 @@ from cellcornerpower.kit import open_kit
 from cellcornerpower.liberty import lookup
 from cellcornerpower.measure import MeasureError, NoCrossing, edge, level
 from checks import sta
+from checks.pending import PendingError, keys as pending_keys
 from checks.power_unseen import CheckError as PowerError, read_power
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ROOT / "checks" / "designs"
+PENDING = ROOT / "signoff" / "pending"
 LIMIT = 0.10
 PERIOD = 4e-9               # clock period
 FIRST = 1e-9                # first rising clock edge
@@ -49,7 +51,8 @@ class CheckError(RuntimeError):
 class Case:
     """One design at one data activity. clocks: port -> phase of its rising edge in the cycle; streams: ports whose
     level comes from a stream of that activity; levels: port -> level taken at each rising edge, cycles 0 to
-    LEAD + CYCLES; resets: ports low until the release; loads: output port -> F."""
+    LEAD + CYCLES; resets: ports low until the release; loads: output port -> F; listed: the pending row of a
+    known miss."""
     name: str
     design: str
     activity: float
@@ -59,6 +62,7 @@ class Case:
     resets: tuple = ()
     loads: dict = field(default_factory=dict)
     mapped: bool = False
+    listed: str = ""            # key of the signoff/pending row of a case that misses and is reported, not gated
 
 
 def held(value):
@@ -69,6 +73,11 @@ def burst(first, count):
     """High but for count cycles of the span from its cycle first."""
     return tuple(0 if LEAD + 1 + first <= cycle < LEAD + 1 + first + count else 1
                  for cycle in range(LEAD + CYCLES + 1))
+
+
+def quarter():
+    """High through the lead, then low one cycle in four."""
+    return tuple(1 if cycle <= LEAD or cycle % 4 != 3 else 0 for cycle in range(LEAD + CYCLES + 1))
 
 
 def runs(length):
@@ -84,8 +93,10 @@ CASES += [Case(f"latch register with a reset slave, {activity:g}", "latch_regist
                streams=("d",), resets=("rst_n",), loads={"q": LOAD}) for activity in (0.25, 1.0)]
 CASES += [Case("clock gate, enable steady", "clock_gate", 0.0, {"clk": 0.0}, levels={"en": held(1)},
                loads={"gclk": LOAD}),
-          Case("clock gate, enable toggling", "clock_gate", 0.0, {"clk": 0.0}, levels={"en": runs(8)},
-               loads={"gclk": LOAD})]
+          Case("clock gate, enable toggling every cycle", "clock_gate", 0.0, {"clk": 0.0}, levels={"en": runs(1)},
+               loads={"gclk": LOAD}),
+          Case("clock gate, enable toggling every eight cycles", "clock_gate", 0.0, {"clk": 0.0},
+               levels={"en": runs(8)}, loads={"gclk": LOAD})]
 
 
 # STIMULUS
@@ -587,7 +598,7 @@ def report_lines(rows, title, text):
                      f"{reported['switching'] * 1e6:.4f}, {reported['leakage'] * 1e6:.5f} | "
                      f"{reported['total'] * 1e6:.4f} | {row['share'] * 100:.2f} % | "
                      f"{row['tables']['total'] * 1e6:.4f} | {row['table_share'] * 100:.2f} % | "
-                     f"{'pass' if row['inside'] else 'FAIL'} |")
+                     f"{'pass' if row['inside'] else 'listed miss' if row['case'].listed else 'FAIL'} |")
     for row in [row for row in rows if "not_run" in row]:
         lines += ["", f"{row['case'].name} at {row['corner']}: not run, since {row['not_run']} (signoff/pending)."]
     misses = [row for row in rows if "not_run" not in row and not row["inside"]]
@@ -621,6 +632,7 @@ def check(name, cases, title, text, argv=None):
             libraries.append((corner, lib_path, library_cells(lib_path)))
         if not libraries:
             raise CheckError(f"{plan} names no corner")
+        listed_rows(cases, PENDING)
         engine.start_worker(root, name)
         rows = []
         for corner, lib_path, library in libraries:
@@ -633,20 +645,48 @@ def check(name, cases, title, text, argv=None):
     except Exception as error:
         print(f"{name}: ERROR: {error}")
         return 2
-    for row in [row for row in rows if "not_run" in row]:
-        print(f"{name}: not run: {row['case'].name} at {row['corner']}, since {row['not_run']}")
+    lines, code = outcome(name, rows)
+    print("\n".join(lines))
+    return code
+
+
+def listed_rows(cases, pending):
+    """Every listed case's key stands in the pending list; a missing list or key fails."""
+    try:
+        standing = pending_keys(pending)
+    except PendingError as error:
+        raise CheckError(str(error)) from error
+    unlisted = sorted({case.listed for case in cases if case.listed} - standing)
+    if unlisted:
+        raise CheckError(f"{', '.join(unlisted)} is no row of {pending}")
+
+
+def outcome(name, rows):
+    """Printed lines and exit code of the rows: a case that misses fails, but for a listed one; no case run is an
+    error."""
+    lines = [f"{name}: not run: {row['case'].name} at {row['corner']}, since {row['not_run']}"
+             for row in rows if "not_run" in row]
     rows_run = [row for row in rows if "not_run" not in row]
     if not rows_run:
-        print(f"{name}: ERROR: no case ran")
-        return 2
-    failed = [row for row in rows_run if not row["inside"]]
+        return lines + [f"{name}: ERROR: no case ran"], 2
+    for row in rows_run:
+        if row["case"].listed and not row["inside"]:
+            lines.append(f"{name}: listed miss: {row['case'].name} at {row['corner']}: OpenSTA "
+                         f"{row['share'] * 100:.2f} % off ngspice, the tables over the events "
+                         f"{row['table_share'] * 100:.2f} % ({row['case'].listed})")
+        elif row["case"].listed:
+            lines.append(f"{name}: {row['case'].name} at {row['corner']} passes; its row {row['case'].listed} can go")
+    failed = [row for row in rows_run if not row["inside"] and not row["case"].listed]
     for row in failed:
-        print(f"{name}: FAIL: {row['case'].name} at {row['corner']}: OpenSTA {row['share'] * 100:.2f} % off "
-              f"ngspice, the tables over the events {row['table_share'] * 100:.2f} %")
-    worst = max(rows_run, key=lambda row: row["share"])
-    print(f"{name}: {len(rows_run)} runs, worst {worst['share'] * 100:.2f} % ({worst['case'].name} at "
-          f"{worst['corner']}); limit 10 %: {'FAIL' if failed else 'PASS'}")
-    return 1 if failed else 0
+        lines.append(f"{name}: FAIL: {row['case'].name} at {row['corner']}: OpenSTA {row['share'] * 100:.2f} % off "
+                     f"ngspice, the tables over the events {row['table_share'] * 100:.2f} %")
+    gated = [row for row in rows_run if not row["case"].listed]
+    if not gated:
+        return lines + [f"{name}: ERROR: only listed cases ran"], 2
+    worst = max(gated, key=lambda row: row["share"])
+    lines.append(f"{name}: {len(rows_run)} runs, worst {worst['share'] * 100:.2f} % ({worst['case'].name} at "
+                 f"{worst['corner']}); limit 10 %: {'FAIL' if failed else 'PASS'}")
+    return lines, 1 if failed else 0
 
 
 TEXT = ("Each design runs in ngspice for 64 clock cycles of 4 ns behind bare sg13g2_buf_2 port drivers, and the "

@@ -323,3 +323,51 @@ def test_check_of_a_plan_without_corners_fails(tmp_path, capsys):
     (tmp_path / "plan.toml").write_text("")
     assert design_power.main(["--plan", str(tmp_path / "plan.toml"), "--root", str(tmp_path)]) == 2
     assert "design_power: ERROR:" in capsys.readouterr().out
+
+
+# VERDICT
+
+def verdict_row(name, share, listed=""):
+    case = Case(name, "clock_gate", 0.0, {"clk": 0.0}, listed=listed)
+    return {"case": case, "corner": "typ", "share": share, "inside": share <= design_power.LIMIT,
+            "table_share": 0.001}
+
+
+@pytest.mark.parametrize("order", [(0.02, 0.07), (0.07, 0.02)])
+def test_worst_of_two_passing_cases_either_order(order):
+    lines, code = design_power.outcome("design_power", [verdict_row("a", order[0]), verdict_row("b", order[1])])
+    assert code == 0
+    assert lines[-1].startswith("design_power: 2 runs, worst 7.00 % (") and lines[-1].endswith("PASS")
+
+
+def test_listed_miss_is_reported_and_does_not_fail():
+    rows = [verdict_row("gated", 0.05), verdict_row("listed", 0.30, "mission:figure:x")]
+    lines, code = design_power.outcome("design_power", rows)
+    assert code == 0
+    assert any(line.startswith("design_power: listed miss: listed at typ: OpenSTA 30.00 %") for line in lines)
+    # the worst figure is that of the gated cases
+    assert "worst 5.00 %" in lines[-1]
+
+
+def test_unlisted_miss_fails_and_a_listed_pass_says_its_row_can_go():
+    rows = [verdict_row("gated", 0.1001), verdict_row("listed", 0.02, "mission:figure:x")]
+    lines, code = design_power.outcome("design_power", rows)
+    assert code == 1
+    assert "design_power: FAIL: gated at typ: OpenSTA 10.01 %" in "\n".join(lines)
+    assert "its row mission:figure:x can go" in "\n".join(lines)
+
+
+@pytest.mark.parametrize("rows", [[], [{"case": Case("a", "clock_gate", 0.0, {}), "corner": "typ", "not_run": "no"}],
+                                  [verdict_row("listed", 0.02, "mission:figure:x")]])
+def test_no_gated_case_run_is_an_error(rows):
+    assert design_power.outcome("design_power", rows)[1] == 2
+
+
+def test_listed_case_needs_its_pending_row(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("mission:figure:x  not met: a reason\n")
+    design_power.listed_rows([Case("a", "clock_gate", 0.0, {}, listed="mission:figure:x")], pending)
+    with pytest.raises(CheckError, match="mission:figure:y is no row"):
+        design_power.listed_rows([Case("a", "clock_gate", 0.0, {}, listed="mission:figure:y")], pending)
+    with pytest.raises(CheckError):
+        design_power.listed_rows([Case("a", "clock_gate", 0.0, {}, listed="mission:figure:x")], tmp_path / "none")
