@@ -30,7 +30,7 @@ First review
      - High
      - The event is booked once, on Q, and Q_N holds only what its own load adds. A failing Q_N energy item in signoff gets a 'tool:' row and ``checks/power_unseen`` stands in.
      - ``checks/shift_register``, and a test that the Q and Q_N energies add to the event's supply energy.
-     - Convention built. ``checks/power_unseen`` compares every Q_N table, booked as the library books it, with separate decks, and ``tests/test_convention.py`` holds the sum rule at 0.5 %. ``checks/shift_register`` is not built yet and is listed in signoff/pending.
+     - Built, with the even split of P22. ``checks/power_unseen`` compares every Q_N table, booked as the library books it, with separate decks, and ``tests/test_convention.py`` holds the sum rule at 0.5 %. ``checks/shift_register`` reads the register at typ 0.5 % and 3.5 % above ngspice at 0.25 and 1 data transitions a cycle (finding E1).
    * - 3
      - Kit power comparison out of reach
      - The shipped tables of two-output cells grow by V\ :sup:`2`/2 per unit of index load on both edges. The planned run put the other output's whole C V\ :sup:`2` on one edge. Errors reach about 35 % at 23.4 fF and 88 % at 0.3 pF (median 61 % on sg13g2_dfrbp_1), and a median pooled with hidden power could hide them.
@@ -603,9 +603,9 @@ Found while sg13g2_dlhq_1 and sg13g2_dllrq_1 were built at typ on 2026-12-20.
      - report_power weighs hidden power of a tied pin's other state
      - With GATE of sg13g2_dlhq_1 tied high in the netlist, OpenSTA still weighed the D groups whose when strings need GATE low: on the mission_low library, which holds hidden power, the open-latch total was 9.12 % above ngspice at 5 fF, and 0.92 % once GATE's activity was set to none with duty 1 (runs of 2026-12-20). The first typ run, whose library still held the latches' hidden power, was 8.61 % high for the same reason.
      - Medium
-     - ``checks/latch_power`` sets GATE's activity and duty explicitly, as it does those of d and Q.
-     - ``checks/latch_power``
-     - Fixed in the check; a user who ties an enable must set its duty too (doc/method.md).
+     - ``checks/latch_power`` set GATE's activity and duty explicitly, as it did those of d and Q.
+     - ``checks/latch_power``, retired into ``checks/design_power``, whose registers tie no pin
+     - Fixed in the check; a user who ties an enable must set its duty too (README, Using the libraries in OpenSTA).
    * - L7
      - Two latch constraint tables bend between the kit's index slews
      - ``checks/constraint_unseen`` on the release build missed at four of its 224 points: the hold of a falling D of sg13g2_dlhq_1 at typ (2.16 ps from the table at 807.6 ps, bound 2 ps) and mission_low (2.53 ps at 1,779.6 ps), and the recovery of sg13g2_dllrq_1 at typ (3.61 ps against 3.34 ps) and mission_low (5.38 ps against 4.43 ps). The fresh searches agree with the written grid points' neighbours; the tables bend between the 516 and 1,263 ps and the 1,263 and 2,507 ps index slews of the kit's 4-point grid.
@@ -793,8 +793,8 @@ The plan was revised to book energy the way OpenSTA weighs it (plan, "Energies w
      - An open latch closes with D equal to Q, so the GATE fall in D & !Q and !D & Q was written as zeros; OpenSTA averages rise and fall and weighs the four states at 0.25 each, and the latch register read 20 % low.
      - High
      - Such an edge, and one that moves an output, holds the same edge's energy in its reference state.
-     - ``tests/test_booking.py`` (``test_data_event_of_the_open_latch_sums_to_its_window``: the D group of the open latch holds the closed latch's measured edge; ``test_opensta_latch_power_against_the_tables_by_hand``: OpenSTA on one sg13g2_dlhq_1 against the tables by hand); ``checks/design_power`` on the latch register is not built (listed)
-     - Built in the writer; the design check is listed in signoff/pending.
+     - ``tests/test_booking.py`` (``test_data_event_of_the_open_latch_sums_to_its_window``: the D group of the open latch holds the closed latch's measured edge; ``test_opensta_latch_power_against_the_tables_by_hand``: OpenSTA on one sg13g2_dlhq_1 against the tables by hand); ``checks/design_power`` on the latch registers
+     - Built. The register of two sg13g2_dlhq_1 reads 1.4 % and 2.4 % below ngspice at typ at 0.25 and 1 data transitions a cycle (finding E1).
    * - P21
      - The CI budget did not hold the new checks
      - Typ hidden power and output power in every side state add about 550 runs; the shift register at mission_low needs a flip-flop that the CI sample does not build there.
@@ -816,3 +816,55 @@ The plan was revised to book energy the way OpenSTA weighs it (plan, "Energies w
      - The other edge of GATE in the same state can only come before the CLK fall and cancels the pending reload, so it gives the same energy back; any sequence then sums to what it draws.
      - signoff's energy item for GATE of sg13g2_lgcp_1 at typ and mission_low (92 of 92 and 17 of 17 arcs items on the CI sample of 90c95c5)
      - Built. OpenSTA averages rise and fall, so it misses the reload of an enable that changes while CLK is high (measurement method, section Hidden power).
+
+Design power checks
+-------------------
+
+Found while ``checks/shift_register`` and ``checks/design_power`` were built on the typ release library of 2026-12-21 (2192b6e), each in a run of the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 30 6 27 14 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - OpenSTA weighs the flip-flop's master load at a half
+     - The CLK fall of sg13g2_dfrbp_1 with D unlike Q loads the master: 19.99 fJ against 12.36 fJ with D like Q (18.6 ps, typ). OpenSTA takes the states of D unlike Q at a half; in a register they occur only after a D edge while CLK is high. The shift register read 22.3 % high at 0.25 data transitions a cycle and 37.9 % at 1, while the tables summed over ngspice's events were within 0.10 % and 0.16 %.
+     - High
+     - The load is booked on the D edge that causes it, and the CLK fall holds the state with D like Q (measurement method, section Hidden power); the other D edge of the state gives it back, as B1 requires. Loading a cell takes no caused edge's own state as its reference, since the description shows no master.
+     - ``checks/shift_register``; ``tests/test_reference.py`` and ``tests/test_cells.py`` load the description
+     - Built. At typ the register reads 0.5 % and 3.5 % high with its enable low in one burst of four cycles.
+   * - E2
+     - OpenSTA's activity through a clock gate
+     - With the enable low one cycle in four, OpenSTA read the register 11.87 % and 30.02 % high at 0.25 and 1, the tables over the events within 0.19 % and 0.03 %. OpenSTA gives each register's Q its D's activity whatever the gate lets through, and the gated clock d(CLK) P(GATE) + d(GATE) P(CLK) transitions.
+     - Medium
+     - None in the library: no port activity that a user sets reaches those nets. The check's gated cases hold the enable low in one burst of four cycles; the one-in-four cases run on every build as listed misses.
+     - ``checks/shift_register`` (listed cases); signoff/pending ``mission:figure:gated_register_activity``
+     - Open, listed.
+   * - E3
+     - The event sum met D and Q of like flip-flops at once
+     - In the register at 1 data transition a cycle, D of each stage crosses within picoseconds of its own Q, and the state before the D edge read Q's old level: the tables over the events read 8.69 % low.
+     - Medium
+     - An output already moving for an earlier cause counts as moved when an input edge meets it.
+     - ``checks/shift_register`` at 1 (0.01 % after the fix); ``tests/test_design_power.py`` (the event sum by hand)
+     - Fixed.
+   * - E4
+     - The check lost its relative paths
+     - ``checks/shift_register --plan config/mission.toml`` ended with ERROR: the worker had moved into its run folder before the plan was read.
+     - Medium
+     - The plan, corners and libraries are read before the worker starts.
+     - ``tests/test_design_power.py`` (a relative plan, a plan without corners)
+     - Fixed.
+   * - E5
+     - An edge cut off by the run's end read as a runt
+     - At 200 fF on GCLK the last fall starts 0.8 ns before the run ends and never reaches its lower threshold; the edge finder measured every crossing before it looked at the span.
+     - Medium
+     - Only crossings inside the span are measured; a runt inside it still fails.
+     - ``tests/test_design_power.py`` (a cut-off edge, a runt)
+     - Fixed.

@@ -105,6 +105,8 @@ Each booked sense also names its reference state (`reference` in the description
 
 Energy that an edge causes at a later edge is booked on the causing edge (`caused` on a hidden state, `causes` on a side state of an arc). GATE of sg13g2_lgcp_1 rising while CLK is high leaves the latch at 0 until the CLK fall reloads it; the CLK fall in GATE & !GCLK therefore holds its reference, !GATE & !GCLK, and the rest of its window goes on the GATE rise in CLK & !GCLK. A GATE fall while CLK is high makes the CLK fall reload 0, the extra of the arc's second side state over the steady one at the smallest load, which goes on the GATE fall in CLK & GCLK. The other edge of GATE in the same state can only come before the CLK fall and cancels the pending reload, so it gives the same energy back. signoff's energy item for GATE pulses GATE in one state with CLK held high, where no reload happens: with the reload on the causing edge alone, the CLK & !GCLK group held 8.16 fJ against signoff's 0.05 fJ at 18.6 ps and failed (trial on the CI sample of 90c95c5); with the energy given back by the cancelling edge all 92 arcs items passed. OpenSTA takes the mean of rise and fall, so it does not count the reload of an enable that changes while CLK is high.
 
+The master of sg13g2_dfrbp_1 is booked the same way. A D edge while CLK is high leaves D unlike Q, and the master loads the new level at the CLK fall: 19.99 fJ in D & RESET_B & !Q against 12.36 fJ with D like Q, at 18.6 ps at typ. OpenSTA weighs the states of D unlike Q at a half, as if D and Q were independent, while in a register they occur only after such a D edge, and the shift register read 22.3 % high at 0.25 data transitions a cycle with the load held in the CLK group (first run of `checks/shift_register`, typ release library of 2192b6e). So the CLK fall in D & RESET_B & !Q and !D & RESET_B & Q holds its reference, the same edge with D like Q, and the load goes on the D rise in CLK & RESET_B & !Q and the D fall in CLK & RESET_B & Q, with the other D edge of each state giving it back. The description shows no master, so the CLK fall's own state would be its nearest reference; loading a cell takes no caused edge's own state as its reference.
+
 ## Pin capacitance
 
 The `capacitance` of a pin is the change of its 0.5-scaled input integrator over a whole rise and fall cycle, divided by VDD. Each edge alone gives half the absolute charge, so `rise_capacitance` and `fall_capacitance` are twice the integrator's change over the edge window, divided by VDD. The outputs are held during these runs, and a run in which an output switches is refused.
@@ -178,11 +180,15 @@ After round 1 the sample's tables passed at 42.7 ps but one, the setup of a fall
 
 sg13g2_dlhq_1 and sg13g2_dllrq_1 are written with a `latch (IQ,IQN)` group (`enable`, `data_in`, and `clear : "!RESET_B"` on sg13g2_dllrq_1). Their arcs are D to Q through the open latch (combinational, positive unate, both senses), the opening edge of the enable to Q, and RESET_B to Q (clear) on sg13g2_dllrq_1 with the latch open or closed, the slower side state taken by the scan. Each arc has its output `internal_power` related to its own pin, so the D edges of an open latch are booked on Q (second review, case 2). Hidden power covers D while the latch is closed, the enable's edges that leave Q still, and RESET_B while Q is low; an edge that moves Q is booked on its arc. The release of RESET_B in an open latch with D high raises Q in no arc (design review L4).
 
-`checks/latch_power` runs an open sg13g2_dlhq_1 (GATE tied high) with D toggling every 4 ns behind a bare sg13g2_buf_2 in ngspice, and averages the latch's own supply power over eight D edges, once with 5 fF and once with 30 fF on q. OpenSTA reads only our typ library, with D's slews measured at the pin in that run, the same load on q and the activities set on the d port and on the latch's Q (one transition a 4 ns clock period, duty 0.5) and on its GATE (none, duty 1; without it report_power weighs the hidden-power groups of D whose when strings need GATE low, design review L6), and reports the latch's internal, switching and leakage power. The total must lie within 10 % of ngspice's.
-
 ## Whole-design checks
 
 `checks/mapping` maps a 4-bit shift register with asynchronous reset onto each written library with Yosys. Where the library holds a clock gate, the register has an enable and `clockgate -liberty` turns it into that gate; its flip-flops map by `dfflibmap` onto the library's, or onto the kit's where the library holds none (sg13g2_lgcp_1 alone at mission_low), which are cells we do not write there. The run fails on any warning of Yosys or ABC, on a cell left as a Yosys primitive, and where the flip-flops or the gate are not the library's.
+
+`checks/shift_register` and `checks/design_power` compare OpenSTA's report_power with ngspice on whole designs of our cells (`checks/design_power.py`, `templates/design_power.sp.j2`). Yosys maps the 4-bit register of `checks/designs/shift4.v` onto the library (`synth`, `clockgate`, `dfflibmap`) or reads the other designs as written, and writes both the Verilog that OpenSTA reads and the netlist that becomes the deck, each cell's nodes in the kit's port order. Each input port is an ideal source behind a bare sg13g2_buf_2 on a supply of its own, ties go to that supply, and the cells' supply is measured alone: `.measure integ` of its current over 64 clock cycles of 4 ns, from 0.35 of a cycle after the second clock edge, where every net is still. Data change at 0.75 of the cycle before the edge that takes them, in a stream from a fixed seed with round(64 a) toggles for a data activity a; a reset is released in the first cycle. OpenSTA reads only our library of the corner, with `create_clock` at the period, `set_clock_transition` at the clock's mean rise and fall slews measured at the cells' pins in that run, `set_input_transition` likewise for the other ports, the same loads, and `set_power_activity` on each other input port with its transitions a cycle and duty over the span; it propagates the rest. The bound is 10 % of ngspice's average power on OpenSTA's total.
+
+Beside it each check sums the library's tables over the edges that ngspice showed at every cell pin: an input edge on the group of its pin whose `when` holds before it, at its own slew; an output edge on the group of the related pin that crossed last, at that edge's slew and the output's load (the port's load and the pins it feeds); C VDD^2 / 2 an output edge; and leakage by state over time. D of a flip-flop driven by a like flip-flop crosses within picoseconds of the cell's own Q, so an output already moving for an earlier cause counts as moved when an input edge meets it. A miss whose sum lies within the bound is OpenSTA's weighting or propagation, and the report says so.
+
+The cases: the register at 0.25 and 1 data transitions a cycle with its enable low for four cycles in one burst; the same with the enable low one cycle in four, listed misses (signoff/pending, `mission:figure:gated_register_activity`): OpenSTA gives each register's Q the activity of its D whatever the clock gate lets through, and its gated clock d(CLK) P(GATE) + d(GATE) P(CLK) transitions; a register of two sg13g2_dlhq_1 on complementary clocks and one of sg13g2_dlhq_1 and sg13g2_dllrq_1 on one clock with its reset held, each at 0.25 and 1; sg13g2_lgcp_1 alone with its enable held, toggling every cycle and every eight. A case whose cells a library lacks, or holds without output power, is printed as not run. The decks run at `method=gear chgtol=1e-16` and a largest step of 50 ps, chosen against the characterisation's options on the register (doc/performance.md).
 
 `checks/timed_paths` runs one netlist at typ in ngspice and in OpenSTA: the clk port through sg13g2_lgcp_1 with GATE high, whose GCLK clocks two sg13g2_dfrbp_1, the Q of the first driving the D of the second. The ports are driven by bare sg13g2_buf_2 buffers from ideal sources. ngspice makes q1 rise at the second clock edge and fall at the third, once with nothing more on q1 and once with 30 fF. OpenSTA reads only our typ library, with a propagated clock, the clk port's rise and fall slews measured in the same ngspice run and the 30 fF as a net load, and reports the data arrival at ff2/D for a rising and a falling D, which includes the clock network through the gate. Each of the four arrivals must lie within 10 % of ngspice's, taken from the clk port's 50 % crossing to q1's.
 
