@@ -686,6 +686,8 @@ def _check_reference(cell, entry, sense):
     if reference is None:
         raise CellError(f"{label}: booked '{entry.booked.get(sense, 'caused')}' but names no reference state")
     measured = [other.when for other in cell.hidden if other.pin == entry.pin and sense not in other.booked]
+    if sense in entry.caused and reference == entry.when:
+        raise CellError(f"{label}: a caused edge takes another state as its reference, not its own")
     if reference not in measured:
         raise CellError(f"{label}: reference '{reference}' is not a when of {entry.pin} measured for {sense} "
                         f"({', '.join(measured) or 'none'})")

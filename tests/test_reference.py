@@ -180,3 +180,23 @@ def test_entry_with_one_of_its_two_references_fails(cases):
     data = garbled_latch(cases, lambda entry: entry["reference"].pop("fall"))
     with pytest.raises(CellError, match="D fall in 'GATE': booked 'output' but names no reference state"):
         check_references(cell_from_dict(data, "reference_latch"))
+
+
+# CAUSED EDGES
+
+def test_caused_fall_of_the_flip_flop_takes_the_state_with_d_like_q():
+    cell = load_cell("sg13g2_dfrbp_1")
+    for when, reference in (("D & RESET_B & !Q", "D & RESET_B & Q"), ("!D & RESET_B & Q", "!D & RESET_B & !Q")):
+        entry = entry_of(cell, "CLK", when)
+        nearest = nearest_references(cell, entry, "fall")
+        assert entry.reference["fall"] == reference
+        assert (1, reference) in nearest and nearest[0][0] == 1
+        assert when not in [text for _, text in nearest]
+
+
+def test_caused_edge_naming_its_own_state_fails():
+    # the description shows no master, so the CLK fall's own state looks like the nearest reference
+    cell = load_cell("sg13g2_dfrbp_1")
+    entry_of(cell, "CLK", "D & RESET_B & !Q").reference["fall"] = "D & RESET_B & !Q"
+    with pytest.raises(CellError, match="CLK fall in 'D & RESET_B & !Q': a caused edge takes another state as its reference"):
+        check_references(cell)
