@@ -91,6 +91,25 @@ Run: `cellcornerpower benchmark --profile` on core 6 on 2026-12-20 at 05:09 UTC,
 
 The transient takes most of a run, and the deck load a quarter of a short one. Ending a constraint run when it has settled cuts its span by a third but its time points by a tenth, because the points cluster on the edges, so the saving in time is small. A deck is loaded once per job and reused through `alterparam`, so the load counts once per table, not once per run.
 
+## Design checks
+
+`checks/shift_register` and `checks/design_power` each run one ngspice transient a case: 64 clock cycles of 4 ns and a lead of two, 266.8 ns. Their deck options were chosen on the register of sg13g2_dfrbp_1 behind sg13g2_lgcp_1 at typ, 0.25 data transitions a cycle with the enable low one cycle in four, on the typ release library of 2192b6e, each run alone in one process beside other work on the machine (2026-12-21 from 05:05 UTC), so the times compare only roughly:
+
+| options | largest step | cells' power in ngspice (uW) | tables over the events (uW) | time (s) |
+| --- | --- | --- | --- | --- |
+| `method=gear chgtol=1e-17 trtol=1` (the characterisation's) | 10 ps | 33.8622 | 33.8950 | about 380 |
+| the same | 25 ps | 33.8610 | 33.8950 | 275 |
+| the same | 50 ps | 33.8607 | 33.8950 | 271 |
+| the same, `reltol=2e-3` | 50 ps | 33.8761 | 33.8946 | 246 |
+| `method=gear chgtol=1e-16` (taken) | 50 ps | 33.8880 | 33.8889 | 127 |
+| `method=gear chgtol=3e-16` | 50 ps | 33.8114 | 33.8830 | 127 |
+| `method=gear chgtol=1e-15` | 50 ps | 33.8758 | 33.8710 | 104 |
+| `method=gear` (the simulator's charge and truncation tolerances) | 50 ps | 36.3478 | 33.7370 | 55 |
+
+The characterisation's options at 50 ps and the taken ones agree within 0.08 % on the cells' power; with the simulator's own charge tolerance the power reads 7.3 % high. The same change of options does not carry over to the characterisation: one table row of sg13g2_dfrbp_1 (CLK to Q, row 3, typ) at `chgtol=1e-16 trtol=1` moved its energies by 0.3 to 0.4 % and its transitions by 0.5 to 1 %, past the 0.2 % that a step change may move an energy, for 26 % less time (64.8 s against 47.9 s); one setup search took 9 % less time (182.3 s against 165.1 s).
+
+On the release libraries (2026-12-21) a shift-register case took 107 to 150 s, a latch register 20 to 39 s and the clock gate 14 s, each run beside other work; the two checks run 4 shift-register cases and 7 design cases a corner whose library holds their cells.
+
 ## Constraint searches
 
 Counted in two builds of the sample on 2026-12-20 on 8 workers: commit edfecdf (the search of the first rebuild) and commit 56988f3 (inverse quadratic steps and the regeneration law of flipping outputs, design review findings S5 and S6). The runs a point include the relaxed run of each column and every rerun of an unsettled end.
@@ -232,7 +251,17 @@ Run: `cellcornerpower build --jobs 5` on commit 8eaaf6d, the default plan, on 20
 | sg13g2_dllrq_1 | 1,519 (2,942) | 1,590 (3,285) | 1,302 (3,162) | 1,273 (3,086) |
 | sg13g2_lgcp_1 | 1,152 (1,114) | 1,180 (1,428) | 1,010 (1,925) | 996 (1,800) |
 
-Its checks and the release signoff were not run on the commit of this note (signoff/pending).
+The flip-flop's master load was then booked on the D edge that causes it (design review E1), which changes only the writer's booking, and `cellcornerpower write` on commit ec1ae86 wrote the four libraries again from the same stored results. Our checks on them, run on 2026-12-21 beside other work:
+
+| check | result |
+| --- | --- |
+| `checks/power_unseen`, on the libraries written by 2192b6e | 5,584 points of the four cells at four corners, worst 0.58 of its bound (a leakage state of sg13g2_dlhq_1 at mission_low), a pass; 1,234 of them at typ, worst 0.31 |
+| `checks/power_unseen`, sg13g2_dfrbp_1 on the libraries written by ec1ae86 | POWER_DFRBP |
+| `checks/kit_power` at typ | each cell's own median, output and hidden power: sg13g2_dfrbp_1 6.8 % and 15.3 %, sg13g2_lgcp_1 5.9 % and 6.2 %, sg13g2_dlhq_1 5.2 % and 11.3 %, sg13g2_dllrq_1 hidden 32.0 % (its output power, 110.3 %, is left out and listed); pooled for reading 5.9 % and 14.4 %; a pass. On the libraries written by 2192b6e the flip-flop's hidden median was 17.5 % |
+| `checks/constraint_unseen`, on the libraries written by 2192b6e, whose constraint tables the rewrite keeps | 49 of 222 points beyond 5 % or 2 ps: 45 at cold and hot, all at the interior point (98.0 ps on the constrained pin, 807.6 ps on the related one), where those corners keep the kit's grid (worst 11.49 ps, 5.75 of its bound, the hold of a rising D of sg13g2_dfrbp_1 at cold); the setup of a falling D of sg13g2_dfrbp_1 at mission_low (7.73 ps, 2.91) and of a falling GATE of sg13g2_lgcp_1 at typ and mission_low (1.03 and 1.09). signoff/pending lists them under the release rebuild |
+| `checks/design_power` | 26 cases at four corners, worst 3.52 % (the clock gate with its enable toggling every cycle, mission_low), a pass; the register with an sg13g2_dllrq_1 slave not run at typ, whose library holds that cell without output power |
+| `checks/shift_register` | SHIFT_REGISTER |
+| `signoff run signoff/cellcornerpower.toml` | not run on these libraries |
 
 ## Full library
 
