@@ -30,7 +30,7 @@ First review
      - High
      - The event is booked once, on Q, and Q_N holds only what its own load adds. A failing Q_N energy item in signoff gets a 'tool:' row and ``checks/power_unseen`` stands in.
      - ``checks/shift_register``, and a test that the Q and Q_N energies add to the event's supply energy.
-     - Built, with the even split of P22. ``checks/power_unseen`` compares every Q_N table, booked as the library books it, with separate decks, and ``tests/test_convention.py`` holds the sum rule at 0.5 %. ``checks/shift_register`` reads the register at typ 0.5 % and 3.5 % above ngspice at 0.25 and 1 data transitions a cycle (finding E1).
+     - Built, with the even split of P22. ``checks/power_unseen`` compares every Q_N table, booked as the library books it, with separate decks, and ``tests/test_convention.py`` holds the sum rule at 0.5 %. ``checks/shift_register`` reads the register at typ 0.5 % above and 3.5 % below ngspice at 0.25 and 1 data transitions a cycle, and within 4.11 % at every corner of the release (finding E1).
    * - 3
      - Kit power comparison out of reach
      - The shipped tables of two-output cells grow by V\ :sup:`2`/2 per unit of index load on both edges. The planned run put the other output's whole C V\ :sup:`2` on one edge. Errors reach about 35 % at 23.4 fF and 88 % at 0.3 pF (median 61 % on sg13g2_dfrbp_1), and a median pooled with hidden power could hide them.
@@ -839,7 +839,7 @@ Found while ``checks/shift_register`` and ``checks/design_power`` were built on 
      - High
      - The load is booked on the D edge that causes it, and the CLK fall holds the state with D like Q (measurement method, section Hidden power); the other D edge of the state gives it back, as B1 requires. Loading a cell takes no caused edge's own state as its reference, since the description shows no master.
      - ``checks/shift_register``; ``tests/test_reference.py`` and ``tests/test_cells.py`` load the description
-     - Built. At typ the register reads 0.5 % and 3.5 % high with its enable low in one burst of four cycles.
+     - Built. At typ the register reads 0.5 % high and 3.5 % low with its enable low in one burst of four cycles, within 4.11 % at every corner of the release.
    * - E2
      - OpenSTA's activity through a clock gate
      - With the enable low one cycle in four, OpenSTA read the register 11.87 % and 30.02 % high at 0.25 and 1, the tables over the events within 0.19 % and 0.03 %. OpenSTA gives each register's Q its D's activity whatever the gate lets through, and the gated clock d(CLK) P(GATE) + d(GATE) P(CLK) transitions.

@@ -103,7 +103,7 @@ Read without `define_corners`, the netlist links to the first library and report
 - **Clock transition.** OpenSTA looks the clock pins' power up at the ideal clock's transition, so give it `set_clock_transition`; `set_input_transition` on the clock port counts only once the clock is propagated. With only the clock toggling, the flip-flop's internal power is 1.937 uW at a clock transition of 0.1 ns, still 1.937 uW with `set_input_transition 1.0` added on clk, and 2.470 uW at a clock transition of 1.0 ns; without `set_clock_transition` it is 2.017 uW, as at a set 0 ns, which lies below the tables' first index of 0.0186 ns (2.002 uW there). report_power keeps its figures after a later `set_clock_transition` in the same run until an activity is set again, so set transitions before the first report, or set the activities again.
 - **Activities on ports.** `set_power_activity -input_ports P -activity A -duty D` gives A transitions a clock period (0.25 on the 10 ns clock reads back as 2.5e7 a second from `get_property [get_ports d] activity`) and D the time high. OpenSTA refuses activity on a clock port (warning 310) and takes the clock's from its waveform, 2 transitions a period at duty 0.5. A port given nothing is not quiet: it takes OpenSTA's default input activity, 0.1 a period at duty 0.5.
 - **Registers in a loop.** OpenSTA's propagation does not find the activity of a register whose Q feeds back to its own D. One sg13g2_dfrbp_1, instance t, with Q_N wired to D toggles Q once a clock cycle, but OpenSTA settles Q at activity 0, duty 0, and reports 2.690 uW. Set the register's outputs with `set_power_activity -pins [get_pins {t/Q t/Q_N}] -activity 1 -duty 0.5`, which gives 5.531 uW. Set Q_N as well as Q: with Q alone, Q_N and D stay at 0 and the figure is 3.949 uW.
-- **Behind a clock gate.** OpenSTA gives each register's Q the activity of its D whatever the gate lets through, and the gated clock d(CLK) P(GATE) + d(GATE) P(CLK) transitions, as if GATE could move it while CLK is high. On the 4-bit register of `checks/shift_register` at typ with its enable low one cycle in four, report_power reads 11.9 % high at 0.25 data transitions a cycle and 30.0 % at 1, where the library's tables summed over the same events are within 0.2 %; with the enable low in one burst of four cycles it reads 0.5 % and 3.5 % high (signoff/pending, `mission:figure:gated_register_activity`).
+- **Behind a clock gate.** OpenSTA gives each register's Q the activity of its D whatever the gate lets through, and the gated clock d(CLK) P(GATE) + d(GATE) P(CLK) transitions, as if GATE could move it while CLK is high. On the 4-bit register of `checks/shift_register` at typ with its enable low one cycle in four, report_power reads 11.9 % high at 0.25 data transitions a cycle and 30.0 % at 1, where the library's tables summed over the same events are within 0.2 %; with the enable low in one burst of four cycles it reads 0.5 % high and 3.5 % low (signoff/pending, `mission:figure:gated_register_activity`).
 - **A reset held high.** `set_power_activity -input` sets every input port but the clocks, the reset included. The flip-flop then sees rst_n at 0.25 a period and duty 0.5, so OpenSTA adds RESET_B events and weighs the flip-flop as held in reset half its time: 2.887 uW against 3.101 uW once `-input_ports rst_n -activity 0 -duty 1` is set (the two commands in either order give the same). The 6.9 % drop is the duty's: rst_n at activity 0 and duty 0.5 gives 2.841 uW, and the RESET_B events add 0.046 uW back.
 
 ## Sign-off

@@ -13,7 +13,8 @@ The release has not been built again since the repairs of the checks (commits fr
 | `constraint_unseen.md` | the constraint check at 216 fixed off-grid points of the four written corners, after the four tables of design review L7 were left out |
 | `mapping.md` | Yosys mapping onto the four libraries |
 | `timed_paths.md` | four paths at typ, OpenSTA against ngspice |
-| `latch_power.md` | report_power of an open sg13g2_dlhq_1 at typ against ngspice |
+| `shift_register.md` | report_power of the Yosys-mapped 4-bit register against ngspice at four corners, with the tables over the events beside it (`python -m checks.shift_register` on the release libraries written by ec1ae86, 2026-12-21) |
+| `design_power.md` | the same for the latch registers and the clock gate alone (`python -m checks.design_power`, same libraries and day) |
 | `weighted_typ.md`, `weighted_mission_low.md`, `weighted_cold.md`, `weighted_hot.md` | the weighted power reports of the four cells, laid out as Table 2 of the weighted-power paper |
 | `power_unseen.md` | power at the midpoints of every interval and the leakage states of the CI sample (588 points), from the CI run of 53902e3 |
 | `power_unseen_release.md` | the same check on the four cells at four corners, from the release build (3,826 points) |
