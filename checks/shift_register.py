@@ -1,6 +1,6 @@
 import sys
 
-from checks.design_power import LOAD, Case, burst, check, quarter
+from checks.design_power import LOAD, TEXT as DESIGN_TEXT, Case, burst, check, quarter
 
 LOADS = {f"q[{bit}]": LOAD for bit in range(4)}
 CASES = [Case(f"shift register, {activity:g}", "shift4", activity, {"clk": 0.0}, streams=("d",),
@@ -11,15 +11,10 @@ CASES += [Case(f"shift register, {activity:g}, enable low one cycle in four", "s
                streams=("d",), levels={"en": quarter()}, resets=("rst_n",), loads=LOADS, mapped=True,
                listed="mission:figure:gated_register_activity") for activity in (0.25, 1.0)]
 
-TEXT = ("The 4-bit register of sg13g2_dfrbp_1 with asynchronous reset and an enable, mapped by Yosys onto our "
-        "library (synth, clockgate onto sg13g2_lgcp_1, dfflibmap), runs in ngspice for 64 clock cycles of 4 ns with "
-        "the enable low one cycle in four and a data stream from a fixed seed at 0.25 and at 1 transition a cycle, "
-        "behind bare sg13g2_buf_2 port drivers, and the cells' own supply power is averaged over them. OpenSTA reads "
-        "only our library of the corner, with the clock's transition and the other ports' slews measured at the "
-        "cells' pins in that run, the same loads, and the activity and duty of d, en and rst_n set with "
-        "set_power_activity from the same stimulus; it propagates the rest. Beside it, the library's tables summed "
-        "over the edges that ngspice showed at every cell pin, each at its own slew, load and state. The bound, "
-        "10 %, is on OpenSTA's total.")
+TEXT = ("The 4-bit register of sg13g2_dfrbp_1 with asynchronous reset and an enable is mapped by Yosys onto our "
+        "library (synth, clockgate onto sg13g2_lgcp_1, dfflibmap) and fed a data stream from a fixed seed at 0.25 and "
+        "at 1 transition a cycle, its enable low for four cycles in one burst; the same with the enable low one "
+        "cycle in four are listed misses (signoff/pending). " + DESIGN_TEXT)
 
 
 def main(argv=None):
