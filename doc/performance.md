@@ -256,7 +256,7 @@ The flip-flop's master load was then booked on the D edge that causes it (design
 | check | result |
 | --- | --- |
 | `checks/power_unseen`, on the libraries written by 2192b6e | 5,584 points of the four cells at four corners, worst 0.58 of its bound (a leakage state of sg13g2_dlhq_1 at mission_low), a pass; 1,234 of them at typ, worst 0.31 |
-| `checks/power_unseen`, sg13g2_dfrbp_1 on the libraries written by ec1ae86 | POWER_DFRBP |
+| `checks/power_unseen`, sg13g2_dfrbp_1 on the libraries written by ec1ae86 | 2,592 points of sg13g2_dfrbp_1 at four corners, worst 0.22 of its bound (the CLK rise in D & RESET_B & !Q at hot, 42.4 ps), a pass |
 | `checks/kit_power` at typ | each cell's own median, output and hidden power: sg13g2_dfrbp_1 6.8 % and 15.3 %, sg13g2_lgcp_1 5.9 % and 6.2 %, sg13g2_dlhq_1 5.2 % and 11.3 %, sg13g2_dllrq_1 hidden 32.0 % (its output power, 110.3 %, is left out and listed); pooled for reading 5.9 % and 14.4 %; a pass. On the libraries written by 2192b6e the flip-flop's hidden median was 17.5 % |
 | `checks/constraint_unseen`, on the libraries written by 2192b6e, whose constraint tables the rewrite keeps | 49 of 222 points beyond 5 % or 2 ps: 45 at cold and hot, all at the interior point (98.0 ps on the constrained pin, 807.6 ps on the related one), where those corners keep the kit's grid (worst 11.49 ps, 5.75 of its bound, the hold of a rising D of sg13g2_dfrbp_1 at cold); the setup of a falling D of sg13g2_dfrbp_1 at mission_low (7.73 ps, 2.91) and of a falling GATE of sg13g2_lgcp_1 at typ and mission_low (1.03 and 1.09). signoff/pending lists them under the release rebuild |
 | `checks/design_power` | 26 cases at four corners, worst 3.52 % (the clock gate with its enable toggling every cycle, mission_low), a pass; the register with an sg13g2_dllrq_1 slave not run at typ, whose library holds that cell without output power |
