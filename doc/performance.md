@@ -261,7 +261,7 @@ The flip-flop's master load was then booked on the D edge that causes it (design
 | `checks/constraint_unseen`, on the libraries written by 2192b6e, whose constraint tables the rewrite keeps | 49 of 222 points beyond 5 % or 2 ps: 45 at cold and hot, all at the interior point (98.0 ps on the constrained pin, 807.6 ps on the related one), where those corners keep the kit's grid (worst 11.49 ps, 5.75 of its bound, the hold of a rising D of sg13g2_dfrbp_1 at cold); the setup of a falling D of sg13g2_dfrbp_1 at mission_low (7.73 ps, 2.91) and of a falling GATE of sg13g2_lgcp_1 at typ and mission_low (1.03 and 1.09). signoff/pending lists them under the release rebuild |
 | `checks/design_power` | 26 cases at four corners, worst 3.52 % (the clock gate with its enable toggling every cycle, mission_low), a pass; the register with an sg13g2_dllrq_1 slave not run at typ, whose library holds that cell without output power |
 | `checks/shift_register` | 8 gated cases at four corners, worst 4.11 % (1 data transition a cycle, hot), a pass; the tables over the events within 0.44 %. The 8 listed cases with the enable low one cycle in four read 11.22 to 12.51 % high at 0.25 and 29.54 to 30.53 % at 1, the tables over the events within 0.19 % (signoff/pending) |
-| `signoff run signoff/cellcornerpower.toml` | not run on these libraries |
+| `signoff run signoff/cellcornerpower.toml` | SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 at each corner, which signoff/pending lists; reference passed; logic 20 of 20; arcs 523 of 523, every energy item of the flip-flop's new booking among them |
 
 ## Full library
 
