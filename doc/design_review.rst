@@ -801,7 +801,7 @@ The plan was revised to book energy the way OpenSTA weighs it (plan, "Energies w
      - Medium
      - CI builds typ hidden power again and runs the design checks at typ; cheaper check decks and searches pay for it.
      - The CI stages in ``doc/performance.md``
-     - Open: CI on 2 cores is over its 60 minutes (listed as ``mission:figure:ci_time``).
+     - Open: CI on 2 cores is over its 60 minutes; the sample characterisation alone took 57.5 minutes on e716088 (listed as ``mission:figure:ci_time``). The shift register and design checks run side by side in CI, one worker each.
    * - P22
      - The 'tool:' rows for Q_N energy were not true
      - signoff divides an event's energy between outputs that switch together, so it does not book the whole event on each pin.
