@@ -19,7 +19,7 @@ from cellcornerpower.header import read_header, text_value
 from cellcornerpower.kit import open_kit
 from cellcornerpower.liberty import lookup
 from cellcornerpower.measure import MeasureError, NoCrossing, edge, level
-from checks import sta
+from checks import mapping, sta
 from checks.pending import PendingError, keys as pending_keys
 from checks.power_unseen import CheckError as PowerError, read_power
 
@@ -562,8 +562,38 @@ def missing_parts(module, library, power):
     return None
 
 
+INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+\w+\s*\(", re.M)
+
+
+def lacking(case, library, lib_path):
+    """Why Yosys cannot make the case's netlist on a library, or None: a mapped design needs a flip-flop and a
+    clock gate of the library, a written one every cell it instantiates."""
+    if case.mapped:
+        try:
+            flops, gates = mapping.library_cells(lib_path)
+        except mapping.CheckError as error:
+            # a library that parsed here and holds neither kind
+            if not library:
+                raise CheckError(str(error)) from error
+            flops = gates = []
+        if not flops or not gates:
+            return "the library holds no flip-flop and clock gate to map the register onto"
+        return None
+    try:
+        named = sorted(set(INSTANCE.findall((DESIGNS / f"{case.design}.v").read_text())))
+    except OSError as error:
+        raise CheckError(f"cannot read the design {case.design}: {error}") from error
+    if not named:
+        raise CheckError(f"the design {case.design} instantiates no cell")
+    missing = [cell for cell in named if cell not in library]
+    return f"the library holds no {', '.join(missing)}" if missing else None
+
+
 def run_case(case, corner, header, lib_path, yosys, sta_command, library, folder):
     """The case's row, or {"case", "corner", "not_run": reason} where the library cannot carry it."""
+    reason = lacking(case, library, lib_path)
+    if reason:
+        return {"case": case, "corner": corner.name, "not_run": reason}
     verilog, module = elaborate(yosys, lib_path, case, folder)
     held = sorted({entry["type"] for entry in module["cells"].values()} & set(library))
     power = cell_power(lib_path, held)

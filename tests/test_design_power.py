@@ -8,6 +8,7 @@ import pytest
 
 from cellcornerpower.kit import open_kit
 from checks import design_power
+from checks.shift_register import CASES as CASES_OF_SHIFT_REGISTER
 from checks.design_power import CYCLES, LEAD, Case, CheckError, burst, runs
 
 PS, NS, FF, FJ = 1e-12, 1e-9, 1e-15, 1e-15
@@ -371,3 +372,33 @@ def test_listed_case_needs_its_pending_row(tmp_path):
         design_power.listed_rows([Case("a", "clock_gate", 0.0, {}, listed="mission:figure:y")], pending)
     with pytest.raises(CheckError):
         design_power.listed_rows([Case("a", "clock_gate", 0.0, {}, listed="mission:figure:x")], tmp_path / "none")
+
+
+# CASES A LIBRARY CANNOT CARRY
+
+def test_written_design_names_cells_the_library_lacks(cases):
+    reset_slave = next(case for case in design_power.CASES if case.design == "latch_register_reset")
+    library = {"sg13g2_dlhq_1": {}}
+    assert design_power.lacking(reset_slave, library, None) == "the library holds no sg13g2_dllrq_1"
+    library["sg13g2_dllrq_1"] = {}
+    assert design_power.lacking(reset_slave, library, None) is None
+
+
+def test_design_without_cells_or_file_fails():
+    with pytest.raises(CheckError, match="cannot read the design"):
+        design_power.lacking(Case("a", "no_such_design", 0.0, {}), {}, None)
+
+
+@pytest.mark.parametrize("library, reason", [
+    ("booked_latch.lib", "the library holds no flip-flop and clock gate to map the register onto"),
+    ("booked_sides.lib", "the library holds no flip-flop and clock gate to map the register onto"),
+])
+def test_mapped_register_needs_a_flip_flop_and_a_clock_gate(cases, library, reason):
+    register = next(case for case in CASES_OF_SHIFT_REGISTER if case.mapped)
+    assert design_power.lacking(register, {"a cell": {}}, cases / library) == reason
+
+
+def test_mapped_register_on_an_unreadable_library_fails(tmp_path):
+    register = next(case for case in CASES_OF_SHIFT_REGISTER if case.mapped)
+    with pytest.raises(CheckError):
+        design_power.lacking(register, {}, tmp_path / "none.lib")
