@@ -1,0 +1,118 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from cellcornerpower import plan as plans
+from cellcornerpower.cells import load_cell
+from cellcornerpower.corners import load_corners
+from cellcornerpower.experiments.constraint import case_name, cases
+from cellcornerpower.header import text_value
+from cellcornerpower.liberty import absent_mission_cells, left_out, left_out_notes
+from checks import power_unseen
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+SAMPLES = REPOSITORY / "samples"
+CORNERS = load_corners(REPOSITORY / "config" / "corners.toml")
+MISSION = plans.read(REPOSITORY / "config" / "mission.toml")
+RECORDED_CLOCK_GATE = REPOSITORY / "tests" / "cases" / "power_clock_gate_typ.json"
+
+
+def sample_path(corner_name):
+    return SAMPLES / f"{CORNERS[corner_name].library}.lib"
+
+
+def header_notes(path):
+    comment = re.match(r"\s*/\*(.*?)\*/", path.read_text(), re.S)
+    assert comment, f"{path.name} has no header comment"
+    return [line.strip() for line in comment.group(1).splitlines() if line.strip()]
+
+
+def cell_group(library, name):
+    found = [group for group in library.get_groups("cell") if text_value(group.args[0]) == name]
+    assert len(found) == 1, f"{len(found)} cells {name}"
+    return found[0]
+
+
+def written_constraints(cell):
+    """{(pin, timing_type, related_pin, sense)} of the constraint tables written on the input pins."""
+    found = set()
+    for pin in cell.get_groups("pin"):
+        if text_value(pin["direction"]) != "input":
+            continue
+        for timing in pin.get_groups("timing"):
+            for sense in ("rise", "fall"):
+                if timing.get_groups(f"{sense}_constraint"):
+                    found.add((text_value(pin.args[0]), text_value(timing["timing_type"]),
+                               text_value(timing["related_pin"]), sense))
+    return found
+
+
+def written_timings(cell):
+    return {(text_value(pin.args[0]), text_value(timing["related_pin"]))
+            for pin in cell.get_groups("pin") if text_value(pin["direction"]) == "output"
+            for timing in pin.get_groups("timing")}
+
+
+LIBRARIES = [(corner, name) for corner, names, _ in MISSION for name in names]
+
+
+@pytest.fixture(scope="module")
+def parsed():
+    return {corner: parse_liberty(sample_path(corner).read_text()) for corner, _, _ in MISSION}
+
+
+# EVERY PART THE DESCRIPTIONS MAKE
+
+@pytest.mark.parametrize("corner, name", LIBRARIES)
+def test_sample_holds_every_power_group_the_description_makes(corner, name):
+    cell = load_cell(name)
+    tables, _ = power_unseen.read_power(sample_path(corner), name)
+    out = power_unseen.parts_out(name, left_out(corner), set())
+    assert power_unseen.group_misses(cell, corner, tables, out) == []
+
+
+@pytest.mark.parametrize("corner, name", LIBRARIES)
+def test_sample_holds_every_constraint_table_the_description_makes(parsed, corner, name):
+    cell = load_cell(name)
+    out = {arc.split(":", 1)[1] for listed, arc in left_out(corner) if listed == name and arc.startswith("constraint:")}
+    described = {(case.pin, case.timing_type, case.related_pin, case.sense): case_name(case) for case in cases(cell)}
+    written = written_constraints(cell_group(parsed[corner], name))
+    assert sorted(name for key, name in described.items() if key not in written and name not in out) == []
+    assert sorted(name for key, name in described.items() if key in written and name in out) == []
+    assert written <= set(described)
+
+
+@pytest.mark.parametrize("corner, name", LIBRARIES)
+def test_sample_holds_every_timing_group_the_description_makes(parsed, corner, name):
+    cell = load_cell(name)
+    out = {arc.split(":", 1)[1] for listed, arc in left_out(corner) if listed == name and arc.startswith("timing:")}
+    described = {(output, arc.related_pin) for arc in cell.arcs for output in arc.outputs}
+    written = written_timings(cell_group(parsed[corner], name))
+    assert written == {key for key in described if f"{key[0]}/{key[1]}" not in out}
+
+
+@pytest.mark.parametrize("corner", [corner for corner, _, _ in MISSION])
+def test_sample_header_notes_agree_with_the_left_out_list(corner):
+    held = next(names for name, names, _ in MISSION if name == corner)
+    notes = header_notes(sample_path(corner))
+    assert [note for note in notes if note.startswith("Left out:")] == left_out_notes(left_out(corner), set(), held)
+    absent = ", ".join(absent_mission_cells(held))
+    assert [note for note in notes if note.startswith("Not held")] == [
+        f"Not held in this library: the mission's cells {absent}."]
+
+
+# THE CLOCK GATE'S STEADY SIDE STATE
+
+def test_sample_clock_gate_fall_at_typ_holds_the_steady_side_state():
+    # the steady events of GCLK related CLK that checks/power_unseen measured at typ, recorded with the results
+    record = json.loads(RECORDED_CLOCK_GATE.read_text())
+    cell = load_cell(record["cell"])
+    tables, _ = power_unseen.read_power(sample_path(record["corner"]), cell.name)
+    rows, misses = power_unseen.output_rows(cell, record["corner"], tables, record["energies"])
+    assert misses == []
+    falls = [row for row in rows if row["class"] == "output fall power"]
+    assert len(falls) == 36
+    assert max(row["share"] for row in rows) <= 1.0
