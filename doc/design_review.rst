@@ -491,7 +491,7 @@ Whole designs
 Mission corners
 ---------------
 
-Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the morning's, of the two first cells, C4 in the afternoon's, of the four cells, at every corner of the default plan.
+Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the morning's, of the two first cells, C4 in the afternoon's, of the four cells, at every corner of the default plan. C5 was found in the committed samples on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -532,6 +532,13 @@ Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the 
      - Each such timing group is left out of the cold library by name (``config/left_out.toml``, ``timing:OUT/RELATED``; the arc's power stays) and listed with its error. A scan of the side states at every table corner, and tables of more index points at cold, would serve and are not built.
      - ``tests/test_plan.py`` (a timing group, the output power and a name that matches nothing); the release signoff (SIGNOFF OPEN once they were left out)
      - Open: listed in signoff/pending.
+   * - C5
+     - Committed libraries older than the code
+     - samples/ held libraries of 7b6bef2, without typ hidden power and with the slowest GCLK fall; report_power read a register 73 % low.
+     - High
+     - Written again from the release build of 7f0dc99.
+     - ``tests/test_samples.py``
+     - Fixed.
 
 Power at unseen points
 ----------------------

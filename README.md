@@ -24,7 +24,7 @@ The kit is fixed to ihp-sg13g2 in the folder that `PDK_ROOT` names. A `PDK` of a
 
 ## Build
 
-The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 20,431 ngspice runs in the release build of 2026-12-21 (119 min on 5 workers, with other work on the same cores); doc/performance.md gives the runs by cell and corner and the CI stages. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
+The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 21,582 ngspice runs in the release build of commit 7f0dc99 (82.3 min on 7 workers, 2026-12-21); doc/performance.md gives the runs by cell and corner and the CI stages. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
 
 | option of `build` | default | use |
 | --- | --- | --- |
@@ -64,7 +64,7 @@ Each check exits 0 when it passes, 1 when it misses, with one `NAME: FAIL:` line
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
-An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the output power of sg13g2_dllrq_1 at typ (its own median 110.3 % against the shipped tables, where 35 % is allowed; design review L2), the hold of a falling D of sg13g2_dlhq_1 at mission_low (L7; the other three latch tables of L7 pass since the constraint grids were refined, `config/grids.toml`) and three timing groups at cold (C4). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
+An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the output power of sg13g2_dllrq_1 at typ (its own median 110.3 % against the shipped tables, where 35 % is allowed; design review L2), the hold of a falling D of sg13g2_dlhq_1 at mission_low (L7; the other three latch tables of L7 pass since the constraint grids were refined, `config/grids.toml`) three timing groups at cold (C4), and 15 constraint tables whose first interval misses `checks/constraint_unseen` on the release build, until their second round of refinement (three at typ and mission_low, eight at cold, four at hot). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
 
 Energy is booked for the way OpenSTA's report_power reads it: every input edge on its pin in every `when` state of a partition, an edge that moves an output at the energy of the same edge in a reference state named in the cell description, and the output table holding what the event draws beyond that, shared evenly between Q and Q_N where both switch (doc/method.md, section Booking of energy).
 
@@ -88,23 +88,23 @@ report_power -corner typ
 report_power -corner mission_low
 ```
 
-The figures below are report_power of that flip-flop, set up as above unless the line says otherwise, from OpenSTA 3.1.0 on the release libraries of 2026-12-21.
+The figures below are report_power of that flip-flop, set up as above unless the line says otherwise, from OpenSTA 3.1.0 on the libraries in `samples/` (the release build of commit 7f0dc99, written on e919720, 2026-12-21).
 
 | libraries read | cell linked from | total power |
 | --- | --- | --- |
-| typ alone | typ | 3.101 uW |
-| mission_low alone | mission_low | 2.137 uW |
-| typ, then mission_low, no `define_corners` | typ | 2.137 uW |
-| mission_low, then typ, no `define_corners` | mission_low | 3.101 uW |
-| both under `define_corners`, `-corner typ` and `-corner mission_low` | each its own | 3.101 uW and 2.137 uW |
+| typ alone | typ | 2.700 uW |
+| mission_low alone | mission_low | 1.863 uW |
+| typ, then mission_low, no `define_corners` | typ | 1.863 uW |
+| mission_low, then typ, no `define_corners` | mission_low | 2.700 uW |
+| both under `define_corners`, `-corner typ` and `-corner mission_low` | each its own | 2.700 uW and 1.863 uW |
 
 Read without `define_corners`, the netlist links to the first library and report_power takes every table, and the supply of the switching power, from the last one read. Reading both either way prints four warnings 1111 about the hold of sg13g2_dlhq_1, since mission_low leaves out its hold table of a falling D; the power figures are those of each library read alone.
 
-- **Clock transition.** OpenSTA looks the clock pins' power up at the ideal clock's transition, so give it `set_clock_transition`; `set_input_transition` on the clock port counts only once the clock is propagated. With only the clock toggling, the flip-flop's internal power is 1.937 uW at a clock transition of 0.1 ns, still 1.937 uW with `set_input_transition 1.0` added on clk, and 2.470 uW at a clock transition of 1.0 ns; without `set_clock_transition` it is 2.017 uW, as at a set 0 ns, which lies below the tables' first index of 0.0186 ns (2.002 uW there). report_power keeps its figures after a later `set_clock_transition` in the same run until an activity is set again, so set transitions before the first report, or set the activities again.
+- **Clock transition.** OpenSTA looks the clock pins' power up at the ideal clock's transition, so give it `set_clock_transition`; `set_input_transition` on the clock port counts only once the clock is propagated. With only the clock toggling, the flip-flop's internal power is 1.935 uW at a clock transition of 0.1 ns, still 1.935 uW with `set_input_transition 1.0` added on clk, and 2.467 uW at a clock transition of 1.0 ns; without `set_clock_transition` it is 2.015 uW, as at a set 0 ns, which lies below the tables' first index of 0.0186 ns (1.999 uW there). report_power keeps its figures after a later `set_clock_transition` in the same run until an activity is set again, so set transitions before the first report, or set the activities again.
 - **Activities on ports.** `set_power_activity -input_ports P -activity A -duty D` gives A transitions a clock period (0.25 on the 10 ns clock reads back as 2.5e7 a second from `get_property [get_ports d] activity`) and D the time high. OpenSTA refuses activity on a clock port (warning 310) and takes the clock's from its waveform, 2 transitions a period at duty 0.5. A port given nothing is not quiet: it takes OpenSTA's default input activity, 0.1 a period at duty 0.5.
-- **Registers in a loop.** OpenSTA's propagation does not find the activity of a register whose Q feeds back to its own D. One sg13g2_dfrbp_1, instance t, with Q_N wired to D toggles Q once a clock cycle, but OpenSTA settles Q at activity 0, duty 0, and reports 2.690 uW. Set the register's outputs with `set_power_activity -pins [get_pins {t/Q t/Q_N}] -activity 1 -duty 0.5`, which gives 5.531 uW. Set Q_N as well as Q: with Q alone, Q_N and D stay at 0 and the figure is 3.949 uW.
+- **Registers in a loop.** OpenSTA's propagation does not find the activity of a register whose Q feeds back to its own D. One sg13g2_dfrbp_1, instance t, with Q_N wired to D toggles Q once a clock cycle, but OpenSTA settles Q at activity 0, duty 0, and reports 1.933 uW. Set the register's outputs with `set_power_activity -pins [get_pins {t/Q t/Q_N}] -activity 1 -duty 0.5`, which gives 5.130 uW. Set Q_N as well as Q: with Q alone, Q_N and D stay at 0 and the figure is 3.570 uW.
 - **Behind a clock gate.** OpenSTA gives each register's Q the activity of its D whatever the gate lets through, and the gated clock d(CLK) P(GATE) + d(GATE) P(CLK) transitions, as if GATE could move it while CLK is high. On the 4-bit register of `checks/shift_register` at typ with its enable low one cycle in four, report_power reads 11.9 % high at 0.25 data transitions a cycle and 30.0 % at 1, where the library's tables summed over the same events are within 0.2 %; with the enable low in one burst of four cycles it reads 0.5 % high and 3.5 % low (signoff/pending, `mission:figure:gated_register_activity`).
-- **A reset held high.** `set_power_activity -input` sets every input port but the clocks, the reset included. The flip-flop then sees rst_n at 0.25 a period and duty 0.5, so OpenSTA adds RESET_B events and weighs the flip-flop as held in reset half its time: 2.887 uW against 3.101 uW once `-input_ports rst_n -activity 0 -duty 1` is set (the two commands in either order give the same). The 6.9 % drop is the duty's: rst_n at activity 0 and duty 0.5 gives 2.841 uW, and the RESET_B events add 0.046 uW back.
+- **A reset held high.** `set_power_activity -input` sets every input port but the clocks, the reset included. The flip-flop then sees rst_n at 0.25 a period and duty 0.5, so OpenSTA adds RESET_B events and weighs the flip-flop as held in reset half its time: 2.686 uW against 2.700 uW once `-input_ports rst_n -activity 0 -duty 1` is set (the two commands in either order give the same). The duty alone lowers it by 2.2 %: rst_n at activity 0 and duty 0.5 gives 2.640 uW, and the RESET_B events add 0.046 uW back.
 
 ## Sign-off
 

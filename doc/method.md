@@ -173,8 +173,12 @@ Where the check misses, the interval's geometric midpoint is added to that axis 
 | mission_low | constraint, constrained slew | 98.0 ps, every table | |
 | mission_low | constraint, related slew | | 807.6 ps, setup of a rising D of sg13g2_dllrq_1; 1,779.6 ps, hold of a falling D of sg13g2_dlhq_1 |
 | mission_low | pulse width | 98.0 ps | 42.7 ps, GATE_N of sg13g2_dllrq_1 |
+| cold | constraint, constrained slew | 98.0 ps, every table | |
+| cold | pulse width | 98.0 ps | |
+| hot | constraint, constrained slew | 98.0 ps, every table | |
+| hot | pulse width | 98.0 ps | |
 
-After round 1 the sample's tables passed at 42.7 ps but one, the setup of a falling D of sg13g2_dfrbp_1 (4.60 ps, 2.30 of its bound, build of 948d06e). A second round on D's slew (42.7 ps, build of 1f7a3d5) did not help: its new 42.7 ps row still interpolated 5.15 ps from the search at 807.6 ps on CLK, so the bend lies along the related slew, and the second round splits CLK's interval from 516.4 to 1,263 ps instead. On a scratch build of the latches at typ and mission_low, round 1 left five tables of sg13g2_dllrq_1 beyond the bound. A fresh search on the grid of one axis and at the check's point on the other showed which axis carried each miss, and each took its second round there; the rebuild of 6540845 passed all of them, worst 0.99 of the bound. The hold of a falling D of sg13g2_dlhq_1 at mission_low changes sign across the last interval of both axes and misses after its second round (3.97 ps), so it stays out of the library. Cold and hot keep the kit's grid until the release build's check asks.
+After round 1 the sample's tables passed at 42.7 ps but one, the setup of a falling D of sg13g2_dfrbp_1 (4.60 ps, 2.30 of its bound, build of 948d06e). A second round on D's slew (42.7 ps, build of 1f7a3d5) did not help: its new 42.7 ps row still interpolated 5.15 ps from the search at 807.6 ps on CLK, so the bend lies along the related slew, and the second round splits CLK's interval from 516.4 to 1,263 ps instead. On a scratch build of the latches at typ and mission_low, round 1 left five tables of sg13g2_dllrq_1 beyond the bound. A fresh search on the grid of one axis and at the check's point on the other showed which axis carried each miss, and each took its second round there; the rebuild of 6540845 passed all of them, worst 0.99 of the bound. The hold of a falling D of sg13g2_dlhq_1 at mission_low changes sign across the last interval of both axes and misses after its second round (3.97 ps), so it stays out of the library. At cold and hot the release libraries of the power booking revision missed at the interior point of 45 tables (worst 11.49 ps, 5.75 of the bound), so both corners took the same first round.
 
 ## Latches
 

@@ -93,10 +93,10 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 96.6 | -0.20 | 0.21 | 0 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 640.8 | +4.49 | 0.70 | 0 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 96.6 | -0.29 | 0.30 | 0 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 640.8 | +6.14 | 0.96 | 5 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 1263.0 | +9.12 | 0.72 | 5 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 640.8 | +6.14 | 0.96 | 5 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 1263.0 | +9.12 | 0.72 | 5 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 640.8 | +6.14 | 0.96 | 10 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 1263.0 | +9.12 | 0.72 | 10 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 640.8 | +6.14 | 0.96 | 10 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 1263.0 | +9.12 | 0.72 | 10 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_fall | 18.6 | +0.47 | 0.93 | 1 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_rise | 329.4 | +2.67 | 0.81 | 1 |
 | sg13g2_dlhq_1 | D_Q | Q/fall_transition | 18.6 | +0.47 | 0.93 | 1 |
@@ -120,33 +120,33 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 
 | cell | table | points | runs | median runs a point | widest final bracket (ps) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 98 | 5 | 0.108 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 87 | 5 | 0.092 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 41 | 10 | 0.091 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 36 | 8.5 | 0.098 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 38 | 10 | 0.097 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 94 | 5 | 0.099 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 156 | 9 | 9.383 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 106 | 5.5 | 0.096 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 105 | 5 | 0.100 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 16 | 171 | 11 | 0.121 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 16 | 162 | 10 | 0.698 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 4 | 46 | 11 | 0.090 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 61 | 16 | 35.144 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 117 | 6 | 0.099 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 107 | 5 | 0.095 |
-| sg13g2_dlhq_1 | hold_falling-D-fall | 16 | 177 | 11 | 0.415 |
-| sg13g2_dlhq_1 | hold_falling-D-rise | 16 | 117 | 5.5 | 0.099 |
-| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 4 | 43 | 11 | 0.091 |
-| sg13g2_dlhq_1 | setup_falling-D-fall | 16 | 116 | 6 | 0.099 |
-| sg13g2_dlhq_1 | setup_falling-D-rise | 16 | 122 | 6 | 0.097 |
-| sg13g2_dllrq_1 | hold_rising-D-fall | 16 | 147 | 9.5 | 3.503 |
-| sg13g2_dllrq_1 | hold_rising-D-rise | 16 | 183 | 11 | 3.885 |
-| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 4 | 32 | 7.5 | 0.094 |
-| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 4 | 48 | 12 | 0.153 |
-| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 16 | 94 | 5 | 0.099 |
-| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 16 | 109 | 5 | 1.757 |
-| sg13g2_dllrq_1 | setup_rising-D-fall | 16 | 108 | 5.5 | 0.096 |
-| sg13g2_dllrq_1 | setup_rising-D-rise | 16 | 95 | 5 | 0.099 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 20 | 120 | 5 | 0.108 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 20 | 98 | 5 | 0.098 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 5 | 55 | 11 | 0.091 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 5 | 48 | 8 | 0.097 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 5 | 47 | 8 | 0.100 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 20 | 111 | 5 | 0.099 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 20 | 205 | 10 | 9.383 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 20 | 116 | 5 | 0.099 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 20 | 118 | 5 | 0.094 |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 20 | 205 | 11 | 0.121 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 20 | 199 | 9.5 | 0.698 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 5 | 61 | 12 | 0.098 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 5 | 65 | 15 | 2.283 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 20 | 139 | 5 | 0.098 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 20 | 134 | 5.5 | 0.095 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 25 | 273 | 11 | 0.415 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 20 | 140 | 5 | 0.093 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 5 | 52 | 12 | 0.091 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 20 | 129 | 5 | 0.100 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 20 | 142 | 5 | 0.100 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 20 | 177 | 9.5 | 4.420 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 20 | 209 | 10 | 3.885 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 6 | 51 | 8 | 0.095 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 5 | 60 | 13 | 0.153 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 20 | 119 | 5 | 0.094 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 20 | 137 | 5 | 1.757 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 131 | 5 | 0.095 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 25 | 124 | 4 | 0.100 |
 
-ngspice runs behind these results: 4543.
+ngspice runs behind these results: 5595.

@@ -89,14 +89,14 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/cell_rise | 329.4 | +2.91 | 0.88 | 0 |
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/fall_transition | 329.4 | +2.67 | 0.81 | 0 |
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/rise_transition | 329.4 | +2.91 | 0.88 | 0 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q/cell_fall | 640.8 | +3.47 | 0.54 | 3 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 329.4 | +1.62 | 0.49 | 3 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 640.8 | +3.51 | 0.55 | 3 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 18.6 | -0.11 | 0.22 | 3 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 18.6 | -0.41 | 0.81 | 6 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.31 | 0.83 | 6 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 18.6 | -0.41 | 0.81 | 6 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.31 | 0.83 | 6 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q/cell_fall | 329.4 | +2.37 | 0.72 | 5 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 329.4 | +1.62 | 0.49 | 5 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 329.4 | +2.38 | 0.72 | 5 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 18.6 | -0.11 | 0.22 | 5 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 18.6 | -0.44 | 0.87 | 12 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.31 | 0.83 | 12 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 18.6 | -0.41 | 0.81 | 12 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.31 | 0.83 | 12 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_fall | 96.6 | -0.71 | 0.73 | 0 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_rise | 174.0 | +1.63 | 0.94 | 0 |
 | sg13g2_dlhq_1 | D_Q | Q/fall_transition | 96.6 | -0.71 | 0.73 | 0 |
@@ -120,33 +120,33 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 
 | cell | table | points | runs | median runs a point | widest final bracket (ps) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 84 | 5 | 0.095 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 96 | 5.5 | 0.095 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 49 | 12 | 0.099 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 42 | 9.5 | 0.099 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 35 | 8.5 | 0.091 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 86 | 5 | 0.096 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 157 | 9 | 0.235 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 97 | 5.5 | 0.096 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 86 | 5 | 0.099 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 16 | 155 | 10 | 0.100 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 16 | 163 | 9.5 | 0.094 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 4 | 44 | 11 | 0.093 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 57 | 15.5 | 26.715 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 113 | 5 | 0.099 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 96 | 5 | 0.100 |
-| sg13g2_dlhq_1 | hold_falling-D-fall | 16 | 160 | 10 | 0.100 |
-| sg13g2_dlhq_1 | hold_falling-D-rise | 16 | 108 | 5 | 0.099 |
-| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 4 | 42 | 11.5 | 0.091 |
-| sg13g2_dlhq_1 | setup_falling-D-fall | 16 | 118 | 5.5 | 0.099 |
-| sg13g2_dlhq_1 | setup_falling-D-rise | 16 | 128 | 6.5 | 0.214 |
-| sg13g2_dllrq_1 | hold_rising-D-fall | 16 | 133 | 6.5 | 0.099 |
-| sg13g2_dllrq_1 | hold_rising-D-rise | 16 | 125 | 7 | 0.099 |
-| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 4 | 34 | 9 | 0.093 |
-| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 4 | 46 | 11.5 | 0.090 |
-| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 16 | 98 | 4.5 | 0.097 |
-| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 16 | 110 | 5 | 0.096 |
-| sg13g2_dllrq_1 | setup_rising-D-fall | 16 | 106 | 6 | 0.095 |
-| sg13g2_dllrq_1 | setup_rising-D-rise | 16 | 88 | 5 | 0.100 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 20 | 100 | 5 | 0.098 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 20 | 107 | 5 | 0.099 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 5 | 56 | 12 | 0.096 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 5 | 60 | 12 | 0.096 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 5 | 46 | 9 | 0.091 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 20 | 103 | 5 | 0.096 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 20 | 192 | 9 | 0.239 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 20 | 109 | 5 | 0.100 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 20 | 107 | 5 | 0.097 |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 20 | 185 | 9 | 0.094 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 20 | 207 | 9.5 | 0.097 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 5 | 48 | 10 | 0.093 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 5 | 61 | 15 | 3.700 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 20 | 127 | 5 | 0.095 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 20 | 125 | 5.5 | 0.095 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 20 | 195 | 9 | 0.652 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 20 | 121 | 5 | 0.099 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 5 | 47 | 10 | 0.091 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 20 | 136 | 5 | 0.100 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 20 | 148 | 5.5 | 3.585 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 20 | 150 | 7 | 0.098 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 20 | 141 | 7 | 0.097 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 5 | 50 | 9 | 0.093 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 5 | 61 | 14 | 0.096 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 20 | 115 | 4.5 | 0.099 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 20 | 125 | 4.5 | 0.098 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 135 | 5 | 0.096 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 20 | 105 | 4.5 | 0.098 |
 
-ngspice runs behind these results: 4396.
+ngspice runs behind these results: 5225.

@@ -93,10 +93,10 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 174.0 | +1.62 | 0.93 | 2 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 329.4 | +3.23 | 0.98 | 2 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 174.0 | +1.63 | 0.93 | 2 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 640.8 | +2.96 | 0.46 | 6 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.89 | 0.92 | 6 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 640.8 | +2.96 | 0.46 | 6 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.89 | 0.92 | 6 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 96.6 | +0.95 | 0.98 | 10 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.89 | 0.92 | 10 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 640.8 | +2.96 | 0.46 | 10 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.89 | 0.92 | 10 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_fall | 96.6 | -0.63 | 0.65 | 0 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_rise | 329.4 | +2.10 | 0.64 | 0 |
 | sg13g2_dlhq_1 | D_Q | Q/fall_transition | 96.6 | -0.63 | 0.65 | 0 |
@@ -120,33 +120,33 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 
 | cell | table | points | runs | median runs a point | widest final bracket (ps) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 86 | 5 | 0.100 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 83 | 5 | 0.100 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 52 | 13.5 | 0.092 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 46 | 10.5 | 0.095 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 41 | 10.5 | 0.090 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 89 | 5 | 0.100 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 141 | 8 | 0.214 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 96 | 5.5 | 0.098 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 89 | 5 | 0.097 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 16 | 184 | 12 | 0.100 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 16 | 159 | 10 | 0.747 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 4 | 47 | 11 | 0.091 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 58 | 14.5 | 11.295 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 118 | 5.5 | 0.095 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 103 | 5.5 | 0.098 |
-| sg13g2_dlhq_1 | hold_falling-D-fall | 16 | 177 | 10 | 0.278 |
-| sg13g2_dlhq_1 | hold_falling-D-rise | 16 | 122 | 6 | 0.094 |
-| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 4 | 41 | 11 | 0.095 |
-| sg13g2_dlhq_1 | setup_falling-D-fall | 16 | 112 | 6 | 0.098 |
-| sg13g2_dlhq_1 | setup_falling-D-rise | 16 | 127 | 6 | 0.129 |
-| sg13g2_dllrq_1 | hold_rising-D-fall | 16 | 128 | 6 | 0.225 |
-| sg13g2_dllrq_1 | hold_rising-D-rise | 16 | 143 | 8 | 0.098 |
-| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 4 | 32 | 8 | 0.092 |
-| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 4 | 46 | 12 | 0.090 |
-| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 16 | 104 | 5 | 0.095 |
-| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 16 | 112 | 5 | 0.098 |
-| sg13g2_dllrq_1 | setup_rising-D-fall | 16 | 105 | 5 | 0.099 |
-| sg13g2_dllrq_1 | setup_rising-D-rise | 16 | 92 | 5 | 0.098 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 20 | 100 | 5 | 0.100 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 20 | 98 | 5 | 0.100 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 5 | 61 | 13 | 0.095 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 5 | 53 | 9 | 0.099 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 5 | 42 | 7 | 0.091 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 20 | 105 | 5 | 0.100 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 20 | 189 | 8.5 | 0.214 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 25 | 130 | 5 | 0.099 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 20 | 106 | 5 | 0.097 |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 20 | 212 | 10 | 0.097 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 20 | 197 | 10 | 0.099 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 5 | 50 | 10 | 0.095 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 5 | 65 | 16 | 48.859 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 20 | 126 | 5 | 0.096 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 20 | 121 | 5 | 0.100 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 20 | 217 | 10.5 | 0.097 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 20 | 155 | 6.5 | 0.099 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 5 | 50 | 10 | 0.090 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 20 | 131 | 5.5 | 0.100 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 20 | 149 | 6 | 0.103 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 20 | 148 | 6 | 0.225 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 25 | 187 | 8 | 0.099 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 6 | 57 | 9.5 | 0.094 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 5 | 55 | 11 | 0.090 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 20 | 119 | 5 | 0.099 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 20 | 117 | 4 | 0.100 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 137 | 6 | 0.099 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 25 | 123 | 4 | 0.095 |
 
-ngspice runs behind these results: 4472.
+ngspice runs behind these results: 5415.

@@ -95,10 +95,10 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 18.6 | -0.37 | 0.74 | 0 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 329.4 | +3.00 | 0.91 | 0 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 18.6 | -0.37 | 0.73 | 0 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 96.6 | +0.94 | 0.97 | 4 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.64 | 0.88 | 4 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 96.6 | +0.94 | 0.97 | 4 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.64 | 0.88 | 4 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 96.6 | +0.94 | 0.97 | 8 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.64 | 0.88 | 8 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 96.6 | +0.94 | 0.97 | 8 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.64 | 0.88 | 8 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_fall | 96.6 | -0.51 | 0.53 | 0 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_rise | 174.0 | +1.48 | 0.85 | 0 |
 | sg13g2_dlhq_1 | D_Q | Q/fall_transition | 96.6 | -0.51 | 0.53 | 0 |
@@ -122,33 +122,33 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 
 | cell | table | points | runs | median runs a point | widest final bracket (ps) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 16 | 90 | 5 | 0.096 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 16 | 96 | 5 | 0.090 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 4 | 48 | 13 | 0.091 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 4 | 38 | 9.5 | 0.098 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 4 | 39 | 10 | 0.094 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 16 | 94 | 5 | 0.096 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 16 | 156 | 9 | 0.096 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 16 | 98 | 6 | 0.099 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 16 | 94 | 5 | 0.096 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 16 | 163 | 10 | 0.092 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 16 | 164 | 10 | 0.097 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 4 | 41 | 10.5 | 0.090 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 4 | 61 | 16 | 53.971 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 16 | 109 | 5 | 0.099 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 16 | 108 | 5 | 0.096 |
-| sg13g2_dlhq_1 | hold_falling-D-fall | 16 | 162 | 9.5 | 0.096 |
-| sg13g2_dlhq_1 | hold_falling-D-rise | 16 | 126 | 7 | 0.096 |
-| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 4 | 42 | 10.5 | 0.090 |
-| sg13g2_dlhq_1 | setup_falling-D-fall | 16 | 113 | 6 | 0.098 |
-| sg13g2_dlhq_1 | setup_falling-D-rise | 16 | 122 | 5.5 | 0.097 |
-| sg13g2_dllrq_1 | hold_rising-D-fall | 16 | 140 | 9 | 0.932 |
-| sg13g2_dllrq_1 | hold_rising-D-rise | 16 | 146 | 8.5 | 0.095 |
-| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 4 | 31 | 8 | 0.095 |
-| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 4 | 46 | 12.5 | 0.090 |
-| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 16 | 106 | 5 | 0.097 |
-| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 16 | 104 | 5 | 0.097 |
-| sg13g2_dllrq_1 | setup_rising-D-fall | 16 | 103 | 6 | 0.091 |
-| sg13g2_dllrq_1 | setup_rising-D-rise | 16 | 88 | 5 | 0.094 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 20 | 109 | 5 | 0.096 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 20 | 105 | 5 | 0.095 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 5 | 57 | 10 | 0.095 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 5 | 50 | 10 | 0.095 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 5 | 45 | 7 | 0.095 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 20 | 106 | 5 | 0.096 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 20 | 189 | 9 | 0.097 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 20 | 119 | 5 | 0.099 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 20 | 110 | 5 | 0.097 |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 20 | 196 | 10 | 0.095 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 20 | 201 | 10 | 0.095 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 5 | 57 | 13 | 0.091 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 5 | 68 | 14 | 10.957 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 20 | 130 | 5 | 0.098 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 20 | 122 | 5 | 0.099 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 20 | 207 | 10 | 0.099 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 20 | 155 | 7 | 0.099 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 5 | 49 | 9 | 0.090 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 20 | 137 | 6 | 0.098 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 20 | 145 | 5.5 | 0.097 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 20 | 167 | 9 | 0.093 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 20 | 189 | 9.5 | 0.095 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 5 | 43 | 8 | 0.095 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 5 | 52 | 10 | 0.090 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 20 | 122 | 5 | 0.100 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 20 | 134 | 5 | 0.094 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 124 | 5 | 0.096 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 20 | 103 | 4.5 | 0.096 |
 
-ngspice runs behind these results: 4458.
+ngspice runs behind these results: 5347.
