@@ -20,7 +20,7 @@ Each design runs in ngspice for 64 clock cycles of 4 ns behind bare sg13g2_buf_2
 | cold | latch register, 1 | d 1 0.5 | 18.3018 | 15.5724, 2.3093, 0.00018 | 17.8819 | 2.29 % | 18.0533 | 1.36 % | pass |
 | cold | latch register with a reset slave, 0.25 | d 0.25 0.516, rst_n 0 1 | 9.9638 | 9.4602, 0.5773, 0.00019 | 10.0377 | 0.74 % | 9.9487 | 0.15 % | pass |
 | cold | latch register with a reset slave, 1 | d 1 0.5, rst_n 0 1 | 17.7960 | 15.5479, 2.3093, 0.00019 | 17.8574 | 0.34 % | 17.5539 | 1.36 % | pass |
-| cold | clock gate, enable steady | en 0 1 | 10.8227 | 7.2574, 3.6000, 0.00010 | 10.8576 | 0.32 % | 10.8575 | 0.32 % | pass |
+| cold | clock gate, enable steady | en 0 1 | 10.8227 | 7.2574, 3.6000, 0.00010 | 10.8575 | 0.32 % | 10.8575 | 0.32 % | pass |
 | cold | clock gate, enable toggling every cycle | en 0.984 0.5 | 10.0508 | 7.6813, 2.6859, 0.00010 | 10.3674 | 3.15 % | 9.9804 | 0.70 % | pass |
 | cold | clock gate, enable toggling every eight cycles | en 0.109 0.5 | 7.6080 | 5.7486, 1.8984, 0.00010 | 7.6471 | 0.51 % | 7.6590 | 0.67 % | pass |
 | hot | latch register, 0.25 | d 0.25 0.516 | 10.2369 | 9.4935, 0.5766, 0.02638 | 10.0964 | 1.37 % | 10.1807 | 0.55 % | pass |
