@@ -1,6 +1,6 @@
 # Shift register power against ngspice
 
-The 4-bit register of sg13g2_dfrbp_1 with asynchronous reset and an enable, mapped by Yosys onto our library (synth, clockgate onto sg13g2_lgcp_1, dfflibmap), runs in ngspice for 64 clock cycles of 4 ns with the enable low one cycle in four and a data stream from a fixed seed at 0.25 and at 1 transition a cycle, behind bare sg13g2_buf_2 port drivers, and the cells' own supply power is averaged over them. OpenSTA reads only our library of the corner, with the clock's transition and the other ports' slews measured at the cells' pins in that run, the same loads, and the activity and duty of d, en and rst_n set with set_power_activity from the same stimulus; it propagates the rest. Beside it, the library's tables summed over the edges that ngspice showed at every cell pin, each at its own slew, load and state. The bound, 10 %, is on OpenSTA's total.
+The 4-bit register of sg13g2_dfrbp_1 with asynchronous reset and an enable is mapped by Yosys onto our library (synth, clockgate onto sg13g2_lgcp_1, dfflibmap) and fed a data stream from a fixed seed at 0.25 and at 1 transition a cycle, its enable low for four cycles in one burst; the same with the enable low one cycle in four are listed misses (signoff/pending). Each design runs in ngspice for 64 clock cycles of 4 ns behind bare sg13g2_buf_2 port drivers, and the cells' own supply power is averaged over them. OpenSTA reads only our library of the corner, with the clocks' transitions and the other ports' slews measured at the cells' pins in that run, the same loads, and each non-clock input port's transitions a cycle and duty set with set_power_activity from the same stimulus; it propagates the rest. Beside it, the library's tables summed over the edges that ngspice showed at every cell pin, each at its own slew, load and state. The bound, 10 %, is on OpenSTA's total.
 
 | corner | design | port activities (transitions a cycle, duty) | ngspice (uW) | OpenSTA internal, switching, leakage (uW) | OpenSTA total (uW) | error | tables over the events (uW) | error | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
