@@ -114,7 +114,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 | --- | --- | --- |
 | `signoff/sample_typ.toml` | SIGNOFF PASS | sg13g2_dfrbp_1, sg13g2_lgcp_1 and sg13g2_dlhq_1 at typ, with hidden power written, and five planted faults, all caught, in the CI run of 2026-12-21 on commit fa71473 (arcs 92 of 92, the energy items of Q and Q_N among them since the clock event is split evenly between them). |
 | `signoff/sample_mission_low.toml` | SIGNOFF PASS | Every check of sg13g2_lgcp_1 at mission_low passes, the planted wrong-`when` fault included, so no signoff row is pending. The CI sample builds it without constraint tables, which signoff notes. |
-| `signoff/cellcornerpower.toml` | SIGNOFF OPEN | The release configuration: the four cells at every corner, and the mission's two flip-flops not built yet, whose missing entries stand in `signoff/pending` by name. Signoff notes the parts that the libraries leave out (signoff/pending lists them with their errors). Run by `bash tools/release.sh`. On the release libraries of the power booking revision, written again on the flip-flop's booked master load (2026-12-21): SIGNOFF OPEN, liberty open only on the 8 `present` items of the two cells not built yet, reference passed, logic 20 of 20, arcs 523 of 523. |
+| `signoff/cellcornerpower.toml` | SIGNOFF OPEN | The release configuration: the four cells at every corner, and the mission's two flip-flops not built yet, whose missing entries stand in `signoff/pending` by name. Signoff notes the parts that the libraries leave out (signoff/pending lists them with their errors). Run by `bash tools/release.sh`. On the libraries in `samples/` (the release build of 7f0dc99, written on e919720, 2026-12-21): SIGNOFF OPEN, liberty open only on the 8 `present` items of the two cells not built yet, reference passed, logic 20 of 20, arcs 508 of 508. |
 
 ## Tools
 

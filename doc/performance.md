@@ -263,6 +263,33 @@ The flip-flop's master load was then booked on the D edge that causes it (design
 | `checks/shift_register` | 8 gated cases at four corners, worst 4.11 % (1 data transition a cycle, hot), a pass; the tables over the events within 0.44 %. The 8 listed cases with the enable low one cycle in four read 11.22 to 12.51 % high at 0.25 and 29.54 to 30.53 % at 1, the tables over the events within 0.19 % (signoff/pending) |
 | `signoff run signoff/cellcornerpower.toml` | SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 at each corner, which signoff/pending lists; reference passed; logic 20 of 20; arcs 523 of 523, every energy item of the flip-flop's new booking among them |
 
+### Rebuilt for the committed samples
+
+Run: `cellcornerpower build --jobs 7` on commit 7f0dc99, the default plan with round 1 of the constraint grids at cold and hot, on 2026-12-21 from 16:48 to 18:10 UTC (82.3 minutes, other work on the eighth core). 740 jobs, 21,582 ngspice runs, none from the cache, and a median of 6 runs over 1,787 constraint points. Typ and mission_low counted exactly the runs of the 8eaaf6d build above. Runs (of them constraint runs) by cell and corner:
+
+| cell | typ | mission_low | cold | hot |
+| --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1 | 1,749 (884) | 1,781 (918) | 1,731 (890) | 1,731 (880) |
+| sg13g2_dlhq_1 | 995 (702) | 1,044 (736) | 986 (693) | 938 (647) |
+| sg13g2_dllrq_1 | 1,519 (943) | 1,590 (1,008) | 1,484 (934) | 1,427 (882) |
+| sg13g2_lgcp_1 | 1,152 (771) | 1,180 (803) | 1,146 (774) | 1,129 (753) |
+
+`checks/constraint_unseen` on the libraries as built missed 15 of 222 points (below). Those tables were left out by commit e919720, whose `cellcornerpower write` wrote the libraries committed in `samples/`, and every check below ran on those files, one after another or side by side on the same 8 cores, with a CI run beside them from 18:58.
+
+| check | result |
+| --- | --- |
+| `checks/constraint_unseen`, libraries as built | 15 of 222 points beyond 5 % or 2 ps, all at the first-interval point: the setup of a falling D of sg13g2_dfrbp_1 at mission_low, cold and hot (worst 7.73 ps, 2.91 of its bound, at mission_low), the setup of a falling GATE of sg13g2_lgcp_1 at typ, mission_low and cold, the setup and hold of a rising D of sg13g2_dllrq_1 at cold and hot, and pulse widths at cold and hot (sg13g2_dllrq_1's GATE_N at cold, 11.43 ps, 2.39 of its bound) |
+| `checks/constraint_unseen`, the samples | 192 points, worst 1.00 of its bound (6.44 ps, the pulse width of a falling CLK of sg13g2_dfrbp_1 at typ), a pass; the 16 left-out tables searched again, each within a tenth of its listed figure |
+| `checks/power_unseen` | 5,584 points of the four cells at four corners (output, hidden and leakage), worst 0.58 of its bound (the leakage state GATE & !D of sg13g2_dlhq_1 at mission_low), a pass |
+| `checks/kit_power` at typ | each cell's own median, output and hidden power: sg13g2_dfrbp_1 6.8 % and 15.3 %, sg13g2_lgcp_1 5.9 % and 6.2 %, sg13g2_dlhq_1 5.2 % and 11.3 %, sg13g2_dllrq_1 hidden 32.0 % (its output power, 110.3 %, left out and listed), a pass |
+| `checks/cold_leakage` | 34 states, 83.5 to 148.1 pW, within 6.5 % of the second method (!CLK & GATE of sg13g2_lgcp_1), a pass |
+| `checks/mapping` | the register maps onto all four libraries |
+| `checks/timed_paths` | four paths at typ, worst 0.93 % |
+| `checks/shift_register` | 8 gated cases at four corners, worst 4.11 % (1 data transition a cycle, hot), a pass; the 8 listed cases with the enable low one cycle in four read 11.22 to 12.51 % high at 0.25 and 29.54 to 30.53 % at 1, the tables over the events within 0.19 % |
+| `checks/design_power` | 26 cases at four corners, worst 3.52 % (the clock gate with its enable toggling every cycle, mission_low), a pass; the register with an sg13g2_dllrq_1 slave not run at typ |
+| `checks/table1` | the absolute monitor 2.89 % off, the listed miss |
+| `signoff run signoff/cellcornerpower.toml` | SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, which signoff/pending lists; reference passed; logic 20 of 20; arcs 508 of 508 |
+
 ## Full library
 
 Not run. The estimate takes the counted runs of the release build above: a corner takes about 1,400 runs for sg13g2_dfrbp_1, 915 for sg13g2_lgcp_1, 855 for sg13g2_dlhq_1 and 1,300 for sg13g2_dllrq_1. sg13g2_dfrbp_2 is counted as sg13g2_dfrbp_1, and sg13g2_sdfbbp_1, with its 304 constraint searches at today's 7 runs a point, twice the table rows and hidden power on six pins, at about 3,300. That is about 9,200 runs a corner and 36,700 for the four corners. The release build's job time was 1.65 s a run (29,548 s for 17,869 runs, on 6 workers with other work beside them part of the time), so the full library would take about 2.1 hours on 8 workers at that rate, and less on a machine as fast as this one was in the morning (the benchmark row above ran 2.4 to 2.9 times faster at 05:11).
