@@ -64,7 +64,7 @@ Each check exits 0 when it passes, 1 when it misses, with one `NAME: FAIL:` line
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
-An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the output power of sg13g2_dllrq_1 at typ (its own median 110.3 % against the shipped tables, where 35 % is allowed; design review L2), the hold of a falling D of sg13g2_dlhq_1 at mission_low (L7; the other three latch tables of L7 pass since the constraint grids were refined, `config/grids.toml`) three timing groups at cold (C4), and 15 constraint tables whose first interval misses `checks/constraint_unseen` on the release build, until their second round of refinement (three at typ and mission_low, eight at cold, four at hot). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
+An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the output power of sg13g2_dllrq_1 at typ (its own median 110.3 % against the shipped tables, where 35 % is allowed; design review L2), the hold of a falling D of sg13g2_dlhq_1 at mission_low (L7; the other three latch tables of L7 pass since the constraint grids were refined, `config/grids.toml`), three timing groups at cold (C4), and 15 constraint tables whose first interval misses `checks/constraint_unseen` on the release build, until their second round of refinement (three at typ and mission_low, eight at cold, four at hot). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
 
 Energy is booked for the way OpenSTA's report_power reads it: every input edge on its pin in every `when` state of a partition, an edge that moves an output at the energy of the same edge in a reference state named in the cell description, and the output table holding what the event draws beyond that, shared evenly between Q and Q_N where both switch (doc/method.md, section Booking of energy).
 

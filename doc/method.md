@@ -178,7 +178,7 @@ Where the check misses, the interval's geometric midpoint is added to that axis 
 | hot | constraint, constrained slew | 98.0 ps, every table | |
 | hot | pulse width | 98.0 ps | |
 
-After round 1 the sample's tables passed at 42.7 ps but one, the setup of a falling D of sg13g2_dfrbp_1 (4.60 ps, 2.30 of its bound, build of 948d06e). A second round on D's slew (42.7 ps, build of 1f7a3d5) did not help: its new 42.7 ps row still interpolated 5.15 ps from the search at 807.6 ps on CLK, so the bend lies along the related slew, and the second round splits CLK's interval from 516.4 to 1,263 ps instead. On a scratch build of the latches at typ and mission_low, round 1 left five tables of sg13g2_dllrq_1 beyond the bound. A fresh search on the grid of one axis and at the check's point on the other showed which axis carried each miss, and each took its second round there; the rebuild of 6540845 passed all of them, worst 0.99 of the bound. The hold of a falling D of sg13g2_dlhq_1 at mission_low changes sign across the last interval of both axes and misses after its second round (3.97 ps), so it stays out of the library. At cold and hot the release libraries of the power booking revision missed at the interior point of 45 tables (worst 11.49 ps, 5.75 of the bound), so both corners took the same first round.
+After round 1 the sample's tables passed at 42.7 ps but one, the setup of a falling D of sg13g2_dfrbp_1 (4.60 ps, 2.30 of its bound, build of 948d06e). A second round on D's slew (42.7 ps, build of 1f7a3d5) did not help: its new 42.7 ps row still interpolated 5.15 ps from the search at 807.6 ps on CLK, so the bend lies along the related slew, and the second round splits CLK's interval from 516.4 to 1,263 ps instead. On a scratch build of the latches at typ and mission_low, round 1 left five tables of sg13g2_dllrq_1 beyond the bound. A fresh search on the grid of one axis and at the check's point on the other showed which axis carried each miss, and each took its second round there; the rebuild of 6540845 passed all of them, worst 0.99 of the bound. The hold of a falling D of sg13g2_dlhq_1 at mission_low changes sign across the last interval of both axes and misses after its second round (3.97 ps), so it stays out of the library. At cold and hot the release libraries of the power booking revision missed at the interior point of 45 tables (worst 11.49 ps, 5.75 of the bound), so both corners took the same first round. On the release build of 7f0dc99, 15 tables still missed at the first-interval point, one at typ, two at mission_low, eight at cold and four at hot; they are left out of their libraries and listed until their second round.
 
 ## Latches
 
