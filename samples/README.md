@@ -1,6 +1,6 @@
 # Sample libraries
 
-The four libraries come from the release build of commit 7f0dc99 (`cellcornerpower build` on the default plan, `config/mission.toml`, 2026-12-21: 21,582 ngspice runs on 7 workers). `cellcornerpower write` on commit e919720 wrote them from its stored results, leaving out the 15 constraint tables that `checks/constraint_unseen` missed on that build; the measurement and writer code is the same in both commits. Every check report below was made on exactly these files, by the commands of `tools/release.sh` run one by one on commit e919720. `tests/test_samples.py` holds each library to the cell descriptions and to `config/left_out.toml`.
+The four libraries come from the release build of commit 7f0dc99 (`cellcornerpower build` on the default plan, `config/mission.toml`, 2026-12-21: 21,582 ngspice runs on 7 workers). `cellcornerpower write` on commit e919720 wrote them from its stored results, leaving out the 15 constraint tables that `checks/constraint_unseen` missed on that build; the measurement and writer code is the same in both commits. Every check report below was made on exactly these files, by the commands of `tools/release.sh` run on commit e919720, one after another or side by side. `tests/test_samples.py` holds each library to the cell descriptions and to `config/left_out.toml`.
 
 Each library holds sg13g2_dfrbp_1, sg13g2_lgcp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1, with hidden power, output power per side state where the side states differ, and the constraint tables of the refined grids (`config/grids.toml`), less the parts that `config/left_out.toml` names. The mission's sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 are not built yet (signoff/pending).
 
