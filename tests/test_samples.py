@@ -20,6 +20,11 @@ MISSION = plans.read(REPOSITORY / "config" / "mission.toml")
 RECORDED_CLOCK_GATE = REPOSITORY / "tests" / "cases" / "power_clock_gate_typ.json"
 
 
+def listed_parts(corner, name, kind):
+    """Names of the parts of one kind ("constraint", "timing") that the left-out list keeps out of a library."""
+    return {arc.split(":", 1)[1] for listed, arc in left_out(corner) if listed == name and arc.startswith(f"{kind}:")}
+
+
 def sample_path(corner_name):
     return SAMPLES / f"{CORNERS[corner_name].library}.lib"
 
@@ -77,18 +82,18 @@ def test_sample_holds_every_power_group_the_description_makes(corner, name):
 @pytest.mark.parametrize("corner, name", LIBRARIES)
 def test_sample_holds_every_constraint_table_the_description_makes(parsed, corner, name):
     cell = load_cell(name)
-    out = {arc.split(":", 1)[1] for listed, arc in left_out(corner) if listed == name and arc.startswith("constraint:")}
+    out = listed_parts(corner, name, "constraint")
     described = {(case.pin, case.timing_type, case.related_pin, case.sense): case_name(case) for case in cases(cell)}
     written = written_constraints(cell_group(parsed[corner], name))
-    assert sorted(name for key, name in described.items() if key not in written and name not in out) == []
-    assert sorted(name for key, name in described.items() if key in written and name in out) == []
+    assert sorted(table for key, table in described.items() if key not in written and table not in out) == []
+    assert sorted(table for key, table in described.items() if key in written and table in out) == []
     assert written <= set(described)
 
 
 @pytest.mark.parametrize("corner, name", LIBRARIES)
 def test_sample_holds_every_timing_group_the_description_makes(parsed, corner, name):
     cell = load_cell(name)
-    out = {arc.split(":", 1)[1] for listed, arc in left_out(corner) if listed == name and arc.startswith("timing:")}
+    out = listed_parts(corner, name, "timing")
     described = {(output, arc.related_pin) for arc in cell.arcs for output in arc.outputs}
     written = written_timings(cell_group(parsed[corner], name))
     assert written == {key for key in described if f"{key[0]}/{key[1]}" not in out}
