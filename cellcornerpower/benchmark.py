@@ -34,7 +34,7 @@ class Run:
 
 
 def row_spec(root, row):
-    """Row job of the arc, with the stored leakage, calibration and scan of the cell as inputs."""
+    """Row job of the arc, with the stored leakage and calibration of the cell as inputs."""
     try:
         done = build.load_results(root, CELL, CORNER)
     except FileNotFoundError as error:
@@ -45,9 +45,7 @@ def row_spec(root, row):
     if missing:
         raise BenchmarkError(f"stored results of {CELL} at {CORNER} lack {', '.join(missing)}; "
                              f"build {CELL} at {CORNER} before the benchmark")
-    scan = done.get(f"scan-{ARC}")
-    return {"kind": "row", "cell": CELL, "corner": CORNER, "arc": ARC, "row": row,
-            "variants": scan["variants"] if scan else {}, "leakage": done["leakage"]["states"],
+    return {"kind": "row", "cell": CELL, "corner": CORNER, "arc": ARC, "row": row, "leakage": done["leakage"]["states"],
             "calibration": [value for key, value in done.items() if key.startswith("calibration-")]}
 
 

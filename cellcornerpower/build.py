@@ -81,8 +81,8 @@ def phases(cell_name, corner, values=None, skip=frozenset()):
     if values is not None:
         base["corner_values"] = values
     # points that refinement adds to this corner's grids travel in the specs, so that they reach the cache keys
-    def refined(case=None):
-        refinement = grids.added(corner, cell_name, case)
+    def refined(case=None, kinds=("constraint", "pulse")):
+        refinement = grids.added(corner, cell_name, case, kinds=kinds)
         return {"grids": refinement} if refinement else {}
 
     first = [dict(base, kind="leakage")]
@@ -95,7 +95,8 @@ def phases(cell_name, corner, values=None, skip=frozenset()):
         second += [dict(base, kind="hidden", pin=pin, row=row) for pin in hidden_pins for row in range(7)]
     third = [] if "constraints" in skip else [dict(base, kind="constraint", case=case_name(case),
                                                    **refined(case_name(case))) for case in cases(cell)]
-    third += [dict(base, kind="row", arc=arc.name, row=row) for arc in cell.arcs for row in range(7)]
+    third += [dict(base, kind="row", arc=arc.name, row=row, **refined(arc.name, ("delay",))) for arc in cell.arcs
+              for row in range(7)]
     return cell, [first, second, third]
 
 
@@ -232,16 +233,13 @@ def _pool_round(root, misses, waiting, workers, progress, cache, failures, task,
 
 
 def with_inputs(spec, stage, done):
-    """A spec with the results its job reads: leakage and calibration after the first stage, the scanned side
-    state for table rows. Only values that decide the figures go in, since the spec is the job's cache key."""
+    """A spec with the results its job reads: leakage and calibration after the first stage. Only values that
+    decide the figures go in, since the spec is the job's cache key."""
     spec = dict(spec)
     if stage >= 1:
         spec["leakage"] = done["leakage"]["states"]
         spec["calibration"] = [jobs.calibration_inputs(value) for key, value in sorted(done.items())
                                if key.startswith("calibration-")]
-    if spec["kind"] == "row":
-        scan = done.get(f"scan-{spec['arc']}")
-        spec["variants"] = scan["variants"] if scan else {}
     return spec
 
 

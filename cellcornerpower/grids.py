@@ -3,7 +3,7 @@ import tomllib
 from pathlib import Path
 
 GRIDS = Path(__file__).resolve().parent.parent / "config" / "grids.toml"
-KINDS = {"constraint": (1, 2), "pulse": (1,)}
+KINDS = {"constraint": (1, 2), "pulse": (1,), "delay": (2,)}      # a delay slew point would need a row of its own
 MAX_ROUNDS = 2
 MIDPOINT_TOLERANCE = 1e-3      # points are written to a few digits in the header's unit
 
@@ -46,13 +46,13 @@ def read(path=GRIDS):
     return entries
 
 
-def added(corner, cell=None, case=None, path=GRIDS):
+def added(corner, cell=None, case=None, path=GRIDS, kinds=None):
     """{grid: {axis: [(round, value), ...]}} of one corner, axes as strings so that a job spec carries them: the
-    points of every table of the grid, and those of one table where cell and case name it. With a cell and no
-    case, the points of all its tables, which its drivers must reach."""
+    points of every table of the grid, and those of one table where cell and case name it (a constraint case, or
+    the arc of a delay table). With a cell and no case, the points of all its tables. kinds limits the grids."""
     found = {}
     for entry in read(path):
-        if entry["corner"] != corner:
+        if entry["corner"] != corner or kinds is not None and entry["grid"] not in kinds:
             continue
         if "cell" in entry and (entry["cell"] != cell or case is not None and entry["case"] != case):
             continue

@@ -13,7 +13,7 @@ from .experiments.constraint import case_name, cases, constraint_table, search_p
 from .experiments import weighted
 from .experiments.hidden import hidden_row
 from .experiments.leakage import leakage_states
-from .experiments.transition import scan_variants, table_row
+from .experiments.transition import between_points, scan_variants, table_row
 from .header import read_header
 from .kit import open_kit
 
@@ -95,6 +95,11 @@ def run(spec):
         points = [(point[0], point[1]) for point in spec["points"]]
         result = {"case": spec["case"], "points": spec["points"],
                   "values": search_points(cell, corner, header, case, points, _calibration(spec))}
+    elif kind == "between":
+        arc = next(a for a in cell.arcs if a.name == spec["arc"])
+        points = [(point[0], point[1]) for point in spec["points"]]
+        result = {"points": between_points(cell, corner, header, arc, spec["variant"], spec["sense"], spec["target"],
+                                           _calibration(spec), spec["leakage"], points, spec["minimum"])}
     elif kind == "power_leakage":
         result = {"states": power_check.hold_powers(cell, corner)}
     elif kind == "power_points":
@@ -118,8 +123,9 @@ def run(spec):
                             loads[0], spec["row"])
     elif kind == "row":
         arc = next(a for a in cell.arcs if a.name == spec["arc"])
-        result = table_row(cell, corner, header, arc, spec["variants"], _calibration(spec), spec["leakage"], slews,
-                           loads, spec["row"])
+        refined = [value * header.cap_scale for value in grids.index(header, "delay", 2, spec.get("grids", {}))]
+        result = table_row(cell, corner, header, arc, _calibration(spec), spec["leakage"], slews, refined,
+                           spec["row"], power_loads=loads)
     else:
         raise ValueError(f"unknown job kind {kind}")
     result["job"] = {key: value for key, value in spec.items() if key in ("kind", "cell", "corner", "pin", "sense",
@@ -131,7 +137,8 @@ def run(spec):
 
 
 def name(spec):
-    parts = [spec["kind"]] + [str(spec[key]) for key in ("pin", "sense", "arc", "row", "case", "label") if key in spec]
+    parts = [spec["kind"]] + [str(spec[key]) for key in ("pin", "sense", "arc", "target", "variant", "row", "case",
+                                                          "label") if key in spec]
     return "-".join(parts)
 
 

@@ -238,10 +238,7 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
         for arc in cell.arcs:
             if name not in arc.outputs:
                 continue
-            rows = sorted((r for key, r in results.items() if key.startswith(f"row-{arc.name}-")),
-                          key=lambda r: r["row"])
-            if len(rows) != 7:
-                raise ValueError(f"{cell.name} {arc.name}: {len(rows)} of 7 rows")
+            rows = arc_rows(cell, arc, results)
             edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in rows[0]["outputs"][name]]
             timing_type = arc.timing_type
             sense = arc.timing_sense or ("non_unate" if timing_type.endswith("_edge") else "")
@@ -249,15 +246,8 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
                 falls = edges == ["fall"]
                 timing_type = "clear" if falls else "preset"
                 sense = "positive_unate" if falls else "negative_unate"
-            timing = {"related_pin": arc.related_pin, "timing_type": timing_type, "timing_sense": sense, "tables": []}
-            for edge in edges:
-                pin_sense = edge if arc.sense == "both" else arc.sense
-                index_1 = [r["index_slew"][pin_sense] / time_scale for r in rows]
-                for table, key, scale in ((f"cell_{edge}", f"cell_{edge}", time_scale),
-                                          (f"{edge}_transition", f"{edge}_transition", time_scale)):
-                    timing["tables"].append({"name": table, "template": header.templates["delay"]["name"],
-                                             "index_1": index_1, "index_2": loads,
-                                             "values": _stack(rows, name, key, scale)})
+            timing = {"related_pin": arc.related_pin, "timing_type": timing_type, "timing_sense": sense,
+                      "tables": timing_tables(rows, arc, name, header)}
             # a delay or slew table that misses signoff's bound at this corner leaves out its timing group by
             # name (timing:OUT/RELATED); the arc's power stays
             if f"timing:{name}/{arc.related_pin}" not in leave_out:
@@ -280,6 +270,31 @@ def cell_model(cell, results, header, kit, corner, leave_out=frozenset()):
             "out_of_reach": sorted({f"{pin} {sense}" for (pin, sense), r in calibration.items()
                                     if not all(p["reached"] for p in r["points"])}),
             "capacitance": {pin: caps["capacitance"] for pin, caps in capacitance.items()}}
+
+
+def arc_rows(cell, arc, results):
+    rows = sorted((r for key, r in results.items() if key.startswith(f"row-{arc.name}-")), key=lambda r: r["row"])
+    if len(rows) != 7:
+        raise ValueError(f"{cell.name} {arc.name}: {len(rows)} of 7 rows")
+    return rows
+
+
+def timing_tables(rows, arc, output, header):
+    """Delay and slew tables of one output of an arc from its row results, in the library's units, on the loads
+    that the rows ran (the kit's, with those that refinement added)."""
+    found = {tuple(r.get("loads", ())) for r in rows}
+    if len(found) != 1:
+        raise ValueError(f"{arc.name}: the rows ran different loads")
+    ran = found.pop()
+    loads = [value / header.cap_scale for value in ran] if ran else header.grid("delay", 2)
+    tables = []
+    for edge in [edge for edge in ("rise", "fall") if f"cell_{edge}" in rows[0]["outputs"][output]]:
+        pin_sense = edge if arc.sense == "both" else arc.sense
+        index_1 = [r["index_slew"][pin_sense] / header.time_scale for r in rows]
+        for key in (f"cell_{edge}", f"{edge}_transition"):
+            tables.append({"name": key, "template": table_template(header, "delay", index_1, loads), "kind": "delay",
+                           "index_1": index_1, "index_2": loads, "values": _stack(rows, output, key, header.time_scale)})
+    return tables
 
 
 def hidden_powers(cell, booked, pin, header):

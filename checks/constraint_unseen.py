@@ -69,11 +69,16 @@ def read_tables(lib_path, cell_name):
     return tables
 
 
-def unseen_points(table, seed=None):
+def unseen_points(table, seed=None, every=False):
     """The fixed list: an interior point at the geometric midpoints of the first interval of index_1 and the second
-    of index_2, and a point at the midpoints of the last interval of each axis. With a seed, two points drawn at
-    random inside the grid instead."""
+    of index_2, and a point at the midpoints of the last interval of each axis. With every, the centre of every
+    cell of the grid instead; with a seed, two points drawn at random inside the grid."""
     axes = [table["index_1"]] + ([table["index_2"]] if table["index_2"] else [])
+    if every and seed is None:
+        centres = [[math.sqrt(axis[k] * axis[k + 1]) for k in range(len(axis) - 1)] for axis in axes]
+        if len(centres) == 1:
+            return [(value, None) for value in centres[0]]
+        return [(first, second) for first in centres[0] for second in centres[1]]
     if seed is not None:
         generator = np.random.default_rng(seed)
         draws = [[math.exp(generator.uniform(math.log(axis[0]), math.log(axis[-1]))) for axis in axes]
@@ -117,18 +122,18 @@ def match_case(cell, table):
     raise CheckError(f"{cell.name}: no search case for {table['pin']} {table['timing_type']} {table['sense']}")
 
 
-def search_spec(cell, corner, case, table, seed=None):
+def search_spec(cell, corner, case, table, seed=None, every=False):
     """One search job at the points of a table, and the table with its points."""
-    points = unseen_points(table, seed)
+    points = unseen_points(table, seed, every)
     # Each search starts from its own relaxed run over the whole range. A seed from the written table would pull a
     # search stopped at its run limit toward the value under test.
     spec = {"kind": "unseen", "cell": cell.name, "corner": corner, "case": case_name(case),
-            "label": f"{case_name(case)}{'' if seed is None else f'-seed{seed}'}",
+            "label": case_name(case) + (f"-seed{seed}" if seed is not None else "-every" if every else ""),
             "points": [[point[0] * 1e-9, None if point[1] is None else point[1] * 1e-9] for point in points]}
     return spec, (table, points)
 
 
-def plan_specs(lib_path, cell, corner, seed=None, left=frozenset()):
+def plan_specs(lib_path, cell, corner, seed=None, left=frozenset(), every=False):
     """One search job per written table; every constraint case of the cell must have its table, but for the cases
     that left names, which must have none."""
     specs = []
@@ -137,7 +142,7 @@ def plan_specs(lib_path, cell, corner, seed=None, left=frozenset()):
     for table in read_tables(lib_path, cell.name):
         case = match_case(cell, table)
         written.add(case_name(case))
-        spec, item = search_spec(cell, corner, case, table, seed)
+        spec, item = search_spec(cell, corner, case, table, seed, every)
         specs.append(spec)
         expected.append(item)
     present = sorted(written & set(left))
@@ -181,7 +186,7 @@ def written_table(result, header):
                          f"{type(error).__name__} {error}") from error
 
 
-def left_out_specs(root, cell, corner, left, header):
+def left_out_specs(root, cell, corner, left, header, every=False):
     """One search job per left-out table, at the points of the table that its results would write; the build must
     hold those results."""
     try:
@@ -196,15 +201,15 @@ def left_out_specs(root, cell, corner, left, header):
         case = match_case(cell, table)
         if case_name(case) != name:
             raise CheckError(f"{cell.name} at {corner}: the result constraint-{name} holds {case_name(case)}")
-        spec, item = search_spec(cell, corner, case, table)
+        spec, item = search_spec(cell, corner, case, table, every=every)
         specs.append(spec)
         expected.append(item)
     return specs, expected
 
 
-def left_out_misses(entry, rows):
-    """Miss lines of one left-out table searched again: it passes now, or its worst error lies more than a tenth of
-    the listed figure from it."""
+def left_out_misses(entry, rows, figure_stands=True):
+    """Miss lines of one left-out table searched again: it passes now, or, where its figure stands at these
+    points (the fixed list), its worst error lies more than a tenth of the listed figure from it."""
     top = worst(rows)
     where = f"{entry['cell']} at {entry['corner']}: {entry['arc'].split(':', 1)[1]} (left out) at {point_text(top)}"
     figure = entry["error_value"]
@@ -212,7 +217,7 @@ def left_out_misses(entry, rows):
     if top["share"] <= 1.0:
         misses.append(f"{where} now passes, worst {top['error']:.2f} ps ({top['share']:.2f} of its bound): write "
                       "it into the library")
-    if abs(top["error"] - figure) > FIGURE_SHARE * figure:
+    if figure_stands and abs(top["error"] - figure) > FIGURE_SHARE * figure:
         misses.append(f"{where} has its worst error {top['error']:.2f} ps where the left-out list gives "
                       f"{entry['error']}, more than a tenth apart")
     return misses
@@ -305,6 +310,7 @@ def main(argv=None):
     parser.add_argument("--left-out", default=str(LEFT_OUT), help="list of the parts left out of the libraries")
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--seed", type=int, help="random points instead of the fixed list: a score, not a gate")
+    parser.add_argument("--every", action="store_true", help="the centre of every grid cell (the release's list)")
     arguments = parser.parse_args(argv)
     try:
         corners = load_corners(arguments.corners)
@@ -325,7 +331,8 @@ def main(argv=None):
                     continue
                 cell = load_cell(name)
                 left = left_out_tables(entries, name, corner.name)
-                found_specs, found_expected = plan_specs(lib_path, cell, corner.name, arguments.seed, set(left))
+                found_specs, found_expected = plan_specs(lib_path, cell, corner.name, arguments.seed, set(left),
+                                                         arguments.every)
                 searches += [{"spec": spec, "table": table, "points": points, "entry": None}
                              for spec, (table, points) in zip(found_specs, found_expected)]
                 if not left:
@@ -336,7 +343,8 @@ def main(argv=None):
                               "figure stands at the fixed points, so it is not searched with a seed")
                     continue
                 header = header or read_header(open_kit().liberty())
-                found_specs, found_expected = left_out_specs(arguments.root, cell, corner.name, left, header)
+                found_specs, found_expected = left_out_specs(arguments.root, cell, corner.name, left, header,
+                                                             arguments.every)
                 searches += [{"spec": spec, "table": table, "points": points, "entry": left[spec["case"]]}
                              for spec, (table, points) in zip(found_specs, found_expected)]
         if not searches:
@@ -372,8 +380,8 @@ def main(argv=None):
                 print(f"constraint_unseen: {spec['cell']} at {spec['corner']}: {spec['case']} is left out of the "
                       f"library and searched again: worst {top['error']:.2f} ps ({top['share']:.2f} of its bound) "
                       f"at {point_text(top)}, listed {entry['error']}")
-                left_misses += left_out_misses(entry, found)
-        suffix = "" if arguments.seed is None else f"-seed{arguments.seed}"
+                left_misses += left_out_misses(entry, found, figure_stands=not arguments.every)
+        suffix = (f"-seed{arguments.seed}" if arguments.seed is not None else "-every" if arguments.every else "")
         report(rows, Path(arguments.root) / "build" / "checks" / f"constraint_unseen{suffix}.md")
         written = [row for row in rows if not row["left_out"]]
         top = worst(written)

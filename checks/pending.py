@@ -11,7 +11,7 @@ NOT_BUILT = "not built yet"
 # another name, so no row may name them at all
 GATES = {"kit_median": None, "kit_power": "kit_power", "power_unseen": "power_unseen",
          "constraint_unseen": "constraint_unseen", "timed_paths": "timed_paths", "report_power": None,
-         "shift_register": "shift_register", "design_power": "design_power"}
+         "shift_register": "shift_register", "design_power": "design_power", "timing_between": "timing_between"}
 TIMING_ITEMS = re.compile(r"delay|slew|cell_rise|cell_fall|transition", re.I)
 
 

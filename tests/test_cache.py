@@ -516,7 +516,7 @@ def test_later_jobs_receive_what_they_read_of_the_stages_before():
     _, stages = build.phases("sg13g2_lgcp_1", "typ")
     row = build.with_inputs(next(spec for spec in stages[2] if spec["kind"] == "row"), 2, done)
     assert row["leakage"] == done["leakage"]["states"]
-    assert row["variants"] == {"GCLK/cell_rise": 1}
+    assert "variants" not in row          # a row runs every side state
     assert row["calibration"] == [{key: done[f"calibration-{pin}-{sense}"][key]
                                    for key in ("pin", "sense", "bare", "points")}
                                   for pin, sense in (("CLK", "fall"), ("CLK", "rise"), ("GATE", "fall"), ("GATE", "rise"))]

@@ -616,3 +616,27 @@ def test_search_specs_carry_no_run_count_or_wall_time_of_their_calibrations(tmp_
     assert searches
     assert all(set(entry) == set(check.build.jobs.CALIBRATION_INPUTS) for spec in searches
                for entry in spec["calibration"])
+
+
+def test_every_list_takes_the_centre_of_every_cell(tables):
+    setup = next(table for table in tables if table["timing_type"] == "setup_rising")
+    points = check.unseen_points(setup, every=True)
+    assert len(points) == (len(setup["index_1"]) - 1) * (len(setup["index_2"]) - 1)
+    assert points[0] == pytest.approx((math.sqrt(0.1 * 0.2), math.sqrt(0.1 * 0.3)), rel=1e-9, abs=0)
+    for constrained, related in points:
+        assert any(low < constrained < high for low, high in zip(setup["index_1"], setup["index_1"][1:]))
+        assert any(low < related < high for low, high in zip(setup["index_2"], setup["index_2"][1:]))
+    pulse = next(table for table in tables if table["timing_type"] == "min_pulse_width")
+    assert [point[1] for point in check.unseen_points(pulse, every=True)] == [None] * (len(pulse["index_1"]) - 1)
+    # a seed draws random points whatever the list
+    assert len(check.unseen_points(setup, seed=7, every=True)) == 2
+
+
+def test_every_list_judges_a_left_out_table_by_passing_alone():
+    entry = {"cell": "sg13g2_dfrbp_1", "corner": "typ", "arc": "constraint:setup_rising-D-fall", "error": "4.60 ps",
+             "error_value": 4.6}
+    rows = [{"constrained": 0.04, "related": 0.8, "error": 3.0, "share": 1.5}]
+    assert len(check.left_out_misses(entry, rows)) == 1
+    assert check.left_out_misses(entry, rows, figure_stands=False) == []
+    passing = [dict(rows[0], share=0.9)]
+    assert len(check.left_out_misses(entry, passing, figure_stands=False)) == 1

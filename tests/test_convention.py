@@ -19,7 +19,7 @@ def clock_to_q(worker, corners, kit_header):
     arc = next(arc for arc in cell.arcs if arc.name == "CLK_Q")
     calibration = {("CLK", "rise"): calibrate(cell, corner, kit_header, "CLK", "rise", [SLEW])}
     point = calibration[("CLK", "rise")]["points"][0]
-    row = table_row(cell, corner, kit_header, arc, {}, calibration, NO_LEAKAGE, [SLEW], LOADS, 0)
+    row = table_row(cell, corner, kit_header, arc, calibration, NO_LEAKAGE, [SLEW], LOADS, 0)
     cs = row["drivers"]["rise"][0]["cs"]
 
     # same sequence, index load on both outputs

@@ -36,7 +36,8 @@ def test_entry_adds_its_points_at_its_corner_only(tmp_path):
 
 
 @pytest.mark.parametrize("change, words", [
-    (("grid = \"constraint\"", "grid = \"delay\""), "grid = one of"),
+    (("grid = \"constraint\"", "grid = \"hidden\""), "grid = one of"),
+    (("grid = \"constraint\"", "grid = \"delay\""), "axis must be"),
     (("axis = 1", "axis = 3"), "axis must be"),
     (("add = [0.098]", "add = []"), "add takes"),
     (("add = [0.098]", "add = [-0.098]"), "add takes"),
@@ -196,3 +197,54 @@ def test_one_table_entry_reaches_that_table_and_its_cell_drivers_only(tmp_path):
 def test_case_without_its_cell_fails(tmp_path):
     with pytest.raises(grids.GridError, match="both cell"):
         grids.read(write(tmp_path, ONE_TABLE.replace('cell = "sg13g2_dfrbp_1"\n', "")))
+
+
+# DELAY TABLES
+
+DELAY_ENTRY = '''[[refine]]
+corner = "typ"
+grid = "delay"
+axis = 2
+add = [0.004837]
+round = 1
+cell = "sg13g2_dfrbp_1"
+case = "CLK_Q"
+asked_by = "checks/timing_between at the centre of the first grid cell: 2.15 of the bound"
+'''
+
+
+def test_delay_entry_reaches_its_arc_and_no_driver_or_constraint(tmp_path):
+    path = write(tmp_path, ENTRY + "\n" + DELAY_ENTRY)
+    delay = {"delay": {"2": [(1, 0.004837)]}}
+    assert grids.added("typ", "sg13g2_dfrbp_1", "CLK_Q", path, kinds=("delay",)) == delay
+    assert grids.added("typ", "sg13g2_dfrbp_1", "RESET_B_Q", path, kinds=("delay",)) == {}
+    assert grids.added("typ", "sg13g2_dfrbp_1", path=path, kinds=("constraint", "pulse")) == {
+        "constraint": {"1": [(1, 0.098)]}}
+
+
+def test_delay_load_point_is_the_midpoint_of_a_load_interval(typ_header):
+    loads = typ_header.grid("delay", 2)
+    middle = (loads[0] * loads[1]) ** 0.5
+    refined = grids.index(typ_header, "delay", 2, {"delay": {"2": [(1, middle)]}})
+    assert refined == sorted(loads + [middle])
+    with pytest.raises(grids.GridError, match="no interval's geometric midpoint"):
+        grids.index(typ_header, "delay", 2, {"delay": {"2": [(1, loads[0] * 2)]}})
+
+
+def test_refined_delay_table_takes_its_loads_and_a_template_of_its_size(typ_header):
+    from types import SimpleNamespace
+    from cellcornerpower.liberty import timing_tables
+    loads = typ_header.grid("delay", 2)
+    ran = sorted(loads + [(loads[0] * loads[1]) ** 0.5])
+    rows = [{"row": row, "index_slew": {"rise": 20e-12 * (row + 1)}, "loads": [value * 1e-12 for value in ran],
+             "outputs": {"Q": {"cell_rise": [1e-10 + 1e-12 * column for column in range(len(ran))],
+                               "rise_transition": [2e-11] * len(ran)}}} for row in range(7)]
+    arc = SimpleNamespace(name="CLK_Q", sense="rise")
+    tables = timing_tables(rows, arc, "Q", typ_header)
+    assert [table["name"] for table in tables] == ["cell_rise", "rise_transition"]
+    assert tables[0]["index_2"] == pytest.approx(ran, rel=1e-12)
+    assert tables[0]["template"] == f"{typ_header.templates['delay']['name']}_7x8"
+    assert len(tables[0]["values"][0]) == 8
+    mixed = [dict(rows[0], loads=[value * 1e-12 for value in loads])] + rows[1:]
+    with pytest.raises(ValueError, match="different loads"):
+        timing_tables(mixed, arc, "Q", typ_header)

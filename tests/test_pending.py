@@ -181,6 +181,7 @@ def test_key_given_twice_fails(tmp_path, capsys):
         "mission:sample:design_power  not built in CI",
         "mission:design_power:register  not met",
         "mission:check:table1  not built yet: it is",
+        "mission:figure:timing_between  two centres miss",
     ],
 )
 def test_row_naming_a_gate_or_a_built_check_fails(tmp_path, capsys, row):

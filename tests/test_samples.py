@@ -10,7 +10,7 @@ from cellcornerpower.cells import load_cell
 from cellcornerpower.corners import load_corners
 from cellcornerpower.experiments.constraint import case_name, cases
 from cellcornerpower.header import text_value
-from cellcornerpower.liberty import absent_mission_cells, left_out, left_out_notes
+from cellcornerpower.liberty import absent_mission_cells, left_out, left_out_notes, lookup
 from checks import power_unseen
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -121,3 +121,41 @@ def test_sample_clock_gate_fall_at_typ_holds_the_steady_side_state():
     falls = [row for row in rows if row["class"] == "output fall power"]
     assert len(falls) == 36
     assert max(row["share"] for row in rows) <= 1.0
+
+
+# TIMING AT SINGLE POINTS
+
+RECORDED_TIMING = json.loads((REPOSITORY / "tests" / "cases" / "timing_points.json").read_text())["points"]
+
+
+@pytest.mark.parametrize("point", RECORDED_TIMING,
+                         ids=[f"{p['corner']}-{p['related_pin']}-{p['output']}-{p['edge']}-{p['side_state']}"
+                              for p in RECORDED_TIMING])
+def test_timing_table_agrees_with_a_direct_run(point):
+    from checks import timing_between
+    groups = timing_between.read_timing(sample_path(point["corner"]), point["cell"])
+    tables = groups[(point["output"], point["related_pin"])]
+    for name, value in ((f"cell_{point['edge']}", point["delay"]), (f"{point['edge']}_transition", point["slew"])):
+        table = tables[name]
+        written = lookup(table["index_1"], table["index_2"], table["values"], point["pin_slew"] * 1e9,
+                         point["load"] * 1e12)
+        error, share = timing_between.error_of(value * 1e9, written)
+        assert share <= 1.0, (f"{name}: {written * 1e3:.2f} ps written against {value * 1e12:.2f} ps in ngspice, "
+                              f"{error:.2f} ps ({share:.2f} of the bound)")
+
+
+RECORDED_CONSTRAINTS = json.loads((REPOSITORY / "tests" / "cases" / "constraint_points.json").read_text())["points"]
+
+
+@pytest.mark.parametrize("point", RECORDED_CONSTRAINTS,
+                         ids=[f"{p['corner']}-{p['case']}" for p in RECORDED_CONSTRAINTS])
+def test_constraint_table_agrees_with_a_fresh_search(point):
+    from checks import constraint_unseen
+    tables = [table for table in constraint_unseen.read_tables(sample_path(point["corner"]), point["cell"])
+              if (table["pin"], table["related_pin"], table["timing_type"], table["sense"])
+              == (point["pin"], point["related_pin"], point["timing_type"], point["sense"])]
+    assert len(tables) == 1, f"{len(tables)} tables of {point['case']}"
+    written = constraint_unseen.table_value(tables[0], (point["constrained"] * 1e9, point["related"] * 1e9))
+    error, share = constraint_unseen.error_of(point["value"] * 1e9, written)
+    assert share <= 1.0, (f"{written * 1e3:.2f} ps written against {point['value'] * 1e12:.2f} ps searched, "
+                          f"{error:.2f} ps ({share:.2f} of the bound)")

@@ -238,7 +238,7 @@ def fake_row(monkeypatch, slows_per_ff):
     arc = SimpleNamespace(name="CLK_Q", related_pin="CLK", outputs=["Q"], book="Q", sense="rise", variants=[None],
                           steady=0)
     cell = SimpleNamespace(name="fake")
-    row = transition.table_row(cell, None, None, arc, {}, {("CLK", "rise"): ENTRY}, [], [150e-12],
+    row = transition.table_row(cell, None, None, arc, {("CLK", "rise"): ENTRY}, [], [150e-12],
                                [1e-15, 5e-15, 10e-15], 0)
     return row, calls
 
@@ -292,3 +292,81 @@ def test_bare_rung_too_slow_with_edges_apart_fails():
 
     with pytest.raises(MeasureError, match="not within"):
         trimmed_driver(entry, entry["points"][0], run)
+
+
+# SLOWEST SIDE STATE AT EVERY ENTRY
+
+def side_state_row(monkeypatch, delays, slews):
+    """table_row on a clear arc with two side states, "a" (steady) and "b", whose delay and output slew at each
+    of three loads are delays[state][load] and slews[state][load] in ps; the pin slew is on the index."""
+    from types import SimpleNamespace
+    from cellcornerpower.experiments import transition
+
+    def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, title="", loaded=None, **rest):
+        column = [1e-15, 5e-15, 10e-15].index(loads["Q"])
+        energy = {"a": 1e-14, "b": 3e-14}[sequence]
+        window = {"lead": False, "step": 0, "changed": {"RESET_B": "fall"}, "energy": energy,
+                  "pins": {"RESET_B": {"t": 1e-9, "slew": 150e-12}},
+                  "outputs": {"Q": {"sense": "fall", "t": 1e-9 + delays[sequence][column] * 1e-12,
+                                    "slew": slews[sequence][column] * 1e-12}}}
+        return [window], 1e-9, {}
+
+    monkeypatch.setattr(transition, "run_windows", run_windows)
+    arc = SimpleNamespace(name="RESET_B_Q", related_pin="RESET_B", outputs=["Q"], book="Q", sense="fall",
+                          variants=["a", "b"], steady=0)
+    cell = SimpleNamespace(name="fake")
+    entry = dict(ENTRY, pin="RESET_B", sense="fall")
+    return transition.table_row(cell, None, None, arc, {("RESET_B", "fall"): entry}, [], [150e-12],
+                                [1e-15, 5e-15, 10e-15], 0)
+
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_each_entry_takes_the_slowest_side_state(monkeypatch, first, second):
+    # first is slower at the first load, second at the other two; the slew the other way round
+    delays = {first: [40.0, 50.0, 60.0], second: [30.0, 55.0, 61.0]}
+    slews = {first: [20.0, 30.0, 45.0], second: [21.0, 29.0, 40.0]}
+    row = side_state_row(monkeypatch, delays, slews)
+    q = row["outputs"]["Q"]
+    assert [round(v * 1e12, 6) for v in q["cell_fall"]] == [40.0, 55.0, 61.0]
+    assert [round(v * 1e12, 6) for v in q["fall_transition"]] == [21.0, 30.0, 45.0]
+    index = {"a": 0, "b": 1}
+    assert row["slowest"]["Q/cell_fall"] == [index[first], index[second], index[second]]
+    assert row["slowest"]["Q/fall_transition"] == [index[second], index[first], index[first]]
+    # the energy stays the steady side state's, whichever is slower
+    assert q["fall_energy"] == [pytest.approx(1e-14)] * 3
+
+
+def test_equal_side_states_keep_the_first():
+    from cellcornerpower.experiments.transition import larger
+    assert larger(5.0, None, None, 0)
+    assert not larger(5.0, 5.0, 0, 1)
+    assert larger(5.0 + 1e-9, 5.0, 0, 1)
+    assert not larger(6.0, 5.0, 1, 1)       # a later window of the same side state
+
+
+def test_energy_is_kept_at_the_power_loads_alone(monkeypatch):
+    from types import SimpleNamespace
+    from cellcornerpower.experiments import transition
+    from cellcornerpower.measure import MeasureError
+
+    def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, title="", loaded=None, **rest):
+        load = loads["Q"]
+        window = {"lead": False, "step": 0, "changed": {"CLK": "rise"}, "energy": 1e-14 + load * 1.0,
+                  "pins": {"CLK": {"t": 1e-9, "slew": 150e-12}},
+                  "outputs": {"Q": {"sense": "rise", "t": 1e-9 + 10e-12 + load * 1e3, "slew": 20e-12}}}
+        return [window], 1e-9, {}
+
+    monkeypatch.setattr(transition, "run_windows", run_windows)
+    arc = SimpleNamespace(name="CLK_Q", related_pin="CLK", outputs=["Q"], book="Q", sense="rise", variants=[None],
+                          steady=0)
+    cell = SimpleNamespace(name="fake")
+    entry = {("CLK", "rise"): ENTRY}
+    row = transition.table_row(cell, None, None, arc, entry, [], [150e-12], [1e-15, 5e-15, 10e-15], 0,
+                               power_loads=[1e-15, 10e-15])
+    q = row["outputs"]["Q"]
+    assert len(q["cell_rise"]) == 3 and len(q["rise_energy"]) == 2
+    assert q["rise_energy"][1] == pytest.approx(1e-14 + 10e-15)
+    assert row["loads"] == [1e-15, 5e-15, 10e-15]
+    with pytest.raises(MeasureError, match="not on the row's loads"):
+        transition.table_row(cell, None, None, arc, entry, [], [150e-12], [1e-15, 5e-15], 0,
+                             power_loads=[1e-15, 10e-15])

@@ -1,10 +1,11 @@
 from ..drivers import LADDER, Driver, within
 from ..measure import MeasureError
 from .calibration import FIRST_GUESS_CAP, point_at
-from .switching import run_windows
+from .switching import first_spacing, run_windows
 
 SCAN_POINT = (3, 3)         # fourth index slew and fourth index load
 MAX_TRIMS = 6
+LONG_SPACING = 4.0          # spacing of a between-point run whose windows did not settle, in first spacings
 
 
 def senses(arc):
@@ -140,20 +141,35 @@ def trimmed_driver(entry, point, run):
                        f"ps in the arc run, not within tolerance of {target * 1e12:.2f} ps after {len(xs) - 1} trims")
 
 
-def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_grid, loads_grid, row):
+def larger(value, held, held_state, state):
+    """Whether a side state's figure replaces the one an entry holds: the first figure of an entry, or a larger one
+    from another side state; a later window of the same side state never does."""
+    if held_state is None:
+        return True
+    return held_state != state and value > held
+
+
+def table_row(cell, corner, header, arc, calibration, leakage, slews_grid, loads_grid, row, power_loads=None):
     """Delay, slew and energy of every output of an arc at one index slew and every index load.
 
-    variants maps each table ("Q/cell_rise") to the side-state variant scanned as its slowest; an arc with one
-    variant has no scan and an empty map. Every measured edge's slew at the pin must lie within the calibration
-    tolerance of the index slew; the driver is trimmed at the smallest load, and trimmed again at a load whose
-    output slows the pin's edge past the tolerance.
+    An arc with several side states (a clear with no when) runs every one of them at every load, and each entry of
+    a delay or slew table is the largest that any side state gives there; slowest names that side state by table
+    and load. Every measured edge's slew at the pin must lie within the calibration tolerance of the index slew;
+    the driver is trimmed at the smallest load, and trimmed again at a load whose output slows the pin's edge past
+    the tolerance.
 
-    Energies come from the arc's steady side state. An arc with several side states runs every one of them, so that
-    side_energies holds each output's energies in each ({variant: {output: {edge_energy: [by load]}}}).
+    Energies come from the arc's steady side state, and side_energies holds each output's energies in each side
+    state ({variant: {output: {edge_energy: [by load]}}}). They are kept at the loads of power_loads alone (all
+    loads by default), since refinement adds load points to the delay and slew tables only.
     """
-    variants = variants or {}
+    power_loads = list(loads_grid if power_loads is None else power_loads)
+    missing = [load for load in power_loads if load not in loads_grid]
+    if missing:
+        raise MeasureError(f"{cell.name} {arc.name}: power loads {missing} are not on the row's loads")
+    power_column = {loads_grid.index(load): position for position, load in enumerate(power_loads)}
     minimum = loads_grid[0]
     outputs = {out: {} for out in arc.outputs}
+    slowest_state = {}
     pin_slews = {}
     deviation = {}
     index = {}
@@ -164,10 +180,8 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
     side = {}
     several = len(arc.variants) > 1
 
-    def variant_of(out, key):
-        if key.endswith("_energy"):
-            return arc.steady
-        return variants.get(table_key(out, key), 0 if not variants else None)
+    def recorded(name, variant):
+        return variant == arc.steady if name.endswith("_energy") else True
 
     for variant in range(len(arc.variants)) if several else [0]:
         sequence = arc.variants[variant]
@@ -234,16 +248,17 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
                         if not entry["sense"]:
                             continue
                         edge = entry["sense"]
+                        powered = column in power_column
                         figures = [name for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_energy")
-                                   if variant_of(output, name) == variant]
-                        if several:
+                                   if recorded(name, variant) and (powered or not name.endswith("_energy"))]
+                        if several and powered:
                             energies = side.setdefault(str(variant), {}).setdefault(output, {}).setdefault(
-                                f"{edge}_energy", [None] * len(loads_grid))
-                            if energies[column] is None:
+                                f"{edge}_energy", [None] * len(power_loads))
+                            if energies[power_column[column]] is None:
                                 energy = window["energy"]
                                 if output != arc.book:
                                     energy -= baseline[window["step"]]
-                                energies[column] = energy
+                                energies[power_column[column]] = energy
                         if not figures:
                             continue
                         pin = window["pins"][arc.related_pin]
@@ -262,13 +277,20 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
                                   f"{edge}_energy": energy}
                         record = outputs[output]
                         for name in figures:
-                            record.setdefault(name, [None] * len(loads_grid))
-                            if record[name][column] is None:
-                                record[name][column] = values[name]
-                                table = table_key(output, name)
-                                error = pin["slew"] - target
-                                if table not in deviation or abs(error) >= abs(deviation[table][1]):
-                                    deviation[table] = [target, error]
+                            energy_figure = name.endswith("_energy")
+                            place = power_column[column] if energy_figure else column
+                            size = len(power_loads) if energy_figure else len(loads_grid)
+                            record.setdefault(name, [None] * size)
+                            states = slowest_state.setdefault(f"{output}/{name}", [None] * size)
+                            # a side state's first measured window gives its figure; the table keeps the largest
+                            if not larger(values[name], record[name][place], states[place], variant):
+                                continue
+                            record[name][place] = values[name]
+                            states[place] = variant
+                            table = table_key(output, name)
+                            error = pin["slew"] - target
+                            if table not in deviation or abs(error) >= abs(deviation[table][1]):
+                                deviation[table] = [target, error]
     for out, record in list(outputs.items()) + [(f"{out} variant {key}", record) for key, found in side.items()
                                                 for out, record in found.items()]:
         for key, values in record.items():
@@ -276,6 +298,44 @@ def table_row(cell, corner, header, arc, variants, calibration, leakage, slews_g
                 raise MeasureError(f"{cell.name} {arc.name}: {out} {key} missing at some loads of row {row}")
     result = {"row": row, "outputs": outputs, "pin_slews": pin_slews, "index_slew": index,
               "slew_deviation": deviation, "drivers": driven, "spacings": spacings, "runs": runs}
+    if power_loads != list(loads_grid):
+        result["loads"] = list(loads_grid)
     if several:
         result["side_energies"] = side
+        result["slowest"] = {key: states for key, states in slowest_state.items() if not key.endswith("_energy")}
     return result
+
+
+def between_points(cell, corner, header, arc, variant, sense, target, calibration, leakage, points, minimum):
+    """Delay and slew of every output edge that one side state of an arc makes at (slew, load) points, with the
+    target output at the load and every other output at the smallest load, the driver calibrated for the slew:
+    [{slew, load, step, pin_slew, outputs: {output: {edge, delay, slew}}}], pin_slew measured at the pin."""
+    sequence = arc.variants[variant]
+    found = []
+    for slew, load in points:
+        point = point_at(calibration[(arc.related_pin, sense)], slew)
+        loads = {out: (load if out == target else minimum) for out in cell.outputs}
+        drivers = {arc.related_pin: Driver(point["rung"], point["cs"])}
+        title = f"{arc.name} {sense} between"
+        try:
+            windows, _, _ = run_windows(cell, corner, header, sequence, drivers, loads, point["slew"], leakage,
+                                        title=title)
+        except MeasureError as error:
+            if "unsettled" not in str(error):
+                raise
+            # The pin's other edge comes from a driver calibrated for this one; at a centre of the slowest
+            # interval its window (RESET_B rising in CLK & !D at typ) did not settle in a doubled spacing. A
+            # settled window's figures do not depend on its length.
+            spacing = LONG_SPACING * first_spacing(point["slew"], max(loads.values()))
+            windows, _, _ = run_windows(cell, corner, header, sequence, drivers, loads, point["slew"], leakage,
+                                        title=title, spacing=spacing)
+        chosen = measured(windows, arc.related_pin, sense)
+        if not chosen:
+            raise MeasureError(f"{cell.name} {arc.name}: no measured {sense} edge of {arc.related_pin}")
+        for window in chosen:
+            pin = window["pins"][arc.related_pin]
+            edges = {out: {"edge": entry["sense"], "delay": entry["t"] - pin["t"], "slew": entry["slew"]}
+                     for out, entry in window["outputs"].items() if entry["sense"]}
+            found.append({"slew": slew, "load": load, "step": window["step"], "pin_slew": pin["slew"],
+                          "outputs": edges})
+    return found

@@ -43,7 +43,8 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/cellcornerpower build` | characterises the plan's cells at their corners and writes the libraries |
 | `.venv/bin/cellcornerpower write` | rewrites the Liberty files and reports from stored results |
 | `.venv/bin/cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
-| `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points (the first interval of the constrained slew with the second of the related, and the last interval of both, on the table's written index) and compares with the written library; every left-out table that the build made is searched at the same points, and the check fails when it passes or when its error lies more than a tenth from its figure in `config/left_out.toml` (`--seed N` draws random points instead, a score and not a gate, and does not search the left-out tables) |
+| `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points (the first interval of the constrained slew with the second of the related, and the last interval of both, on the table's written index; `--every`, the release's list, the centre of every grid cell) and compares with the written library; every left-out table that the build made is searched at the same points, and the check fails when it passes or when its error lies more than a tenth from its figure in `config/left_out.toml` (`--seed N` draws random points instead, a score and not a gate, and does not search the left-out tables) |
+| `.venv/bin/python -m checks.timing_between` | runs every side state of every arc between the index points of its delay and slew tables (`--points every`, the release's list: the geometric centre of every grid cell; `--points ci`: the first cell's and the last cell's) and compares the written tables, looked up at the slew measured at the pin and at the load, with the slowest side state at each point, within 5 % or 2 ps; a left-out timing group is run against the tables that the build's rows would write, and fails when it passes or when its error lies more than a tenth from its figure in `config/left_out.toml` (`--seed N` draws random points instead, a score and not a gate) |
 | `.venv/bin/python -m checks.power_unseen` | compares every output power table at the geometric midpoints of its intervals, every hidden-power group that the cell description makes (less the parts that `config/left_out.toml` leaves out or the plan builds without) in each state its written `when` selects, and every leakage state, with separate decks that integrate the supply by `.measure integ`; a group missing from the library, or written where the description makes none, is a miss (`--seed N` draws random points instead, a score and not a gate) |
 | `.venv/bin/python -m checks.kit_power` | each written cell's own median error of typ output power and of hidden power against the kit's shipped tables, at most 35 %, like for like: hidden power as the mean of rise and fall per `when` state, a one-output cell's output tables as booked, and sg13g2_dfrbp_1's events rerun with both outputs loaded and booked whole on each pin; the pooled median is printed for reading, and the shipped groups that contradict themselves are listed beside our values; a left-out part that the build makes is measured again by its cell's own median, and fails when it now passes or moved by more than a tenth from its `config/left_out.toml` figure (`--shipped FILE` names another shipped library) |
 | `.venv/bin/cellcornerpower weighted` | the weighted switching experiment of every cell of the plan and `build/lib/CORNER/weighted.md`, laid out as Table 2 of the weighted-power paper (`--alpha`, `--taper`, `--diffusion`, `--stages`, `--period`) |
@@ -52,7 +53,7 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/python -m checks.shift_register` | the 4-bit register of sg13g2_dfrbp_1 behind sg13g2_lgcp_1, mapped by Yosys onto each written library that holds both, run for 64 clock cycles in ngspice at 0.25 and at 1 data transition a cycle with the enable low for four of them: OpenSTA's report_power with the ports' activities set from the stimulus, against the cells' average supply power, within 10 %; beside it the library's tables summed over the edges that ngspice showed |
 | `.venv/bin/python -m checks.design_power` | the same comparison on a register of two sg13g2_dlhq_1 on complementary clocks, one of sg13g2_dlhq_1 and sg13g2_dllrq_1 with its reset held, each at 0.25 and 1, and sg13g2_lgcp_1 alone with its enable held and toggling every eight cycles; a case whose cells a library does not hold whole (a cell missing, or written without output power) is printed as not run |
 | `.venv/bin/python -m checks.table1` | the paper's Table 1 on a plain capacitor load split to ground and supply, less the driver's own energy; with `--pending signoff/pending` a miss exits 1 only where its row states at least the measured error, and 3 beyond it |
-| `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list with an unreadable row or a key given twice, a row whose key names one of our accuracy gates (kit median, kit_power, power_unseen, constraint_unseen, timed_paths, report_power, shift_register, design_power), a `not built yet` row for a check that exists, and signoff's reference, wildcard and delay or slew items |
+| `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list with an unreadable row or a key given twice, a row whose key names one of our accuracy gates (kit median, kit_power, power_unseen, constraint_unseen, timing_between, timed_paths, report_power, shift_register, design_power), a `not built yet` row for a check that exists, and signoff's reference, wildcard and delay or slew items |
 | `.venv/bin/python -m checks.left_out` | every entry of `config/left_out.toml` names a part that its cell description makes at a corner of `config/corners.toml`, and has its own row `mission:arc:CELL/CORNER/PART` in `signoff/pending` that states its error; a left-out row without its entry fails |
 | `.venv/bin/cellcornerpower benchmark` | times one table row in the binding against the same decks run as `ngspice -b` processes, then searches two rows of a setup table with the first sample's search and today's, on one core (`--profile`: where the time of one table run and one constraint run goes) |
 | `signoff run signoff/sample_typ.toml` | signs off the typ sample library |

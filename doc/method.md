@@ -115,7 +115,7 @@ Each edge is driven by the pin's calibrated driver for that sense at the fifth i
 
 ## Side states
 
-Some arcs can be driven with several side-state sequences, for example RESET_B to Q of sg13g2_dfrbp_1 with CLK and D at either level. Each such arc is scanned at one point, the fourth index slew and the fourth index load, with every output of the arc at that load, and each delay and transition table takes the variant that is slowest for that table alone. Signoff compares a delay with the slowest side state that its `when` allows, so no table may be faster than that.
+Some arcs can be driven with several side-state sequences, for example RESET_B to Q of sg13g2_dfrbp_1 with CLK and D at either level. A row runs every side state at every load, and each entry of a delay or transition table is the largest that any side state gives at that entry, so a table without `when` never times the arc faster than a state that the reset can meet. At mission_low, with RESET_B falling at 2,513 ps on the pin and 1 fF on both outputs, Q_N rises after 865 ps with CLK low and 1,068 ps with CLK high, so the side state that is slowest changes across a table. `checks/timing_between` runs every side state between the index points and holds each point to the slowest of them.
 
 Power is measured in every side state: a row runs every variant, and each variant names its side state (`when`). The output power group holds the steady variant (`steady`, the first unless named), in which no other input moved since the related pin's last edge, where the others' events lie within the power bound of it. Where one does not, the writer makes a group per side state with `when` set to the side state and the related pin's level after the edge, if OpenSTA weighs that `when` (an output whose function does not name the related pin), else keeps the steady group and books the variant's extra on the edge that the description names (`causes`). At typ on the CI sample of 90c95c5:
 
@@ -182,7 +182,7 @@ After round 1 the sample's tables passed at 42.7 ps but one, the setup of a fall
 
 ## Latches
 
-sg13g2_dlhq_1 and sg13g2_dllrq_1 are written with a `latch (IQ,IQN)` group (`enable`, `data_in`, and `clear : "!RESET_B"` on sg13g2_dllrq_1). Their arcs are D to Q through the open latch (combinational, positive unate, both senses), the opening edge of the enable to Q, and RESET_B to Q (clear) on sg13g2_dllrq_1 with the latch open or closed, the slower side state taken by the scan. Each arc has its output `internal_power` related to its own pin, so the D edges of an open latch are booked on Q (second review, case 2). Hidden power covers D while the latch is closed, the enable's edges that leave Q still, and RESET_B while Q is low; an edge that moves Q is booked on its arc. The release of RESET_B in an open latch with D high raises Q in no arc (design review L4).
+sg13g2_dlhq_1 and sg13g2_dllrq_1 are written with a `latch (IQ,IQN)` group (`enable`, `data_in`, and `clear : "!RESET_B"` on sg13g2_dllrq_1). Their arcs are D to Q through the open latch (combinational, positive unate, both senses), the opening edge of the enable to Q, and RESET_B to Q (clear) on sg13g2_dllrq_1 with the latch open or closed, each entry from the slower side state there. Each arc has its output `internal_power` related to its own pin, so the D edges of an open latch are booked on Q (second review, case 2). Hidden power covers D while the latch is closed, the enable's edges that leave Q still, and RESET_B while Q is low; an edge that moves Q is booked on its arc. The release of RESET_B in an open latch with D high raises Q in no arc (design review L4).
 
 ## Whole-design checks
 
