@@ -338,11 +338,11 @@ def main(argv=None):
     misses = [row for row in written_rows if row["share"] > 1.0]
     tables_missed = sorted({(row["cell"], row["corner"], row["group"], row["table"]) for row in misses})
     for cell, corner, group, table in tables_missed:
-        top = worst([row for row in misses if (row["cell"], row["corner"], row["group"], row["table"])
+        row = worst([row for row in misses if (row["cell"], row["corner"], row["group"], row["table"])
                      == (cell, corner, group, table)])
-        print(f"timing_between: FAIL: {cell} at {corner}: {group} {point_text(top)}: {top['liberty'] * 1e3:.2f} ps "
-              f"written, {top['fresh'] * 1e3:.2f} ps in ngspice, {top['error']:.2f} ps beyond 5 % or 2 ps "
-              f"({top['share']:.2f} of its bound)")
+        print(f"timing_between: FAIL: {cell} at {corner}: {group} {point_text(row)}: {row['liberty'] * 1e3:.2f} ps "
+              f"written, {row['fresh'] * 1e3:.2f} ps in ngspice, {row['error']:.2f} ps beyond 5 % or 2 ps "
+              f"({row['share']:.2f} of its bound)")
     for line in left_misses:
         print(f"timing_between: FAIL: {line}")
     failed = misses or left_misses
