@@ -28,6 +28,8 @@ open(sys.argv[2], "w").write("\n".join(lines))
 PY
 plan=build/release/plan.toml
 step constraint_unseen .venv/bin/python -m checks.constraint_unseen --plan "$plan" --jobs "$jobs"
+step constraint_every .venv/bin/python -m checks.constraint_unseen --plan "$plan" --jobs "$jobs" --every
+step timing_between .venv/bin/python -m checks.timing_between --plan "$plan" --jobs "$jobs" --points every
 step power_unseen .venv/bin/python -m checks.power_unseen --plan "$plan" --jobs "$jobs"
 step kit_power .venv/bin/python -m checks.kit_power --plan "$plan" --jobs "$jobs"
 step cold_leakage .venv/bin/python -m checks.cold_leakage

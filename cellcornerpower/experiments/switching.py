@@ -3,7 +3,7 @@ from ..cells import CellError, evaluate, matching_state, parse_expression, predi
 from ..measure import (STATE_TOLERANCE, MeasureError, edge, input_edge, level, mean_between, settled, value_at,
                        window_energy)
 
-SPACING_RETRIES = 1
+SPACING_RETRIES = 2         # a window of RESET_B to Q at cold and 2,507 ps did not settle in twice the spacing
 # A quiet window, one whose edge leaves the outputs still, draws a peak of a few hundred nA at the slowest slews,
 # and its tail above leakage decays over tens of ns (1 to 7 nA at 8 to 16 ns on D of sg13g2_dfrbp_1 in reset,
 # 2.5 ns). The solver's current at a window's end, a breakpoint after long quiet steps, is itself off by some nA
@@ -24,7 +24,8 @@ def _voltage(vectors, pin):
 
 def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, title="switching",
                 spacing=None, loaded=None, probes=(), floor=SETTLE_FLOOR):
-    """Run a sequence and measure every window of its steps; doubles the spacing once if a window is unsettled.
+    """Run a sequence and measure every window of its steps; doubles the spacing if a window is unsettled, at most
+    SPACING_RETRIES times.
 
     The deck text depends only on the driver rungs, so points that share them reuse the loaded deck and
     differ by alterparam (shaping capacitors, loads and spacing).
@@ -41,8 +42,7 @@ def run_windows(cell, corner, header, sequence, drivers, loads, slew, leakage, t
         if not unsettled:
             return windows, spacing, vectors
         spacing *= 2.0
-    raise MeasureError(f"{cell.name} {title}: windows {unsettled} unsettled after doubling the spacing "
-                       f"to {spacing / 2:.3g} s")
+    raise MeasureError(f"{cell.name} {title}: windows {unsettled} unsettled at a spacing of {spacing / 2:.3g} s")
 
 
 def measure_windows(cell, corner, header, sequence, vectors, spacing, loads, leakage, floor=SETTLE_FLOOR):

@@ -1,11 +1,10 @@
 from ..drivers import LADDER, Driver, within
 from ..measure import MeasureError
 from .calibration import FIRST_GUESS_CAP, point_at
-from .switching import first_spacing, run_windows
+from .switching import run_windows
 
 SCAN_POINT = (3, 3)         # fourth index slew and fourth index load
 MAX_TRIMS = 6
-LONG_SPACING = 4.0          # spacing of a between-point run whose windows did not settle, in first spacings
 
 
 def senses(arc):
@@ -316,19 +315,8 @@ def between_points(cell, corner, header, arc, variant, sense, target, calibratio
         point = point_at(calibration[(arc.related_pin, sense)], slew)
         loads = {out: (load if out == target else minimum) for out in cell.outputs}
         drivers = {arc.related_pin: Driver(point["rung"], point["cs"])}
-        title = f"{arc.name} {sense} between"
-        try:
-            windows, _, _ = run_windows(cell, corner, header, sequence, drivers, loads, point["slew"], leakage,
-                                        title=title)
-        except MeasureError as error:
-            if "unsettled" not in str(error):
-                raise
-            # The pin's other edge comes from a driver calibrated for this one; at a centre of the slowest
-            # interval its window (RESET_B rising in CLK & !D at typ) did not settle in a doubled spacing. A
-            # settled window's figures do not depend on its length.
-            spacing = LONG_SPACING * first_spacing(point["slew"], max(loads.values()))
-            windows, _, _ = run_windows(cell, corner, header, sequence, drivers, loads, point["slew"], leakage,
-                                        title=title, spacing=spacing)
+        windows, _, _ = run_windows(cell, corner, header, sequence, drivers, loads, point["slew"], leakage,
+                                    title=f"{arc.name} {sense} between")
         chosen = measured(windows, arc.related_pin, sense)
         if not chosen:
             raise MeasureError(f"{cell.name} {arc.name}: no measured {sense} edge of {arc.related_pin}")
