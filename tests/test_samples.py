@@ -126,22 +126,28 @@ def test_sample_clock_gate_fall_at_typ_holds_the_steady_side_state():
 # TIMING AT SINGLE POINTS
 
 RECORDED_TIMING = json.loads((REPOSITORY / "tests" / "cases" / "timing_points.json").read_text())["points"]
+TIMING_POINTS = sorted({(p["cell"], p["corner"], p["related_pin"], p["output"], p["edge"], p["index_slew"], p["load"])
+                        for p in RECORDED_TIMING})
 
 
-@pytest.mark.parametrize("point", RECORDED_TIMING,
-                         ids=[f"{p['corner']}-{p['related_pin']}-{p['output']}-{p['edge']}-{p['side_state']}"
-                              for p in RECORDED_TIMING])
-def test_timing_table_agrees_with_a_direct_run(point):
+@pytest.mark.parametrize("key", TIMING_POINTS,
+                         ids=[f"{key[1]}-{key[2]}-{key[3]}-{key[4]}-{key[6] * 1e15:g}fF" for key in TIMING_POINTS])
+def test_timing_table_agrees_with_a_direct_run(key):
+    # a table without when must time the slowest side state, each figure at its own run's pin slew
     from checks import timing_between
-    groups = timing_between.read_timing(sample_path(point["corner"]), point["cell"])
-    tables = groups[(point["output"], point["related_pin"])]
-    for name, value in ((f"cell_{point['edge']}", point["delay"]), (f"{point['edge']}_transition", point["slew"])):
+    cell, corner, related, output, edge = key[:5]
+    runs = [p for p in RECORDED_TIMING
+            if (p["cell"], p["corner"], p["related_pin"], p["output"], p["edge"], p["index_slew"], p["load"]) == key]
+    tables = timing_between.read_timing(sample_path(corner), cell)[(output, related)]
+    for name, figure in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+        slowest = max(runs, key=lambda p: p[figure])
         table = tables[name]
-        written = lookup(table["index_1"], table["index_2"], table["values"], point["pin_slew"] * 1e9,
-                         point["load"] * 1e12)
-        error, share = timing_between.error_of(value * 1e9, written)
-        assert share <= 1.0, (f"{name}: {written * 1e3:.2f} ps written against {value * 1e12:.2f} ps in ngspice, "
-                              f"{error:.2f} ps ({share:.2f} of the bound)")
+        written = lookup(table["index_1"], table["index_2"], table["values"], slowest["pin_slew"] * 1e9,
+                         slowest["load"] * 1e12)
+        error, share = timing_between.error_of(slowest[figure] * 1e9, written)
+        assert share <= 1.0, (f"{name}: {written * 1e3:.2f} ps written against {slowest[figure] * 1e12:.2f} ps in "
+                              f"ngspice ({slowest['side_state'] or 'its one side state'}), {error:.2f} ps "
+                              f"({share:.2f} of the bound)")
 
 
 RECORDED_CONSTRAINTS = json.loads((REPOSITORY / "tests" / "cases" / "constraint_points.json").read_text())["points"]

@@ -90,12 +90,12 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/fall_transition | 640.8 | +4.44 | 0.69 | 0 |
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/rise_transition | 640.8 | +4.97 | 0.77 | 0 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q/cell_fall | 640.8 | +5.84 | 0.91 | 0 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 96.6 | -0.20 | 0.21 | 0 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 640.8 | +4.49 | 0.70 | 0 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 96.6 | -0.29 | 0.30 | 0 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 640.8 | +5.84 | 0.91 | 0 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 640.8 | +5.84 | 0.91 | 0 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 640.8 | +4.49 | 0.70 | 0 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 640.8 | +6.14 | 0.96 | 10 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 1263.0 | +9.12 | 0.72 | 10 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 640.8 | +6.14 | 0.96 | 10 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 640.8 | +6.09 | 0.95 | 10 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 1263.0 | +9.12 | 0.72 | 10 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_fall | 18.6 | +0.47 | 0.93 | 1 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_rise | 329.4 | +2.67 | 0.81 | 1 |
@@ -149,4 +149,4 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 | sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 131 | 5 | 0.095 |
 | sg13g2_dllrq_1 | setup_rising-D-rise | 25 | 124 | 4 | 0.100 |
 
-ngspice runs behind these results: 5595.
+ngspice runs behind these results: 5713.

@@ -90,12 +90,12 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/fall_transition | 329.4 | +2.67 | 0.81 | 0 |
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/rise_transition | 329.4 | +2.91 | 0.88 | 0 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q/cell_fall | 329.4 | +2.37 | 0.72 | 5 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 329.4 | +1.62 | 0.49 | 5 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 329.4 | +2.37 | 0.72 | 5 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 329.4 | +2.38 | 0.72 | 5 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 18.6 | -0.11 | 0.22 | 5 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 329.4 | +2.38 | 0.72 | 5 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 18.6 | -0.44 | 0.87 | 12 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.31 | 0.83 | 12 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 18.6 | -0.41 | 0.81 | 12 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 18.6 | -0.44 | 0.87 | 12 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.31 | 0.83 | 12 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_fall | 96.6 | -0.71 | 0.73 | 0 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_rise | 174.0 | +1.63 | 0.94 | 0 |
@@ -114,7 +114,7 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dllrq_1 | GATE_N_Q | Q/fall_transition | 96.6 | -0.61 | 0.63 | 0 |
 | sg13g2_dllrq_1 | GATE_N_Q | Q/rise_transition | 96.6 | -0.50 | 0.52 | 0 |
 | sg13g2_dllrq_1 | RESET_B_Q | Q/cell_fall | 174.0 | +1.70 | 0.98 | 2 |
-| sg13g2_dllrq_1 | RESET_B_Q | Q/fall_transition | 174.0 | +1.57 | 0.90 | 2 |
+| sg13g2_dllrq_1 | RESET_B_Q | Q/fall_transition | 174.0 | +1.70 | 0.98 | 2 |
 
 Constraint searches: runs a point, the relaxed runs included, and the final bracket of each table.
 
@@ -149,4 +149,4 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 | sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 135 | 5 | 0.096 |
 | sg13g2_dllrq_1 | setup_rising-D-rise | 20 | 105 | 4.5 | 0.098 |
 
-ngspice runs behind these results: 5225.
+ngspice runs behind these results: 5337.

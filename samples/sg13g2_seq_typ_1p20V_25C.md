@@ -90,12 +90,12 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/fall_transition | 174.0 | +1.25 | 0.72 | 1 |
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/rise_transition | 174.0 | +1.49 | 0.85 | 1 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q/cell_fall | 329.4 | +3.23 | 0.98 | 2 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 174.0 | +1.62 | 0.93 | 2 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 329.4 | +3.23 | 0.98 | 2 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 329.4 | +3.23 | 0.98 | 2 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 174.0 | +1.63 | 0.93 | 2 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 96.6 | +0.95 | 0.98 | 10 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 18.6 | -0.49 | 0.98 | 2 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 96.6 | +0.95 | 0.99 | 10 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.89 | 0.92 | 10 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 640.8 | +2.96 | 0.46 | 10 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 96.6 | +0.95 | 0.99 | 10 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.89 | 0.92 | 10 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_fall | 96.6 | -0.63 | 0.65 | 0 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_rise | 329.4 | +2.10 | 0.64 | 0 |
@@ -114,7 +114,7 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dllrq_1 | GATE_N_Q | Q/fall_transition | 96.6 | -0.60 | 0.62 | 0 |
 | sg13g2_dllrq_1 | GATE_N_Q | Q/rise_transition | 96.6 | -0.49 | 0.51 | 0 |
 | sg13g2_dllrq_1 | RESET_B_Q | Q/cell_fall | 174.0 | +1.27 | 0.73 | 0 |
-| sg13g2_dllrq_1 | RESET_B_Q | Q/fall_transition | 174.0 | +1.12 | 0.64 | 0 |
+| sg13g2_dllrq_1 | RESET_B_Q | Q/fall_transition | 174.0 | +1.27 | 0.73 | 0 |
 
 Constraint searches: runs a point, the relaxed runs included, and the final bracket of each table.
 
@@ -149,4 +149,4 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 | sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 137 | 6 | 0.099 |
 | sg13g2_dllrq_1 | setup_rising-D-rise | 25 | 123 | 4 | 0.095 |
 
-ngspice runs behind these results: 5415.
+ngspice runs behind these results: 5557.

@@ -84,20 +84,20 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | cell | arc | table | index slew (ps) | worst deviation (ps) | share of tolerance | trims in the arc |
 | --- | --- | --- | --- | --- | --- | --- |
 | sg13g2_dfrbp_1 | CLK_Q | Q/cell_fall | 329.4 | +3.02 | 0.92 | 0 |
-| sg13g2_dfrbp_1 | CLK_Q | Q/cell_rise | 329.4 | +2.63 | 0.80 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q/cell_rise | 329.4 | +2.64 | 0.80 | 0 |
 | sg13g2_dfrbp_1 | CLK_Q | Q/fall_transition | 329.4 | +3.02 | 0.92 | 0 |
-| sg13g2_dfrbp_1 | CLK_Q | Q/rise_transition | 329.4 | +2.63 | 0.80 | 0 |
-| sg13g2_dfrbp_1 | CLK_Q | Q_N/cell_fall | 329.4 | +2.64 | 0.80 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q/rise_transition | 329.4 | +2.64 | 0.80 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q_N/cell_fall | 329.4 | +2.65 | 0.80 | 0 |
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/cell_rise | 329.4 | +3.02 | 0.92 | 0 |
-| sg13g2_dfrbp_1 | CLK_Q | Q_N/fall_transition | 329.4 | +2.64 | 0.80 | 0 |
+| sg13g2_dfrbp_1 | CLK_Q | Q_N/fall_transition | 329.4 | +2.65 | 0.80 | 0 |
 | sg13g2_dfrbp_1 | CLK_Q | Q_N/rise_transition | 329.4 | +3.02 | 0.92 | 0 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q/cell_fall | 329.4 | +2.99 | 0.91 | 0 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 18.6 | -0.37 | 0.74 | 0 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q/fall_transition | 329.4 | +2.99 | 0.91 | 0 |
 | sg13g2_dfrbp_1 | RESET_B_Q | Q_N/cell_rise | 329.4 | +3.00 | 0.91 | 0 |
-| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 18.6 | -0.37 | 0.73 | 0 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 96.6 | +0.94 | 0.97 | 8 |
+| sg13g2_dfrbp_1 | RESET_B_Q | Q_N/rise_transition | 18.6 | -0.37 | 0.74 | 0 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_fall | 96.6 | +0.95 | 0.98 | 8 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/cell_rise | 640.8 | +5.64 | 0.88 | 8 |
-| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 96.6 | +0.94 | 0.97 | 8 |
+| sg13g2_lgcp_1 | CLK_GCLK | GCLK/fall_transition | 96.6 | +0.95 | 0.98 | 8 |
 | sg13g2_lgcp_1 | CLK_GCLK | GCLK/rise_transition | 640.8 | +5.64 | 0.88 | 8 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_fall | 96.6 | -0.51 | 0.53 | 0 |
 | sg13g2_dlhq_1 | D_Q | Q/cell_rise | 174.0 | +1.48 | 0.85 | 0 |
@@ -115,8 +115,8 @@ Slew at the pin in the arc runs against the index slew, worst row of each table.
 | sg13g2_dllrq_1 | GATE_N_Q | Q/cell_rise | 96.6 | -0.41 | 0.42 | 0 |
 | sg13g2_dllrq_1 | GATE_N_Q | Q/fall_transition | 96.6 | -0.51 | 0.53 | 0 |
 | sg13g2_dllrq_1 | GATE_N_Q | Q/rise_transition | 96.6 | -0.41 | 0.42 | 0 |
-| sg13g2_dllrq_1 | RESET_B_Q | Q/cell_fall | 18.6 | +0.32 | 0.64 | 0 |
-| sg13g2_dllrq_1 | RESET_B_Q | Q/fall_transition | 18.6 | +0.33 | 0.67 | 0 |
+| sg13g2_dllrq_1 | RESET_B_Q | Q/cell_fall | 18.6 | +0.32 | 0.65 | 0 |
+| sg13g2_dllrq_1 | RESET_B_Q | Q/fall_transition | 329.4 | +2.18 | 0.66 | 0 |
 
 Constraint searches: runs a point, the relaxed runs included, and the final bracket of each table.
 
@@ -151,4 +151,4 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 | sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 124 | 5 | 0.096 |
 | sg13g2_dllrq_1 | setup_rising-D-rise | 20 | 103 | 4.5 | 0.096 |
 
-ngspice runs behind these results: 5347.
+ngspice runs behind these results: 5492.

@@ -4,7 +4,7 @@ Paths at typ from the clk port through sg13g2_lgcp_1 (GATE high) and the CLK to 
 
 | extra load on q1 (fF) | q1 | OpenSTA arrival (ps) | ngspice (ps) | error | result |
 | --- | --- | --- | --- | --- | --- |
-| 0 | rise | 292.2 | 290.3 | 0.65 % | pass |
-| 0 | fall | 271.8 | 269.3 | 0.93 % | pass |
-| 30 | rise | 379.2 | 377.3 | 0.49 % | pass |
-| 30 | fall | 343.5 | 341.2 | 0.69 % | pass |
+| 0 | rise | 294.7 | 290.3 | 1.53 % | pass |
+| 0 | fall | 274.4 | 269.3 | 1.89 % | pass |
+| 30 | rise | 381.3 | 377.3 | 1.06 % | pass |
+| 30 | fall | 345.7 | 341.2 | 1.31 % | pass |
