@@ -491,7 +491,7 @@ Whole designs
 Mission corners
 ---------------
 
-Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the morning's, of the two first cells, C4 in the afternoon's, of the four cells, at every corner of the default plan. C5 was found in the committed samples on 2026-12-21.
+Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the morning's, of the two first cells, C4 in the afternoon's, of the four cells, at every corner of the default plan. C5 to C7 were found in the committed samples on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -529,15 +529,29 @@ Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the 
      - Three delay and slew tables at cold miss signoff's 5 %
      - In the release signoff of 2026-12-20: RESET_B to Q_N rise of sg13g2_dfrbp_1 at 18.6 ps and 64.8 fF, 374.1 ps written against 394.1 ps in ngspice from CLK=0 D=1 RESET_B=1, a side state that our scan, made at one inner point of the table, did not pick at -55 C; the GCLK fall slew of sg13g2_lgcp_1 between grid points (57.14 ps against 53.78 ps at 485.1 ps and 12.2 fF); RESET_B to Q fall of sg13g2_dllrq_1 between grid points (390.9 ps against 412.7 ps at 1,885 ps).
      - High
-     - Each such timing group is left out of the cold library by name (``config/left_out.toml``, ``timing:OUT/RELATED``; the arc's power stays) and listed with its error. A scan of the side states at every table corner, and tables of more index points at cold, would serve and are not built.
-     - ``tests/test_plan.py`` (a timing group, the output power and a name that matches nothing); the release signoff (SIGNOFF OPEN once they were left out)
-     - Open: listed in signoff/pending.
+     - Left out of the cold library until C6 and C7, then written again.
+     - ``checks/timing_between`` (the three groups at every centre)
+     - Fixed.
    * - C5
      - Committed libraries older than the code
      - samples/ held libraries of 7b6bef2, without typ hidden power and with the slowest GCLK fall; report_power read a register 73 % low.
      - High
      - Written again from the release build of 7f0dc99.
      - ``tests/test_samples.py``
+     - Fixed.
+   * - C6
+     - Clear tables faster than a side state
+     - RESET_B to Q_N rise of sg13g2_dfrbp_1, mission_low, 2,507 ps, 1 fF: 865 ps written, 1,068 ps with CLK high.
+     - High
+     - Each entry from the slowest side state.
+     - ``tests/test_samples.py``; ``checks/timing_between``
+     - Fixed.
+   * - C7
+     - Delay and slew bend between 1 and 23.4 fF
+     - CLK to Q_N fall slew of sg13g2_dfrbp_1, 2.15 of the bound at 4.84 fF.
+     - Medium
+     - 4.837 fF on four arcs, 10.64 fF on one.
+     - ``tests/test_samples.py``; ``checks/timing_between``
      - Fixed.
 
 Power at unseen points

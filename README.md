@@ -24,7 +24,7 @@ The kit is fixed to ihp-sg13g2 in the folder that `PDK_ROOT` names. A `PDK` of a
 
 ## Build
 
-The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 21,582 ngspice runs in the release build of commit 7f0dc99 (82.3 min on 7 workers, 2026-12-21); doc/performance.md gives the runs by cell and corner and the CI stages. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
+The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 21,582 ngspice runs in the release build of commit 7f0dc99 (82.3 min on 7 workers, 2026-12-21), before the delay and slew rows took every side state and the refined loads (3,617 runs in the rows remade for `samples/`); doc/performance.md gives the runs by cell and corner and the CI stages. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
 
 | option of `build` | default | use |
 | --- | --- | --- |
@@ -65,7 +65,7 @@ Each check exits 0 when it passes, 1 when it misses, with one `NAME: FAIL:` line
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
-An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the output power of sg13g2_dllrq_1 at typ (its own median 110.3 % against the shipped tables, where 35 % is allowed; design review L2), the hold of a falling D of sg13g2_dlhq_1 at mission_low (L7; the other three latch tables of L7 pass since the constraint grids were refined, `config/grids.toml`), three timing groups at cold (C4), and 15 constraint tables whose first interval misses `checks/constraint_unseen` on the release build, until their second round of refinement (three at typ and mission_low, eight at cold, four at hot). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
+An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the output power of sg13g2_dllrq_1 at typ (its own median 110.3 % against the shipped tables, where 35 % is allowed; design review L2), the hold of a falling D of sg13g2_dlhq_1 at mission_low (L7; the other three latch tables of L7 pass since the constraint grids were refined, `config/grids.toml`), and 15 constraint tables whose first interval misses `checks/constraint_unseen` on the release build, until their second round of refinement (three at typ and mission_low, eight at cold, four at hot). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
 
 Energy is booked for the way OpenSTA's report_power reads it: every input edge on its pin in every `when` state of a partition, an edge that moves an output at the energy of the same edge in a reference state named in the cell description, and the output table holding what the event draws beyond that, shared evenly between Q and Q_N where both switch (doc/method.md, section Booking of energy).
 
@@ -89,7 +89,7 @@ report_power -corner typ
 report_power -corner mission_low
 ```
 
-The figures below are report_power of that flip-flop, set up as above unless the line says otherwise, from OpenSTA 3.1.0 on the libraries in `samples/` (the release build of commit 7f0dc99, written on e919720, 2026-12-21).
+The figures below are report_power of that flip-flop, set up as above unless the line says otherwise, from OpenSTA 3.1.0 on the libraries in `samples/` (the release build of commit 7f0dc99 with the rows remade at 1ac4045 to 0ce6738, 2026-12-21; samples/README.md).
 
 | libraries read | cell linked from | total power |
 | --- | --- | --- |
@@ -115,7 +115,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 | --- | --- | --- |
 | `signoff/sample_typ.toml` | SIGNOFF PASS | sg13g2_dfrbp_1, sg13g2_lgcp_1 and sg13g2_dlhq_1 at typ, with hidden power written, and five planted faults, all caught, in the CI run of 2026-12-21 on commit fa71473 (arcs 92 of 92, the energy items of Q and Q_N among them since the clock event is split evenly between them). |
 | `signoff/sample_mission_low.toml` | SIGNOFF PASS | Every check of sg13g2_lgcp_1 at mission_low passes, the planted wrong-`when` fault included, so no signoff row is pending. The CI sample builds it without constraint tables, which signoff notes. |
-| `signoff/cellcornerpower.toml` | SIGNOFF OPEN | The release configuration: the four cells at every corner, and the mission's two flip-flops not built yet, whose missing entries stand in `signoff/pending` by name. Signoff notes the parts that the libraries leave out (signoff/pending lists them with their errors). Run by `bash tools/release.sh`. On the libraries in `samples/` (the release build of 7f0dc99, written on e919720, 2026-12-21): SIGNOFF OPEN, liberty open only on the 8 `present` items of the two cells not built yet, reference passed, logic 20 of 20, arcs 508 of 508. |
+| `signoff/cellcornerpower.toml` | SIGNOFF OPEN | The release configuration: the four cells at every corner, and the mission's two flip-flops not built yet, whose missing entries stand in `signoff/pending` by name. Signoff notes the parts that the libraries leave out (signoff/pending lists them with their errors). Run by `bash tools/release.sh`. On the libraries in `samples/` (samples/README.md, 2026-12-21): SIGNOFF OPEN, liberty open only on the 8 `present` items of the two cells not built yet, reference passed, logic 20 of 20, arcs 530 of 530. |
 
 ## Tools
 

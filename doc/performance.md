@@ -290,6 +290,27 @@ Run: `cellcornerpower build --jobs 7` on commit 7f0dc99, the default plan with r
 | `checks/table1` | the absolute monitor 2.89 % off, the listed miss |
 | `signoff run signoff/cellcornerpower.toml` | SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, which signoff/pending lists; reference passed; logic 20 of 20; arcs 508 of 508 |
 
+### Rows remade for the committed samples
+
+Run: `cellcornerpower remake CELL CORNER row` on the root of the build above, 2026-12-21 from 22:23 UTC, 8 workers, with `checks/constraint_unseen --every` on 6 workers beside it. The rows of the four arcs that take every side state or a refined load index ran again; the other rows and every other job of the build stand. The first pass (commit 1ac4045, 21.6 minutes) stopped on a RESET_B row of sg13g2_dfrbp_1 at cold whose window did not settle, which ran again at 4e05966 (5.4 minutes); round 2 of RESET_B to Q of sg13g2_dllrq_1 at typ and cold took 2 minutes more. Runs in the rows written:
+
+| cell and arcs | typ | mission_low | cold | hot |
+| --- | --- | --- | --- | --- |
+| sg13g2_dfrbp_1, CLK to Q and RESET_B to Q (14 rows) | 546 | 536 | 542 | 530 |
+| sg13g2_lgcp_1, CLK to GCLK (7 rows) | 240 | 234 | 238 | 236 |
+| sg13g2_dllrq_1, RESET_B to Q (7 rows) | 142 | 116 | 141 | 116 |
+
+| check | result |
+| --- | --- |
+| `checks/timing_between`, libraries of e919720 | 4,608 points in 28.5 minutes on 7 workers (44 calibrations and 88 jobs of 3,194 runs), 140 beyond 5 % or 2 ps in 41 tables, worst 3.53 of the bound (RESET_B to Q_N rise of sg13g2_dfrbp_1 at mission_low) |
+| `checks/timing_between`, rows of round 1 | 4,992 points in 42.1 minutes on 8 workers beside the constraint search (3,622 runs), one table beyond, 1.01 of the bound; the three cold groups left out then passed but RESET_B to Q of sg13g2_dllrq_1 (1.42) |
+| `checks/timing_between`, the samples | 5,352 points, worst 0.92 of the bound (GCLK fall slew of sg13g2_lgcp_1 at mission_low), a pass; the jobs of the unchanged tables came from the cache |
+| `checks/constraint_unseen --every`, constraint tables of the samples | 954 points in 85.8 minutes on 6 workers at nice 5, beside the remake and the timing check; 243 beyond 5 % or 2 ps in 75 tables at every corner, worst 25.13 ps (11.96 of the bound) on the recovery of RESET_B of sg13g2_dllrq_1; the 16 left-out tables do not pass there |
+| `checks/timed_paths` | four paths at typ, worst 1.89 % |
+| `checks/mapping` | the register maps onto all four libraries |
+| `checks/design_power` | 26 cases, worst 3.52 % |
+| `signoff run signoff/cellcornerpower.toml` | SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1; reference passed; logic 20 of 20; arcs 530 of 530, the three cold timing groups among them |
+
 ## Full library
 
 Not run. The estimate takes the counted runs of the release build above: a corner takes about 1,400 runs for sg13g2_dfrbp_1, 915 for sg13g2_lgcp_1, 855 for sg13g2_dlhq_1 and 1,300 for sg13g2_dllrq_1. sg13g2_dfrbp_2 is counted as sg13g2_dfrbp_1, and sg13g2_sdfbbp_1, with its 304 constraint searches at today's 7 runs a point, twice the table rows and hidden power on six pins, at about 3,300. That is about 9,200 runs a corner and 36,700 for the four corners. The release build's job time was 1.65 s a run (29,548 s for 17,869 runs, on 6 workers with other work beside them part of the time), so the full library would take about 2.1 hours on 8 workers at that rate, and less on a machine as fast as this one was in the morning (the benchmark row above ran 2.4 to 2.9 times faster at 05:11).
