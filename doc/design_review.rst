@@ -491,7 +491,7 @@ Whole designs
 Mission corners
 ---------------
 
-Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the morning's, of the two first cells, C4 in the afternoon's, of the four cells, at every corner of the default plan. C5 to C7 were found in the committed samples on 2026-12-21.
+Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the morning's, of the two first cells, C4 in the afternoon's, of the four cells, at every corner of the default plan. C5 to C8 were found in the committed samples on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -553,6 +553,13 @@ Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the 
      - 4.837 fF on four arcs, 10.64 fF on one.
      - ``tests/test_samples.py``; ``checks/timing_between``
      - Fixed.
+   * - C8
+     - Constraint tables miss at grid-cell centres
+     - 243 of 954 centres in 75 tables, worst 11.96 of the bound (recovery of RESET_B, sg13g2_dllrq_1).
+     - High
+     - Refinement where a centre misses; not made yet.
+     - ``checks/constraint_unseen --every``
+     - Open.
 
 Power at unseen points
 ----------------------

@@ -178,7 +178,7 @@ Where the check misses, the interval's geometric midpoint is added to that axis 
 | hot | constraint, constrained slew | 98.0 ps, every table | |
 | hot | pulse width | 98.0 ps | |
 
-After round 1 the sample's tables passed at 42.7 ps but one, the setup of a falling D of sg13g2_dfrbp_1 (4.60 ps, 2.30 of its bound, build of 948d06e). A second round on D's slew (42.7 ps, build of 1f7a3d5) did not help: its new 42.7 ps row still interpolated 5.15 ps from the search at 807.6 ps on CLK, so the bend lies along the related slew, and the second round splits CLK's interval from 516.4 to 1,263 ps instead. On a scratch build of the latches at typ and mission_low, round 1 left five tables of sg13g2_dllrq_1 beyond the bound. A fresh search on the grid of one axis and at the check's point on the other showed which axis carried each miss, and each took its second round there; the rebuild of 6540845 passed all of them, worst 0.99 of the bound. The hold of a falling D of sg13g2_dlhq_1 at mission_low changes sign across the last interval of both axes and misses after its second round (3.97 ps), so it stays out of the library. At cold and hot the release libraries of the power booking revision missed at the interior point of 45 tables (worst 11.49 ps, 5.75 of the bound), so both corners took the same first round. On the release build of 7f0dc99, 15 tables still missed at the first-interval point, one at typ, two at mission_low, eight at cold and four at hot; they are left out of their libraries and listed until their second round.
+After round 1 the sample's tables passed at 42.7 ps but one, the setup of a falling D of sg13g2_dfrbp_1 (4.60 ps, 2.30 of its bound, build of 948d06e). A second round on D's slew (42.7 ps, build of 1f7a3d5) did not help: its new 42.7 ps row still interpolated 5.15 ps from the search at 807.6 ps on CLK, so the bend lies along the related slew, and the second round splits CLK's interval from 516.4 to 1,263 ps instead. On a scratch build of the latches at typ and mission_low, round 1 left five tables of sg13g2_dllrq_1 beyond the bound. A fresh search on the grid of one axis and at the check's point on the other showed which axis carried each miss, and each took its second round there; the rebuild of 6540845 passed all of them, worst 0.99 of the bound. The hold of a falling D of sg13g2_dlhq_1 at mission_low changes sign across the last interval of both axes and misses after its second round (3.97 ps), so it stays out of the library. At cold and hot the release libraries of the power booking revision missed at the interior point of 45 tables (worst 11.49 ps, 5.75 of the bound), so both corners took the same first round. On the release build of 7f0dc99, 15 tables still missed at the first-interval point, one at typ, two at mission_low, eight at cold and four at hot; they are left out of their libraries and listed until their second round. Searched at the centre of every grid cell (`--every`) on the same tables, 243 of 954 points missed in 75 tables at every corner. 145 of them lie in the first interval of the related slew (18.6 to 516.4 ps, centre 98.0 ps), which the fixed points never visit, and 115 in the second interval of the constrained slew (98.0 to 516.4 ps, centre 225.0 ps), 35 in both. Those tables have not been refined yet.
 
 Delay and slew tables are held between their index points by `checks/timing_between`. Every side state of every arc runs at the geometric centre of every grid cell, behind a driver calibrated for the centre's slew, with the loaded output at the centre's load and any other output at 1 fF. Each table is looked up at the slew measured at the pin and compared with the slowest side state at that point. On the libraries of 7f0dc99, 41 tables missed at 140 of 4,608 points, all but two at the centres of the first load interval (1 to 23.4 fF), where the output's delay and slew bend. The four arcs that missed (CLK to Q and RESET_B to Q of sg13g2_dfrbp_1, CLK to GCLK of sg13g2_lgcp_1, RESET_B to Q of sg13g2_dllrq_1) take 4.837 fF at every corner, and RESET_B to Q of sg13g2_dllrq_1 also takes 10.64 fF at typ and cold. A delay entry in `config/grids.toml` names its arc as the case (`grid = "delay"`, `axis = 2`). The row runs the added load, but keeps the energies at the kit's loads alone, so the power tables stay on the kit's index. A refined delay table is written on a template of its own size (`TIMING_DELAY_7x7ds1_7x8`). The slew axis takes no points, because a slew point would need a row of its own.
 

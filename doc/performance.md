@@ -309,6 +309,7 @@ Run: `cellcornerpower remake CELL CORNER row` on the root of the build above, 20
 | `checks/timed_paths` | four paths at typ, worst 1.89 % |
 | `checks/mapping` | the register maps onto all four libraries |
 | `checks/design_power` | 26 cases, worst 3.52 % |
+| `checks/shift_register` | 8 gated cases at four corners, worst 4.11 % (1 data transition a cycle, hot), a pass; the 8 listed cases with the enable low one cycle in four read 11.22 to 12.30 % high at 0.25 and 29.54 to 30.33 % at 1, the tables over the events within 0.19 % |
 | `signoff run signoff/cellcornerpower.toml` | SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1; reference passed; logic 20 of 20; arcs 530 of 530, the three cold timing groups among them |
 
 ## Full library
