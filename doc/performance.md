@@ -57,6 +57,25 @@ The repairs of the checks moved the interior point of the unseen constraint chec
 | left-out and pending lists | 2 |
 | whole run | 3,899 |
 
+The sample of the refined delay grids, with `checks/timing_between` added. Run: `.ci/run` on a clean clone of commit d81f899, an empty HOME, under `taskset -c 0,1`, on 2026-12-21 from 23:58 UTC, with a second CI (5c1b918) on the other six cores until 00:45 and the release's shift-register check on them until 00:09. It ended `CI: pass` after 104 minutes, over the 60 of the specification, and signoff/pending lists the time. SIGNOFF PASS for both samples; `checks/table1` missed as before and is listed.
+
+| stage | d81f899 (s) |
+| --- | --- |
+| set-up and tests (1,248 tests) | 155 |
+| sample characterisation, 3,636 runs | 2,377 |
+| warm rebuild | 2 |
+| constraints at 28 unseen points, passed (worst 1.00) | 187 |
+| delay and slew at 56 points between index points, passed (worst 0.83) | 70 |
+| power at 1,182 unseen points and leakage states, passed (worst 0.31) | 2,629 |
+| Table 1 | 1 |
+| output and hidden power against the shipped typ tables, passed | 178 |
+| mapping, timed paths (worst 1.89 %) | 19 |
+| shift register and design power, passed | 398 |
+| weighted reports | 11 |
+| signoff `sample_typ` and `sample_mission_low` | 206 |
+| left-out and pending lists | 2 |
+| whole run | 6,235 |
+
 The first sample's CI (commit 45deb91, 42.9 minutes) spent 1982 s on the characterisation and 283 s on the unseen constraint points. Commit 610b297, the search rebuild without the power checks, ran in 12.9 minutes on the same 2 cores (characterisation 539 s, unseen constraint points 109 s); the constraint counts and comparisons below are from that run, and 027e922 built the same constraint values.
 
 ### With the power booking revision
