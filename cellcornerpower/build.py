@@ -286,22 +286,27 @@ def search_counts(collected):
             if name.startswith("constraint-") for count in result.get("runs_per_point", [])]
 
 
-def remake(root, cell_name, corner, kinds, workers, arc=None, use_cache=True, corners=None, skip=frozenset()):
-    """Run again only the jobs of the given kinds, with the stored leakage, calibration and scans as inputs; skip
-    as for phases."""
+def remake(root, pairs, kinds, workers, arc=None, use_cache=True, corners=None, without=None):
+    """Run again only the jobs of the given kinds of the (cell, corner) pairs in one pool, stage by stage, each
+    stage with the stored leakage, calibration and scans as inputs, so that remade calibrations reach the jobs
+    after them; without maps a pair to the parts that the plan does not build, as for phases."""
     corners = corners or load_corners(jobs.CORNERS)
-    done = load_results(root, cell_name, corner)
-    _, stages = phases(cell_name, corner, jobs.corner_values(corners[corner]), skip)
-    specs = []
-    for stage, jobs_of_stage in enumerate(stages):
-        for spec in jobs_of_stage:
-            if spec["kind"] not in kinds or (arc and spec.get("arc", arc) != arc):
-                continue
-            specs.append(with_inputs(spec, stage, done))
-    if not specs:
-        raise ValueError(f"no jobs of kinds {kinds} for {cell_name}")
-    progress = Progress(len(specs))
-    results = run_jobs(root, specs, workers, progress, Cache(root, refresh=not use_cache))
+    without = without or {}
+    plans = {(cell, corner): phases(cell, corner, jobs.corner_values(corners[corner]),
+                                    without.get((cell, corner), frozenset()))[1] for cell, corner in pairs}
+    chosen = {pair: [[spec for spec in stage if spec["kind"] in kinds and (not arc or spec.get("arc", arc) == arc)]
+                     for stage in stages] for pair, stages in plans.items()}
+    if not any(spec for stages in chosen.values() for stage in stages for spec in stage):
+        raise ValueError(f"no jobs of kinds {', '.join(sorted(kinds))} for "
+                         f"{', '.join(f'{cell} at {corner}' for cell, corner in pairs)}")
+    progress = Progress(sum(len(stage) for stages in chosen.values() for stage in stages))
+    cache = Cache(root, refresh=not use_cache)
+    results = {}
+    for stage in range(3):
+        specs = [with_inputs(spec, stage, load_results(root, *pair)) for pair, stages in chosen.items()
+                 for spec in stages[stage]]
+        if specs:
+            results.update(run_jobs(root, specs, workers, progress, cache))
     print(progress.summary(), flush=True)
     return results
 

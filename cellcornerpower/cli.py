@@ -169,9 +169,10 @@ def main(argv=None):
     write_command.add_argument("--corners", default=str(jobs.CORNERS), help="corner file that the plan's corners name")
     write_command.add_argument("--root", default=str(ROOT))
     remake_command = commands.add_parser("remake", help="run some job kinds again from stored inputs, then write")
-    remake_command.add_argument("cell")
-    remake_command.add_argument("corner")
-    remake_command.add_argument("kinds", nargs="+", choices=["capacitance", "scan", "hidden", "row", "constraint"])
+    remake_command.add_argument("cell", help="a cell, or cells joined by commas")
+    remake_command.add_argument("corner", help="a corner, or corners joined by commas")
+    remake_command.add_argument("kinds", nargs="+", choices=["calibration", "capacitance", "scan", "hidden", "row",
+                                                             "constraint"])
     remake_command.add_argument("--arc", help="only the rows of this arc")
     remake_command.add_argument("--plan", default=str(ROOT / "config" / "mission.toml"))
     remake_command.add_argument("--corners", default=str(jobs.CORNERS), help="corner file that the plan's corners name")
@@ -217,7 +218,8 @@ def main(argv=None):
     if arguments.command in ("build", "write", "remake", "weighted"):
         corners = read_corners(arguments.corners)
         if arguments.command == "remake":
-            check_plan("remake", [(arguments.corner, [arguments.cell])], corners, arguments.corners)
+            remade = [(cell, corner) for corner in arguments.corner.split(",") for cell in arguments.cell.split(",")]
+            check_plan("remake", [(corner, [cell]) for cell, corner in remade], corners, arguments.corners)
         plan = read_plan(arguments.plan)
         without = read_without(arguments.plan)
         project_plan = plan_file.is_project_plan(arguments.plan, arguments.root)
@@ -242,9 +244,8 @@ def main(argv=None):
     elif arguments.command == "remake":
         try:
             with in_one_line("remake"):
-                build.remake(arguments.root, arguments.cell, arguments.corner, set(arguments.kinds), arguments.jobs,
-                             arguments.arc, use_cache=not arguments.no_cache, corners=corners,
-                             skip=without.get((arguments.cell, arguments.corner), frozenset()))
+                build.remake(arguments.root, remade, set(arguments.kinds), arguments.jobs, arguments.arc,
+                             use_cache=not arguments.no_cache, corners=corners, without=without)
         except FileNotFoundError as error:
             raise SystemExit(f"remake: {error}; build them first") from error
         for path in write(arguments.root, plan, corners, without=without, project_plan=project_plan):

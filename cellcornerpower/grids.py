@@ -4,7 +4,8 @@ from pathlib import Path
 
 GRIDS = Path(__file__).resolve().parent.parent / "config" / "grids.toml"
 KINDS = {"constraint": (1, 2), "pulse": (1,), "delay": (2,)}      # a delay slew point would need a row of its own
-MAX_ROUNDS = 2
+ROUNDS = {"constraint": 3, "pulse": 3, "delay": 2}      # a kink loses only half its error a halving
+MAX_ROUNDS = max(ROUNDS.values())
 MIDPOINT_TOLERANCE = 1e-3      # points are written to a few digits in the header's unit
 
 
@@ -36,8 +37,8 @@ def read(path=GRIDS):
         add = entry.get("add")
         if not (isinstance(add, list) and add and all(isinstance(v, (int, float)) and v > 0 for v in add)):
             raise GridError(f"{where}: add takes a list of positive index values")
-        if entry.get("round") not in range(1, MAX_ROUNDS + 1):
-            raise GridError(f"{where}: round must be 1 to {MAX_ROUNDS}")
+        if entry.get("round") not in range(1, ROUNDS[entry["grid"]] + 1):
+            raise GridError(f"{where}: round must be 1 to {ROUNDS[entry['grid']]}")
         if ("case" in entry) != ("cell" in entry) or not all(isinstance(entry.get(key, ""), str)
                                                                for key in ("cell", "case")):
             raise GridError(f"{where}: one table is named by both cell = NAME and case = NAME")
@@ -61,11 +62,11 @@ def added(corner, cell=None, case=None, path=GRIDS, kinds=None):
     return {grid: {axis: sorted(points) for axis, points in axes.items()} for grid, axes in found.items()}
 
 
-def refine(kit_index, points):
+def refine(kit_index, points, rounds=MAX_ROUNDS):
     """The kit's index with each round's points; every point must be the geometric midpoint of an interval of the
     index that the rounds before it left."""
     index = sorted(kit_index)
-    for round_number in range(1, MAX_ROUNDS + 1):
+    for round_number in range(1, rounds + 1):
         new = [value for number, value in points if number == round_number]
         for value in new:
             if not any(abs(value / math.sqrt(low * high) - 1) <= MIDPOINT_TOLERANCE
@@ -73,11 +74,12 @@ def refine(kit_index, points):
                 raise GridError(f"round {round_number}: {value:g} is no interval's geometric midpoint of "
                                 f"{', '.join(f'{v:g}' for v in index)}")
         index = sorted(set(index) | set(new))
-    if any(number not in range(1, MAX_ROUNDS + 1) for number, _ in points):
-        raise GridError(f"at most {MAX_ROUNDS} rounds of refinement")
+    if any(number not in range(1, rounds + 1) for number, _ in points):
+        raise GridError(f"at most {rounds} rounds of refinement")
     return index
 
 
 def index(header, grid, axis, refinement):
     """One axis of a grid in the header's unit: the kit's points and those that refinement (as from added) adds."""
-    return refine(header.grid(grid, axis), [tuple(point) for point in refinement.get(grid, {}).get(str(axis), [])])
+    return refine(header.grid(grid, axis), [tuple(point) for point in refinement.get(grid, {}).get(str(axis), [])],
+                  ROUNDS.get(grid, MAX_ROUNDS))

@@ -521,3 +521,36 @@ def test_later_jobs_receive_what_they_read_of_the_stages_before():
                                    for key in ("pin", "sense", "bare", "points")}
                                   for pin, sense in (("CLK", "fall"), ("CLK", "rise"), ("GATE", "fall"), ("GATE", "rise"))]
     assert "seconds" not in json.dumps(row) and '"runs"' not in json.dumps(row)
+
+
+# REMAKE
+
+def test_remade_calibration_reaches_the_constraint_jobs_after_it(tmp_path, monkeypatch):
+    cell, corner = "sg13g2_dlhq_1", "typ"
+    folder = tmp_path / "build" / "results" / corner / cell
+    folder.mkdir(parents=True)
+    (folder / "leakage.json").write_text(json.dumps({"states": {"0": 1e-9}}))
+    for pin in ("D", "GATE"):
+        for sense in ("rise", "fall"):
+            stored = {"pin": pin, "sense": sense, "bare": "stored", "points": []}
+            (folder / f"calibration-{pin}-{sense}.json").write_text(json.dumps(stored))
+    seen = []
+
+    def run_jobs(root, specs, workers, progress, cache_used):
+        seen.append(specs)
+        for spec in specs:
+            result = ({"pin": spec["pin"], "sense": spec["sense"], "bare": "remade", "points": []}
+                      if spec["kind"] == "calibration" else {"values": []})
+            jobs.save(root, spec, result)
+        return {}
+
+    monkeypatch.setattr(build, "run_jobs", run_jobs)
+    build.remake(tmp_path, [(cell, corner)], {"calibration", "constraint"}, 1)
+    assert [sorted({spec["kind"] for spec in stage}) for stage in seen] == [["calibration"], ["constraint"]]
+    assert {entry["bare"] for spec in seen[1] for entry in spec["calibration"]} == {"remade"}
+
+
+def test_remake_of_no_job_fails(tmp_path):
+    with pytest.raises(ValueError, match="no jobs of kinds constraint for sg13g2_dlhq_1 at typ"):
+        build.remake(tmp_path, [("sg13g2_dlhq_1", "typ")], {"constraint"}, 1,
+                     without={("sg13g2_dlhq_1", "typ"): frozenset({"constraints"})})

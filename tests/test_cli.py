@@ -93,11 +93,30 @@ def test_build_defaults_to_the_allowed_cores(three_cores, tmp_path, monkeypatch)
 
 def test_remake_defaults_to_the_allowed_cores(three_cores, tmp_path, monkeypatch):
     seen = {}
-    monkeypatch.setattr(build, "remake", lambda root, cell, corner, kinds, workers, arc, **options:
+    monkeypatch.setattr(build, "remake", lambda root, pairs, kinds, workers, arc, **options:
                         seen.update(workers=workers))
     monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(), without=None, project_plan=True: [])
     cli.main(["remake", "sg13g2_dfrbp_1", "typ", "row", "--root", str(tmp_path)])
     assert seen["workers"] == 3
+
+
+def test_remake_takes_every_pair_of_its_lists_in_one_call(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(build, "remake", lambda root, pairs, kinds, workers, arc, **options:
+                        calls.append((pairs, kinds)))
+    monkeypatch.setattr(cli, "write", lambda root, plan, corners, failed=(), without=None, project_plan=True: [])
+    cli.main(["remake", "sg13g2_dfrbp_1,sg13g2_lgcp_1", "typ,cold", "calibration", "constraint",
+              "--root", str(tmp_path), "--jobs", "1"])
+    assert calls == [([("sg13g2_dfrbp_1", "typ"), ("sg13g2_lgcp_1", "typ"), ("sg13g2_dfrbp_1", "cold"),
+                       ("sg13g2_lgcp_1", "cold")], {"calibration", "constraint"})]
+
+
+@pytest.mark.parametrize("cells, corners, words", [
+    ("sg13g2_dfrbp_1,nocell", "typ", "remake: cell 'nocell'"),
+    ("sg13g2_dfrbp_1", "typ,nocorner", "remake: corner 'nocorner'"),
+])
+def test_remake_list_with_one_unknown_name_fails_in_one_line(cells, corners, words, tmp_path, no_workers):
+    assert words in refusal(["remake", cells, corners, "row", "--root", str(tmp_path)])
 
 
 @pytest.mark.parametrize("jobs, passing", [("0", False), ("1", True)])

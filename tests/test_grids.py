@@ -1,10 +1,11 @@
+import math
 import shutil
 
 import pytest
 from liberty.parser import parse_liberty
 
 from cellcornerpower import grids, jobs
-from cellcornerpower.liberty import _lut, constraint_timings, refined_templates, table_template
+from cellcornerpower.liberty import _lut, lookup, constraint_timings, refined_templates, table_template
 from checks import sta
 
 KIT = [0.0186, 0.51636, 1.263, 2.5074]
@@ -41,12 +42,19 @@ def test_entry_adds_its_points_at_its_corner_only(tmp_path):
     (("axis = 1", "axis = 3"), "axis must be"),
     (("add = [0.098]", "add = []"), "add takes"),
     (("add = [0.098]", "add = [-0.098]"), "add takes"),
-    (("round = 1", "round = 3"), "round must be 1 to 2"),
+    (("round = 1", "round = 4"), "round must be 1 to 3"),
+    (("grid = \"constraint\"\naxis = 1", "grid = \"delay\"\naxis = 2"), None),
+    (("grid = \"constraint\"\naxis = 1\nadd = [0.098]\nround = 1", "grid = \"delay\"\naxis = 2\nadd = [0.098]\nround = 3"),
+     "round must be 1 to 2"),
     (("asked_by = \"checks/constraint_unseen at 98.0 ps: 11.46 ps against 2 ps\"", "asked_by = \"\""), "asked_by"),
     (("round = 1", "round = 1\nrounds = 2"), "unknown key rounds"),
     (("[[refine]]", "[[refine]"), "grids.toml"),
 ])
 def test_garbled_entry_fails(tmp_path, change, words):
+    assert change[0] in ENTRY
+    if words is None:
+        assert grids.read(write(tmp_path, ENTRY.replace(*change)))
+        return
     with pytest.raises(grids.GridError, match=words):
         grids.read(write(tmp_path, ENTRY.replace(*change)))
 
@@ -69,6 +77,41 @@ def test_first_round_adds_the_midpoint_of_the_first_interval():
 def test_second_round_takes_a_midpoint_of_the_first_round_index():
     second = (0.0186 * 0.098) ** 0.5
     assert grids.refine(KIT, [(2, second), (1, MIDPOINT)])[1] == second
+
+
+def test_third_round_stands_on_constraint_grids_only():
+    points = [(1, MIDPOINT), (2, math.sqrt(MIDPOINT * 0.51636)), (3, math.sqrt(MIDPOINT * math.sqrt(MIDPOINT * 0.51636)))]
+    assert len(grids.refine(KIT, points, grids.ROUNDS["constraint"])) == 7
+    with pytest.raises(grids.GridError, match="at most 2 rounds"):
+        grids.refine(KIT, points, grids.ROUNDS["delay"])
+
+
+def centre_misses(index_1, table):
+    """Centres of the cells of a table on index_1 by the kit's related index whose bilinear lookup misses 5 % or
+    2 ps against the function itself: [(constrained centre, error)]."""
+    values = [[table(x, y) for y in KIT] for x in index_1]
+    found = []
+    for low, high in zip(index_1, index_1[1:]):
+        for near, far in zip(KIT, KIT[1:]):
+            x, y = math.sqrt(low * high), math.sqrt(near * far)
+            error = abs(lookup(index_1, KIT, values, x, y) - table(x, y))
+            if error > max(0.05 * abs(table(x, y)), 2.0):
+                found.append((x, error))
+    return found
+
+
+def test_a_kink_inside_one_cell_closes_in_the_third_round():
+    def kinked(x, y):
+        return 50 + 100 * y + 300 * abs(x - 0.15)          # ps, on slews in ns; the bend lies at 150 ps
+
+    points = [(1, MIDPOINT)]
+    for round_number in (2, 3):
+        index_1 = grids.refine(KIT, points, grids.ROUNDS["constraint"])
+        found = centre_misses(index_1, kinked)
+        assert found and len({round(x, 6) for x, _ in found}) == 1
+        points.append((round_number, found[0][0]))        # the failing centre's own coordinate
+    assert [round(value, 4) for _, value in points] == [0.098, 0.225, 0.1485]
+    assert centre_misses(grids.refine(KIT, points, grids.ROUNDS["constraint"]), kinked) == []
 
 
 @pytest.mark.parametrize("points", [
