@@ -186,9 +186,15 @@ def written_table(result, header):
                          f"{type(error).__name__} {error}") from error
 
 
+def on_every_list(entry):
+    """A left-out table whose gate is the centre of every grid cell is searched there on either list, so that its
+    figure stands at the points that left it out."""
+    return "--every" in entry.get("gate", "")
+
+
 def left_out_specs(root, cell, corner, left, header, every=False):
     """One search job per left-out table, at the points of the table that its results would write; the build must
-    hold those results."""
+    hold those results. left names the tables, or maps them to their entries of the left-out list."""
     try:
         results = build.load_results(root, cell.name, corner)
     except (OSError, ValueError) as error:
@@ -201,7 +207,8 @@ def left_out_specs(root, cell, corner, left, header, every=False):
         case = match_case(cell, table)
         if case_name(case) != name:
             raise CheckError(f"{cell.name} at {corner}: the result constraint-{name} holds {case_name(case)}")
-        spec, item = search_spec(cell, corner, case, table, every=every)
+        entry = left[name] if isinstance(left, dict) else {}
+        spec, item = search_spec(cell, corner, case, table, every=every or on_every_list(entry))
         specs.append(spec)
         expected.append(item)
     return specs, expected
@@ -380,7 +387,8 @@ def main(argv=None):
                 print(f"constraint_unseen: {spec['cell']} at {spec['corner']}: {spec['case']} is left out of the "
                       f"library and searched again: worst {top['error']:.2f} ps ({top['share']:.2f} of its bound) "
                       f"at {point_text(top)}, listed {entry['error']}")
-                left_misses += left_out_misses(entry, found, figure_stands=not arguments.every)
+                left_misses += left_out_misses(entry, found,
+                                               figure_stands=not arguments.every or on_every_list(entry))
         suffix = (f"-seed{arguments.seed}" if arguments.seed is not None else "-every" if arguments.every else "")
         report(rows, Path(arguments.root) / "build" / "checks" / f"constraint_unseen{suffix}.md")
         written = [row for row in rows if not row["left_out"]]

@@ -555,11 +555,11 @@ Found in the release builds of 2026-12-20 (doc/performance.md): C1 to C3 in the 
      - Fixed.
    * - C8
      - Constraint tables miss at grid-cell centres
-     - 243 of 954 centres in 75 tables, worst 11.96 of the bound (recovery of RESET_B, sg13g2_dllrq_1).
+     - 243 of 954 centres in 75 tables missed, worst 11.96 of the bound.
      - High
-     - Refinement where a centre misses; not made yet.
-     - ``checks/constraint_unseen --every``
-     - Open.
+     - Rounds 2 and 3 where centres missed.
+     - ``checks/constraint_unseen --every``; ``tests/test_grids.py``
+     - 36 tables still miss, left out and listed.
 
 Power at unseen points
 ----------------------
@@ -791,7 +791,7 @@ A strict reading of the code at 7b6bef2 found checks that could pass without the
      - High
      - The interval's midpoint, 98 ps, is added to the constrained slew of every constraint and pulse-width table at typ and mission_low (``config/grids.toml``), and the tables are written on templates of their own size. The one table left beyond its bound, the setup of a falling D of sg13g2_dfrbp_1 at typ, takes a second round on the related slew (807.6 ps), after a trial on D's slew did not help. Cold and hot keep the kit's grid until the release build's check asks.
      - ``tests/test_grids.py`` (rounds, midpoints, one table, a refined table read back by liberty-parser and OpenSTA); ``checks/constraint_unseen`` on the CI sample built at 42a583f: 28 points, worst 1.00 of its bound (2026-12-20)
-     - Fixed in the CI sample, and in a scratch build of the latches at typ and mission_low after a second round on five tables of sg13g2_dllrq_1 (commit 6540845). The mission_low hold of a falling D of sg13g2_dlhq_1 misses after two rounds and stays out of the library, listed. The release has not been built on the refined grids (listed).
+     - Fixed in the CI sample, and in a scratch build of the latches at typ and mission_low after a second round on five tables of sg13g2_dllrq_1 (commit 6540845). Superseded by C8.
 
 Power booking revision
 ----------------------

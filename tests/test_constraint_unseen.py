@@ -446,6 +446,33 @@ def test_left_out_table_is_searched_at_the_fixed_points(tmp_path, kit_header):
     assert specs[0]["points"] == [[x * 1e-9, y * 1e-9] for x, y in points]
 
 
+EVERY_GATE = "checks/constraint_unseen --every, 5 % or 2 ps at the centre of every grid cell"
+
+
+@pytest.mark.parametrize("gate, every, centres", [
+    ("checks/constraint_unseen, 5 % or 2 ps at two unseen points a table", False, False),
+    ("checks/constraint_unseen, 5 % or 2 ps at two unseen points a table", True, True),
+    (EVERY_GATE, False, True),
+    (EVERY_GATE, True, True),
+])
+def test_left_out_table_is_searched_on_the_list_of_its_gate(gate, every, centres, tmp_path, kit_header):
+    latch_results(tmp_path, {"constraint-hold_falling-D-fall": hold_result()})
+    left = {"hold_falling-D-fall": dict(left_entry(), gate=gate)}
+
+    _, expected = check.left_out_specs(tmp_path, load_cell("sg13g2_dlhq_1"), "typ", left, kit_header, every)
+
+    table, points = expected[0]
+    assert points == check.unseen_points(table, every=centres)
+    assert len(points) == (9 if centres else 2)
+
+
+@pytest.mark.parametrize("gate, stands", [("checks/constraint_unseen, 5 % or 2 ps at two unseen points a table", False),
+                                          (EVERY_GATE, True), ("", False)])
+def test_every_list_is_named_by_the_gate(gate, stands):
+    assert check.on_every_list({"gate": gate}) == stands
+    assert not check.on_every_list({})
+
+
 @pytest.mark.parametrize("files, message", [(None, "no results of the left-out tables"),
                                             ({"leakage": {}}, "holds no result for it")],
                          ids=["no results", "no result of the table"])

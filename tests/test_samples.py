@@ -156,10 +156,14 @@ RECORDED_CONSTRAINTS = json.loads((REPOSITORY / "tests" / "cases" / "constraint_
 @pytest.mark.parametrize("point", RECORDED_CONSTRAINTS,
                          ids=[f"{p['corner']}-{p['case']}" for p in RECORDED_CONSTRAINTS])
 def test_constraint_table_agrees_with_a_fresh_search(point):
+    # a table that misses at the centre of a grid cell after its last round is left out, listed, and not compared
     from checks import constraint_unseen
     tables = [table for table in constraint_unseen.read_tables(sample_path(point["corner"]), point["cell"])
               if (table["pin"], table["related_pin"], table["timing_type"], table["sense"])
               == (point["pin"], point["related_pin"], point["timing_type"], point["sense"])]
+    if point["case"] in listed_parts(point["corner"], point["cell"], "constraint"):
+        assert tables == [], f"{point['case']} is left out but written"
+        return
     assert len(tables) == 1, f"{len(tables)} tables of {point['case']}"
     written = constraint_unseen.table_value(tables[0], (point["constrained"] * 1e9, point["related"] * 1e9))
     error, share = constraint_unseen.error_of(point["value"] * 1e9, written)

@@ -42,8 +42,8 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | --- | --- |
 | `.venv/bin/cellcornerpower build` | characterises the plan's cells at their corners and writes the libraries |
 | `.venv/bin/cellcornerpower write` | rewrites the Liberty files and reports from stored results |
-| `.venv/bin/cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, then writes |
-| `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points (the first interval of the constrained slew with the second of the related, and the last interval of both, on the table's written index; `--every`, the release's list, the centre of every grid cell) and compares with the written library; every left-out table that the build made is searched at the same points, and the check fails when it passes or when its error lies more than a tenth from its figure in `config/left_out.toml` (`--seed N` draws random points instead, a score and not a gate, and does not search the left-out tables) |
+| `.venv/bin/cellcornerpower remake CELL CORNER KIND...` | runs some job kinds again from the stored inputs, stage by stage, then writes; CELL and CORNER take lists joined by commas, and a remade calibration reaches the jobs after it |
+| `.venv/bin/python -m checks.constraint_unseen` | searches every constraint table afresh at two off-grid points (the first interval of the constrained slew with the second of the related, and the last interval of both, on the table's written index; `--every`, the release's list, the centre of every grid cell) and compares with the written library; every left-out table that the build made is searched at the same points, or at the centre of every grid cell where its gate in `config/left_out.toml` is the `--every` list, and the check fails when it passes or when its error lies more than a tenth from its figure in `config/left_out.toml` (`--seed N` draws random points instead, a score and not a gate, and does not search the left-out tables) |
 | `.venv/bin/python -m checks.timing_between` | runs every side state of every arc between the index points of its delay and slew tables (`--points every`, the release's list: the geometric centre of every grid cell; `--points ci`: the first cell's and the last cell's) and compares the written tables, looked up at the slew measured at the pin and at the load, with the slowest side state at each point, within 5 % or 2 ps; a left-out timing group is run against the tables that the build's rows would write, and fails when it passes or when its error lies more than a tenth from its figure in `config/left_out.toml` (`--seed N` draws random points instead, a score and not a gate) |
 | `.venv/bin/python -m checks.power_unseen` | compares every output power table at the geometric midpoints of its intervals, every hidden-power group that the cell description makes (less the parts that `config/left_out.toml` leaves out or the plan builds without) in each state its written `when` selects, and every leakage state, with separate decks that integrate the supply by `.measure integ`; a group missing from the library, or written where the description makes none, is a miss (`--seed N` draws random points instead, a score and not a gate) |
 | `.venv/bin/python -m checks.kit_power` | each written cell's own median error of typ output power and of hidden power against the kit's shipped tables, at most 35 %, like for like: hidden power as the mean of rise and fall per `when` state, a one-output cell's output tables as booked, and sg13g2_dfrbp_1's events rerun with both outputs loaded and booked whole on each pin; the pooled median is printed for reading, and the shipped groups that contradict themselves are listed beside our values; a left-out part that the build makes is measured again by its cell's own median, and fails when it now passes or moved by more than a tenth from its `config/left_out.toml` figure (`--shipped FILE` names another shipped library) |
@@ -65,7 +65,7 @@ Each check exits 0 when it passes, 1 when it misses, with one `NAME: FAIL:` line
 
 `write` and `remake` take the same `--plan`, `--corners` and `--root` as `build`, and `remake` also takes `--jobs` and `--no-cache`. The kinds that `remake` runs again are `capacitance`, `scan`, `hidden`, `row` and `constraint`.
 
-An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the output power of sg13g2_dllrq_1 at typ (its own median 110.3 % against the shipped tables, where 35 % is allowed; design review L2), the hold of a falling D of sg13g2_dlhq_1 at mission_low (L7; the other three latch tables of L7 pass since the constraint grids were refined, `config/grids.toml`), and 15 constraint tables whose first interval misses `checks/constraint_unseen` on the release build, until their second round of refinement (three at typ and mission_low, eight at cold, four at hot). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
+An arc that is measured but misses an accuracy gate is left out of its library by `config/left_out.toml`, and stands in `signoff/pending` with its error. Today that is the output power of sg13g2_dllrq_1 at typ (its own median 110.3 % against the shipped tables, where 35 % is allowed; design review L2) and 36 constraint tables that miss `checks/constraint_unseen --every` at the centre of a grid cell after the three rounds of refinement that the method allows (`config/grids.toml`; 10 at typ, 9 at mission_low, 10 at cold, 7 at hot). Each is written at the corners where it passes. A build in which a cell fails at a corner leaves that cell out of the corner's library, names it, and ends with exit 1.
 
 Energy is booked for the way OpenSTA's report_power reads it: every input edge on its pin in every `when` state of a partition, an edge that moves an output at the energy of the same edge in a reference state named in the cell description, and the output table holding what the event draws beyond that, shared evenly between Q and Q_N where both switch (doc/method.md, section Booking of energy).
 

@@ -159,26 +159,19 @@ For a latch the setup criterion is the growth of the D-to-Q delay, measured from
 
 ## Refined grids
 
-The kit's constraint grid has four slews on each axis (18.6, 516.4, 1,263 and 2,507 ps), and its first interval is too wide for the curve of a setup or hold time over the constrained slew. `checks/constraint_unseen` searches every table afresh at two fixed points, the geometric midpoints of the first interval of the constrained slew and the second of the related slew, and of the last interval of both. On the CI sample at commit 0cc739c, 9 of the 10 setup, hold, recovery and removal tables and 3 of the 4 pulse-width tables missed 5 % or 2 ps at the first of these points, by up to 11.46 ps, while the second point passed everywhere.
+The kit's constraint grid has four slews on each axis (18.6, 516.4, 1,263 and 2,507 ps), too wide for the curves of setup, hold, recovery, removal and pulse width over the two slews. `checks/constraint_unseen --every`, the release's list, searches every constraint table afresh at the geometric centre of every cell of its written grid, and the check's fixed list, which CI runs, takes two of those centres: the first interval of the constrained slew with the second of the related slew, and the last interval of both.
 
-Where the check misses, the interval's geometric midpoint is added to that axis in `config/grids.toml`, with the check and figure that asked for it, and the tables are built again: at most two rounds. An entry serves every table of its grid at its corner, so that the library keeps one template a grid, or one table named by cell and case. The points reach the drivers' calibration and the constraint jobs through their specs, so they are part of the cache key. A table on a refined index is written on an `lu_table_template` of its own size (`CONSTRAINT_4x4_5x4`), beside the kit's template. The check's fixed points follow the written index, so after a round they lie in the new first interval.
+Where a centre misses 5 % or 2 ps, `config/grids.toml` adds the geometric midpoint of an interval that carries the miss, with the check and figure that asked for it, and the tables are built again. A point of round n is the midpoint of an interval of the index that the rounds before it leave; constraint and pulse-width grids take at most three rounds, delay grids two. An entry serves every table of its grid at its corner, so that the library keeps fewer templates, or one table named by cell and case. The drivers' calibration reads the points of every table of its cell, so a point has one round in all the tables of a cell. The points reach the calibration and the constraint jobs through their specs, so they are part of the cache key. A table on a refined index is written on an `lu_table_template` of its own size (`CONSTRAINT_4x4_6x7`), beside the kit's template. A table that still misses after its third round is left out of its library and listed with its worst error over every centre; its entry in `config/left_out.toml` names the `--every` list as its gate, and both lists search it there.
 
-| corner | grid | round 1 | round 2 |
-| --- | --- | --- | --- |
-| typ | constraint, constrained slew | 98.0 ps, every table | |
-| typ | constraint, related slew | | 807.6 ps, setup of a falling D of sg13g2_dfrbp_1 |
-| typ | pulse width | 98.0 ps | |
-| typ | constraint, related slew | | 807.6 ps, setup and hold of a rising D of sg13g2_dllrq_1 |
-| typ | pulse width | | 42.7 ps, GATE_N of sg13g2_dllrq_1 |
-| mission_low | constraint, constrained slew | 98.0 ps, every table | |
-| mission_low | constraint, related slew | | 807.6 ps, setup of a rising D of sg13g2_dllrq_1; 1,779.6 ps, hold of a falling D of sg13g2_dlhq_1 |
-| mission_low | pulse width | 98.0 ps | 42.7 ps, GATE_N of sg13g2_dllrq_1 |
-| cold | constraint, constrained slew | 98.0 ps, every table | |
-| cold | pulse width | 98.0 ps | |
-| hot | constraint, constrained slew | 98.0 ps, every table | |
-| hot | pulse width | 98.0 ps | |
+| corner | grid | round 1 | round 2 | round 3 |
+| --- | --- | --- | --- | --- |
+| every corner | constraint, constrained slew | 98.0 ps | 225.0 ps | |
+| every corner | constraint, related slew | | 98.0 ps | |
+| every corner | pulse width | 98.0 ps | 225.0 ps | |
+| every corner | constraint, one table each | | 42.7, 807.6 or 1,779.6 ps on either slew, where a centre on neither line above missed | in 52 tables, the related slew's coordinate of each centre that missed after round 2 (225.0 ps in 49 of them); in the hold of a falling D of sg13g2_dlhq_1 at mission_low, 807.6 and 1,779.6 ps on D and 1,499.4 and 2,112.6 ps on GATE |
+| typ, mission_low, cold, hot | pulse width, one table each | | 42.7 ps in 7 tables | 64.7 ps, a falling GATE_N of sg13g2_dllrq_1 at mission_low |
 
-After round 1 the sample's tables passed at 42.7 ps but one, the setup of a falling D of sg13g2_dfrbp_1 (4.60 ps, 2.30 of its bound, build of 948d06e). A second round on D's slew (42.7 ps, build of 1f7a3d5) did not help: its new 42.7 ps row still interpolated 5.15 ps from the search at 807.6 ps on CLK, so the bend lies along the related slew, and the second round splits CLK's interval from 516.4 to 1,263 ps instead. On a scratch build of the latches at typ and mission_low, round 1 left five tables of sg13g2_dllrq_1 beyond the bound. A fresh search on the grid of one axis and at the check's point on the other showed which axis carried each miss, and each took its second round there; the rebuild of 6540845 passed all of them, worst 0.99 of the bound. The hold of a falling D of sg13g2_dlhq_1 at mission_low changes sign across the last interval of both axes and misses after its second round (3.97 ps), so it stays out of the library. At cold and hot the release libraries of the power booking revision missed at the interior point of 45 tables (worst 11.49 ps, 5.75 of the bound), so both corners took the same first round. On the release build of 7f0dc99, 15 tables still missed at the first-interval point, one at typ, two at mission_low, eight at cold and four at hot; they are left out of their libraries and listed until their second round. Searched at the centre of every grid cell (`--every`) on the same tables, 243 of 954 points missed in 75 tables at every corner. 145 of them lie in the first interval of the related slew (18.6 to 516.4 ps, centre 98.0 ps), which the fixed points never visit, and 115 in the second interval of the constrained slew (98.0 to 516.4 ps, centre 225.0 ps), 35 in both. Those tables have not been refined yet.
+On the release build of f3f4e8c with its third round remade (2026-12-22), `checks/constraint_unseen --every` searched 2,150 centres of the 112 constraint and pulse-width tables of the four cells at four corners. 76 tables, every pulse width among them, pass at every centre. 36 miss at 76 centres, by up to 16.40 ps (8.20 of the bound, the hold of a rising GATE of sg13g2_lgcp_1 at cold, 148.5 ps on GATE and 2,112.4 ps on CLK), and are left out of their libraries and listed in `signoff/pending`: 10 at typ, 9 at mission_low, 10 at cold and 7 at hot. Their misses lie mostly in the half-cells beside the points of round 3 and in the last interval of the related slew, where no round is left. The CI sample's setup and hold of a falling D of sg13g2_dfrbp_1 and of sg13g2_dlhq_1 at typ are among them.
 
 Delay and slew tables are held between their index points by `checks/timing_between`. Every side state of every arc runs at the geometric centre of every grid cell, behind a driver calibrated for the centre's slew, with the loaded output at the centre's load and any other output at 1 fF. Each table is looked up at the slew measured at the pin and compared with the slowest side state at that point. On the libraries of 7f0dc99, 41 tables missed at 140 of 4,608 points, all but two at the centres of the first load interval (1 to 23.4 fF), where the output's delay and slew bend. The four arcs that missed (CLK to Q and RESET_B to Q of sg13g2_dfrbp_1, CLK to GCLK of sg13g2_lgcp_1, RESET_B to Q of sg13g2_dllrq_1) take 4.837 fF at every corner, and RESET_B to Q of sg13g2_dllrq_1 also takes 10.64 fF at typ and cold. A delay entry in `config/grids.toml` names its arc as the case (`grid = "delay"`, `axis = 2`). The row runs the added load, but keeps the energies at the kit's loads alone, so the power tables stay on the kit's index. A refined delay table is written on a template of its own size (`TIMING_DELAY_7x7ds1_7x8`). The slew axis takes no points, because a slew point would need a row of its own.
 

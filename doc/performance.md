@@ -331,6 +331,19 @@ Run: `cellcornerpower remake CELL CORNER row` on the root of the build above, 20
 | `checks/shift_register` | 8 gated cases at four corners, worst 4.11 % (1 data transition a cycle, hot), a pass; the 8 listed cases with the enable low one cycle in four read 11.22 to 12.30 % high at 0.25 and 29.54 to 30.33 % at 1, the tables over the events within 0.19 % |
 | `signoff run signoff/cellcornerpower.toml` | SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1; reference passed; logic 20 of 20; arcs 530 of 530, the three cold timing groups among them |
 
+### Constraint grids refined at every centre
+
+Run: `cellcornerpower build --jobs 8` on commit f3f4e8c (round 2 of the constraint grids at every corner), the default plan, on 2026-12-22 from 03:14 UTC, on cores 2 to 7 from 03:16 beside a CI run on cores 0 and 1. Then `checks/constraint_unseen --every` on it, `cellcornerpower remake` of the four cells at the four corners, kinds calibration and constraint, with round 3 of `config/grids.toml`, and `checks/constraint_unseen --every` again. The samples come from these results, written with the left-out list of the commit that holds them.
+
+| run | workers | minutes | jobs | ngspice runs | result |
+| --- | --- | --- | --- | --- | --- |
+| build, round 2 | 8 on 6 cores | 61.0 | 740, none cached | 28,808 | median 5 runs a point over 3,012 constraint points |
+| `--every`, round 2 | 6 | 42.7 | 192 | | 1,698 centres, 192 beyond 5 % or 2 ps in 53 tables, worst 10.57 ps (5.29 of the bound, recovery of RESET_B of sg13g2_dllrq_1 at mission_low); every pulse width passes |
+| remake, round 3 | 8 | 32.5 | 192, 12 cached | 23,075 | the calibrations gained the new slews, so most tables ran again; the 3,725 constraint points of the results took a median of 5 runs a point, the target |
+| `--every`, round 3 | 8 | 41.5 | 192 | | 2,150 centres, 76 beyond in 36 tables, worst 16.40 ps (8.20, hold of a rising GATE of sg13g2_lgcp_1 at cold) |
+
+CI on the round-2 grids: `.ci/run` on a clean clone of f3f4e8c, an empty HOME, under `taskset -c 0,1`, 2026-12-22 from 03:16 UTC, beside the build above and then the first `--every` run. It ended after 3,976 s (66.3 minutes) with `CI: fail` on `checks/constraint_unseen`: 5 of 28 points beyond 5 % or 2 ps, all at 42.7 ps on the constrained pin and 225.0 ps on the related one, the interior point once round 2 split the related slew's first interval; the sample characterisation took 1,781 s. SIGNOFF PASS for both samples; its 366 constraint points took a median of 5 runs a point. The commit after it leaves those tables out and searches them at every centre in CI; it was not run on 2 cores.
+
 ## Full library
 
 Not run. The estimate takes the counted runs of the release build above: a corner takes about 1,400 runs for sg13g2_dfrbp_1, 915 for sg13g2_lgcp_1, 855 for sg13g2_dlhq_1 and 1,300 for sg13g2_dllrq_1. sg13g2_dfrbp_2 is counted as sg13g2_dfrbp_1, and sg13g2_sdfbbp_1, with its 304 constraint searches at today's 7 runs a point, twice the table rows and hidden power on six pins, at about 3,300. That is about 9,200 runs a corner and 36,700 for the four corners. The release build's job time was 1.65 s a run (29,548 s for 17,869 runs, on 6 workers with other work beside them part of the time), so the full library would take about 2.1 hours on 8 workers at that rate, and less on a machine as fast as this one was in the morning (the benchmark row above ran 2.4 to 2.9 times faster at 05:11).

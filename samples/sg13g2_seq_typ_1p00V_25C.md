@@ -120,33 +120,33 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 
 | cell | table | points | runs | median runs a point | widest final bracket (ps) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 20 | 120 | 5 | 0.108 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 20 | 98 | 5 | 0.098 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 5 | 55 | 11 | 0.091 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 5 | 48 | 8 | 0.097 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 5 | 47 | 8 | 0.100 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 20 | 111 | 5 | 0.099 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 20 | 205 | 10 | 9.383 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 20 | 116 | 5 | 0.099 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 20 | 118 | 5 | 0.094 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 20 | 205 | 11 | 0.121 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 20 | 199 | 9.5 | 0.698 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 5 | 61 | 12 | 0.098 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 5 | 65 | 15 | 2.283 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 20 | 139 | 5 | 0.098 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 20 | 134 | 5.5 | 0.095 |
-| sg13g2_dlhq_1 | hold_falling-D-fall | 25 | 273 | 11 | 0.415 |
-| sg13g2_dlhq_1 | hold_falling-D-rise | 20 | 140 | 5 | 0.093 |
-| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 5 | 52 | 12 | 0.091 |
-| sg13g2_dlhq_1 | setup_falling-D-fall | 20 | 129 | 5 | 0.100 |
-| sg13g2_dlhq_1 | setup_falling-D-rise | 20 | 142 | 5 | 0.100 |
-| sg13g2_dllrq_1 | hold_rising-D-fall | 20 | 177 | 9.5 | 4.420 |
-| sg13g2_dllrq_1 | hold_rising-D-rise | 20 | 209 | 10 | 3.885 |
-| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 6 | 51 | 8 | 0.095 |
-| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 5 | 60 | 13 | 0.153 |
-| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 20 | 119 | 5 | 0.094 |
-| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 20 | 137 | 5 | 1.757 |
-| sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 131 | 5 | 0.095 |
-| sg13g2_dllrq_1 | setup_rising-D-rise | 25 | 124 | 4 | 0.100 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 70 | 314 | 4 | 0.108 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 36 | 176 | 5 | 0.095 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 6 | 58 | 9.5 | 0.091 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 6 | 55 | 8.5 | 0.097 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 6 | 52 | 7.5 | 0.094 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 30 | 150 | 5 | 0.098 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 30 | 270 | 8 | 9.383 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 56 | 259 | 4 | 0.100 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 49 | 224 | 4 | 0.100 |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 42 | 395 | 10 | 0.174 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 30 | 267 | 8 | 0.698 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 6 | 74 | 12.5 | 0.464 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 6 | 79 | 14.5 | 0.936 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 80 | 373 | 4 | 0.100 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 36 | 206 | 5 | 0.099 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 64 | 658 | 10 | 0.927 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 30 | 179 | 5 | 0.097 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 6 | 55 | 8.5 | 0.097 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 42 | 226 | 5 | 0.095 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 30 | 193 | 5 | 0.100 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 30 | 243 | 7.5 | 4.152 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 42 | 315 | 7.5 | 3.885 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 8 | 61 | 7 | 0.095 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 6 | 71 | 11 | 0.715 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 88 | 361 | 4 | 0.100 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 63 | 293 | 4 | 1.757 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 30 | 190 | 5 | 0.096 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 42 | 183 | 4 | 0.100 |
 
-ngspice runs behind these results: 5713.
+ngspice runs behind these results: 8428.

@@ -120,33 +120,33 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 
 | cell | table | points | runs | median runs a point | widest final bracket (ps) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 20 | 100 | 5 | 0.098 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 20 | 107 | 5 | 0.099 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 5 | 56 | 12 | 0.096 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 5 | 60 | 12 | 0.096 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 5 | 46 | 9 | 0.091 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 20 | 103 | 5 | 0.096 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 20 | 192 | 9 | 0.239 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 20 | 109 | 5 | 0.100 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 20 | 107 | 5 | 0.097 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 20 | 185 | 9 | 0.094 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 20 | 207 | 9.5 | 0.097 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 5 | 48 | 10 | 0.093 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 5 | 61 | 15 | 3.700 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 20 | 127 | 5 | 0.095 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 20 | 125 | 5.5 | 0.095 |
-| sg13g2_dlhq_1 | hold_falling-D-fall | 20 | 195 | 9 | 0.652 |
-| sg13g2_dlhq_1 | hold_falling-D-rise | 20 | 121 | 5 | 0.099 |
-| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 5 | 47 | 10 | 0.091 |
-| sg13g2_dlhq_1 | setup_falling-D-fall | 20 | 136 | 5 | 0.100 |
-| sg13g2_dlhq_1 | setup_falling-D-rise | 20 | 148 | 5.5 | 3.585 |
-| sg13g2_dllrq_1 | hold_rising-D-fall | 20 | 150 | 7 | 0.098 |
-| sg13g2_dllrq_1 | hold_rising-D-rise | 20 | 141 | 7 | 0.097 |
-| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 5 | 50 | 9 | 0.093 |
-| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 5 | 61 | 14 | 0.096 |
-| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 20 | 115 | 4.5 | 0.099 |
-| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 20 | 125 | 4.5 | 0.098 |
-| sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 135 | 5 | 0.096 |
-| sg13g2_dllrq_1 | setup_rising-D-rise | 20 | 105 | 4.5 | 0.098 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 63 | 269 | 4 | 0.100 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 36 | 166 | 4.5 | 0.100 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 6 | 66 | 11 | 0.096 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 6 | 65 | 10.5 | 0.096 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 6 | 50 | 8 | 0.091 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 30 | 144 | 4 | 0.097 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 30 | 263 | 8.5 | 0.096 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 56 | 237 | 4 | 0.100 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 30 | 149 | 5 | 0.100 |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 77 | 568 | 8 | 0.100 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 30 | 261 | 9 | 0.099 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 6 | 58 | 10.5 | 0.093 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 6 | 72 | 13.5 | 7.811 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 42 | 217 | 4.5 | 0.099 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 30 | 169 | 5 | 0.100 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 42 | 358 | 9 | 0.099 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 30 | 173 | 5 | 0.099 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 6 | 56 | 9.5 | 0.090 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 42 | 224 | 4.5 | 0.100 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 30 | 208 | 5 | 0.244 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 30 | 211 | 6.5 | 0.096 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 56 | 259 | 4 | 0.097 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 7 | 60 | 8 | 0.093 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 6 | 68 | 10.5 | 0.090 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 42 | 197 | 4 | 0.100 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 36 | 180 | 4 | 0.100 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 30 | 194 | 5 | 0.099 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 56 | 229 | 4 | 0.100 |
 
-ngspice runs behind these results: 5337.
+ngspice runs behind these results: 7520.

@@ -120,33 +120,33 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 
 | cell | table | points | runs | median runs a point | widest final bracket (ps) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 20 | 100 | 5 | 0.100 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 20 | 98 | 5 | 0.100 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 5 | 61 | 13 | 0.095 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 5 | 53 | 9 | 0.099 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 5 | 42 | 7 | 0.091 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 20 | 105 | 5 | 0.100 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 20 | 189 | 8.5 | 0.214 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 25 | 130 | 5 | 0.099 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 20 | 106 | 5 | 0.097 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 20 | 212 | 10 | 0.097 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 20 | 197 | 10 | 0.099 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 5 | 50 | 10 | 0.095 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 5 | 65 | 16 | 48.859 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 20 | 126 | 5 | 0.096 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 20 | 121 | 5 | 0.100 |
-| sg13g2_dlhq_1 | hold_falling-D-fall | 20 | 217 | 10.5 | 0.097 |
-| sg13g2_dlhq_1 | hold_falling-D-rise | 20 | 155 | 6.5 | 0.099 |
-| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 5 | 50 | 10 | 0.090 |
-| sg13g2_dlhq_1 | setup_falling-D-fall | 20 | 131 | 5.5 | 0.100 |
-| sg13g2_dlhq_1 | setup_falling-D-rise | 20 | 149 | 6 | 0.103 |
-| sg13g2_dllrq_1 | hold_rising-D-fall | 20 | 148 | 6 | 0.225 |
-| sg13g2_dllrq_1 | hold_rising-D-rise | 25 | 187 | 8 | 0.099 |
-| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 6 | 57 | 9.5 | 0.094 |
-| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 5 | 55 | 11 | 0.090 |
-| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 20 | 119 | 5 | 0.099 |
-| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 20 | 117 | 4 | 0.100 |
-| sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 137 | 6 | 0.099 |
-| sg13g2_dllrq_1 | setup_rising-D-rise | 25 | 123 | 4 | 0.095 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 63 | 274 | 4 | 0.100 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 36 | 159 | 4 | 0.100 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 6 | 70 | 11.5 | 0.093 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 6 | 64 | 10 | 0.094 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 6 | 49 | 7 | 0.090 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 30 | 146 | 4 | 0.099 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 49 | 363 | 7 | 0.214 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 48 | 215 | 4 | 0.098 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 36 | 168 | 4 | 0.098 |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 48 | 413 | 9 | 0.100 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 30 | 250 | 8 | 0.100 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 6 | 69 | 12 | 0.092 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 6 | 81 | 16 | 3.336 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 96 | 438 | 4 | 0.100 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 36 | 198 | 5 | 0.100 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 56 | 540 | 9 | 0.100 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 30 | 212 | 5.5 | 0.099 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 6 | 60 | 10 | 0.094 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 42 | 225 | 5 | 0.100 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 30 | 202 | 5 | 0.094 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 30 | 201 | 6 | 0.225 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 42 | 246 | 4.5 | 0.098 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 7 | 57 | 8 | 0.093 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 6 | 66 | 11 | 0.091 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 72 | 308 | 4 | 0.100 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 49 | 222 | 4 | 0.100 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 30 | 181 | 5 | 0.098 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 42 | 180 | 4 | 0.100 |
 
-ngspice runs behind these results: 5557.
+ngspice runs behind these results: 8083.

@@ -122,33 +122,33 @@ Constraint searches: runs a point, the relaxed runs included, and the final brac
 
 | cell | table | points | runs | median runs a point | widest final bracket (ps) |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_dfrbp_1 | hold_rising-D-fall | 20 | 109 | 5 | 0.096 |
-| sg13g2_dfrbp_1 | hold_rising-D-rise | 20 | 105 | 5 | 0.095 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 5 | 57 | 10 | 0.095 |
-| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 5 | 50 | 10 | 0.095 |
-| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 5 | 45 | 7 | 0.095 |
-| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 20 | 106 | 5 | 0.096 |
-| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 20 | 189 | 9 | 0.097 |
-| sg13g2_dfrbp_1 | setup_rising-D-fall | 20 | 119 | 5 | 0.099 |
-| sg13g2_dfrbp_1 | setup_rising-D-rise | 20 | 110 | 5 | 0.097 |
-| sg13g2_lgcp_1 | hold_rising-GATE-fall | 20 | 196 | 10 | 0.095 |
-| sg13g2_lgcp_1 | hold_rising-GATE-rise | 20 | 201 | 10 | 0.095 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 5 | 57 | 13 | 0.091 |
-| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 5 | 68 | 14 | 10.957 |
-| sg13g2_lgcp_1 | setup_rising-GATE-fall | 20 | 130 | 5 | 0.098 |
-| sg13g2_lgcp_1 | setup_rising-GATE-rise | 20 | 122 | 5 | 0.099 |
-| sg13g2_dlhq_1 | hold_falling-D-fall | 20 | 207 | 10 | 0.099 |
-| sg13g2_dlhq_1 | hold_falling-D-rise | 20 | 155 | 7 | 0.099 |
-| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 5 | 49 | 9 | 0.090 |
-| sg13g2_dlhq_1 | setup_falling-D-fall | 20 | 137 | 6 | 0.098 |
-| sg13g2_dlhq_1 | setup_falling-D-rise | 20 | 145 | 5.5 | 0.097 |
-| sg13g2_dllrq_1 | hold_rising-D-fall | 20 | 167 | 9 | 0.093 |
-| sg13g2_dllrq_1 | hold_rising-D-rise | 20 | 189 | 9.5 | 0.095 |
-| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 5 | 43 | 8 | 0.095 |
-| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 5 | 52 | 10 | 0.090 |
-| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 20 | 122 | 5 | 0.100 |
-| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 20 | 134 | 5 | 0.094 |
-| sg13g2_dllrq_1 | setup_rising-D-fall | 20 | 124 | 5 | 0.096 |
-| sg13g2_dllrq_1 | setup_rising-D-rise | 20 | 103 | 4.5 | 0.096 |
+| sg13g2_dfrbp_1 | hold_rising-D-fall | 49 | 235 | 5 | 0.100 |
+| sg13g2_dfrbp_1 | hold_rising-D-rise | 36 | 178 | 5 | 0.097 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-fall | 7 | 69 | 9 | 0.091 |
+| sg13g2_dfrbp_1 | min_pulse_width-CLK-rise | 6 | 55 | 9.5 | 0.095 |
+| sg13g2_dfrbp_1 | min_pulse_width-RESET_B-fall | 7 | 60 | 9 | 0.098 |
+| sg13g2_dfrbp_1 | recovery_rising-RESET_B-rise | 30 | 140 | 4 | 0.099 |
+| sg13g2_dfrbp_1 | removal_rising-RESET_B-rise | 36 | 313 | 8 | 0.098 |
+| sg13g2_dfrbp_1 | setup_rising-D-fall | 49 | 239 | 4 | 0.100 |
+| sg13g2_dfrbp_1 | setup_rising-D-rise | 36 | 175 | 5 | 0.098 |
+| sg13g2_lgcp_1 | hold_rising-GATE-fall | 48 | 404 | 9 | 0.097 |
+| sg13g2_lgcp_1 | hold_rising-GATE-rise | 36 | 294 | 8 | 0.127 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-fall | 7 | 82 | 13 | 0.098 |
+| sg13g2_lgcp_1 | min_pulse_width-CLK-rise | 6 | 82 | 14.5 | 53.614 |
+| sg13g2_lgcp_1 | setup_rising-GATE-fall | 88 | 391 | 4 | 0.099 |
+| sg13g2_lgcp_1 | setup_rising-GATE-rise | 42 | 223 | 5 | 0.098 |
+| sg13g2_dlhq_1 | hold_falling-D-fall | 56 | 507 | 9 | 0.100 |
+| sg13g2_dlhq_1 | hold_falling-D-rise | 30 | 222 | 6 | 0.100 |
+| sg13g2_dlhq_1 | min_pulse_width-GATE-rise | 6 | 56 | 9 | 0.090 |
+| sg13g2_dlhq_1 | setup_falling-D-fall | 42 | 233 | 5 | 0.100 |
+| sg13g2_dlhq_1 | setup_falling-D-rise | 30 | 198 | 5 | 1.568 |
+| sg13g2_dllrq_1 | hold_rising-D-fall | 30 | 227 | 7 | 1.311 |
+| sg13g2_dllrq_1 | hold_rising-D-rise | 49 | 308 | 5 | 0.100 |
+| sg13g2_dllrq_1 | min_pulse_width-GATE_N-fall | 7 | 56 | 7 | 0.095 |
+| sg13g2_dllrq_1 | min_pulse_width-RESET_B-fall | 6 | 63 | 11 | 0.090 |
+| sg13g2_dllrq_1 | recovery_rising-RESET_B-rise | 63 | 272 | 4 | 0.098 |
+| sg13g2_dllrq_1 | removal_rising-RESET_B-rise | 56 | 248 | 4 | 0.100 |
+| sg13g2_dllrq_1 | setup_rising-D-fall | 30 | 175 | 5 | 0.097 |
+| sg13g2_dllrq_1 | setup_rising-D-rise | 56 | 243 | 4 | 0.099 |
 
-ngspice runs behind these results: 5492.
+ngspice runs behind these results: 8145.
