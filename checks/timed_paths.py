@@ -93,8 +93,9 @@ def sta_script(lib_path, slews, extra, header):
         f"set_input_transition -rise {slews['rise'] / scale:.6g} [get_ports clk]",
         f"set_input_transition -fall {slews['fall'] / scale:.6g} [get_ports clk]",
         f"set_load {extra / header.cap_scale:.6g} [get_nets q1]",
-        "report_checks -rise_to [get_pins ff2/D] -digits 5",
-        "report_checks -fall_to [get_pins ff2/D] -digits 5", ""])
+        # a left-out setup table leaves its edge at ff2/D unconstrained; its arrival is timed all the same
+        "report_checks -rise_to [get_pins ff2/D] -unconstrained -digits 5",
+        "report_checks -fall_to [get_pins ff2/D] -unconstrained -digits 5", ""])
 
 
 def arrivals(report, scale):
