@@ -1,3 +1,5 @@
+import types
+
 import pytest
 
 from checks import timed_paths as check
@@ -25,6 +27,27 @@ def test_two_arrivals_are_read_rise_first():
     found = check.arrivals(REPORT, 1e-9)
     assert found["rise"] == pytest.approx(0.479e-9, rel=1e-9, abs=0)
     assert found["fall"] == pytest.approx(0.510e-9, rel=1e-9, abs=0)
+
+
+UNCONSTRAINED_FALL = REPORT.split("-------")[0] + """Startpoint: ff1 (rising edge-triggered flip-flop clocked by clk)
+Endpoint: ff2 (rising edge-triggered flip-flop)
+Path Group: unconstrained
+Path Type: max
+   0.00000    0.14800 ^ ff1/CLK (sg13g2_dfrbp_1)
+   0.36200    0.51000 v ff1/Q (sg13g2_dfrbp_1)
+   0.00000    0.51000 v ff2/D (sg13g2_dfrbp_1)
+              0.51000   data arrival time
+(Path is unconstrained)
+"""
+
+
+def test_unconstrained_fall_is_timed_like_a_checked_one():
+    # the setup of a falling D left out of the library leaves that path without a check
+    assert check.arrivals(UNCONSTRAINED_FALL, 1e-9) == check.arrivals(REPORT, 1e-9)
+    header = types.SimpleNamespace(time_scale=1e-9, cap_scale=1e-12)
+    script = check.sta_script("x.lib", {"rise": 50e-12, "fall": 50e-12}, 0.0, header).splitlines()
+    reports = [line for line in script if line.startswith("report_checks")]
+    assert len(reports) == 2 and all("-unconstrained" in line for line in reports)
 
 
 @pytest.mark.parametrize("report", [REPORT.split("-------")[0], "", REPORT + "\nWarning: liberty cell not found\n"],
