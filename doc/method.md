@@ -161,7 +161,7 @@ For a latch the setup criterion is the growth of the D-to-Q delay, measured from
 
 The kit's constraint grid has four slews on each axis (18.6, 516.4, 1,263 and 2,507 ps), too wide for the curves of setup, hold, recovery, removal and pulse width over the two slews. `checks/constraint_unseen --every`, the release's list, searches every constraint table afresh at the geometric centre of every cell of its written grid, and the check's fixed list, which CI runs, takes two of those centres: the first interval of the constrained slew with the second of the related slew, and the last interval of both.
 
-Where a centre misses 5 % or 2 ps, `config/grids.toml` adds the geometric midpoint of an interval that carries the miss, with the check and figure that asked for it, and the tables are built again. A point of round n is the midpoint of an interval of the index that the rounds before it leave; constraint and pulse-width grids take at most three rounds, delay grids two. An entry serves every table of its grid at its corner, so that the library keeps fewer templates, or one table named by cell and case. The drivers' calibration reads the points of every table of its cell, so a point has one round in all the tables of a cell. The points reach the calibration and the constraint jobs through their specs, so they are part of the cache key. A table on a refined index is written on an `lu_table_template` of its own size (`CONSTRAINT_4x4_6x7`), beside the kit's template. A table that still misses after its third round is left out of its library and listed with its worst error over every centre; its entry in `config/left_out.toml` names the `--every` list as its gate, and both lists search it there.
+Where a centre misses 5 % or 2 ps, `config/grids.toml` adds the geometric midpoint of an interval that carries the miss, with the check and figure that asked for it, and the tables are built again. A point of round n is the midpoint of an interval of the index that the rounds before it leave; constraint and pulse-width grids take at most three rounds, delay grids two, and refinement runs as many times. An entry serves every table of its grid at its corner, so that the library keeps fewer templates, or one table named by cell and case. The drivers' calibration reads the points of every table of its cell, so a point has one round in all the tables of a cell: a point that a table takes on the third run keeps the round 2 that it has in another table of the cell. The points reach the calibration and the constraint jobs through their specs, so they are part of the cache key. A table on a refined index is written on an `lu_table_template` of its own size (`CONSTRAINT_4x4_6x7`), beside the kit's template. A table that still misses after the third run is left out of its library and listed with its worst error over every centre; its entry in `config/left_out.toml` names the `--every` list as its gate, and both lists search it there.
 
 | corner | grid | round 1 | round 2 | round 3 |
 | --- | --- | --- | --- | --- |

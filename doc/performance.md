@@ -342,9 +342,9 @@ Run: `cellcornerpower build --jobs 8` on commit f3f4e8c (round 2 of the constrai
 | remake, round 3 | 8 | 32.5 | 192, 12 cached | 23,075 | the calibrations gained the new slews, so most tables ran again; the 3,725 constraint points of the results took a median of 5 runs a point, the target |
 | `--every`, round 3 | 8 | 41.5 | 192 | | 2,150 centres, 76 beyond in 36 tables, worst 16.40 ps (8.20, hold of a rising GATE of sg13g2_lgcp_1 at cold) |
 
-On the libraries written with the 36 tables left out (the samples): `checks/constraint_unseen` on its fixed list was stopped at 107 of 192 jobs for time, since its left-out tables are searched at every centre again behind calibrations of other slews and so missed the cache; `checks/mapping`, the register maps onto all four libraries; `checks/timed_paths`, four paths at typ, worst 1.89 %, once its falling path was reported unconstrained (the setup of a falling D of sg13g2_dfrbp_1 is left out at typ); `signoff run signoff/cellcornerpower.toml`, SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, which signoff/pending lists; reference passed; logic 20 of 20; arcs 510 of 510.
+On the libraries written with the 36 tables left out (the samples): `checks/constraint_unseen --seed 7`, a score, drew 152 points of the written tables in 4.2 minutes on 6 workers; one missed, the setup of a rising D of sg13g2_dllrq_1 at mission_low at 398.8 ps on D and 1,514.7 ps on GATE_N, 2.28 ps (1.10 of the bound), a table that passes at every centre after its third run. `checks/constraint_unseen` on its fixed list was stopped at 107 of 192 jobs for time, since its left-out tables are searched at every centre again behind calibrations of other slews and so missed the cache; `checks/mapping`, the register maps onto all four libraries; `checks/timed_paths`, four paths at typ, worst 1.89 %, once its falling path was reported unconstrained (the setup of a falling D of sg13g2_dfrbp_1 is left out at typ); `signoff run signoff/cellcornerpower.toml`, SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, which signoff/pending lists; reference passed; logic 20 of 20; arcs 510 of 510.
 
-CI on the round-2 grids: `.ci/run` on a clean clone of f3f4e8c, an empty HOME, under `taskset -c 0,1`, 2026-12-22 from 03:16 UTC, beside the build above and then the first `--every` run. It ended after 3,976 s (66.3 minutes) with `CI: fail` on `checks/constraint_unseen`: 5 of 28 points beyond 5 % or 2 ps, all at 42.7 ps on the constrained pin and 225.0 ps on the related one, the interior point once round 2 split the related slew's first interval; the sample characterisation took 1,781 s. SIGNOFF PASS for both samples; its 366 constraint points took a median of 5 runs a point. The commit after it leaves those tables out and searches them at every centre in CI; it was not run on 2 cores.
+CI on the round-2 grids: `.ci/run` on a clean clone of f3f4e8c, an empty HOME, under `taskset -c 0,1`, 2026-12-22 from 03:16 UTC, beside the build above and then the first `--every` run. It ended after 3,976 s (66.3 minutes) with `CI: fail` on `checks/constraint_unseen`: 5 of 28 points beyond 5 % or 2 ps, all at 42.7 ps on the constrained pin and 225.0 ps on the related one, the interior point once round 2 split the related slew's first interval; the sample characterisation took 1,781 s. SIGNOFF PASS for both samples; its 366 constraint points took a median of 5 runs a point. The commits after it leave the tables that miss out and search the sample's four left-out typ tables at every centre in CI. Run: `.ci/run` on a clean clone of a9e774d, an empty HOME, under `taskset -c 2-7` (6 cores), on 2026-12-22 from 06:27 UTC, with a 2-core CI of the same commit on cores 0 and 1: `CI: pass` after 1,927 s (32.1 minutes), SIGNOFF PASS for both samples, `checks/constraint_unseen` 20 points, worst 1.00 of the bound, and the four left-out tables each at their listed figure; the sample characterisation took 707 s and the constraint check 420 s.
 
 ## Full library
 
