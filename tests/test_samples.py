@@ -169,3 +169,20 @@ def test_constraint_table_agrees_with_a_fresh_search(point):
     error, share = constraint_unseen.error_of(point["value"] * 1e9, written)
     assert share <= 1.0, (f"{written * 1e3:.2f} ps written against {point['value'] * 1e12:.2f} ps searched, "
                           f"{error:.2f} ps ({share:.2f} of the bound)")
+
+
+# A RESET WHILE CLK IS HIGH, THE WHOLE CLOSED SEQUENCE
+
+def test_reset_while_clk_is_high_closes_against_ngspice(worker):
+    # from CLK, D and Q high: RESET_B fall, RESET_B rise, CLK fall (the master's reload), CLK rise
+    from checks import sequence_power
+    drives, sequences = sequence_power.read_sequences()
+    entry = next(entry for entry in sequences if entry["name"] == "reset_clk_high_d_high")
+    corner = CORNERS["typ"]
+    leakage = sequence_power.visited_holds(entry["cell"], corner, entry["sequence"])
+    row = sequence_power.check_sequence(sample_path("typ"), corner, entry, drives["edges"], leakage)
+    edges = [f"{step['pin']} {step['sense']} {step['energy'] * 1e15:.2f} against {written * 1e15:.2f} fJ"
+             for step, written in zip(row["steps"], row["written"])]
+    assert row["share"] <= 1.0, (f"library {row['library'] * 1e15:.2f} fJ against ngspice {row['measured'] * 1e15:.2f}"
+                                 f" fJ, {row['share']:.2f} of the bound; by edge, ngspice against library: "
+                                 + "; ".join(edges))

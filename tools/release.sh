@@ -32,6 +32,7 @@ step constraint_every .venv/bin/python -m checks.constraint_unseen --plan "$plan
 step timing_between .venv/bin/python -m checks.timing_between --plan "$plan" --jobs "$jobs" --points every
 step power_unseen .venv/bin/python -m checks.power_unseen --plan "$plan" --jobs "$jobs"
 step kit_power .venv/bin/python -m checks.kit_power --plan "$plan" --jobs "$jobs"
+step sequence_power .venv/bin/python -m checks.sequence_power --plan "$plan"
 step cold_leakage .venv/bin/python -m checks.cold_leakage
 step mapping .venv/bin/python -m checks.mapping --plan "$plan"
 step timed_paths .venv/bin/python -m checks.timed_paths

@@ -52,6 +52,7 @@ The plan is checked against `cells/NAME.toml` and the corner file before any wor
 | `.venv/bin/python -m checks.timed_paths` | four whole paths at typ, from the clk port through sg13g2_lgcp_1 and a sg13g2_dfrbp_1 into the D of a second one, rising and falling at two loads: OpenSTA's arrival against ngspice on the same netlist, within 10 % |
 | `.venv/bin/python -m checks.shift_register` | the 4-bit register of sg13g2_dfrbp_1 behind sg13g2_lgcp_1, mapped by Yosys onto each written library that holds both, run for 64 clock cycles in ngspice at 0.25 and at 1 data transition a cycle with the enable low for four of them: OpenSTA's report_power with the ports' activities set from the stimulus, against the cells' average supply power, within 10 %; beside it the library's tables summed over the edges that ngspice showed |
 | `.venv/bin/python -m checks.design_power` | the same comparison on a register of two sg13g2_dlhq_1 on complementary clocks, one of sg13g2_dlhq_1 and sg13g2_dllrq_1 with its reset held, each at 0.25 and 1, and sg13g2_lgcp_1 alone with its enable held and toggling every eight cycles; a case whose cells a library does not hold whole (a cell missing, or written without output power) is printed as not run |
+| `.venv/bin/python -m checks.sequence_power` | runs the closed input sequences of `config/sequences.toml` (a reset of sg13g2_dfrbp_1 with CLK high or low, D high or just fallen) in one ngspice deck each, at every corner of the plan and at each drive of the file, and holds the sum of the steps' supply energies to the library's booking of the same edges (the input group selected before each edge, the output groups of the outputs it moves, half of C V^2 an output edge), within 5 % of the ngspice energy or 0.5 fJ an edge |
 | `.venv/bin/python -m checks.table1` | the paper's Table 1 on a plain capacitor load split to ground and supply, less the driver's own energy; with `--pending signoff/pending` a miss exits 1 only where its row states at least the measured error, and 3 beyond it |
 | `.venv/bin/python -m checks.pending signoff/pending` | refuses a pending list with an unreadable row or a key given twice, a row whose key names one of our accuracy gates (kit median, kit_power, power_unseen, constraint_unseen, timing_between, timed_paths, report_power, shift_register, design_power), a `not built yet` row for a check that exists, and signoff's reference, wildcard and delay or slew items |
 | `.venv/bin/python -m checks.left_out` | every entry of `config/left_out.toml` names a part that its cell description makes at a corner of `config/corners.toml`, and has its own row `mission:arc:CELL/CORNER/PART` in `signoff/pending` that states its error; a left-out row without its entry fails |
