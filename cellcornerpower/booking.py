@@ -137,14 +137,17 @@ def event_energies(rows, arc, variant, out, edge):
     return np.array([r["side_energies"][str(variant)][out][key] for r in rows], float)
 
 
-def booked_event(cell, arc, rows, hidden, variant, out, edge):
-    """An output's table in one side state: the event less its reference energy, split evenly between the outputs
-    that switch together, each adding what its own load adds. Also the whole event's energies."""
+def booked_event(cell, arc, rows, hidden, variant, out, edge, cleared=None):
+    """An output's table in one side state: the event less its reference energy and less any pending extra that it
+    clears (cleared, by row), split evenly between the outputs that switch together, each adding what its own load
+    adds. Also the whole event's energies."""
     sense = related_sense(arc, edge)
     slews = [r["index_slew"][sense] for r in rows]
     reference_when = event_reference(cell, arc, variant, out, edge)
     reference = np.array([reference_at(cell, hidden, arc.related_pin, reference_when, sense, slew)
                           for slew in slews])[:, None]
+    if cleared is not None:
+        reference = reference + np.asarray(cleared, float)[:, None]
     own = event_energies(rows, arc, variant, out, edge)
     if len(arc.outputs) == 1:
         return own - reference, own
@@ -173,18 +176,41 @@ def _partner_edge(cell, arc, variant, out, edge, other):
     raise BookingError(f"{cell.name} {arc.name}: {other} does not switch with the {edge} of {out}")
 
 
-def output_groups(cell, results, header, arc, out, hidden, extras):
+def caused_extra(cell, rows_of, target, slews):
+    """The pending extra of a caused edge (pin, when, sense) at slews: its energy less its reference's, each linear
+    between its own index slews."""
+    pin, when, sense = target
+    entries = [entry for entry in cell.hidden if entry.pin == pin and entry.when == when and sense in entry.caused]
+    if not entries:
+        raise BookingError(f"{cell.name}: no caused {pin} {sense} in '{when}'")
+    found = []
+    for slew in slews:
+        own = reference_at(cell, rows_of[pin], pin, when, sense, slew)
+        found.append(own - reference_at(cell, rows_of[pin], pin, entries[0].reference[sense], sense, slew))
+    return np.array(found)
+
+
+def output_groups(cell, results, header, arc, out, hidden, extras, rows_of=None):
     """Output internal_power groups of one output and arc: [{when, tables: {edge: rows x loads}}]. A side state
     whose event differs from the steady one by more than the bound gets its own group with its when where OpenSTA
     weighs that when (the output's function does not name the related pin); else the steady group stands and the
-    extra goes into extras[(pin, when, sense)] by row, on the input edge that the cell description names."""
+    extra goes into extras[(pin, when, sense)] by row, on the input edge that the cell description names. A side
+    state whose event clears a pending extra gets its own group, which gives that extra back."""
     rows = arc_rows(results, arc)
     edges = [edge for edge in SENSES if f"cell_{edge}" in rows[0]["outputs"][out]]
+    clearing = {variant for variant, target in enumerate(arc.clears or []) if target is not None}
+    if clearing and names_pin(cell, out, arc.related_pin):
+        raise BookingError(f"{cell.name} {arc.name}: a side state clears a pending extra, and {out} names "
+                           f"{arc.related_pin}, so no group of its own can give it back")
     booked = {}
+    cleared = {}
     for variant in range(len(arc.variants)):
         for edge in edges:
             table, whole = booked_event(cell, arc, rows, hidden, variant, out, edge)
             booked[(variant, edge)] = (table, whole)
+            if variant in clearing:
+                slews = [r["index_slew"][related_sense(arc, edge)] for r in rows]
+                cleared[(variant, edge)] = caused_extra(cell, rows_of, arc.clears[variant], slews)
     for (variant, edge), (table, whole) in booked.items():
         floor = -np.vectorize(bound)(whole)
         if np.any(table < floor):
@@ -192,13 +218,15 @@ def output_groups(cell, results, header, arc, out, hidden, extras):
             raise BookingError(f"{cell.name} {arc.name} {out} {edge} in side state {variant}: the event less its "
                                f"reference is negative past the power bound by {-worst * 1e15:.3f} fJ, so the "
                                "reference state is wrong")
-    differing = set()
+    differing = set(clearing)
     for (variant, edge), (_, whole) in booked.items():
         steady = booked[(arc.steady, edge)][1]
         if variant != arc.steady and np.any(np.abs(whole - steady) > np.vectorize(bound)(steady)):
             differing.add(variant)
     if differing and not names_pin(cell, out, arc.related_pin):
         after = f"{'!' if related_sense(arc, edges[0]) == 'fall' else ''}{arc.related_pin}"
+        for key, extra in cleared.items():
+            booked[key] = booked_event(cell, arc, rows, hidden, key[0], out, key[1], extra)
         return [{"when": f"{arc.side_whens[variant]} & {after}",
                  "tables": {edge: booked[(variant, edge)][0] for edge in edges}}
                 for variant in range(len(arc.variants))], rows
@@ -236,16 +264,19 @@ def book_cell(cell, results, header, hidden_written=True):
                                  for sense in SENSES}, "groups": tables}
     extras = {}
     for entry in cell.hidden:
-        for sense, target in entry.caused.items():
+        for sense, targets in entry.caused.items():
             _, own = measured_energy(cell, rows_of[entry.pin], entry.pin, entry.when, sense)
             _, reference = measured_energy(cell, rows_of[entry.pin], entry.pin, entry.reference[sense], sense)
-            extras.setdefault(target, np.zeros(len(own)))
-            extras[target] += np.array(own) - np.array(reference)
+            # each edge that makes the pending extra carries it whole
+            for target in targets:
+                extras.setdefault(target, np.zeros(len(own)))
+                extras[target] += np.array(own) - np.array(reference)
     outputs = {out: [] for out in cell.outputs}
     for arc in cell.arcs:
         for out in arc.outputs:
             if hidden_written:
-                groups, rows = output_groups(cell, results, header, arc, out, rows_of[arc.related_pin], extras)
+                groups, rows = output_groups(cell, results, header, arc, out, rows_of[arc.related_pin], extras,
+                                             rows_of)
             else:
                 rows = arc_rows(results, arc)
                 edges = [edge for edge in SENSES if f"cell_{edge}" in rows[0]["outputs"][out]]

@@ -48,6 +48,7 @@ class Arc:
     steady: int = 0             # side state of normal operation, whose energy the output power holds
     side_whens: list = None     # per variant, its side state as a when string
     causes: list = None         # per variant, (pin, when, sense) of the input edge that its extra energy is booked on
+    clears: list = None         # per variant, (pin, when, sense) of a caused edge whose pending extra its event clears
 
 
 @dataclass
@@ -57,7 +58,7 @@ class Hidden:
     booked: dict                # sense: "output" (moves an output, booked on that arc) or "none" (cannot happen)
     sequence: Sequence = None   # steps whose edges of the pin are measured; None where both senses are booked
     reference: dict = field(default_factory=dict)   # booked sense: when of its reference state
-    caused: dict = field(default_factory=dict)      # sense: (pin, when, sense) of the edge that caused this one's extra
+    caused: dict = field(default_factory=dict)      # sense: [(pin, when, sense)] of the edges that make this one's extra
 
 
 @dataclass
@@ -216,6 +217,7 @@ def _side_states(arc, entry, pins, label):
         raise CellError(f"{label}: steady must be the index of a variant")
     arc.side_whens = [variant.get("when") for variant in variants]
     arc.causes = [None] * len(variants)
+    arc.clears = [None] * len(variants)
     if len(variants) == 1:
         return
     for index, variant in enumerate(variants):
@@ -228,6 +230,10 @@ def _side_states(arc, entry, pins, label):
             if index == arc.steady:
                 raise CellError(f"{label}: the steady variant adds no energy to book elsewhere")
             arc.causes[index] = _edge_target(variant["causes"], pins, f"{label}: variant {index} causes")
+        if "clears" in variant:
+            if index == arc.steady:
+                raise CellError(f"{label}: the steady variant clears no pending extra")
+            arc.clears[index] = _edge_target(variant["clears"], pins, f"{label}: variant {index} clears")
     if len(set(arc.side_whens)) != len(variants):
         raise CellError(f"{label}: two variants have the same side state")
 
@@ -256,7 +262,11 @@ def _hidden(entry, pins, where):
     caused = entry.get("caused", {})
     if not isinstance(caused, dict):
         raise CellError(f"{label}: caused is a table of edges by sense")
-    caused = {sense: _edge_target(target, pins, f"{label}: caused {sense}") for sense, target in caused.items()}
+    caused = {sense: [_edge_target(target, pins, f"{label}: caused {sense}")
+                      for target in (targets if isinstance(targets, list) else [targets])]
+              for sense, targets in caused.items()}
+    if any(not targets for targets in caused.values()):
+        raise CellError(f"{label}: caused names no edge")
     for sense in caused:
         if sense in booked or sense not in ("rise", "fall"):
             raise CellError(f"{label}: caused names '{sense}', which is not a measured sense")
@@ -664,12 +674,23 @@ def check_references(cell):
         for sense in ("rise", "fall"):
             if sense in entry.booked or sense in entry.caused:
                 _check_reference(cell, entry, sense)
-        for sense, target in entry.caused.items():
-            _check_target(cell, target, f"{cell.name}: {entry.pin} {sense} in '{entry.when}' caused by")
+        for sense, targets in entry.caused.items():
+            for target in targets:
+                _check_target(cell, target, f"{cell.name}: {entry.pin} {sense} in '{entry.when}' caused by")
+            if len(set(targets)) != len(targets):
+                raise CellError(f"{cell.name}: {entry.pin} {sense} in '{entry.when}' names an edge twice")
     for arc in cell.arcs:
         for index, target in enumerate(arc.causes or []):
             if target is not None:
                 _check_target(cell, target, f"{cell.name}: {arc.name} variant {index} caused by")
+        for index, target in enumerate(arc.clears or []):
+            if target is None:
+                continue
+            pin, when, sense = target
+            found = [entry for entry in cell.hidden if entry.pin == pin and entry.when == when]
+            if not found or sense not in found[0].caused:
+                raise CellError(f"{cell.name}: {arc.name} variant {index} clears {pin} {sense} in '{when}', which "
+                                "no hidden-power state books as caused")
 
 
 def _check_target(cell, target, label):

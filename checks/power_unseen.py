@@ -294,46 +294,34 @@ def shown(levels):
     return " ".join(f"{name}={value}" for name, value in levels.items())
 
 
-def reference_levels(cell, pin, when, sense):
-    """Levels before the first measured edge of a pin's hidden-power state, from the cell's function."""
-    entries = [entry for entry in cell.hidden if entry.pin == pin and entry.when == when and entry.sequence]
-    if not entries:
-        raise CheckError(f"{cell.name}: no measured hidden-power state '{when}' of {pin}")
-    steps = power_check.edge_steps(entries[0].sequence, pin, sense)
-    if not steps:
-        raise CheckError(f"{cell.name}: hidden-power state '{when}' of {pin} makes no {sense} edge")
-    try:
-        return power_check.edge_state(cell, entries[0].sequence, steps[0])
-    except MeasureError as error:
-        raise CheckError(str(error)) from error
-
-
 def reference_energy(cell, tables, arc, found):
-    """The related pin's written hidden power in the event's reference state at the event's slew: (energy, when
-    of the reference) or (None, reason)."""
+    """The related pin's written hidden power that OpenSTA adds to the event: the group whose when the levels just
+    before the related pin's edge select, at the event's slew; for a sense booked on the output it holds the
+    energy of the event's reference state. (energy, when of the group) or (None, reason)."""
     sense = booking.related_sense(arc, found["edge"])
     try:
-        when = booking.event_reference(cell, arc, found["variant"], found["output"], found["edge"])
+        levels = booking.event_state(cell, arc, found["variant"], found["output"], found["edge"])
     except booking.BookingError as error:
         return None, str(error)
-    levels = reference_levels(cell, arc.related_pin, when, sense)
     whens = sorted({key[2] for key in tables if key[0] == arc.related_pin and key[1] == ""})
     hits = selected([text for text in whens if text], levels)
     if len(hits) != 1:
-        return None, (f"{len(hits)} written hidden-power groups of {arc.related_pin} select its reference state "
-                      f"'{when}', not one")
+        return None, (f"{len(hits)} written hidden-power groups of {arc.related_pin} select the state before the "
+                      f"event, {shown(levels)}, not one")
     table = tables.get((arc.related_pin, "", hits[0], sense))
     if table is None:
         return None, f"the hidden-power group of {arc.related_pin} when '{hits[0]}' has no {sense}_power"
-    return hidden_value(table, found["slew"]), when
+    return hidden_value(table, found["slew"]), hits[0]
 
 
-def output_rows(cell, corner_name, tables, energies, hidden_written=True):
+def output_rows(cell, corner_name, tables, energies, hidden_written=True, cleared=None):
     """Each fresh event against its written total: the table of the output's edge at the load, the table of every
     other output that switched with it at the smallest load, and, where hidden power is written, the related pin's
-    hidden group of the reference state at the same slew. (rows, misses); a table that the event needs and the
-    library lacks is a miss."""
+    hidden group that the levels before its edge select at the same slew. A side state that clears a pending extra
+    is held to its event less that extra (cleared, from cleared_extras). (rows, misses); a table that the event
+    needs and the library lacks is a miss."""
     rows, misses = [], []
+    cleared = cleared or {}
     arcs = {arc.name: arc for arc in cell.arcs}
     for found in energies:
         arc = arcs[found["arc"]]
@@ -369,12 +357,21 @@ def output_rows(cell, corner_name, tables, energies, hidden_written=True):
             parts.append(f"{arc.related_pin} '{text}'")
         if missing:
             continue
-        error, share = error_of(found["energy"], written)
+        measured = found["energy"]
+        target = (arc.clears or [None] * len(arc.variants))[found["variant"]]
+        if target is not None and hidden_written:
+            extra = cleared.get((arc.name, found["variant"], round(found["slew"], 18)))
+            if extra is None:
+                misses.append(f"{label}: no fresh extra that its side state clears at {found['slew'] * 1e12:.1f} ps")
+                continue
+            measured -= extra[0]
+            parts.append(f"event {extra[1]}")
+        error, share = error_of(measured, written)
         named = f" when '{when}'" if when else ""
         rows.append({"cell": cell.name, "corner": corner_name, "class": f"output {found['edge']} power",
                      "pin": found["output"] + (f" '{when}'" if when else ""), "related_pin": arc.related_pin,
                      "related": " + ".join(parts),
-                     "slew": found["slew"], "load": found["load"], "written": written, "measured": found["energy"],
+                     "slew": found["slew"], "load": found["load"], "written": written, "measured": measured,
                      "error": error, "share": share,
                      "point": f"{label}{named} at {found['slew'] * 1e12:.1f} ps, "
                               f"{found['load'] * 1e15:.2f} fF"})
@@ -467,7 +464,8 @@ def hidden_expected(cell, found, extras=None):
                 # the target edge takes the extra, and the other edge in the same state, which cancels it, gives it
                 # back
                 for other in cell.hidden:
-                    for other_sense, target in other.caused.items():
+                    for other_sense, target in [(found_sense, target) for found_sense, targets in other.caused.items()
+                                                for target in targets]:
                         if tuple(target[:2]) != (entry.pin, entry.when):
                             continue
                         sign = 1.0 if target[2] == sense else -1.0
@@ -550,7 +548,9 @@ def report(rows, misses, path, seed):
              "is 5 % of the measured energy or 0.5 fJ, whichever is larger; leakage is held to 5 %.", "",
              "An output point is the whole event, with that output at the load and any other at the smallest load, "
              "against the sum of the written tables of every output that switched (the others at the smallest "
-             "load) and the related pin's hidden group of the event's reference state. A side state meets the "
+             "load) and the related pin's hidden group that the levels before its edge select, which holds the "
+             "energy of the event's reference state. A side state that clears a pending reload is held to its "
+             "event less that reload. A side state meets the "
              "group whose when its levels select; a group without when, the steady side state only. A hidden "
              "group holds its own edge, or for an edge booked on an output, impossible or caused elsewhere the "
              "edge of its reference state, plus any extra booked on it: a caused reload (the caused edge less its "
@@ -589,8 +589,46 @@ def extra_targets(cell, apart):
             if target is not None:
                 found.setdefault((target[0], target[2]), []).append(("arc", arc.name, None))
     for entry in cell.hidden:
-        for sense, target in entry.caused.items():
-            found.setdefault((target[0], target[2]), []).append(("hidden", entry.pin, sense))
+        for sense, targets in entry.caused.items():
+            for target in targets:
+                found.setdefault((target[0], target[2]), []).append(("hidden", entry.pin, sense))
+    return found
+
+
+def cleared_extras(cell, fresh):
+    """The pending extra that each clearing side state gives back, at the slews of the fresh caused edges: the caused
+    edge less its reference. {(arc, variant, slew to the attosecond): (energy, text)}"""
+    energies = {(entry["pin"], entry["when"], entry["sense"], entry["slew"]): entry["energy"] for entry in fresh}
+    found = {}
+    for arc in cell.arcs:
+        for variant, target in enumerate(arc.clears or []):
+            if target is None:
+                continue
+            pin, when, sense = target
+            reference = next(entry.reference[sense] for entry in cell.hidden if entry.pin == pin
+                             and entry.when == when)
+            for slew in sorted({key[3] for key in energies if key[:3] == (pin, when, sense)}):
+                if (pin, reference, sense, slew) not in energies:
+                    raise CheckError(f"{cell.name} {arc.name}: no fresh {pin} {sense} in '{reference}' at "
+                                     f"{slew * 1e12:.1f} ps to take the cleared extra from")
+                found[(arc.name, variant, round(slew, 18))] = (
+                    energies[(pin, when, sense, slew)] - energies[(pin, reference, sense, slew)],
+                    f"less {pin} {sense} in '{when}' less '{reference}'")
+    return found
+
+
+def clearing_slews(cell, apart, tables):
+    """(pin, sense, slews) of the caused edges whose extra a side state written apart clears, at the midpoints of
+    its arc's written index."""
+    found = []
+    for arc in cell.arcs:
+        if arc.name not in apart:
+            continue
+        for target in {target for target in arc.clears or [] if target is not None}:
+            index = next(tables[key]["index_1"] for key in tables if key[1] == arc.related_pin
+                         and key[0] in arc.outputs)
+            # to the attosecond, as the hidden pins' slews, so that a slew and its job name are one
+            found.append((target[0], target[2], [round(slew, 18) for slew in midpoints(index)]))
     return found
 
 
@@ -646,6 +684,13 @@ def main(argv=None):
                 pins = [] if "hidden_power" in out else [
                     pin for pin in dict.fromkeys(entry.pin for entry in cell.hidden)
                     if any(key[0] == pin and key[1] == "" for key in tables)]
+                if pins and "output_power" not in out:
+                    for source, source_sense, slews in clearing_slews(cell, apart, tables):
+                        for slew in slews:
+                            spec = dict(base, kind="power_hidden", pin=source, sense=source_sense,
+                                        row=f"{slew * 1e12:.6f}ps", slew=slew)
+                            hidden_work.setdefault(build.jobs.name(spec) + f"@{name}/{corner.name}",
+                                                   (cell, corner, spec))
                 targets = extra_targets(cell, apart)
                 loads = [tables[key]["index_2"][0] for key in tables if key[1]]
                 minimum = min(loads) if loads else None
@@ -725,11 +770,11 @@ def main(argv=None):
                         for entry in results[pair + (build.jobs.name(spec),)]["energies"]]
             extra_points = [entry for entry in energies if entry["load"] == entry["minimum"]]
             points = [entry for entry in energies if entry["load"] != entry["minimum"]]
-            found, missing = output_rows(cell, pair[1], tables, points, hidden_written)
-            rows += found
-            misses += missing
             fresh = [entry for _, corner, spec in hidden_work if (spec["cell"], corner.name) == pair
                      for entry in results[pair + (build.jobs.name(spec),)]["energies"]]
+            found, missing = output_rows(cell, pair[1], tables, points, hidden_written, cleared_extras(cell, fresh))
+            rows += found
+            misses += missing
             if pins:
                 expected = hidden_expected(cell, fresh, arc_extras(cell, extra_points, apart))
                 found, missing = hidden_rows(cell, pair[1], tables, expected, pins)

@@ -300,16 +300,24 @@ def main(argv=None):
     except Exception as error:
         print(f"sequence_power: ERROR: {error}")
         return 2
+    lines, failed = verdict(rows)
+    print("\n".join(lines))
+    return 1 if failed else 0
+
+
+def verdict(rows):
+    """A FAIL line for each sequence beyond its bound and a summary naming the worst: (lines, failed)."""
+    if not rows:
+        raise CheckError("no sequence ran")
     beyond = [row for row in rows if row["share"] > 1.0]
-    for row in beyond:
-        print(f"sequence_power: FAIL: {row['name']} {row['cell']} {row['corner']} drive {row['drive']}: library "
-              f"{row['library'] * 1e15:.2f} fJ, ngspice {row['measured'] * 1e15:.2f} fJ, {row['share']:.2f} of "
-              "the bound")
+    lines = [f"sequence_power: FAIL: {row['name']} {row['cell']} {row['corner']} drive {row['drive']}: library "
+             f"{row['library'] * 1e15:.2f} fJ, ngspice {row['measured'] * 1e15:.2f} fJ, {row['share']:.2f} of the "
+             "bound" for row in beyond]
     top = max(rows, key=lambda row: row["share"])
-    print(f"sequence_power: {len(rows)} sequences, worst {top['share']:.2f} of its bound ({top['name']} at "
-          f"{top['corner']}, drive {top['drive']}); {len(beyond)} beyond 5 % or 0.5 fJ an edge: "
-          f"{'FAIL' if beyond else 'PASS'}")
-    return 1 if beyond else 0
+    lines.append(f"sequence_power: {len(rows)} sequences, worst {top['share']:.2f} of its bound ({top['name']} at "
+                 f"{top['corner']}, drive {top['drive']}); {len(beyond)} beyond 5 % or 0.5 fJ an edge: "
+                 f"{'FAIL' if beyond else 'PASS'}")
+    return lines, bool(beyond)
 
 
 if __name__ == "__main__":

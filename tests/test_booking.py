@@ -251,6 +251,8 @@ def test_side_state_of_an_output_whose_function_leaves_out_the_related_pin(kit_h
     cell = load_cell("sg13g2_dfrbp_1")
     arc = next(arc for arc in cell.arcs if arc.name == "RESET_B_Q")
     assert not booking.names_pin(cell, "Q", "RESET_B") and arc.steady == 0
+    # the side states' own rule, without the variant that clears a pending reload and so is always apart
+    arc.clears = [None] * len(arc.variants)
     results = side_results(cell, kit_header, "RESET_B_Q", 1, share, "fall", SIDE_COLUMN, steady_energy)
 
     plain = side_results(cell, kit_header, "RESET_B_Q", 1, 0.0, "fall", SIDE_COLUMN, steady_energy)
@@ -304,6 +306,83 @@ def test_side_state_of_an_output_whose_function_names_the_related_pin(kit_header
     assert hidden["GATE"]["groups"]["!CLK"] == hidden_plain["GATE"]["groups"]["!CLK"]
 
 
+# THE MASTER'S PENDING RELOAD ACROSS A RESET WHILE CLK IS HIGH
+
+RELOAD_HIDDEN = {("CLK", "D & RESET_B & !Q", "fall"): 9.0, ("CLK", "D & RESET_B & Q", "fall"): 2.0,
+                 ("CLK", "!D & RESET_B & Q", "fall"): 11.0, ("CLK", "!D & RESET_B & !Q", "fall"): 3.0}
+
+
+def reload_results(cell, header):
+    """Made-up results of sg13g2_dfrbp_1: reloads of 7 fJ (D high) and 8 fJ (D low), every other state and sense
+    its own energy, and the side states of RESET_B to Q 10 fJ apart."""
+    whens = [entry.when for entry in cell.hidden]
+
+    def hidden(pin, when, sense, row):
+        own = RELOAD_HIDDEN.get((pin, when, sense), 1.0 + 0.1 * whens.index(when) + (0.05 if sense == "fall" else 0))
+        return (own + 0.01 * row) * FJ
+
+    def event(arc, variant, out, edge, row, column):
+        if out != arc.book:
+            return 1.5 * column * FJ
+        return (60.0 + 10.0 * variant + 0.3 * row + 1.9 * column) * FJ
+
+    return made_up_results(cell, header, hidden, event)
+
+
+def test_reset_release_with_d_high_carries_the_reload_as_the_d_rise_does(kit_header):
+    cell = load_cell("sg13g2_dfrbp_1")
+    results = reload_results(cell, kit_header)
+    plain_cell = load_cell("sg13g2_dfrbp_1")
+    entry = next(entry for entry in plain_cell.hidden if entry.pin == "CLK" and entry.when == "D & RESET_B & !Q")
+    entry.caused = {"fall": [("D", "CLK & RESET_B & !Q", "rise")]}
+
+    hidden, _ = booking.book_cell(cell, results, kit_header)
+    plain, _ = booking.book_cell(plain_cell, results, kit_header)
+
+    for pin, when in (("D", "CLK & RESET_B & !Q"), ("RESET_B", "!Q & CLK & D")):
+        own = {sense: np.array([r["groups"][[e.when for e in cell.hidden if e.pin == pin].index(when)][sense]
+                                for r in booking.hidden_rows(cell, results, pin)]) for sense in booking.SENSES}
+        # the edge that leaves D unlike Q carries the whole 7 fJ, and the opposite edge in the state gives it back
+        assert np.allclose(hidden[pin]["groups"][when]["rise"], own["rise"] + 7 * FJ, rtol=0, atol=1e-21)
+        assert np.allclose(hidden[pin]["groups"][when]["fall"], own["fall"] - 7 * FJ, rtol=0, atol=1e-21)
+    assert hidden["D"]["groups"] == plain["D"]["groups"]
+    assert hidden["RESET_B"]["groups"]["!Q & CLK & !D"] == plain["RESET_B"]["groups"]["!Q & CLK & !D"]
+    assert np.allclose(plain["RESET_B"]["groups"]["!Q & CLK & D"]["rise"],
+                       np.array(hidden["RESET_B"]["groups"]["!Q & CLK & D"]["rise"]) - 7 * FJ, rtol=0, atol=1e-21)
+
+
+def test_reset_with_clk_high_and_d_low_gives_the_pending_reload_back(kit_header):
+    cell = load_cell("sg13g2_dfrbp_1")
+    results = reload_results(cell, kit_header)
+    plain_cell = load_cell("sg13g2_dfrbp_1")
+    next(arc for arc in plain_cell.arcs if arc.name == "RESET_B_Q").clears = [None] * 4
+
+    _, outputs = booking.book_cell(cell, results, kit_header)
+    _, plain = booking.book_cell(plain_cell, results, kit_header)
+
+    def side(found, out, edge, when):
+        group = next(group for group in found[out] if group["related_pin"] == "RESET_B" and group["when"] == when)
+        return np.asarray(group["tables"][edge])
+
+    when = "CLK & !D & !RESET_B"
+    given = side(outputs, "Q", "fall", when) + side(outputs, "Q_N", "rise", when)
+    before = side(plain, "Q", "fall", when) + side(plain, "Q_N", "rise", when)
+    # the 8 fJ that the D fall in CLK & RESET_B & Q carried, split evenly between Q and Q_N
+    assert np.allclose(given - before, -8 * FJ, rtol=0, atol=1e-21)
+    assert np.allclose(side(outputs, "Q", "fall", when) - side(plain, "Q", "fall", when), -4 * FJ, rtol=0,
+                       atol=1e-21)
+    for other in ("!CLK & D & !RESET_B", "CLK & D & !RESET_B", "!CLK & !D & !RESET_B"):
+        assert np.array_equal(side(outputs, "Q", "fall", other), side(plain, "Q", "fall", other))
+
+
+def test_a_side_state_that_clears_where_the_output_names_the_related_pin_fails(kit_header):
+    cell = load_cell("side_states_good", CASES)
+    next(arc for arc in cell.arcs if arc.name == "CLK_GCLK").clears = [None, ("CLK", "GATE & !GCLK", "fall")]
+    results = side_results(cell, kit_header, "CLK_GCLK", 1, 0.0, "fall", 0, 20 * FJ)
+    with pytest.raises(booking.BookingError, match="a side state clears a pending extra, and GCLK names CLK"):
+        booking.book_cell(cell, results, kit_header)
+
+
 def test_clock_gate_books_the_gclk_rise_of_a_variant_without_lead_in(kit_header):
     cell = load_cell("sg13g2_lgcp_1")
     arc = next(arc for arc in cell.arcs if arc.name == "CLK_GCLK")
@@ -355,7 +434,7 @@ def test_side_state_description_that_holds_every_key_loads():
     assert arc.side_whens == ["GATE", "!GATE"] and arc.steady == 0
     assert arc.causes == [None, ("GATE", "CLK & GCLK", "fall")]
     assert next(entry for entry in cell.hidden if entry.when == "GATE & !GCLK").caused == {
-        "fall": ("GATE", "CLK & !GCLK", "rise")}
+        "fall": [("GATE", "CLK & !GCLK", "rise")]}
 
 
 @pytest.mark.parametrize("name, message", [
@@ -367,6 +446,11 @@ def test_side_state_description_that_holds_every_key_loads():
     ("side_states_caused_without_reference", "caused fall needs a reference state"),
     ("side_states_same_side_state", "two variants have the same side state"),
     ("side_states_steady_causes", "the steady variant adds no energy"),
+    ("side_states_steady_clears", "the steady variant clears no pending extra"),
+    ("side_states_clears_not_caused", "clears CLK fall in '!GATE & !GCLK', which no hidden-power state books as "
+                                      "caused"),
+    ("side_states_caused_none", "caused names no edge"),
+    ("side_states_caused_twice", "CLK fall in 'GATE & !GCLK' names an edge twice"),
 ])
 def test_side_state_description_that_is_wrong_fails(name, message):
     with pytest.raises(CellError, match=re.escape(message)):

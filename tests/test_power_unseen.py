@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -413,11 +414,11 @@ def hidden_group(values, index_1=(0.1 * NANO, 0.4 * NANO, 1.6 * NANO)):
     return {"index_1": list(index_1), "values": [value * FEMTO for value in values]}
 
 
-def clock_gate_written(reference=(2.0, 3.0, 7.0), drop=()):
+def clock_gate_written(reference=(2.0, 3.0, 7.0), drop=(), own=(5.0, 5.0, 5.0)):
     """GCLK related CLK and the hidden groups of CLK as a library of sg13g2_lgcp_1 might hold them."""
     tables = {("GCLK", "CLK", "", "rise"): output_group([[10.0, 20.0], [30.0, 40.0]]),
               ("GCLK", "CLK", "", "fall"): output_group([[12.0, 14.0], [16.0, 18.0]])}
-    groups = {"!GATE & !GCLK": reference, "GATE & !GCLK": (5.0, 5.0, 5.0), "GCLK": (6.0, 6.0, 6.0)}
+    groups = {"!GATE & !GCLK": reference, "GATE & !GCLK": own, "GCLK": (6.0, 6.0, 6.0)}
     for when, values in groups.items():
         for sense in ("rise", "fall"):
             if when not in drop:
@@ -425,43 +426,45 @@ def clock_gate_written(reference=(2.0, 3.0, 7.0), drop=()):
     return tables
 
 
-def test_event_total_is_the_output_table_plus_the_reference_group():
+def test_event_total_is_the_output_table_plus_the_group_before_the_edge():
     cell = load_cell("sg13g2_lgcp_1")
     # by hand at 0.2 ns (a third into the slew interval) and 20 fF (19/99 into the load interval):
-    # GCLK rise 10 + 20/3 + 10 * 19/99 fJ, CLK rise in the reference !GATE & !GCLK 2 + 1/3 fJ
+    # GCLK rise 10 + 20/3 + 10 * 19/99 fJ, CLK rise in GATE & !GCLK, the state before the edge, 2 + 1/3 fJ
     hand = (10.0 + 20.0 / 3.0 + 10.0 * 19.0 / 99.0 + 2.0 + 1.0 / 3.0) * FEMTO
     found = event("CLK_GCLK", "GCLK", "CLK", "rise", 0.2 * NANO, 20 * FEMTO, hand * 1.04, {"GCLK": "rise"},
                   {"CLK": 1, "GATE": 1, "GCLK": 1})
 
-    rows, misses = check.output_rows(cell, "mission_low", clock_gate_written(), [found])
+    rows, misses = check.output_rows(cell, "mission_low", clock_gate_written(own=(2.0, 3.0, 7.0)), [found])
 
     assert misses == []
     assert rows[0]["written"] == pytest.approx(hand, rel=1e-9, abs=0)
     assert rows[0]["share"] == pytest.approx(0.04 / 1.04 / 0.05, rel=1e-6, abs=0)
-    assert rows[0]["related"] == "GCLK rise at the load + CLK '!GATE & !GCLK'"
+    assert rows[0]["related"] == "GCLK rise at the load + CLK 'GATE & !GCLK'"
 
 
-def test_event_total_takes_the_reference_group_not_the_event_state():
-    # the reference group raised by 1 fJ moves the written total by 1 fJ; GATE & !GCLK, the event's own state,
-    # holds 5 fJ and is not read
+def test_event_total_takes_the_group_before_the_edge_not_the_reference_state():
+    # as OpenSTA does: GATE & !GCLK, the state before the edge, raised by 1 fJ moves the written total by 1 fJ;
+    # the reference state's group is not read, since it may carry a reload booked on its own edges
     cell = load_cell("sg13g2_lgcp_1")
     found = event("CLK_GCLK", "GCLK", "CLK", "rise", 0.2 * NANO, 20 * FEMTO, 20 * FEMTO, {"GCLK": "rise"},
                   {"CLK": 1, "GATE": 1, "GCLK": 1})
     low, _ = check.output_rows(cell, "mission_low", clock_gate_written(), [found])
-    high, _ = check.output_rows(cell, "mission_low", clock_gate_written(reference=(3.0, 4.0, 8.0)), [found])
+    high, _ = check.output_rows(cell, "mission_low", clock_gate_written(own=(6.0, 6.0, 6.0)), [found])
+    moved, _ = check.output_rows(cell, "mission_low", clock_gate_written(reference=(3.0, 4.0, 8.0)), [found])
     assert high[0]["written"] - low[0]["written"] == pytest.approx(1 * FEMTO, rel=1e-9, abs=0)
+    assert moved[0]["written"] == low[0]["written"]
 
 
-def test_missing_reference_group_fails():
+def test_missing_group_before_the_edge_fails():
     cell = load_cell("sg13g2_lgcp_1")
     found = event("CLK_GCLK", "GCLK", "CLK", "fall", 0.2 * NANO, 20 * FEMTO, 20 * FEMTO, {"GCLK": "fall"},
                   {"CLK": 0, "GATE": 1, "GCLK": 0})
 
-    rows, misses = check.output_rows(cell, "mission_low", clock_gate_written(drop=["!GATE & !GCLK"]), [found])
+    rows, misses = check.output_rows(cell, "mission_low", clock_gate_written(drop=["GCLK"]), [found])
 
     assert rows == []
     assert misses == ["sg13g2_lgcp_1 mission_low output fall power GCLK related CLK: 0 written hidden-power groups "
-                      "of CLK select its reference state '!GATE & !GCLK', not one"]
+                      "of CLK select the state before the event, CLK=1 GATE=1 GCLK=1, not one"]
 
 
 def test_without_hidden_power_the_output_table_holds_the_whole_event():
@@ -482,7 +485,7 @@ def flip_flop_written():
     cell = load_cell("sg13g2_dfrbp_1")
     for entry in cell.hidden:
         if entry.pin == "CLK":
-            values = (8.0, 9.0, 10.0) if entry.when == "D & RESET_B & Q" else (1.0, 1.0, 1.0)
+            values = (8.0, 9.0, 10.0) if entry.when == "D & RESET_B & !Q" else (1.0, 1.0, 1.0)
             for sense in ("rise", "fall"):
                 tables[("CLK", "", entry.when, sense)] = hidden_group(values)
     return cell, tables
@@ -491,7 +494,8 @@ def flip_flop_written():
 @pytest.mark.parametrize("target", ["Q", "Q_N"])
 def test_two_outputs_add_the_other_at_the_smallest_load(target):
     cell, tables = flip_flop_written()
-    # CLK rise with D high: Q rises, Q_N falls; the reference D & RESET_B & Q holds 8 + 1/3 fJ at 0.2 ns
+    # CLK rise with D high: Q rises, Q_N falls; the group of the state before it, D & RESET_B & !Q, holds 8 + 1/3 fJ
+    # at 0.2 ns
     u, v = 1.0 / 3.0, 19.0 / 99.0
     at_load = {"Q": 20.0 + 20.0 * u + 10.0 * v, "Q_N": 2.0 + 2.0 * u + 10.0 * v}
     at_minimum = {"Q": 20.0 + 20.0 * u, "Q_N": 2.0 + 2.0 * u}
@@ -506,7 +510,7 @@ def test_two_outputs_add_the_other_at_the_smallest_load(target):
     assert misses == []
     assert rows[0]["written"] == pytest.approx(hand, rel=1e-9, abs=0)
     assert rows[0]["related"] == (f"{target} {edge} at the load + {other} {'fall' if other == 'Q_N' else 'rise'} "
-                                  "at the smallest load + CLK 'D & RESET_B & Q'")
+                                  "at the smallest load + CLK 'D & RESET_B & !Q'")
 
 
 def test_two_outputs_without_the_other_table_miss():
@@ -544,13 +548,78 @@ def test_side_state_meets_the_group_that_its_levels_select(variant, levels, when
     cell, tables = reset_written()
     found = event("RESET_B_Q", "Q", "RESET_B", "fall", 0.2 * NANO, 20 * FEMTO, 1e-14, {"Q": "fall", "Q_N": "rise"},
                   dict(levels, RESET_B=0, Q=0, Q_N=1), variant=variant)
+    cleared = {("RESET_B_Q", 3, round(0.2 * NANO, 18)): (7.0 * FEMTO, "less CLK fall")}
 
-    rows, misses = check.output_rows(cell, "typ", tables, [found])
+    rows, misses = check.output_rows(cell, "typ", tables, [found], cleared=cleared)
 
     assert misses == []
     assert rows[0]["written"] == pytest.approx((RESET_SIDES[when] + 1.0 + 0.5) * FEMTO, rel=1e-9, abs=0)
+    # the RESET_B fall with CLK high and D low clears the master's pending reload and gives it back
+    assert rows[0]["measured"] == pytest.approx((10.0 - (7.0 if variant == 3 else 0.0)) * FEMTO, rel=1e-12, abs=0)
     assert rows[0]["point"] == (f"sg13g2_dfrbp_1 typ output fall power Q related RESET_B when '{when}' at 200.0 ps, "
                                 "20.00 fF")
+
+
+@pytest.mark.parametrize("share, inside", [(0.999, True), (1.001, False)])
+def test_side_state_that_clears_is_held_to_its_event_less_the_extra(share, inside):
+    cell, tables = reset_written()
+    # written 40 + 1 + 0.5 fJ; the event less the extra 5 % of it away, either side of the bound
+    expected = 41.5 * FEMTO / (1 + 0.05 * share)
+    found = event("RESET_B_Q", "Q", "RESET_B", "fall", 0.2 * NANO, 20 * FEMTO, expected + 8.0 * FEMTO,
+                  {"Q": "fall", "Q_N": "rise"}, {"CLK": 1, "D": 0, "RESET_B": 0, "Q": 0, "Q_N": 1}, variant=3)
+
+    rows, misses = check.output_rows(cell, "typ", tables, [found],
+                                     cleared={("RESET_B_Q", 3, round(0.2 * NANO, 18)): (8.0 * FEMTO, "less CLK fall")})
+
+    assert misses == []
+    assert rows[0]["share"] == pytest.approx(share, rel=1e-9)
+    assert (rows[0]["share"] <= 1.0) == inside
+
+
+def test_side_state_that_clears_without_its_fresh_extra_misses():
+    cell, tables = reset_written()
+    found = event("RESET_B_Q", "Q", "RESET_B", "fall", 0.2 * NANO, 20 * FEMTO, 41.5 * FEMTO,
+                  {"Q": "fall", "Q_N": "rise"}, {"CLK": 1, "D": 0, "RESET_B": 0, "Q": 0, "Q_N": 1}, variant=3)
+
+    rows, misses = check.output_rows(cell, "typ", tables, [found],
+                                     cleared={("RESET_B_Q", 3, 0.3 * NANO): (8.0 * FEMTO, "less CLK fall")})
+
+    assert rows == []
+    assert misses == ["sg13g2_dfrbp_1 typ output fall power Q related RESET_B: no fresh extra that its side state "
+                      "clears at 200.0 ps"]
+
+
+def test_cleared_extra_is_the_caused_clock_fall_less_its_reference():
+    cell, found = flip_flop_fresh()
+    energy = {(entry["pin"], entry["when"], entry["sense"]): entry["energy"] for entry in found}
+
+    cleared = check.cleared_extras(cell, found)
+
+    reload = energy[("CLK", "!D & RESET_B & Q", "fall")] - energy[("CLK", "!D & RESET_B & !Q", "fall")]
+    assert list(cleared) == [("RESET_B_Q", 3, round(0.2 * NANO, 18))]
+    assert cleared[("RESET_B_Q", 3, round(0.2 * NANO, 18))][0] == pytest.approx(reload, rel=1e-12, abs=0)
+
+
+def test_cleared_extra_without_its_reference_edge_fails():
+    cell, found = flip_flop_fresh()
+    found = [entry for entry in found if (entry["pin"], entry["when"]) != ("CLK", "!D & RESET_B & !Q")]
+    with pytest.raises(check.CheckError, match="no fresh CLK fall in '!D & RESET_B & !Q'"):
+        check.cleared_extras(cell, found)
+
+
+def test_reset_release_with_d_high_carries_the_reload_and_the_reset_gives_it_back():
+    cell, found = flip_flop_fresh()
+    energy = {(entry["pin"], entry["when"], entry["sense"]): entry["energy"] for entry in found}
+
+    expected = {(entry["pin"], entry["when"], entry["sense"]): entry for entry in check.hidden_expected(cell, found)}
+
+    reload = energy[("CLK", "D & RESET_B & !Q", "fall")] - energy[("CLK", "D & RESET_B & Q", "fall")]
+    for pin, when in (("D", "CLK & RESET_B & !Q"), ("RESET_B", "!Q & CLK & D")):
+        assert expected[(pin, when, "rise")]["energy"] == pytest.approx(energy[(pin, when, "rise")] + reload,
+                                                                        rel=1e-12, abs=0)
+        assert expected[(pin, when, "fall")]["energy"] == pytest.approx(energy[(pin, when, "fall")] - reload,
+                                                                        rel=1e-12, abs=0)
+    assert expected[("RESET_B", "!Q & CLK & !D", "rise")]["energy"] == energy[("RESET_B", "!Q & CLK & !D", "rise")]
 
 
 def test_only_the_steady_side_state_meets_a_group_without_when():
@@ -588,9 +657,14 @@ def test_side_state_groups_beside_a_group_without_when_miss():
 
 # EXTRAS BOOKED ON ANOTHER EDGE
 
-def clock_gate_fresh(slew=0.2 * NANO):
-    """Fresh hidden edges of sg13g2_lgcp_1 at one slew, a different energy for every state and sense."""
-    cell = load_cell("sg13g2_lgcp_1")
+def flip_flop_fresh(slew=0.2 * NANO):
+    return clock_gate_fresh(slew, "sg13g2_dfrbp_1")
+
+
+def clock_gate_fresh(slew=0.2 * NANO, name="sg13g2_lgcp_1"):
+    """Fresh hidden edges of a cell, sg13g2_lgcp_1 unless named, at one slew, a different energy for every state and
+    sense."""
+    cell = load_cell(name)
     found = []
     for number, entry in enumerate(cell.hidden):
         for sense in ("rise", "fall"):
@@ -747,3 +821,13 @@ def test_rise_and_fall_swap_misses_gclk_related_clk_on_the_fault_line(tmp_path, 
     assert misses == []
     assert {(row["pin"], row["related_pin"]) for row in rows if row["share"] > 1.0} == {("GCLK", "CLK")}
     assert [line for line in lines if line.startswith(swap_says())] != []
+
+
+def test_clearing_slews_are_the_arc_midpoints_to_the_attosecond():
+    # the hidden pins' slews are rounded so, and a CLK fall job of one slew is one job name
+    cell = load_cell("sg13g2_dfrbp_1")
+    tables = {("Q", "RESET_B", "CLK & !D & !RESET_B", "fall"):
+              output_group([[1.0, 1.0], [1.0, 1.0]], index_1=(0.0186 * NANO, 0.0966 * NANO))}
+    assert check.clearing_slews(cell, {"RESET_B_Q"}, tables) == [
+        ("CLK", "fall", [round(math.sqrt(0.0186 * NANO * 0.0966 * NANO), 18)])]
+    assert check.clearing_slews(cell, set(), tables) == []

@@ -142,3 +142,23 @@ def test_step_edges_name_each_moved_input():
     sequence = Sequence({"CLK": 0, "D": 1, "RESET_B": 0}, [{"RESET_B": 1}], [{"CLK": 1}, {"D": 0}, {"CLK": 0}])
     assert check.step_edges(sequence) == [("CLK", "rise"), ("D", "fall"), ("CLK", "fall")]
     assert load_cell("sg13g2_dfrbp_1").outputs == ["Q", "Q_N"]
+
+
+def row_of(name, share):
+    return {"name": name, "cell": "sg13g2_dfrbp_1", "corner": "typ", "drive": "edges", "share": share,
+            "library": 1e-13, "measured": 1e-13}
+
+
+@pytest.mark.parametrize("shares", [(0.4, 1.2), (1.2, 0.4)])
+def test_verdict_names_the_worst_sequence_in_either_order(shares):
+    rows = [row_of("first", shares[0]), row_of("second", shares[1])]
+    lines, failed = check.verdict(rows)
+    worst = "first" if shares[0] > shares[1] else "second"
+    assert failed and len(lines) == 2
+    assert lines[0].startswith(f"sequence_power: FAIL: {worst} ")
+    assert f"worst 1.20 of its bound ({worst} at typ, drive edges); 1 beyond" in lines[1]
+
+
+def test_verdict_without_rows_fails():
+    with pytest.raises(CheckError, match="no sequence ran"):
+        check.verdict([])

@@ -24,7 +24,7 @@ The kit is fixed to ihp-sg13g2 in the folder that `PDK_ROOT` names. A `PDK` of a
 
 ## Build
 
-The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 21,582 ngspice runs in the release build of commit 7f0dc99 (82.3 min on 7 workers, 2026-12-21), before the delay and slew rows took every side state and the refined loads (3,617 runs in the rows remade for `samples/`); doc/performance.md gives the runs by cell and corner and the CI stages. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
+The libraries are written to `build/lib/CORNER/LIBRARY.lib` with a `report.md` beside each, and each job's measured figures to `build/results/CORNER/CELL/`. The default plan took 32,176 ngspice runs in the release build of the samples in `samples/` (740 jobs, 55.4 min on 7 workers, 2026-12-22; doc/performance.md, Reload across a reset with CLK high); doc/performance.md gives the runs by cell and corner of earlier builds and the CI stages. Results are cached in `build/cache` under a key of everything that ngspice receives and everything that measures its vectors, so a second build of the same plan runs no simulation.
 
 | option of `build` | default | use |
 | --- | --- | --- |
@@ -90,7 +90,7 @@ report_power -corner typ
 report_power -corner mission_low
 ```
 
-The figures below are report_power of that flip-flop, set up as above unless the line says otherwise, from OpenSTA 3.1.0 on the libraries in `samples/` (the release build of commit 7f0dc99 with the rows remade at 1ac4045 to 0ce6738, 2026-12-21; samples/README.md).
+The figures below are report_power of that flip-flop, set up as above unless the line says otherwise, from OpenSTA 3.1.0 on the libraries then in `samples/` (the release build of commit 7f0dc99 with the rows remade at 1ac4045 to 0ce6738, 2026-12-21). On today's samples (samples/README.md) the typ and mission_low libraries alone and the three runs of the last item were run again on 2026-12-22: the same to the digit, but the flip-flop with rst_n at 0.25 a period, which now reads 2.683 uW, since the RESET_B groups of sg13g2_dfrbp_1 now book the master's reload across a reset (measurement method, section Hidden power). The other figures were not run again; the tables that they read are unchanged.
 
 | libraries read | cell linked from | total power |
 | --- | --- | --- |
@@ -106,7 +106,7 @@ Read without `define_corners`, the netlist links to the first library and report
 - **Activities on ports.** `set_power_activity -input_ports P -activity A -duty D` gives A transitions a clock period (0.25 on the 10 ns clock reads back as 2.5e7 a second from `get_property [get_ports d] activity`) and D the time high. OpenSTA refuses activity on a clock port (warning 310) and takes the clock's from its waveform, 2 transitions a period at duty 0.5. A port given nothing is not quiet: it takes OpenSTA's default input activity, 0.1 a period at duty 0.5.
 - **Registers in a loop.** OpenSTA's propagation does not find the activity of a register whose Q feeds back to its own D. One sg13g2_dfrbp_1, instance t, with Q_N wired to D toggles Q once a clock cycle, but OpenSTA settles Q at activity 0, duty 0, and reports 1.933 uW. Set the register's outputs with `set_power_activity -pins [get_pins {t/Q t/Q_N}] -activity 1 -duty 0.5`, which gives 5.130 uW. Set Q_N as well as Q: with Q alone, Q_N and D stay at 0 and the figure is 3.570 uW.
 - **Behind a clock gate.** OpenSTA gives each register's Q the activity of its D whatever the gate lets through, and the gated clock d(CLK) P(GATE) + d(GATE) P(CLK) transitions, as if GATE could move it while CLK is high. On the 4-bit register of `checks/shift_register` at typ with its enable low one cycle in four, report_power reads 11.9 % high at 0.25 data transitions a cycle and 30.0 % at 1, where the library's tables summed over the same events are within 0.2 %; with the enable low in one burst of four cycles it reads 0.5 % high and 3.5 % low (signoff/pending, `mission:figure:gated_register_activity`).
-- **A reset held high.** `set_power_activity -input` sets every input port but the clocks, the reset included. The flip-flop then sees rst_n at 0.25 a period and duty 0.5, so OpenSTA adds RESET_B events and weighs the flip-flop as held in reset half its time: 2.686 uW against 2.700 uW once `-input_ports rst_n -activity 0 -duty 1` is set (the two commands in either order give the same). The duty alone lowers it by 2.2 %: rst_n at activity 0 and duty 0.5 gives 2.640 uW, and the RESET_B events add 0.046 uW back.
+- **A reset held high.** `set_power_activity -input` sets every input port but the clocks, the reset included. The flip-flop then sees rst_n at 0.25 a period and duty 0.5, so OpenSTA adds RESET_B events and weighs the flip-flop as held in reset half its time: 2.683 uW against 2.700 uW once `-input_ports rst_n -activity 0 -duty 1` is set (the two commands in either order gave the same on the samples before). The duty alone lowers it by 2.2 %: rst_n at activity 0 and duty 0.5 gives 2.640 uW, and the RESET_B events add 0.043 uW back.
 
 ## Sign-off
 

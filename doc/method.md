@@ -103,9 +103,9 @@ These edges draw a peak of a few hundred nA at the slowest slews, and their curr
 
 Each booked sense also names its reference state (`reference` in the description): a state of the same pin's partition, measured for that sense, in which the same edge moves no output and changes no stored level, and which differs from the event's state in the fewest levels. Loading a cell refuses a booked sense without one, and a reference that is not measured, moves an output or the stored level by the cell's Liberty group, or lies farther than another admissible state. The Liberty group shows one stored level, so the check cannot see a flip-flop's master latch. For RESET_B of sg13g2_dfrbp_1 the reference is `!Q & CLK & D`, where the master already holds the 0 that reset forces, as the kit netlist shows.
 
-Energy that an edge causes at a later edge is booked on the causing edge (`caused` on a hidden state, `causes` on a side state of an arc). GATE of sg13g2_lgcp_1 rising while CLK is high leaves the latch at 0 until the CLK fall reloads it; the CLK fall in GATE & !GCLK therefore holds its reference, !GATE & !GCLK, and the rest of its window goes on the GATE rise in CLK & !GCLK. A GATE fall while CLK is high makes the CLK fall reload 0, the extra of the arc's second side state over the steady one at the smallest load, which goes on the GATE fall in CLK & GCLK. The other edge of GATE in the same state can only come before the CLK fall and cancels the pending reload, so it gives the same energy back. signoff's energy item for GATE pulses GATE in one state with CLK held high, where no reload happens: with the reload on the causing edge alone, the CLK & !GCLK group held 8.16 fJ against signoff's 0.05 fJ at 18.6 ps and failed (trial on the CI sample of 90c95c5); with the energy given back by the cancelling edge all 92 arcs items passed. OpenSTA takes the mean of rise and fall, so it does not count the reload of an enable that changes while CLK is high.
+Energy that an edge causes at a later edge is booked on the causing edge (`caused` on a hidden state, `causes` on a side state of an arc), and an edge that clears such pending energy before it is drawn gives it back (`clears` on a side state of an arc). GATE of sg13g2_lgcp_1 rising while CLK is high leaves the latch at 0 until the CLK fall reloads it; the CLK fall in GATE & !GCLK therefore holds its reference, !GATE & !GCLK, and the rest of its window goes on the GATE rise in CLK & !GCLK. A GATE fall while CLK is high makes the CLK fall reload 0, the extra of the arc's second side state over the steady one at the smallest load, which goes on the GATE fall in CLK & GCLK. The other edge of GATE in the same state can only come before the CLK fall and cancels the pending reload, so it gives the same energy back. signoff's energy item for GATE pulses GATE in one state with CLK held high, where no reload happens: with the reload on the causing edge alone, the CLK & !GCLK group held 8.16 fJ against signoff's 0.05 fJ at 18.6 ps and failed (trial on the CI sample of 90c95c5); with the energy given back by the cancelling edge all 92 arcs items passed. OpenSTA takes the mean of rise and fall, so it does not count the reload of an enable that changes while CLK is high.
 
-The master of sg13g2_dfrbp_1 is booked the same way. A D edge while CLK is high leaves D unlike Q, and the master loads the new level at the CLK fall: 19.99 fJ in D & RESET_B & !Q against 12.36 fJ with D like Q, at 18.6 ps at typ. OpenSTA weighs the states of D unlike Q at a half, as if D and Q were independent, while in a register they occur only after such a D edge, and the shift register read 22.3 % high at 0.25 data transitions a cycle with the load held in the CLK group (first run of `checks/shift_register`, typ release library of 2192b6e). So the CLK fall in D & RESET_B & !Q and !D & RESET_B & Q holds its reference, the same edge with D like Q, and the load goes on the D rise in CLK & RESET_B & !Q and the D fall in CLK & RESET_B & Q, with the other D edge of each state giving it back. The description shows no master, so the CLK fall's own state would be its nearest reference; loading a cell takes no caused edge's own state as its reference.
+The master of sg13g2_dfrbp_1 is booked the same way. With CLK and RESET_B high the master holds Q, and the CLK fall reloads it when D differs from Q: 19.99 fJ in D & RESET_B & !Q against 12.36 fJ with D like Q, at 18.6 ps at typ. OpenSTA weighs the states of D unlike Q at a half, as if D and Q were independent, while in a register a reload is pending only after an edge that left D unlike Q, and the shift register read 22.3 % high at 0.25 data transitions a cycle with the reload held in the CLK group (first run of `checks/shift_register`, typ release library of 2192b6e). So the CLK fall in D & RESET_B & !Q and !D & RESET_B & Q holds its reference, the same edge with D like Q, and the reload goes on each edge that makes it pending: the D rise in CLK & RESET_B & !Q, the D fall in CLK & RESET_B & Q, and the rise of RESET_B in !Q & CLK & D, since a reset while CLK is high clears the master and its release with D high leaves the master at 0. The other edge of each of these states gives the reload back, and so does the RESET_B fall while CLK is high with D low and Q high, which clears the master before it could reload 0: that side state of RESET_B to Q (`clears` on its variant) writes its output groups as the event less its reference and less the reload, shared evenly between Q and Q_N. With the reload held on the D edges alone, a reset while CLK was high followed by the CLK fall read 1.44 of the power bound at typ (`checks/sequence_power` on the samples of f3f4e8c). The description shows no master, so the CLK fall's own state would be its nearest reference; loading a cell takes no caused edge's own state as its reference.
 
 ## Pin capacitance
 
@@ -204,7 +204,9 @@ At cold a leakage state can fall toward the simulator's absolute current toleran
 
 ## Power at unseen points
 
-`checks/power_unseen` measures energy in a way of its own. Each point is a separate deck (`templates/power_check.sp.j2`) with no integrator node: `.measure integ` integrates the current of the cell's supply source over each window, and `.measure find` reads each load's voltage at the window's ends. The leakage subtracted is that of the check's own static holds, which it also compares with every `leakage_power` group. A group is found by evaluating its written `when` string over the levels that the hold ended in, so a group that is no partition of the states fails. Each output point is a whole event, with that output at the point's load and every other output at the smallest load. It is compared with what the library books for it: the table of that output's edge at the load, the table of every other output that switched in the same window at the smallest load, and, where hidden power is written, the related pin's hidden group of the event's reference state at the same slew. An arc written one group per side state is measured in each side state, each against the group whose `when` its levels select; an arc written without `when`, in its steady side state only. A hidden group holds its own edge, or for an edge booked on an output, impossible or caused elsewhere the edge of its reference state, plus every extra booked on it, each measured afresh: a caused reload as the caused edge less its reference edge at the same slew, a side state's extra as its event less the steady event at the smallest load. The other edge of the same state, which cancels the reload, is held to its own edge less that extra.
+`checks/power_unseen` measures energy in a way of its own. Each point is a separate deck (`templates/power_check.sp.j2`) with no integrator node: `.measure integ` integrates the current of the cell's supply source over each window, and `.measure find` reads each load's voltage at the window's ends. The leakage subtracted is that of the check's own static holds, which it also compares with every `leakage_power` group. A group is found by evaluating its written `when` string over the levels that the hold ended in, so a group that is no partition of the states fails. Each output point is a whole event, with that output at the point's load and every other output at the smallest load. It is compared with what the library books for it: the table of that output's edge at the load, the table of every other output that switched in the same window at the smallest load, and, where hidden power is written, the related pin's hidden group that the levels just before its edge select, as OpenSTA adds it, at the same slew; for the sense booked on the output that group holds the energy of the event's reference state. The reference state's own group is not read, since it may carry a reload booked on its edges (the RESET_B fall in !Q & CLK & D of sg13g2_dfrbp_1 gives one back). An arc written one group per side state is measured in each side state, each against the group whose `when` its levels select; an arc written without `when`, in its steady side state only. A hidden group holds its own edge, or for an edge booked on an output, impossible or caused elsewhere the edge of its reference state, plus every extra booked on it, each measured afresh: a caused reload as the caused edge less its reference edge at the same slew, a side state's extra as its event less the steady event at the smallest load. The other edge of the same state, which cancels the reload, is held to its own edge less that extra, and a side state that clears a reload to its event less the caused edge's extra at the event's slew.
+
+`checks/sequence_power` holds whole closed sequences (`config/sequences.toml`) to the library: each runs in one deck of the same template, every input behind a buffer and a capacitor, and each step's supply energy, less the leakage of the state it ends in, is summed against the library's booking of the same edges: the input group selected before the edge at the slew measured at the pin, the output groups of the outputs it moves, and half of C V^2 for each output edge. Energy booked on one edge and drawn at another then meets in the sum, which no check of one edge at a time sees.
 
 The points are the geometric midpoints of every interval of both axes, the last interval included, behind drivers calibrated for those slews. The bound is 5 % of the measured energy or 0.5 fJ, whichever is larger, and leakage is held to 5 %. `.measure integ` sums the saved time points by the trapezoidal rule, so these decks run with a 10 ps largest step: on a plain 100 fF load behind a 100 ps edge it read 2 % short at 50 ps, 0.15 % at 10 ps and 0.03 % at 5 ps, and on a plain load behind a 30 ps edge 0.53 % off at 20 ps. A measured step, and one that moves an output, lasts 1 ns, four slews of its edge and 25 ns per pF of the largest load; any other step lasts only 1 ns and four slews of its own edge (50 ps for a side rung). On sg13g2_dfrbp_1 at cold the energies of CLK to Q at two slews and two loads agreed within 0.01 fJ with decks whose steps all had the full length.
 

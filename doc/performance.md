@@ -344,7 +344,23 @@ Run: `cellcornerpower build --jobs 8` on commit f3f4e8c (round 2 of the constrai
 
 On the libraries written with the 36 tables left out (the samples): `checks/constraint_unseen --seed 7`, a score, drew 152 points of the written tables in 4.2 minutes on 6 workers; one missed, the setup of a rising D of sg13g2_dllrq_1 at mission_low at 398.8 ps on D and 1,514.7 ps on GATE_N, 2.28 ps (1.10 of the bound), a table that passes at every centre after its third run. `checks/constraint_unseen` on its fixed list was stopped at 107 of 192 jobs for time, since its left-out tables are searched at every centre again behind calibrations of other slews and so missed the cache; `checks/mapping`, the register maps onto all four libraries; `checks/timed_paths`, four paths at typ, worst 1.89 %, once its falling path was reported unconstrained (the setup of a falling D of sg13g2_dfrbp_1 is left out at typ); `signoff run signoff/cellcornerpower.toml`, SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, which signoff/pending lists; reference passed; logic 20 of 20; arcs 510 of 510.
 
-CI on the round-2 grids: `.ci/run` on a clean clone of f3f4e8c, an empty HOME, under `taskset -c 0,1`, 2026-12-22 from 03:16 UTC, beside the build above and then the first `--every` run. It ended after 3,976 s (66.3 minutes) with `CI: fail` on `checks/constraint_unseen`: 5 of 28 points beyond 5 % or 2 ps, all at 42.7 ps on the constrained pin and 225.0 ps on the related one, the interior point once round 2 split the related slew's first interval; the sample characterisation took 1,781 s. SIGNOFF PASS for both samples; its 366 constraint points took a median of 5 runs a point. The commits after it leave the tables that miss out and search the sample's four left-out typ tables at every centre in CI. Run: `.ci/run` on a clean clone of a9e774d, an empty HOME, under `taskset -c 2-7` (6 cores), on 2026-12-22 from 06:27 UTC, with a 2-core CI of the same commit on cores 0 and 1: `CI: pass` after 1,927 s (32.1 minutes), SIGNOFF PASS for both samples, `checks/constraint_unseen` 20 points, worst 1.00 of the bound, and the four left-out tables each at their listed figure; the sample characterisation took 707 s and the constraint check 420 s.
+CI on the round-2 grids: `.ci/run` on a clean clone of f3f4e8c, an empty HOME, under `taskset -c 0,1`, 2026-12-22 from 03:16 UTC, beside the build above and then the first `--every` run. It ended after 3,976 s (66.3 minutes) with `CI: fail` on `checks/constraint_unseen`: 5 of 28 points beyond 5 % or 2 ps, all at 42.7 ps on the constrained pin and 225.0 ps on the related one, the interior point once round 2 split the related slew's first interval; the sample characterisation took 1,781 s. SIGNOFF PASS for both samples; its 366 constraint points took a median of 5 runs a point. The commits after it leave the tables that miss out and search the sample's four left-out typ tables at every centre in CI. Run: `.ci/run` on a clean clone of a9e774d, an empty HOME, under `taskset -c 2-7` (6 cores), on 2026-12-22 from 06:27 UTC, with a 2-core CI of the same commit on cores 0 and 1: `CI: pass` after 1,927 s (32.1 minutes), SIGNOFF PASS for both samples, `checks/constraint_unseen` 20 points, worst 1.00 of the bound, and the four left-out tables each at their listed figure; the sample characterisation took 707 s and the constraint check 420 s. The 2-core CI of a9e774d beside it, under `taskset -c 0,1`, passed after 4,684 s (78.1 minutes), over the 60 minutes of the specification (signoff/pending, `mission:figure:ci_time`).
+
+### Reload across a reset with CLK high
+
+Run: `cellcornerpower build --jobs 7` on the default plan, 2026-12-22 from 14:22 UTC, in a work tree of f26f537 holding the `cellcornerpower/cells.py` and cell descriptions of the commit after it (issue 45), beside other work on the eighth core. The writing stage stopped on the old booking of that tree; with the commit's `cellcornerpower/booking.py` and checks copied in (outside the cache key), `cellcornerpower write` wrote the libraries, then the checks ran on them.
+
+| run | workers | minutes | jobs | ngspice runs | result |
+| --- | --- | --- | --- | --- | --- |
+| build | 7 | 55.4 | 740, none cached | 32,176 | 3,725 constraint points at a median of 5 runs a point; each library differs from the samples of f3f4e8c in 16 lines of sg13g2_dfrbp_1's power |
+| `checks/power_unseen` | 6 | 12.7 | 774, 252 cached from a run stopped to take a fix of the check | | 5,584 points, worst 0.58 of the bound (leakage of sg13g2_dlhq_1 in GATE & !D at mission_low), a pass |
+| `checks/sequence_power` | 1 | | 4 sequences, 2 drives, 4 corners | | 32 sequences, worst 0.13 of the bound (CLK low at the reset, mission_low), a pass |
+| `checks/kit_power` | 6 | 0.8 | | | each cell's own median as before, a pass |
+| `checks/shift_register`, `checks/design_power`, `checks/cold_leakage`, `checks/mapping`, `checks/timed_paths` | 1 each | 13.8, 4.4, 10.8, 0.0, 0.2 | | | reports as before, word for word; passes |
+| `cellcornerpower weighted` | 6 | 0.2 | | | the four reports as before but for the line naming the run |
+| `signoff run signoff/cellcornerpower.toml` | | 0.9 | | | SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1; reference passed; logic 20 of 20; arcs 510 of 510 |
+
+Two runs did not finish. The first `checks/power_unseen`, on one cell at typ with the check as it was, held each RESET_B to Q event to the written group of its reference state, RESET_B in !Q & CLK & D, whose fall now gives the reload back: 288 of 648 points missed, up to 6.87 of the bound. The check now reads the group that the state before the edge selects, as OpenSTA does, and the same jobs passed, worst 0.20. The first `checks/sequence_power` at every corner stopped at mission_low, where a RESET_B rise behind sg13g2_buf_1 and 560 fF had not reached its rail in 8 ns, and then, at 500 fF, at a rise of 2,868 ps past the tables' last slew; the slow drive is 400 fF in 16 ns steps. At typ, before the fix (the samples of f3f4e8c), the first sequence read 1.44 of the bound with sg13g2_buf_2 and 12 fF, and 1.53 with sg13g2_buf_1 and 560 fF; after it, on a typ library written from this build's results, 0.10 and 0.00.
 
 ## Full library
 

@@ -1,6 +1,6 @@
 # Weighted power
 
-Run: `cellcornerpower weighted` on commit e919720, 2026-12-21. Each column is one weighted switching experiment ("Measuring the weighted power of CMOS latching circuits", section 4) of two clock periods, in which the output rises once and falls once and every node ends where it started. The charge on `qt_weighted` sums the supply monitor (gain 1), the clock input monitor (gain 0.5 w_c, absolute) and the data input monitors (gain 0.5 w_d, absolute); pins that are static in normal operation are held and carry no weight. PWR = VDD Q_sw / T_fin, PDP = VDD Q_sw, EDP = PDP T_spec, with T_spec the mean clock-to-output delay of the same run.
+Run: `cellcornerpower weighted` on commit 0b57f9b with uncommitted changes, 2026-12-22. Each column is one weighted switching experiment ("Measuring the weighted power of CMOS latching circuits", section 4) of two clock periods, in which the output rises once and falls once and every node ends where it started. The charge on `qt_weighted` sums the supply monitor (gain 1), the clock input monitor (gain 0.5 w_c, absolute) and the data input monitors (gain 0.5 w_d, absolute); pins that are static in normal operation are held and carry no weight. PWR = VDD Q_sw / T_fin, PDP = VDD Q_sw, EDP = PDP T_spec, with T_spec the mean clock-to-output delay of the same run.
 
 alpha counts complete transitions (0 to 1 to 0) per clock cycle, as the paper does: alpha = 0.25 here. OpenSTA's `set_power_activity -activity` counts single transitions per clock period, so the matching OpenSTA activity is 0.5.
 
