@@ -865,7 +865,7 @@ Found while ``checks/shift_register`` and ``checks/design_power`` were built on 
      - OpenSTA weighs the flip-flop's master load at a half
      - The CLK fall of sg13g2_dfrbp_1 with D unlike Q loads the master: 19.99 fJ against 12.36 fJ with D like Q (18.6 ps, typ). OpenSTA takes the states of D unlike Q at a half; in a register a reload is pending only after an edge that left D unlike Q. The shift register read 22.3 % high at 0.25 data transitions a cycle and 37.9 % at 1, while the tables summed over ngspice's events were within 0.10 % and 0.16 %.
      - High
-     - The load is booked on the edge that makes it pending (a D edge, or the release of RESET_B with D high; E6), and the CLK fall holds the state with D like Q (measurement method, section Hidden power); the other D edge of the state gives it back, as B1 requires. Loading a cell takes no caused edge's own state as its reference, since the description shows no master.
+     - The load is booked on the edge that makes it pending (a D edge, or the release of RESET_B with D high; E6), and the CLK fall holds the state with D like Q (measurement method, section Hidden power); the opposite edge of the state gives it back, as B1 requires, and so does the reset that clears the master. Loading a cell takes no caused edge's own state as its reference, since the description shows no master.
      - ``checks/shift_register``; ``tests/test_reference.py`` and ``tests/test_cells.py`` load the description
      - Built. At typ the register reads 0.5 % high and 3.5 % low with its enable low in one burst of four cycles, within 4.11 % at every corner of the release.
    * - E2

@@ -105,7 +105,7 @@ Each booked sense also names its reference state (`reference` in the description
 
 Energy that an edge causes at a later edge is booked on the causing edge (`caused` on a hidden state, `causes` on a side state of an arc), and an edge that clears such pending energy before it is drawn gives it back (`clears` on a side state of an arc). GATE of sg13g2_lgcp_1 rising while CLK is high leaves the latch at 0 until the CLK fall reloads it; the CLK fall in GATE & !GCLK therefore holds its reference, !GATE & !GCLK, and the rest of its window goes on the GATE rise in CLK & !GCLK. A GATE fall while CLK is high makes the CLK fall reload 0, the extra of the arc's second side state over the steady one at the smallest load, which goes on the GATE fall in CLK & GCLK. The other edge of GATE in the same state can only come before the CLK fall and cancels the pending reload, so it gives the same energy back. signoff's energy item for GATE pulses GATE in one state with CLK held high, where no reload happens: with the reload on the causing edge alone, the CLK & !GCLK group held 8.16 fJ against signoff's 0.05 fJ at 18.6 ps and failed (trial on the CI sample of 90c95c5); with the energy given back by the cancelling edge all 92 arcs items passed. OpenSTA takes the mean of rise and fall, so it does not count the reload of an enable that changes while CLK is high.
 
-The master of sg13g2_dfrbp_1 is booked the same way. With CLK and RESET_B high the master holds Q, and the CLK fall reloads it when D differs from Q: 19.99 fJ in D & RESET_B & !Q against 12.36 fJ with D like Q, at 18.6 ps at typ. OpenSTA weighs the states of D unlike Q at a half, as if D and Q were independent, while in a register a reload is pending only after an edge that left D unlike Q, and the shift register read 22.3 % high at 0.25 data transitions a cycle with the reload held in the CLK group (first run of `checks/shift_register`, typ release library of 2192b6e). So the CLK fall in D & RESET_B & !Q and !D & RESET_B & Q holds its reference, the same edge with D like Q, and the reload goes on each edge that makes it pending: the D rise in CLK & RESET_B & !Q, the D fall in CLK & RESET_B & Q, and the rise of RESET_B in !Q & CLK & D, since a reset while CLK is high clears the master and its release with D high leaves the master at 0. The other edge of each of these states gives the reload back, and so does the RESET_B fall while CLK is high with D low and Q high, which clears the master before it could reload 0: that side state of RESET_B to Q (`clears` on its variant) writes its output groups as the event less its reference and less the reload, shared evenly between Q and Q_N. With the reload held on the D edges alone, a reset while CLK was high followed by the CLK fall read 1.44 of the power bound at typ (`checks/sequence_power` on the samples of f3f4e8c). The description shows no master, so the CLK fall's own state would be its nearest reference; loading a cell takes no caused edge's own state as its reference.
+The master of sg13g2_dfrbp_1 is booked the same way. With CLK and RESET_B high the master holds Q, and the CLK fall reloads it when D differs from Q: 19.99 fJ in D & RESET_B & !Q against 12.36 fJ with D like Q, at 18.6 ps at typ. OpenSTA weighs the states of D unlike Q at a half, as if D and Q were independent, while in a register a reload is pending only after an edge that left D unlike Q, and the shift register read 22.3 % high at 0.25 data transitions a cycle with the reload held in the CLK group (first run of `checks/shift_register`, typ release library of 2192b6e). So the CLK fall in D & RESET_B & !Q and !D & RESET_B & Q holds its reference, the same edge with D like Q, and the reload goes on each edge that makes it pending: the D rise in CLK & RESET_B & !Q, the D fall in CLK & RESET_B & Q, and the rise of RESET_B in !Q & CLK & D, since a reset while CLK is high clears the master and its release with D high leaves the master at 0. The other edge of each of these states gives the reload back, and so does the RESET_B fall while CLK is high with D low and Q high, which clears the master before it could reload 0: that side state of RESET_B to Q (`clears` on its variant) writes its output groups as the event less its reference and less the reload, shared evenly between Q and Q_N. The description shows no master, so the CLK fall's own state would be its nearest reference; loading a cell takes no caused edge's own state as its reference.
 
 ## Pin capacitance
 

@@ -360,8 +360,6 @@ Run: `cellcornerpower build --jobs 7` on the default plan, 2026-12-22 from 14:22
 | `cellcornerpower weighted` | 6 | 0.2 | | | the four reports as before but for the line naming the run |
 | `signoff run signoff/cellcornerpower.toml` | | 0.9 | | | SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1; reference passed; logic 20 of 20; arcs 510 of 510 |
 
-Two runs did not finish. The first `checks/power_unseen`, on one cell at typ with the check as it was, held each RESET_B to Q event to the written group of its reference state, RESET_B in !Q & CLK & D, whose fall now gives the reload back: 288 of 648 points missed, up to 6.87 of the bound. The check now reads the group that the state before the edge selects, as OpenSTA does, and the same jobs passed, worst 0.20. The first `checks/sequence_power` at every corner stopped at mission_low, where a RESET_B rise behind sg13g2_buf_1 and 560 fF had not reached its rail in 8 ns, and then, at 500 fF, at a rise of 2,868 ps past the tables' last slew; the slow drive is 400 fF in 16 ns steps. At typ, before the fix (the samples of f3f4e8c), the first sequence read 1.44 of the bound with sg13g2_buf_2 and 12 fF, and 1.53 with sg13g2_buf_1 and 560 fF; after it, on a typ library written from this build's results, 0.10 and 0.00.
-
 ## Full library
 
 Not run. The estimate takes the counted runs of the release build above: a corner takes about 1,400 runs for sg13g2_dfrbp_1, 915 for sg13g2_lgcp_1, 855 for sg13g2_dlhq_1 and 1,300 for sg13g2_dllrq_1. sg13g2_dfrbp_2 is counted as sg13g2_dfrbp_1, and sg13g2_sdfbbp_1, with its 304 constraint searches at today's 7 runs a point, twice the table rows and hidden power on six pins, at about 3,300. That is about 9,200 runs a corner and 36,700 for the four corners. The release build's job time was 1.65 s a run (29,548 s for 17,869 runs, on 6 workers with other work beside them part of the time), so the full library would take about 2.1 hours on 8 workers at that rate, and less on a machine as fast as this one was in the morning (the benchmark row above ran 2.4 to 2.9 times faster at 05:11).
