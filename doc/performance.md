@@ -360,6 +360,10 @@ Run: `cellcornerpower build --jobs 7` on the default plan, 2026-12-22 from 14:22
 | `cellcornerpower weighted` | 6 | 0.2 | | | the four reports as before but for the line naming the run |
 | `signoff run signoff/cellcornerpower.toml` | | 0.9 | | | SIGNOFF OPEN: liberty 64 of 72, the 8 failed being the `present` items of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1; reference passed; logic 20 of 20; arcs 510 of 510 |
 
+On the samples written from it, 2026-12-22 from 17:13 UTC, beside a 2-core CI: `checks/power_unseen --seed 7` on sg13g2_dfrbp_1 at the four corners, a score, ran 308 jobs on 5 workers in about 10 minutes and drew 1,664 points, worst 0.22 of the bound (the hidden CLK rise in D & RESET_B & !Q at hot, 64.9 ps), none beyond; `checks/sequence_power` on the typ library alone ran its 8 sequences in 97 s on one core, worst 0.10 of the bound.
+
+CI of this booking: `.ci/run` on a clean clone of 9c56eb2, an empty HOME, under `taskset -c 0,1`, 2026-12-22 from 17:13 UTC, with the seed draw above and then a 6-core CI of 2fb4227 (the same code, documents only) on the other cores: `CI: pass` after 4,316 s (71.9 minutes), over the 60 minutes of the specification (signoff/pending, `mission:figure:ci_time`); the sample characterisation took 1,956 s, `checks/constraint_unseen` 622 s and `checks/power_unseen` 1,189 s. The 6-core CI of 2fb4227 under `taskset -c 2-7`, from 17:27 UTC: `CI: pass` after 1,935 s (32.3 minutes), SIGNOFF PASS for both samples; the sample characterisation took 704 s, the constraint check 426 s and the power check 295 s.
+
 ## Full library
 
 Not run. The estimate takes the counted runs of the release build above: a corner takes about 1,400 runs for sg13g2_dfrbp_1, 915 for sg13g2_lgcp_1, 855 for sg13g2_dlhq_1 and 1,300 for sg13g2_dllrq_1. sg13g2_dfrbp_2 is counted as sg13g2_dfrbp_1, and sg13g2_sdfbbp_1, with its 304 constraint searches at today's 7 runs a point, twice the table rows and hidden power on six pins, at about 3,300. That is about 9,200 runs a corner and 36,700 for the four corners. The release build's job time was 1.65 s a run (29,548 s for 17,869 runs, on 6 workers with other work beside them part of the time), so the full library would take about 2.1 hours on 8 workers at that rate, and less on a machine as fast as this one was in the morning (the benchmark row above ran 2.4 to 2.9 times faster at 05:11).
